@@ -1,0 +1,146 @@
+"""Deck assembly and runs shared by the command benches (lane, serializer, DLL lock)."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+import run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["bias", "dll_line", "dll_pd", "dll_cp", "serializer", "driver", "slicer", "vref_ladder",
+          "dqs_receiver", "dqs_delay", "deserializer", "gearbox"]
+KIT_CELLS = ROOT / "build" / "kit" / "asap7sc7p5t_28_L_n.sp"
+GEARBOX = ROOT / "build" / "gearbox" / "gearbox.sp"
+
+
+class Setup:
+    """Where a bench's decks get their models, parameters and cells, and where they run.
+
+    Under signoff the header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every
+    block is its transistor schematic. A design run builds the same from the corner table, and may
+    swap chosen blocks for their bring-up views in benches/behavioural.
+    """
+
+    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None):
+        if "SIGNOFF_HEADER" in os.environ:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.params = {name: float(os.environ[f"SIGNOFF_{name.upper()}"])
+                           for name in ("res_factor", "cap_factor", "wire_factor")}
+            self.behavioural = set()
+            self.signoff = True
+        else:
+            self.corner = corner or "tt"
+            self.folder = Path(folder or ROOT / "run" / "lane")
+            entry = run_deck.corner(self.corner)
+            self.params = {**entry.get("params", {}), **(overrides or {})}
+            self.vdd = float(overrides.get("vdd", entry["vdd"])) if overrides else float(entry["vdd"])
+            self.header = run_deck.header(self.corner, overrides)
+            self.behavioural = set(behavioural)
+            self.netlist = self._design_netlist()
+            self.signoff = False
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def _design_netlist(self):
+        lines = []
+        for block in BLOCKS:
+            if block in self.behavioural:
+                path = ROOT / "benches" / "behavioural" / f"{block}.sp"
+            elif block == "gearbox":
+                path = GEARBOX
+                lines.append(f'.include "{KIT_CELLS}"')
+            else:
+                path = ROOT / "circuits" / f"{block}.sp"
+            if not path.exists():
+                raise SystemExit(f"no view of {block}: {path} is missing (run make, or pass it as behavioural)")
+            lines.append(f'.include "{path}"')
+        return "\n".join(lines) + "\n"
+
+    def is_behavioural(self, block):
+        return block in self.behavioural
+
+    def run(self, name, body, timeout=7200):
+        """Run header, cells and body as one deck in a folder of its own; return the log text."""
+        models = "".join(f'.include "{ROOT / "channel" / name}"\n' for name in ("channel.sp", "dram.sp"))
+        text = "\n".join([f"* {name} at {self.corner}", self.header, self.netlist, models, body, ".end", ""])
+        return run_deck.run(text, self.folder / name, name, timeout=timeout)
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != len(names) + 1:
+        raise RuntimeError(f"{path}: {len(header)} columns, {len(names) + 1} expected")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
+        raise RuntimeError(f"{path}: the data do not match the header")
+    columns = {"time": data[:, 0]}
+    columns.update({name: data[:, index + 1] for index, name in enumerate(names)})
+    time = columns["time"]
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return {name: value[keep] for name, value in columns.items()}
+
+
+def wrdata(path, vectors):
+    """Control lines that write the vectors to path as columns after the time."""
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"wrdata {path} " + " ".join(vectors)]
+
+
+def pwl(points):
+    """A PWL value list from (time, value) pairs, times strictly rising."""
+    cleaned = []
+    for time, value in points:
+        if cleaned and time <= cleaned[-1][0]:
+            time = cleaned[-1][0] + 1e-15
+        cleaned.append((time, value))
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in cleaned) + ")"
+
+
+def bits_pwl(bits, start, ui, edge, low, high, before=None):
+    """PWL points of an NRZ stream whose bit k starts at start + k*ui, with linear edges centred there."""
+    level = lambda bit: high if bit else low
+    points = [(0.0, level(bits[0] if before is None else before))]
+    previous = points[0][1]
+    for index, bit in enumerate(bits):
+        value = level(bit)
+        if value != previous:
+            centre = start + index * ui
+            points += [(centre - edge / 2, previous), (centre + edge / 2, value)]
+            previous = value
+    return points
+
+
+def code_sources(prefix, nodes, code, vdd, resistance=100):
+    """Static code inputs: a source per bit behind a resistor, as a register output would drive them."""
+    lines = []
+    for index, node in enumerate(nodes):
+        level = vdd if code >> index & 1 else 0
+        lines.append(f"v{prefix}{index} {node}_src 0 {level}")
+        lines.append(f"r{prefix}{index} {node}_src {node} {resistance}")
+    return lines
+
+
+def measured(log, names):
+    values = run_deck.measures(log)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError(f"the run printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def kit_cells_text():
+    """The kit's lvt cells with their devices renamed to start with N, which ngspice's OSDI loader needs."""
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
+    text = source.read_text(errors="replace")
+    text = re.sub(r"(?im)^m(\S+)", r"NM\1", text)
+    # the OSDI model takes nfin, not a width
+    return re.sub(r"(?im)^(NM\S+ .*?) W=\S+", r"\1", text)

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""The whole lane at one corner: a PRBS write burst to the DRAM and a read burst back.
+
+Under signoff (bench lane) every block is its transistor schematic. Run by hand, blocks may be
+swapped for their bring-up views: python3 benches/lane.py --corner tt --behavioural all
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import bench_common  # noqa: E402
+import dll_lock  # noqa: E402
+import measure  # noqa: E402
+
+UI = 125e-12
+SER = 1e-9
+WORD = 2e-9
+BURST_BITS = 64
+LAUNCH = 50e-12
+
+# write timeline, in word_clk periods and ser_clk edges
+FIRST_WORD = 3
+# ser_clk edges from the word_clk edge that launches a word to the ck0 edge that starts its bit 0
+TX_LATENCY = 3
+# the read: DQS parked low, rd_en, two preamble cycles, the burst, then the strobe stops
+READ_PARK = 21.0e-9
+READ_ENABLE = 22.0e-9
+READ_PREAMBLE = 22.3e-9
+STOP = 38e-9
+
+AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
+DQS_BLOCK = ["xdqsrx", "xdqsdelay"]
+
+
+def burst():
+    return measure.prbs6(BURST_BITS)
+
+
+class Lane:
+    def __init__(self, setup):
+        self.setup = setup
+        self.vdd = setup.vdd
+        self.notes = []
+
+    # code search, standing in for the logic's calibration and training
+
+    def search_zq(self):
+        """Pull-up and pull-down codes nearest 50 ohm at vddq/2, from DC operating points of the driver."""
+        vdd = self.vdd
+        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vpad pad 0 {vdd/2}",
+                 "voe oe 0 0", "vodt odt 0 0", "vdin din 0 0",
+                 "xdrv din oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " +
+                 " ".join(f"pd{i}" for i in range(6)) + " pad vddq vdd 0 driver"]
+        lines += [f"vpu{i} pu{i} 0 0" for i in range(6)] + [f"vpd{i} pd{i} 0 0" for i in range(6)]
+        lines += [".control"]
+        for mode in ("pu", "pd"):
+            lines += ["alter voe dc=0", f"alter vodt dc={vdd if mode == 'pu' else 0}"] if mode == "pu" else \
+                     ["alter voe dc={0}".format(vdd), "alter vodt dc=0", "alter vdin dc=0"]
+            for code in range(64):
+                lines += [f"alter v{mode}{i} dc={vdd if code >> i & 1 else 0}" for i in range(6)]
+                lines += ["op", f"let {mode}code{code} = i(vpad)", f"print {mode}code{code}"]
+        lines += [".endc"]
+        log = self.setup.run("zq_search", "\n".join(lines))
+        values = {}
+        for mode in ("pu", "pd"):
+            amps = bench_common.measured(log, [f"{mode}code{code}" for code in range(64)])
+            ohms = np.array([abs(vdd / 2 / amps[f"{mode}code{code}"]) if amps[f"{mode}code{code}"] else np.inf
+                             for code in range(64)])
+            best = int(np.argmin(np.abs(ohms - 50)))
+            values[mode] = (best, float(ohms[best]))
+        return values
+
+    def search_vref(self, zq):
+        """The ladder code nearest the middle of the read levels (termination high, DRAM pulling low)."""
+        vdd = self.vdd
+        pu, pd = zq["pu"][0], zq["pd"][0]
+        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vodt odt 0 {vdd}", "voe oe 0 0", "vdin din 0 0",
+                 "xdrv din oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " +
+                 " ".join(f"pd{i}" for i in range(6)) + " pad vddq vdd 0 driver",
+                 "rdram pad 0 48",
+                 "xladder " + " ".join(f"c{i}" for i in range(6)) + " vref vref75 vhalf vddq 0 vref_ladder"]
+        lines += [f"vpu{i} pu{i} 0 {vdd if pu >> i & 1 else 0}" for i in range(6)]
+        lines += [f"vpd{i} pd{i} 0 {vdd if pd >> i & 1 else 0}" for i in range(6)]
+        lines += [f"vc{i} c{i} 0 0" for i in range(6)]
+        lines += [".control", "op", "let low = v(pad)", "print low"]
+        for code in range(64):
+            lines += [f"alter vc{i} dc={vdd if code >> i & 1 else 0}" for i in range(6)]
+            lines += ["op", f"let ref{code} = v(vref)", f"print ref{code}"]
+        lines += [".endc"]
+        log = self.setup.run("vref_search", "\n".join(lines))
+        values = bench_common.measured(log, ["low"] + [f"ref{code}" for code in range(64)])
+        middle = (values["low"] + vdd) / 2
+        refs = np.array([values[f"ref{code}"] for code in range(64)])
+        code = int(np.argmin(np.abs(refs - middle)))
+        return code, float(refs[code]), float(values["low"])
+
+    def strobe_delays(self, codes, zq):
+        """Flight time of DQS through its channel, and the delay from the pad to the delayed strobe for each code.
+
+        The DRAM drives a short toggling strobe into the channel, the slice terminates it at its pull-up
+        code, and the receiver, delay line and both slicers' clocks follow as in the lane. The pad delay
+        is taken at the receiver's own 75% threshold. Each code has a whole copy of the path, so that
+        one transient serves them all (ngspice fails on a second run of a deck with T lines).
+        """
+        vdd = self.vdd
+        period = 2 * UI
+        strobe = bench_common.bits_pwl([1, 0] * 6 + [0], 0.5e-9, period / 2, 50e-12, 0, vdd, before=0)
+        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "iref vdd iref 20u",
+                 "xbias iref ip_cp in_cp in_rx in_dll vdd 0 bias",
+                 "rcp ip_cp vdd 10k", "rcn in_cp 0 10k", "rdll in_dll 0 10k",
+                 f"vdata dram_data 0 {bench_common.pwl(strobe)}", f"vdrv dram_drv 0 {vdd}", f"vodt odt 0 {vdd}",
+                 "xladder 0 0 0 0 0 0 vref vref75 vhalf vddq 0 vref_ladder"]
+        lines += [f"vpu{i} pu{i} 0 {vdd if zq['pu'][0] >> i & 1 else 0}" for i in range(6)]
+        for code in codes:
+            bits = " ".join("vdd" if code >> i & 1 else "0" for i in range(6))
+            lines += [f"xdram{code} far{code} 0 dram_drv dram_data vddq 0 dram_pin",
+                      f"xch{code} dqs{code} far{code} 0 channel_dqs", f"cdqs{code} dqs{code} 0 200f",
+                      f"xdrv{code} 0 0 odt " + " ".join(f"pu{i}" for i in range(6)) + f" 0 0 0 0 0 0 dqs{code} vddq vdd 0 driver",
+                      f"xdqsrx{code} dqs{code} vref75 in_rx{code} strobe{code} vdd 0 dqs_receiver",
+                      f"irx{code} vdd in_rx{code} 20u",
+                      f"xdqsdelay{code} strobe{code} {bits} dqsd{code} dqsdb{code} vdd 0 dqs_delay",
+                      f"xse{code} dqsd{code} vref75 vref se{code} seb{code} vdd 0 slicer",
+                      f"xso{code} dqsdb{code} vref75 vref so{code} sob{code} vdd 0 slicer"]
+        first = codes[0]
+        lines += [".tran 1p 4.5n 0 1p", ".control", "run",
+                  f"meas tran flight trig v(dram_data) val={vdd / 2:.4f} rise=last targ v(dqs{first}) val={0.75 * vdd:.4f} rise=last"]
+        for code in codes:
+            lines += [f"meas tran rise{code} trig v(dqs{code}) val={0.75 * vdd:.4f} rise=last targ v(dqsd{code}) val={vdd / 2:.4f} rise=last",
+                      f"meas tran fall{code} trig v(dqs{code}) val={0.75 * vdd:.4f} fall=last targ v(dqsdb{code}) val={vdd / 2:.4f} rise=last"]
+        lines += [".endc"]
+        log = self.setup.run("strobe_delay", "\n".join(lines))
+        values = bench_common.measured(log, ["flight"] + [f"{edge}{code}" for code in codes for edge in ("rise", "fall")])
+        return values["flight"], {code: (values[f"rise{code}"], values[f"fall{code}"]) for code in codes}
+
+    def search_strobe(self, zq):
+        """Delay code that puts the slicers' clocks half a UI (plus whole UIs) after the strobe edges at the pad."""
+        coarse = sorted(set(range(0, 64, 9)) | {63})
+        flight, table = self.strobe_delays(coarse, zq)
+        delays = np.array([np.mean(table[code]) for code in coarse])
+        if np.any(np.diff(delays) <= 0):
+            self.notes.append("strobe delay is not monotonic over the coarse codes")
+        for shift in range(4):
+            target = UI / 2 + shift * UI
+            if delays[0] <= target <= delays[-1]:
+                code = int(round(np.interp(target, delays, coarse)))
+                _, fine = self.strobe_delays([code], zq)
+                return {"strobe": code, "shift": shift, "strobe_delay": float(np.mean(fine[code])),
+                        "strobe_dcd": float(fine[code][0] - fine[code][1]), "flight": float(flight)}
+        raise RuntimeError(f"no strobe code reaches half a UI: delays {delays[0] * 1e12:.0f} to {delays[-1] * 1e12:.0f} ps")
+
+    # the lane
+
+    def deck(self, codes, vctrl):
+        vdd = self.vdd
+        bits = burst()
+        lines = []
+
+        # supplies, counted apart for the write-path energy
+        for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core", "vddq_misc"):
+            lines.append(f"{name} {name} 0 {{vdd}}")
+
+        # clocks and reference current
+        lines += [f"vser ser_src 0 pulse(0 {vdd} 0 20p 20p {SER / 2 - 20e-12:.4e} {SER:.4e})", "rser ser_src ser_clk 100",
+                  f"vword word_src 0 pulse(0 {vdd} 0 20p 20p {WORD / 2 - 20e-12:.4e} {WORD:.4e})", "rword word_src word_clk 100",
+                  "iref vdd_core iref 20u"]
+
+        # resets
+        lines += [f"vrst rst_src 0 {bench_common.pwl([(0, 0), (1.5e-9, 0), (1.52e-9, vdd)])}", "rrst rst_src rst_n 100",
+                  f"vpdrst pdrst_src 0 {bench_common.pwl([(0, 0), (1.2e-9, 0), (1.22e-9, vdd)])}", "rpdrst pdrst_src pd_rst_n 100"]
+
+        # write words and dqs enable, launched after word_clk
+        words = [0xFFFF] * FIRST_WORD + [int("".join(str(b) for b in bits[16 * w:16 * w + 16][::-1]), 2) for w in range(4)]
+        words += [0xFFFF] * (int(STOP / WORD) - len(words) + 1)
+        for bit in range(16):
+            points = [(0.0, vdd if words[0] >> bit & 1 else 0)]
+            for index, word in enumerate(words[1:], start=1):
+                level = vdd if word >> bit & 1 else 0
+                if level != points[-1][1]:
+                    start = index * WORD + LAUNCH
+                    points += [(start, points[-1][1]), (start + 20e-12, level)]
+            lines += [f"vtx{bit} tx{bit}_src 0 {bench_common.pwl(points)}", f"rtx{bit} tx{bit}_src tx_word{bit} 100"]
+        enable_on, enable_off = FIRST_WORD * WORD + LAUNCH, (FIRST_WORD + 4) * WORD + LAUNCH
+        lines += [f"vdqsen dqsen_src 0 {bench_common.pwl([(0, 0), (enable_on, 0), (enable_on + 20e-12, vdd), (enable_off, vdd), (enable_off + 20e-12, 0)])}",
+                  "rdqsen dqsen_src dqs_en 100"]
+
+        # write timing at the driver inputs
+        first_bit = (2 * FIRST_WORD + TX_LATENCY) * SER
+        self.first_bit_driver = first_bit
+        drive_on, drive_off = first_bit - 1.5 * SER, first_bit + 8 * SER + 1.0 * SER
+        self.turnaround = drive_off
+
+        # blocks: DLL
+        phases = " ".join(f"ck{index}" for index in range(9))
+        lines += ["xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
+                  f"xline ser_clk vctrl band in_dll {phases} vdd_dll 0 dll_line",
+                  "xpd ck0 ck4 ck8 pd_rst_n up dn late vdd_dll 0 dll_pd",
+                  "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp",
+                  "clate late 0 1f"]
+        lines += bench_common.code_sources("band", ["band"], 0, vdd)
+        lines += bench_common.code_sources("hold", ["hold"], 0, vdd)
+        lines += bench_common.code_sources("preset", ["preset"], 0, vdd)
+        lines.append(f".ic v(vctrl)={vctrl:.5f}")
+
+        # gearbox
+        tx = " ".join(f"tx_word{i}" for i in range(16))
+        rx_byte = " ".join(f"q{i}" for i in range(8))
+        lines.append(f"xgear ser_clk word_clk rst_n dqs_en {tx} {rx_byte} " + " ".join(f"txb{i}" for i in range(8)) + " " +
+                     " ".join(f"dqsb{i}" for i in range(8)) + " " + " ".join(f"rx_word{i}" for i in range(16)) + " vdd_core 0 gearbox")
+        for index in range(16):
+            lines.append(f"crx{index} rx_word{index} 0 1f")
+
+        # serializers and drivers
+        ck = " ".join(f"ck{index}" for index in range(8))
+        lines += ["xserdq " + " ".join(f"txb{i}" for i in range(8)) + f" {ck} dout_dq vdd_ser 0 serializer",
+                  "xserdqs " + " ".join(f"dqsb{i}" for i in range(8)) + f" {ck} dout_dqs vdd_core 0 serializer"]
+        pu = " ".join(f"pu{i}" for i in range(6))
+        pd = " ".join(f"pd{i}" for i in range(6))
+        lines += [f"xdrvdq dout_dq oe odt {pu} {pd} dq_pad vddq_drv vdd_drv 0 driver",
+                  f"xdrvdqs dout_dqs oe odt {pu} {pd} dqs_pad vddq_misc vdd_core 0 driver",
+                  "cdqpad dq_pad 0 200f", "cdqspad dqs_pad 0 200f"]
+        lines += bench_common.code_sources("pu", [f"pu{i}" for i in range(6)], codes["pu"], vdd)
+        lines += bench_common.code_sources("pd", [f"pd{i}" for i in range(6)], codes["pd"], vdd)
+        oe = [(0, 0), (drive_on, 0), (drive_on + 20e-12, vdd), (drive_off, vdd), (drive_off + 20e-12, 0)]
+        odt = [(0, 0), (drive_off, 0), (drive_off + 20e-12, vdd)]
+        lines += [f"voe oe_src 0 {bench_common.pwl(oe)}", "roe oe_src oe 100",
+                  f"vodt odt_src 0 {bench_common.pwl(odt)}", "rodt odt_src odt 100"]
+
+        # channel and the DRAM
+        lines += ["xchdq near_a1 dq_pad near_a2 far_a1 dq_far far_a2 0 channel_dq",
+                  "xchdqs dqs_pad dqs_far 0 channel_dqs"]
+        dram_odt = [(0, vdd), (drive_off + 0.5e-9, vdd), (drive_off + 0.52e-9, 0)]
+        lines += [f"vdramodt dram_odt 0 {bench_common.pwl(dram_odt)}"]
+        read_dq, read_dqs, drive = self.read_waveforms(bits)
+        lines += [f"vdramdrv dram_drv 0 {bench_common.pwl(drive)}",
+                  f"vdramdq dram_dq_data 0 {bench_common.pwl(read_dq)}",
+                  f"vdramdqs dram_dqs_data 0 {bench_common.pwl(read_dqs)}",
+                  "xdramdq dq_far dram_odt dram_drv dram_dq_data vddq_term 0 dram_pin",
+                  "xdramdqs dqs_far dram_odt dram_drv dram_dqs_data vddq_misc 0 dram_pin"]
+
+        # aggressors: with DQ on writes (driven at the controller end), and on reads (at the DRAM end)
+        for index, start in enumerate(AGGRESSOR_STARTS, start=1):
+            pattern = measure.prbs6(BURST_BITS + 16, start=start)
+            near = bench_common.bits_pwl(pattern, first_bit + 20e-12 - 8 * UI, UI, 35e-12, 0, vdd, before=1)
+            near += [(first_bit + (BURST_BITS + 8) * UI + 20e-12, near[-1][1]), (first_bit + (BURST_BITS + 8) * UI + 55e-12, vdd)]
+            far = bench_common.bits_pwl(pattern, self.read_bit0 - 8 * UI, UI, 35e-12, 0, vdd, before=1)
+            far += [(self.read_bit0 + (BURST_BITS + 8) * UI, far[-1][1]), (self.read_bit0 + (BURST_BITS + 8) * UI + 35e-12, vdd)]
+            lines += [f"vnear{index} near{index}_src 0 {bench_common.pwl(near)}", f"rnear{index} near{index}_src near_a{index} 50",
+                      f"vfar{index} far{index}_src 0 {bench_common.pwl(far)}", f"rfar{index} far{index}_src far_a{index} 48",
+                      f"cfar{index} far_a{index} 0 250f", f"cnear{index} near_a{index} 0 200f"]
+
+        # read path
+        lines += [f"xladder {' '.join(f'vc{i}' for i in range(6))} vref vref75 vhalf vddq_misc 0 vref_ladder",
+                  "xdqsrx dqs_pad vref75 in_rx strobe vdd_core 0 dqs_receiver",
+                  f"xdqsdelay strobe {' '.join(f'dc{i}' for i in range(6))} dqsd dqsdb vdd_core 0 dqs_delay",
+                  "xse dqsd dq_pad vref se seb vdd_core 0 slicer",
+                  "xso dqsdb dq_pad vref so sob vdd_core 0 slicer",
+                  f"xdes se so dqsd dqsdb rd_en rd_phase ck0 ck4 {rx_byte} vdd_core 0 deserializer",
+                  "chalf vhalf 0 1f"]
+        lines += bench_common.code_sources("vc", [f"vc{i}" for i in range(6)], codes["vref"], vdd)
+        lines += bench_common.code_sources("dc", [f"dc{i}" for i in range(6)], codes["strobe"], vdd)
+        lines += bench_common.code_sources("phase", ["rd_phase"], codes["rd_phase"], vdd)
+        lines += [f"vrden rden_src 0 {bench_common.pwl([(0, 0), (READ_ENABLE, 0), (READ_ENABLE + 20e-12, vdd)])}",
+                  "rrden rden_src rd_en 100"]
+
+        vectors = ["v(dq_far)", "v(dqs_far)", "v(dq_pad)", "v(dqs_pad)", "v(dout_dq)", "v(vctrl)", "v(word_clk)"]
+        vectors += [f"v(rx_word{i})" for i in range(16)]
+        vectors += ["v(dqsd)", "v(se)", "v(so)", "v(ck0)", "v(ck4)"] + [f"v(q{i})" for i in range(8)]
+        vectors += [f"i({name})" for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term")]
+        lines += [f".tran 1p {STOP:.4e} 0 1p", ".control", "run", *bench_common.wrdata("lane.txt", vectors), ".endc"]
+        return "\n".join(lines), vectors
+
+    def read_waveforms(self, bits):
+        """The DRAM's read: DQ and DQS levels for its 48 ohm driver, and when it drives."""
+        vdd = self.vdd
+        edge = 50e-12
+        self.read_bit0 = READ_PREAMBLE + 4 * UI
+        strobe = [1 - index % 2 for index in range(4 + BURST_BITS)]
+        dqs = bench_common.bits_pwl([0] + strobe + [0], READ_PREAMBLE - UI, UI, edge, 0, vdd, before=0)
+        data = [1] * 5 + list(bits) + [1]
+        dq = bench_common.bits_pwl(data, READ_PREAMBLE - UI, UI, edge, 0, vdd, before=1)
+        end = self.read_bit0 + (BURST_BITS + 2) * UI
+        drive = [(0, 0), (READ_PARK, 0), (READ_PARK + 20e-12, vdd), (end, vdd), (end + 20e-12, 0)]
+        dqs = [(0, 0)] + [point for point in dqs if point[0] > 0]
+        dq = [(0, vdd)] + [point for point in dq if point[0] > 0]
+        return dq, dqs, drive
+
+    # analysis
+
+    def write_figures(self, columns, bits):
+        vdd = self.vdd
+        time = columns["time"]
+        dqs_level = (columns["v(dqs_far)"].max() + columns["v(dqs_far)"].min()) / 2
+        times, directions = measure.crossings(time, columns["v(dqs_far)"], dqs_level)
+        window = (times > self.first_bit_driver - 0.5e-9) & (times < self.turnaround + 1e-9)
+        times, directions = times[window], directions[window]
+        rises = np.nonzero(directions > 0)[0]
+        if rises.size == 0:
+            raise RuntimeError("the write strobe never rose at the DRAM")
+        edges = times[rises[0]:rises[0] + BURST_BITS]
+        if edges.size != BURST_BITS:
+            raise RuntimeError(f"{edges.size} write strobe edges at the DRAM, {BURST_BITS} expected")
+        height, phase = measure.eye_height(time, columns["v(dq_far)"], edges[0], UI, bits)
+        ones = measure.sample(time, columns["v(dq_far)"], edges[0] + np.arange(BURST_BITS) * UI + phase)
+        threshold = (ones[bits == 1].min() + ones[bits == 0].max()) / 2
+        received = (measure.sample(time, columns["v(dq_far)"], edges + UI / 2) > threshold).astype(int)
+        return {"write_errors": measure.compare_bits(bits, received), "write_eye_mv": height * 1e3,
+                "write_phase_ps": phase * 1e12, "dram_vref_v": threshold, "write_edges": edges}
+
+    def read_stream(self, columns):
+        """rx_word bits in line order, one word for each word_clk period, sampled mid-word."""
+        vdd = self.vdd
+        time = columns["time"]
+        rises, directions = measure.crossings(time, columns["v(word_clk)"], vdd / 2)
+        rises = rises[directions > 0]
+        instants = rises[:-1] + WORD / 2
+        words = np.array([measure.sample(time, columns[f"v(rx_word{bit})"], instants) > vdd / 2 for bit in range(16)]).T
+        return rises[:-1], words.astype(int).ravel()
+
+    def read_position(self, codes, strobe_delay):
+        """Where the burst's bit 0 must stand in the read stream, fixed by the design's timing.
+
+        The rings start at position 2, so strobe edge e (1 at the first preamble edge) fills bit
+        (e + 3) mod 8 of byte (e + 3) // 8. Bit b of the burst is sampled by edge 5 + b - shift. A
+        byte moves on its last edge, the byte register takes it on the chosen phase, and the gearbox
+        puts the byte that it samples at ser_clk edge s at stream bit 8 (s + 1).
+        """
+        shift = codes["shift"]
+        first_edge = 5 - shift
+        byte, offset = divmod(first_edge + 3, 8)
+        last_edge = 8 * byte + 4
+        moved = READ_PREAMBLE + codes["flight"] + (last_edge - 1) * UI + strobe_delay + codes["move_delay"]
+        clock = codes["clock_offset"] + (SER / 2 if codes["rd_phase"] else 0)
+        taken = clock + np.ceil((moved - clock) / SER) * SER
+        sampled = np.ceil((taken + 60e-12) / SER) * SER
+        return int(round(8 * (sampled / SER + 1))) + offset
+
+    def choose_phase(self, flight, strobe_delay, move_delay, clock_offset):
+        """rd_phase whose clock edge falls nearest the middle of the byte's 1 ns hold."""
+        moved = READ_PREAMBLE + flight + 3 * UI + strobe_delay + move_delay
+        best = None
+        for phase in (0, 1):
+            clock = clock_offset + phase * SER / 2
+            distance = abs(((clock - moved) % SER) - SER / 2)
+            if best is None or distance < best[0]:
+                best = (distance, phase)
+        return best[1]
+
+    def energy(self, columns, edges):
+        start, stop = edges[0] - 0.5 * UI, edges[0] + (BURST_BITS - 0.5) * UI
+        parts = {}
+        for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term"):
+            parts[name] = measure.energy(columns["time"], self.vdd, -columns[f"i({name})"], start, stop) / BURST_BITS
+        return parts
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--behavioural", default="", help="blocks to take as bring-up views, comma-separated, or all")
+    parser.add_argument("--plots", default=None, help="folder for the eye plots")
+    arguments = parser.parse_args()
+    behavioural = bench_common.BLOCKS if arguments.behavioural == "all" else [b for b in arguments.behavioural.split(",") if b]
+    setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural)
+    lane = Lane(setup)
+    bits = burst()
+
+    zq = lane.search_zq()
+    vref_code, vref, low = lane.search_vref(zq)
+    strobe = lane.search_strobe(zq)
+    if setup.is_behavioural("dll_line"):
+        vctrl, lock = 0.4, None
+    else:
+        lock = dll_lock.lock(setup)
+        vctrl = lock["vctrl_end"]
+    move_delay, clock_offset = 100e-12, 30e-12
+    rd_phase = lane.choose_phase(strobe["flight"], strobe["strobe_delay"], move_delay, clock_offset)
+    codes = {"pu": zq["pu"][0], "pd": zq["pd"][0], "vref": vref_code, "rd_phase": rd_phase,
+             "move_delay": move_delay, "clock_offset": clock_offset, **strobe}
+
+    text, vectors = lane.deck(codes, vctrl)
+    setup.run("lane", text)
+    columns = bench_common.read_columns(setup.folder / "lane" / "lane.txt", vectors)
+
+    write = lane.write_figures(columns, bits)
+    _, stream = lane.read_stream(columns)
+    position = lane.read_position(codes, strobe["strobe_delay"])
+    if position < 0 or position + BURST_BITS > stream.size:
+        raise RuntimeError(f"the read burst would stand at bit {position} of a {stream.size}-bit stream")
+    received = stream[position:position + BURST_BITS]
+    read_errors = measure.compare_bits(bits, received)
+    energy = lane.energy(columns, write["write_edges"])
+
+    print(f"zq_pu_code = {zq['pu'][0]}", f"zq_pu_ohm = {zq['pu'][1]:.2f}", f"zq_pd_code = {zq['pd'][0]}",
+          f"zq_pd_ohm = {zq['pd'][1]:.2f}", f"vref_code = {vref_code}", f"vref_v = {vref:.4f}",
+          f"strobe_code = {strobe['strobe']}", f"strobe_shift = {strobe['shift']}",
+          f"strobe_delay_ps = {strobe['strobe_delay'] * 1e12:.1f}", f"strobe_dcd_ps = {strobe['strobe_dcd'] * 1e12:.1f}",
+          f"dqs_flight_ps = {strobe['flight'] * 1e12:.1f}",
+          f"rd_phase = {rd_phase}", f"vctrl_start_v = {vctrl:.4f}", sep="\n")
+    if lock is not None:
+        print(f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}")
+    print(f"write_errors = {write['write_errors']}", f"read_errors = {read_errors}",
+          f"bits_compared = {2 * BURST_BITS}", f"write_eye_mv = {write['write_eye_mv']:.1f}",
+          f"write_energy_pj = {sum(energy.values()) * 1e12:.4f}", sep="\n")
+    for name, value in energy.items():
+        print(f"energy_{name}_pj = {value * 1e12:.4f}")
+    print("read stream: " + "".join(map(str, stream)), file=sys.stderr)
+    print(f"read burst expected at stream bit {position}", file=sys.stderr)
+    for note in lane.notes:
+        print("note: " + note, file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,138 @@
+"""Measurements on simulated waveforms: bit compare, eye height, bit widths and energy."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform or its description can't give the figure asked for."""
+
+
+def prbs6(count, start=(1, 0, 0, 0, 0, 0)):
+    """PRBS6 (x^6 + x^5 + 1) bits, the first six being start."""
+    if len(start) != 6 or not any(start):
+        raise MeasureError("PRBS6 needs a non-zero start state of six bits")
+    bits = list(start)
+    while len(bits) < count:
+        bits.append(bits[-5] ^ bits[-6])
+    return np.array(bits[:count], dtype=int)
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be two vectors of the same length, two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a NaN or an infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level):
+    """Times at which value crosses level, by linear interpolation, with +1 for rising and -1 for falling."""
+    time, value = _checked(time, value)
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def sample(time, value, instants):
+    """Values at the given instants, by linear interpolation; every instant must lie inside the waveform."""
+    time, value = _checked(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, value)
+
+
+def compare_bits(sent, received):
+    """Number of bits that differ; the two streams must be equally long and hold only 0 and 1."""
+    sent = np.asarray(sent)
+    received = np.asarray(received)
+    if sent.shape != received.shape or sent.ndim != 1 or sent.size == 0:
+        raise MeasureError(f"{sent.size} bits sent against {received.size} received")
+    for stream in (sent, received):
+        if not np.all((stream == 0) | (stream == 1)):
+            raise MeasureError("a bit stream holds a value other than 0 or 1")
+    return int(np.count_nonzero(sent != received))
+
+
+def eye_height(time, value, first_bit, ui, bits, points=64):
+    """Vertical eye opening at the best sampling phase.
+
+    Bit k of bits is taken to occupy first_bit + k*ui onward. At each of points phases across one UI
+    the opening is the lowest one minus the highest zero; the best phase wins. Returns (height, phase).
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.any(bits == 1) or not np.any(bits == 0):
+        raise MeasureError("an eye needs both ones and zeros")
+    if ui <= 0 or points < 2:
+        raise MeasureError("ui must be positive and points two or more")
+    phases = np.arange(points) * ui / points
+    instants = first_bit + np.arange(bits.size)[:, None] * ui + phases[None, :]
+    values = sample(time, value, instants.ravel()).reshape(instants.shape)
+    opening = values[bits == 1].min(axis=0) - values[bits == 0].max(axis=0)
+    # a flat top gives many equal phases, so take the middle of the longest run within 1% of the best
+    near = opening >= opening.max() - 0.01 * abs(opening.max())
+    runs, start = [], None
+    for index, flag in enumerate(np.append(near, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start))
+            start = None
+    length, start = max(runs)
+    best = start + (length - 1) // 2
+    return float(opening[best]), float(phases[best])
+
+
+def run_widths(time, value, level, bits, ui, start, stop):
+    """Width error of every run of equal bits, in seconds.
+
+    The crossings of value through level between start and stop must match the transitions of bits
+    one for one; each run of n equal bits between two crossings should last n*ui. A crossing more or
+    less than the pattern has (a glitch, or a bit that never came) is an error of a whole run.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 3:
+        raise MeasureError("a width measurement needs three bits or more")
+    edges = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+    if edges.size < 2:
+        raise MeasureError("the pattern needs two transitions or more")
+    runs = np.diff(edges)
+    times, directions = crossings(time, value, level)
+    inside = (times > start) & (times < stop)
+    times, directions = times[inside], directions[inside]
+    expected = np.where(bits[edges] == 1, 1, -1)
+    if times.size != edges.size or np.any(directions != expected):
+        found = np.diff(times) if times.size > 1 else np.array([0.0])
+        worst = max(runs.max() * ui, np.abs(found).max()) if found.size else runs.max() * ui
+        return np.array([worst])
+    return np.diff(times) - runs * ui
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite value to pick the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def energy(time, volts, amps, start, stop):
+    """Energy delivered by a supply between start and stop: the integral of volts x amps.
+
+    amps is the current out of the supply's positive terminal into the circuit (ngspice reports the
+    current into a source's positive node, so pass its negative).
+    """
+    time, amps = _checked(time, amps)
+    volts = np.broadcast_to(np.asarray(volts, dtype=float), time.shape)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("the energy window must lie inside the simulated time")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    power = np.interp(grid, time, volts * amps)
+    return float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2)

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Serializer at 8 Gb/s behind a locked DLL: the width of every bit at the driver input and at the pad.
+
+The DLL first locks from preset on its block bench, then restarts at D = T - 40 ps and T + 40 ps as
+after a wake; each run reports the cycles the loop takes to settle within 4 ps.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import bench_common  # noqa: E402
+import dll_lock  # noqa: E402
+import measure  # noqa: E402
+
+UI = 125e-12
+SER = 1e-9
+START_BYTE = 6
+PATTERNS = {
+    "alternate": [0x55] * 4,
+    "isolated_one": [0x10, 0x04, 0x40, 0x01],
+    "isolated_zero": [0xEF, 0xFB, 0xBF, 0xFE],
+}
+
+
+def prbs_bytes(count):
+    bits = measure.prbs6(8 * count)
+    return [int("".join(str(bit) for bit in bits[8 * index:8 * index + 8][::-1]), 2) for index in range(count)]
+
+
+def wake_starts(lock):
+    """vctrl for D = T - 40 ps from the lock trajectory, and for T + 40 ps by the slope near lock."""
+    times, errors = lock["times"], lock["errors"]
+    columns = lock["columns"]
+    vctrl = np.interp(times, columns["time"], columns["v(vctrl)"])
+    approach = (errors > -100e-12) & (errors < -5e-12)
+    if np.count_nonzero(approach) < 3:
+        raise RuntimeError("the lock trajectory holds too few points near lock to place the wake starts")
+    slope = np.polyfit(vctrl[approach], errors[approach], 1)[0]
+    early = lock["vctrl_end"] + (-40e-12 - lock["error_end"]) / slope
+    late = lock["vctrl_end"] + (40e-12 - lock["error_end"]) / slope
+    return early, late, slope
+
+
+def body(setup, vctrl, data_bytes):
+    vdd = setup.vdd
+    phases = " ".join(f"ck{index}" for index in range(9))
+    ck = " ".join(f"ck{index}" for index in range(8))
+    lines = [f"{name} {name} 0 {{vdd}}" for name in ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")]
+    lines += ["iref vdd_core iref 20u", "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias", "rrx in_rx vdd_core 10k",
+              f"vser ser_src 0 pulse(0 {vdd} 0 20p 20p {SER / 2 - 20e-12:.4e} {SER:.4e})", "rser ser_src ser_clk 100",
+              f"xline ser_clk vctrl band in_dll {phases} vdd_dll 0 dll_line",
+              "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
+              "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp", "clate late 0 1f",
+              f"vrst rst_src 0 {bench_common.pwl([(0, 0), (1.2e-9, 0), (1.22e-9, vdd)])}", "rrst rst_src rst_n 100",
+              f".ic v(vctrl)={vctrl:.5f}"]
+    lines += bench_common.code_sources("band", ["band"], 0, vdd)
+    lines += bench_common.code_sources("hold", ["hold"], 0, vdd)
+    lines += bench_common.code_sources("preset", ["preset"], 0, vdd)
+
+    # bytes change 100 ps after ser_clk, as the gearbox launches them, and ck6 takes them
+    for bit in range(8):
+        points = [(0.0, 0.0)]
+        for index, byte in enumerate(data_bytes):
+            level = vdd if byte >> bit & 1 else 0
+            if level != points[-1][1]:
+                start = (START_BYTE + index) * SER + 100e-12
+                points += [(start, points[-1][1]), (start + 20e-12, level)]
+        lines += [f"vd{bit} d{bit}_src 0 {bench_common.pwl(points)}", f"rd{bit} d{bit}_src d{bit} 100"]
+    lines += [f"xserdq {' '.join(f'd{i}' for i in range(8))} {ck} dout vdd_ser 0 serializer",
+              f"xserdqs 0 0 0 0 0 0 0 0 {ck} doutdqs vdd_core 0 serializer",
+              "xmux0n ck0b ck0 0 0 nfet nfin=4", "xmux0p ck0b ck0 vdd_core vdd_core pfet nfin=4",
+              "xmux4n ck4b ck4 0 0 nfet nfin=4", "xmux4p ck4b ck4 vdd_core vdd_core pfet nfin=4"]
+
+    # driver into pad, channel and the DRAM's termination
+    lines += ["xdrv dout oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " + " ".join(f"pd{i}" for i in range(6)) +
+              " pad vddq_drv vdd_core 0 driver", "cpad pad 0 200f",
+              "xch agg1 pad agg2 far1 far far2 0 channel_dq",
+              "ragg1 agg1 vddq_term 50", "ragg2 agg2 vddq_term 50", "rfar1 far1 vddq_term 48", "rfar2 far2 vddq_term 48",
+              "xdram far odt_dram 0 0 vddq_term 0 dram_pin", f"vodtdram odt_dram 0 {vdd}"]
+    lines += bench_common.code_sources("oe", ["oe"], 1, vdd)
+    lines += bench_common.code_sources("odt", ["odt"], 0, vdd)
+    return lines
+
+
+def figures(setup, columns, data_bytes, codes):
+    """Worst width error at the driver input and at the pad for each pattern group."""
+    vdd = setup.vdd
+    bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
+    time = columns["time"]
+    first = (START_BYTE + 1) * SER + codes["clock_offset"]
+    results = {}
+    high = measure.sample(time, columns["v(pad)"], [first - 0.3 * SER])[0]
+    low = np.percentile(columns["v(pad)"][time > first], 2)
+    for node, level, delay in (("dout", vdd / 2, codes["dout_delay"]), ("pad", (high + low) / 2, codes["pad_delay"])):
+        errors = []
+        for name, (start_byte, stop_byte) in codes["groups"].items():
+            group = bits[8 * start_byte:8 * stop_byte]
+            start = first + 8 * start_byte * UI + delay - UI / 2
+            stop = first + 8 * stop_byte * UI + delay - UI / 2
+            widths = measure.run_widths(time, columns[f"v({node})"], level, group, UI, start, stop)
+            errors.append(measure.worst(widths))
+            results[f"{node}_{name}_ps"] = measure.worst(widths) * 1e12
+        results[f"{node}_worst_ps"] = measure.worst(errors) * 1e12
+    return results
+
+
+def edge_rates(time, value, high, low):
+    """Mean 20-80% rise and fall times over every full transition of value."""
+    span = high - low
+    rises, falls = [], []
+    lower, upper = low + 0.2 * span, low + 0.8 * span
+    t20, d20 = measure.crossings(time, value, lower)
+    t80, d80 = measure.crossings(time, value, upper)
+    for when, direction in zip(t20, d20):
+        later = t80[(t80 > when) & (t80 < when + 60e-12) & (d80 == direction)] if direction > 0 else []
+        if direction > 0 and len(later):
+            rises.append(later[0] - when)
+    for when, direction in zip(t80, d80):
+        later = t20[(t20 > when) & (t20 < when + 60e-12) & (d20 == direction)] if direction < 0 else []
+        if direction < 0 and len(later):
+            falls.append(later[0] - when)
+    if not rises or not falls:
+        raise measure.MeasureError("no full transition at the pad")
+    return float(np.mean(rises)), float(np.mean(falls))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--behavioural", default="")
+    arguments = parser.parse_args()
+    setup = bench_common.Setup(arguments.corner, arguments.dir or "run/serializer_bench",
+                               [b for b in arguments.behavioural.split(",") if b])
+
+    lock = dll_lock.lock(setup)
+    early, late, slope = wake_starts(lock)
+    wakes = {}
+    for name, start in (("early", early), ("late", late)):
+        wake = dll_lock.run(setup, f"dll_wake_{name}", 80e-9, preset_until=None, release=1e-9, vctrl_start=start)
+        wakes[name] = wake
+
+    data_bytes = PATTERNS["alternate"] + PATTERNS["isolated_one"] + PATTERNS["isolated_zero"] + prbs_bytes(8)
+    groups = {"alternate": (0, 4), "isolated_one": (4, 8), "isolated_zero": (8, 12), "prbs": (12, 20)}
+    lines = body(setup, lock["vctrl_end"], data_bytes + [0x00] * 2)
+    stop = (START_BYTE + len(data_bytes) + 3) * SER
+    vectors = ["v(dout)", "v(pad)", "v(ck0)", "v(ser_clk)"]
+    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run", *bench_common.wrdata("serializer.txt", vectors), ".endc"]
+    setup.run("serializer", "\n".join(lines))
+    columns = bench_common.read_columns(setup.folder / "serializer" / "serializer.txt", vectors)
+
+    time = columns["time"]
+    ck0, directions = measure.crossings(time, columns["v(ck0)"], setup.vdd / 2)
+    ser, ser_directions = measure.crossings(time, columns["v(ser_clk)"], setup.vdd / 2)
+    clock_offset = float(np.median(ck0[directions > 0][5:10] - ser[ser_directions > 0][5:10]))
+    first = (START_BYTE + 1) * SER + clock_offset
+    bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
+    dout_edges, _ = measure.crossings(time, columns["v(dout)"], setup.vdd / 2)
+    transitions = first + (np.nonzero(bits[1:] != bits[:-1])[0] + 1) * UI
+    dout_delay = float(np.median([dout_edges[np.argmin(np.abs(dout_edges - when - 30e-12))] - when for when in transitions]))
+    high = measure.sample(time, columns["v(pad)"], [first - 0.3 * SER])[0]
+    low = np.percentile(columns["v(pad)"][time > first], 2)
+    pad_edges, _ = measure.crossings(time, columns["v(pad)"], (high + low) / 2)
+    pad_delay = float(np.median([pad_edges[np.argmin(np.abs(pad_edges - when - dout_delay - 30e-12))] - when
+                                 for when in transitions]))
+    codes = {"clock_offset": clock_offset, "dout_delay": dout_delay, "pad_delay": pad_delay, "groups": groups}
+    results = figures(setup, columns, data_bytes, codes)
+    pad_window = time > first
+    rise, fall = edge_rates(time[pad_window], columns["v(pad)"][pad_window], high, low)
+
+    worst = max(abs(results["dout_worst_ps"]), abs(results["pad_worst_ps"]))
+    print(f"width_error_8g_pct = {worst / (UI * 1e12) * 100:.2f}")
+    for name, value in results.items():
+        print(f"width_{name} = {value:.2f}")
+    print(f"pad_rise_20_80_ps = {rise * 1e12:.2f}", f"pad_fall_20_80_ps = {fall * 1e12:.2f}", sep="\n")
+    print(f"dll_vctrl_lock_v = {lock['vctrl_end']:.4f}", f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}", sep="\n")
+    print(f"dll_settle_preset_cycles = {lock['settle'] if lock['settle'] is not None else 999}")
+    print(f"dll_gain_ps_per_mv = {slope * 1e9:.3f}")
+    for name, wake in wakes.items():
+        print(f"dll_wake_{name}_start_error_ps = {wake['errors'][0] * 1e12:.1f}")
+        print(f"dll_settle_wake_{name}_cycles = {wake['settle'] if wake['settle'] is not None else 999}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,160 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+
+UI = 125e-12
+
+
+def nrz(bits, ui=UI, low=0.35, high=0.70, edge=20e-12, step=1e-12, lead=200e-12):
+    """A piecewise-linear NRZ waveform; bit k starts at lead + k*ui."""
+    time = np.arange(0, lead + (len(bits) + 2) * ui, step)
+    corners_t, corners_v = [0.0], [high if bits[0] else low]
+    for k, bit in enumerate(bits):
+        level = high if bit else low
+        if level != corners_v[-1]:
+            start = lead + k * ui - edge / 2
+            corners_t += [start, start + edge]
+            corners_v += [corners_v[-1], level]
+    corners_t.append(time[-1])
+    corners_v.append(corners_v[-1])
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def test_prbs6_is_one_period_of_63():
+    bits = measure.prbs6(126)
+    assert list(bits[:6]) == [1, 0, 0, 0, 0, 0]
+    assert np.array_equal(bits[:63], bits[63:])
+    assert bits[:63].sum() == 32
+    assert not any(np.array_equal(bits[:63], np.roll(bits[:63], shift)) for shift in range(1, 63))
+
+
+def test_prbs6_refuses_zero_state():
+    with pytest.raises(measure.MeasureError):
+        measure.prbs6(10, start=(0,) * 6)
+
+
+def test_crossings_times_and_directions():
+    time = np.array([0, 1, 2, 3, 4.0])
+    value = np.array([0, 1, 1, 0, 0.0])
+    times, directions = measure.crossings(time, value, 0.5)
+    assert np.allclose(times, [0.5, 2.5])
+    assert list(directions) == [1, -1]
+
+
+def test_compare_bits_counts_and_refuses_bad_streams():
+    assert measure.compare_bits([1, 0, 1, 1], [1, 1, 1, 0]) == 2
+    assert measure.compare_bits([0, 1], [0, 1]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.compare_bits([1, 0, 1], [1, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.compare_bits([1, 0, 2], [1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.compare_bits([], [])
+
+
+def test_slip_by_one_bit_fails_the_compare():
+    bits = measure.prbs6(64)
+    assert measure.compare_bits(bits, np.roll(bits, 1)) > 20
+
+
+def test_eye_height_of_a_clean_nrz_is_its_swing():
+    bits = measure.prbs6(63)
+    time, value = nrz(bits)
+    height, phase = measure.eye_height(time, value, 200e-12, UI, bits)
+    assert height == pytest.approx(0.35, abs=0.005)
+    assert 0.15 * UI < phase < 0.85 * UI
+
+
+def test_eye_height_sees_a_low_one_and_a_high_zero():
+    bits = measure.prbs6(63)
+    time, value = nrz(bits)
+    ones = np.nonzero(bits == 1)[0]
+    zeros = np.nonzero(bits == 0)[0]
+    hurt = value.copy()
+    one = (time > 200e-12 + ones[5] * UI) & (time < 200e-12 + (ones[5] + 1) * UI)
+    zero = (time > 200e-12 + zeros[7] * UI) & (time < 200e-12 + (zeros[7] + 1) * UI)
+    hurt[one] -= 0.10
+    hurt[zero] += 0.05
+    height, _ = measure.eye_height(time, hurt, 200e-12, UI, bits)
+    assert height == pytest.approx(0.35 - 0.15, abs=0.005)
+
+
+def test_eye_height_with_the_wrong_bit_alignment_is_closed():
+    bits = measure.prbs6(63)
+    time, value = nrz(bits)
+    height, _ = measure.eye_height(time, value, 200e-12 + UI, UI, bits)
+    assert height < 0
+
+
+def test_eye_height_refuses_missing_input():
+    time, value = nrz([1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time, value, 200e-12, UI, [1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time[:1], value[:1], 200e-12, UI, [1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time, value, 200e-12, UI, measure.prbs6(63))
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time, garbled, 200e-12, UI, [1, 0, 1])
+
+
+def test_run_widths_of_an_ideal_pattern_are_exact():
+    bits = [0, 1, 0, 1, 1, 0, 0, 0, 1, 0]
+    time, value = nrz(bits)
+    errors = measure.run_widths(time, value, 0.525, bits, UI, 100e-12, 200e-12 + len(bits) * UI)
+    assert np.allclose(errors, 0, atol=0.1e-12)
+    assert len(errors) == 5
+
+
+def test_run_widths_catch_a_short_zero_and_a_long_one():
+    bits = [1, 0, 1, 1, 0, 1]
+    time, value = nrz(bits)
+    shifted = np.interp(time, time + np.where(time > 200e-12 + 1.5 * UI, 10e-12, 0), value)
+    errors = measure.run_widths(time, shifted, 0.525, bits, UI, 100e-12, 200e-12 + len(bits) * UI)
+    assert errors[0] == pytest.approx(10e-12, abs=0.5e-12)
+    assert measure.worst(errors) == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_run_widths_count_a_glitch_as_a_whole_run():
+    bits = [0, 1, 1, 0, 1, 0]
+    time, value = nrz(bits)
+    notch = (time > 200e-12 + 2 * UI - 4e-12) & (time < 200e-12 + 2 * UI + 4e-12)
+    value = value.copy()
+    value[notch] = 0.35
+    errors = measure.run_widths(time, value, 0.525, bits, UI, 100e-12, 200e-12 + len(bits) * UI)
+    assert abs(measure.worst(errors)) >= UI
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert measure.worst([3e-12, -7e-12]) == -7e-12
+    assert measure.worst([-7e-12, 3e-12]) == -7e-12
+    assert measure.worst([-2.0, 5.0]) == 5.0
+    assert measure.worst([5.0, -2.0]) == 5.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, np.nan])
+
+
+def test_energy_of_a_constant_and_a_pulse():
+    time = np.linspace(0, 10e-9, 1001)
+    amps = np.where((time > 2e-9) & (time < 4e-9), 1e-3, 0.0)
+    assert measure.energy(time, 0.7, np.full_like(time, 2e-3), 0, 10e-9) == pytest.approx(14e-12, rel=1e-6)
+    assert measure.energy(time, 0.7, amps, 1e-9, 5e-9) == pytest.approx(1.4e-12, rel=0.02)
+    assert measure.energy(time, 0.7, amps, 5e-9, 9e-9) == pytest.approx(0, abs=1e-18)
+
+
+def test_energy_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.energy(time, 0.7, np.ones_like(time), 0, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.energy(time, 0.7, np.ones_like(time), 0.5e-9, 0.2e-9)
