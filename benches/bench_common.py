@@ -1,7 +1,6 @@
 """Deck assembly and runs shared by the command benches (lane, serializer, DLL lock)."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,6 @@ import run_deck
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "dll_line", "dll_pd", "dll_cp", "serializer", "driver", "slicer", "vref_ladder",
           "dqs_receiver", "dqs_delay", "deserializer", "gearbox"]
-KIT_CELLS = ROOT / "build" / "kit" / "asap7sc7p5t_28_L_n.sp"
 GEARBOX = ROOT / "build" / "gearbox" / "gearbox.sp"
 
 
@@ -23,7 +21,7 @@ class Setup:
     swap chosen blocks for their bring-up views in benches/behavioural.
     """
 
-    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None):
+    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None):
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -44,6 +42,7 @@ class Setup:
             self.behavioural = set(behavioural)
             self.netlist = self._design_netlist()
             self.signoff = False
+        self.klu = not self.behavioural if klu is None else klu
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def _design_netlist(self):
@@ -53,7 +52,6 @@ class Setup:
                 path = ROOT / "benches" / "behavioural" / f"{block}.sp"
             elif block == "gearbox":
                 path = GEARBOX
-                lines.append(f'.include "{KIT_CELLS}"')
             else:
                 path = ROOT / "circuits" / f"{block}.sp"
             if not path.exists():
@@ -67,7 +65,9 @@ class Setup:
     def run(self, name, body, timeout=7200):
         """Run header, cells and body as one deck in a folder of its own; return the log text."""
         models = "".join(f'.include "{ROOT / "channel" / name}"\n' for name in ("channel.sp", "dram.sp"))
-        text = "\n".join([f"* {name} at {self.corner}", self.header, self.netlist, models, body, ".end", ""])
+        # klu halves the time of the larger decks, but fails to converge with the bring-up views' event-driven parts
+        solver = ".options klu" if self.klu else ""
+        text = "\n".join([f"* {name} at {self.corner}", self.header, solver, self.netlist, models, body, ".end", ""])
         return run_deck.run(text, self.folder / name, name, timeout=timeout)
 
 
@@ -135,12 +135,3 @@ def measured(log, names):
     if missing:
         raise RuntimeError(f"the run printed no {', '.join(missing)}")
     return {name: values[name] for name in names}
-
-
-def kit_cells_text():
-    """The kit's lvt cells with their devices renamed to start with N, which ngspice's OSDI loader needs."""
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
-    text = source.read_text(errors="replace")
-    text = re.sub(r"(?im)^m(\S+)", r"NM\1", text)
-    # the OSDI model takes nfin, not a width
-    return re.sub(r"(?im)^(NM\S+ .*?) W=\S+", r"\1", text)

@@ -1,4 +1,4 @@
-"""The DLL's block bench: bias, line, phase detector and charge pump, loaded by the serializers.
+"""The DLL's block bench: bias, line, phase detector and charge pump, loaded by the serializers' input stages.
 
 lock() starts from preset and returns the settled vctrl, which the lane and serializer benches
 start from. settle() starts the loop at a chosen vctrl, as after a wake, and tracks the phase error.
@@ -13,6 +13,22 @@ PERIOD = 1e-9
 PHASES = [f"ck{index}" for index in range(9)]
 
 
+def phase_loads(copies):
+    """Each phase feeds the input inverter (3+3 fins) of a serializer for each copy named, and ck0
+    and ck4 also feed the deserializer's clock select (a 2+2 gate)."""
+    lines = []
+    for index in range(8):
+        for copy in copies:
+            lines += [f"xload{copy}{index}n load{copy}{index} ck{index} 0 0 nfet nfin=3",
+                      f"xload{copy}{index}p load{copy}{index} ck{index} vdd_core vdd_core pfet nfin=3",
+                      f"cload{copy}{index} load{copy}{index} 0 0.5f"]
+    for index in (0, 4):
+        lines += [f"xmux{index}n mux{index} ck{index} 0 0 nfet nfin=2",
+                  f"xmux{index}p mux{index} ck{index} vdd_core vdd_core pfet nfin=2",
+                  f"cmux{index} mux{index} 0 0.5f"]
+    return lines
+
+
 def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll"):
     vdd = setup.vdd
     lines = [
@@ -20,7 +36,7 @@ def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll
         "vdd_core vdd_core 0 {vdd}",
         "iref vdd_core iref 20u",
         "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
-        "rrx in_rx vdd_core 10k",
+        "xrxload in_rx in_rx 0 0 nfet nfin=2",
         f"vser ser_src 0 pulse(0 {vdd} 0.2n 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.4e})",
         "rser ser_src ser_clk 100",
         "xline ser_clk vctrl band in_dll " + " ".join(PHASES) + " vdd_dll 0 dll_line",
@@ -35,20 +51,13 @@ def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll
         "rpreset preset_src preset 100",
         f"vrst rst_src 0 {bench_common.pwl([(0, 0), (release, 0), (release + 20e-12, vdd)])}",
         "rrst rst_src rst_n 100",
-        "* serializer loads, DQ and DQS",
-        "xserdq 0 0 0 0 0 0 0 0 " + " ".join(PHASES[:8]) + " doutdq vdd_core 0 serializer",
-        "xserdqs 0 0 0 0 0 0 0 0 " + " ".join(PHASES[:8]) + " doutdqs vdd_core 0 serializer",
-        "* deserializer clock mux inputs",
-        "xmux0n ck0b ck0 0 0 nfet nfin=4",
-        "xmux0p ck0b ck0 vdd_core vdd_core pfet nfin=4",
-        "xmux4n ck4b ck4 0 0 nfet nfin=4",
-        "xmux4p ck4b ck4 vdd_core vdd_core pfet nfin=4",
         "clate late 0 1f",
     ]
+    lines += phase_loads(("dq", "dqs"))
     if vctrl_start is not None:
         lines.append(f".ic v(vctrl)={vctrl_start:.5f}")
     vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)", "i(vdd_dll)"]
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 1p", ".control", "run",
               *bench_common.wrdata(save + ".txt", vectors), ".endc"]
     return "\n".join(lines), vectors
 

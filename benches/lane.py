@@ -6,6 +6,7 @@ swapped for their bring-up views: python3 benches/lane.py --corner tt --behaviou
 """
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -24,14 +25,14 @@ BURST_BITS = 64
 LAUNCH = 50e-12
 
 # write timeline, in word_clk periods and ser_clk edges
-FIRST_WORD = 3
+FIRST_WORD = 2
 # ser_clk edges from the word_clk edge that launches a word to the ck0 edge that starts its bit 0
-TX_LATENCY = 3
+TX_LATENCY = 1
 # the read: DQS parked low, rd_en, two preamble cycles, the burst, then the strobe stops
-READ_PARK = 21.0e-9
-READ_ENABLE = 22.0e-9
-READ_PREAMBLE = 22.3e-9
-STOP = 38e-9
+READ_PARK = 14.0e-9
+READ_ENABLE = 15.0e-9
+READ_PREAMBLE = 15.3e-9
+STOP = 30e-9
 
 AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
 DQS_BLOCK = ["xdqsrx", "xdqsdelay"]
@@ -104,34 +105,34 @@ class Lane:
 
         The DRAM drives a short toggling strobe into the channel, the slice terminates it at its pull-up
         code, and the receiver, delay line and both slicers' clocks follow as in the lane. The pad delay
-        is taken at the receiver's own 75% threshold. Each code has a whole copy of the path, so that
-        one transient serves them all (ngspice fails on a second run of a deck with T lines).
+        is taken at the receiver's own 75% threshold. Each code has a copy of the strobe path on the
+        one pad, so that one transient serves them all (ngspice fails on a second run of a deck with
+        T lines).
         """
         vdd = self.vdd
         period = 2 * UI
         strobe = bench_common.bits_pwl([1, 0] * 6 + [0], 0.5e-9, period / 2, 50e-12, 0, vdd, before=0)
-        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "iref vdd iref 20u",
-                 "xbias iref ip_cp in_cp in_rx in_dll vdd 0 bias",
-                 "rcp ip_cp vdd 10k", "rcn in_cp 0 10k", "rdll in_dll 0 10k",
+        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}",
                  f"vdata dram_data 0 {bench_common.pwl(strobe)}", f"vdrv dram_drv 0 {vdd}", f"vodt odt 0 {vdd}",
                  "xladder 0 0 0 0 0 0 vref vref75 vhalf vddq 0 vref_ladder"]
         lines += [f"vpu{i} pu{i} 0 {vdd if zq['pu'][0] >> i & 1 else 0}" for i in range(6)]
+        lines += ["xdram far 0 dram_drv dram_data vddq 0 dram_pin", "xch dqs far 0 channel_dqs", "cdqs dqs 0 200f",
+                  "xdrv 0 0 odt " + " ".join(f"pu{i}" for i in range(6)) + " 0 0 0 0 0 0 dqs vddq vdd 0 driver"]
+        # each code has a receiver, delay line and slicer pair of its own on the one pad; a receiver's
+        # input is a few hundredths of the pad's 200 fF
         for code in codes:
             bits = " ".join("vdd" if code >> i & 1 else "0" for i in range(6))
-            lines += [f"xdram{code} far{code} 0 dram_drv dram_data vddq 0 dram_pin",
-                      f"xch{code} dqs{code} far{code} 0 channel_dqs", f"cdqs{code} dqs{code} 0 200f",
-                      f"xdrv{code} 0 0 odt " + " ".join(f"pu{i}" for i in range(6)) + f" 0 0 0 0 0 0 dqs{code} vddq vdd 0 driver",
-                      f"xdqsrx{code} dqs{code} vref75 in_rx{code} strobe{code} vdd 0 dqs_receiver",
+            lines += [f"xdqsrx{code} dqs vref75 in_rx{code} strobe{code} vdd 0 dqs_receiver",
                       f"irx{code} vdd in_rx{code} 20u",
                       f"xdqsdelay{code} strobe{code} {bits} dqsd{code} dqsdb{code} vdd 0 dqs_delay",
                       f"xse{code} dqsd{code} vref75 vref se{code} seb{code} vdd 0 slicer",
                       f"xso{code} dqsdb{code} vref75 vref so{code} sob{code} vdd 0 slicer"]
-        first = codes[0]
-        lines += [".tran 1p 4.5n 0 1p", ".control", "run",
-                  f"meas tran flight trig v(dram_data) val={vdd / 2:.4f} rise=last targ v(dqs{first}) val={0.75 * vdd:.4f} rise=last"]
+        saved = ["v(dram_data)", "v(dqs)"] + [f"v({node}{code})" for code in codes for node in ("dqsd", "dqsdb")]
+        lines += [".save " + " ".join(saved), ".tran 1p 4.5n 0 1p", ".control", "run",
+                  f"meas tran flight trig v(dram_data) val={vdd / 2:.4f} rise=last targ v(dqs) val={0.75 * vdd:.4f} rise=last"]
         for code in codes:
-            lines += [f"meas tran rise{code} trig v(dqs{code}) val={0.75 * vdd:.4f} rise=last targ v(dqsd{code}) val={vdd / 2:.4f} rise=last",
-                      f"meas tran fall{code} trig v(dqs{code}) val={0.75 * vdd:.4f} fall=last targ v(dqsdb{code}) val={vdd / 2:.4f} rise=last"]
+            lines += [f"meas tran rise{code} trig v(dqs) val={0.75 * vdd:.4f} rise=last targ v(dqsd{code}) val={vdd / 2:.4f} rise=last",
+                      f"meas tran fall{code} trig v(dqs) val={0.75 * vdd:.4f} fall=last targ v(dqsdb{code}) val={vdd / 2:.4f} rise=last"]
         lines += [".endc"]
         log = self.setup.run("strobe_delay", "\n".join(lines))
         values = bench_common.measured(log, ["flight"] + [f"{edge}{code}" for code in codes for edge in ("rise", "fall")])
@@ -139,7 +140,7 @@ class Lane:
 
     def search_strobe(self, zq):
         """Delay code that puts the slicers' clocks half a UI (plus whole UIs) after the strobe edges at the pad."""
-        coarse = sorted(set(range(0, 64, 9)) | {63})
+        coarse = [0, 16, 32, 48, 63]
         flight, table = self.strobe_delays(coarse, zq)
         delays = np.array([np.mean(table[code]) for code in coarse])
         if np.any(np.diff(delays) <= 0):
@@ -191,7 +192,7 @@ class Lane:
         # write timing at the driver inputs
         first_bit = (2 * FIRST_WORD + TX_LATENCY) * SER
         self.first_bit_driver = first_bit
-        drive_on, drive_off = first_bit - 1.5 * SER, first_bit + 8 * SER + 1.0 * SER
+        drive_on, drive_off = first_bit - 1.5 * SER, first_bit + 8.5 * SER
         self.turnaround = drive_off
 
         # blocks: DLL
@@ -233,7 +234,7 @@ class Lane:
         # channel and the DRAM
         lines += ["xchdq near_a1 dq_pad near_a2 far_a1 dq_far far_a2 0 channel_dq",
                   "xchdqs dqs_pad dqs_far 0 channel_dqs"]
-        dram_odt = [(0, vdd), (drive_off + 0.5e-9, vdd), (drive_off + 0.52e-9, 0)]
+        dram_odt = [(0, vdd), (READ_PARK - 0.1e-9, vdd), (READ_PARK - 0.08e-9, 0)]
         lines += [f"vdramodt dram_odt 0 {bench_common.pwl(dram_odt)}"]
         read_dq, read_dqs, drive = self.read_waveforms(bits)
         lines += [f"vdramdrv dram_drv 0 {bench_common.pwl(drive)}",
@@ -271,7 +272,8 @@ class Lane:
         vectors += [f"v(rx_word{i})" for i in range(16)]
         vectors += ["v(dqsd)", "v(se)", "v(so)", "v(ck0)", "v(ck4)"] + [f"v(q{i})" for i in range(8)]
         vectors += [f"i({name})" for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term")]
-        lines += [f".tran 1p {STOP:.4e} 0 1p", ".control", "run", *bench_common.wrdata("lane.txt", vectors), ".endc"]
+        lines += [".save " + " ".join(vectors), f".tran 1p {STOP:.4e} 0 1p", ".control", "run",
+                  *bench_common.wrdata("lane.txt", vectors), ".endc"]
         return "\n".join(lines), vectors
 
     def read_waveforms(self, bits):
@@ -358,12 +360,43 @@ class Lane:
         return parts
 
 
+def plot_eyes(columns, write, folder, corner, vdd):
+    """Write eye at the DRAM pad and read eye at the slice's pad, folded on two UIs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = columns["time"]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    edges = write["write_edges"]
+    for axis, node, start, title in ((axes[0], "v(dq_far)", edges[0], "write, DRAM pad"),
+                                     (axes[1], "v(dq_pad)", None, "read, slice pad")):
+        if start is None:
+            crossings, directions = measure.crossings(time, columns["v(dqs_pad)"], 0.75 * vdd)
+            later = crossings[crossings > READ_PREAMBLE + 0.3e-9]
+            start = later[4]
+        for bit in range(BURST_BITS - 1):
+            window = (time >= start + (bit - 0.5) * UI) & (time <= start + (bit + 1.5) * UI)
+            axis.plot((time[window] - start - bit * UI) * 1e12, columns[node][window], color="tab:blue", lw=0.4, alpha=0.5)
+        axis.set_title(f"{title}, {corner}")
+        axis.set_xlabel("time in UI window (ps)")
+        axis.set_xlim(-0.5 * UI * 1e12, 1.5 * UI * 1e12)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("volts")
+    axes[0].axhline(write["dram_vref_v"], color="tab:red", lw=0.8)
+    figure.tight_layout()
+    path = Path(folder) / f"lane_eyes_{corner}.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": "benches/lane.py (make lane)"})
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--behavioural", default="", help="blocks to take as bring-up views, comma-separated, or all")
-    parser.add_argument("--plots", default=None, help="folder for the eye plots")
+    parser.add_argument("--plots", default=os.environ.get("LANE_PLOTS"), help="folder for the eye plots")
     arguments = parser.parse_args()
     behavioural = bench_common.BLOCKS if arguments.behavioural == "all" else [b for b in arguments.behavioural.split(",") if b]
     setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural)
@@ -378,7 +411,8 @@ def main():
     else:
         lock = dll_lock.lock(setup)
         vctrl = lock["vctrl_end"]
-    move_delay, clock_offset = 100e-12, 30e-12
+    # strobe edge to holding register (the deserializer bench: 182 ps at tt, 246 at ss, 144 at ff)
+    move_delay, clock_offset = 180e-12, 30e-12
     rd_phase = lane.choose_phase(strobe["flight"], strobe["strobe_delay"], move_delay, clock_offset)
     codes = {"pu": zq["pu"][0], "pd": zq["pd"][0], "vref": vref_code, "rd_phase": rd_phase,
              "move_delay": move_delay, "clock_offset": clock_offset, **strobe}
@@ -411,6 +445,8 @@ def main():
         print(f"energy_{name}_pj = {value * 1e12:.4f}")
     print("read stream: " + "".join(map(str, stream)), file=sys.stderr)
     print(f"read burst expected at stream bit {position}", file=sys.stderr)
+    if arguments.plots:
+        plot_eyes(columns, write, arguments.plots, setup.corner, setup.vdd)
     for note in lane.notes:
         print("note: " + note, file=sys.stderr)
 

@@ -81,7 +81,9 @@ def main():
     deck = Path(arguments.deck).resolve()
     lines = deck.read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    text = "\n".join([lines[0], header(arguments.corner, overrides), body, ".end", ""])
+    # the last .param wins in ngspice, so overrides follow the deck's own defaults
+    after = "".join(f".param {key}={value}\n" for key, value in overrides.items())
+    text = "\n".join([lines[0], header(arguments.corner, overrides), body, after, ".end", ""])
     # relative includes count from the deck's own folder
     text = re.sub(r'(?im)^(\.include\s+)"?(?!/)([^"\s]+)"?', lambda m: f'{m[1]}"{deck.parent / m[2]}"', text)
     try:

@@ -51,7 +51,7 @@ def body(setup, vctrl, data_bytes):
     phases = " ".join(f"ck{index}" for index in range(9))
     ck = " ".join(f"ck{index}" for index in range(8))
     lines = [f"{name} {name} 0 {{vdd}}" for name in ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")]
-    lines += ["iref vdd_core iref 20u", "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias", "rrx in_rx vdd_core 10k",
+    lines += ["iref vdd_core iref 20u", "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias", "xrxload in_rx in_rx 0 0 nfet nfin=2",
               f"vser ser_src 0 pulse(0 {vdd} 0 20p 20p {SER / 2 - 20e-12:.4e} {SER:.4e})", "rser ser_src ser_clk 100",
               f"xline ser_clk vctrl band in_dll {phases} vdd_dll 0 dll_line",
               "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
@@ -72,9 +72,7 @@ def body(setup, vctrl, data_bytes):
                 points += [(start, points[-1][1]), (start + 20e-12, level)]
         lines += [f"vd{bit} d{bit}_src 0 {bench_common.pwl(points)}", f"rd{bit} d{bit}_src d{bit} 100"]
     lines += [f"xserdq {' '.join(f'd{i}' for i in range(8))} {ck} dout vdd_ser 0 serializer",
-              f"xserdqs 0 0 0 0 0 0 0 0 {ck} doutdqs vdd_core 0 serializer",
-              "xmux0n ck0b ck0 0 0 nfet nfin=4", "xmux0p ck0b ck0 vdd_core vdd_core pfet nfin=4",
-              "xmux4n ck4b ck4 0 0 nfet nfin=4", "xmux4p ck4b ck4 vdd_core vdd_core pfet nfin=4"]
+              *dll_lock.phase_loads(("dqs",))]
 
     # driver into pad, channel and the DRAM's termination
     lines += ["xdrv dout oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " + " ".join(f"pd{i}" for i in range(6)) +
@@ -150,7 +148,7 @@ def main():
     lines = body(setup, lock["vctrl_end"], data_bytes + [0x00] * 2)
     stop = (START_BYTE + len(data_bytes) + 3) * SER
     vectors = ["v(dout)", "v(pad)", "v(ck0)", "v(ser_clk)"]
-    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "run", *bench_common.wrdata("serializer.txt", vectors), ".endc"]
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 1p", ".control", "run", *bench_common.wrdata("serializer.txt", vectors), ".endc"]
     setup.run("serializer", "\n".join(lines))
     columns = bench_common.read_columns(setup.folder / "serializer" / "serializer.txt", vectors)
 

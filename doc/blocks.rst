@@ -41,14 +41,17 @@ Ports
    * - dll_line
      - ``ck_in vctrl band in_dll ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd vss``
      - Eight current-starved stages; a higher ``vctrl`` gives less delay, and ``vctrl = vdd``
-       is the minimum-delay end. The floor current from ``in_dll`` bounds the maximum delay. ``band = 1`` adds the switched load of the 500 MHz band.
+       is the minimum-delay end. The floor current from ``in_dll`` bounds the maximum delay.
+       ``band = 1`` adds the switched load of the 500 MHz band.
        Each ``ck<i>`` is a buffered phase of the same polarity as ``ck_in``, rising
        ``i x D / 8`` after ``ck0``, where D is the line delay; ``ck8`` is the feedback phase.
    * - dll_pd
      - ``ck0 ck4 ck8 rst_n up dn late vdd vss``
      - Phase-frequency detector on ``ck0`` (reference) and ``ck8`` (feedback). While ``rst_n``
-       is low it is disarmed and ``up`` and ``dn`` stay low. It arms on the first rising edge
-       of ``ck4`` after ``rst_n`` rises. ``up`` (raise ``vctrl``) pulses when ``ck8`` lags
+       is low it is disarmed and ``up`` and ``dn`` stay low, so the charge pump holds. It arms
+       on the rising edge of ``ck4`` that follows the first falling edge of ``ck4`` after
+       ``rst_n`` rises, so that the arming flop has half a period to settle; any rising edge of
+       ``ck4`` pairs the right edges. ``up`` (raise ``vctrl``) pulses when ``ck8`` lags
        ``ck0``, ``dn`` when it leads. ``late`` is ``ck8``, delayed by about 10 ps, sampled on
        the rising edge of ``ck0``.
    * - dll_cp
@@ -97,8 +100,10 @@ Ports
        The local byte register samples it on ``ck0`` (``rd_phase = 0``) or ``ck4``
        (``rd_phase = 1``). ``q0`` is the first bit of the byte on the line.
    * - gearbox (RTL)
-     - ``ser_clk word_clk rst_n tx_word[15:0] dqs_en rx_byte[7:0] tx_byte[7:0] dqs_byte[7:0] rx_word[15:0]``
-     - On writes, splits each word into two bytes, low byte first, for the DQ serializer, and
-       sends ``8'h55`` (a 1 on bit 0) to the DQS serializer while ``dqs_en`` is high and
-       ``8'h00`` otherwise. On reads, joins two bytes of ``rx_byte`` into ``rx_word``, the
-       first byte low.
+     - ``ser_clk word_clk rst_n dqs_en tx_word[15:0] rx_byte[7:0] tx_byte[7:0] dqs_byte[7:0] rx_word[15:0]``
+     - On writes, word_clk selects the byte with no register: the low byte of tx_word while it is
+       high and the high byte while it is low, so the serializer's ck6 register takes the low byte
+       first. dqs_byte is ``8'h55`` (a 1 on bit 0) while dqs_en is high and ``8'h00`` otherwise.
+       On reads, a register on the falling edge of word_clk takes the first byte of each pair, and
+       rx_word takes both on the rising edge, the first byte low. The SPICE view's ports come in
+       this order, bit by bit, with ``vdd vss`` last; ser_clk is a port but unused.

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Driver benches at one or more corners: impedance against code, then the pad transient and
+the pad admittance at the codes nearest 50 ohm."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+import run_deck  # noqa: E402
+
+ROOT = HERE.parent.parent
+
+
+def simulate(deck, corner, folder, overrides=None):
+    lines = (HERE / deck).read_text().split("\n")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    body = body.replace(".include ../../circuits/", f".include {ROOT}/circuits/")
+    # ngspice keeps the last .param of a name, so the deck's own default must go
+    for name in overrides or {}:
+        body = re.sub(rf"(?im)^(\.param\b.*?)\s+{name}=\S+", r"\1", body)
+        body = re.sub(r"(?im)^\.param\s*$\n?", "", body)
+    text = "\n".join([lines[0], run_deck.header(corner, overrides), body, ".end", ""])
+    return run_deck.measures(run_deck.run(text, folder, Path(deck).stem))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("--dir", default=str(ROOT / "run" / "driver"))
+    arguments = parser.parse_args()
+    for corner in arguments.corners:
+        folder = Path(arguments.dir) / corner
+        figures = simulate("driver_dc.sp", corner, folder)
+        codes = {"code_pu": int(figures["code_pu"]), "code_pd": int(figures["code_pd"])}
+        figures.update(simulate("driver_tran.sp", corner, folder, codes))
+        figures.update(simulate("driver_ac.sp", corner, folder, codes))
+        for name, value in figures.items():
+            print(f"{corner} {name} = {value:.6g}")
+        sys.stdout.flush()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,208 @@
+Design notes
+============
+
+Each note records a design failure met while the slice was built, with its cause and the fix.
+
+Lane and benches
+----------------
+
+Strobe delay read off the wrong edge
+   The first strobe-path measurement used a free-running 4 GHz strobe and counted edges from the
+   start of the run. Once the delay passed one strobe period, the edge counted belonged to the
+   strobe edge before, and the delay read short or failed. The bench now sends a short burst of
+   strobe edges and measures from the last strobe edge to the last delayed edge.
+
+rd_en released before the parked strobe arrived
+   rd_en was timed from the moment the DRAM parks DQS, but the parked edge reaches the slice
+   0.54 ns later through the channel, so the odd ring counted it and every read byte was off by a
+   bit. rd_en now rises 1 ns after the DRAM parks DQS, and the strobe's flight time is measured
+   with the delay table and used in the read timing.
+
+ngspice crash on a second run
+   A control block that altered the delay code and ran the transient again crashed ngspice
+   (malloc) once the deck held the channel's T lines. The strobe bench now places one copy of the
+   path for each code in a single transient.
+
+DLL lock bench out of memory
+   The lock bench kept every node of a 150 ns transient at 1 ps steps, grew past 1.5 GB and ran
+   for tens of minutes. Every bench deck now saves only the vectors that it reads.
+
+Bring-up delay line not monotonic
+   The bring-up view of dqs_delay first used an RC whose time constant exceeded the strobe's half
+   period, so the node never settled and the delay hardly grew with code. It now uses six
+   slew-limited ramps, each of which settles within half a period.
+
+Channel
+-------
+
+Skin and dielectric fits
+   Branch corners starting at 20 MHz gave 45% error at the low band edge. Six corners spread over
+   5 MHz to 60 GHz bring it to 2.5%, and the generator refuses a fit worse than 5%.
+
+Return loss of a section
+   With the whole T segment ahead of the lumped part, S11 at 4 GHz was -15 dB. Splitting the T
+   segment into two halves around the lumped loss and coupling gives -18.6 dB.
+
+Loss target
+   A 60 mm microstrip needed an implausible skin coefficient to reach 6 dB at 4 GHz, so the line
+   is 75 mm long.
+
+ngspice batch decks
+   Without ``quit`` at the end of a control block, ngspice ran the analyses again and reported
+   aborted simulations. The channel's decks end their control blocks with ``quit``.
+
+Gearbox
+-------
+
+Flop count
+   The first gearbox registered both directions on ser_clk: 43 flops and 1736 transistors, about
+   290 CPU seconds for 1.3 ns. The write path is now a byte select on word_clk with no register,
+   and the read registers run on word_clk, leaving 24 flops.
+
+Buffers inserted by synthesis
+   Yosys left BUFx2 cells on tie cells that drive ports and on every rx_word bit after flop mapping.
+   ``opt_clean -purge`` between hilomap and insbuf, and ``opt -purge`` after dfflibmap, remove them.
+   rx_word is stored as its complement so that each flop's QN pin drives its port directly.
+
+Simulation cost of the extracted cells
+   The kit's extracted cell view took about 56 CPU seconds per simulated nanosecond, most of the
+   lane's budget. The gearbox's netlist now carries the kit's schematic (CDL) cells with every
+   transistor under the project's junction rule and a wire load on each inner net, and all lane
+   decks use the KLU solver.
+
+Slicer
+------
+
+Latch input load
+   A NAND SR latch wired straight to the StrongARM's outputs loaded them by an amount that
+   depended on its state, so each decision leaned towards the previous one by more than 5 mV.
+   Inverters now separate the two, and the latch is NOR-based.
+
+Unequal bench sources
+   Inputs with unequal source impedance took the clock's kickback unequally, so 1 mV seemed not to
+   resolve. Both inputs now have 50 ohm and 200 fF.
+
+Charge pump
+-----------
+
+Floating source node
+   With plain switches at the mirrors' sources, the source node drained into vctrl for the whole
+   period after each pulse, adding about half again to an up pulse's charge and about 12 ps of
+   static phase offset. The output cascode is now the switch, so its source stays at the rail
+   between pulses.
+
+Reverse path through a clamp
+   A clamp of the mid node to the bias line opened a DC path of up to 200 nA from vctrl, through
+   the output device conducting in reverse, into the bias pins. The clamp was removed.
+
+Leakage in hold
+   With the cascode gate at the rail and one off enable device, hold leaked 40 nA at ff_hot
+   (20 mV per us), because lvt off current is 2 to 4 nA a fin and a stack gains only about a
+   factor of 2. In hold the cascode's source is now parked at the opposite rail and the preset
+   stack's middle node at vss, which reverse-biases the device on vctrl: 0.13 mV per us at
+   0.5 V, ff_hot.
+
+Unequal pulse charge
+   The up turn-off had one more logic stage than the down, so a 50 ps up pulse carried 9% (tt)
+   to 23% (ss) more charge than a down pulse. Resizing the up path's inverter and turn-off device
+   matched them within 2 ps.
+
+Preset too slow
+   A preset stack of two 16-fin devices did not reach 98% of vdd within 7 ns at ss; it is two
+   48-fin devices.
+
+Driver
+------
+
+Code sweep did not converge
+   A ``.dc`` sweep of the code bits fell back on gmin stepping at almost every code and aborted,
+   because the code logic flips between points. The impedance bench steps the codes in a
+   transient instead.
+
+Slow pull-down gate
+   The first pull-down gate was driven by a NOR with series pfets, so it rose in 15 ps and fell in
+   8 ps, and an isolated 0 came out 5 ps short at tt and 9 ps at ss. The code gating moved to the
+   second predriver stage, each leg gate is driven by a plain inverter, and the pull-down turn-on
+   leads by about 2 ps at mid-rail so that the pad delays match.
+
+Pull-up overlap
+   The first cut turned the pull-up off 7 ps after the pull-down turned on. The same restructure
+   and a strong-rise input NOR on the pull-up side make the pull-up let go 2.5 to 3 ps before the
+   pull-down turns on.
+
+Transient ending on a sliver of a step
+   Runs with the lossless line stopped with "timestep too small" at the stop time, because 1 ps
+   steps summed to a few ulps short of it. The stop time is now off the step grid.
+
+Phase detector
+--------------
+
+Skewed clock buffers
+   The up and dn edges were 1.1 ps apart at zero phase error, because the ck0 buffer also drove
+   the lock flop's clock gates and the ck8 buffer did not. The lock flop now has a small clock
+   inverter of its own, balanced by the late-data inverter on the ck8 side: 0.03 to 0.27 ps.
+
+Lock bit too early
+   late first changed at T - 22 ps, because its data passed two inverters after the ck8 buffer on
+   top of the flop's setup time. The data is now taken from ck8b through one inverter, which puts
+   the change at T - 8 to T - 17 ps.
+
+Runt pulses on arming
+   Arming on the first rising edge of ck4 after rst_n rises lets a release close to that edge
+   leave the arming flop undecided. A first flop now takes rst_n on the falling edge of ck4 and a
+   second passes it on at the next rising edge, which gives it half a period to settle.
+
+Strobe receiver
+---------------
+
+Output stuck at high common mode
+   A pair with a plain mirror load and an inverter chain could not reach the inverter's threshold
+   at high input common mode: -20 mV of offset at 0.55 V, failure at 0.65 V, and -8 ps of duty
+   error at ss. Both diode loads are now copied 1:1 to a rail-to-rail output node, and the duty
+   error is under 1 ps at every corner.
+
+Serializer
+----------
+
+Short isolated ones
+   Isolated ones came out 16 ps short at tt, because the start edge went through a three-nfet
+   stack with the phase at the bottom and weak single pfets in the OR tree. The phase now sits next
+   to the output, and each stage is sized for equal rise and fall.
+
+Long runs of ones
+   Runs of ones came out 6.5 ps longer than isolated ones: at a run's end the look-ahead term and
+   the last term released the OR tree together, and a split-stack gate is slower with both inputs
+   moving. The look-ahead branch is now driven from the early complement of the phase, so every
+   falling edge of dout is timed by one complement alone.
+
+Even bits short at ss
+   When a phase rose on an idle term, the nodes under it dipped the term's output and slowed the
+   neighbour's edge, so even-position bits came out about 2 ps short at ss. The data input now
+   sits directly under the phase, so an idle term shares one node with the output.
+
+Planted fault not caught by the width row
+   A serializer without its look-ahead term gives bits only 5.4% of a UI off at tt (6.5% at ss),
+   because true and complement phases are aligned within about 1 ps and no glitch crosses half
+   supply. The patch stays in tests/faults as a listed miss, and the design was not changed to
+   expose it.
+
+Bias
+----
+
+Drain pull of plain mirrors
+   Two-high stacked mirrors were 6% low at ss (in_rx near 0.42 V) and 7% high at ff_hot (in_dll
+   at 0.24 V), and three-high stacks still left 5.7%. Every mirror is now cascoded.
+
+Cascode bias branch
+   A separate branch biasing the pfet cascodes left 4.5% of error at ff_hot, because the
+   turnaround's drain sat 0.17 V above the nfet reference's and single cascodes let the mirror
+   drains follow the outputs. Resistor-shifted cascode gates and two-high cascodes fix it and save
+   that branch's 2.5 uA.
+
+Turnaround headroom at ss
+   At 1.25 uA a pfet fin the turnaround's cascode ran out of headroom at ss and every pfet output
+   fell 4 to 6%. The pfet side runs at 0.625 uA a fin, which raises its gate lines.
+
+Operating point noise
+   The currents moved by about 0.5% between runs under the default reltol, because 1 mV on a gate
+   in weak inversion is about 3% of current. The bias bench sets reltol=1e-6.

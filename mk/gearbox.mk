@@ -1,0 +1,32 @@
+FLOW_HOME ?= /opt/orfs/flow
+GEARBOX_NLDM := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+GEARBOX_LIBS := $(foreach lib,AO_LVT_TT_nldm_211120 INVBUF_LVT_TT_nldm_220122 OA_LVT_TT_nldm_211120 \
+                  SEQ_LVT_TT_nldm_220123 SIMPLE_LVT_TT_nldm_211120,build/gearbox/lib/asap7sc7p5t_$(lib).lib)
+
+.PHONY: gearbox test-gearbox bench-gearbox
+
+gearbox: build/gearbox/gearbox.sp
+
+# typical-corner lvt liberty, unzipped where the kit ships it gzipped
+build/gearbox/lib/%.lib: $(GEARBOX_NLDM)/%.lib.gz
+	mkdir -p $(@D)
+	gunzip -c $< > $@
+
+build/gearbox/lib/%.lib: $(GEARBOX_NLDM)/%.lib
+	mkdir -p $(@D)
+	cp $< $@
+
+build/gearbox/gearbox.json: logic/gearbox.sv flow/gearbox_synth.tcl $(GEARBOX_LIBS)
+	mkdir -p $(@D)
+	GEARBOX_LIB_DIR=build/gearbox/lib GEARBOX_OUT_DIR=build/gearbox TMPDIR=/tmp \
+		yosys -q -l build/gearbox/synth.log -c flow/gearbox_synth.tcl
+
+build/gearbox/gearbox.sp: build/gearbox/gearbox.json logic/write_spice.py
+	$(PYTHON) logic/write_spice.py $< $@
+
+test-gearbox:
+	$(PYTHON) -m pytest -q logic/tests benches/gearbox/test_check_netlist.py
+
+# the cell netlist in ngspice, about eight CPU minutes at tt
+bench-gearbox: gearbox
+	$(PYTHON) benches/gearbox/check_netlist.py --corner $(CORNER) --dir run/gearbox/netlist_$(CORNER)
