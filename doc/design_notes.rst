@@ -206,3 +206,32 @@ Turnaround headroom at ss
 Operating point noise
    The currents moved by about 0.5% between runs under the default reltol, because 1 mV on a gate
    in weak inversion is about 3% of current. The bias bench sets reltol=1e-6.
+
+Deserializer
+------------
+
+Keepers on the wrong phase
+   The flops' feedback keepers were wired to the opposite clock phase, so they fought the pass
+   gates and the rings stuck. Swapping the keepers' clock phases fixed it.
+
+Load clock close to the next ring step
+   With the delayed strobe itself as the capture clock, its falling edge came within about 10 ps of
+   the next ring step at ss, so a late step could load the wrong position or send a false move.
+   Captures now use a pulse of about 45 ps, which leaves 83 ps at ss.
+
+Move pulse lost in the delay chain
+   Stacked delay stages narrowed the 45 ps pulse until the move clock never fired. The move chain
+   uses plain inverters, which pass it.
+
+Reference ladder
+----------------
+
+Binary tree mux too slow
+   A six-level tree of small transmission gates put about 28 kohm in series at ss, a 14 ns time
+   constant and about 65 ns to settle to 1% after a code step. A decoded mux with two levels of
+   wider switches has two switches in series and settles in 11.7 ns at ss.
+
+Kickback bench started both clocks low
+   With both slicer clocks low at the start, the even slicer's first decision stepped vref by
+   1.1 mV with nothing to offset it. In the parked state the odd clock is high, and the two slicers'
+   kicks largely cancel because one precharges while the other decides; the bench now starts so.
