@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "dll_line", "dll_pd", "dll_cp", "serializer", "driver", "slicer", "vref_ladder",
           "dqs_receiver", "dqs_delay", "deserializer", "gearbox"]
 GEARBOX = ROOT / "build" / "gearbox" / "gearbox.sp"
+# largest transient step: at 5 ps the DLL's phase error moved 0.1 ps from a 1 ps run, for a fifth of the time
+MAX_STEP = "5p"
 
 
 class Setup:
@@ -62,13 +64,17 @@ class Setup:
     def is_behavioural(self, block):
         return block in self.behavioural
 
-    def run(self, name, body, timeout=7200):
-        """Run header, cells and body as one deck in a folder of its own; return the log text."""
+    def run(self, name, body, timeout=7200, direct_op=False):
+        """Run header, cells and body as one deck in a folder of its own; return the log text.
+
+        direct_op skips gmin and source stepping for the transient operating point (run_deck.OPTRAN_DIRECT).
+        """
         models = "".join(f'.include "{ROOT / "channel" / name}"\n' for name in ("channel.sp", "dram.sp"))
         # klu halves the time of the larger decks, but fails to converge with the bring-up views' event-driven parts
         solver = ".options klu" if self.klu else ""
         text = "\n".join([f"* {name} at {self.corner}", self.header, solver, self.netlist, models, body, ".end", ""])
-        return run_deck.run(text, self.folder / name, name, timeout=timeout)
+        optran = run_deck.OPTRAN_DIRECT if direct_op else run_deck.OPTRAN
+        return run_deck.run(text, self.folder / name, name, timeout=timeout, optran=optran)
 
 
 def read_columns(path, names):

@@ -11,6 +11,12 @@ import measure
 
 PERIOD = 1e-9
 PHASES = [f"ck{index}" for index in range(9)]
+# nodes of the bias, charge pump and line that carry the large capacitors (100 fF in the bias,
+# 200 fF on the pump's bias lines, 50 fF on the line's): the lane starts them at their locked
+# values, as it starts vctrl, since its operating point comes from a short transient in which they
+# would not settle
+BIAS_NODES = ["iref", "xbias.ngate", "xbias.pgate", "xbias.pcascode", "ip_cp", "in_cp", "in_rx", "in_dll",
+              "xline.vbp", "xline.vbn"]
 
 
 def phase_loads(copies):
@@ -29,7 +35,7 @@ def phase_loads(copies):
     return lines
 
 
-def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll"):
+def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll", max_step=None):
     vdd = setup.vdd
     lines = [
         "vdd_dll vdd_dll 0 {vdd}",
@@ -56,8 +62,8 @@ def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll
     lines += phase_loads(("dq", "dqs"))
     if vctrl_start is not None:
         lines.append(f".ic v(vctrl)={vctrl_start:.5f}")
-    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)", "i(vdd_dll)"]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)", "i(vdd_dll)"] + [f"v({node})" for node in BIAS_NODES]
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {max_step or bench_common.MAX_STEP}", ".control", "run",
               *bench_common.wrdata(save + ".txt", vectors), ".endc"]
     return "\n".join(lines), vectors
 
@@ -85,18 +91,24 @@ def settle_cycles(times, errors, release, limit=4e-12):
     return int(np.ceil((times[outside[-1] + 1] - release) / PERIOD))
 
 
-def run(setup, name, stop, preset_until, release, vctrl_start=None, band=0):
-    text, vectors = body(setup, stop, preset_until, release, vctrl_start, band, save=name)
+def run(setup, name, stop, preset_until, release, vctrl_start=None, band=0, max_step=None):
+    text, vectors = body(setup, stop, preset_until, release, vctrl_start, band, save=name, max_step=max_step)
     setup.run(name, text)
     columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
     times, errors = phase_errors(columns, setup.vdd)
     tail = columns["time"] > stop - 10 * PERIOD
     return {"times": times, "errors": errors, "columns": columns,
             "vctrl_end": float(np.mean(columns["v(vctrl)"][tail])),
+            "bias_end": {node: float(np.mean(columns[f"v({node})"][tail])) for node in BIAS_NODES},
             "error_end": float(np.mean(errors[times > stop - 10 * PERIOD])),
             "settle": settle_cycles(times, errors, release)}
 
 
-def lock(setup, stop=200e-9):
-    """Lock from preset; the figures and the settled vctrl."""
+def lock(setup, stop=180e-9):
+    """Lock from preset; the figures and the settled vctrl.
+
+    The loop slews for about 100 cycles from preset before it settles. The run takes the benches'
+    common largest step of 5 ps: at 10 ps the runs at ff and ff_hot stopped with a time step too
+    small at the reference current's node.
+    """
     return run(setup, "dll_lock", stop, preset_until=2e-9, release=3e-9)

@@ -8,6 +8,7 @@ swapped for their bring-up views: python3 benches/lane.py --corner tt --behaviou
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,7 @@ READ_ENABLE = 15.0e-9
 READ_PREAMBLE = 15.3e-9
 STOP = 30e-9
 
+SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core", "vddq_misc")
 AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
 DQS_BLOCK = ["xdqsrx", "xdqsdelay"]
 
@@ -50,57 +52,85 @@ class Lane:
 
     # code search, standing in for the logic's calibration and training
 
-    def search_zq(self):
-        """Pull-up and pull-down codes nearest 50 ohm at vddq/2, from DC operating points of the driver."""
+    def driver_ohms(self, name, codes):
+        """Pull-up and pull-down impedance at vddq/2 for each code given, from one operating point.
+
+        Every code has a driver of its own with its pad held at vddq/2, so that one solution serves
+        them all: an operating point from scratch for each code would cost seconds each.
+        """
         vdd = self.vdd
-        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vpad pad 0 {vdd/2}",
-                 "voe oe 0 0", "vodt odt 0 0", "vdin din 0 0",
-                 "xdrv din oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " +
-                 " ".join(f"pd{i}" for i in range(6)) + " pad vddq vdd 0 driver"]
-        lines += [f"vpu{i} pu{i} 0 0" for i in range(6)] + [f"vpd{i} pd{i} 0 0" for i in range(6)]
-        lines += [".control"]
+        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}", "vhigh high 0 {vdd}"]
         for mode in ("pu", "pd"):
-            lines += ["alter voe dc=0", f"alter vodt dc={vdd if mode == 'pu' else 0}"] if mode == "pu" else \
-                     ["alter voe dc={0}".format(vdd), "alter vodt dc=0", "alter vdin dc=0"]
-            for code in range(64):
-                lines += [f"alter v{mode}{i} dc={vdd if code >> i & 1 else 0}" for i in range(6)]
-                lines += ["op", f"let {mode}code{code} = i(vpad)", f"print {mode}code{code}"]
+            for code in codes:
+                bits = [("high" if code >> i & 1 else "0") for i in range(6)]
+                pull_up = " ".join(bits) + " 0 0 0 0 0 0" if mode == "pu" else "0 0 0 0 0 0 " + " ".join(bits)
+                oe, odt = ("0", "high") if mode == "pu" else ("high", "0")
+                lines += [f"xdrv{mode}{code} 0 {oe} {odt} {pull_up} pad{mode}{code} vddq vdd 0 driver",
+                          f"vpad{mode}{code} pad{mode}{code} half 0"]
+        lines += [".control", "op"]
+        for mode in ("pu", "pd"):
+            for code in codes:
+                lines += [f"let amps{mode}{code} = i(vpad{mode}{code})", f"print amps{mode}{code}"]
         lines += [".endc"]
-        log = self.setup.run("zq_search", "\n".join(lines))
+        log = self.setup.run(name, "\n".join(lines))
+        values = bench_common.measured(log, [f"amps{mode}{code}" for mode in ("pu", "pd") for code in codes])
+        return {mode: {code: abs(vdd / 2 / values[f"amps{mode}{code}"]) if values[f"amps{mode}{code}"] else np.inf
+                       for code in codes} for mode in ("pu", "pd")}
+
+    def search_zq(self):
+        """Pull-up and pull-down codes nearest 50 ohm at vddq/2: a coarse pass over the range, then every
+        code of the bracket that holds 50 ohm. The impedance falls as the code rises."""
+        coarse = sorted(set(range(0, 64, 9)) | {63})
+        first = self.driver_ohms("zq_coarse", coarse)
+        fine = set()
+        for mode in ("pu", "pd"):
+            ohms = [first[mode][code] for code in coarse]
+            if not ohms[0] >= 50 >= ohms[-1]:
+                raise RuntimeError(f"the {mode} codes span {ohms[0]:.1f} to {ohms[-1]:.1f} ohm, which misses 50 ohm")
+            index = max(index for index in range(len(coarse)) if ohms[index] >= 50)
+            fine.update(range(coarse[index], coarse[min(index + 1, len(coarse) - 1)] + 1))
+        second = self.driver_ohms("zq_fine", sorted(fine))
         values = {}
         for mode in ("pu", "pd"):
-            amps = bench_common.measured(log, [f"{mode}code{code}" for code in range(64)])
-            ohms = np.array([abs(vdd / 2 / amps[f"{mode}code{code}"]) if amps[f"{mode}code{code}"] else np.inf
-                             for code in range(64)])
-            best = int(np.argmin(np.abs(ohms - 50)))
-            values[mode] = (best, float(ohms[best]))
+            table = {**first[mode], **second[mode]}
+            best = min(table, key=lambda code: abs(table[code] - 50))
+            values[mode] = (best, float(table[best]))
         return values
 
     def search_vref(self, zq):
-        """The ladder code nearest the middle of the read levels (termination high, DRAM pulling low)."""
+        """The ladder code nearest the middle of the read levels (termination high, DRAM pulling low).
+
+        The ladder's taps are evenly spaced, so its ends give the code to try, and that code and its
+        two neighbours are checked in a second operating point.
+        """
         vdd = self.vdd
         pu, pd = zq["pu"][0], zq["pd"][0]
-        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vodt odt 0 {vdd}", "voe oe 0 0", "vdin din 0 0",
-                 "xdrv din oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " +
-                 " ".join(f"pd{i}" for i in range(6)) + " pad vddq vdd 0 driver",
-                 "rdram pad 0 48",
-                 "xladder " + " ".join(f"c{i}" for i in range(6)) + " vref vref75 vhalf vddq 0 vref_ladder"]
-        lines += [f"vpu{i} pu{i} 0 {vdd if pu >> i & 1 else 0}" for i in range(6)]
-        lines += [f"vpd{i} pd{i} 0 {vdd if pd >> i & 1 else 0}" for i in range(6)]
-        lines += [f"vc{i} c{i} 0 0" for i in range(6)]
-        lines += [".control", "op", "let low = v(pad)", "print low"]
-        for code in range(64):
-            lines += [f"alter vc{i} dc={vdd if code >> i & 1 else 0}" for i in range(6)]
-            lines += ["op", f"let ref{code} = v(vref)", f"print ref{code}"]
-        lines += [".endc"]
-        log = self.setup.run("vref_search", "\n".join(lines))
-        values = bench_common.measured(log, ["low"] + [f"ref{code}" for code in range(64)])
-        middle = (values["low"] + vdd) / 2
-        refs = np.array([values[f"ref{code}"] for code in range(64)])
-        code = int(np.argmin(np.abs(refs - middle)))
-        return code, float(refs[code]), float(values["low"])
 
-    def strobe_delays(self, codes, zq):
+        def run(name, codes):
+            lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}",
+                     "xdrv 0 0 high " + " ".join("high" if pu >> i & 1 else "0" for i in range(6)) + " " +
+                     " ".join("high" if pd >> i & 1 else "0" for i in range(6)) + " pad vddq vdd 0 driver",
+                     "rdram pad 0 48"]
+            for code in codes:
+                bits = " ".join("high" if code >> i & 1 else "0" for i in range(6))
+                lines.append(f"xladder{code} {bits} ref{code} vref75_{code} vhalf_{code} vddq 0 vref_ladder")
+            lines += [".control", "op", "let low = v(pad)", "print low"]
+            for code in codes:
+                lines += [f"let ref{code} = v(ref{code})", f"print ref{code}"]
+            lines += [".endc"]
+            log = self.setup.run(name, "\n".join(lines))
+            values = bench_common.measured(log, ["low"] + [f"ref{code}" for code in codes])
+            return values["low"], {code: values[f"ref{code}"] for code in codes}
+
+        low, ends = run("vref_ends", [0, 63])
+        middle = (low + vdd) / 2
+        guess = int(round(np.interp(middle, [ends[0], ends[63]], [0, 63])))
+        near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
+        _, refs = run("vref_near", near)
+        code = min(refs, key=lambda code: abs(refs[code] - middle))
+        return code, float(refs[code]), float(low)
+
+    def strobe_delays(self, codes, zq, name):
         """Flight time of DQS through its channel, and the delay from the pad to the delayed strobe for each code.
 
         The DRAM drives a short toggling strobe into the channel, the slice terminates it at its pull-up
@@ -128,41 +158,50 @@ class Lane:
                       f"xse{code} dqsd{code} vref75 vref se{code} seb{code} vdd 0 slicer",
                       f"xso{code} dqsdb{code} vref75 vref so{code} sob{code} vdd 0 slicer"]
         saved = ["v(dram_data)", "v(dqs)"] + [f"v({node}{code})" for code in codes for node in ("dqsd", "dqsdb")]
-        lines += [".save " + " ".join(saved), ".tran 1p 4.5n 0 1p", ".control", "run",
+        lines += [".save " + " ".join(saved), f".tran 1p 4.5n 0 {bench_common.MAX_STEP}", ".control", "run",
                   f"meas tran flight trig v(dram_data) val={vdd / 2:.4f} rise=last targ v(dqs) val={0.75 * vdd:.4f} rise=last"]
         for code in codes:
             lines += [f"meas tran rise{code} trig v(dqs) val={0.75 * vdd:.4f} rise=last targ v(dqsd{code}) val={vdd / 2:.4f} rise=last",
                       f"meas tran fall{code} trig v(dqs) val={0.75 * vdd:.4f} fall=last targ v(dqsdb{code}) val={vdd / 2:.4f} rise=last"]
         lines += [".endc"]
-        log = self.setup.run("strobe_delay", "\n".join(lines))
+        log = self.setup.run(name, "\n".join(lines), direct_op=True)
         values = bench_common.measured(log, ["flight"] + [f"{edge}{code}" for code in codes for edge in ("rise", "fall")])
         return values["flight"], {code: (values[f"rise{code}"], values[f"fall{code}"]) for code in codes}
 
     def search_strobe(self, zq):
-        """Delay code that puts the slicers' clocks half a UI (plus whole UIs) after the strobe edges at the pad."""
+        """Delay code that puts the slicers' clocks half a UI (plus whole UIs) after the strobe edges at the pad.
+
+        Only codes up to the first one whose delay fails to grow are used (a line that swallows the
+        strobe's pulses gives no delay, or a wrong one), and each such code is noted.
+        """
         coarse = [0, 16, 32, 48, 63]
-        flight, table = self.strobe_delays(coarse, zq)
+        flight, table = self.strobe_delays(coarse, zq, "strobe_coarse")
         delays = np.array([np.mean(table[code]) for code in coarse])
-        if np.any(np.diff(delays) <= 0):
-            self.notes.append("strobe delay is not monotonic over the coarse codes")
+        usable = 1
+        while usable < len(coarse) and delays[usable] > delays[usable - 1]:
+            usable += 1
+        for code, delay in zip(coarse[usable:], delays[usable:]):
+            self.notes.append(f"strobe delay code {code} gave {delay * 1e12:.0f} ps, not more than the code before; "
+                              "codes from there on are not used")
+        coarse, delays = coarse[:usable], delays[:usable]
         for shift in range(4):
             target = UI / 2 + shift * UI
             if delays[0] <= target <= delays[-1]:
                 code = int(round(np.interp(target, delays, coarse)))
-                _, fine = self.strobe_delays([code], zq)
+                _, fine = self.strobe_delays([code], zq, "strobe_fine")
                 return {"strobe": code, "shift": shift, "strobe_delay": float(np.mean(fine[code])),
                         "strobe_dcd": float(fine[code][0] - fine[code][1]), "flight": float(flight)}
         raise RuntimeError(f"no strobe code reaches half a UI: delays {delays[0] * 1e12:.0f} to {delays[-1] * 1e12:.0f} ps")
 
     # the lane
 
-    def deck(self, codes, vctrl):
+    def deck(self, codes, vctrl, bias=None):
         vdd = self.vdd
         bits = burst()
         lines = []
 
         # supplies, counted apart for the write-path energy
-        for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core", "vddq_misc"):
+        for name in SUPPLIES:
             lines.append(f"{name} {name} 0 {{vdd}}")
 
         # clocks and reference current
@@ -205,7 +244,15 @@ class Lane:
         lines += bench_common.code_sources("band", ["band"], 0, vdd)
         lines += bench_common.code_sources("hold", ["hold"], 0, vdd)
         lines += bench_common.code_sources("preset", ["preset"], 0, vdd)
+        # The lane skips the operating point (uic): ngspice finds none with gmin or source stepping,
+        # and its transient fallback leaves the bias's 100 fF nodes far from their values. It starts
+        # the supplies, vctrl and the nodes with large capacitors at their locked values from the
+        # DLL bench; every other node starts at 0 V and settles in the first nanosecond, and the
+        # channel charges before the first write bit.
         lines.append(f".ic v(vctrl)={vctrl:.5f}")
+        lines.append(".ic " + " ".join(f"v({name})={vdd}" for name in SUPPLIES))
+        if bias:
+            lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias.items()))
 
         # gearbox
         tx = " ".join(f"tx_word{i}" for i in range(16))
@@ -272,7 +319,7 @@ class Lane:
         vectors += [f"v(rx_word{i})" for i in range(16)]
         vectors += ["v(dqsd)", "v(se)", "v(so)", "v(ck0)", "v(ck4)"] + [f"v(q{i})" for i in range(8)]
         vectors += [f"i({name})" for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term")]
-        lines += [".save " + " ".join(vectors), f".tran 1p {STOP:.4e} 0 1p", ".control", "run",
+        lines += [".save " + " ".join(vectors), f".tran 1p {STOP:.4e} 0 {bench_common.MAX_STEP} uic", ".control", "run",
                   *bench_common.wrdata("lane.txt", vectors), ".endc"]
         return "\n".join(lines), vectors
 
@@ -403,21 +450,22 @@ def main():
     lane = Lane(setup)
     bits = burst()
 
-    zq = lane.search_zq()
-    vref_code, vref, low = lane.search_vref(zq)
-    strobe = lane.search_strobe(zq)
-    if setup.is_behavioural("dll_line"):
-        vctrl, lock = 0.4, None
-    else:
-        lock = dll_lock.lock(setup)
-        vctrl = lock["vctrl_end"]
+    # the DLL locks on its block bench while the codes are searched: two ngspice runs at a time
+    with ThreadPoolExecutor(2) as pool:
+        locking = None if setup.is_behavioural("dll_line") else pool.submit(dll_lock.lock, setup)
+        zq = lane.search_zq()
+        vref_code, vref, low = lane.search_vref(zq)
+        strobe = lane.search_strobe(zq)
+        lock = locking.result() if locking else None
+    vctrl = lock["vctrl_end"] if lock else 0.4
+    bias = lock["bias_end"] if lock else None
     # strobe edge to holding register (the deserializer bench: 182 ps at tt, 246 at ss, 144 at ff)
     move_delay, clock_offset = 180e-12, 30e-12
     rd_phase = lane.choose_phase(strobe["flight"], strobe["strobe_delay"], move_delay, clock_offset)
     codes = {"pu": zq["pu"][0], "pd": zq["pd"][0], "vref": vref_code, "rd_phase": rd_phase,
              "move_delay": move_delay, "clock_offset": clock_offset, **strobe}
 
-    text, vectors = lane.deck(codes, vctrl)
+    text, vectors = lane.deck(codes, vctrl, bias)
     setup.run("lane", text)
     columns = bench_common.read_columns(setup.folder / "lane" / "lane.txt", vectors)
 

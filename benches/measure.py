@@ -89,6 +89,37 @@ def eye_height(time, value, first_bit, ui, bits, points=64):
     return float(opening[best]), float(phases[best])
 
 
+def bit_start(time, value, level, bits, first, ui, search, step=1e-12):
+    """Delay d at which bit k of bits occupies first + d + k*ui onward, for d from -ui/2 to search.
+
+    Each trial delay samples every bit at its middle and compares it with level; the longest run
+    of trial delays that read every bit right is the eye's width, and d is its middle. bits must
+    hold a pattern that no shift by whole UIs within search can also read right.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.any(bits == 1) or not np.any(bits == 0):
+        raise MeasureError("an alignment needs both ones and zeros")
+    if ui <= 0 or search <= 0 or step <= 0:
+        raise MeasureError("ui, search and step must be positive")
+    trials = np.arange(-ui, search + ui / 2 + step / 2, step)
+    instants = first + trials[:, None] + (np.arange(bits.size)[None, :] + 0.5) * ui
+    read = sample(time, value, instants.ravel()).reshape(instants.shape) > level
+    right = np.all(read == (bits[None, :] == 1), axis=1)
+    if not np.any(right):
+        raise MeasureError("no delay within the search reads every bit right")
+    runs, start = [], None
+    for index, flag in enumerate(np.append(right, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start))
+            start = None
+    length, start = max(runs)
+    if start == 0 or start + length == trials.size:
+        raise MeasureError("the error-free delays reach the end of the search, so the eye's middle is unknown")
+    return float((trials[start] + trials[start + length - 1]) / 2)
+
+
 def run_widths(time, value, level, bits, ui, start, stop):
     """Width error of every run of equal bits, in seconds.
 
@@ -112,6 +143,32 @@ def run_widths(time, value, level, bits, ui, start, stop):
         worst = max(runs.max() * ui, np.abs(found).max()) if found.size else runs.max() * ui
         return np.array([worst])
     return np.diff(times) - runs * ui
+
+
+def edge_times(time, value, high, low):
+    """Mean 20-80% rise and fall times over every full transition of value between low and high.
+
+    A transition counts where the crossing of one threshold is followed within 60 ps by that of the
+    other in the same direction; a waveform with no full rise or no full fall fails.
+    """
+    if not high > low:
+        raise MeasureError("the high level must lie above the low level")
+    span = high - low
+    rises, falls = [], []
+    lower, upper = low + 0.2 * span, low + 0.8 * span
+    t20, d20 = crossings(time, value, lower)
+    t80, d80 = crossings(time, value, upper)
+    for when, direction in zip(t20, d20):
+        later = t80[(t80 > when) & (t80 < when + 60e-12) & (d80 == direction)] if direction > 0 else []
+        if direction > 0 and len(later):
+            rises.append(later[0] - when)
+    for when, direction in zip(t80, d80):
+        later = t20[(t20 > when) & (t20 < when + 60e-12) & (d20 == direction)] if direction < 0 else []
+        if direction < 0 and len(later):
+            falls.append(later[0] - when)
+    if not rises or not falls:
+        raise MeasureError("no full transition at the pad")
+    return float(np.mean(rises)), float(np.mean(falls))
 
 
 def worst(values):

@@ -38,17 +38,27 @@ def header(name, overrides=None, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
+# The operating point's last resort, a transient of 2 ns in 5 ps steps: ngspice's default of
+# 100 ns steps fails on the strobe path (receiver, switched-load delay line, ladder), where gmin
+# and source stepping fail too. The first three fields keep or skip the first Newton iteration,
+# gmin stepping and source stepping.
+OPTRAN = "optran 1 1 1 5p 2n 0"
+# for decks whose gmin and source stepping are known to fail: straight to the transient from rest
+# (a first Newton iteration lands the strobe deck far off, with amperes in the channel)
+OPTRAN_DIRECT = "optran 0 0 0 5p 2n 0"
+
+
+def spiceinit(folder, optran=OPTRAN):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n{optran}\n")
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
+def run(deck_text, folder, name="deck", timeout=3600, optran=OPTRAN):
     """Run a whole deck text in folder; return the log text, or raise on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, optran)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

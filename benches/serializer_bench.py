@@ -86,20 +86,22 @@ def body(setup, vctrl, data_bytes):
 
 
 def figures(setup, columns, data_bytes, codes):
-    """Worst width error at the driver input and at the pad for each pattern group."""
-    vdd = setup.vdd
+    """Worst width error at the driver input and at the pad for each pattern group.
+
+    Each group's window runs from the middle of its first bit to the middle of its last, so that the
+    edge at a group's boundary, which belongs to neither group's runs, is left out.
+    """
     bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
     time = columns["time"]
-    first = (START_BYTE + 1) * SER + codes["clock_offset"]
+    first = codes["first"]
     results = {}
-    high = measure.sample(time, columns["v(pad)"], [first - 0.3 * SER])[0]
-    low = np.percentile(columns["v(pad)"][time > first], 2)
-    for node, level, delay in (("dout", vdd / 2, codes["dout_delay"]), ("pad", (high + low) / 2, codes["pad_delay"])):
+    for node, level, delay in (("dout", codes["dout_level"], codes["dout_delay"]),
+                               ("pad", codes["pad_level"], codes["pad_delay"])):
         errors = []
         for name, (start_byte, stop_byte) in codes["groups"].items():
             group = bits[8 * start_byte:8 * stop_byte]
-            start = first + 8 * start_byte * UI + delay - UI / 2
-            stop = first + 8 * stop_byte * UI + delay - UI / 2
+            start = first + delay + (8 * start_byte + 0.5) * UI
+            stop = first + delay + (8 * stop_byte - 0.5) * UI
             widths = measure.run_widths(time, columns[f"v({node})"], level, group, UI, start, stop)
             errors.append(measure.worst(widths))
             results[f"{node}_{name}_ps"] = measure.worst(widths) * 1e12
@@ -107,24 +109,33 @@ def figures(setup, columns, data_bytes, codes):
     return results
 
 
-def edge_rates(time, value, high, low):
-    """Mean 20-80% rise and fall times over every full transition of value."""
-    span = high - low
-    rises, falls = [], []
-    lower, upper = low + 0.2 * span, low + 0.8 * span
-    t20, d20 = measure.crossings(time, value, lower)
-    t80, d80 = measure.crossings(time, value, upper)
-    for when, direction in zip(t20, d20):
-        later = t80[(t80 > when) & (t80 < when + 60e-12) & (d80 == direction)] if direction > 0 else []
-        if direction > 0 and len(later):
-            rises.append(later[0] - when)
-    for when, direction in zip(t80, d80):
-        later = t20[(t20 > when) & (t20 < when + 60e-12) & (d20 == direction)] if direction < 0 else []
-        if direction < 0 and len(later):
-            falls.append(later[0] - when)
-    if not rises or not falls:
-        raise measure.MeasureError("no full transition at the pad")
-    return float(np.mean(rises)), float(np.mean(falls))
+def analyse(setup, columns, data_bytes, groups):
+    """Every figure of the serializer run: widths at dout and pad, pad edges, delays and levels."""
+    time = columns["time"]
+    ck0, directions = measure.crossings(time, columns["v(ck0)"], setup.vdd / 2)
+    ser, ser_directions = measure.crossings(time, columns["v(ser_clk)"], setup.vdd / 2)
+    clock_offset = float(np.median(ck0[directions > 0][5:10] - ser[ser_directions > 0][5:10]))
+    # the ck0 edge after the byte's ser_clk edge starts its bit 0; the clock-to-pad delays are found
+    # by aligning the whole pattern, whose PRBS part allows one alignment only
+    first = (START_BYTE + 1) * SER + clock_offset
+    bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
+    dout_level = setup.vdd / 2
+    dout_delay = measure.bit_start(time, columns["v(dout)"], dout_level, bits, first, UI, 2 * UI)
+    window = (time > first) & (time < first + bits.size * UI)
+    rough = (np.percentile(columns["v(pad)"][window], 98) + np.percentile(columns["v(pad)"][window], 2)) / 2
+    pad_delay = measure.bit_start(time, columns["v(pad)"], rough, bits, first, UI, 3 * UI)
+    middles = measure.sample(time, columns["v(pad)"], first + pad_delay + (np.arange(bits.size) + 0.5) * UI)
+    high, low = float(np.median(middles[bits == 1])), float(np.median(middles[bits == 0]))
+    pad_level = (high + low) / 2
+    codes = {"first": first, "dout_delay": dout_delay, "pad_delay": pad_delay, "dout_level": dout_level,
+             "pad_level": pad_level, "groups": groups}
+    results = {f"width_{name}": value for name, value in figures(setup, columns, data_bytes, codes).items()}
+    rise, fall = measure.edge_times(time[window], columns["v(pad)"][window], high, low)
+    worst = max(abs(results["width_dout_worst_ps"]), abs(results["width_pad_worst_ps"]))
+    return {"width_error_8g_pct": worst / (UI * 1e12) * 100, **results,
+            "pad_rise_20_80_ps": rise * 1e12, "pad_fall_20_80_ps": fall * 1e12,
+            "dout_delay_ps": dout_delay * 1e12, "pad_delay_ps": pad_delay * 1e12, "pad_high_v": high, "pad_low_v": low}
+
 
 
 def main():
@@ -148,34 +159,14 @@ def main():
     lines = body(setup, lock["vctrl_end"], data_bytes + [0x00] * 2)
     stop = (START_BYTE + len(data_bytes) + 3) * SER
     vectors = ["v(dout)", "v(pad)", "v(ck0)", "v(ser_clk)"]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 1p", ".control", "run", *bench_common.wrdata("serializer.txt", vectors), ".endc"]
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {bench_common.MAX_STEP}", ".control", "run", *bench_common.wrdata("serializer.txt", vectors), ".endc"]
     setup.run("serializer", "\n".join(lines))
     columns = bench_common.read_columns(setup.folder / "serializer" / "serializer.txt", vectors)
 
-    time = columns["time"]
-    ck0, directions = measure.crossings(time, columns["v(ck0)"], setup.vdd / 2)
-    ser, ser_directions = measure.crossings(time, columns["v(ser_clk)"], setup.vdd / 2)
-    clock_offset = float(np.median(ck0[directions > 0][5:10] - ser[ser_directions > 0][5:10]))
-    first = (START_BYTE + 1) * SER + clock_offset
-    bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
-    dout_edges, _ = measure.crossings(time, columns["v(dout)"], setup.vdd / 2)
-    transitions = first + (np.nonzero(bits[1:] != bits[:-1])[0] + 1) * UI
-    dout_delay = float(np.median([dout_edges[np.argmin(np.abs(dout_edges - when - 30e-12))] - when for when in transitions]))
-    high = measure.sample(time, columns["v(pad)"], [first - 0.3 * SER])[0]
-    low = np.percentile(columns["v(pad)"][time > first], 2)
-    pad_edges, _ = measure.crossings(time, columns["v(pad)"], (high + low) / 2)
-    pad_delay = float(np.median([pad_edges[np.argmin(np.abs(pad_edges - when - dout_delay - 30e-12))] - when
-                                 for when in transitions]))
-    codes = {"clock_offset": clock_offset, "dout_delay": dout_delay, "pad_delay": pad_delay, "groups": groups}
-    results = figures(setup, columns, data_bytes, codes)
-    pad_window = time > first
-    rise, fall = edge_rates(time[pad_window], columns["v(pad)"][pad_window], high, low)
+    results = analyse(setup, columns, data_bytes, groups)
 
-    worst = max(abs(results["dout_worst_ps"]), abs(results["pad_worst_ps"]))
-    print(f"width_error_8g_pct = {worst / (UI * 1e12) * 100:.2f}")
     for name, value in results.items():
-        print(f"width_{name} = {value:.2f}")
-    print(f"pad_rise_20_80_ps = {rise * 1e12:.2f}", f"pad_fall_20_80_ps = {fall * 1e12:.2f}", sep="\n")
+        print(f"{name} = {value:.2f}")
     print(f"dll_vctrl_lock_v = {lock['vctrl_end']:.4f}", f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}", sep="\n")
     print(f"dll_settle_preset_cycles = {lock['settle'] if lock['settle'] is not None else 999}")
     print(f"dll_gain_ps_per_mv = {slope * 1e9:.3f}")

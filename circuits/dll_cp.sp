@@ -4,8 +4,9 @@
 .subckt dll_cp up dn hold preset ip_cp in_cp vctrl vdd vss
 
 * pump current ratio
-* each side pumps 10 uA x pump_fins / ref_fins, and every pfet of the mirrors is pfet_scale times wider
-.param ref_fins=4 pump_fins=8
+* each side pumps 10 uA x pump_fins / ref_fins (35 uA), and every pfet of the mirrors is pfet_scale times wider
+* 35 uA puts the loop gain at 0.032 (ss) to 0.044 (ff) a cycle with the line's 1.8 to 2.5 ps/mV at lock
+.param ref_fins=4 pump_fins=14
 .param pfet_scale=2
 
 * control gates
@@ -35,7 +36,7 @@ cupbias ip_cp vdd {200f*cap_factor} $ takes the charge of each cascode gate swin
 * up output
 * the cascode is the switch, so its source stays near vdd between pulses and shares little charge with vctrl
 xupen upsrc hold vdd vdd pfet nfin={pfet_scale*pump_fins} $ off in hold, as wide as the mirror to keep its drop small
-xupout1 upmid ip_cp upsrc vdd pfet nfin={pfet_scale*pump_fins} $ 20 uA at the reference's density
+xupout1 upmid ip_cp upsrc vdd pfet nfin={pfet_scale*pump_fins} $ pump current at the reference's density
 xupout2 vctrl upgate upmid vdd pfet nfin={pfet_scale*pump_fins} $ cascode and switch
 xuppassn upgate upon ip_cp vss nfet nfin=2 $ cascode gate to the bias while up
 xuppassp upgate upoffn ip_cp vdd pfet nfin=2 $ cascode gate to the bias while up
@@ -52,7 +53,7 @@ cdnbias in_cp vss {200f*cap_factor} $ takes the charge of each cascode gate swin
 
 * down output
 xdnen dnsrc holdb vss vss nfet nfin={pump_fins} $ off in hold, as wide as the mirror to keep its drop small
-xdnout1 dnmid in_cp dnsrc vss nfet nfin={pump_fins} $ 20 uA at the reference's density
+xdnout1 dnmid in_cp dnsrc vss nfet nfin={pump_fins} $ pump current at the reference's density
 xdnout2 vctrl dngate dnmid vss nfet nfin={pump_fins} $ cascode and switch
 xdnpassn dngate dnon in_cp vss nfet nfin=2 $ cascode gate to the bias while down
 xdnpassp dngate dnoffn in_cp vdd pfet nfin=2 $ cascode gate to the bias while down

@@ -32,6 +32,55 @@ Bring-up delay line not monotonic
    period, so the node never settled and the delay hardly grew with code. It now uses six
    slew-limited ramps, each of which settles within half a period.
 
+Operating point of the strobe path
+   The strobe bench (driver, DQS channel, DRAM pin, ladder, receiver, delay line and slicers) found
+   no operating point: gmin stepping, source stepping and ngspice's transient fallback at its
+   default 100 ns steps all failed, with any one of the ladder or the receiver and the delay line
+   replaced by ideal parts converging. The fallback now runs 2 ns in 5 ps steps for every deck,
+   and the strobe and lane decks start it from rest with no Newton iteration or stepping before
+   it (a first Newton iteration left amperes in the channel's inductors and the fallback failed
+   from there); the strobe deck's operating point then takes 39 s.
+
+Lane started with its bias unsettled
+   With its operating point taken from the 2 ns transient fallback, the lane started with the
+   line's bias input at 0.07 V against 0.24 V at a true operating point: the pfet reference's
+   100 fF node is pulled down by 5 uA only and takes over 10 ns. ck0 stopped for 3.4 ns, the phase
+   detector saw the wrong edge order and vctrl ran from 0.400 to 0.47 V, so the write strobe never
+   formed. A 10 ns fallback and .ic lines under the fallback did not help, and uic with the
+   bias nodes alone set put the pfet gate 0.7 V high, since its capacitor to vdd started
+   uncharged. The DLL bench now records the bias, pump and line nodes that carry large capacitors
+   at lock, and the lane skips the operating point (uic) and starts the supplies, vctrl and those
+   nodes at their values.
+
+Duplicate driver in the ZQ search
+   The coarse code list held code 63 twice, so the deck named one driver twice and ngspice
+   stopped. The list is now a set.
+
+Serializer widths read a bit off
+   The serializer bench placed each bit by the dout edge nearest a guessed delay of 30 ps after
+   the clock; the true delay is about 70 ps, so on the 1010 pattern it took the edge of the bit
+   before and printed width errors of a whole run. It also took the pad's high level from an idle
+   low. The bench now finds each node's delay by aligning the whole pattern (its PRBS part allows
+   one alignment only), takes the levels from the middles of the bits, and starts each group's
+   window in the middle of its first bit, so that the edge at a group's boundary is left out.
+
+Strobe path duty cycle under the real strobe (open)
+   In the lane's strobe bench at tt the DQS pad, after the channel, swings only 0.31 to 0.64 V at
+   4 GHz, so its middle sits about 44 mV under the receiver's 75% tap. The receiver's output then
+   falls about 35 ps later after its input than it rises (high 155 ps, low 86 ps of each 250 ps
+   period); its block bench had driven it symmetrically about the tap and met 1 ps. The delay line
+   at code 63 swallows the 86 ps low pulse and passes only the first edge. The lane's code search
+   now uses only the codes up to the first whose delay fails to grow, and the slicers' clocks
+   carry about 21 ps of duty-cycle error at tt. Not fixed yet: the receiver needs a faster fall
+   path (its pull-down runs through two mirrors, its pull-up through one) and a check with the
+   strobe through the channel, and the line a check of the narrowest pulse that it passes.
+
+DLL lock bench stopped at ff
+   The lock bench ran with a largest step of 10 ps to save time; at ff and ff_hot ngspice stopped
+   a few nanoseconds in with a time step too small at the reference current's node (gear
+   integration, the sparse solver and a looser truncation tolerance all stopped too). At 5 ps,
+   the step of every other bench deck, the run goes on; the lock bench now takes it.
+
 Channel
 -------
 
@@ -235,3 +284,37 @@ Kickback bench started both clocks low
    With both slicer clocks low at the start, the even slicer's first decision stepped vref by
    1.1 mV with nothing to offset it. In the parked state the odd clock is high, and the two slicers'
    kicks largely cancel because one precharges while the other decides; the bench now starts so.
+
+Delay line
+----------
+
+Range too short and band ratio too low
+   The first cut, with the full floor current, 2-fin band capacitors and a 15 kohm degeneration,
+   gave D = 1.12 T at vctrl = 0 (tt) and only 1.71 times the delay in band 1. A smaller floor
+   mirror, 40 kohm and 4-fin band capacitors give 1.49 T and about 1.98 times.
+
+Floor mirror in weak inversion
+   Going from a 2/3 to a 5/8 floor mirror added 1 to 2% of delay instead of 6%, because the
+   subthreshold mirror gains current from its higher drain voltage (about 0.4 V against 0.2 V on
+   the diode).
+
+Edges lost at the longest delay
+   A 1/2 floor mirror stretched each stage at vctrl = 0 to about 0.22 T; the node ramp then took
+   half a period, the swing collapsed and an edge was lost between ck3 and ck4. The floor is back
+   at 5/8, which keeps D below about 1.5 T at vctrl = 0.
+
+Loop gain at the bottom of its window
+   With the line's 1.8 to 2.5 ps/mV at lock, the first pump current of 20 uA gave a loop gain of
+   0.018 (ss) to 0.025 (ff) a cycle, under the 0.02 limit at ss, and a lock from preset that took
+   over 200 cycles. The pump now runs at 35 uA, which gives 0.032 to 0.044.
+
+Strobe delay line
+-----------------
+
+Mid-code step from merged cells
+   A code bit built as one load cell of 2^k times the fins carries less than 2^k times the
+   per-device parasitics of the single cells, so the step at the carry into a high bit came out
+   short. Each code bit is now built from 2^k whole cells, spread so that every node and both edge
+   directions see a similar load; the sweep of all 64 codes at tt gives steps of 1.9 to 3.7 ps
+   (benches/dqs_delay/sweep.py, schematic).
+

@@ -106,6 +106,27 @@ def test_eye_height_refuses_missing_input():
         measure.eye_height(time, garbled, 200e-12, UI, [1, 0, 1])
 
 
+def test_bit_start_finds_a_known_delay():
+    bits = list(measure.prbs6(40))
+    time, value = nrz(bits, lead=200e-12 + 37e-12)
+    assert measure.bit_start(time, value, 0.525, bits, 200e-12, UI, 2 * UI) == pytest.approx(37e-12, abs=1.5e-12)
+    # a delay of more than a UI is found as such, not folded back by one bit
+    time, value = nrz(bits, lead=200e-12 + 160e-12)
+    assert measure.bit_start(time, value, 0.525, bits, 200e-12, UI, 2.5 * UI) == pytest.approx(160e-12, abs=1.5e-12)
+
+
+def test_bit_start_refuses_a_pattern_that_is_never_read_right():
+    bits = list(measure.prbs6(40))
+    time, value = nrz(bits, lead=200e-12 + 37e-12)
+    inverted = 1.05 - value
+    with pytest.raises(measure.MeasureError):
+        measure.bit_start(time, inverted, 0.525, bits, 200e-12, UI, 2 * UI)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_start(time, value, 0.525, [1, 1, 1], 200e-12, UI, 2 * UI)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_start(time[:10], value[:10], 0.525, bits, 200e-12, UI, 2 * UI)
+
+
 def test_run_widths_of_an_ideal_pattern_are_exact():
     bits = [0, 1, 0, 1, 1, 0, 0, 0, 1, 0]
     time, value = nrz(bits)
@@ -158,3 +179,31 @@ def test_energy_refuses_a_window_outside_the_run():
         measure.energy(time, 0.7, np.ones_like(time), 0, 2e-9)
     with pytest.raises(measure.MeasureError):
         measure.energy(time, 0.7, np.ones_like(time), 0.5e-9, 0.2e-9)
+
+
+def test_edge_times_read_unequal_rise_and_fall():
+    # 0-100% edges of 30 ps rising and 15 ps falling give 20-80% times of 18 and 9 ps
+    bits = [0, 1, 0, 1, 1, 0, 1, 0]
+    time = np.arange(0, 1.4e-9, 0.5e-12)
+    corners_t, corners_v = [0.0], [0.2]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            edge = 30e-12 if bits[k] else 15e-12
+            start = 100e-12 + k * UI
+            corners_t += [start, start + edge]
+            corners_v += [corners_v[-1], 0.7 if bits[k] else 0.2]
+    corners_t.append(time[-1])
+    corners_v.append(corners_v[-1])
+    value = np.interp(time, corners_t, corners_v)
+    rise, fall = measure.edge_times(time, value, 0.7, 0.2)
+    assert rise == pytest.approx(18e-12, abs=0.3e-12)
+    assert fall == pytest.approx(9e-12, abs=0.3e-12)
+
+
+def test_edge_times_refuse_a_flat_or_swapped_input():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time, np.full(time.size, 0.4), 0.7, 0.2)
+    _, value = nrz([0, 1, 0, 1], step=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_times(time[:value.size], value[:time.size], 0.35, 0.70)

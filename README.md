@@ -1,0 +1,68 @@
+# BAGSEL
+
+BAGSEL is the DQ slice of a DRAM controller PHY: one data bit and its strobe at 8 Gb/s with
+pseudo-open-drain (POD) signalling, designed at transistor level on the ASAP7 lvt FinFET models in
+ngspice 45. A DLL of eight current-starved stages locks to one period of the 1 GHz serialiser clock,
+and its eight phases, 125 ps apart, cut each byte into bits with no faster clock. A segmented POD
+driver sends the bits and terminates the line on reads. Reads are sliced by two StrongARM latches
+against a trained reference, clocked on both edges of the received strobe through a switched-load
+delay line, and deserialised into bytes. A 4 Gb/s half-speed mode and an idle state that keeps its
+trained codes are planned but not built yet.
+
+```
+tx_word[15:0] -> gearbox (2:1) -> serializer <- ck0..ck7 <- dll_line <- ser_clk
+                                      |                       ^ vctrl
+                                      v              dll_pd -> dll_cp <- bias <- iref
+                                   driver (pull-up and pull-down legs, termination)
+                                      |
+                                     DQ pad == package + microstrip == DRAM pin (48 ohm)
+                                      |
+vref_ladder -> vref -> slicer even/odd <- dqs_delay <- dqs_receiver <- DQS pad
+                           |
+                      deserializer (strobe domain, 1:4 a slicer) -> byte on ck0 or ck4
+                           |
+                      gearbox (1:2) -> rx_word[15:0]
+```
+
+DQS is sent by a second serializer and driver of the same cells, fed the pattern 01010101 on writes.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make lane` | The transistor lane at tt (`CORNER=ss` for another corner): a PRBS write burst to the DRAM and a read burst back, through pads, package and channel. It prints the figures and writes the eye plots to doc/plots. |
+| `make check` | The tests, then `signoff run signoff/bagsel.toml`, whole. |
+| `make lane-bring-up` | The same lane with every block as its bring-up view (benches/behavioural), used to close the lane before the transistor blocks. |
+
+The project needs `signoff`, the sign-off command installed on this machine, which judges every
+figure against the specification's limits in signoff/bagsel.limits.toml. Its last line is the
+verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in signoff/pending with its reason. CI (.ci/run) installs a Python environment from
+requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), runs `make check`, prints
+signoff/pending and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. ngspice 45, Yosys, Icarus Verilog and
+the ASAP7 kit are taken from the machine.
+
+## Status
+
+The first whole lane works at the typical corner. The logic (bagsel_ctrl) does not exist yet, so
+the ZQ, VREF and DQS-delay codes, the read phase and the strobe's bit shift come from a search in
+the lane bench script itself (benches/lane.py): DC operating points of the driver for ZQ, of the
+ladder for VREF, and a transient of the strobe path for the delay code. Every other corner, the
+half-speed mode, idle, the model, the logic, the pad and slicer benches and the layout flow are open,
+and each open item has a row in signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One block a file, hand-written SPICE; circuits/devices.sp holds the finfet wrappers with the junction rule |
+| logic/ | The gearbox in SystemVerilog, its synthesis script and its tests |
+| channel/ | The channel's generator and ladder netlist, the DRAM pin model |
+| benches/ | The command benches (lane, serializer), the DLL lock bench, block testbenches, measurement code, bring-up views |
+| signoff/ | The configuration, the locked limits and the pending list |
+| tests/ | pytest tests, tests/faults (planted test bugs) |
+| doc/ | Block reference, design review, design notes, plots |
