@@ -23,12 +23,17 @@ UI = 125e-12
 SER = 1e-9
 WORD = 2e-9
 BURST_BITS = 64
-LAUNCH = 50e-12
+# Words and dqs_en change 50 ps after the falling edge of word_clk that comes before the rising
+# edge that starts them. The serializer's ck6 register takes the low byte about 45 ps after
+# word_clk rises and the high byte 1 ns later, so a word launched on the rising edge races the low
+# byte's load (at tt the load took the previous word's low byte).
+LAUNCH = -WORD / 2 + 50e-12
 
 # write timeline, in word_clk periods and ser_clk edges
 FIRST_WORD = 2
 # ser_clk edges from the word_clk edge that launches a word to the ck0 edge that starts its bit 0
-TX_LATENCY = 1
+# (the lane at tt: the word launched after the word_clk edge at 4 ns leaves the driver from 4.38 ns)
+TX_LATENCY = 0
 # the read: DQS parked low, rd_en, two preamble cycles, the burst, then the strobe stops
 READ_PARK = 14.0e-9
 READ_ENABLE = 15.0e-9
@@ -213,7 +218,7 @@ class Lane:
         lines += [f"vrst rst_src 0 {bench_common.pwl([(0, 0), (1.5e-9, 0), (1.52e-9, vdd)])}", "rrst rst_src rst_n 100",
                   f"vpdrst pdrst_src 0 {bench_common.pwl([(0, 0), (1.2e-9, 0), (1.22e-9, vdd)])}", "rpdrst pdrst_src pd_rst_n 100"]
 
-        # write words and dqs enable, launched after word_clk
+        # write words and dqs enable, launched after the falling edge of word_clk before their word
         words = [0xFFFF] * FIRST_WORD + [int("".join(str(b) for b in bits[16 * w:16 * w + 16][::-1]), 2) for w in range(4)]
         words += [0xFFFF] * (int(STOP / WORD) - len(words) + 1)
         for bit in range(16):
@@ -229,10 +234,7 @@ class Lane:
                   "rdqsen dqsen_src dqs_en 100"]
 
         # write timing at the driver inputs
-        first_bit = (2 * FIRST_WORD + TX_LATENCY) * SER
-        self.first_bit_driver = first_bit
-        drive_on, drive_off = first_bit - 1.5 * SER, first_bit + 8.5 * SER
-        self.turnaround = drive_off
+        first_bit, drive_on, drive_off = self.timeline()
 
         # blocks: DLL
         phases = " ".join(f"ck{index}" for index in range(9))
@@ -323,6 +325,13 @@ class Lane:
                   *bench_common.wrdata("lane.txt", vectors), ".endc"]
         return "\n".join(lines), vectors
 
+    def timeline(self):
+        """The write's first bit at the driver input, and when the driver turns on and off."""
+        first_bit = (2 * FIRST_WORD + TX_LATENCY) * SER
+        self.first_bit_driver = first_bit
+        self.turnaround = first_bit + 9.5 * SER
+        return first_bit, first_bit - 1.5 * SER, self.turnaround
+
     def read_waveforms(self, bits):
         """The DRAM's read: DQ and DQS levels for its 48 ohm driver, and when it drives."""
         vdd = self.vdd
@@ -343,7 +352,9 @@ class Lane:
     def write_figures(self, columns, bits):
         vdd = self.vdd
         time = columns["time"]
-        dqs_level = (columns["v(dqs_far)"].max() + columns["v(dqs_far)"].min()) / 2
+        # the strobe's own middle while the slice drives it; from the turnaround on, the DRAM parks it low
+        during = (time > self.first_bit_driver - 0.5e-9) & (time < self.turnaround)
+        dqs_level = (columns["v(dqs_far)"][during].max() + columns["v(dqs_far)"][during].min()) / 2
         times, directions = measure.crossings(time, columns["v(dqs_far)"], dqs_level)
         window = (times > self.first_bit_driver - 0.5e-9) & (times < self.turnaround + 1e-9)
         times, directions = times[window], directions[window]
@@ -438,13 +449,32 @@ def plot_eyes(columns, write, folder, corner, vdd):
     plt.close(figure)
 
 
+def replot(folder, corner, plots):
+    """Eye plots of a finished lane run, from its saved waveforms (folder/lane/lane.txt)."""
+    if not plots:
+        raise SystemExit("lane: --replot needs --plots or LANE_PLOTS")
+    path = folder / "lane" / "lane.txt"
+    names = path.read_text().split("\n", 1)[0].split()[1:]
+    columns = bench_common.read_columns(path, names)
+    vdd = float(bench_common.run_deck.corner(corner)["vdd"])
+    lane = Lane(argparse.Namespace(vdd=vdd))
+    lane.timeline()
+    write = lane.write_figures(columns, burst())
+    plot_eyes(columns, write, plots, corner, vdd)
+    print(f"write_errors = {write['write_errors']}", f"write_eye_mv = {write['write_eye_mv']:.1f}", sep="\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--behavioural", default="", help="blocks to take as bring-up views, comma-separated, or all")
     parser.add_argument("--plots", default=os.environ.get("LANE_PLOTS"), help="folder for the eye plots")
+    parser.add_argument("--replot", default=None, help="a lane run's folder: draw its eye plots again, simulating nothing")
     arguments = parser.parse_args()
+    if arguments.replot:
+        replot(Path(arguments.replot), arguments.corner, arguments.plots)
+        return
     behavioural = bench_common.BLOCKS if arguments.behavioural == "all" else [b for b in arguments.behavioural.split(",") if b]
     setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural)
     lane = Lane(setup)

@@ -28,7 +28,32 @@ DQS is sent by a second serializer and driver of the same cells, fed the pattern
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet). Those marked *CI* come
+from the sign-off run that CI makes, `signoff run signoff/bagsel.toml`, on the commit that carries
+this README (its report is build/signoff/bagsel/report.json); the others name their own run.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Write burst errors at tt, 63-bit PRBS6 + 1 bit, 8 Gb/s | @WE@ of 64 | 0 | CI, lane bench at tt |
+| Read burst errors at tt, compared at a fixed latency after rd_en | @RE@ of 64 | 0 | CI, lane bench at tt |
+| Bits compared, write and read | @BC@ | at least 126 | CI, lane bench at tt |
+| Write eye height at the DRAM pad, tt | @EYE@ mV | (90 mV at ss) | CI, lane bench at tt |
+| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination), tt | @EN@ pJ/bit | at most 1.2 | CI, lane bench at tt |
+| Codes found by the bench's search at tt: ZQ pull-up, pull-down, VREF, DQS delay | @CODES@ | | CI, lane bench at tt |
+| Serialised bit width error, worst of 010, 101, isolated and PRBS bits, driver input and pad | @SW@ | at most 10% of a UI | CI, serializer bench |
+| Pad edges 20 to 80%, rise and fall, into the DRAM's termination | @EDGES@ | 30 ps or faster at ss (design review R8) | CI, serializer bench |
+| DLL: cycles to settle within 4 ps from preset; from D = T - 40 ps and T + 40 ps | @DLL@ | | CI, serializer bench |
+| Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | -6 dB +- 0.3 dB | tests/test_channel.py |
+| Far-end crosstalk of each aggressor, share of its swing | 0.050 | 0.05 | tests/test_channel.py |
+| DQS delay line at tt: code 0, code 63, largest step, rise minus fall | 121.8 ps, 312.6 ps, 3.7 ps, under 1 ps | monotonic, step under 6 ps at ss | benches/dqs_delay/sweep.py --corner tt, driven by a square wave |
+
+@CORNERS@
+
+Bit counts are those simulated; a burst of 64 bits says nothing about a low error rate.
+
+![Write eye at the DRAM pad and read eye at the slice's pad, tt](doc/plots/lane_eyes_tt.png)
+
+![Channel insertion loss](doc/plots/channel_loss.png)
 
 ## Use
 
