@@ -23,11 +23,13 @@ UI = 125e-12
 SER = 1e-9
 WORD = 2e-9
 BURST_BITS = 64
-# Words and dqs_en change 50 ps after the falling edge of word_clk that comes before the rising
-# edge that starts them. The serializer's ck6 register takes the low byte about 45 ps after
-# word_clk rises and the high byte 1 ns later, so a word launched on the rising edge races the low
-# byte's load (at tt the load took the previous word's low byte).
-LAUNCH = -WORD / 2 + 50e-12
+# Words and dqs_en change midway between the falling edge of word_clk and the rising edge that
+# starts their word. The serializer's ck6 register loads a byte about 45 ps after every word_clk
+# edge (the low byte after the rising edge, the high byte after the falling edge), so a word that
+# changes just after either edge races a load: at tt, words launched 50 ps after the rising edge
+# lost the low byte to the previous word, and words launched 50 ps after the falling edge sent
+# their high byte first.
+LAUNCH = -WORD / 4
 
 # write timeline, in word_clk periods and ser_clk edges
 FIRST_WORD = 2
@@ -425,10 +427,13 @@ def plot_eyes(columns, write, folder, corner, vdd):
     import matplotlib.pyplot as plt
 
     time = columns["time"]
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    edges = write["write_edges"]
-    for axis, node, start, title in ((axes[0], "v(dq_far)", edges[0], "write, DRAM pad"),
-                                     (axes[1], "v(dq_pad)", None, "read, slice pad")):
+    # a run that ends before the read burst (a write-only deck) gets the write eye alone
+    panels = [("v(dq_far)", write["write_edges"][0], "write, DRAM pad")]
+    if time[-1] > READ_PREAMBLE + (BURST_BITS + 8) * UI:
+        panels.append(("v(dq_pad)", None, "read, slice pad"))
+    figure, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2), dpi=100, squeeze=False)
+    axes = axes[0]
+    for axis, (node, start, title) in zip(axes, panels):
         if start is None:
             crossings, directions = measure.crossings(time, columns["v(dqs_pad)"], 0.75 * vdd)
             later = crossings[crossings > READ_PREAMBLE + 0.3e-9]

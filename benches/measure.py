@@ -60,6 +60,18 @@ def compare_bits(sent, received):
     return int(np.count_nonzero(sent != received))
 
 
+def _longest_run(flags):
+    """Length and first index of the longest run of true values (the last such run on a tie)."""
+    runs, start = [], None
+    for index, flag in enumerate(np.append(flags, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start))
+            start = None
+    return max(runs)
+
+
 def eye_height(time, value, first_bit, ui, bits, points=64):
     """Vertical eye opening at the best sampling phase.
 
@@ -77,14 +89,7 @@ def eye_height(time, value, first_bit, ui, bits, points=64):
     opening = values[bits == 1].min(axis=0) - values[bits == 0].max(axis=0)
     # a flat top gives many equal phases, so take the middle of the longest run within 1% of the best
     near = opening >= opening.max() - 0.01 * abs(opening.max())
-    runs, start = [], None
-    for index, flag in enumerate(np.append(near, False)):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            runs.append((index - start, start))
-            start = None
-    length, start = max(runs)
+    length, start = _longest_run(near)
     best = start + (length - 1) // 2
     return float(opening[best]), float(phases[best])
 
@@ -107,14 +112,7 @@ def bit_start(time, value, level, bits, first, ui, search, step=1e-12):
     right = np.all(read == (bits[None, :] == 1), axis=1)
     if not np.any(right):
         raise MeasureError("no delay within the search reads every bit right")
-    runs, start = [], None
-    for index, flag in enumerate(np.append(right, False)):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            runs.append((index - start, start))
-            start = None
-    length, start = max(runs)
+    length, start = _longest_run(right)
     if start == 0 or start + length == trials.size:
         raise MeasureError("the error-free delays reach the end of the search, so the eye's middle is unknown")
     return float((trials[start] + trials[start + length - 1]) / 2)

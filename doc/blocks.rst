@@ -106,4 +106,8 @@ Ports
        first. dqs_byte is ``8'h55`` (a 1 on bit 0) while dqs_en is high and ``8'h00`` otherwise.
        On reads, a register on the falling edge of word_clk takes the first byte of each pair, and
        rx_word takes both on the rising edge, the first byte low. The SPICE view's ports come in
-       this order, bit by bit, with ``vdd vss`` last; ser_clk is a port but unused.
+       this order, bit by bit, with ``vdd vss`` last; ser_clk is a port but unused. tx_word and dqs_en
+       must hold from before the rising edge of word_clk that starts their word until after the
+       next falling edge: the serializer loads the low byte about 45 ps after word_clk rises (tt)
+       and the high byte about 45 ps after it falls. The lane changes them midway between a
+       falling edge and the next rising edge.

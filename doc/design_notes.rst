@@ -52,6 +52,22 @@ Lane started with its bias unsettled
    at lock, and the lane skips the operating point (uic) and starts the supplies, vctrl and those
    nodes at their values.
 
+Write bytes taken from the previous word
+   In the first transistor lane at tt and ff the DRAM received bytes 0, 1, 0, 3, 2, 5, 4, 7: the
+   serializer's ck6 register loads a byte about 45 ps after every word_clk edge (the low byte after
+   the rising edge, the high byte after the falling one), and the bench launched each word 50 ps
+   after the rising edge, so the load took the old word's low byte (at ff_hot the race went the
+   other way). Launching 50 ps after the falling edge raced the high byte instead and sent each
+   word's high byte first. The bench now changes words and dqs_en midway between the falling edge
+   and the rising edge that starts their word, 0.5 ns from both loads, and the gearbox's
+   description states that window. The select itself still switches only 45 ps before each load
+   at tt, which is listed as open until the logic's timing is closed.
+
+Write strobe level taken over the whole run
+   The DRAM-side strobe threshold was the middle of the strobe's whole excursion, whose low end
+   came from the read, when the DRAM parks DQS at 0 V; the write strobe never crossed it. The level
+   is now the middle of the strobe while the slice drives it.
+
 Duplicate driver in the ZQ search
    The coarse code list held code 63 twice, so the deck named one driver twice and ngspice
    stopped. The list is now a set.

@@ -23,19 +23,21 @@ a row in ``signoff/pending``.
      - The detector arms on the first CK4 rising edge after reset or wake, so that each CK8
        edge meets the CK0 edge one period after its launch for any D below 2 T. The charge
        pump holds until armed.
-     - Serializer bench: the DLL locks from preset and restarts at D = T - 40 ps and
-       T + 40 ps, printing the cycles to settle within 4 ps (tt in this release). The ss, ff
-       and ff_hot corners, both bands and the T +- 5 ps starts are open, with the model's
-       wake row.
+     - Serializer bench, every corner: the DLL locks from preset and restarts at
+       D = T - 40 ps and T + 40 ps, printing the cycles to settle within 4 ps. tt and ff
+       settle from all three starts; at ss and ff_hot the loop keeps a static error of
+       -9.9 and -4.9 ps and never settles within 4 ps, which is open (signoff/pending,
+       dll_static_error). The 500 MHz band and the T +- 5 ps starts are open with the
+       model's wake row.
    * - R2
      - Non-overlapping predrivers delay only the pull-down's turn-on, so every isolated 0 is
        short at the pad.
      - High
      - Matched predrivers give the pull-down's turn-on and turn-off the same delay; any
        non-overlap delays only the pull-up's turn-on.
-     - Serializer bench: widths of every bit of 010, 101 and PRBS patterns at the driver
-       input and at the pad, into the DRAM's 48 ohm termination (tt in this release; ss and
-       ff open).
+     - Serializer bench: widths of every bit of 010, 101, isolated and PRBS patterns at the
+       driver input and at the pad, into the DRAM's 48 ohm termination, at every corner
+       (worst 7.76% of a UI, at ss). The 4 Gb/s mode is open.
    * - R3
      - The strobe path's own delay exceeds half a UI at ss, so with a static preamble bit 0
        of a read has no strobe edge and every word shifts by a bit.
@@ -45,8 +47,8 @@ a row in ``signoff/pending``.
        slice drives DQS low for one byte.
      - Lane bench: the read burst starts with the PRBS6 phase 100000 and is compared at a
        latency fixed by the design's timing after rd_en, so a slip by one bit fails the
-       compare (tt in this release). The model cases with strobe delays of 60, 190 and 310 ps
-       are open with the model.
+       compare. At ss the lane stops in its strobe-code search (open). The model cases with
+       strobe delays of 60, 190 and 310 ps are open with the model.
    * - R4
      - The self-synchronising checker passes a read slipped by a bit, or an all-zero read,
        so training can centre between two eyes.
@@ -66,8 +68,10 @@ a row in ``signoff/pending``.
        error when VREF sits 15 mV off the strobe's midpoint.
      - Medium
      - The DQS receiver compares with its own fixed tap at 75% of vddq.
-     - The receiver is wired to the ladder's 75% tap in the lane; the lane prints the
-       strobe path's duty-cycle error at tt. The +-15 mV bench at ss is open.
+     - The receiver is wired to the ladder's 75% tap in the lane, and the lane prints the
+       strobe path's duty-cycle error. Through the channel the strobe's middle sits about
+       44 mV under the tap, and the slicers' clocks carry about 21 ps of duty-cycle error at
+       tt: open (signoff/pending, dqs_receiver_duty), with the +-15 mV bench at ss.
    * - R7
      - The late bit also changes at D = T/2, so lock can be declared at half a period.
      - Medium
@@ -79,8 +83,9 @@ a row in ``signoff/pending``.
      - With the pull-down 10% high and slow edges the write eye budget falls under 90 mV.
      - Medium
      - Pad edges of 30 ps or faster (20 to 80%) at ss; the budget uses 0.31 V.
-     - Serializer bench prints the pad's 20 to 80% edges (tt in this release; ss open). The
-       model's sweep of edges and impedance is open with the model.
+     - Serializer bench prints the pad's 20 to 80% edges at every corner: 15.8 ps rising
+       and 16.6 ps falling at ss. The model's sweep of edges and impedance is open with the
+       model.
    * - S1
      - The DRAM sends 68 strobe edges (4 of preamble, 64 of burst) and bytes move only as
        whole bytes, so the last four bits of a burst stay in half-filled capture flops when

@@ -28,30 +28,38 @@ DQS is sent by a second serializer and driver of the same cells, fed the pattern
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). Those marked *CI* come
-from the sign-off run that CI makes, `signoff run signoff/bagsel.toml`, on the commit that carries
-this README (its report is build/signoff/bagsel/report.json); the others name their own run.
+Every figure below comes from the schematic (no layout is drawn yet). *CI 381cf0c* is the
+sign-off run that CI made (`signoff run signoff/bagsel.toml`, whole) on commit 381cf0c; its lane
+at tt read every bit right but wrote 24 errors, because the bench then launched each write word
+just after a word_clk edge, where it races the serializer's byte load (Design notes, Lane and benches). The
+write figures come from *lane write at tt*, the lane bench's deck of the following commit, with
+the words launched midway between word_clk edges and the codes and locked DLL of that CI run,
+simulated for the write alone (14 ns) and measured by benches/lane.py. The sign-off run of this
+commit is CI's; its report is build/signoff/bagsel/report.json. The other rows name their run.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Write burst errors at tt, 63-bit PRBS6 + 1 bit, 8 Gb/s | @WE@ of 64 | 0 | CI, lane bench at tt |
-| Read burst errors at tt, compared at a fixed latency after rd_en | @RE@ of 64 | 0 | CI, lane bench at tt |
-| Bits compared, write and read | @BC@ | at least 126 | CI, lane bench at tt |
-| Write eye height at the DRAM pad, tt | @EYE@ mV | (90 mV at ss) | CI, lane bench at tt |
-| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination), tt | @EN@ pJ/bit | at most 1.2 | CI, lane bench at tt |
-| Codes found by the bench's search at tt: ZQ pull-up, pull-down, VREF, DQS delay | @CODES@ | | CI, lane bench at tt |
-| Serialised bit width error, worst of 010, 101, isolated and PRBS bits, driver input and pad | @SW@ | at most 10% of a UI | CI, serializer bench |
-| Pad edges 20 to 80%, rise and fall, into the DRAM's termination | @EDGES@ | 30 ps or faster at ss (design review R8) | CI, serializer bench |
-| DLL: cycles to settle within 4 ps from preset; from D = T - 40 ps and T + 40 ps | @DLL@ | | CI, serializer bench |
+| Write burst errors at tt, 63-bit PRBS6 + 1 bit, 8 Gb/s | 0 of 64 | 0 | lane write at tt |
+| Read burst errors at tt, compared at a fixed latency after rd_en | 0 of 64 | 0 | CI 381cf0c, lane bench at tt |
+| Bits compared, write and read | 128 | at least 126 | CI 381cf0c, lane bench at tt |
+| Write eye height at the DRAM pad, tt | 146.2 mV | (90 mV at ss) | lane write at tt |
+| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination), tt | 0.320 pJ/bit (0.285 of it the DRAM's termination) | at most 1.2 | lane write at tt |
+| Codes found by the bench's search at tt: ZQ pull-up, pull-down, VREF, DQS delay | 28 (49.7 ohm), 28 (50.4 ohm), 35 (0.521 V), 11 with a shift of one bit (185.6 ps, rise minus fall -20.8 ps) | | CI 381cf0c, lane bench at tt |
+| Serialised bit width error, worst of 010, 101, isolated and PRBS bits, driver input and pad | 5.81% tt, 7.76% ss, 6.00% ff, 7.32% ff_hot | at most 10% of a UI | CI 381cf0c, serializer bench |
+| Pad edges 20 to 80%, rise and fall, into the DRAM's termination | 11.9 and 11.4 ps tt, 15.8 and 16.6 ps ss, 9.5 and 8.7 ps ff, 10.3 and 10.0 ps ff_hot | 30 ps or faster at ss (design review R8) | CI 381cf0c, serializer bench |
+| DLL: cycles to settle within 4 ps from preset; from D = T - 40 ps and T + 40 ps | tt 147, 61, 69; ff 117, 44, 56; ss and ff_hot never (static error -9.85 and -4.90 ps) | | CI 381cf0c, serializer bench |
 | Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | -6 dB +- 0.3 dB | tests/test_channel.py |
 | Far-end crosstalk of each aggressor, share of its swing | 0.050 | 0.05 | tests/test_channel.py |
 | DQS delay line at tt: code 0, code 63, largest step, rise minus fall | 121.8 ps, 312.6 ps, 3.7 ps, under 1 ps | monotonic, step under 6 ps at ss | benches/dqs_delay/sweep.py --corner tt, driven by a square wave |
 
-@CORNERS@
+In the same CI run the lane at ff and ff_hot read every bit right (0 of 64) and, like tt, wrote
+with the byte-load race (24 and 26 errors); at ss it stopped in the strobe-code search (the strobe
+path's least delay, 206 ps, is past the 187.5 ps target, and codes from 32 up swallow the strobe's
+short pulses).
 
 Bit counts are those simulated; a burst of 64 bits says nothing about a low error rate.
 
-![Write eye at the DRAM pad and read eye at the slice's pad, tt](doc/plots/lane_eyes_tt.png)
+![Write eye at the DRAM pad, tt, from lane write at tt (drawn by benches/lane.py --replot)](doc/plots/lane_eyes_tt.png)
 
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
@@ -73,12 +81,14 @@ the ASAP7 kit are taken from the machine.
 
 ## Status
 
-The first whole lane works at the typical corner. The logic (bagsel_ctrl) does not exist yet, so
-the ZQ, VREF and DQS-delay codes, the read phase and the strobe's bit shift come from a search in
-the lane bench script itself (benches/lane.py): DC operating points of the driver for ZQ, of the
-ladder for VREF, and a transient of the strobe path for the delay code. Every other corner, the
-half-speed mode, idle, the model, the logic, the pad and slicer benches and the layout flow are open,
-and each open item has a row in signoff/pending.
+The first whole transistor lane carries data at the typical corner. The logic (bagsel_ctrl) does
+not exist yet, so the ZQ, VREF and DQS-delay codes, the read phase and the strobe's bit shift
+come from a search in the lane bench script itself (benches/lane.py): DC operating points of the
+driver for ZQ, of the ladder for VREF, and a transient of the strobe path for the delay code. The
+serializer's width row holds at every corner. At ss the lane stops in that strobe-code search,
+and the strobe path misses its duty-cycle budget (signoff/pending: dqs_receiver_duty). The
+half-speed mode, idle, the model, the logic, the pad and slicer benches and the layout flow are
+open, and each open item has a row in signoff/pending.
 
 ## Layout of the repository
 
