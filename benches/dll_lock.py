@@ -12,9 +12,8 @@ import measure
 PERIOD = 1e-9
 PHASES = [f"ck{index}" for index in range(9)]
 # nodes of the bias, charge pump and line that carry the large capacitors (100 fF in the bias,
-# 200 fF on the pump's bias lines, 50 fF on the line's): the lane starts them at their locked
-# values, as it starts vctrl, since its operating point comes from a short transient in which they
-# would not settle
+# 200 fF on the pump's bias lines, 50 fF on the line's): the lane skips its operating point and
+# starts them at their locked values, as it starts vctrl
 BIAS_NODES = ["iref", "xbias.ngate", "xbias.pgate", "xbias.pcascode", "ip_cp", "in_cp", "in_rx", "in_dll",
               "xline.vbp", "xline.vbn"]
 
@@ -35,7 +34,7 @@ def phase_loads(copies):
     return lines
 
 
-def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll", max_step=None):
+def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll"):
     vdd = setup.vdd
     lines = [
         "vdd_dll vdd_dll 0 {vdd}",
@@ -63,7 +62,7 @@ def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll
     if vctrl_start is not None:
         lines.append(f".ic v(vctrl)={vctrl_start:.5f}")
     vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)", "i(vdd_dll)"] + [f"v({node})" for node in BIAS_NODES]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {max_step or bench_common.MAX_STEP}", ".control", "run",
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {bench_common.MAX_STEP}", ".control", "run",
               *bench_common.wrdata(save + ".txt", vectors), ".endc"]
     return "\n".join(lines), vectors
 
@@ -91,8 +90,8 @@ def settle_cycles(times, errors, release, limit=4e-12):
     return int(np.ceil((times[outside[-1] + 1] - release) / PERIOD))
 
 
-def run(setup, name, stop, preset_until, release, vctrl_start=None, band=0, max_step=None):
-    text, vectors = body(setup, stop, preset_until, release, vctrl_start, band, save=name, max_step=max_step)
+def run(setup, name, stop, preset_until, release, vctrl_start=None, band=0):
+    text, vectors = body(setup, stop, preset_until, release, vctrl_start, band, save=name)
     setup.run(name, text)
     columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
     times, errors = phase_errors(columns, setup.vdd)

@@ -220,7 +220,7 @@ class Lane:
         lines += [f"vrst rst_src 0 {bench_common.pwl([(0, 0), (1.5e-9, 0), (1.52e-9, vdd)])}", "rrst rst_src rst_n 100",
                   f"vpdrst pdrst_src 0 {bench_common.pwl([(0, 0), (1.2e-9, 0), (1.22e-9, vdd)])}", "rpdrst pdrst_src pd_rst_n 100"]
 
-        # write words and dqs enable, launched after the falling edge of word_clk before their word
+        # write words and dqs enable, changed midway between word_clk edges (LAUNCH)
         words = [0xFFFF] * FIRST_WORD + [int("".join(str(b) for b in bits[16 * w:16 * w + 16][::-1]), 2) for w in range(4)]
         words += [0xFFFF] * (int(STOP / WORD) - len(words) + 1)
         for bit in range(16):
