@@ -1,0 +1,5 @@
+.PHONY: model-burst
+
+# a write burst through the model's channel from ideal drivers: solve time, eye and margin estimate
+model-burst:
+	$(PYTHON) model/write_burst.py --corner $(CORNER)
