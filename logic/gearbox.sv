@@ -1,34 +1,56 @@
 module gearbox (
-    // ser_clk is unused and kept for the slice's port list, because word_clk rises with it
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        ser_clk,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic        word_clk,
     input  logic        rst_n,
     input  logic        dqs_en,
     input  logic [15:0] tx_word,
     input  logic [7:0]  rx_byte,
     output logic [7:0]  tx_byte,
-    output logic [7:0]  dqs_byte,
+    output logic [7:0]  dqst_byte,
+    output logic [7:0]  dqsc_byte,
     output logic [15:0] rx_word
 );
 
-    // write path
-    // word_clk selects the byte with no register, the low byte while it is high and the high
-    // byte while it is low. this holds each byte across the serializer's ck6 capture as long
-    // as word_clk keeps a 50% duty cycle and tx_word settles within about 600 ps.
-    logic [7:0] tx_half;
-    logic       strobe;
+    // write word register
+    logic [15:0] word;
+    logic        word_strobe;
 
-    assign tx_half  = word_clk ? tx_word[7:0] : tx_word[15:8];
-    assign tx_byte  = rst_n ? tx_half : 8'h00;
-    assign strobe   = rst_n & dqs_en;
-    assign dqs_byte = {1'b0, strobe, 1'b0, strobe, 1'b0, strobe, 1'b0, strobe};
+    always_ff @(posedge word_clk) begin
+        word        <= tx_word;
+        word_strobe <= dqs_en;
+    end
+
+    // byte register
+    // ck6 comes one line delay after the DLL's input, so at lock it follows the rising edge of
+    // ser_clk by the splitter and phase buffer only (about 50 ps) in either band. the bytes
+    // therefore leave on the falling edge, half a period from every ck6 load. word_clk sampled
+    // on the same edge marks the second byte of a word, and realigns by itself after reset or
+    // a stopped ser_clk. the byte is held as its complement for the kit's QN flops.
+    logic       word_clk_seen;
+    logic       take_low;
+    logic       take_high;
+    logic [7:0] tx_byte_n;
+    logic       strobe_n;
+
+    assign take_low  = rst_n & ~word_clk_seen;
+    assign take_high = rst_n & word_clk_seen;
+
+    always_ff @(negedge ser_clk) begin
+        word_clk_seen <= word_clk;
+        tx_byte_n     <= ~({8{take_low}} & word[7:0] | {8{take_high}} & word[15:8]);
+        strobe_n      <= ~(rst_n & word_strobe);
+    end
+
+    assign tx_byte = ~tx_byte_n;
+
+    // strobe bytes, bit 0 first on the line
+    assign dqst_byte = {1'b0, ~strobe_n, 1'b0, ~strobe_n, 1'b0, ~strobe_n, 1'b0, ~strobe_n};
+    assign dqsc_byte = {1'b1, strobe_n, 1'b1, strobe_n, 1'b1, strobe_n, 1'b1, strobe_n};
 
     // read path
-    // both word_clk edges sample rx_byte where ser_clk rises, clear of the byte register's
-    // changes after ck0 and ck4. the registers hold complements because the kit's flops have
-    // a QN output only, which saves an inverter on every output bit of the cell netlist.
+    // both word_clk edges sample rx_byte where ser_clk rises, clear of the deserializer's byte
+    // register, which changes after ck0 or ck4. the registers hold complements because the kit's
+    // flops have a QN output only, which saves an inverter on every output bit of the cell netlist.
     logic [7:0]  rx_gated;
     logic [7:0]  rx_first_n;
     logic [15:0] rx_word_n;

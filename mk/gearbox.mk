@@ -25,8 +25,10 @@ build/gearbox/gearbox.sp: build/gearbox/gearbox.json logic/write_spice.py
 	$(PYTHON) logic/write_spice.py $< $@
 
 test-gearbox:
-	$(PYTHON) -m pytest -q logic/tests benches/gearbox/test_check_netlist.py
+	$(PYTHON) -m pytest -q logic/tests benches/gearbox \
+		benches/serializer_block/test_setup_hold.py benches/serializer_block/test_byte_feed.py
 
-# the cell netlist in ngspice, about eight CPU minutes at tt
+# the cell netlist in ngspice, two to eight CPU minutes a corner (BAND=half for 4 Gb/s)
+BAND ?= full
 bench-gearbox: gearbox
-	$(PYTHON) benches/gearbox/check_netlist.py --corner $(CORNER) --dir run/gearbox/netlist_$(CORNER)
+	$(PYTHON) benches/gearbox/check_netlist.py --corner $(CORNER) --band $(BAND) --dir run/gearbox/netlist_$(CORNER)_$(BAND)

@@ -6,12 +6,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-SER_PERIOD = 1000
-WORD_PERIOD = 2 * SER_PERIOD
+FULL_SPEED = 1000
+HALF_SPEED = 2000
 LAUNCH = 50
-STABLE_FROM, STABLE_TO = 600, 950
 SEED = 7
-OUTPUTS = ("tx_byte", "dqs_byte", "rx_word")
+WRITE_OUTPUTS = ("tx_byte", "dqst_byte", "dqsc_byte")
+OUTPUTS = (*WRITE_OUTPUTS, "rx_word")
 
 
 def now():
@@ -22,26 +22,50 @@ def known(dut):
     return all(getattr(dut, name).value.is_resolvable for name in OUTPUTS)
 
 
-async def start_clocks(dut):
-    """Both clocks rise together at the returned time, then every other ser_clk edge."""
-    await Timer(SER_PERIOD - now() % SER_PERIOD, unit="ps")
-    Clock(dut.ser_clk, SER_PERIOD, unit="ps").start(start_high=True)
-    Clock(dut.word_clk, WORD_PERIOD, unit="ps").start(start_high=True)
-    return now()
+def strobe_bytes(strobe):
+    return (0x55, 0xAA) if strobe else (0x00, 0xFF)
 
 
-async def drive_words(dut, origin, count, rng, sent):
+class Clocks:
+    """ser_clk and word_clk at one band, rising together on a grid of ser_clk periods."""
+
+    def __init__(self, dut, ser_period):
+        self.dut = dut
+        self.ser_period = ser_period
+        self.word_period = 2 * ser_period
+        self.ser = Clock(dut.ser_clk, ser_period, unit="ps")
+        self.word = Clock(dut.word_clk, self.word_period, unit="ps")
+
+    async def start(self):
+        await Timer(self.word_period - now() % self.word_period, unit="ps")
+        self.ser.start(start_high=True)
+        self.word.start(start_high=True)
+        self.origin = now()
+        return self.origin
+
+    async def pause_ser(self, periods):
+        """Stop ser_clk low after a falling edge and restart it on the grid, as a clock gate would."""
+        elapsed = (now() - self.origin) % self.ser_period
+        await Timer(self.ser_period - elapsed + self.ser_period * 3 // 4, unit="ps")
+        self.ser.stop()
+        self.dut.ser_clk.value = 0
+        await Timer(periods * self.ser_period + self.ser_period // 4, unit="ps")
+        self.ser = Clock(self.dut.ser_clk, self.ser_period, unit="ps")
+        self.ser.start(start_high=True)
+
+
+async def drive_words(dut, start, period, count, rng, sent):
     for index in range(count):
-        await Timer(origin + index * WORD_PERIOD + LAUNCH - now(), unit="ps")
+        await Timer(start + index * period + LAUNCH - now(), unit="ps")
         word, strobe = rng.getrandbits(16), rng.getrandbits(1)
         dut.tx_word.value = word
         dut.dqs_en.value = strobe
         sent.append((word, strobe))
 
 
-async def drive_bytes(dut, origin, count, rng, offsets, sent):
+async def drive_bytes(dut, start, period, count, rng, offsets, sent):
     for index in range(count):
-        await Timer(origin + index * SER_PERIOD + rng.randint(*offsets) - now(), unit="ps")
+        await Timer(start + index * period + rng.randint(*offsets) - now(), unit="ps")
         byte = rng.getrandbits(8)
         dut.rx_byte.value = byte
         sent.append(byte)
@@ -53,62 +77,75 @@ async def record_changes(signal, times):
         times.append(now())
 
 
-async def reset(dut, origin, periods=4):
+async def reset(dut, clocks, periods=4):
     dut.rst_n.value = 0
-    await Timer(origin + periods * SER_PERIOD + 300 - now(), unit="ps")
+    await Timer(clocks.origin + periods * clocks.ser_period + 300 - now(), unit="ps")
     dut.rst_n.value = 1
 
 
-async def traffic(dut, read_offsets, words=200):
-    """Random words and bytes in both directions, checked at a fixed latency."""
+async def traffic(dut, read_offsets, ser_period=FULL_SPEED, pause=0, words=200):
+    """Random words and bytes in both directions, checked at a fixed latency.
+
+    read_offsets are in thousandths of a ser_clk period after its rising edge.
+    """
     rng = random.Random(SEED)
     dut.tx_word.value = 0
     dut.dqs_en.value = 0
     dut.rx_byte.value = 0
     dut.rst_n.value = 0
-    origin = await start_clocks(dut)
-    await reset(dut, origin)
+    clocks = Clocks(dut, ser_period)
+    origin = await clocks.start()
+    await reset(dut, clocks)
+    if pause:
+        await clocks.pause_ser(pause)
 
-    # traffic starts on the first word edge after reset
-    start = origin + 3 * WORD_PERIOD
+    # traffic starts a word period after reset and after any pause of ser_clk
+    start = origin + ((now() - origin) // clocks.word_period + 2) * clocks.word_period
     words_sent, bytes_sent = [], []
-    cocotb.start_soon(drive_words(dut, start, words, rng, words_sent))
-    cocotb.start_soon(drive_bytes(dut, start, 2 * words, rng, read_offsets, bytes_sent))
+    offsets = tuple(offset * ser_period // 1000 for offset in read_offsets)
+    cocotb.start_soon(drive_words(dut, start, clocks.word_period, words, rng, words_sent))
+    cocotb.start_soon(drive_bytes(dut, start, ser_period, 2 * words, rng, offsets, bytes_sent))
     tx_changes, rx_changes = [], []
-    cocotb.start_soon(record_changes(dut.tx_byte, tx_changes))
-    cocotb.start_soon(record_changes(dut.dqs_byte, tx_changes))
+    for name in WRITE_OUTPUTS:
+        cocotb.start_soon(record_changes(getattr(dut, name), tx_changes))
     cocotb.start_soon(record_changes(dut.rx_word, rx_changes))
 
-    # write: word j is launched after word edge j, its low byte is held over ser_clk
-    # period 2j and its high byte over period 2j + 1
+    # write: word j, launched after word edge j and sampled on edge j + 1, stands at the
+    # serializer over ser_clk rising edge 2j + 3 (low byte) and 2j + 4 (high byte), both
+    # sampled a quarter period either side of the edge, where ck6 loads
     errors, written, read = 0, 0, 0
-    for period in range(2 * words - 1):
-        edge = start + period * SER_PERIOD
-        await Timer(edge + STABLE_FROM - now(), unit="ps")
-        await ReadOnly()
-        assert known(dut), f"unknown output at {now()} ps"
-        word, strobe = words_sent[period // 2]
-        expected = word >> 8 if period % 2 else word & 0xFF
-        errors += dut.tx_byte.value.to_unsigned() != expected
-        written += period % 2
-        errors += dut.dqs_byte.value.to_unsigned() != (0x55 if strobe else 0x00)
-        late = [time for time in tx_changes if edge + STABLE_FROM < time <= edge + STABLE_TO]
-        assert not late, f"tx_byte or dqs_byte changed at {late} ps, inside the capture window"
+    for period in range(3, 2 * words + 2):
+        edge = start + period * ser_period
+        for offset in (-ser_period // 4, ser_period // 4):
+            await Timer(edge + offset - now(), unit="ps")
+            await ReadOnly()
+            assert known(dut), f"unknown output at {now()} ps"
+            word, strobe = words_sent[(period - 3) // 2]
+            expected = word >> 8 if (period - 3) % 2 else word & 0xFF
+            errors += dut.tx_byte.value.to_unsigned() != expected
+            errors += (dut.dqst_byte.value.to_unsigned(), dut.dqsc_byte.value.to_unsigned()) != strobe_bytes(strobe)
+        written += (period - 3) % 2
 
         # read: the word that follows word edge n holds bytes 2n - 2 (low) and 2n - 1
-        if period % 2 == 0 and period >= 2:
+        if period % 2 == 0:
+            await Timer(edge + 600 * ser_period // 1000 - now(), unit="ps")
+            await ReadOnly()
             low, high = bytes_sent[period - 2], bytes_sent[period - 1]
             errors += dut.rx_word.value.to_unsigned() != (high << 8 | low)
             read += 1
     assert errors == 0, f"{errors} mismatches"
 
-    stray = [time for time in rx_changes if (time - origin) % WORD_PERIOD]
+    # every write byte leaves on a falling edge of ser_clk, every read word on a rising word_clk edge
+    stray = [time for time in tx_changes if time > start and (time - origin) % ser_period != ser_period // 2]
+    assert not stray, f"a write byte changed away from a falling ser_clk edge at {stray[:4]} ps"
+    stray = [time for time in rx_changes if (time - origin) % clocks.word_period]
     assert not stray, f"rx_word changed away from a word_clk edge at {stray[:4]} ps"
     dut._log.info("checked %d words written and %d words read", written, read)
 
 
 def cleared(dut):
-    return dut.tx_byte.value == 0 and dut.dqs_byte.value == 0 and dut.rx_word.value == 0
+    return (dut.tx_byte.value == 0 and dut.dqst_byte.value == 0 and dut.dqsc_byte.value == 0xFF
+            and dut.rx_word.value == 0)
 
 
 @cocotb.test()
@@ -121,30 +158,26 @@ async def reset_clears_outputs(dut):
     await Timer(100, unit="ps")
     assert not known(dut), "outputs are known before any reset, so the unknown check is blind"
 
-    # the write side clears at once, the read side on the next word_clk edges
+    # the write side clears on the next falling edge of ser_clk, the read side on the next word_clk edges
     dut.rst_n.value = 0
-    await Timer(1, unit="ps")
-    assert dut.tx_byte.value == 0 and dut.dqs_byte.value == 0
-
-    origin = await start_clocks(dut)
-    cocotb.start_soon(reset(dut, origin))
-    for step in range(40 * SER_PERIOD // 50):
+    clocks = Clocks(dut, FULL_SPEED)
+    origin = await clocks.start()
+    cocotb.start_soon(reset(dut, clocks))
+    for step in range(40 * FULL_SPEED // 50):
         await Timer(50, unit="ps")
         if step % 20 == 0:
             dut.tx_word.value = rng.getrandbits(16)
             dut.dqs_en.value = rng.getrandbits(1)
             dut.rx_byte.value = rng.getrandbits(8)
-        if now() - origin > WORD_PERIOD:
+        if now() - origin > clocks.word_period:
             assert known(dut), f"unknown output at {now()} ps"
             if dut.rst_n.value == 0:
                 assert cleared(dut), f"output not cleared in reset at {now()} ps"
 
     # assert again in the middle of traffic, away from any edge
-    await Timer(250 - (now() - origin) % SER_PERIOD + SER_PERIOD, unit="ps")
+    await Timer(250 - (now() - origin) % FULL_SPEED + FULL_SPEED, unit="ps")
     dut.rst_n.value = 0
-    await Timer(1, unit="ps")
-    assert dut.tx_byte.value == 0 and dut.dqs_byte.value == 0
-    await Timer(2 * WORD_PERIOD, unit="ps")
+    await Timer(2 * clocks.word_period, unit="ps")
     assert cleared(dut), f"output not cleared in reset at {now()} ps"
     dut.rst_n.value = 1
     for _ in range(200):
@@ -160,6 +193,16 @@ async def traffic_byte_on_ck0(dut):
 @cocotb.test()
 async def traffic_byte_on_ck4(dut):
     await traffic(dut, (570, 600))
+
+
+@cocotb.test()
+async def traffic_half_speed(dut):
+    await traffic(dut, (70, 600), ser_period=HALF_SPEED)
+
+
+@cocotb.test()
+async def traffic_after_odd_ser_clk_pause(dut):
+    await traffic(dut, (70, 100), pause=3)
 
 
 def test_gearbox():
