@@ -1,24 +1,66 @@
+#!/usr/bin/env python3
 """The DLL's block bench: bias, line, phase detector and charge pump, loaded by the serializers' input stages.
 
 lock() starts from preset and returns the settled vctrl, which the lane and serializer benches
-start from. settle() starts the loop at a chosen vctrl, as after a wake, and tracks the phase error.
+start from. settle() starts the loop at a chosen vctrl, as after a wake. Every run ends once the
+phase error has stayed within LOCK_WINDOW for LOCK_CYCLES cycles, or at its cap.
+
+CPU budget: a lock from preset takes at most 10 CPU minutes at any corner, and the command with
+both wakes, the line's range and the held pump (--model) at most 25.
 """
+
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
 
 import numpy as np
 
-import bench_common
-import measure
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import bench_common  # noqa: E402
+import measure  # noqa: E402
 
 PERIOD = 1e-9
+CLOCK_START = 0.2e-9
 PHASES = [f"ck{index}" for index in range(9)]
 # nodes of the bias, charge pump and line that carry the large capacitors (100 fF in the bias,
-# 200 fF on the pump's bias lines, 50 fF on the line's): the lane skips its operating point and
-# starts them at their locked values, as it starts vctrl
+# 200 fF on the pump's bias and cascode lines, 50 fF on the line's): the lane skips its operating
+# point and starts them at their locked values, as it starts vctrl
 BIAS_NODES = ["iref", "xbias.ngate", "xbias.pgate", "xbias.pcascode", "ip_cp", "in_cp", "in_rx", "in_dll",
-              "xline.vbp", "xline.vbn"]
+              "xline.vbp", "xline.vbn", "xcp.upcas", "xcp.dncas"]
+
+LOCK_WINDOW = 2e-12
+LOCK_CYCLES = 16
+LOCK_CAP = 150
+WAKE_CAP = 80
+SETTLE_WINDOW = 4e-12
+WAKE_OFFSET = 40e-12
+# per-cycle gains are read only where the error is well clear of the pump's ripple
+GAIN_FLOOR = 10e-12
+# phases averaged over the last cycles of the locked stretch, and the static error over the last few
+PHASE_CYCLES = 8
+STATIC_CYCLES = 4
+# cycles after the first pump action that the gain leaves out
+SETTLING_CYCLES = 2
+# the stop check sits this far into each ser_clk period, clear of every ck0 and ck8 edge near lock
+CHECK_PHASE = 0.7
 
 
-def phase_loads(copies):
+SERIALIZERS = ("dq", "dqst", "dqsc")
+
+
+def period_of(band):
+    return PERIOD * (1 + band)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def phase_loads(copies=SERIALIZERS):
     """Each phase feeds the input inverter (3+3 fins) of a serializer for each copy named, and ck0
     and ck4 also feed the deserializer's clock select (a 2+2 gate)."""
     lines = []
@@ -34,15 +76,69 @@ def phase_loads(copies):
     return lines
 
 
-def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll"):
+def schedule(release, cap, band=0):
+    """Times of the lock checks: one a period, from two periods after release to cap periods after it."""
+    period = period_of(band)
+    first = CLOCK_START + (np.ceil((release - CLOCK_START) / period) + 2 + CHECK_PHASE) * period
+    count = int(np.ceil((release + cap * period - first) / period)) + 1
+    return first, first + (count - 1) * period
+
+
+def control(vdd, release, cap, band):
+    """ngspice control lines that pause the run once a period and end it on lock or at the cap.
+
+    Each check takes the last rising edges of ck0 and ck8 and wraps their difference into one
+    period, which is exact near lock; far from lock only its size matters, and it is large.
+    """
+    period = period_of(band)
+    first, last = schedule(release, cap, band)
+    level = vdd / 2
+    # a hair stricter than the bench's own count, so that the run never stops a cycle short of it
+    window = LOCK_WINDOW - 0.02e-12
+    count = LOCK_CYCLES + 1
+    phases = " ".join(f"$&rise{index}" for index in range(1, 9))
+    lines = [f"let period = {period:.6e}", f"let check = {first:.6e}", f"let last = {last:.6e}",
+             "let inside = 0",
+             "stop when time > $&check", "run",
+             "while check < last",
+             f"  meas tran rise0 when v(ck0)={level:.5f} rise=last",
+             f"  meas tran rise8 when v(ck8)={level:.5f} rise=last",
+             "  let error = rise8 - rise0 - period * floor((rise8 - rise0) / period + 0.5)",
+             f"  if abs(error) < {window:.4e}",
+             "    let inside = inside + 1",
+             "  else",
+             "    let inside = 0",
+             "  end",
+             f"  if inside > {count - PHASE_CYCLES}",
+             f"    meas tran riseser when v(ser_clk)={level:.5f} rise=last"]
+    lines += [f"    meas tran rise{index} when v(ck{index})={level:.5f} rise=last" for index in range(1, 8)]
+    lines += [f"    echo phases $&riseser $&rise0 {phases}",
+              "  end",
+              f"  if inside >= {count}",
+              "    break",
+              "  end",
+              "  let check = check + period",
+              "  delete all",
+              "  stop when time > $&check",
+              "  resume",
+              "end",
+              "let lock_stop = check",
+              "let lock_inside = inside",
+              "print lock_stop",
+              "print lock_inside"]
+    return lines
+
+
+def body(setup, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, save="dll"):
     vdd = setup.vdd
+    period = period_of(band)
     lines = [
         "vdd_dll vdd_dll 0 {vdd}",
         "vdd_core vdd_core 0 {vdd}",
         "iref vdd_core iref 20u",
         "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
         "xrxload in_rx in_rx 0 0 nfet nfin=2",
-        f"vser ser_src 0 pulse(0 {vdd} 0.2n 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.4e})",
+        f"vser ser_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
         "rser ser_src ser_clk 100",
         "xline ser_clk vctrl band in_dll " + " ".join(PHASES) + " vdd_dll 0 dll_line",
         "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
@@ -58,56 +154,396 @@ def body(setup, stop, preset_until, release, vctrl_start=None, band=0, save="dll
         "rrst rst_src rst_n 100",
         "clate late 0 1f",
     ]
-    lines += phase_loads(("dq", "dqs"))
+    lines += phase_loads()
     if vctrl_start is not None:
         lines.append(f".ic v(vctrl)={vctrl_start:.5f}")
-    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)", "i(vdd_dll)"] + [f"v({node})" for node in BIAS_NODES]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {bench_common.MAX_STEP}", ".control", "run",
-              *bench_common.wrdata(save + ".txt", vectors), ".endc"]
+    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)"]
+    saved = vectors + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)] + [f"v({node})" for node in BIAS_NODES]
+    _, last = schedule(release, cap, band)
+    lines += [".save " + " ".join(saved), f".tran 1p {last + period:.4e} 0 {bench_common.MAX_STEP}", ".control",
+              *control(vdd, release, cap, band)]
+    # levels over the last LOCK_CYCLES periods, for the lane's start
+    lines += [f"let window = check - {LOCK_CYCLES * period:.6e}"]
+    lines += [f"meas tran level{index} avg v({node}) from=$&window to=$&check" for index, node in
+              enumerate(["vctrl"] + BIAS_NODES)]
+    lines += [*bench_common.wrdata(save + ".txt", vectors), ".endc"]
     return "\n".join(lines), vectors
 
 
-def phase_errors(columns, vdd):
-    """For each ck8 rising edge, its time less that of the nearest ck0 rising edge."""
+def phase_errors(columns, vdd, period=PERIOD):
+    """Phase error of each ck8 rising edge: its time less that of the ck0 edge one period after its launch.
+
+    Rising edges are counted from the start of the run, so ck8's edge k, launched with ck0's edge
+    k, meets ck0's edge k + 1. Any line delay between 0 and 2T reads right this way, including a
+    preset below T/2, where the nearest ck0 edge would be the wrong one.
+    """
     ck0, direction0 = measure.crossings(columns["time"], columns["v(ck0)"], vdd / 2)
     ck8, direction8 = measure.crossings(columns["time"], columns["v(ck8)"], vdd / 2)
     rise0, rise8 = ck0[direction0 > 0], ck8[direction8 > 0]
-    if rise0.size < 3 or rise8.size < 3:
+    if rise0.size < 3 or rise8.size < 2:
         raise measure.MeasureError("the line gave too few edges")
-    nearest = rise0[np.clip(np.searchsorted(rise0, rise8), 1, rise0.size - 1)]
-    before = rise0[np.clip(np.searchsorted(rise0, rise8) - 1, 0, rise0.size - 1)]
-    pick = np.where(np.abs(rise8 - before) < np.abs(rise8 - nearest), before, nearest)
-    return rise8, rise8 - pick
+    if rise8[0] <= rise0[0]:
+        raise measure.MeasureError("ck8 rose before ck0's first edge: the line's edges can't be paired")
+    count = min(rise8.size, rise0.size - 1)
+    errors = rise8[:count] - rise0[1:count + 1]
+    if np.any(np.abs(errors) >= period):
+        raise measure.MeasureError("a phase error of a whole period: an edge was lost or gained")
+    return rise8[:count], errors
 
 
-def settle_cycles(times, errors, release, limit=4e-12):
+def lock_index(errors, window=LOCK_WINDOW, count=LOCK_CYCLES):
+    """Index of the first error of the first run of count errors within window; None if there is none."""
+    inside = np.abs(np.asarray(errors, dtype=float)) < window
+    run = 0
+    for index, flag in enumerate(inside):
+        run = run + 1 if flag else 0
+        if run == count:
+            return index - count + 1
+    return None
+
+
+def cycles_after(time, release, period=PERIOD):
+    return int(np.ceil((time - release) / period))
+
+
+def settle_cycles(times, errors, release, limit=SETTLE_WINDOW, period=PERIOD):
     """Cycles after release until the phase error stays within limit to the end; None if it never does."""
     outside = np.nonzero(np.abs(errors) > limit)[0]
     if outside.size == 0:
         return 0
     if outside[-1] == errors.size - 1:
         return None
-    return int(np.ceil((times[outside[-1] + 1] - release) / PERIOD))
+    return cycles_after(times[outside[-1] + 1], release, period)
 
 
-def run(setup, name, stop, preset_until, release, vctrl_start=None, band=0):
-    text, vectors = body(setup, stop, preset_until, release, vctrl_start, band, save=name)
-    setup.run(name, text)
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
-    times, errors = phase_errors(columns, setup.vdd)
-    tail = columns["time"] > stop - 10 * PERIOD
-    return {"times": times, "errors": errors, "columns": columns,
-            "vctrl_end": float(np.mean(columns["v(vctrl)"][tail])),
-            "bias_end": {node: float(np.mean(columns[f"v({node})"][tail])) for node in BIAS_NODES},
-            "error_end": float(np.mean(errors[times > stop - 10 * PERIOD])),
-            "settle": settle_cycles(times, errors, release)}
+def loop_gains(errors, final=0.0, floor=GAIN_FLOOR, skip=SETTLING_CYCLES):
+    """The fraction of the remaining phase error removed in each cycle, 1 - r[k+1] / r[k], where r is
+    the error less the loop's final (static) error.
 
-
-def lock(setup, stop=180e-9):
-    """Lock from preset; the figures and the settled vctrl.
-
-    The loop slews for about 100 cycles from preset before it settles. The run takes the benches'
-    common largest step of 5 ps: at 10 ps the runs at ff and ff_hot stopped with a time step too
-    small at the reference current's node.
+    The path starts at the first cycle that removes a hundredth of the error or more; its first skip
+    cycles, in which the line's bias and the pump's references are still catching up with the first
+    pulses, are left out. Only cycles with r above floor that keep its sign into the next count.
     """
-    return run(setup, "dll_lock", stop, preset_until=2e-9, release=3e-9)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or not np.all(np.isfinite(errors)) or not np.isfinite(final):
+        raise measure.MeasureError("a gain needs three finite errors or more")
+    remaining = errors - final
+    now, after = remaining[:-1], remaining[1:]
+    acting = np.nonzero((np.abs(now) > floor) & (np.abs(after) < 0.99 * np.abs(now)) &
+                        (np.sign(after) == np.sign(now)))[0]
+    if acting.size == 0:
+        raise measure.MeasureError("the phase error never moved towards lock")
+    now, after = now[acting[0] + skip:], after[acting[0] + skip:]
+    usable = (np.abs(now) > floor) & (np.sign(now) == np.sign(after))
+    if not np.any(usable):
+        raise measure.MeasureError(f"no cycle with an error above {floor * 1e12:.0f} ps to read a gain from")
+    return 1 - after[usable] / now[usable]
+
+
+def late_fall(columns, edges, errors, release, vdd):
+    """Cycle of the first fall of late from 1 to 0 after release, and the late bit's offset x there.
+
+    late reads 1 while T/2 - x < D <= T - x, so it falls between the ck8 edge whose error was
+    still below -x and the next; x is the mean of their two errors, negated. (None, None) if late
+    never falls.
+    """
+    changes, directions = measure.crossings(columns["time"], columns["v(late)"], vdd / 2)
+    falls = changes[(directions < 0) & (changes > release)]
+    if falls.size == 0:
+        return None, None
+    index = int(np.searchsorted(edges, falls[0])) - 1
+    if index < 1 or index >= errors.size:
+        raise measure.MeasureError("late fell outside the edges that were measured")
+    return cycles_after(falls[0], release), -float(errors[index - 1] + errors[index]) / 2
+
+
+def phase_rows(log):
+    """Rows of the rising edges of ser_clk and ck0 to ck8 that the run printed over the locked stretch."""
+    rows = []
+    for line in log.split("\n"):
+        if line.startswith("phases "):
+            try:
+                rows.append([float(field) for field in line.split()[1:]])
+            except ValueError:
+                raise measure.MeasureError(f"an unreadable phase row: {line}") from None
+    if any(len(row) != 10 for row in rows):
+        raise measure.MeasureError("a phase row without ten edges")
+    return np.array(rows).reshape(-1, 10)
+
+
+def phase_offsets(rows, period=PERIOD):
+    """Mean error of each ck_i against i*T/8 after ck0 (i = 1 to 8), and ck0's delay after ser_clk.
+
+    Each edge is wrapped into [-T/16, 15T/16) after ck0, because the last edge of a late phase can
+    belong to the period before.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != 10 or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError("no complete phase row")
+    ser, ck0, phases = rows[:, 0], rows[:, 1], rows[:, 2:]
+    delay = phases - ck0[:, None]
+    delay -= period * np.floor(delay / period + 1 / 16)
+    targets = np.arange(1, 9) * period / 8
+    # ck8 belongs one period later
+    delay[:, 7] += np.where(delay[:, 7] < period / 2, period, 0)
+    offset = (ck0 - ser) % period
+    return np.mean(delay - targets, axis=0), float(np.mean(offset))
+
+
+def analyse(columns, log, vdd, release, period=PERIOD):
+    """Every figure of one loop run from its waveforms and the lines its control block printed."""
+    values = bench_common.measured(log, ["lock_stop", "lock_inside"] +
+                                   [f"level{index}" for index in range(len(BIAS_NODES) + 1)])
+    times, errors = phase_errors(columns, vdd, period)
+    index = lock_index(errors)
+    locked = index is not None and values["lock_inside"] >= LOCK_CYCLES
+    tail = errors[-STATIC_CYCLES:]
+    late_cycle, late_offset = late_fall(columns, times, errors, release, vdd)
+    result = {"times": times, "errors": errors, "columns": columns, "release": release, "period": period,
+              "locked": locked,
+              "lock_cycles": cycles_after(times[index], release, period) if index is not None else None,
+              "stop_cycles": cycles_after(values["lock_stop"], release, period),
+              "vctrl_end": values["level0"],
+              "bias_end": {node: values[f"level{position + 1}"] for position, node in enumerate(BIAS_NODES)},
+              "error_end": float(np.mean(tail)),
+              "settle": settle_cycles(times, errors, release, period=period),
+              "late_cycles": late_cycle, "late_offset": late_offset}
+    if locked:
+        result["phase_errors"], result["ck0_offset"] = phase_offsets(phase_rows(log), period)
+    return result
+
+
+def run(setup, name, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP):
+    """One loop run that ends on lock or at the cap, with its figures."""
+    text, vectors = body(setup, preset_until, release, vctrl_start, band, cap, save=name)
+    before = cpu_seconds()
+    log = setup.run(name, text)
+    # the setup reads each run's own CPU where it can, which stays right with other runs going
+    cpu = getattr(setup, "cpu", {}).get(name, cpu_seconds() - before)
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    return {**analyse(columns, log, setup.vdd, release, period_of(band)), "cpu_s": cpu}
+
+
+def lock(setup, band=0):
+    """Lock from preset; the figures and the settled vctrl and bias nodes."""
+    return run(setup, "dll_lock" + ("_band1" if band else ""), preset_until=2e-9, release=3e-9, band=band)
+
+
+def settle(setup, name, vctrl_start, band=0):
+    """Restart the loop at vctrl_start, as after a wake, and track it until lock or WAKE_CAP cycles."""
+    return run(setup, name, preset_until=None, release=1e-9, vctrl_start=vctrl_start, band=band, cap=WAKE_CAP)
+
+
+def wake_starts(locked, offset=WAKE_OFFSET):
+    """vctrl for D = T - offset and T + offset, from the lock trajectory's slope near lock.
+
+    vctrl is read at each ck8 edge; the slope comes from the cycles that were between 5 and 100 ps
+    away, and both starts are placed from the locked vctrl along it.
+    """
+    times, errors = locked["times"], locked["errors"]
+    columns = locked["columns"]
+    vctrl = np.interp(times, columns["time"], columns["v(vctrl)"])
+    approach = (np.abs(errors) < 100e-12) & (np.abs(errors) > 5e-12)
+    if np.count_nonzero(approach) < 3:
+        raise measure.MeasureError("the lock trajectory holds too few points near lock to place the wake starts")
+    slope = np.polyfit(vctrl[approach], errors[approach], 1)[0]
+    if not slope < 0:
+        raise measure.MeasureError("the phase error does not fall as vctrl rises")
+    early = locked["vctrl_end"] + (-offset - locked["error_end"]) / slope
+    late = locked["vctrl_end"] + (offset - locked["error_end"]) / slope
+    return early, late, slope
+
+
+def line_copy(suffix, vdd, band, level):
+    """A line of its own with its own bias, held at vctrl = level, loaded as in the loop."""
+    phases = " ".join(f"ck{index}{suffix}" for index in range(9))
+    lines = [f"iref{suffix} vdd_core iref{suffix} 20u",
+             f"xbias{suffix} iref{suffix} ip{suffix} in{suffix} rx{suffix} dll{suffix} vdd_core 0 bias",
+             f"xipload{suffix} ip{suffix} ip{suffix} vdd_core vdd_core pfet nfin=8",
+             f"xinload{suffix} in{suffix} in{suffix} 0 0 nfet nfin=4",
+             f"xrxload{suffix} rx{suffix} rx{suffix} 0 0 nfet nfin=2",
+             f"rser{suffix} ser_src ser{suffix} 100",
+             f"vctrl{suffix} vctrl{suffix} 0 {level:.5f}",
+             f"vband{suffix} band{suffix} 0 {vdd if band else 0}",
+             f"xline{suffix} ser{suffix} vctrl{suffix} band{suffix} dll{suffix} {phases} vdd_dll 0 dll_line"]
+    # the phase detector's input inverters
+    for index, fins in ((0, 2), (4, 1), (8, 2)):
+        lines += [f"xpd{index}n{suffix} pd{index}{suffix} ck{index}{suffix} 0 0 nfet nfin={fins}",
+                  f"xpd{index}p{suffix} pd{index}{suffix} ck{index}{suffix} vdd_dll vdd_dll pfet nfin={fins}"]
+    for line in phase_loads():
+        name, *nodes = line.split()
+        lines.append(" ".join([name + suffix] + [re.sub(r"^((?:load|mux)\w+|ck\d)$", rf"\g<1>{suffix}", node)
+                                                 for node in nodes]))
+    return lines
+
+
+def chained_delay(time, ck0, ck4, ck8, level):
+    """Delay from ck0 to ck8 over the line's last full edge: ck8's last rise less the ck0 rise before the
+    ck4 rise before it. Each half of the line takes under a period for any D below 2T, so no count of
+    edges from the start is needed."""
+    rises = []
+    for wave in (ck0, ck4, ck8):
+        times, directions = measure.crossings(time, wave, level)
+        rises.append(times[directions > 0])
+    rise0, rise4, rise8 = rises
+    if rise8.size == 0:
+        raise measure.MeasureError("ck8 never rose")
+    earlier4 = rise4[rise4 < rise8[-1]]
+    if earlier4.size == 0:
+        raise measure.MeasureError("no ck4 edge ahead of ck8's last")
+    earlier0 = rise0[rise0 < earlier4[-1]]
+    if earlier0.size == 0:
+        raise measure.MeasureError("no ck0 edge ahead of ck4's")
+    return float(rise8[-1] - earlier0[-1])
+
+
+def delay_range(setup, band=0):
+    """Line delay D at vctrl = vdd and at vctrl = 0, from a short run of two lines."""
+    vdd = setup.vdd
+    period = period_of(band)
+    levels = {"fast": vdd, "slow": 0.0}
+    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}",
+             f"vser ser_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"]
+    for name, level in levels.items():
+        lines += line_copy(f"_{name}", vdd, band, level)
+    vectors = [f"v(ck{index}_{name})" for name in levels for index in (0, 4, 8)]
+    name = f"dll_range_band{band}"
+    lines += [".save " + " ".join(vectors), f".tran 1p {CLOCK_START + 6 * period:.4e} 0 {bench_common.MAX_STEP}",
+              ".control", "run", *bench_common.wrdata(name + ".txt", vectors), ".endc"]
+    setup.run(name, "\n".join(lines))
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    delays = {}
+    for which in levels:
+        delays[which] = chained_delay(columns["time"], *(columns[f"v(ck{index}_{which})"] for index in (0, 4, 8)), vdd / 2)
+        if not 0.2 * period < delays[which] < 2 * period:
+            raise measure.MeasureError(f"the line at the {which} end gave D = {delays[which] * 1e12:.0f} ps")
+    return delays["fast"], delays["slow"]
+
+
+def hold_droop(setup, vctrl):
+    """Drift of vctrl with the pump held, in V/s (upward positive): the pump's leakage at vctrl over the
+    capacitance of its vctrl node, from an operating point and a 1 MHz small-signal run."""
+    vdd = setup.vdd
+    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}", "iref vdd_core iref 20u",
+             "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
+             "xrxload in_rx in_rx 0 0 nfet nfin=2", "xdllload in_dll in_dll 0 0 nfet nfin=8",
+             "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp",
+             "vup up_src 0 0", "rup up_src up 100", "vdn dn_src 0 0", "rdn dn_src dn 100",
+             f"vhold hold_src 0 {vdd}", "rhold hold_src hold 100",
+             "vpreset preset_src 0 0", "rpreset preset_src preset 100",
+             f"vforce force 0 dc {vctrl:.5f} ac 1", "vsense force vctrl 0",
+             ".control", "op", "let leak = i(vsense)", "print leak",
+             "ac lin 1 1meg 1meg", "let capacitance = imag(i(vsense)) / (2 * pi * 1e6)", "print capacitance",
+             ".endc"]
+    log = setup.run("dll_hold", "\n".join(lines))
+    found = bench_common.measured(log, ["leak", "capacitance"])
+    if not found["capacitance"] > 0:
+        raise measure.MeasureError(f"the vctrl node shows a capacitance of {found['capacitance']:.3g} F")
+    # i(vsense) flows into vctrl from the forcing source, so a positive leak would pull a free vctrl down
+    return -found["leak"] / found["capacitance"], found["capacitance"]
+
+
+def gain_figures(result):
+    gains = loop_gains(result["errors"], result["error_end"])
+    return {"min": float(gains.min()), "max": float(gains.max()), "median": float(np.median(gains)),
+            "count": int(gains.size)}
+
+
+def model_parameters(setup, bands=(0, 1), lock=None):
+    """The DLL's parameters for the link model at the setup's corner, from lock runs in each band,
+    a short run of the line at both ends of vctrl, and the held pump's leakage at the locked vctrl.
+
+    lock, a lock() result made in the same process at this corner, stands for band 0's lock run.
+    """
+    given = lock
+    lock_from_preset = globals()["lock"]
+    if given is not None:
+        missing = [key for key in ("locked", "period", "errors", "error_end", "vctrl_end", "late_offset")
+                   if key not in given]
+        if missing or given["period"] != period_of(0):
+            raise measure.MeasureError("the lock given is not a band 0 lock() result: "
+                                       + (f"it lacks {', '.join(missing)}" if missing else "its period is not band 0's"))
+    locks = {band: given if band == 0 and given is not None else lock_from_preset(setup, band) for band in bands}
+    for band, result in locks.items():
+        if not result["locked"]:
+            raise measure.MeasureError(f"the loop did not lock in band {band} within {LOCK_CAP} cycles")
+    if locks[bands[0]]["late_offset"] is None:
+        raise measure.MeasureError("late never fell from 1 to 0 on the way to lock")
+    ranges = {band: delay_range(setup, band) for band in bands}
+    droop, _ = hold_droop(setup, locks[bands[0]]["vctrl_end"])
+    slopes = {band: wake_starts(result)[2] for band, result in locks.items()}
+    # a lock made by the caller is the caller's cost
+    runs = [f"dll_lock{'_band1' if band else ''}" for band in bands if band or given is None]
+    runs += [f"dll_range_band{band}" for band in bands]
+    cpu = sum(getattr(setup, "cpu", {}).get(name, 0.0) for name in runs + ["dll_hold"])
+    pick = lambda function: [function(band) for band in bands]
+    return {"dll_loop_gain": pick(lambda band: gain_figures(locks[band])["median"]),
+            "dll_static_error_ps": pick(lambda band: locks[band]["error_end"] * 1e12),
+            "dll_phase_error_ps": [0.0] + [float(value) * 1e12 for value in locks[bands[0]]["phase_errors"][:7]],
+            "dll_ck0_offset_ps": locks[bands[0]]["ck0_offset"] * 1e12,
+            "dll_delay_min_ps": pick(lambda band: ranges[band][0] * 1e12),
+            "dll_delay_max_ps": pick(lambda band: ranges[band][1] * 1e12),
+            "dll_line_gain_ps_per_mv": pick(lambda band: slopes[band] * 1e9),
+            "dll_hold_droop_mv_per_us": droop * 1e-3,
+            "dll_late_offset_ps": locks[bands[0]]["late_offset"] * 1e12,
+            "cpu_s": cpu}
+
+
+def figures(locked, wakes=None, prefix="dll"):
+    """The figures of a lock from preset and of the wake runs, as name: value."""
+    never = lambda value: 999 if value is None else value
+    found = {f"{prefix}_lock_cycles": never(locked["lock_cycles"]),
+             f"{prefix}_lock_error_ps": locked["error_end"] * 1e12,
+             f"{prefix}_vctrl_lock_v": locked["vctrl_end"],
+             f"{prefix}_settle_preset_cycles": never(locked["settle"]),
+             f"{prefix}_late_fall_cycles": never(locked["late_cycles"]),
+             f"{prefix}_late_offset_ps": 999 if locked["late_offset"] is None else locked["late_offset"] * 1e12}
+    gains = gain_figures(locked)
+    found.update({f"{prefix}_gain_min": gains["min"], f"{prefix}_gain_max": gains["max"],
+                  f"{prefix}_gain_median": gains["median"]})
+    if "phase_errors" in locked:
+        for index, value in enumerate(locked["phase_errors"][:7], start=1):
+            found[f"{prefix}_phase{index}_error_ps"] = value * 1e12
+        found[f"{prefix}_ck0_offset_ps"] = locked["ck0_offset"] * 1e12
+    found[f"{prefix}_lock_cpu_s"] = locked["cpu_s"]
+    for name, wake in (wakes or {}).items():
+        found[f"{prefix}_wake_{name}_start_error_ps"] = wake["errors"][0] * 1e12
+        found[f"{prefix}_settle_wake_{name}_cycles"] = never(wake["settle"])
+        found[f"{prefix}_wake_{name}_cpu_s"] = wake["cpu_s"]
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--band", type=int, choices=(0, 1), default=0)
+    parser.add_argument("--no-wake", action="store_true", help="lock from preset only")
+    parser.add_argument("--model", action="store_true", help="also the line's range and the pump's droop")
+    arguments = parser.parse_args()
+    setup = bench_common.Setup(arguments.corner, arguments.dir or f"run/dll_lock_{arguments.corner}")
+    start = cpu_seconds()
+    try:
+        locked = lock(setup, arguments.band)
+        wakes = {}
+        if not arguments.no_wake:
+            early, late, _ = wake_starts(locked)
+            for name, vctrl in (("early", early), ("late", late)):
+                wakes[name] = settle(setup, f"dll_wake_{name}" + ("_band1" if arguments.band else ""), vctrl,
+                                     arguments.band)
+        found = figures(locked, wakes)
+        found["dll_line_gain_ps_per_mv"] = wake_starts(locked)[2] * 1e9
+        if arguments.model:
+            fast, slow = delay_range(setup, arguments.band)
+            droop, capacitance = hold_droop(setup, locked["vctrl_end"])
+            found.update({"dll_delay_min_ps": fast * 1e12, "dll_delay_max_ps": slow * 1e12,
+                          "dll_hold_droop_mv_per_us": droop * 1e-3, "dll_vctrl_capacitance_pf": capacitance * 1e12})
+    except (RuntimeError, measure.MeasureError) as error:
+        sys.exit(f"dll_lock: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"dll_bench_cpu_s = {cpu_seconds() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()

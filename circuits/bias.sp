@@ -15,10 +15,10 @@ cngate ngate vss {100f*cap_factor}
 cncascode iref vss {100f*cap_factor}
 
 * ip_cp sink
-xipmirror0 ipmirrormid ngate vss vss nfet nfin=4 $ 10 uA, half the reference
-xipmirror1 ipmid ngate ipmirrormid vss nfet nfin=4 $ as xipmirror0
-xipcascode0 ipcascodemid iref ipmid vss nfet nfin=4 $ as xipmirror0
-xipcascode1 ip_cp iref ipcascodemid vss nfet nfin=4 $ as xipmirror0
+xipmirror0 ipmirrormid ngate vss vss nfet nfin=1 $ 2.5 uA, an eighth of the reference
+xipmirror1 ipmid ngate ipmirrormid vss nfet nfin=1 $ as xipmirror0
+xipcascode0 ipcascodemid iref ipmid vss nfet nfin=1 $ as xipmirror0
+xipcascode1 ip_cp iref ipcascodemid vss nfet nfin=1 $ as xipmirror0
 
 * turnaround
 xturnmirror0 turnmirrormid ngate vss vss nfet nfin=2 $ 5 uA keeps the supply current low
@@ -38,10 +38,10 @@ cpgate pgate vdd {100f*cap_factor}
 cpcascode pcascode vdd {100f*cap_factor}
 
 * in_cp source
-xcpmirror0 cpmirrormid pgate vdd vdd pfet nfin=16 $ 10 uA, twice the reference
-xcpmirror1 cpmid pgate cpmirrormid vdd pfet nfin=16 $ as xcpmirror0
-xcpcascode0 cpcascodemid pcascode cpmid vdd pfet nfin=16 $ as xcpmirror0
-xcpcascode1 in_cp pcascode cpcascodemid vdd pfet nfin=16 $ as xcpmirror0
+xcpmirror0 cpmirrormid pgate vdd vdd pfet nfin=4 $ 2.5 uA, half the reference
+xcpmirror1 cpmid pgate cpmirrormid vdd pfet nfin=4 $ as xcpmirror0
+xcpcascode0 cpcascodemid pcascode cpmid vdd pfet nfin=4 $ as xcpmirror0
+xcpcascode1 in_cp pcascode cpcascodemid vdd pfet nfin=4 $ as xcpmirror0
 
 * in_rx source
 xrxmirror0 rxmirrormid pgate vdd vdd pfet nfin=32 $ 20 uA, four times the reference

@@ -53,10 +53,10 @@ cwmid mid vss {0.15f*wire_factor}
 cwout out vss {0.15f*wire_factor}
 .ends dll_line_buffer
 
-* one serializer input, 4 + 4 fins
-.subckt dll_line_load in vdd vss
-xloadp out in vdd vdd pfet nfin=4 $ copy of a serializer input
-xloadn out in vss vss nfet nfin=4 $ copy of a serializer input
+* a gate input of n + n fins, as a serializer's (3 + 3) or the phase detector's
+.subckt dll_line_load in vdd vss n=3
+xloadp out in vdd vdd pfet nfin={n} $ copy of the input it stands for
+xloadn out in vss vss nfet nfin={n} $ copy of the input it stands for
 cwout out vss {0.15f*wire_factor}
 .ends dll_line_load
 
@@ -64,9 +64,20 @@ cwout out vss {0.15f*wire_factor}
 
 * floor current and vctrl to stage bias
 xfloordiode in_dll in_dll vss vss nfet nfin=8 $ 5 uA from the bias block
-xfloor vbp in_dll vss vss nfet nfin=5 $ floor, bounds the longest delay at vctrl = 0
-xcontrol vbp vctrl control_source vss nfet nfin=1 $ degenerated, sets the delay slope
+xfloor vbp in_dll vss vss nfet nfin=3 $ fixed part of the floor, bounds the longest delay at vctrl = 0
+xcontrol control vctrl control_source vss nfet nfin=1 $ degenerated, sets the delay slope
 rcontrol control_source vss {40k*res_factor}
+xsupplyfloor control vdd supply_floor_source vss nfet nfin=1 $ floor part that grows with vdd and a fast process
+rsupplyfloor supply_floor_source vss {1meg*res_factor}
+
+* The control device works into a wide diode of its own, not into vbp, so that it stays in
+* saturation up to vctrl = vdd: vbp sits a stage pfet's gate drop below vdd, and a control
+* device draining into it went into triode near vdd and flattened the delay there.
+xcontroldiode control control vdd vdd pfet nfin=16 $ low density, keeps the control drain high
+xcontrolcopy control_n control vdd vdd pfet nfin=16 $ copies the control current 1:1
+xcontroln control_n control_n vss vss nfet nfin=4 $ diode of the return mirror
+xcontrolsink vbp control_n vss vss nfet nfin=4 $ sinks the control current from vbp
+
 xbiasp vbp vbp vdd vdd pfet nfin=4 $ diode, stage pfets carry half of this per 2 fins
 xmirrorp vbn vbp vdd vdd pfet nfin=4 $ copies the bias current to the nfet diode
 xbiasn vbn vbn vss vss nfet nfin=4 $ diode, stage nfets carry half of this per 2 fins
@@ -135,28 +146,28 @@ xdummytt tail_t dummy_tail_t vdd vss dll_line_buffer
 xdummytc tail_c dummy_tail_c vdd vss dll_line_buffer
 
 * output loads
-* ck0 and ck4 carry four serializer-sized inputs outside the line (DQ, DQS, phase detector,
-* clock mux), so the others are brought to four here to keep the buffer delays equal.
-xload1a ck1 vdd vss dll_line_load
-xload1b ck1 vdd vss dll_line_load
-xload2a ck2 vdd vss dll_line_load
-xload2b ck2 vdd vss dll_line_load
-xload3a ck3 vdd vss dll_line_load
-xload3b ck3 vdd vss dll_line_load
-xload5a ck5 vdd vss dll_line_load
-xload5b ck5 vdd vss dll_line_load
-xload6a ck6 vdd vss dll_line_load
-xload6b ck6 vdd vss dll_line_load
-xload7a ck7 vdd vss dll_line_load
-xload7b ck7 vdd vss dll_line_load
-xload8a ck8 vdd vss dll_line_load
-xload8b ck8 vdd vss dll_line_load
-xload8c ck8 vdd vss dll_line_load
+* Every phase carries 26 fins of gate: outside the line, three serializer inputs (DQ, DQS_t and
+* DQS_c, 3 + 3 each) on all eight, the deserializer's clock select (2 + 2) on ck0 and ck4, and the
+* phase detector (2 + 2 on ck0 and ck8, 1 + 1 on ck4); inside, the loads below make up the rest.
+* A ck8 lighter or heavier than ck0 skews the detector against the phases it locks.
+xload1 ck1 vdd vss dll_line_load n=4
+xload2 ck2 vdd vss dll_line_load n=4
+xload3 ck3 vdd vss dll_line_load n=4
+xload4 ck4 vdd vss dll_line_load n=1
+xload5 ck5 vdd vss dll_line_load n=4
+xload6 ck6 vdd vss dll_line_load n=4
+xload7 ck7 vdd vss dll_line_load n=4
+xload8a ck8 vdd vss dll_line_load n=4
+xload8b ck8 vdd vss dll_line_load n=4
+xload8c ck8 vdd vss dll_line_load n=3
 
 * wires
 cwvbp vbp vss {0.15f*wire_factor}
 cwvbn vbn vss {0.15f*wire_factor}
 cwsource control_source vss {0.15f*wire_factor}
+cwcontrol control vss {0.15f*wire_factor}
+cwcontroln control_n vss {0.15f*wire_factor}
+cwsupplyfloor supply_floor_source vss {0.15f*wire_factor}
 cwband band_n vss {0.15f*wire_factor}
 cwsplitmid split_mid vss {0.15f*wire_factor}
 cwsplitt split_t vss {0.15f*wire_factor}

@@ -112,6 +112,11 @@ xboth up dn both_n vdd vss pd_nand2
 xrst both_n armed rst vdd vss pd_nand2
 
 * lock flop
-xlated ck8b late_d vdd vss pd_inv n=1 p=1 $ sets the sample delay, and its load on ck8b balances the lock flop clock on ck0t
+* In the loop, with the line's own edges on ck0 and ck8, one inverter after ck8b left late
+* changing within 1 ps of lock, so a loop that settled a picosecond early never cleared it. Two
+* more inverters put the change about 10 ps before lock.
+xlated ck8b late_a vdd vss pd_inv n=1 p=1 $ its load on ck8b balances the lock flop clock on ck0t
+xlatedb late_a late_b vdd vss pd_inv n=1 p=1 $ sample delay
+xlatedc late_b late_d vdd vss pd_inv n=1 p=1 $ sample delay
 xlate late_d ck0t late vdd vss pd_dff
 .ends dll_pd

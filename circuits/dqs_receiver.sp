@@ -1,38 +1,54 @@
-* read strobe receiver
+* read strobe receiver, differential
 .include devices.sp
 
-.subckt dqs_receiver dqs ref in_rx out vdd vss
+.subckt dqs_receiver dqs_t dqs_c in_rx out vdd vss
 
 * tail mirror
 xbias in_rx in_rx vss vss nfet nfin=2 $ takes the 20 uA from the bias block
 xtail tail in_rx vss vss nfet nfin=6 $ 60 uA tail, 3x the reference
 
 * input pair into diode loads
-* the loads are mirrored out, so the pair drains move little and the output level does not
-* follow the input common mode; a mirror-load pair gave 20 mV of systematic offset at 0.55 V
-xindqs loaddqs dqs tail vss nfet nfin=8 $ about 4 uA a fin, tail keeps 0.14 V at 0.45 V common mode at ss
-xinref loadref ref tail vss nfet nfin=8 $ matches xindqs, its drain swings little, so kickback on ref stays small
-xdiodedqs loaddqs loaddqs vdd vdd pfet nfin=8 $ wide for a low gate drop, which leaves the pair headroom at high common mode
-xdioderef loadref loadref vdd vdd pfet nfin=8 $ matches xdiodedqs
+xint loadt dqs_t tail vss nfet nfin=64 $ pair sigma 1.8 mV, under 1 ps of duty error at the pad's 6 mV/ps
+xinc loadc dqs_c tail vss nfet nfin=64 $ matches xint
+xloadt loadt loadt vdd vdd pfet nfin=16 $ wide for a low gate drop: at ss the threshold moves 5 mV at 0.6 V common mode, 28 mV with 8 fins
+xloadc loadc loadc vdd vdd pfet nfin=16 $ matches xloadt
 
-* mirrored to a rail-to-rail output
-xsource amp loaddqs vdd vdd pfet nfin=8 $ 1:1 copy of the dqs side pulls amp up
-xturn turn loadref vdd vdd pfet nfin=8 $ 1:1 copy of the ref side
-xdiodeturn turn turn vss vss nfet nfin=4 $ 7.5 uA a fin, fewer fins keep the turn pole fast
-xsink amp turn vss vss nfet nfin=4 $ 1:1 with xdiodeturn, pulls amp down
+* turnarounds
+xturnt turnt loadt vdd vdd pfet nfin=16 $ 1:1 copy of the t side
+xturnc turnc loadc vdd vdd pfet nfin=16 $ 1:1 copy of the c side
+xdiodet turnt turnt vss vss nfet nfin=4 $ 7.5 uA a fin, fewer fins keep the turnaround pole fast
+xdiodec turnc turnc vss vss nfet nfin=4 $ matches xdiodet
+
+* two output nodes, mirror images of each other
+* Each node is pulled up through one mirror and down through two, so each has a fast and a slow
+* edge. ampt rises fast when dqs_t rises and ampc rises fast when dqs_t falls.
+xupt ampt loadt vdd vdd pfet nfin=16 $ 1:1 copy of the t side pulls ampt up
+xdownt ampt turnc vss vss nfet nfin=4 $ 1:1 with xdiodec pulls ampt down
+xupc ampc loadc vdd vdd pfet nfin=16 $ mirror image of xupt
+xdownc ampc turnt vss vss nfet nfin=4 $ mirror image of xdownt
 
 * cmos levels
-xinv1p stage1 amp vdd vdd pfet nfin=2 $ equal fins put the trip where the duty error is under 1 ps
-xinv1n stage1 amp vss vss nfet nfin=2 $ with xinv1p
-xinv2p out stage1 vdd vdd pfet nfin=5 $ drives the delay line input, 4+4 fins and 2 fF, in about 10 ps
-xinv2n out stage1 vss vss nfet nfin=5 $ with xinv2p
+* xt is driven from ampt directly and from ampc through yc, so each of its edges blends the fast
+* edge of one node with the slow edge of the other. A cross-coupled pair in place of the blend
+* gave the same duty error with 12 mV of hysteresis.
+xdirectp xt ampt vdd vdd pfet nfin=4 $ twice xblendp, because ampt's edge is slower than yc's
+xdirectn xt ampt vss vss nfet nfin=4 $ with xdirectp
+xinvertp yc ampc vdd vdd pfet nfin=2 $ equal fins with xinvertn, the trip sits near mid-rail
+xinvertn yc ampc vss vss nfet nfin=2 $ with xinvertp
+xblendp xt yc vdd vdd pfet nfin=2 $ half the weight of xdirectp on xt
+xblendn xt yc vss vss nfet nfin=2 $ with xblendp
+xoutp out xt vdd vdd pfet nfin=5 $ drives the delay line's first stage, 4+6 fins
+xoutn out xt vss vss nfet nfin=5 $ with xoutp
 
 * wire loads
 cwtail tail vss 0.15f
-cwloaddqs loaddqs vss 0.15f
-cwloadref loadref vss 0.15f
-cwturn turn vss 0.15f
-cwamp amp vss 0.15f
-cwstage1 stage1 vss 0.15f
+cwloadt loadt vss 0.15f
+cwloadc loadc vss 0.15f
+cwturnt turnt vss 0.15f
+cwturnc turnc vss 0.15f
+cwampt ampt vss 0.15f
+cwampc ampc vss 0.15f
+cwxt xt vss 0.15f
+cwyc yc vss 0.15f
 cwout out vss 0.15f
 .ends dqs_receiver

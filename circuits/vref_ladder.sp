@@ -21,11 +21,11 @@ cwsel sel vss 0.15f
 cwselb selb vss 0.15f
 .ends vref_ladder_decode
 
-.subckt vref_ladder c0 c1 c2 c3 c4 c5 vref vref75 vhalf vddq vss
+.subckt vref_ladder c0 c1 c2 c3 c4 c5 vref vhalf vddq vss
 .param unit={7k/180}
 
 * ladder of 180 units, 100 uA at tt
-* one unit is one code step (0.556% of vddq), and tap 36 is the 75% tap vref75
+* one unit is one code step (0.556% of vddq)
 rtop vddq tap63 {18*unit*res_factor}
 r63 tap63 tap62 {unit*res_factor}
 r62 tap62 tap61 {unit*res_factor}
@@ -53,8 +53,8 @@ r41 tap41 tap40 {unit*res_factor}
 r40 tap40 tap39 {unit*res_factor}
 r39 tap39 tap38 {unit*res_factor}
 r38 tap38 tap37 {unit*res_factor}
-r37 tap37 vref75 {unit*res_factor}
-r36 vref75 tap35 {unit*res_factor}
+r37 tap37 tap36 {unit*res_factor}
+r36 tap36 tap35 {unit*res_factor}
 r35 tap35 tap34 {unit*res_factor}
 r34 tap34 tap33 {unit*res_factor}
 r33 tap33 tap32 {unit*res_factor}
@@ -165,7 +165,7 @@ xtap32 tap32 group4 low0 low0b vddq vss vref_ladder_gate nfin=8
 xtap33 tap33 group4 low1 low1b vddq vss vref_ladder_gate nfin=8
 xtap34 tap34 group4 low2 low2b vddq vss vref_ladder_gate nfin=8
 xtap35 tap35 group4 low3 low3b vddq vss vref_ladder_gate nfin=8
-xtap36 vref75 group4 low4 low4b vddq vss vref_ladder_gate nfin=8
+xtap36 tap36 group4 low4 low4b vddq vss vref_ladder_gate nfin=8
 xtap37 tap37 group4 low5 low5b vddq vss vref_ladder_gate nfin=8
 xtap38 tap38 group4 low6 low6b vddq vss vref_ladder_gate nfin=8
 xtap39 tap39 group4 low7 low7b vddq vss vref_ladder_gate nfin=8
@@ -207,7 +207,6 @@ xgroup7 group7 vref high7 high7b vddq vss vref_ladder_gate nfin=16
 
 * decoupling
 cvref vref vss {400f*cap_factor} $ two slicers, each kicks 1 to 2 mV into 200 fF
-cvref75 vref75 vss {300f*cap_factor} $ strobe receiver pair
 cvhalf vhalf vss {300f*cap_factor} $ zq comparator
 
 * wire loads
@@ -247,7 +246,7 @@ cwtap32 tap32 vss 0.15f
 cwtap33 tap33 vss 0.15f
 cwtap34 tap34 vss 0.15f
 cwtap35 tap35 vss 0.15f
-cwvref75 vref75 vss 0.15f
+cwtap36 tap36 vss 0.15f
 cwtap37 tap37 vss 0.15f
 cwtap38 tap38 vss 0.15f
 cwtap39 tap39 vss 0.15f

@@ -1,6 +1,6 @@
 .include common.sp
 * switched 50 ohm legs; the codes are ignored
-.subckt driver din oe odt pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vddq vdd vss
+.subckt driver din oe odt pu0 pu1 pu2 pu3 pu4 pu5 puh pd0 pd1 pd2 pd3 pd4 pd5 pdh pad vddq vdd vss
 .param tedge=10p
 bin slow vss v=vdd*0.5*(1+tanh((v(din)-vdd/2)/0.02))
 rin slow soft 1k

@@ -4,10 +4,10 @@ bias output currents on user loads and over the output ranges
 * a millivolt on a weak-inversion gate moves its current by about 3%, so the default tolerances are too loose
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
-.param ip_low=0.33 ip_high=0.43
-.param cp_low=0.33 cp_high=0.37
+.param ip_low=0.38 ip_high=0.55
+.param cp_low=0.22 cp_high=0.34
 .param rx_low=0.30 rx_high=0.40
-.param dll_low=0.25 dll_high=0.40
+.param dll_low=0.18 dll_high=0.30
 
 * copy on user loads
 vsupply vdd 0 {vdd}
@@ -32,7 +32,7 @@ xcpdiode cp_load cp_load cp_b 0 nfet nfin=4
 vsenserx in_rx rx_load 0
 xrxdiode rx_load rx_load 0 0 nfet nfin=2
 vsensedll in_dll dll_load 0
-xdlldiode dll_load dll_load 0 0 nfet nfin=3
+xdlldiode dll_load dll_load 0 0 nfet nfin=8
 
 * copy on swept sources
 vsweep fraction 0 0
@@ -72,8 +72,8 @@ edll dll_swept 0 vol='dll_low+(dll_high-dll_low)*v(fraction)'
 .meas dc dll_max max i(edll)
 
 * worst error of each output, in percent
-.meas dc ip_error param='100*max(abs(ip_user/10u-1),max(abs(ip_min/10u-1),abs(ip_max/10u-1)))'
-.meas dc cp_error param='100*max(abs(cp_user/10u-1),max(abs(cp_min/10u-1),abs(cp_max/10u-1)))'
+.meas dc ip_error param='100*max(abs(ip_user/2.5u-1),max(abs(ip_min/2.5u-1),abs(ip_max/2.5u-1)))'
+.meas dc cp_error param='100*max(abs(cp_user/2.5u-1),max(abs(cp_min/2.5u-1),abs(cp_max/2.5u-1)))'
 .meas dc rx_error param='100*max(abs(rx_user/20u-1),max(abs(rx_min/20u-1),abs(rx_max/20u-1)))'
 .meas dc dll_error param='100*max(abs(dll_user/5u-1),max(abs(dll_min/5u-1),abs(dll_max/5u-1)))'
 .end

@@ -3,8 +3,8 @@ dll_cp leakage into vctrl in hold
 
 vsupply vdd 0 {vdd}
 vhold hold 0 {vdd}
-iupref ip_cp 0 10u
-idnref vdd in_cp 10u
+iupref ip_cp 0 2.5u
+idnref vdd in_cp 2.5u
 
 * vctrl held by a source, leakage read at each operating point
 vforce force 0 0.3

@@ -5,8 +5,8 @@ vsupply vdd 0 {vdd}
 vhold hold 0 {vdd}
 
 .subckt heldcase vctrl hold vdd
-iupref ipcp 0 10u
-idnref vdd incp 10u
+iupref ipcp 0 2.5u
+idnref vdd incp 2.5u
 xpump 0 0 hold 0 ipcp incp vctrl vdd 0 dll_cp
 .ends heldcase
 

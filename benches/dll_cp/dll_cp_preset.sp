@@ -4,8 +4,8 @@ dll_cp preset from the bottom of the range
 vsupply vdd 0 {vdd}
 vpreset presetin 0 pulse(0 {vdd} 1n 20p 20p 10n 20n)
 rpreset presetin preset 100
-iupref ip_cp 0 10u
-idnref vdd in_cp 10u
+iupref ip_cp 0 2.5u
+idnref vdd in_cp 2.5u
 xpump 0 0 0 preset ip_cp in_cp vctrl vdd 0 dll_cp
 .ic v(vctrl)=0.2
 

@@ -13,8 +13,8 @@ vpulse pulse 0 pulse(0 {vdd} 1n {edge} {edge} {width-edge} 1n 10)
 .subckt cpcase up dn vctrl vdd
 rup up upin 100
 rdn dn dnin 100
-iupref ipcp 0 10u
-idnref vdd incp 10u
+iupref ipcp 0 2.5u
+idnref vdd incp 2.5u
 xpump upin dnin 0 0 ipcp incp vctrl vdd 0 dll_cp
 .ends cpcase
 

@@ -5,9 +5,9 @@ dll line delay and phase spacing at one vctrl
 .param period={1n*(1+band_level)}
 .param level={vdd/2}
 
-.subckt bench_load in vdd vss
-xp out in vdd vdd pfet nfin=4
-xn out in vss vss nfet nfin=4
+.subckt bench_load in vdd vss n=3
+xp out in vdd vdd pfet nfin={n}
+xn out in vss vss nfet nfin={n}
 cout out vss 0.5f
 .ends bench_load
 
@@ -25,28 +25,36 @@ ifloor vdd_source in_dll 5u
 
 xline ck_in vctrl band in_dll ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd_line 0 dll_line
 
-* serializer, phase detector and clock mux inputs
+* three serializers on every phase, the clock select on ck0 and ck4, the phase detector on ck0, ck4 and ck8
 xdq0 ck0 vdd_load 0 bench_load
-xdqs0 ck0 vdd_load 0 bench_load
-xpd0 ck0 vdd_load 0 bench_load
-xmux0 ck0 vdd_load 0 bench_load
+xdqst0 ck0 vdd_load 0 bench_load
+xdqsc0 ck0 vdd_load 0 bench_load
+xmux0 ck0 vdd_load 0 bench_load n=2
+xpd0 ck0 vdd_load 0 bench_load n=2
 xdq1 ck1 vdd_load 0 bench_load
-xdqs1 ck1 vdd_load 0 bench_load
+xdqst1 ck1 vdd_load 0 bench_load
+xdqsc1 ck1 vdd_load 0 bench_load
 xdq2 ck2 vdd_load 0 bench_load
-xdqs2 ck2 vdd_load 0 bench_load
+xdqst2 ck2 vdd_load 0 bench_load
+xdqsc2 ck2 vdd_load 0 bench_load
 xdq3 ck3 vdd_load 0 bench_load
-xdqs3 ck3 vdd_load 0 bench_load
+xdqst3 ck3 vdd_load 0 bench_load
+xdqsc3 ck3 vdd_load 0 bench_load
 xdq4 ck4 vdd_load 0 bench_load
-xdqs4 ck4 vdd_load 0 bench_load
-xpd4 ck4 vdd_load 0 bench_load
-xmux4 ck4 vdd_load 0 bench_load
+xdqst4 ck4 vdd_load 0 bench_load
+xdqsc4 ck4 vdd_load 0 bench_load
+xmux4 ck4 vdd_load 0 bench_load n=2
+xpd4 ck4 vdd_load 0 bench_load n=1
 xdq5 ck5 vdd_load 0 bench_load
-xdqs5 ck5 vdd_load 0 bench_load
+xdqst5 ck5 vdd_load 0 bench_load
+xdqsc5 ck5 vdd_load 0 bench_load
 xdq6 ck6 vdd_load 0 bench_load
-xdqs6 ck6 vdd_load 0 bench_load
+xdqst6 ck6 vdd_load 0 bench_load
+xdqsc6 ck6 vdd_load 0 bench_load
 xdq7 ck7 vdd_load 0 bench_load
-xdqs7 ck7 vdd_load 0 bench_load
-xpd8 ck8 vdd_load 0 bench_load
+xdqst7 ck7 vdd_load 0 bench_load
+xdqsc7 ck7 vdd_load 0 bench_load
+xpd8 ck8 vdd_load 0 bench_load n=2
 
 .tran 0.2p {3.3*period+200p} 0 1p
 

@@ -1,138 +1,69 @@
-dqs delay line, delay and energy against code, sixteen codes a run
+dqs delay line at sixteen codes a run: steady delays and a 110 ps pulse of each sense
 .include ../../circuits/dqs_delay.sp
+.include ../../circuits/slicer.sp
+.options klu
+.option rshunt=1e8
+.param first=0 width=110p tedge=20p
+.param ttoggle=100p thigh=850p tlong=1.3n tlow=1.7n tstop=2.45n
 
-.param first=0 skew=0 edge=3
-.param level={vdd/2}
-
-.subckt bench_inverter in out vdd vss
-xp out in vdd vdd pfet nfin=4
-xn out in vss vss nfet nfin=4
-cw out vss 0.15f
-.ends bench_inverter
-
-* one line with its own code, receiver stand-in and loads
-.subckt bench_copy clock in out outb supply vdd vss code=0
-xreceiver clock mid vdd vss bench_inverter
-xdriver mid in vdd vss bench_inverter
+* receiver stand-in, its output inverter driven from the bench
+.subckt bench_copy clock in out outb vdd vss code=0
+xfirstn mid clock vss vss nfet nfin=4
+xfirstp mid clock vdd vdd pfet nfin=4
+xoutn in mid vss vss nfet nfin=5
+xoutp in mid vdd vdd pfet nfin=5
 vc0 c0 vss {vdd*(floor(code)-2*floor(code/2))}
 vc1 c1 vss {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2 vss {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3 vss {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 vss {vdd*(floor(code/16)-2*floor(code/32))}
 vc5 c5 vss {vdd*(floor(code/32)-2*floor(code/64))}
-xline in c0 c1 c2 c3 c4 c5 out outb supply vss dqs_delay
-* even and odd slicer clocks and the capture-ring clocks
-cslicer out vss 2f
-cslicerb outb vss 2f
-xring out ring vdd vss bench_inverter
-xringb outb ringb vdd vss bench_inverter
+xline in c0 c1 c2 c3 c4 c5 out outb vdd vss dqs_delay
+* even and odd slicer clocks and the capture rings' inputs
+xslicereven out slicep slicen sep sen vdd vss slicer
+xslicerodd outb slicep slicen sop son vdd vss slicer
+xringeven re out vss vss nfet nfin=3
+xringevenp re out vdd vdd pfet nfin=3
+xringodd ro outb vss vss nfet nfin=3
+xringoddp ro outb vdd vdd pfet nfin=3
+vslicep slicep vss 0.52
+vslicen slicen vss 0.50
 .ends bench_copy
 
-* supplies and strobe
-vbench vdd 0 {vdd}
-vclock clock 0 pulse(0 {vdd} 100p 20p 20p {105p+skew} 250p)
-vline0 supply0 0 {vdd}
-vline1 supply1 0 {vdd}
-vline2 supply2 0 {vdd}
-vline3 supply3 0 {vdd}
-vline4 supply4 0 {vdd}
-vline5 supply5 0 {vdd}
-vline6 supply6 0 {vdd}
-vline7 supply7 0 {vdd}
-vline8 supply8 0 {vdd}
-vline9 supply9 0 {vdd}
-vline10 supply10 0 {vdd}
-vline11 supply11 0 {vdd}
-vline12 supply12 0 {vdd}
-vline13 supply13 0 {vdd}
-vline14 supply14 0 {vdd}
-vline15 supply15 0 {vdd}
+* supply and the strobe: four toggles at 4 GHz, a high pulse of width, a long high, a low pulse
+* of width
+vdd vdd 0 {vdd}
+vclock clocksrc 0 pwl(0 0
++ {ttoggle} 0 {ttoggle+tedge} {vdd} {ttoggle+125p} {vdd} {ttoggle+125p+tedge} 0
++ {ttoggle+250p} 0 {ttoggle+250p+tedge} {vdd} {ttoggle+375p} {vdd} {ttoggle+375p+tedge} 0
++ {thigh} 0 {thigh+tedge} {vdd} {thigh+width} {vdd} {thigh+width+tedge} 0
++ {tlong} 0 {tlong+tedge} {vdd} {tlow} {vdd} {tlow+tedge} 0 {tlow+width} 0 {tlow+width+tedge} {vdd})
+rclock clocksrc clock 100
+cclock clock 0 2f
 
-xcopy0 clock in0 out0 outb0 supply0 vdd 0 bench_copy code={first+0}
-xcopy1 clock in1 out1 outb1 supply1 vdd 0 bench_copy code={first+1}
-xcopy2 clock in2 out2 outb2 supply2 vdd 0 bench_copy code={first+2}
-xcopy3 clock in3 out3 outb3 supply3 vdd 0 bench_copy code={first+3}
-xcopy4 clock in4 out4 outb4 supply4 vdd 0 bench_copy code={first+4}
-xcopy5 clock in5 out5 outb5 supply5 vdd 0 bench_copy code={first+5}
-xcopy6 clock in6 out6 outb6 supply6 vdd 0 bench_copy code={first+6}
-xcopy7 clock in7 out7 outb7 supply7 vdd 0 bench_copy code={first+7}
-xcopy8 clock in8 out8 outb8 supply8 vdd 0 bench_copy code={first+8}
-xcopy9 clock in9 out9 outb9 supply9 vdd 0 bench_copy code={first+9}
-xcopy10 clock in10 out10 outb10 supply10 vdd 0 bench_copy code={first+10}
-xcopy11 clock in11 out11 outb11 supply11 vdd 0 bench_copy code={first+11}
-xcopy12 clock in12 out12 outb12 supply12 vdd 0 bench_copy code={first+12}
-xcopy13 clock in13 out13 outb13 supply13 vdd 0 bench_copy code={first+13}
-xcopy14 clock in14 out14 outb14 supply14 vdd 0 bench_copy code={first+14}
-xcopy15 clock in15 out15 outb15 supply15 vdd 0 bench_copy code={first+15}
+xcopy0 clock in0 out0 outb0 vdd 0 bench_copy code={first+0}
+xcopy1 clock in1 out1 outb1 vdd 0 bench_copy code={first+1}
+xcopy2 clock in2 out2 outb2 vdd 0 bench_copy code={first+2}
+xcopy3 clock in3 out3 outb3 vdd 0 bench_copy code={first+3}
+xcopy4 clock in4 out4 outb4 vdd 0 bench_copy code={first+4}
+xcopy5 clock in5 out5 outb5 vdd 0 bench_copy code={first+5}
+xcopy6 clock in6 out6 outb6 vdd 0 bench_copy code={first+6}
+xcopy7 clock in7 out7 outb7 vdd 0 bench_copy code={first+7}
+xcopy8 clock in8 out8 outb8 vdd 0 bench_copy code={first+8}
+xcopy9 clock in9 out9 outb9 vdd 0 bench_copy code={first+9}
+xcopy10 clock in10 out10 outb10 vdd 0 bench_copy code={first+10}
+xcopy11 clock in11 out11 outb11 vdd 0 bench_copy code={first+11}
+xcopy12 clock in12 out12 outb12 vdd 0 bench_copy code={first+12}
+xcopy13 clock in13 out13 outb13 vdd 0 bench_copy code={first+13}
+xcopy14 clock in14 out14 outb14 vdd 0 bench_copy code={first+14}
+xcopy15 clock in15 out15 outb15 vdd 0 bench_copy code={first+15}
 
-* The operating point of sixteen lines needs the looser current tolerance.
-.option abstol=1e-10
-.tran 0.5p 1.2n 0 1p
-
-* rising edges of out and outb, first edge after the park, energy over two periods
-.meas tran rise0 trig v(in0) val={level} rise={edge} targ v(out0) val={level} rise={edge}
-.meas tran fall0 trig v(in0) val={level} fall={edge} targ v(outb0) val={level} rise={edge}
-.meas tran first0 trig v(in0) val={level} rise=1 targ v(out0) val={level} rise=1
-.meas tran charge0 integ i(vline0) from=700p to=1200p
-.meas tran rise1 trig v(in1) val={level} rise={edge} targ v(out1) val={level} rise={edge}
-.meas tran fall1 trig v(in1) val={level} fall={edge} targ v(outb1) val={level} rise={edge}
-.meas tran first1 trig v(in1) val={level} rise=1 targ v(out1) val={level} rise=1
-.meas tran charge1 integ i(vline1) from=700p to=1200p
-.meas tran rise2 trig v(in2) val={level} rise={edge} targ v(out2) val={level} rise={edge}
-.meas tran fall2 trig v(in2) val={level} fall={edge} targ v(outb2) val={level} rise={edge}
-.meas tran first2 trig v(in2) val={level} rise=1 targ v(out2) val={level} rise=1
-.meas tran charge2 integ i(vline2) from=700p to=1200p
-.meas tran rise3 trig v(in3) val={level} rise={edge} targ v(out3) val={level} rise={edge}
-.meas tran fall3 trig v(in3) val={level} fall={edge} targ v(outb3) val={level} rise={edge}
-.meas tran first3 trig v(in3) val={level} rise=1 targ v(out3) val={level} rise=1
-.meas tran charge3 integ i(vline3) from=700p to=1200p
-.meas tran rise4 trig v(in4) val={level} rise={edge} targ v(out4) val={level} rise={edge}
-.meas tran fall4 trig v(in4) val={level} fall={edge} targ v(outb4) val={level} rise={edge}
-.meas tran first4 trig v(in4) val={level} rise=1 targ v(out4) val={level} rise=1
-.meas tran charge4 integ i(vline4) from=700p to=1200p
-.meas tran rise5 trig v(in5) val={level} rise={edge} targ v(out5) val={level} rise={edge}
-.meas tran fall5 trig v(in5) val={level} fall={edge} targ v(outb5) val={level} rise={edge}
-.meas tran first5 trig v(in5) val={level} rise=1 targ v(out5) val={level} rise=1
-.meas tran charge5 integ i(vline5) from=700p to=1200p
-.meas tran rise6 trig v(in6) val={level} rise={edge} targ v(out6) val={level} rise={edge}
-.meas tran fall6 trig v(in6) val={level} fall={edge} targ v(outb6) val={level} rise={edge}
-.meas tran first6 trig v(in6) val={level} rise=1 targ v(out6) val={level} rise=1
-.meas tran charge6 integ i(vline6) from=700p to=1200p
-.meas tran rise7 trig v(in7) val={level} rise={edge} targ v(out7) val={level} rise={edge}
-.meas tran fall7 trig v(in7) val={level} fall={edge} targ v(outb7) val={level} rise={edge}
-.meas tran first7 trig v(in7) val={level} rise=1 targ v(out7) val={level} rise=1
-.meas tran charge7 integ i(vline7) from=700p to=1200p
-.meas tran rise8 trig v(in8) val={level} rise={edge} targ v(out8) val={level} rise={edge}
-.meas tran fall8 trig v(in8) val={level} fall={edge} targ v(outb8) val={level} rise={edge}
-.meas tran first8 trig v(in8) val={level} rise=1 targ v(out8) val={level} rise=1
-.meas tran charge8 integ i(vline8) from=700p to=1200p
-.meas tran rise9 trig v(in9) val={level} rise={edge} targ v(out9) val={level} rise={edge}
-.meas tran fall9 trig v(in9) val={level} fall={edge} targ v(outb9) val={level} rise={edge}
-.meas tran first9 trig v(in9) val={level} rise=1 targ v(out9) val={level} rise=1
-.meas tran charge9 integ i(vline9) from=700p to=1200p
-.meas tran rise10 trig v(in10) val={level} rise={edge} targ v(out10) val={level} rise={edge}
-.meas tran fall10 trig v(in10) val={level} fall={edge} targ v(outb10) val={level} rise={edge}
-.meas tran first10 trig v(in10) val={level} rise=1 targ v(out10) val={level} rise=1
-.meas tran charge10 integ i(vline10) from=700p to=1200p
-.meas tran rise11 trig v(in11) val={level} rise={edge} targ v(out11) val={level} rise={edge}
-.meas tran fall11 trig v(in11) val={level} fall={edge} targ v(outb11) val={level} rise={edge}
-.meas tran first11 trig v(in11) val={level} rise=1 targ v(out11) val={level} rise=1
-.meas tran charge11 integ i(vline11) from=700p to=1200p
-.meas tran rise12 trig v(in12) val={level} rise={edge} targ v(out12) val={level} rise={edge}
-.meas tran fall12 trig v(in12) val={level} fall={edge} targ v(outb12) val={level} rise={edge}
-.meas tran first12 trig v(in12) val={level} rise=1 targ v(out12) val={level} rise=1
-.meas tran charge12 integ i(vline12) from=700p to=1200p
-.meas tran rise13 trig v(in13) val={level} rise={edge} targ v(out13) val={level} rise={edge}
-.meas tran fall13 trig v(in13) val={level} fall={edge} targ v(outb13) val={level} rise={edge}
-.meas tran first13 trig v(in13) val={level} rise=1 targ v(out13) val={level} rise=1
-.meas tran charge13 integ i(vline13) from=700p to=1200p
-.meas tran rise14 trig v(in14) val={level} rise={edge} targ v(out14) val={level} rise={edge}
-.meas tran fall14 trig v(in14) val={level} fall={edge} targ v(outb14) val={level} rise={edge}
-.meas tran first14 trig v(in14) val={level} rise=1 targ v(out14) val={level} rise=1
-.meas tran charge14 integ i(vline14) from=700p to=1200p
-.meas tran rise15 trig v(in15) val={level} rise={edge} targ v(out15) val={level} rise={edge}
-.meas tran fall15 trig v(in15) val={level} fall={edge} targ v(outb15) val={level} rise={edge}
-.meas tran first15 trig v(in15) val={level} rise=1 targ v(out15) val={level} rise=1
-.meas tran charge15 integ i(vline15) from=700p to=1200p
-
+.tran 1p {tstop} 0 5p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata codes.txt v(in0) v(out0) v(outb0) v(in1) v(out1) v(outb1) v(in2) v(out2) v(outb2) v(in3) v(out3) v(outb3) v(in4) v(out4) v(outb4) v(in5) v(out5) v(outb5) v(in6) v(out6) v(outb6) v(in7) v(out7) v(outb7) v(in8) v(out8) v(outb8) v(in9) v(out9) v(outb9) v(in10) v(out10) v(outb10) v(in11) v(out11) v(outb11) v(in12) v(out12) v(outb12) v(in13) v(out13) v(outb13) v(in14) v(out14) v(outb14) v(in15) v(out15) v(outb15)
+.endc
 .end

@@ -1,100 +1,138 @@
 #!/usr/bin/env python3
-"""Measure the DQS delay line at all 64 codes and report delay, range, steps, duty-cycle distortion and energy."""
+"""Measure the DQS delay line at all 64 codes: delays, range, steps, rise-fall difference and 110 ps pulses."""
 
 import argparse
 import json
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import bench_common  # noqa: E402
 import run_deck  # noqa: E402
+import strobe_path  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 DECK = HERE / "dqs_delay_codes.sp"
 WORKERS = 2
 COPIES = 16
-EDGES_PER_WINDOW = 4
+CODES = 64
 
 
 def deck_text(corner, values):
     lines = DECK.read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     for name, value in values.items():
-        body = re.sub(rf"(?m)^(\.param .*\b{name}=)[^\s]+", rf"\g<1>{value:.6g}", body)
+        body, count = re.subn(rf"(?m)^(\.param .*\b{name}=)[^\s]+", rf"\g<1>{value:.6g}", body)
+        if count != 1:
+            raise SystemExit(f"sweep: no parameter {name} in {DECK.name}")
     text = "\n".join([lines[0], run_deck.header(corner), body, ".end", ""])
     return re.sub(r'(?im)^(\.include\s+)"?(?!/)([^"\s]+)"?', lambda m: f'{m[1]}"{DECK.parent / m[2]}"', text)
 
 
-def simulate(corner, first, skew, folder):
-    name = f"{corner}_codes{first}" + (f"_skew{skew * 1e12:.0f}" if skew else "")
-    log = run_deck.run(deck_text(corner, {"first": first, "skew": skew}), Path(folder) / name, "deck")
-    found = run_deck.measures(log)
-    supply = run_deck.corner(corner)["vdd"]
-    rows = []
+def simulate(corner, first, width, folder, step="5p"):
+    """One run of sixteen codes; raises RuntimeError when ngspice fails."""
+    name = f"{corner}_codes{first}"
+    place = Path(folder) / name
+    text = deck_text(corner, {"first": first, "width": width})
+    run_deck.run(text.replace(".tran 1p {tstop} 0 5p", f".tran 1p {{tstop}} 0 {step}"), place, "deck")
+    vectors = [f"v({node}{copy})" for copy in range(COPIES) for node in ("in", "out", "outb")]
+    columns = bench_common.read_columns(place / "codes.txt", vectors)
+    vdd = run_deck.corner(corner)["vdd"]
+    rows = {}
     for copy in range(COPIES):
-        rows.append({"code": first + copy, "rise": found[f"rise{copy}"], "fall": found[f"fall{copy}"],
-                     "first": found[f"first{copy}"],
-                     "energy": -found[f"charge{copy}"] * supply / EDGES_PER_WINDOW})
-    return corner, rows
+        try:
+            rows[first + copy] = strobe_path.line_figures(columns["time"], columns[f"v(in{copy})"], columns[f"v(out{copy})"],
+                                                          columns[f"v(outb{copy})"], vdd)
+        except MeasureError as error:
+            rows[first + copy] = {"error": str(error)}
+    return rows
+
+
+def corner_rows(corner, width, folder, pool, first_step="5p"):
+    """All 64 codes at one corner, and the largest step they took.
+
+    A run that stops with a time step too small sends the whole corner again with a largest step of
+    2 ps: the delays at 2 ps lie about 2.4 ps under those at 5 ps at ff, which would show as a false
+    step between runs of different steps.
+    """
+    for step in ("5p", "2p") if first_step == "5p" else ("2p",):
+        futures = [pool.submit(simulate, corner, first, width, folder, step) for first in range(0, CODES, COPIES)]
+        rows, stopped = {}, False
+        for future in futures:
+            try:
+                rows.update(future.result())
+            except RuntimeError as error:
+                if not strobe_path.stopped_short(error):
+                    raise
+                stopped = True
+        if not stopped:
+            return rows, step
+    raise RuntimeError(f"{corner}: a run stopped with a time step too small at 2 ps too")
 
 
 def summary(rows):
-    rows = sorted(rows, key=lambda row: row["code"])
-    if [row["code"] for row in rows] != list(range(64)):
+    """Range, steps, monotonicity, rise-fall difference and pulses over the 64 codes."""
+    if sorted(rows) != list(range(CODES)):
         raise SystemExit("sweep: the runs did not cover codes 0 to 63")
-    figures = {}
+    figures = {"pulse_pass_codes": sum(row.get("pulses_pass", 0) for row in rows.values())}
+    measured = [code for code in range(CODES) if "rise" in rows[code]]
+    figures["measured_codes"] = len(measured)
+    if len(measured) != CODES:
+        return figures
     for edge in ("rise", "fall"):
-        delays = [row[edge] for row in rows]
-        steps = [later - earlier for earlier, later in zip(delays, delays[1:])]
-        figures[edge] = {"code0": delays[0], "code63": delays[-1], "range": delays[-1] - delays[0],
-                         "step_max": max(steps), "step_max_at": steps.index(max(steps)),
-                         "step_min": min(steps), "step_min_at": steps.index(min(steps))}
-    distortion = [row["rise"] - row["fall"] for row in rows]
-    figures["dcd_min"] = min(distortion)
-    figures["dcd_max"] = max(distortion)
-    figures["first_edge_max"] = max(abs(row["first"] - row["rise"]) for row in rows)
-    figures["energy_code0"] = rows[0]["energy"]
-    figures["energy_code63"] = rows[-1]["energy"]
+        delays = np.array([rows[code][edge] for code in range(CODES)])
+        steps = np.diff(delays)
+        figures.update({f"{edge}_code0_ps": delays[0] * 1e12, f"{edge}_code63_ps": delays[-1] * 1e12,
+                        f"{edge}_range_ps": (delays[-1] - delays[0]) * 1e12, f"{edge}_step_max_ps": steps.max() * 1e12,
+                        f"{edge}_step_max_at": int(steps.argmax()), f"{edge}_step_min_ps": steps.min() * 1e12,
+                        f"{edge}_monotonic": int(np.all(steps > 0))})
+    figures["dcd_worst_ps"] = strobe_path.worst([rows[code]["rise"] - rows[code]["fall"] for code in range(CODES)]) * 1e12
+    errors = [rows[code][f"{pulse}_{node}"] - rows[code][f"{pulse}_in"]
+              for code in range(CODES) for pulse in ("high", "low") for node in ("out", "outb")]
+    figures["pulse_width_error_worst_ps"] = strobe_path.worst(errors) * 1e12
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", default=[])
-    parser.add_argument("--skew", type=float, default=0.0, help="extra high time of the strobe, seconds")
-    parser.add_argument("--first", type=int, action="append", default=[], help="first code of a run of 16")
+    parser.add_argument("--corners", default="ss,ff,tt,ff_hot")
+    parser.add_argument("--width", type=float, default=110e-12, help="width of the test pulses, seconds")
     parser.add_argument("--dir", default=str(ROOT / "run" / "dqs_delay"))
-    parser.add_argument("--out", default=None, help="json file for the results")
+    parser.add_argument("--out", default=None, help="json file for the rows")
+    parser.add_argument("--step", default="5p", choices=["5p", "2p"], help="largest transient step to try first")
     arguments = parser.parse_args()
-    corners = arguments.corner or ["tt", "ss", "ff"]
-    firsts = arguments.first or [0, 16, 32, 48]
+    corners = arguments.corners.split(",")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    jobs = [(corner, first) for corner in corners for first in firsts]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        done = list(pool.map(lambda job: simulate(*job, arguments.skew, arguments.dir), jobs))
-    table = {corner: [row for name, rows in done if name == corner for row in rows] for corner in corners}
+    table, steps = {}, {}
+    try:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            for corner in corners:
+                table[corner], steps[corner] = corner_rows(corner, arguments.width, arguments.dir, pool, arguments.step)
+    except RuntimeError as error:
+        sys.exit(f"sweep: {error}")
 
-    for corner, rows in table.items():
-        for row in sorted(rows, key=lambda row: row["code"]):
-            print(f"{corner:3s} code {row['code']:2d}  rise {row['rise'] * 1e12:7.2f}  fall {row['fall'] * 1e12:7.2f}  "
-                  f"first {row['first'] * 1e12:7.2f} ps  energy {row['energy'] * 1e15:5.1f} fJ")
-    if len(firsts) == 4:
-        for corner, rows in table.items():
-            figures = summary(rows)
-            for edge in ("rise", "fall"):
-                item = figures[edge]
-                print(f"{corner:3s} {edge}: code 0 {item['code0'] * 1e12:.1f} ps, code 63 {item['code63'] * 1e12:.1f} ps, "
-                      f"range {item['range'] * 1e12:.1f} ps, largest step {item['step_max'] * 1e12:.2f} ps "
-                      f"({item['step_max_at']} to {item['step_max_at'] + 1}), smallest step "
-                      f"{item['step_min'] * 1e12:.2f} ps ({item['step_min_at']} to {item['step_min_at'] + 1})")
-            print(f"{corner:3s} rise minus fall {figures['dcd_min'] * 1e12:.2f} to {figures['dcd_max'] * 1e12:.2f} ps, "
-                  f"first edge after park off by up to {figures['first_edge_max'] * 1e12:.2f} ps, "
-                  f"energy per edge {figures['energy_code0'] * 1e15:.1f} fJ at code 0 and "
-                  f"{figures['energy_code63'] * 1e15:.1f} fJ at code 63")
-            table[corner] = {"rows": rows, "figures": figures}
+    for corner in corners:
+        for code, row in sorted(table[corner].items()):
+            if "error" in row:
+                print(f"{corner} code {code}: {row['error']}", file=sys.stderr)
+                print(f"{corner}_code{code}_pulses_pass = 0")
+                continue
+            for name, value in row.items():
+                scale, unit = (1, "") if name == "pulses_pass" else (1e12, "_ps")
+                print(f"{corner}_code{code}_{name}{unit} = {value * scale:.4g}")
+        print(f"{corner}_largest_step_ps = {float(steps[corner][:-1]):g}")
+        for name, value in summary(table[corner]).items():
+            print(f"{corner}_{name} = {value:.4g}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"dqs_delay_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     if arguments.out:
         Path(arguments.out).write_text(json.dumps(table, indent=1))
 

@@ -1,22 +1,20 @@
-dqs receiver threshold across the input common mode
+dqs receiver threshold at a common mode, DQS_t swept about DQS_c
 .include ../../circuits/dqs_receiver.sp
-.param vcm=0.525
+.param vcm=0.52 span=60m direction=1
 
-vrx vdd_rx 0 {vdd}
-vload vdd_load 0 {vdd}
-vdqs dqs 0 {vcm}
-vref ref 0 {vcm}
+vdd vdd 0 {vdd}
+vc padc 0 {vcm}
+vt padt 0 {vcm}
 irx 0 in_rx 20u
-.nodeset v(in_rx)=0.4
-xrx dqs ref in_rx out vdd_rx 0 dqs_receiver
-xloadp load out vdd_load vdd_load pfet nfin=4
-xloadn load out 0 0 nfet nfin=4
+xrx padt padc in_rx out vdd 0 dqs_receiver
 
-.dc vdqs {vcm-50m} {vcm+50m} 0.1m
-.meas dc trip find v(dqs) when v(out)={vdd/2}
-.meas dc low_edge find v(dqs) when v(out)={0.1*vdd}
-.meas dc high_edge find v(dqs) when v(out)={0.9*vdd}
-.meas dc span param='high_edge-low_edge'
-.meas dc tail_volts find v(xrx.tail) when v(out)={vdd/2}
-.meas dc in_rx_volts find v(in_rx) when v(out)={vdd/2}
+* the delay line's first stage
+xloadn load out 0 0 nfet nfin=4
+xloadp load out vdd vdd pfet nfin=6
+
+.dc vt {vcm-direction*span} {vcm+direction*span} {direction*0.1m}
+.meas dc trip find v(padt) when v(out)={vdd/2}
+.meas dc offset param='trip-vcm'
+.meas dc tail_v find v(xrx.tail) when v(out)={vdd/2}
+.meas dc in_rx_v find v(in_rx) when v(out)={vdd/2}
 .end

@@ -1,7 +1,7 @@
 driver into the channel at 8 Gb/s
 .include ../../circuits/driver.sp
 
-.param code_pu=28 code_pd=28
+.param code_pu=56 code_pd=56
 
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vdd}
@@ -10,19 +10,21 @@ vterm vterm 0 {vdd}
 von on 0 {vdd}
 voff off 0 0
 
-* codes
-vpu0 pu0 0 {vdd*(floor(code_pu/1)-2*floor(code_pu/2))}
-vpu1 pu1 0 {vdd*(floor(code_pu/2)-2*floor(code_pu/4))}
-vpu2 pu2 0 {vdd*(floor(code_pu/4)-2*floor(code_pu/8))}
-vpu3 pu3 0 {vdd*(floor(code_pu/8)-2*floor(code_pu/16))}
-vpu4 pu4 0 {vdd*(floor(code_pu/16)-2*floor(code_pu/32))}
-vpu5 pu5 0 {vdd*(floor(code_pu/32)-2*floor(code_pu/64))}
-vpd0 pd0 0 {vdd*(floor(code_pd/1)-2*floor(code_pd/2))}
-vpd1 pd1 0 {vdd*(floor(code_pd/2)-2*floor(code_pd/4))}
-vpd2 pd2 0 {vdd*(floor(code_pd/4)-2*floor(code_pd/8))}
-vpd3 pd3 0 {vdd*(floor(code_pd/8)-2*floor(code_pd/16))}
-vpd4 pd4 0 {vdd*(floor(code_pd/16)-2*floor(code_pd/32))}
-vpd5 pd5 0 {vdd*(floor(code_pd/32)-2*floor(code_pd/64))}
+* codes in half steps, the half-step leg on the lowest bit
+vpuh puh 0 {vdd*(floor(code_pu/1)-2*floor(code_pu/2))}
+vpu0 pu0 0 {vdd*(floor(code_pu/2)-2*floor(code_pu/4))}
+vpu1 pu1 0 {vdd*(floor(code_pu/4)-2*floor(code_pu/8))}
+vpu2 pu2 0 {vdd*(floor(code_pu/8)-2*floor(code_pu/16))}
+vpu3 pu3 0 {vdd*(floor(code_pu/16)-2*floor(code_pu/32))}
+vpu4 pu4 0 {vdd*(floor(code_pu/32)-2*floor(code_pu/64))}
+vpu5 pu5 0 {vdd*(floor(code_pu/64)-2*floor(code_pu/128))}
+vpdh pdh 0 {vdd*(floor(code_pd/1)-2*floor(code_pd/2))}
+vpd0 pd0 0 {vdd*(floor(code_pd/2)-2*floor(code_pd/4))}
+vpd1 pd1 0 {vdd*(floor(code_pd/4)-2*floor(code_pd/8))}
+vpd2 pd2 0 {vdd*(floor(code_pd/8)-2*floor(code_pd/16))}
+vpd3 pd3 0 {vdd*(floor(code_pd/16)-2*floor(code_pd/32))}
+vpd4 pd4 0 {vdd*(floor(code_pd/32)-2*floor(code_pd/64))}
+vpd5 pd5 0 {vdd*(floor(code_pd/64)-2*floor(code_pd/128))}
 
 * data, bit i from 100 ps + i ui
 * bits 0-11 1111 10101010, 12-24 111111 0 111111, 25-37 000000 1 000000,
@@ -47,7 +49,7 @@ xsrc1p mid src vbench vbench pfet nfin=2
 xsrc2n din mid 0 0 nfet nfin=4
 xsrc2p din mid vbench vbench pfet nfin=4
 
-xdrv din on off pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 pad vddq vdd 0 driver
+xdrv din on off pu0 pu1 pu2 pu3 pu4 pu5 puh pd0 pd1 pd2 pd3 pd4 pd5 pdh pad vddq vdd 0 driver
 
 * pad, line and dram termination
 cesd pad 0 200f

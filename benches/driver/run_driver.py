@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""Driver benches at one or more corners: impedance against code, then the pad transient and
-the pad admittance at the codes nearest 50 ohm."""
+"""Driver benches at one or more corners: impedance against code in half steps, then the pad
+transient and the pad admittance at the codes nearest 50 ohm."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
+import bench_common  # noqa: E402
+import pad_measure  # noqa: E402
 import run_deck  # noqa: E402
 
 ROOT = HERE.parent.parent
@@ -33,8 +37,17 @@ def main():
     arguments = parser.parse_args()
     for corner in arguments.corners:
         folder = Path(arguments.dir) / corner
-        figures = simulate("driver_dc.sp", corner, folder)
-        codes = {"code_pu": int(figures["code_pu"]), "code_pd": int(figures["code_pd"])}
+        impedance = pad_measure.driver_impedance(bench_common.Setup(corner, folder))
+        figures = {}
+        for side in ("pu", "pd"):
+            table = impedance[f"{side}_ohm"]
+            code = int(np.argmin(np.abs(table - 50)))
+            # the larger whole-code step either side, in % of 50 ohm
+            near = table[max(code - 2, 0):code + 3]
+            figures.update({f"code_{side}": code, f"z_{side}": table[code], f"z_{side}_code0": table[0],
+                            f"z_{side}_code127": table[-1],
+                            f"step_{side}_pct": 2 * np.max(np.abs(near[2:] - near[:-2]))})
+        codes = {"code_pu": figures["code_pu"], "code_pd": figures["code_pd"]}
         figures.update(simulate("driver_tran.sp", corner, folder, codes))
         figures.update(simulate("driver_ac.sp", corner, folder, codes))
         for name, value in figures.items():

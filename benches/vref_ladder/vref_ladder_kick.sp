@@ -1,10 +1,9 @@
-vref ladder kickback from the read slicers, the strobe receiver and the zq comparator
+vref ladder kickback from the read slicers and the zq comparator
 .include ../../circuits/vref_ladder.sp
 .include ../../circuits/slicer.sp
-.include ../../circuits/dqs_receiver.sp
 .param code=35 tstop=5n
 .option method=gear
-.save v(vref) v(vref75) v(vhalf) v(clkeven) v(clkodd)
+.save v(vref) v(vhalf) v(clkeven) v(clkodd)
 
 * supplies, the ladder on its own vddq
 vsupply vdd 0 {vdd}
@@ -24,7 +23,7 @@ rc3 codesource3 c3 1k
 rc4 codesource4 c4 1k
 rc5 codesource5 c5 1k
 
-xladder c0 c1 c2 c3 c4 c5 vref vref75 vhalf vddq 0 vref_ladder
+xladder c0 c1 c2 c3 c4 c5 vref vhalf vddq 0 vref_ladder
 
 * even and odd slicers on opposite phases of 4 GHz, starting from dqs parked low
 vclkeven clkevensource 0 pulse(0 {vdd} 90p 20p 20p 105p 250p)
@@ -47,16 +46,6 @@ xoddpn oddloadp oddp 0 0 nfet nfin=2
 xoddnp oddloadn oddn vdd vdd pfet nfin=2
 xoddnn oddloadn oddn 0 0 nfet nfin=2
 
-* strobe receiver on vref75, dqs toggling at 4 GHz
-vdqs dqssource 0 pulse({vdd/2} {vdd} 100p 50p 50p 75p 250p)
-rdqs dqssource dqs 48
-cdqs dqs 0 200f
-irx 0 in_rx 20u
-.nodeset v(in_rx)=0.4
-xreceiver dqs vref75 in_rx strobe vdd 0 dqs_receiver
-xstrobep strobeload strobe vdd vdd pfet nfin=4
-xstroben strobeload strobe 0 0 nfet nfin=4
-
 * zq comparator on vhalf, one decision a word clock
 vclkzq clkzqsource 0 pulse(0 {vdd} 90p 20p 20p 980p 2n)
 rclkzq clkzqsource clkzq 100
@@ -71,9 +60,6 @@ xzq clkzq zq vhalf zqp zqn vdd 0 slicer
 .meas tran ref_min min v(vref) from=50p to={tstop}
 .meas tran ref_end_max max v(vref) from={tstop-1n} to={tstop}
 .meas tran ref_end_min min v(vref) from={tstop-1n} to={tstop}
-.meas tran ref75_dc find v(vref75) at=0
-.meas tran ref75_max max v(vref75) from=50p to={tstop}
-.meas tran ref75_min min v(vref75) from=50p to={tstop}
 .meas tran half_dc find v(vhalf) at=0
 .meas tran half_max max v(vhalf) from=50p to={tstop}
 .meas tran half_min min v(vhalf) from=50p to={tstop}

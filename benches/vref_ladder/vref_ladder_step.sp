@@ -1,7 +1,6 @@
 vref ladder settling after code steps
 .include ../../circuits/vref_ladder.sp
 .include ../../circuits/slicer.sp
-.include ../../circuits/dqs_receiver.sp
 .param window=20n tedge=50p
 .param tmid=1n tup={tmid+window} tfull={tmid+2*window} tstop={tmid+3*window}
 .option method=gear
@@ -25,7 +24,7 @@ rc3 codesource3 c3 1k
 rc4 codesource4 c4 1k
 rc5 codesource5 c5 1k
 
-xladder c0 c1 c2 c3 c4 c5 vref vref75 vhalf vddq 0 vref_ladder
+xladder c0 c1 c2 c3 c4 c5 vref vhalf vddq 0 vref_ladder
 
 * slicers parked as while dqs is held low, so the even clock is low and the odd one high
 vclkeven clkevensource 0 0
@@ -46,15 +45,7 @@ xoddpn oddloadp oddp 0 0 nfet nfin=2
 xoddnp oddloadn oddn vdd vdd pfet nfin=2
 xoddnn oddloadn oddn 0 0 nfet nfin=2
 
-* strobe receiver and zq comparator at rest
-vdqs dqssource 0 {vdd/2}
-rdqs dqssource dqs 48
-cdqs dqs 0 200f
-irx 0 in_rx 20u
-.nodeset v(in_rx)=0.4
-xreceiver dqs vref75 in_rx strobe vdd 0 dqs_receiver
-xstrobep strobeload strobe vdd vdd pfet nfin=4
-xstroben strobeload strobe 0 0 nfet nfin=4
+* zq comparator at rest
 vclkzq clkzqsource 0 0
 rclkzq clkzqsource clkzq 100
 vzq zqsource 0 {vdd/2}
