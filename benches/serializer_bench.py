@@ -1,30 +1,70 @@
 #!/usr/bin/env python3
-"""Serializer at 8 Gb/s behind a locked DLL: the width of every bit at the driver input and at the pad.
+"""Serializer at 8 Gb/s behind a locked DLL: every bit's width at the driver input and at the pad,
+and the byte's setup and hold at the ck6 load with the bytes coming from the gearbox's cell netlist.
 
-The DLL first locks from preset on its block bench, then restarts at D = T - 40 ps and T + 40 ps as
-after a wake; each run reports the cycles the loop takes to settle within 4 ps.
+CPU budget: 40 CPU minutes a corner in all, the lock from preset and both wakes included.
 """
 
 import argparse
+import re
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import bench_common  # noqa: E402
 import dll_lock  # noqa: E402
 import measure  # noqa: E402
+import pad_measure  # noqa: E402
+from model import timeline  # noqa: E402
+from serializer_block.setup_hold import setup_hold  # noqa: E402
 
-UI = 125e-12
-SER = 1e-9
-START_BYTE = 6
+UI = timeline.UI
+SER = timeline.SER_PERIOD
+WORD = timeline.WORD_PERIOD
+EDGE = 20e-12
+SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")
+# the loop's detector leaves reset here, and the first bytes are zeros until it has settled
+DETECTOR_RELEASE = 1.2e-9
+LEAD_BYTES = 3
+TAIL_BYTES = 1
+# bytes leave a register on the falling edge of ser_clk, half a period from every ck6 load
+BYTE_DELAY = timeline.LAUNCH_DELAY
+# the driver runs at the codes nearest this impedance at the bench's corner, as calibration would set them
+DRIVE_OHMS = 50.0
+# at 5 ps steps the ser_clk to ck0 delay jumped by 3.3 ps on some cycles at ff and moved every bit
+# those cycles launched. 2 ps steps hold it within 0.2 ps. The model's short run takes 3 ps to stay
+# under 3 CPU minutes, and its fields came within 0.6 ps of a 2 ps run at ff.
+WIDTH_STEP = "2p"
+MODEL_STEP = "3p"
+
+# every position carries 010 and 101, an isolated bit with four of the other value on each side,
+# and PRBS6
 PATTERNS = {
-    "alternate": [0x55] * 4,
-    "isolated_one": [0x10, 0x04, 0x40, 0x01],
-    "isolated_zero": [0xEF, 0xFB, 0xBF, 0xFE],
+    "alternate": [0x55, 0x55, 0xAA, 0xAA],
+    "isolated_one": [0x10, 0x42, 0x08, 0x21, 0x84, 0x00],
+    "isolated_zero": [0xEF, 0xBD, 0xF7, 0xDE, 0x7B, 0xFF],
 }
+PRBS_BYTES = 8
+# the model's run: every position rises and falls at least once
+MODEL_BYTES = [0x55, 0xAA, 0x18]
+
+# the gearbox takes the first word on this word_clk edge, once the loop has settled from its start
+FIRST_WORD = 2
+GEARBOX_RESET = timeline.launch_time(0)
+# every bit of the byte rises and falls in both halves of a word, the idle word after them included
+TIMING_WORDS = [0x00FF, 0xFF00]
+
+COSTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations", "total_s": r"Total analysis time \(seconds\)",
+         "transient_s": r"Transient analysis time", "load_s": "Transient load time", "factor_s": "Transient factor time",
+         "solve_s": "Transient solve time"}
+WIDTH_VECTORS = ["v(dout)", "v(pad)", "v(ser_clk)"] + [f"v(ck{index})" for index in range(9)]
+TIMING_VECTORS = ["v(ck0)", "v(ck6)", "v(ck8)"] + [f"v(d{bit})" for bit in range(8)]
 
 
 def prbs_bytes(count):
@@ -32,51 +72,74 @@ def prbs_bytes(count):
     return [int("".join(str(bit) for bit in bits[8 * index:8 * index + 8][::-1]), 2) for index in range(count)]
 
 
-def wake_starts(lock):
-    """vctrl for D = T - 40 ps from the lock trajectory, and for T + 40 ps by the slope near lock."""
-    times, errors = lock["times"], lock["errors"]
-    columns = lock["columns"]
-    vctrl = np.interp(times, columns["time"], columns["v(vctrl)"])
-    approach = (errors > -100e-12) & (errors < -5e-12)
-    if np.count_nonzero(approach) < 3:
-        raise RuntimeError("the lock trajectory holds too few points near lock to place the wake starts")
-    slope = np.polyfit(vctrl[approach], errors[approach], 1)[0]
-    early = lock["vctrl_end"] + (-40e-12 - lock["error_end"]) / slope
-    late = lock["vctrl_end"] + (40e-12 - lock["error_end"]) / slope
-    return early, late, slope
+def stream_bits(data_bytes):
+    """The bits on the line, bit 0 of each byte first."""
+    return np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)], dtype=int)
 
 
-def body(setup, vctrl, data_bytes):
+def width_stream(model=False):
+    """The bytes of a width run, leading and trailing zeros included, and each group's span in bytes."""
+    groups = {"model": MODEL_BYTES} if model else {**PATTERNS, "prbs": prbs_bytes(PRBS_BYTES)}
+    data_bytes = [0x00] * LEAD_BYTES
+    spans = {}
+    for name, group in groups.items():
+        spans[name] = (len(data_bytes), len(data_bytes) + len(group))
+        data_bytes += group
+    return data_bytes + [0x00] * TAIL_BYTES, spans
+
+
+# decks
+
+def loop(setup, lock):
+    """Supplies, bias and the DLL loop, started at the locked vctrl and bias nodes, with the strobe
+    serializers' loads on every phase."""
     vdd = setup.vdd
-    phases = " ".join(f"ck{index}" for index in range(9))
-    ck = " ".join(f"ck{index}" for index in range(8))
-    lines = [f"{name} {name} 0 {{vdd}}" for name in ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")]
-    lines += ["iref vdd_core iref 20u", "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias", "xrxload in_rx in_rx 0 0 nfet nfin=2",
-              f"vser ser_src 0 pulse(0 {vdd} 0 20p 20p {SER / 2 - 20e-12:.4e} {SER:.4e})", "rser ser_src ser_clk 100",
-              f"xline ser_clk vctrl band in_dll {phases} vdd_dll 0 dll_line",
+    lines = [f"{name} {name} 0 {{vdd}}" for name in SUPPLIES]
+    lines += ["iref vdd_core iref 20u", "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
+              "xrxload in_rx in_rx 0 0 nfet nfin=2",
+              f"vser ser_src 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {SER / 2 - EDGE:.4e} {SER:.4e})",
+              "rser ser_src ser_clk 100",
+              f"xline ser_clk vctrl band in_dll {' '.join(dll_lock.PHASES)} vdd_dll 0 dll_line",
               "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
               "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp", "clate late 0 1f",
-              f"vrst rst_src 0 {bench_common.pwl([(0, 0), (1.2e-9, 0), (1.22e-9, vdd)])}", "rrst rst_src rst_n 100",
-              f".ic v(vctrl)={vctrl:.5f}"]
-    lines += bench_common.code_sources("band", ["band"], 0, vdd)
-    lines += bench_common.code_sources("hold", ["hold"], 0, vdd)
-    lines += bench_common.code_sources("preset", ["preset"], 0, vdd)
+              f"vrst rst_src 0 {bench_common.pwl([(0, 0), (DETECTOR_RELEASE, 0), (DETECTOR_RELEASE + EDGE, vdd)])}",
+              "rrst rst_src rst_n 100"]
+    for name in ("band", "hold", "preset"):
+        lines += bench_common.code_sources(name, [name], 0, vdd)
+    lines += dll_lock.phase_loads(("dqst", "dqsc"))
+    lines += [f".ic v(vctrl)={lock['vctrl_end']:.5f}",
+              ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in lock["bias_end"].items())]
+    return lines
 
-    # bytes change 100 ps after ser_clk, as the gearbox launches them, and ck6 takes them
+
+def serializer(output="dout"):
+    return [f"xserdq {' '.join(f'd{bit}' for bit in range(8))} {' '.join(dll_lock.PHASES[:8])} {output} vdd_ser 0 serializer"]
+
+
+def byte_sources(vdd, data_bytes):
+    """d0 to d7 through 100 ohm, byte n standing from BYTE_DELAY after the falling edge of ser_clk
+    before its rising edge n to the same instant a period later."""
+    lines = []
     for bit in range(8):
-        points = [(0.0, 0.0)]
-        for index, byte in enumerate(data_bytes):
+        levels = [(0.0, vdd if data_bytes[0] >> bit & 1 else 0)]
+        for index, byte in enumerate(data_bytes[1:], start=1):
             level = vdd if byte >> bit & 1 else 0
-            if level != points[-1][1]:
-                start = (START_BYTE + index) * SER + 100e-12
-                points += [(start, points[-1][1]), (start + 20e-12, level)]
-        lines += [f"vd{bit} d{bit}_src 0 {bench_common.pwl(points)}", f"rd{bit} d{bit}_src d{bit} 100"]
-    lines += [f"xserdq {' '.join(f'd{i}' for i in range(8))} {ck} dout vdd_ser 0 serializer",
-              *dll_lock.phase_loads(("dqs",))]
+            if level != levels[-1][1]:
+                middle = (index - 0.5) * SER + BYTE_DELAY
+                levels += [(middle - EDGE / 2, levels[-1][1]), (middle + EDGE / 2, level)]
+        lines += [f"vd{bit} d{bit}_src 0 {bench_common.pwl(levels)}", f"rd{bit} d{bit}_src d{bit} 100"]
+    return lines
 
-    # driver into pad, channel and the DRAM's termination
-    lines += ["xdrv dout oe odt " + " ".join(f"pu{i}" for i in range(6)) + " " + " ".join(f"pd{i}" for i in range(6)) +
-              " pad vddq_drv vdd_core 0 driver", "cpad pad 0 200f",
+
+def driver(vdd, drive):
+    """The driver at the given codes into the pad, the channel and the DRAM's termination."""
+    pull_up = [f"pu{i}" for i in range(6)] + ["puh"]
+    pull_down = [f"pd{i}" for i in range(6)] + ["pdh"]
+    # half-step codes: bit 0 is the half leg, the rest the binary legs
+    lines = bench_common.code_sources("pu", pull_up[-1:] + pull_up[:-1], drive[0], vdd)
+    lines += bench_common.code_sources("pd", pull_down[-1:] + pull_down[:-1], drive[1], vdd)
+    lines += [f"xdrv dout oe odt {' '.join(pull_up)} {' '.join(pull_down)} pad vddq_drv vdd_core 0 driver",
+              "cpad pad 0 200f",
               "xch agg1 pad agg2 far1 far far2 0 channel_dq",
               "ragg1 agg1 vddq_term 50", "ragg2 agg2 vddq_term 50", "rfar1 far1 vddq_term 48", "rfar2 far2 vddq_term 48",
               "xdram far odt_dram 0 0 vddq_term 0 dram_pin", f"vodtdram odt_dram 0 {vdd}"]
@@ -85,57 +148,313 @@ def body(setup, vctrl, data_bytes):
     return lines
 
 
-def figures(setup, columns, data_bytes, codes):
-    """Worst width error at the driver input and at the pad for each pattern group.
+def words_of(data_bytes):
+    """The words that carry the bytes, the first byte of each pair low."""
+    return [data_bytes[index] | data_bytes[index + 1] << 8 for index in range(0, len(data_bytes), 2)]
 
-    Each group's window runs from the middle of its first bit to the middle of its last, so that the
+
+def gearbox(vdd, words):
+    """The gearbox's cell netlist in front of the serializer, fed as a controller's flops would.
+
+    Word k is launched after word_clk edge FIRST_WORD - 1 + k and sampled on the next one; zeros
+    stand before the first and after the last. The strobe and read sides are idle, each output
+    loaded by about a flop.
+    """
+    ports = ["ser_gear", "word_clk", "gear_rst", "dqs_en"] + [f"tx_word{i}" for i in range(16)]
+    ports += [f"rx_byte{i}" for i in range(8)] + [f"d{i}" for i in range(8)]
+    ports += [f"dqst_byte{i}" for i in range(8)] + [f"dqsc_byte{i}" for i in range(8)] + [f"rx_word{i}" for i in range(16)]
+    lines = [f"vword word_src 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {WORD / 2 - EDGE:.4e} {WORD:.4e})",
+             "rword word_src word_clk 100", "rsergear ser_src ser_gear 100",
+             f"vgearrst gear_rst_src 0 {bench_common.pwl([(0, 0), (GEARBOX_RESET, 0), (GEARBOX_RESET + EDGE, vdd)])}",
+             "rgearrst gear_rst_src gear_rst 100"]
+
+    # words change LAUNCH_DELAY after the middle of word_clk's rising edge
+    sequence = [0] * (FIRST_WORD - 1) + list(words) + [0]
+    for bit in range(16):
+        levels = [(0.0, 0.0)]
+        for edge, word in enumerate(sequence):
+            level = vdd if word >> bit & 1 else 0
+            if level != levels[-1][1]:
+                middle = timeline.launch_time(edge) + EDGE / 2
+                levels += [(middle - EDGE / 2, levels[-1][1]), (middle + EDGE / 2, level)]
+        lines += [f"vtx{bit} tx{bit}_src 0 {bench_common.pwl(levels)}", f"rtx{bit} tx{bit}_src tx_word{bit} 100"]
+    lines += bench_common.code_sources("dqsen", ["dqs_en"], 0, vdd)
+    lines += bench_common.code_sources("rxb", [f"rx_byte{i}" for i in range(8)], 0, vdd)
+    lines += [f"xgear {' '.join(ports)} vdd_core 0 gearbox"]
+    lines += [f"c{name} {name} 0 1f" for name in ports[36:]]
+    return lines
+
+
+def predriver_load():
+    """The driver's first stage on dout (6 + 6 fins), where no driver follows."""
+    return ["xloadp dload dout vdd_core vdd_core pfet nfin=6", "xloadn dload dout 0 0 nfet nfin=6", "cdload dload 0 0.5f"]
+
+
+def transient(vectors, stop, name, step=bench_common.MAX_STEP):
+    return [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {step}", ".control", "run",
+            "rusage all", *bench_common.wrdata(f"{name}.txt", vectors), ".endc"]
+
+
+def width_stop(data_bytes):
+    """The end of a width run: the last pattern byte has left the pad by then at any corner."""
+    return (len(data_bytes) - TAIL_BYTES) * SER + 0.8e-9
+
+
+def width_deck(setup, lock, data_bytes, drive, name, step=WIDTH_STEP):
+    lines = loop(setup, lock) + byte_sources(setup.vdd, data_bytes) + serializer() + driver(setup.vdd, drive)
+    return "\n".join(lines + transient(WIDTH_VECTORS, width_stop(data_bytes), name, step))
+
+
+def timing_stop():
+    """The ck6 edge after the last change of the byte, the falling edge that loads the idle word's low byte."""
+    return (FIRST_WORD + len(TIMING_WORDS)) * WORD + SER + 0.2e-9
+
+
+def timing_deck(setup, lock, name):
+    lines = loop(setup, lock) + gearbox(setup.vdd, TIMING_WORDS) + serializer() + predriver_load()
+    return "\n".join(lines + transient(TIMING_VECTORS, timing_stop(), name))
+
+
+# measurements
+
+def ck0_offset(time, ck0, level):
+    """ck0's rising edge less the start of its ser_clk period, the median over the run from 2 ns on."""
+    edges, directions = measure.crossings(time, ck0, level)
+    rises = edges[(directions > 0) & (edges > 2 * SER)]
+    if rises.size < 3:
+        raise measure.MeasureError("ck0 rises fewer than three times")
+    return float(np.median(rises - np.floor(rises / SER) * SER))
+
+
+def loop_error(columns, level, start):
+    """The loop's phase error of largest size (ck8 less the ck0 edge a period after its launch) from start on."""
+    times, errors = dll_lock.phase_errors(columns, 2 * level)
+    picked = errors[times > start]
+    if picked.size == 0:
+        raise measure.MeasureError("no ck8 edge after the start of the pattern")
+    return measure.worst(picked)
+
+
+def transitions(time, wave, level, bits, start, first_bit, last_bit):
+    """The crossing of wave through level that starts each bit from first_bit to last_bit where the
+    pattern changes, bit k being expected near start + k*UI: {k: (time, direction)}.
+
+    Every change must show exactly one crossing in its own direction within half a UI of its place,
+    and no crossing may lie where the pattern holds its level.
+    """
+    if first_bit < 1 or last_bit >= len(bits) or first_bit > last_bit:
+        raise measure.MeasureError("the bit span lies outside the pattern")
+    times, directions = measure.crossings(time, wave, level)
+    inside = (times > start + (first_bit - 0.5) * UI) & (times < start + (last_bit + 0.5) * UI)
+    found = {}
+    for when, direction in zip(times[inside], directions[inside]):
+        index = int(round((when - start) / UI))
+        if index in found or bits[index] == bits[index - 1] or direction != (1 if bits[index] else -1):
+            raise measure.MeasureError(f"a crossing at {when * 1e12:.1f} ps that the pattern does not hold (bit {index})")
+        found[index] = (float(when), int(direction))
+    expected = [index for index in range(first_bit, last_bit + 1) if bits[index] != bits[index - 1]]
+    missing = [index for index in expected if index not in found]
+    if missing:
+        raise measure.MeasureError(f"no crossing for bit {missing[0]}, where the pattern changes")
+    if not found:
+        raise measure.MeasureError("the pattern does not change in the bit span")
+    return found
+
+
+def phase_delays(found, phases, first):
+    """Rows (position, direction, delay) of each transition against the rising edge of ck<k mod 8>
+    nearest first + k*UI, the instant its bit k is launched; phases[i] holds ck<i>'s rising edges."""
+    rows = []
+    for index, (when, direction) in sorted(found.items()):
+        edges = np.asarray(phases[index % 8], dtype=float)
+        target = first + index * UI
+        nearest = edges[np.argmin(np.abs(edges - target))] if edges.size else np.nan
+        if not abs(nearest - target) < UI / 2:
+            raise measure.MeasureError(f"no rising edge of ck{index % 8} within half a UI of bit {index}")
+        rows.append((index % 8, direction, when - nearest))
+    return np.array(rows, dtype=float).reshape(-1, 3)
+
+
+def serializer_fields(rows):
+    """The link model's serializer fields from rows of (position, direction, delay in s).
+
+    Each delay is taken as a base delay for its direction plus a shift for its position. Means are
+    taken over each position and direction first, so that a cell seen more often weighs no more.
+    The shifts are referred to position 0, and bit i's width error is the shift of position i + 1
+    less its own, position 8 being the next byte's position 0; their mean is then zero.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError("rows of position, direction and delay are needed")
+    means = np.empty((8, 2))
+    for position in range(8):
+        for column, direction in enumerate((1, -1)):
+            picked = rows[(rows[:, 0] == position) & (rows[:, 1] == direction), 2]
+            if picked.size == 0:
+                raise measure.MeasureError(f"no {'rising' if direction > 0 else 'falling'} bit at position {position}")
+            means[position, column] = picked.mean()
+    base = means.mean(axis=0)
+    shift = (means - base).mean(axis=1)
+    base += shift[0]
+    shift -= shift[0]
+    widths = np.roll(shift, -1) - shift
+    return {"serializer_delay_rise_ps": float(base[0]) * 1e12, "serializer_delay_fall_ps": float(base[1]) * 1e12,
+            "serializer_width_error_ps": [float(value) * 1e12 for value in widths]}
+
+
+def driver_delays(dout, pad):
+    """Pad crossing less driver input crossing for every bit that both show, as rising and falling lists."""
+    common = sorted(set(dout) & set(pad))
+    if not common or len(common) != len(dout) or len(common) != len(pad):
+        raise measure.MeasureError("the driver input and the pad do not change on the same bits")
+    rising = [pad[index][0] - dout[index][0] for index in common if dout[index][1] > 0]
+    falling = [pad[index][0] - dout[index][0] for index in common if dout[index][1] < 0]
+    if not rising or not falling:
+        raise measure.MeasureError("the pad needs a rising and a falling bit for the driver's delay")
+    return np.array(rising), np.array(falling)
+
+
+def group_widths(columns, node, level, bits, first, delay, spans):
+    """Worst width error of each pattern group at one node, in s.
+
+    A group's window runs from the middle of its first bit to the middle of its last, so that the
     edge at a group's boundary, which belongs to neither group's runs, is left out.
     """
-    bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
-    time = columns["time"]
-    first = codes["first"]
     results = {}
-    for node, level, delay in (("dout", codes["dout_level"], codes["dout_delay"]),
-                               ("pad", codes["pad_level"], codes["pad_delay"])):
-        errors = []
-        for name, (start_byte, stop_byte) in codes["groups"].items():
-            group = bits[8 * start_byte:8 * stop_byte]
-            start = first + delay + (8 * start_byte + 0.5) * UI
-            stop = first + delay + (8 * stop_byte - 0.5) * UI
-            widths = measure.run_widths(time, columns[f"v({node})"], level, group, UI, start, stop)
-            errors.append(measure.worst(widths))
-            results[f"{node}_{name}_ps"] = measure.worst(widths) * 1e12
-        results[f"{node}_worst_ps"] = measure.worst(errors) * 1e12
+    for name, (start_byte, stop_byte) in spans.items():
+        group = bits[8 * start_byte:8 * stop_byte]
+        start = first + delay + (8 * start_byte + 0.5) * UI
+        stop = first + delay + (8 * stop_byte - 0.5) * UI
+        results[name] = measure.worst(measure.run_widths(columns["time"], columns[f"v({node})"], level, group, UI,
+                                                         start, stop))
     return results
 
 
-def analyse(setup, columns, data_bytes, groups):
-    """Every figure of the serializer run: widths at dout and pad, pad edges, delays and levels."""
+def analyse_widths(vdd, columns, data_bytes, spans):
+    """Every figure of a width run: widths by group at dout and the pad, the model's fields, pad
+    levels and edges, delays, and the loop's phase error over the pattern."""
     time = columns["time"]
-    ck0, directions = measure.crossings(time, columns["v(ck0)"], setup.vdd / 2)
-    ser, ser_directions = measure.crossings(time, columns["v(ser_clk)"], setup.vdd / 2)
-    clock_offset = float(np.median(ck0[directions > 0][5:10] - ser[ser_directions > 0][5:10]))
-    # the ck0 edge after the byte's ser_clk edge starts its bit 0; the clock-to-pad delays are found
-    # by aligning the whole pattern, whose PRBS part allows one alignment only
-    first = (START_BYTE + 1) * SER + clock_offset
-    bits = np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)])
-    dout_level = setup.vdd / 2
-    dout_delay = measure.bit_start(time, columns["v(dout)"], dout_level, bits, first, UI, 2 * UI)
-    window = (time > first) & (time < first + bits.size * UI)
-    rough = (np.percentile(columns["v(pad)"][window], 98) + np.percentile(columns["v(pad)"][window], 2)) / 2
-    pad_delay = measure.bit_start(time, columns["v(pad)"], rough, bits, first, UI, 3 * UI)
-    middles = measure.sample(time, columns["v(pad)"], first + pad_delay + (np.arange(bits.size) + 0.5) * UI)
-    high, low = float(np.median(middles[bits == 1])), float(np.median(middles[bits == 0]))
-    pad_level = (high + low) / 2
-    codes = {"first": first, "dout_delay": dout_delay, "pad_delay": pad_delay, "dout_level": dout_level,
-             "pad_level": pad_level, "groups": groups}
-    results = {f"width_{name}": value for name, value in figures(setup, columns, data_bytes, codes).items()}
-    rise, fall = measure.edge_times(time[window], columns["v(pad)"][window], high, low)
-    worst = max(abs(results["width_dout_worst_ps"]), abs(results["width_pad_worst_ps"]))
-    return {"width_error_8g_pct": worst / (UI * 1e12) * 100, **results,
-            "pad_rise_20_80_ps": rise * 1e12, "pad_fall_20_80_ps": fall * 1e12,
-            "dout_delay_ps": dout_delay * 1e12, "pad_delay_ps": pad_delay * 1e12, "pad_high_v": high, "pad_low_v": low}
+    bits = stream_bits(data_bytes)
+    first = ck0_offset(time, columns["v(ck0)"], vdd / 2)
+    start_byte = min(span[0] for span in spans.values())
+    stop_byte = max(span[1] for span in spans.values())
+    error = loop_error(columns, vdd / 2, start_byte * SER)
+    if abs(error) > dll_lock.SETTLE_WINDOW:
+        raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps over the pattern: it is off lock")
 
+    # bit k starts at first + delay + k*UI; the whole stream from byte 1 fixes the delay
+    aligned = bits[8:8 * stop_byte]
+    dout_level = vdd / 2
+    dout_delay = measure.bit_start(time, columns["v(dout)"], dout_level, aligned, first + 8 * UI, UI, 2 * UI)
+    window = (time > first + start_byte * SER) & (time < first + stop_byte * SER)
+    pad = columns["v(pad)"]
+    rough = (np.percentile(pad[window], 98) + np.percentile(pad[window], 2)) / 2
+    pad_delay = measure.bit_start(time, pad, rough, aligned, first + 8 * UI, UI, 3 * UI)
+    middles = measure.sample(time, pad, first + pad_delay + (8 * start_byte + np.arange(8 * (stop_byte - start_byte)) + 0.5) * UI)
+    pattern = bits[8 * start_byte:8 * stop_byte]
+    high, low = float(np.median(middles[pattern == 1])), float(np.median(middles[pattern == 0]))
+    pad_level = (high + low) / 2
+
+    results = {}
+    for node, level, delay in (("dout", dout_level, dout_delay), ("pad", pad_level, pad_delay)):
+        widths = group_widths(columns, node, level, bits, first, delay, spans)
+        results.update({f"width_{node}_{name}_ps": value * 1e12 for name, value in widths.items()})
+        results[f"width_{node}_worst_ps"] = measure.worst(list(widths.values())) * 1e12
+    worst = max(abs(results["width_dout_worst_ps"]), abs(results["width_pad_worst_ps"]))
+
+    # the model's fields over every bit of the pattern
+    first_bit, last_bit = 8 * start_byte, 8 * stop_byte - 1
+    at_dout = transitions(time, columns["v(dout)"], dout_level, bits, first + dout_delay, first_bit, last_bit)
+    at_pad = transitions(time, pad, pad_level, bits, first + pad_delay, first_bit, last_bit)
+    phases = []
+    for index in range(8):
+        edges, directions = measure.crossings(time, columns[f"v(ck{index})"], vdd / 2)
+        phases.append(edges[directions > 0])
+    fields = serializer_fields(phase_delays(at_dout, phases, first))
+    rising, falling = driver_delays(at_dout, at_pad)
+    fields["driver_delay_ps"] = float(np.mean(np.concatenate([rising, falling]))) * 1e12
+
+    rise, fall = measure.edge_times(time[window], pad[window], high, low)
+    return {"width_error_8g_pct": worst / (UI * 1e12) * 100, **results, "fields": fields,
+            "driver_delay_rise_ps": float(np.mean(rising)) * 1e12, "driver_delay_fall_ps": float(np.mean(falling)) * 1e12,
+            "pad_rise_20_80_ps": rise * 1e12, "pad_fall_20_80_ps": fall * 1e12,
+            "dout_delay_ps": dout_delay * 1e12, "pad_delay_ps": pad_delay * 1e12, "pad_high_v": high, "pad_low_v": low,
+            "ck0_after_ser_ps": (first - EDGE / 2) * 1e12, "width_loop_error_ps": error * 1e12}
+
+
+def byte_timing(setup, columns):
+    """Least setup and hold of the byte at the serializer's d inputs against ck6, at vdd/2."""
+    start = FIRST_WORD * WORD
+    data = [columns[f"v(d{bit})"] for bit in range(8)]
+    worst_setup, worst_hold = setup_hold(columns["time"], data, columns["v(ck6)"], setup.vdd / 2,
+                                         start, columns["time"][-1])
+    return {"byte_setup_ps": worst_setup * 1e12, "byte_hold_ps": worst_hold * 1e12}
+
+
+def run_costs(log):
+    """Where a transient's time went, from ngspice's rusage report: time points, Newton iterations, and
+    the shares of the analysis spent on the operating point, on loading the devices and on the matrix.
+
+    ngspice times these parts by the clock, which runs on while other processes hold the CPU, so only
+    their shares are kept.
+    """
+    values = {}
+    for name, pattern in COSTS.items():
+        found = re.findall(rf"^{pattern}\s*=\s*([-+\d.eE]+)", log, re.M)
+        if len(found) != 1:
+            raise measure.MeasureError(f"the run's log holds {len(found)} lines of {pattern}")
+        values[name] = float(found[0])
+    total = values.pop("total_s")
+    if not total > 0:
+        raise measure.MeasureError("the run's log gives no analysis time")
+    values["op_s"] = total - values.pop("transient_s")
+    shares = {name[:-2] + "_share": value / total for name, value in values.items() if name.endswith("_s")}
+    return {"timepoints": values["timepoints"], "iterations": values["iterations"], **shares}
+
+
+def drive_codes(setup):
+    """Pull-up and pull-down codes in half steps nearest DRIVE_OHMS, with their impedances."""
+    table = pad_measure.driver_impedance(setup)
+    codes = [int(np.argmin(np.abs(np.asarray(table[side]) - DRIVE_OHMS))) for side in ("pu_ohm", "pd_ohm")]
+    return codes, [float(table[side][code]) for side, code in zip(("pu_ohm", "pd_ohm"), codes)]
+
+
+# runs
+
+def width_run(setup, lock, drive, name, model=False):
+    data_bytes, spans = width_stream(model)
+    step = MODEL_STEP if model else WIDTH_STEP
+    log = setup.run(name, width_deck(setup, lock, data_bytes, drive, name, step))
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", WIDTH_VECTORS)
+    return {**analyse_widths(setup.vdd, columns, data_bytes, spans), "costs": run_costs(log)}
+
+
+def timing_run(setup, lock, name="serializer_timing"):
+    log = setup.run(name, timing_deck(setup, lock, name))
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", TIMING_VECTORS)
+    error = loop_error(columns, setup.vdd / 2, FIRST_WORD * WORD)
+    if abs(error) > dll_lock.SETTLE_WINDOW:
+        raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps in the timing run: it is off lock")
+    return {**byte_timing(setup, columns), "timing_loop_error_ps": error * 1e12, "costs": run_costs(log)}
+
+
+def checked_lock(setup, lock):
+    if lock is None:
+        lock = dll_lock.lock(setup)
+    if not lock.get("locked"):
+        raise measure.MeasureError(f"the DLL did not lock within {dll_lock.LOCK_CAP} cycles")
+    return lock
+
+
+def model_parameters(setup, lock=None):
+    """The serializer's and driver's delays for the link model at the setup's corner, from a short run
+    of a few bytes at the driver input and the pad. lock is a dll_lock.lock result made in the same
+    process at this corner; without one the DLL locks first."""
+    runs = ["driver_impedance", "serializer_model"] + (["dll_lock"] if lock is None else [])
+    lock = checked_lock(setup, lock)
+    drive, _ = drive_codes(setup)
+    found = width_run(setup, lock, drive, "serializer_model", model=True)
+    return {**found["fields"], "cpu_s": sum(setup.cpu[name] for name in runs)}
 
 
 def main():
@@ -143,36 +462,50 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--behavioural", default="")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or "run/serializer_bench",
                                [b for b in arguments.behavioural.split(",") if b])
+    started = clock.process_time()
 
-    lock = dll_lock.lock(setup)
-    early, late, slope = wake_starts(lock)
-    wakes = {}
-    for name, start in (("early", early), ("late", late)):
-        wake = dll_lock.run(setup, f"dll_wake_{name}", 80e-9, preset_until=None, release=1e-9, vctrl_start=start)
-        wakes[name] = wake
+    try:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            # the driver's codes come from a short operating point while the loop locks
+            locking = pool.submit(checked_lock, setup, None) if arguments.jobs > 1 else None
+            drive, ohms = drive_codes(setup)
+            lock = locking.result() if locking else checked_lock(setup, None)
+            early, late, slope = dll_lock.wake_starts(lock)
+            widths = pool.submit(width_run, setup, lock, drive, "serializer_width")
+            timing = pool.submit(timing_run, setup, lock)
+            wakes = {name: pool.submit(dll_lock.settle, setup, f"dll_wake_{name}", start)
+                     for name, start in (("early", early), ("late", late))}
+            widths, timing = widths.result(), timing.result()
+            wakes = {name: job.result() for name, job in wakes.items()}
+    except (RuntimeError, measure.MeasureError) as error:
+        sys.exit(f"serializer_bench: {error}")
 
-    data_bytes = PATTERNS["alternate"] + PATTERNS["isolated_one"] + PATTERNS["isolated_zero"] + prbs_bytes(8)
-    groups = {"alternate": (0, 4), "isolated_one": (4, 8), "isolated_zero": (8, 12), "prbs": (12, 20)}
-    lines = body(setup, lock["vctrl_end"], data_bytes + [0x00] * 2)
-    stop = (START_BYTE + len(data_bytes) + 3) * SER
-    vectors = ["v(dout)", "v(pad)", "v(ck0)", "v(ser_clk)"]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {bench_common.MAX_STEP}", ".control", "run", *bench_common.wrdata("serializer.txt", vectors), ".endc"]
-    setup.run("serializer", "\n".join(lines))
-    columns = bench_common.read_columns(setup.folder / "serializer" / "serializer.txt", vectors)
-
-    results = analyse(setup, columns, data_bytes, groups)
-
-    for name, value in results.items():
+    fields = widths.pop("fields")
+    costs = {"serializer_width": widths.pop("costs"), "serializer_timing": timing.pop("costs")}
+    for name, value in {**widths, **timing}.items():
         print(f"{name} = {value:.2f}")
-    print(f"dll_vctrl_lock_v = {lock['vctrl_end']:.4f}", f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}", sep="\n")
-    print(f"dll_settle_preset_cycles = {lock['settle'] if lock['settle'] is not None else 999}")
+    print(f"serializer_delay_rise_ps = {fields['serializer_delay_rise_ps']:.2f}",
+          f"serializer_delay_fall_ps = {fields['serializer_delay_fall_ps']:.2f}", sep="\n")
+    for index, value in enumerate(fields["serializer_width_error_ps"]):
+        print(f"serializer_width_error_bit{index}_ps = {value:.2f}")
+    print(f"driver_delay_ps = {fields['driver_delay_ps']:.2f}")
+    print(f"drive_pu_code = {drive[0]}", f"drive_pd_code = {drive[1]}", sep="\n")
+    print(f"drive_pu_ohm = {ohms[0]:.2f}", f"drive_pd_ohm = {ohms[1]:.2f}", sep="\n")
+    for name, value in dll_lock.figures(lock, wakes).items():
+        print(f"{name} = {value:.4g}")
     print(f"dll_gain_ps_per_mv = {slope * 1e9:.3f}")
-    for name, wake in wakes.items():
-        print(f"dll_wake_{name}_start_error_ps = {wake['errors'][0] * 1e12:.1f}")
-        print(f"dll_settle_wake_{name}_cycles = {wake['settle'] if wake['settle'] is not None else 999}")
+    for name in ("driver_impedance", "serializer_width", "serializer_timing"):
+        print(f"{name}_cpu_s = {setup.cpu[name]:.1f}")
+    for name, found in costs.items():
+        for part, value in found.items():
+            print(f"{name}_{part} = {value:.0f}" if part in ("timepoints", "iterations") else f"{name}_{part} = {value:.3f}")
+    python = clock.process_time() - started
+    print(f"serializer_python_cpu_s = {python:.1f}")
+    print(f"serializer_bench_cpu_s = {sum(setup.cpu.values()) + python:.1f}")
 
 
 if __name__ == "__main__":
