@@ -1,6 +1,8 @@
 """Deck assembly and runs shared by the command benches (lane, serializer, DLL lock)."""
 
 import os
+import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,7 @@ import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias", "dll_line", "dll_pd", "dll_cp", "serializer", "driver", "slicer", "vref_ladder",
-          "dqs_receiver", "dqs_delay", "deserializer", "gearbox"]
+          "dqs_receiver", "dqs_delay", "deserializer", "gearbox", "zq_replica"]
 GEARBOX = ROOT / "build" / "gearbox" / "gearbox.sp"
 # largest transient step: at 5 ps the DLL's phase error moved 0.1 ps from a 1 ps run, for a fifth of the time
 MAX_STEP = "5p"
@@ -20,10 +22,11 @@ class Setup:
 
     Under signoff the header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every
     block is its transistor schematic. A design run builds the same from the corner table, and may
-    swap chosen blocks for their bring-up views in benches/behavioural.
+    swap chosen blocks for their bring-up views in benches/behavioural, or take a block from a file
+    of its own (views, block name to path). cpu holds the CPU seconds of every run, by name.
     """
 
-    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None):
+    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None, views=None):
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -33,6 +36,7 @@ class Setup:
             self.params = {name: float(os.environ[f"SIGNOFF_{name.upper()}"])
                            for name in ("res_factor", "cap_factor", "wire_factor")}
             self.behavioural = set()
+            self.views = {}
             self.signoff = True
         else:
             self.corner = corner or "tt"
@@ -42,15 +46,22 @@ class Setup:
             self.vdd = float(overrides.get("vdd", entry["vdd"])) if overrides else float(entry["vdd"])
             self.header = run_deck.header(self.corner, overrides)
             self.behavioural = set(behavioural)
+            self.views = {block: Path(path).resolve() for block, path in (views or {}).items()}
+            unknown = set(self.views) - set(BLOCKS)
+            if unknown:
+                raise SystemExit(f"no block named {', '.join(sorted(unknown))}")
             self.netlist = self._design_netlist()
             self.signoff = False
         self.klu = not self.behavioural if klu is None else klu
+        self.cpu = {}
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def _design_netlist(self):
         lines = []
         for block in BLOCKS:
-            if block in self.behavioural:
+            if block in self.views:
+                path = self.views[block]
+            elif block in self.behavioural:
                 path = ROOT / "benches" / "behavioural" / f"{block}.sp"
             elif block == "gearbox":
                 path = GEARBOX
@@ -74,7 +85,33 @@ class Setup:
         solver = ".options klu" if self.klu else ""
         text = "\n".join([f"* {name} at {self.corner}", self.header, solver, self.netlist, models, body, ".end", ""])
         optran = run_deck.OPTRAN_DIRECT if direct_op else run_deck.OPTRAN
-        return run_deck.run(text, self.folder / name, name, timeout=timeout, optran=optran)
+        log, self.cpu[name] = run_timed(text, self.folder / name, name, timeout, optran)
+        return log
+
+
+def run_timed(text, folder, name, timeout, optran):
+    """run_deck.run, which also returns the CPU seconds of the ngspice process (user and system)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck.spiceinit(folder, optran)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    output = folder / f"{name}.log"
+    with open(output, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        # wait4 reaps the child itself, so that its own rusage is read even with other runs going
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = output.read_text(errors="replace")
+    bad = [line for line in log.split("\n") if run_deck.ERRORS.search(line)]
+    if process.returncode or bad:
+        raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code %d' % process.returncode])[0].strip()}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def read_columns(path, names):

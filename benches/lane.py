@@ -1,11 +1,19 @@
 #!/usr/bin/env python3
-"""The whole lane at one corner: a PRBS write burst to the DRAM and a read burst back.
+"""The whole lane at one corner: a PRBS write burst into the DRAM and a read burst back.
 
-Under signoff (bench lane) every block is its transistor schematic. Run by hand, blocks may be
-swapped for their bring-up views: python3 benches/lane.py --corner tt --behavioural all
+Every block is its transistor schematic under signoff. The DLL locks on its own bench, the model
+stage (benches/model_stage.py) measures the blocks, builds the link model and runs the logic's
+bring-up on it, and the lane then runs with the codes that the logic found. The write and the read
+are two transients of one deck, run at once, each started from the DLL's locked vctrl and bias
+nodes. --stage model stops after the model stage. --codes skips the model stage and is for
+bring-up runs by hand only.
 """
 
 import argparse
+import contextlib
+import copy
+import json
+import numbers
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,525 +21,633 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import bench_common  # noqa: E402
 import dll_lock  # noqa: E402
 import measure  # noqa: E402
+from model import timeline  # noqa: E402
 
-UI = 125e-12
-SER = 1e-9
-WORD = 2e-9
-BURST_BITS = 64
-# Words and dqs_en change midway between the falling edge of word_clk and the rising edge that
-# starts their word. The serializer's ck6 register loads a byte about 45 ps after every word_clk
-# edge (the low byte after the rising edge, the high byte after the falling edge), so a word that
-# changes just after either edge races a load: at tt, words launched 50 ps after the rising edge
-# lost the low byte to the previous word, and words launched 50 ps after the falling edge sent
-# their high byte first.
-LAUNCH = -WORD / 4
+UI = timeline.UI
+SER = timeline.SER_PERIOD
+WORD = timeline.WORD_PERIOD
+BURST_BITS = timeline.BURST_BITS
+EDGE = 20e-12
 
-# write timeline, in word_clk periods and ser_clk edges
-FIRST_WORD = 2
-# ser_clk edges from the word_clk edge that launches a word to the ck0 edge that starts its bit 0
-# (the lane at tt: the word launched after the word_clk edge at 4 ns leaves the driver from 4.38 ns)
-TX_LATENCY = 0
-# the read: DQS parked low, rd_en, two preamble cycles, the burst, then the strobe stops
-READ_PARK = 14.0e-9
-READ_ENABLE = 15.0e-9
-READ_PREAMBLE = 15.3e-9
-STOP = 30e-9
+# run time of the word_clk edge that samples the idle word before the burst; the burst's first word
+# is sampled one word clock later, so the gearbox's registers and the parked strobe bytes are set by
+# a clean edge before it
+WRITE_IDLE_EDGE = 0.5e-9
+# run time at which the DRAM parks the strobe pair; the slice's termination has charged both strobe
+# lines to vddq by then, so the receiver sees the pair go from 0.70/0.70 V into the park
+READ_PARK = 0.85e-9
+# from the ser_clk edge that starts bit 0 to its start at the slice's pad (ck0's lag behind ser_clk,
+# the serializer and the driver, 0.40 ns at tt) and to its arrival at the DRAM (0.94 ns at tt, with
+# room for the slow corner)
+WRITE_PAD_DELAY = 0.4e-9
+WRITE_ARRIVAL = 1.15e-9
+# rx_word is read this long after the gearbox's edge, once its flops have settled; it holds until the
+# next edge, where the logic's checker takes it
+RX_SETTLED = 0.3e-9
 
-SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core", "vddq_misc")
+SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core", "vdd_dqs", "vddq_dqs",
+            "vddq_misc", "vddq_dram")
+ENERGY = {"dll": "vdd_dll", "serializer": "vdd_ser", "predriver": "vdd_drv", "driver": "vddq_drv",
+          "termination": "vddq_term"}
+LOCK_KEYS = ("vctrl_end", "bias_end", "error_end", "locked", "lock_cycles")
 AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
-DQS_BLOCK = ["xdqsrx", "xdqsdelay"]
+CODE_LIMITS = {"zq_pu": 127, "zq_pd": 127, "vref_code": 63, "dqs_code": 63, "rd_phase": 1, "bit_offset": 15,
+         "read_latency": 64}
 
 
 def burst():
     return measure.prbs6(BURST_BITS)
 
 
+def check_codes(codes, source):
+    """Every key of CODE_LIMITS, each an integer from 0 to its limit, and the read after rd_en."""
+    if not isinstance(codes, dict) or set(codes) != set(CODE_LIMITS):
+        raise SystemExit(f"lane: {source} must hold exactly {', '.join(CODE_LIMITS)}")
+    for name, largest in CODE_LIMITS.items():
+        value = codes[name]
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= largest:
+            raise SystemExit(f"lane: {name} = {value!r} in {source} is not an integer from 0 to {largest}")
+    if codes["read_latency"] <= timeline.RD_EN_WORDS:
+        raise SystemExit(f"lane: read_latency {codes['read_latency']} in {source} is not after rd_en")
+    return dict(codes)
+
+
+def read_codes(path):
+    try:
+        codes = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: can't read the codes in {path}: {error}")
+    return check_codes(codes, path)
+
+
+def model_stage_module():
+    try:
+        import model_stage
+    except ModuleNotFoundError as error:
+        if error.name != "model_stage":
+            raise
+        raise SystemExit("lane: no codes. benches/model_stage.py, which runs the logic's bring-up on the link "
+                         "model, is missing; bring-up runs by hand give a codes file with --codes")
+    return model_stage
+
+
+def run_model(setup, lock=None, plots=None, module=None):
+    """The model stage in a folder of its own (model/ under the lane's), with the codes checked.
+
+    The stage gets a copy of the setup, so that its runs neither share folders with the lane's nor
+    add to the lane's CPU figures.
+    """
+    module = module or model_stage_module()
+    staged = copy.copy(setup)
+    staged.folder = Path(setup.folder) / "model"
+    staged.folder.mkdir(parents=True, exist_ok=True)
+    staged.cpu = {}
+    # the stage prints its own progress, which goes to stderr so that the bench's figures stay its own
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            result = module.run(staged, lock=lock, plots=plots)
+    except (RuntimeError, ValueError) as error:
+        raise SystemExit(f"lane: the model stage failed: {error}")
+    for key in ("codes", "figures", "cpu_s"):
+        if key not in result:
+            raise SystemExit(f"lane: the model stage returned no {key}")
+    figures = result["figures"]
+    if "write_eye_mv" not in figures:
+        raise SystemExit("lane: the model stage gave no write_eye_mv")
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not np.isfinite(value):
+            raise SystemExit(f"lane: the model's {name} = {value!r} is not a number")
+    cpu = result["cpu_s"]
+    parts = dict(cpu) if isinstance(cpu, dict) else {}
+    if "cpu_s" in figures:
+        total = float(figures["cpu_s"])
+    else:
+        total = float(sum(parts.values())) if isinstance(cpu, dict) else float(cpu)
+    return {**result, "codes": check_codes(result["codes"], "the model stage's codes"), "cpu_parts": parts,
+            "cpu_total": total}
+
+
+def eye_agreement(model_eye, lane_eye):
+    """Difference of the model's write eye from the lane's, in percent of the lane's."""
+    if lane_eye <= 0:
+        raise measure.MeasureError(f"the lane's write eye is {lane_eye:.1f} mV, closed")
+    return 100 * abs(model_eye - lane_eye) / lane_eye
+
+
+def number(value):
+    return str(value) if isinstance(value, int) else f"{value:.6g}"
+
+
+def model_lines(model, prefix):
+    """The model stage's figures as `name = number` lines, each name after prefix, then its CPU."""
+    lines = [f"{prefix}{name} = {number(value)}" for name, value in model["figures"].items() if name != "cpu_s"]
+    lines += [f"model_stage_{part}_cpu_s = {value:.1f}" for part, value in model["cpu_parts"].items()]
+    lines.append(f"model_stage_cpu_s = {model['cpu_total']:.1f}")
+    return lines
+
+
 class Lane:
-    def __init__(self, setup):
+    def __init__(self, setup, codes, extra_vectors=()):
         self.setup = setup
         self.vdd = setup.vdd
-        self.notes = []
+        self.codes = codes
+        self.bits = burst()
+        self.extra = list(extra_vectors)
+        self.ladder = {}
+        # run time less timeline time, so that the write's first word is launched at edge 0 and the
+        # read's command falls at edge 0
+        self.shift = {"write": WRITE_IDLE_EDGE, "read": READ_PARK - timeline.park_time(0)}
 
-    # code search, standing in for the logic's calibration and training
+    def time(self, half, moment):
+        return moment + self.shift[half]
 
-    def driver_ohms(self, name, codes):
-        """Pull-up and pull-down impedance at vddq/2 for each code given, from one operating point.
+    def first_edge(self, half, period):
+        """Run time of the first rising edge of a clock of this period."""
+        return self.shift[half] - np.floor(self.shift[half] / period + 1e-6) * period
 
-        Every code has a driver of its own with its pad held at vddq/2, so that one solution serves
-        them all: an operating point from scratch for each code would cost seconds each.
-        """
+    # timing of each half, in run time
+
+    def write_bit0(self):
+        """The ser_clk edge whose ck0 edge starts bit 0 at the driver input."""
+        return self.time("write", timeline.write_bit0_time(0))
+
+    def write_stop(self):
+        return self.write_bit0() + WRITE_ARRIVAL + BURST_BITS * UI
+
+    def read_words(self):
+        """The word_clk edges at which the checker takes the words that hold the burst, in run time."""
+        count = -(-(self.codes["bit_offset"] + BURST_BITS) // 16)
+        first = self.codes["read_latency"]
+        return self.time("read", (first + np.arange(count)) * WORD)
+
+    def read_stop(self):
+        return self.read_words()[-1] - WORD + RX_SETTLED + 0.05e-9
+
+    # deck
+
+    def clocks(self, half, stop):
         vdd = self.vdd
-        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}", "vhigh high 0 {vdd}"]
-        for mode in ("pu", "pd"):
-            for code in codes:
-                bits = [("high" if code >> i & 1 else "0") for i in range(6)]
-                pull_up = " ".join(bits) + " 0 0 0 0 0 0" if mode == "pu" else "0 0 0 0 0 0 " + " ".join(bits)
-                oe, odt = ("0", "high") if mode == "pu" else ("high", "0")
-                lines += [f"xdrv{mode}{code} 0 {oe} {odt} {pull_up} pad{mode}{code} vddq vdd 0 driver",
-                          f"vpad{mode}{code} pad{mode}{code} half 0"]
-        lines += [".control", "op"]
-        for mode in ("pu", "pd"):
-            for code in codes:
-                lines += [f"let amps{mode}{code} = i(vpad{mode}{code})", f"print amps{mode}{code}"]
-        lines += [".endc"]
-        log = self.setup.run(name, "\n".join(lines))
-        values = bench_common.measured(log, [f"amps{mode}{code}" for mode in ("pu", "pd") for code in codes])
-        return {mode: {code: abs(vdd / 2 / values[f"amps{mode}{code}"]) if values[f"amps{mode}{code}"] else np.inf
-                       for code in codes} for mode in ("pu", "pd")}
+        lines = []
+        for name, period in (("ser", SER), ("word", WORD)):
+            points = [(0.0, 0.0)]
+            for edge in np.arange(self.first_edge(half, period), stop + period, period):
+                points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + period / 2 - EDGE / 2, vdd),
+                           (edge + period / 2 + EDGE / 2, 0.0)]
+            lines += self.source(name, f"{name}_clk", points)
+        return lines
 
-    def search_zq(self):
-        """Pull-up and pull-down codes nearest 50 ohm at vddq/2: a coarse pass over the range, then every
-        code of the bracket that holds 50 ohm. The impedance falls as the code rises."""
-        coarse = sorted(set(range(0, 64, 9)) | {63})
-        first = self.driver_ohms("zq_coarse", coarse)
-        fine = set()
-        for mode in ("pu", "pd"):
-            ohms = [first[mode][code] for code in coarse]
-            if not ohms[0] >= 50 >= ohms[-1]:
-                raise RuntimeError(f"the {mode} codes span {ohms[0]:.1f} to {ohms[-1]:.1f} ohm, which misses 50 ohm")
-            index = max(index for index in range(len(coarse)) if ohms[index] >= 50)
-            fine.update(range(coarse[index], coarse[min(index + 1, len(coarse) - 1)] + 1))
-        second = self.driver_ohms("zq_fine", sorted(fine))
-        values = {}
-        for mode in ("pu", "pd"):
-            table = {**first[mode], **second[mode]}
-            best = min(table, key=lambda code: abs(table[code] - 50))
-            values[mode] = (best, float(table[best]))
-        return values
+    def source(self, name, node, points, resistance=100):
+        """A bench source behind its resistance. Its pwl is a function of time, which sets no
+        breakpoints, because each breakpoint costs the run four short steps after it."""
+        target = node if resistance is None else f"{name}_src"
+        if len({value for _, value in points}) == 1:
+            line = f"v{name} {target} 0 {points[0][1]:.6g}"
+        else:
+            cleaned = []
+            for moment, value in points:
+                if cleaned and moment <= cleaned[-1][0]:
+                    moment = cleaned[-1][0] + 1e-15
+                cleaned.append((moment, value))
+            # a B source's pwl carries its last slope on past its last point, so it ends flat
+            cleaned.append((cleaned[-1][0] + 1e-6, cleaned[-1][1]))
+            line = f"b{name} {target} 0 v=pwl(time, " + ", ".join(f"{moment:.9e}, {value:.6g}" for moment, value in cleaned) + ")"
+        return [line] if resistance is None else [line, f"r{name} {name}_src {node} {resistance}"]
 
-    def search_vref(self, zq):
-        """The ladder code nearest the middle of the read levels (termination high, DRAM pulling low).
-
-        The ladder's taps are evenly spaced, so its ends give the code to try, and that code and its
-        two neighbours are checked in a second operating point.
-        """
+    def level(self, name, node, changes, start=0):
+        """A register output through 100 ohm: start, then each (time, level) in turn with 20 ps edges."""
         vdd = self.vdd
-        pu, pd = zq["pu"][0], zq["pd"][0]
+        points = [(0.0, vdd * start)]
+        for moment, value in changes:
+            if moment <= 0:
+                points = [(0.0, vdd * value)]
+            elif vdd * value != points[-1][1]:
+                points += [(moment - EDGE / 2, points[-1][1]), (moment + EDGE / 2, vdd * value)]
+        return self.source(name, node, points)
 
-        def run(name, codes):
-            lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}",
-                     "xdrv 0 0 high " + " ".join("high" if pu >> i & 1 else "0" for i in range(6)) + " " +
-                     " ".join("high" if pd >> i & 1 else "0" for i in range(6)) + " pad vddq vdd 0 driver",
-                     "rdram pad 0 48"]
-            for code in codes:
-                bits = " ".join("high" if code >> i & 1 else "0" for i in range(6))
-                lines.append(f"xladder{code} {bits} ref{code} vref75_{code} vhalf_{code} vddq 0 vref_ladder")
-            lines += [".control", "op", "let low = v(pad)", "print low"]
-            for code in codes:
-                lines += [f"let ref{code} = v(ref{code})", f"print ref{code}"]
-            lines += [".endc"]
-            log = self.setup.run(name, "\n".join(lines))
-            values = bench_common.measured(log, ["low"] + [f"ref{code}" for code in codes])
-            return values["low"], {code: values[f"ref{code}"] for code in codes}
-
-        low, ends = run("vref_ends", [0, 63])
-        middle = (low + vdd) / 2
-        guess = int(round(np.interp(middle, [ends[0], ends[63]], [0, 63])))
-        near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
-        _, refs = run("vref_near", near)
-        code = min(refs, key=lambda code: abs(refs[code] - middle))
-        return code, float(refs[code]), float(low)
-
-    def strobe_delays(self, codes, zq, name):
-        """Flight time of DQS through its channel, and the delay from the pad to the delayed strobe for each code.
-
-        The DRAM drives a short toggling strobe into the channel, the slice terminates it at its pull-up
-        code, and the receiver, delay line and both slicers' clocks follow as in the lane. The pad delay
-        is taken at the receiver's own 75% threshold. Each code has a copy of the strobe path on the
-        one pad, so that one transient serves them all (ngspice fails on a second run of a deck with
-        T lines).
-        """
+    def blocks(self):
+        codes = self.codes
         vdd = self.vdd
-        period = 2 * UI
-        strobe = bench_common.bits_pwl([1, 0] * 6 + [0], 0.5e-9, period / 2, 50e-12, 0, vdd, before=0)
-        lines = ["vddq vddq 0 {vdd}", "vdd vdd 0 {vdd}",
-                 f"vdata dram_data 0 {bench_common.pwl(strobe)}", f"vdrv dram_drv 0 {vdd}", f"vodt odt 0 {vdd}",
-                 "xladder 0 0 0 0 0 0 vref vref75 vhalf vddq 0 vref_ladder"]
-        lines += [f"vpu{i} pu{i} 0 {vdd if zq['pu'][0] >> i & 1 else 0}" for i in range(6)]
-        lines += ["xdram far 0 dram_drv dram_data vddq 0 dram_pin", "xch dqs far 0 channel_dqs", "cdqs dqs 0 200f",
-                  "xdrv 0 0 odt " + " ".join(f"pu{i}" for i in range(6)) + " 0 0 0 0 0 0 dqs vddq vdd 0 driver"]
-        # each code has a receiver, delay line and slicer pair of its own on the one pad; a receiver's
-        # input is a few hundredths of the pad's 200 fF
-        for code in codes:
-            bits = " ".join("vdd" if code >> i & 1 else "0" for i in range(6))
-            lines += [f"xdqsrx{code} dqs vref75 in_rx{code} strobe{code} vdd 0 dqs_receiver",
-                      f"irx{code} vdd in_rx{code} 20u",
-                      f"xdqsdelay{code} strobe{code} {bits} dqsd{code} dqsdb{code} vdd 0 dqs_delay",
-                      f"xse{code} dqsd{code} vref75 vref se{code} seb{code} vdd 0 slicer",
-                      f"xso{code} dqsdb{code} vref75 vref so{code} sob{code} vdd 0 slicer"]
-        saved = ["v(dram_data)", "v(dqs)"] + [f"v({node}{code})" for code in codes for node in ("dqsd", "dqsdb")]
-        lines += [".save " + " ".join(saved), f".tran 1p 4.5n 0 {bench_common.MAX_STEP}", ".control", "run",
-                  f"meas tran flight trig v(dram_data) val={vdd / 2:.4f} rise=last targ v(dqs) val={0.75 * vdd:.4f} rise=last"]
-        for code in codes:
-            lines += [f"meas tran rise{code} trig v(dqs) val={0.75 * vdd:.4f} rise=last targ v(dqsd{code}) val={vdd / 2:.4f} rise=last",
-                      f"meas tran fall{code} trig v(dqs) val={0.75 * vdd:.4f} fall=last targ v(dqsdb{code}) val={vdd / 2:.4f} rise=last"]
-        lines += [".endc"]
-        log = self.setup.run(name, "\n".join(lines), direct_op=True)
-        values = bench_common.measured(log, ["flight"] + [f"{edge}{code}" for code in codes for edge in ("rise", "fall")])
-        return values["flight"], {code: (values[f"rise{code}"], values[f"fall{code}"]) for code in codes}
+        phases = " ".join(f"ck{index}" for index in range(9))
+        ck = " ".join(f"ck{index}" for index in range(8))
+        rx_byte = " ".join(f"q{index}" for index in range(8))
 
-    def search_strobe(self, zq):
-        """Delay code that puts the slicers' clocks half a UI (plus whole UIs) after the strobe edges at the pad.
+        def byte(prefix):
+            return " ".join(f"{prefix}{index}" for index in range(8))
 
-        Only codes up to the first one whose delay fails to grow are used (a line that swallows the
-        strobe's pulses gives no delay, or a wrong one), and each such code is noted.
-        """
-        coarse = [0, 16, 32, 48, 63]
-        flight, table = self.strobe_delays(coarse, zq, "strobe_coarse")
-        delays = np.array([np.mean(table[code]) for code in coarse])
-        usable = 1
-        while usable < len(coarse) and delays[usable] > delays[usable - 1]:
-            usable += 1
-        for code, delay in zip(coarse[usable:], delays[usable:]):
-            self.notes.append(f"strobe delay code {code} gave {delay * 1e12:.0f} ps, not more than the code before; "
-                              "codes from there on are not used")
-        coarse, delays = coarse[:usable], delays[:usable]
-        for shift in range(4):
-            target = UI / 2 + shift * UI
-            if delays[0] <= target <= delays[-1]:
-                code = int(round(np.interp(target, delays, coarse)))
-                _, fine = self.strobe_delays([code], zq, "strobe_fine")
-                return {"strobe": code, "shift": shift, "strobe_delay": float(np.mean(fine[code])),
-                        "strobe_dcd": float(fine[code][0] - fine[code][1]), "flight": float(flight)}
-        raise RuntimeError(f"no strobe code reaches half a UI: delays {delays[0] * 1e12:.0f} to {delays[-1] * 1e12:.0f} ps")
-
-    # the lane
-
-    def deck(self, codes, vctrl, bias=None):
-        vdd = self.vdd
-        bits = burst()
         lines = []
 
-        # supplies, counted apart for the write-path energy
-        for name in SUPPLIES:
-            lines.append(f"{name} {name} 0 {{vdd}}")
-
-        # clocks and reference current
-        lines += [f"vser ser_src 0 pulse(0 {vdd} 0 20p 20p {SER / 2 - 20e-12:.4e} {SER:.4e})", "rser ser_src ser_clk 100",
-                  f"vword word_src 0 pulse(0 {vdd} 0 20p 20p {WORD / 2 - 20e-12:.4e} {WORD:.4e})", "rword word_src word_clk 100",
-                  "iref vdd_core iref 20u"]
-
-        # resets
-        lines += [f"vrst rst_src 0 {bench_common.pwl([(0, 0), (1.5e-9, 0), (1.52e-9, vdd)])}", "rrst rst_src rst_n 100",
-                  f"vpdrst pdrst_src 0 {bench_common.pwl([(0, 0), (1.2e-9, 0), (1.22e-9, vdd)])}", "rpdrst pdrst_src pd_rst_n 100"]
-
-        # write words and dqs enable, changed midway between word_clk edges (LAUNCH)
-        words = [0xFFFF] * FIRST_WORD + [int("".join(str(b) for b in bits[16 * w:16 * w + 16][::-1]), 2) for w in range(4)]
-        words += [0xFFFF] * (int(STOP / WORD) - len(words) + 1)
-        for bit in range(16):
-            points = [(0.0, vdd if words[0] >> bit & 1 else 0)]
-            for index, word in enumerate(words[1:], start=1):
-                level = vdd if word >> bit & 1 else 0
-                if level != points[-1][1]:
-                    start = index * WORD + LAUNCH
-                    points += [(start, points[-1][1]), (start + 20e-12, level)]
-            lines += [f"vtx{bit} tx{bit}_src 0 {bench_common.pwl(points)}", f"rtx{bit} tx{bit}_src tx_word{bit} 100"]
-        enable_on, enable_off = FIRST_WORD * WORD + LAUNCH, (FIRST_WORD + 4) * WORD + LAUNCH
-        lines += [f"vdqsen dqsen_src 0 {bench_common.pwl([(0, 0), (enable_on, 0), (enable_on + 20e-12, vdd), (enable_off, vdd), (enable_off + 20e-12, 0)])}",
-                  "rdqsen dqsen_src dqs_en 100"]
-
-        # write timing at the driver inputs
-        first_bit, drive_on, drive_off = self.timeline()
-
-        # blocks: DLL
-        phases = " ".join(f"ck{index}" for index in range(9))
-        lines += ["xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
+        # DLL
+        lines += ["iref vdd_core iref 20u",
+                  "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
                   f"xline ser_clk vctrl band in_dll {phases} vdd_dll 0 dll_line",
                   "xpd ck0 ck4 ck8 pd_rst_n up dn late vdd_dll 0 dll_pd",
                   "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp",
                   "clate late 0 1f"]
-        lines += bench_common.code_sources("band", ["band"], 0, vdd)
-        lines += bench_common.code_sources("hold", ["hold"], 0, vdd)
-        lines += bench_common.code_sources("preset", ["preset"], 0, vdd)
-        # The lane skips the operating point (uic): ngspice finds none with gmin or source stepping,
-        # and its transient fallback leaves the bias's 100 fF nodes far from their values. It starts
-        # the supplies, vctrl and the nodes with large capacitors at their locked values from the
-        # DLL bench; every other node starts at 0 V and settles in the first nanosecond, and the
-        # channel charges before the first write bit.
-        lines.append(f".ic v(vctrl)={vctrl:.5f}")
-        lines.append(".ic " + " ".join(f"v({name})={vdd}" for name in SUPPLIES))
-        if bias:
-            lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias.items()))
+        for name in ("band", "hold", "preset"):
+            lines += bench_common.code_sources(name, [name], 0, vdd)
 
         # gearbox
-        tx = " ".join(f"tx_word{i}" for i in range(16))
-        rx_byte = " ".join(f"q{i}" for i in range(8))
-        lines.append(f"xgear ser_clk word_clk rst_n dqs_en {tx} {rx_byte} " + " ".join(f"txb{i}" for i in range(8)) + " " +
-                     " ".join(f"dqsb{i}" for i in range(8)) + " " + " ".join(f"rx_word{i}" for i in range(16)) + " vdd_core 0 gearbox")
-        for index in range(16):
-            lines.append(f"crx{index} rx_word{index} 0 1f")
+        tx = " ".join(f"tx_word{index}" for index in range(16))
+        rx = " ".join(f"rx_word{index}" for index in range(16))
+        lines.append(f"xgear ser_clk word_clk rst_n dqs_en {tx} {rx_byte} {byte('txb')} {byte('dqstb')} {byte('dqscb')} "
+                     f"{rx} vdd_core 0 gearbox")
+        lines += [f"crx{index} rx_word{index} 0 1f" for index in range(16)]
 
         # serializers and drivers
-        ck = " ".join(f"ck{index}" for index in range(8))
-        lines += ["xserdq " + " ".join(f"txb{i}" for i in range(8)) + f" {ck} dout_dq vdd_ser 0 serializer",
-                  "xserdqs " + " ".join(f"dqsb{i}" for i in range(8)) + f" {ck} dout_dqs vdd_core 0 serializer"]
-        pu = " ".join(f"pu{i}" for i in range(6))
-        pd = " ".join(f"pd{i}" for i in range(6))
-        lines += [f"xdrvdq dout_dq oe odt {pu} {pd} dq_pad vddq_drv vdd_drv 0 driver",
-                  f"xdrvdqs dout_dqs oe odt {pu} {pd} dqs_pad vddq_misc vdd_core 0 driver",
-                  "cdqpad dq_pad 0 200f", "cdqspad dqs_pad 0 200f"]
-        lines += bench_common.code_sources("pu", [f"pu{i}" for i in range(6)], codes["pu"], vdd)
-        lines += bench_common.code_sources("pd", [f"pd{i}" for i in range(6)], codes["pd"], vdd)
-        oe = [(0, 0), (drive_on, 0), (drive_on + 20e-12, vdd), (drive_off, vdd), (drive_off + 20e-12, 0)]
-        odt = [(0, 0), (drive_off, 0), (drive_off + 20e-12, vdd)]
-        lines += [f"voe oe_src 0 {bench_common.pwl(oe)}", "roe oe_src oe 100",
-                  f"vodt odt_src 0 {bench_common.pwl(odt)}", "rodt odt_src odt 100"]
-
-        # channel and the DRAM
-        lines += ["xchdq near_a1 dq_pad near_a2 far_a1 dq_far far_a2 0 channel_dq",
-                  "xchdqs dqs_pad dqs_far 0 channel_dqs"]
-        dram_odt = [(0, vdd), (READ_PARK - 0.1e-9, vdd), (READ_PARK - 0.08e-9, 0)]
-        lines += [f"vdramodt dram_odt 0 {bench_common.pwl(dram_odt)}"]
-        read_dq, read_dqs, drive = self.read_waveforms(bits)
-        lines += [f"vdramdrv dram_drv 0 {bench_common.pwl(drive)}",
-                  f"vdramdq dram_dq_data 0 {bench_common.pwl(read_dq)}",
-                  f"vdramdqs dram_dqs_data 0 {bench_common.pwl(read_dqs)}",
-                  "xdramdq dq_far dram_odt dram_drv dram_dq_data vddq_term 0 dram_pin",
-                  "xdramdqs dqs_far dram_odt dram_drv dram_dqs_data vddq_misc 0 dram_pin"]
-
-        # aggressors: with DQ on writes (driven at the controller end), and on reads (at the DRAM end)
-        for index, start in enumerate(AGGRESSOR_STARTS, start=1):
-            pattern = measure.prbs6(BURST_BITS + 16, start=start)
-            near = bench_common.bits_pwl(pattern, first_bit + 20e-12 - 8 * UI, UI, 35e-12, 0, vdd, before=1)
-            near += [(first_bit + (BURST_BITS + 8) * UI + 20e-12, near[-1][1]), (first_bit + (BURST_BITS + 8) * UI + 55e-12, vdd)]
-            far = bench_common.bits_pwl(pattern, self.read_bit0 - 8 * UI, UI, 35e-12, 0, vdd, before=1)
-            far += [(self.read_bit0 + (BURST_BITS + 8) * UI, far[-1][1]), (self.read_bit0 + (BURST_BITS + 8) * UI + 35e-12, vdd)]
-            lines += [f"vnear{index} near{index}_src 0 {bench_common.pwl(near)}", f"rnear{index} near{index}_src near_a{index} 50",
-                      f"vfar{index} far{index}_src 0 {bench_common.pwl(far)}", f"rfar{index} far{index}_src far_a{index} 48",
-                      f"cfar{index} far_a{index} 0 250f", f"cnear{index} near_a{index} 0 200f"]
+        pu, pd = codes["zq_pu"], codes["zq_pd"]
+        legs = " ".join(f"pu{index}" for index in range(6)) + " puh " + " ".join(f"pd{index}" for index in range(6)) + " pdh"
+        lines += [f"xserdq {byte('txb')} {ck} dout_dq vdd_ser 0 serializer",
+                  f"xserdqst {byte('dqstb')} {ck} dout_dqst vdd_dqs 0 serializer",
+                  f"xserdqsc {byte('dqscb')} {ck} dout_dqsc vdd_dqs 0 serializer",
+                  f"xdrvdq dout_dq oe odt {legs} dq_pad vddq_drv vdd_drv 0 driver",
+                  f"xdrvdqst dout_dqst oe odt {legs} dqst_pad vddq_dqs vdd_dqs 0 driver",
+                  f"xdrvdqsc dout_dqsc oe odt {legs} dqsc_pad vddq_dqs vdd_dqs 0 driver",
+                  "cdqpad dq_pad 0 200f", "cdqstpad dqst_pad 0 200f", "cdqscpad dqsc_pad 0 200f"]
+        lines += bench_common.code_sources("pu", [f"pu{index}" for index in range(6)] + ["puh"], (pu >> 1) | (pu & 1) << 6, vdd)
+        lines += bench_common.code_sources("pd", [f"pd{index}" for index in range(6)] + ["pdh"], (pd >> 1) | (pd & 1) << 6, vdd)
 
         # read path
-        lines += [f"xladder {' '.join(f'vc{i}' for i in range(6))} vref vref75 vhalf vddq_misc 0 vref_ladder",
-                  "xdqsrx dqs_pad vref75 in_rx strobe vdd_core 0 dqs_receiver",
-                  f"xdqsdelay strobe {' '.join(f'dc{i}' for i in range(6))} dqsd dqsdb vdd_core 0 dqs_delay",
+        lines += [f"xladder {' '.join(f'vc{index}' for index in range(6))} vref vhalf vddq_misc 0 vref_ladder",
+                  "chalf vhalf 0 1f",
+                  "xdqsrx dqst_pad dqsc_pad in_rx strobe vdd_core 0 dqs_receiver",
+                  f"xdqsdelay strobe {' '.join(f'dc{index}' for index in range(6))} dqsd dqsdb vdd_core 0 dqs_delay",
                   "xse dqsd dq_pad vref se seb vdd_core 0 slicer",
                   "xso dqsdb dq_pad vref so sob vdd_core 0 slicer",
-                  f"xdes se so dqsd dqsdb rd_en rd_phase ck0 ck4 {rx_byte} vdd_core 0 deserializer",
-                  "chalf vhalf 0 1f"]
-        lines += bench_common.code_sources("vc", [f"vc{i}" for i in range(6)], codes["vref"], vdd)
-        lines += bench_common.code_sources("dc", [f"dc{i}" for i in range(6)], codes["strobe"], vdd)
+                  f"xdes se so dqsd dqsdb rd_en rd_phase ck0 ck4 {rx_byte} vdd_core 0 deserializer"]
+        lines += bench_common.code_sources("vc", [f"vc{index}" for index in range(6)], codes["vref_code"], vdd)
+        lines += bench_common.code_sources("dc", [f"dc{index}" for index in range(6)], codes["dqs_code"], vdd)
         lines += bench_common.code_sources("phase", ["rd_phase"], codes["rd_phase"], vdd)
-        lines += [f"vrden rden_src 0 {bench_common.pwl([(0, 0), (READ_ENABLE, 0), (READ_ENABLE + 20e-12, vdd)])}",
-                  "rrden rden_src rd_en 100"]
 
-        vectors = ["v(dq_far)", "v(dqs_far)", "v(dq_pad)", "v(dqs_pad)", "v(dout_dq)", "v(vctrl)", "v(word_clk)"]
-        vectors += [f"v(rx_word{i})" for i in range(16)]
-        vectors += ["v(dqsd)", "v(se)", "v(so)", "v(ck0)", "v(ck4)"] + [f"v(q{i})" for i in range(8)]
-        vectors += [f"i({name})" for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term")]
-        lines += [".save " + " ".join(vectors), f".tran 1p {STOP:.4e} 0 {bench_common.MAX_STEP} uic", ".control", "run",
-                  *bench_common.wrdata("lane.txt", vectors), ".endc"]
-        return "\n".join(lines), vectors
+        # channel and DRAM pins
+        lines += ["xchdq near_a1 dq_pad near_a2 far_a1 dq_far far_a2 0 channel_dq",
+                  "xchdqst dqst_pad dqst_far 0 channel_dqs",
+                  "xchdqsc dqsc_pad dqsc_far 0 channel_dqs",
+                  "xdramdq dq_far dram_odt dram_drv dram_dq vddq_term 0 dram_pin",
+                  "xdramdqst dqst_far dram_odt dram_drv dram_dqst vddq_dram 0 dram_pin",
+                  "xdramdqsc dqsc_far dram_odt dram_drv dram_dqsc vddq_dram 0 dram_pin"]
+        return lines
 
-    def timeline(self):
-        """The write's first bit at the driver input, and when the driver turns on and off."""
-        first_bit = (2 * FIRST_WORD + TX_LATENCY) * SER
-        self.first_bit_driver = first_bit
-        self.turnaround = first_bit + 9.5 * SER
-        return first_bit, first_bit - 1.5 * SER, self.turnaround
-
-    def read_waveforms(self, bits):
-        """The DRAM's read: DQ and DQS levels for its 48 ohm driver, and when it drives."""
+    def aggressors(self, start, near):
+        """Both neighbours: PRBS from start (one UI a bit, 35 ps edges) at the driving end, idle high at the other."""
         vdd = self.vdd
+        lines = []
+        for index, seed in enumerate(AGGRESSOR_STARTS, start=1):
+            pattern = measure.prbs6(BURST_BITS + 16, start=seed)
+            moving = bench_common.bits_pwl(pattern, start - 8 * UI, UI, 35e-12, 0, vdd, before=1)
+            end = start + (BURST_BITS + 8) * UI
+            moving += [(end, moving[-1][1]), (end + 35e-12, vdd)]
+            near_wave, far_wave = (moving, [(0, vdd)]) if near else ([(0, vdd)], moving)
+            lines += self.source(f"near{index}", f"near_a{index}", near_wave, 50)
+            lines += self.source(f"far{index}", f"far_a{index}", far_wave, 48)
+            lines += [f"cnear{index} near_a{index} 0 200f", f"cfar{index} far_a{index} 0 250f"]
+        return lines
+
+    def ladder_levels(self):
+        """vref and vhalf at the lane's VREF code, from an operating point of the ladder alone."""
+        lines = ["vddq_misc vddq_misc 0 {vdd}", f"xladder {' '.join(f'vc{index}' for index in range(6))} vref vhalf vddq_misc 0 vref_ladder"]
+        lines += bench_common.code_sources("vc", [f"vc{index}" for index in range(6)], self.codes["vref_code"], self.vdd)
+        lines += [".control", "op", "let vref_level = v(vref)", "let vhalf_level = v(vhalf)", "print vref_level vhalf_level", ".endc"]
+        values = bench_common.measured(self.setup.run("ladder", "\n".join(lines)), ["vref_level", "vhalf_level"])
+        return {"vref": values["vref_level"], "vhalf": values["vhalf_level"]}
+
+    def start(self, vctrl, bias):
+        # The lane skips the operating point (uic): ngspice finds none with gmin or source stepping,
+        # and its transient fallback leaves the bias's 100 fF nodes far from their values. vctrl and
+        # the nodes with large capacitors start at their locked values from the DLL bench; every
+        # other node starts at 0 V and settles before the clocks matter.
+        lines = [f".ic v(vctrl)={vctrl:.5f}", ".ic " + " ".join(f"v({name})={self.vdd}" for name in SUPPLIES)]
+        if bias:
+            lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias.items()))
+        # vref's 400 fF settles through the tap mux over about 10 ns, longer than the read's lead
+        if self.ladder:
+            lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in self.ladder.items()))
+        return lines
+
+    def common(self, half, stop):
+        lines = [f"{name} {name} 0 {{vdd}}" for name in SUPPLIES]
+        lines += self.clocks(half, stop)
+        lines += self.level("rst", "rst_n", [(0.25e-9, 1)])
+        lines += self.level("pdrst", "pd_rst_n", [(self.first_edge(half, SER) + 1.2e-9, 1)])
+        lines += self.blocks()
+        return lines
+
+    def finish(self, half, stop, vectors):
+        vectors = vectors + [vector for vector in self.extra if vector not in vectors]
+        lines = [".save " + " ".join(vectors), f".tran 1p {stop:.5e} 0 {bench_common.MAX_STEP} uic", ".control", "run",
+                 "rusage all", *bench_common.wrdata(f"{half}.txt", vectors), ".endc"]
+        return lines, vectors
+
+    def write_deck(self, vctrl, bias):
+        vdd = self.vdd
+        lines = self.common("write", self.write_stop())
+
+        # words and dqs_en change LAUNCH_DELAY after each word_clk edge: idle words, the burst from
+        # edge 0, idle again
+        words = [int("".join(str(bit) for bit in self.bits[16 * word:16 * word + 16][::-1]), 2)
+                 for word in range(timeline.BURST_WORDS)]
+        launches = [self.time("write", timeline.launch_time(edge)) for edge in range(timeline.BURST_WORDS + 1)]
+        for bit in range(16):
+            changes = [(moment, word >> bit & 1) for moment, word in zip(launches, words)] + [(launches[-1], 1)]
+            lines += self.level(f"tx{bit}", f"tx_word{bit}", changes, start=1)
+        lines += self.level("dqsen", "dqs_en", [(launches[0], 1), (launches[-1], 0)])
+        lines += self.level("oe", "oe", [(self.time("write", timeline.oe_time(0)), 1)])
+        lines += self.level("odt", "odt", [])
+        lines += self.level("rden", "rd_en", [])
+
+        # the DRAM terminates every pin and never drives
+        lines += self.level("dramodt", "dram_odt", [], start=1)
+        lines += self.level("dramdrv", "dram_drv", [])
+        lines += [f"vdramdq dram_dq 0 {vdd}", "vdramdqst dram_dqst 0 0", f"vdramdqsc dram_dqsc 0 {vdd}"]
+
+        # neighbours switch with DQ at the slice's pads
+        lines += self.aggressors(self.write_bit0() + WRITE_PAD_DELAY, near=True)
+        lines += self.start(vctrl, bias)
+        vectors = ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "v(dqst_pad)", "v(dqsc_pad)"]
+        vectors += [f"i({name})" for name in ENERGY.values()]
+        finish, vectors = self.finish("write", self.write_stop(), vectors)
+        return "\n".join(lines + finish), vectors
+
+    def read_deck(self, vctrl, bias):
+        vdd = self.vdd
+        lines = self.common("read", self.read_stop())
+        lines += self.level("oe", "oe", [])
+        lines += self.level("odt", "odt", [], start=1)
+        lines += self.level("rden", "rd_en", [(self.time("read", timeline.rd_en_time(0)), 1)])
+        lines += self.level("dqsen", "dqs_en", [])
+        for bit in range(16):
+            lines += self.level(f"tx{bit}", f"tx_word{bit}", [], start=1)
+
+        # the DRAM's read: the pair parked, two preamble cycles, the burst with DQ edge-aligned to
+        # DQS_t, the pair parked again, then its driver lets go
+        park = self.time("read", timeline.park_time(0))
+        bit0 = self.time("read", timeline.read_bit0_time(0))
+        strobe = timeline.read_strobe_levels()
+        data = [1] * round((bit0 - park) / UI) + list(self.bits) + [1] * (len(strobe) - round((bit0 - park) / UI) - BURST_BITS)
         edge = 50e-12
-        self.read_bit0 = READ_PREAMBLE + 4 * UI
-        strobe = [1 - index % 2 for index in range(4 + BURST_BITS)]
-        dqs = bench_common.bits_pwl([0] + strobe + [0], READ_PREAMBLE - UI, UI, edge, 0, vdd, before=0)
-        data = [1] * 5 + list(bits) + [1]
-        dq = bench_common.bits_pwl(data, READ_PREAMBLE - UI, UI, edge, 0, vdd, before=1)
-        end = self.read_bit0 + (BURST_BITS + 2) * UI
-        drive = [(0, 0), (READ_PARK, 0), (READ_PARK + 20e-12, vdd), (end, vdd), (end + 20e-12, 0)]
-        dqs = [(0, 0)] + [point for point in dqs if point[0] > 0]
-        dq = [(0, vdd)] + [point for point in dq if point[0] > 0]
-        return dq, dqs, drive
+        lines += self.source("dramdqst", "dram_dqst", bench_common.bits_pwl(strobe, park, UI, edge, 0, vdd, before=0), None)
+        lines += self.source("dramdqsc", "dram_dqsc", bench_common.bits_pwl([1 - level for level in strobe], park, UI, edge, 0, vdd, before=1), None)
+        lines += self.source("dramdq", "dram_dq", bench_common.bits_pwl(data, park, UI, edge, 0, vdd, before=1), None)
+        lines += self.level("dramdrv", "dram_drv", [(park, 1), (self.time("read", timeline.read_end_time(0)), 0)])
+        lines += self.level("dramodt", "dram_odt", [])
+
+        lines += self.aggressors(bit0, near=False)
+        lines += self.start(vctrl, bias)
+        vectors = ["v(dq_pad)", "v(dqst_pad)", "v(dqsc_pad)"] + [f"v(rx_word{index})" for index in range(16)]
+        finish, vectors = self.finish("read", self.read_stop(), vectors)
+        return "\n".join(lines + finish), vectors
 
     # analysis
 
-    def write_figures(self, columns, bits):
-        vdd = self.vdd
+    def write_figures(self, columns):
         time = columns["time"]
-        # the strobe's own middle while the slice drives it; from the turnaround on, the DRAM parks it low
-        during = (time > self.first_bit_driver - 0.5e-9) & (time < self.turnaround)
-        dqs_level = (columns["v(dqs_far)"][during].max() + columns["v(dqs_far)"][during].min()) / 2
-        times, directions = measure.crossings(time, columns["v(dqs_far)"], dqs_level)
-        window = (times > self.first_bit_driver - 0.5e-9) & (times < self.turnaround + 1e-9)
-        times, directions = times[window], directions[window]
-        rises = np.nonzero(directions > 0)[0]
-        if rises.size == 0:
-            raise RuntimeError("the write strobe never rose at the DRAM")
-        edges = times[rises[0]:rises[0] + BURST_BITS]
-        if edges.size != BURST_BITS:
-            raise RuntimeError(f"{edges.size} write strobe edges at the DRAM, {BURST_BITS} expected")
-        height, phase = measure.eye_height(time, columns["v(dq_far)"], edges[0], UI, bits)
-        ones = measure.sample(time, columns["v(dq_far)"], edges[0] + np.arange(BURST_BITS) * UI + phase)
-        threshold = (ones[bits == 1].min() + ones[bits == 0].max()) / 2
-        received = (measure.sample(time, columns["v(dq_far)"], edges + UI / 2) > threshold).astype(int)
-        return {"write_errors": measure.compare_bits(bits, received), "write_eye_mv": height * 1e3,
-                "write_phase_ps": phase * 1e12, "dram_vref_v": threshold, "write_edges": edges}
+        bits = self.bits
+        vdd = self.vdd
+
+        # the DRAM samples at each crossing of its strobe pair plus a quarter period; the burst is the
+        # last run of crossings, and the pair must have been parked for a byte before it
+        crossings, _ = measure.pair_crossings(time, columns["v(dqst_far)"], columns["v(dqsc_far)"])
+        if crossings.size == 0:
+            raise measure.MeasureError("the write strobe never crossed at the DRAM")
+        gaps = np.nonzero(np.diff(crossings) > 2 * UI)[0]
+        if gaps.size:
+            park = crossings[gaps[-1] + 1] - crossings[gaps[-1]]
+        else:
+            park = crossings[0] - time[0]
+        if park < timeline.PARK_TIME:
+            raise measure.MeasureError(f"the write strobe was parked for {park * 1e12:.0f} ps only before the burst")
+        start = crossings[gaps[-1] + 1 if gaps.size else 0] - UI / 2
+        instants = measure.strobe_samples(time, columns["v(dqst_far)"], columns["v(dqsc_far)"],
+                                          timeline.WRITE_SAMPLE_DELAY, BURST_BITS, start, time[-1])
+        edges = instants - timeline.WRITE_SAMPLE_DELAY
+        levels = measure.sample(time, columns["v(dq_far)"], instants)
+        opening = levels[bits == 1].min() - levels[bits == 0].max()
+        # the DRAM's reference is trained to the middle of the eye at its own sampling instants
+        threshold = (levels[bits == 1].min() + levels[bits == 0].max()) / 2
+        received = (levels > threshold).astype(int)
+        height, phase = measure.eye_height(time, columns["v(dq_far)"], edges, UI, bits)
+
+        # energy over the burst: slice supplies while the burst leaves the pads, the DRAM's
+        # termination while it arrives
+        pads, directions = measure.pair_crossings(time, columns["v(dqst_pad)"], columns["v(dqsc_pad)"])
+        pads = pads[(pads > edges[0] - 1.5e-9) & (directions > 0)]
+        if pads.size == 0:
+            raise measure.MeasureError("the write strobe never rose at the slice's pads")
+        energy = {}
+        for part, supply in ENERGY.items():
+            first = edges[0] if part == "termination" else pads[0]
+            energy[part] = measure.energy(time, vdd, -columns[f"i({supply})"], first - UI / 2,
+                                          first + (BURST_BITS - 0.5) * UI) / BURST_BITS
+        return {"write_errors": measure.compare_bits(bits, received), "compared": received.size, "write_eye_mv": height * 1e3,
+                "write_sample_mv": opening * 1e3, "write_phase_ps": phase * 1e12, "dram_vref_v": threshold,
+                "write_flight_ps": (edges[0] - pads[0]) * 1e12, "edges": edges, "energy": energy}
 
     def read_stream(self, columns):
-        """rx_word bits in line order, one word for each word_clk period, sampled mid-word."""
-        vdd = self.vdd
+        """rx_word bits in line order, one word for each of the checker's edges."""
         time = columns["time"]
-        rises, directions = measure.crossings(time, columns["v(word_clk)"], vdd / 2)
-        rises = rises[directions > 0]
-        instants = rises[:-1] + WORD / 2
-        words = np.array([measure.sample(time, columns[f"v(rx_word{bit})"], instants) > vdd / 2 for bit in range(16)]).T
-        return rises[:-1], words.astype(int).ravel()
+        instants = self.read_words() - WORD + RX_SETTLED
+        words = np.array([measure.sample(time, columns[f"v(rx_word{bit})"], instants) > self.vdd / 2 for bit in range(16)]).T
+        return words.astype(int).ravel()
 
-    def read_position(self, codes, strobe_delay):
-        """Where the burst's bit 0 must stand in the read stream, fixed by the design's timing.
+    def burst_positions(self, stream):
+        """Stream bits at which the whole burst lies, counted from bit 0 of the checker's first word."""
+        size = BURST_BITS
+        return [start for start in range(len(stream) - size + 1) if np.array_equal(stream[start:start + size], self.bits)]
 
-        The rings start at position 2, so strobe edge e (1 at the first preamble edge) fills bit
-        (e + 3) mod 8 of byte (e + 3) // 8. Bit b of the burst is sampled by edge 5 + b - shift. A
-        byte moves on its last edge, the byte register takes it on the chosen phase, and the gearbox
-        puts the byte that it samples at ser_clk edge s at stream bit 8 (s + 1).
-        """
-        shift = codes["shift"]
-        first_edge = 5 - shift
-        byte, offset = divmod(first_edge + 3, 8)
-        last_edge = 8 * byte + 4
-        moved = READ_PREAMBLE + codes["flight"] + (last_edge - 1) * UI + strobe_delay + codes["move_delay"]
-        clock = codes["clock_offset"] + (SER / 2 if codes["rd_phase"] else 0)
-        taken = clock + np.ceil((moved - clock) / SER) * SER
-        sampled = np.ceil((taken + 60e-12) / SER) * SER
-        return int(round(8 * (sampled / SER + 1))) + offset
+    def read_figures(self, columns):
+        stream = self.read_stream(columns)
+        offset = self.codes["bit_offset"]
+        received = stream[offset:offset + BURST_BITS]
+        figures = {"read_errors": measure.compare_bits(self.bits, received), "compared": received.size, "stream": stream,
+                   "found": self.burst_positions(stream)}
 
-    def choose_phase(self, flight, strobe_delay, move_delay, clock_offset):
-        """rd_phase whose clock edge falls nearest the middle of the byte's 1 ns hold."""
-        moved = READ_PREAMBLE + flight + 3 * UI + strobe_delay + move_delay
-        best = None
-        for phase in (0, 1):
-            clock = clock_offset + phase * SER / 2
-            distance = abs(((clock - moved) % SER) - SER / 2)
-            if best is None or distance < best[0]:
-                best = (distance, phase)
-        return best[1]
-
-    def energy(self, columns, edges):
-        start, stop = edges[0] - 0.5 * UI, edges[0] + (BURST_BITS - 0.5) * UI
-        parts = {}
-        for name in ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term"):
-            parts[name] = measure.energy(columns["time"], self.vdd, -columns[f"i({name})"], start, stop) / BURST_BITS
-        return parts
+        # read eye at the slice's pad, against the pair's crossings there
+        time = columns["time"]
+        crossings, _ = measure.pair_crossings(time, columns["v(dqst_pad)"], columns["v(dqsc_pad)"])
+        park = self.time("read", timeline.park_time(0))
+        crossings = crossings[crossings > park + timeline.PARK_TIME]
+        burst_edges = crossings[timeline.PREAMBLE_UI:timeline.PREAMBLE_UI + BURST_BITS]
+        if burst_edges.size == BURST_BITS:
+            height, _ = measure.eye_height(time, columns["v(dq_pad)"], burst_edges, UI, self.bits)
+            figures["read_eye_mv"] = height * 1e3
+            figures["edges"] = burst_edges
+        return figures
 
 
-def plot_eyes(columns, write, folder, corner, vdd):
-    """Write eye at the DRAM pad and read eye at the slice's pad, folded on two UIs."""
+def plot_eyes(write_columns, write, read_columns, read, folder, corner):
+    """Write eye at the DRAM pad and read eye at the slice's pad, each folded on its own strobe crossings."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time = columns["time"]
-    # a run that ends before the read burst (a write-only deck) gets the write eye alone
-    panels = [("v(dq_far)", write["write_edges"][0], "write, DRAM pad")]
-    if time[-1] > READ_PREAMBLE + (BURST_BITS + 8) * UI:
-        panels.append(("v(dq_pad)", None, "read, slice pad"))
+    panels = [(write_columns, "v(dq_far)", write["edges"], "write, DRAM pad", write["dram_vref_v"])]
+    if read is not None and "edges" in read:
+        panels.append((read_columns, "v(dq_pad)", read["edges"], "read, slice pad", None))
     figure, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2), dpi=100, squeeze=False)
-    axes = axes[0]
-    for axis, (node, start, title) in zip(axes, panels):
-        if start is None:
-            crossings, directions = measure.crossings(time, columns["v(dqs_pad)"], 0.75 * vdd)
-            later = crossings[crossings > READ_PREAMBLE + 0.3e-9]
-            start = later[4]
-        for bit in range(BURST_BITS - 1):
-            window = (time >= start + (bit - 0.5) * UI) & (time <= start + (bit + 1.5) * UI)
-            axis.plot((time[window] - start - bit * UI) * 1e12, columns[node][window], color="tab:blue", lw=0.4, alpha=0.5)
+    for axis, (columns, node, edges, title, level) in zip(axes[0], panels):
+        time = columns["time"]
+        for start in edges[:-1]:
+            window = (time >= start - 0.5 * UI) & (time <= start + 1.5 * UI)
+            axis.plot((time[window] - start) * 1e12, columns[node][window], color="tab:blue", lw=0.4, alpha=0.5)
+        if level is not None:
+            axis.axhline(level, color="tab:red", lw=0.8)
         axis.set_title(f"{title}, {corner}")
-        axis.set_xlabel("time in UI window (ps)")
+        axis.set_xlabel("time from strobe crossing (ps)")
         axis.set_xlim(-0.5 * UI * 1e12, 1.5 * UI * 1e12)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("volts")
-    axes[0].axhline(write["dram_vref_v"], color="tab:red", lw=0.8)
+    axes[0][0].set_ylabel("volts")
     figure.tight_layout()
     path = Path(folder) / f"lane_eyes_{corner}.png"
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, metadata={"Software": "benches/lane.py (make lane)"})
+    figure.savefig(path, metadata={"Software": "benches/lane.py"})
     plt.close(figure)
 
 
-def replot(folder, corner, plots):
-    """Eye plots of a finished lane run, from its saved waveforms (folder/lane/lane.txt)."""
-    if not plots:
-        raise SystemExit("lane: --replot needs --plots or LANE_PLOTS")
-    path = folder / "lane" / "lane.txt"
-    names = path.read_text().split("\n", 1)[0].split()[1:]
-    columns = bench_common.read_columns(path, names)
-    vdd = float(bench_common.run_deck.corner(corner)["vdd"])
-    lane = Lane(argparse.Namespace(vdd=vdd))
-    lane.timeline()
-    write = lane.write_figures(columns, burst())
-    plot_eyes(columns, write, plots, corner, vdd)
-    print(f"write_errors = {write['write_errors']}", f"write_eye_mv = {write['write_eye_mv']:.1f}", sep="\n")
+def lock_from_file(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: can't read the DLL lock in {path}: {error}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--stage", choices=("model", "lane"), default="lane",
+                        help="model: the DLL lock and the model stage only, printing the model's figures and codes; "
+                             "lane (default): the model stage, then the lane with its codes")
+    parser.add_argument("--codes", default=None,
+                        help="JSON file of codes (" + ", ".join(CODE_LIMITS) + ") to run the lane with instead of the "
+                             "model stage's; for bring-up runs by hand only")
     parser.add_argument("--behavioural", default="", help="blocks to take as bring-up views, comma-separated, or all")
-    parser.add_argument("--plots", default=os.environ.get("LANE_PLOTS"), help="folder for the eye plots")
-    parser.add_argument("--replot", default=None, help="a lane run's folder: draw its eye plots again, simulating nothing")
+    parser.add_argument("--view", action="append", default=[], help="BLOCK=FILE: a block from a file of its own, while designing")
+    parser.add_argument("--lock", default=None,
+                        help="JSON of an earlier DLL lock at this corner (vctrl_end, bias_end), for bring-up runs only; "
+                             "the model stage then makes its own")
+    parser.add_argument("--save", default="", help="more vectors to save in both runs, comma-separated, for bring-up")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure an earlier run's waveforms in --dir again, simulating nothing (bring-up)")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
+    parser.add_argument("--plots", default=os.environ.get("LANE_PLOTS"), help="folder for the eye and training plots")
     arguments = parser.parse_args()
-    if arguments.replot:
-        replot(Path(arguments.replot), arguments.corner, arguments.plots)
-        return
+    if arguments.stage == "model" and (arguments.codes or arguments.measure_only):
+        parser.error("--stage model finds the codes itself and simulates, so it takes neither --codes nor --measure-only")
+
     behavioural = bench_common.BLOCKS if arguments.behavioural == "all" else [b for b in arguments.behavioural.split(",") if b]
-    setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural)
-    lane = Lane(setup)
-    bits = burst()
+    views = dict(item.split("=", 1) for item in arguments.view)
+    setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural, views=views)
+    extra = [vector for vector in arguments.save.split(",") if vector]
+    module = None if arguments.codes or arguments.measure_only else model_stage_module()
+    model = None
 
-    # the DLL locks on its block bench while the codes are searched: two ngspice runs at a time
-    with ThreadPoolExecutor(2) as pool:
-        locking = None if setup.is_behavioural("dll_line") else pool.submit(dll_lock.lock, setup)
-        zq = lane.search_zq()
-        vref_code, vref, low = lane.search_vref(zq)
-        strobe = lane.search_strobe(zq)
-        lock = locking.result() if locking else None
-    vctrl = lock["vctrl_end"] if lock else 0.4
-    bias = lock["bias_end"] if lock else None
-    # strobe edge to holding register (the deserializer bench: 182 ps at tt, 246 at ss, 144 at ff)
-    move_delay, clock_offset = 180e-12, 30e-12
-    rd_phase = lane.choose_phase(strobe["flight"], strobe["strobe_delay"], move_delay, clock_offset)
-    codes = {"pu": zq["pu"][0], "pd": zq["pd"][0], "vref": vref_code, "rd_phase": rd_phase,
-             "move_delay": move_delay, "clock_offset": clock_offset, **strobe}
+    try:
+        if arguments.measure_only:
+            lock = lock_from_file(arguments.lock or setup.folder / "lock.json")
+            saved = setup.folder / "model.json"
+            if not arguments.codes and saved.exists():
+                model = json.loads(saved.read_text())
+            lane = Lane(setup, read_codes(arguments.codes or setup.folder / "codes.json"), extra)
+            lane.ladder = json.loads((setup.folder / "ladder.json").read_text())
+        elif arguments.codes:
+            # the DLL locks on its own bench while the ladder's operating point is found
+            lane = Lane(setup, read_codes(arguments.codes), extra)
+            lock = lock_from_file(arguments.lock) if arguments.lock else None
+            with ThreadPoolExecutor(arguments.jobs) as pool:
+                locking = None if lock or setup.is_behavioural("dll_line") else pool.submit(dll_lock.lock, setup)
+                lane.ladder = lane.ladder_levels()
+                lock = locking.result() if locking else lock
+        else:
+            lock = lock_from_file(arguments.lock) if arguments.lock else None
+            made = None
+            if lock is None and not setup.is_behavioural("dll_line"):
+                made = lock = dll_lock.lock(setup)
+            model = run_model(setup, made, arguments.plots, module)
+            if arguments.stage == "model":
+                for name, value in model["codes"].items():
+                    print(f"code_{name} = {value}")
+                print(*model_lines(model, ""), sep="\n")
+                if "dll_lock" in setup.cpu:
+                    print(f"dll_lock_cpu_s = {setup.cpu['dll_lock']:.1f}")
+                print(f"cpu_s = {model['cpu_total'] + sum(setup.cpu.values()):.1f}")
+                return
+            lane = Lane(setup, model["codes"], extra)
+            lane.ladder = lane.ladder_levels()
 
-    text, vectors = lane.deck(codes, vctrl, bias)
-    setup.run("lane", text)
-    columns = bench_common.read_columns(setup.folder / "lane" / "lane.txt", vectors)
+        if not arguments.measure_only:
+            if lock:
+                (setup.folder / "lock.json").write_text(json.dumps({key: lock[key] for key in LOCK_KEYS if key in lock}, indent=1))
+            (setup.folder / "ladder.json").write_text(json.dumps(lane.ladder))
+            (setup.folder / "codes.json").write_text(json.dumps(lane.codes))
+            if model:
+                kept = {key: model[key] for key in ("codes", "figures", "cpu_parts", "cpu_total")}
+                (setup.folder / "model.json").write_text(json.dumps(kept, indent=1, default=float))
+        codes = lane.codes
+        vctrl = lock["vctrl_end"] if lock else 0.4
+        bias = lock["bias_end"] if lock else None
 
-    write = lane.write_figures(columns, bits)
-    _, stream = lane.read_stream(columns)
-    position = lane.read_position(codes, strobe["strobe_delay"])
-    if position < 0 or position + BURST_BITS > stream.size:
-        raise RuntimeError(f"the read burst would stand at bit {position} of a {stream.size}-bit stream")
-    received = stream[position:position + BURST_BITS]
-    read_errors = measure.compare_bits(bits, received)
-    energy = lane.energy(columns, write["write_edges"])
+        decks = {"write": lane.write_deck(vctrl, bias), "read": lane.read_deck(vctrl, bias)}
+        if arguments.measure_only:
+            setup.cpu.update({half: float("nan") for half in decks})
+        else:
+            with ThreadPoolExecutor(arguments.jobs) as pool:
+                for done in [pool.submit(setup.run, half, text) for half, (text, _) in decks.items()]:
+                    done.result()
+        columns = {half: bench_common.read_columns(setup.folder / half / f"{half}.txt", vectors)
+                   for half, (_, vectors) in decks.items()}
+        write = lane.write_figures(columns["write"])
+        read = lane.read_figures(columns["read"])
+    except (RuntimeError, measure.MeasureError) as error:
+        raise SystemExit(f"lane: {error}")
 
-    print(f"zq_pu_code = {zq['pu'][0]}", f"zq_pu_ohm = {zq['pu'][1]:.2f}", f"zq_pd_code = {zq['pd'][0]}",
-          f"zq_pd_ohm = {zq['pd'][1]:.2f}", f"vref_code = {vref_code}", f"vref_v = {vref:.4f}",
-          f"strobe_code = {strobe['strobe']}", f"strobe_shift = {strobe['shift']}",
-          f"strobe_delay_ps = {strobe['strobe_delay'] * 1e12:.1f}", f"strobe_dcd_ps = {strobe['strobe_dcd'] * 1e12:.1f}",
-          f"dqs_flight_ps = {strobe['flight'] * 1e12:.1f}",
-          f"rd_phase = {rd_phase}", f"vctrl_start_v = {vctrl:.4f}", sep="\n")
-    if lock is not None:
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
+    if lock is not None and "error_end" in lock:
         print(f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}")
-    print(f"write_errors = {write['write_errors']}", f"read_errors = {read_errors}",
-          f"bits_compared = {2 * BURST_BITS}", f"write_eye_mv = {write['write_eye_mv']:.1f}",
-          f"write_energy_pj = {sum(energy.values()) * 1e12:.4f}", sep="\n")
-    for name, value in energy.items():
-        print(f"energy_{name}_pj = {value * 1e12:.4f}")
-    print("read stream: " + "".join(map(str, stream)), file=sys.stderr)
-    print(f"read burst expected at stream bit {position}", file=sys.stderr)
+    if lock is not None and "locked" in lock:
+        print(f"dll_locked = {int(bool(lock['locked']))}")
+    print(f"vref_start_v = {lane.ladder['vref']:.4f}")
+    print(f"write_errors = {write['write_errors']}", f"read_errors = {read['read_errors']}",
+          f"bits_compared = {write['compared'] + read['compared']}", f"write_eye_mv = {write['write_eye_mv']:.1f}",
+          f"write_sample_mv = {write['write_sample_mv']:.1f}", f"dram_vref_v = {write['dram_vref_v']:.4f}",
+          f"write_flight_ps = {write['write_flight_ps']:.1f}", sep="\n")
+    if "read_eye_mv" in read:
+        print(f"read_eye_mv = {read['read_eye_mv']:.1f}")
+    print(f"write_energy_pj = {sum(write['energy'].values()) * 1e12:.4f}")
+    for part, value in write["energy"].items():
+        print(f"write_energy_{part}_pj = {value * 1e12:.4f}")
+    simulated = {half: columns[half]["time"][-1] for half in columns}
+    for half in ("write", "read"):
+        print(f"{half}_sim_ns = {simulated[half] * 1e9:.2f}", f"lane_{half}_cpu_s = {setup.cpu[half]:.1f}", sep="\n")
+    if "dll_lock" in setup.cpu:
+        print(f"lane_dll_cpu_s = {setup.cpu['dll_lock']:.1f}")
+    if "ladder" in setup.cpu:
+        print(f"lane_ladder_cpu_s = {setup.cpu['ladder']:.1f}")
+    print(f"lane_ui_cpu_s = {(setup.cpu['write'] + setup.cpu['read']) / (sum(simulated.values()) / UI):.3f}")
+    print(f"lane_cpu_s = {sum(setup.cpu.values()):.1f}")
+    closed = None
+    if model:
+        print(*model_lines(model, "model_"), sep="\n")
+        print(f"bench_cpu_s = {sum(setup.cpu.values()) + model['cpu_total']:.1f}")
+        try:
+            print(f"eye_agreement_pct = {eye_agreement(model['figures']['write_eye_mv'], write['write_eye_mv']):.1f}")
+        except measure.MeasureError as error:
+            closed = error
+    print("read stream: " + "".join(map(str, read["stream"])), file=sys.stderr)
+    if read["read_errors"]:
+        whole = ", ".join(map(str, read["found"])) or "nowhere"
+        print(f"read burst whole at stream bit {whole}; compared at {codes['bit_offset']}", file=sys.stderr)
     if arguments.plots:
-        plot_eyes(columns, write, arguments.plots, setup.corner, setup.vdd)
-    for note in lane.notes:
-        print("note: " + note, file=sys.stderr)
+        plot_eyes(columns["write"], write, columns["read"], read, arguments.plots, setup.corner)
+    if closed:
+        raise SystemExit(f"lane: no eye agreement: {closed}")
 
 
 if __name__ == "__main__":

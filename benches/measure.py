@@ -39,6 +39,38 @@ def crossings(time, value, level):
     return times, np.where(above[index + 1], 1, -1)
 
 
+def pair_crossings(time, true, complement):
+    """Crossings of a differential pair, with +1 where true rises above complement and -1 where it falls below."""
+    time, true = _checked(time, true)
+    _, complement = _checked(time, complement)
+    return crossings(time, true - complement, 0.0)
+
+
+def strobe_samples(time, true, complement, delay, count, start, stop):
+    """Instants at which a DRAM samples write data: each crossing of the pair plus delay.
+
+    The pair must be parked (true low) before start, so that its first crossing after start is a
+    rise of true, and it must cross exactly count times between start and stop, alternating.
+    """
+    if delay < 0 or count < 1 or not start < stop:
+        raise MeasureError("the delay must be positive, the count one or more and the window not empty")
+    times, directions = pair_crossings(time, true, complement)
+    inside = (times > start) & (times < stop)
+    times, directions = times[inside], directions[inside]
+    if times.size == 0:
+        raise MeasureError("the strobe pair never crosses in the window")
+    if directions[0] != 1:
+        raise MeasureError("the strobe's first crossing is a fall of the true side: the pair is swapped or was not parked")
+    if times.size != count:
+        raise MeasureError(f"the strobe pair crosses {times.size} times in the window, {count} expected")
+    if np.any(directions[1:] == directions[:-1]):
+        raise MeasureError("the strobe pair crosses twice the same way")
+    instants = times + delay
+    if instants[-1] > time[-1]:
+        raise MeasureError("the last sampling instant lies past the simulated time")
+    return instants
+
+
 def sample(time, value, instants):
     """Values at the given instants, by linear interpolation; every instant must lie inside the waveform."""
     time, value = _checked(time, value)
@@ -75,7 +107,8 @@ def _longest_run(flags):
 def eye_height(time, value, first_bit, ui, bits, points=64):
     """Vertical eye opening at the best sampling phase.
 
-    Bit k of bits is taken to occupy first_bit + k*ui onward. At each of points phases across one UI
+    Bit k of bits is taken to occupy first_bit + k*ui onward, or, where first_bit holds one time
+    for each bit (a strobe's own edges), that time onward. At each of points phases across one UI
     the opening is the lowest one minus the highest zero; the best phase wins. Returns (height, phase).
     """
     bits = np.asarray(bits)
@@ -83,8 +116,15 @@ def eye_height(time, value, first_bit, ui, bits, points=64):
         raise MeasureError("an eye needs both ones and zeros")
     if ui <= 0 or points < 2:
         raise MeasureError("ui must be positive and points two or more")
+    starts = np.asarray(first_bit, dtype=float)
+    if starts.ndim == 0:
+        starts = starts + np.arange(bits.size) * ui
+    elif starts.shape != bits.shape:
+        raise MeasureError(f"{starts.size} bit starts for {bits.size} bits")
+    if not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+        raise MeasureError("the bit starts must be finite and rising")
     phases = np.arange(points) * ui / points
-    instants = first_bit + np.arange(bits.size)[:, None] * ui + phases[None, :]
+    instants = starts[:, None] + phases[None, :]
     values = sample(time, value, instants.ravel()).reshape(instants.shape)
     opening = values[bits == 1].min(axis=0) - values[bits == 0].max(axis=0)
     # a flat top gives many equal phases, so take the middle of the longest run within 1% of the best

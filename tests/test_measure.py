@@ -207,3 +207,86 @@ def test_edge_times_refuse_a_flat_or_swapped_input():
     _, value = nrz([0, 1, 0, 1], step=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.edge_times(time[:value.size], value[:time.size], 0.35, 0.70)
+
+
+def strobe_pair(count, lead=300e-12, ui=UI, edge=20e-12, step=1e-12, low=0.35, high=0.70, tail=300e-12):
+    """DQS_t and DQS_c parked (true low) until lead, then count toggles one UI apart, then parked again."""
+    levels = [1 - k % 2 for k in range(count)] + [0]
+    time = np.arange(0, lead + count * ui + tail, step)
+    true_t, true_v = [0.0], [low]
+    for k, level in enumerate(levels):
+        value = high if level else low
+        if value != true_v[-1]:
+            start = lead + k * ui - edge / 2
+            true_t += [start, start + edge]
+            true_v += [true_v[-1], value]
+    true_t.append(time[-1])
+    true_v.append(true_v[-1])
+    true = np.interp(time, true_t, true_v)
+    return time, true, low + high - true
+
+
+def test_pair_crossings_sign_follows_the_true_side():
+    time, true, complement = strobe_pair(4)
+    times, directions = measure.pair_crossings(time, true, complement)
+    assert np.allclose(times, 300e-12 + np.arange(4) * UI, atol=0.2e-12)
+    assert list(directions) == [1, -1, 1, -1]
+    _, swapped = measure.pair_crossings(time, complement, true)
+    assert list(swapped) == [-1, 1, -1, 1]
+
+
+def write_at_dram(skew):
+    """A 64-bit PRBS write whose DQ edges stand skew after the strobe pair's crossings."""
+    bits = measure.prbs6(64)
+    time, true, complement = strobe_pair(bits.size)
+    _, dq = nrz(bits, lead=300e-12 + skew, step=1e-12)
+    dq = np.interp(time, np.arange(dq.size) * 1e-12, dq)
+    return bits, time, true, complement, dq
+
+
+@pytest.mark.parametrize("skew, wrong", [(40e-12, UI / 4), (-40e-12, 3 * UI / 4)])
+def test_write_sampled_a_quarter_period_after_each_crossing(skew, wrong):
+    # DQ 40 ps late (early) on its strobe: a quarter UI (three quarters) after the crossing reads
+    # the bit before (after), half a UI reads every bit right
+    bits, time, true, complement, dq = write_at_dram(skew)
+    instants = measure.strobe_samples(time, true, complement, UI / 2, bits.size, 100e-12, time[-1])
+    assert np.allclose(instants - (300e-12 + np.arange(bits.size) * UI), UI / 2, atol=0.2e-12)
+    received = (measure.sample(time, dq, instants) > 0.525).astype(int)
+    assert measure.compare_bits(bits, received) == 0
+    moved = measure.strobe_samples(time, true, complement, wrong, bits.size, 100e-12, time[-1])
+    assert measure.compare_bits(bits, (measure.sample(time, dq, moved) > 0.525).astype(int)) > 20
+
+
+def test_write_sampling_refuses_a_swapped_pair():
+    bits, time, true, complement, dq = write_at_dram(0)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, complement, true, UI / 2, bits.size, 100e-12, time[-1])
+
+
+def test_write_sampling_refuses_a_missing_or_extra_edge():
+    bits, time, true, complement, dq = write_at_dram(0)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, true, complement, UI / 2, bits.size + 1, 100e-12, time[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, true, complement, UI / 2, bits.size - 1, 100e-12, time[-1])
+    flat = np.full(time.size, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time, flat, flat, UI / 2, bits.size, 100e-12, time[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_samples(time[:5], true[:5], complement[:4], UI / 2, bits.size, 0, 1e-12)
+
+
+def test_eye_height_against_the_strobe_crossings():
+    # DQ 30 ps late on its strobe: the eye taken from the crossings is the swing, and the bits
+    # read at crossing plus half a UI; taken one UI early it is closed
+    bits, time, true, complement, dq = write_at_dram(30e-12)
+    crossings, _ = measure.pair_crossings(time, true, complement)
+    height, phase = measure.eye_height(time, dq, crossings, UI, bits)
+    assert height == pytest.approx(0.35, abs=0.005)
+    assert 30e-12 < phase < 30e-12 + UI
+    closed, _ = measure.eye_height(time, dq, crossings - UI, UI, bits)
+    assert closed < 0
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time, dq, crossings[:-1], UI, bits)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_height(time, dq, crossings[::-1], UI, bits)

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""The lane's codes from the logic's bring-up on a link model measured at the corner.
+
+CPU budget: 15 CPU minutes a corner given the caller's DLL lock, and 25 without one (the lock from
+preset takes up to 10). The DLL's band 1 comes from the hand-entered base set, and one lock serves
+the DLL's and the serializer's parts.
+"""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import bench_common  # noqa: E402
+import dll_lock  # noqa: E402
+import lane  # noqa: E402
+import measure  # noqa: E402
+from model import characterise, eye, timeline  # noqa: E402
+from model.frontend import FrontEnd  # noqa: E402
+from model.params import load_params, save_params  # noqa: E402
+
+UI = timeline.UI
+SER = timeline.SER_PERIOD
+CASES = ROOT / "tests" / "cases"
+# hand-entered base sets; ff_hot has none of its own
+BASE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "ff_hot": "ff"}
+DLL_BANDS = (0,)
+
+# the logic's read window opens with the word the gearbox sets on word_clk edge k + 2 + read_latency
+# after a read command at edge k; the lane's first word is the one set on edge read_latency - 1
+LOGIC_WINDOW_WORDS = 2
+WORD_BITS = 16
+
+# the model's write: the DLL from preset, then one burst as the lane writes it
+PRESET_PERIODS = 32
+LOCK_PERIODS = 400
+LOCK_TOLERANCE = 0.5e-12
+FIRST_BYTE = PRESET_PERIODS + LOCK_PERIODS
+OE_LEAD = round(timeline.WRITE_OE_LEAD_WORDS * timeline.WORD_PERIOD / SER)
+TAIL_PERIODS = 12
+# the margin estimate assumes 2 ps rms random jitter on every edge and 3 mV rms of noise at the
+# DRAM pad, with a target bit error ratio of 1e-12, as model/write_burst.py does
+JITTER_RMS = 2e-12
+NOISE_RMS = 3e-3
+TARGET_BER = 1e-12
+
+
+class ModelStageError(RuntimeError):
+    """A model stage that can't give its codes or figures."""
+
+
+def base_file(corner):
+    if corner not in BASE_CORNERS:
+        raise ModelStageError(f"no hand-entered base set for corner {corner}")
+    return CASES / f"model_{BASE_CORNERS[corner]}.json"
+
+
+def measure_blocks(setup, base, lock):
+    """Every part of characterise at the setup's corner, the DLL in band 0 alone; the parameters and
+    the CPU seconds of each part."""
+    costs = {}
+    params = characterise.characterise(setup, base, list(characterise.PARTS), DLL_BANDS, lock=lock, costs=costs)
+    return params, costs
+
+
+def bring_up(params, folder):
+    """The logic's bring-up on the model; raises unless it locked, calibrated and trained."""
+    from logic.bench.bringup import run_bringup
+
+    # the bring-up's simulator runs in a folder of its own and takes its paths from here
+    folder = Path(folder).resolve()
+    path = os.environ.get("PYTHONPATH", "")
+    if str(ROOT) not in path.split(os.pathsep):
+        os.environ["PYTHONPATH"] = os.pathsep.join(part for part in (str(ROOT), path) if part)
+    result = run_bringup(params, folder)
+    failed = [name for name in ("zq_fail", "train_fail") if result.get(name) is not False]
+    failed += [name for name in ("locked", "ready") if result.get(name) is not True]
+    if failed:
+        raise ModelStageError("the logic's bring-up on the model ended with " +
+                              ", ".join(f"{name} = {result.get(name)}" for name in failed) +
+                              f" (timeouts {result.get('timeouts')})")
+    return result
+
+
+def lane_codes(result):
+    """The lane's codes from what the logic found: the logic's bit offset within its window becomes
+    a whole word of latency and an offset within that word."""
+    offset, latency = result["bit_offset"], result["read_latency"]
+    codes = {"zq_pu": result["zq_pu"], "zq_pd": result["zq_pd"], "vref_code": result["vref_code"],
+             "dqs_code": result["dqs_code"], "rd_phase": result["rd_phase"], "bit_offset": offset % WORD_BITS,
+             "read_latency": latency + LOGIC_WINDOW_WORDS + 1 + offset // WORD_BITS}
+    if set(codes) != set(lane.CODE_LIMITS):
+        raise ModelStageError(f"the codes {', '.join(codes)} are not the lane's {', '.join(lane.CODE_LIMITS)}")
+    return codes
+
+
+def checked_codes(codes, path):
+    """Write the codes and read them back with the lane's own check."""
+    Path(path).write_text(json.dumps(codes) + "\n")
+    try:
+        return lane.read_codes(path)
+    except SystemExit as error:
+        raise ModelStageError(str(error)) from None
+
+
+# the model's own write
+
+def steps_of_write(codes, bits):
+    """The logic's outputs for each ser_clk period: preset, the DLL armed until it has locked, then
+    the burst one byte a period, the drivers on from a word before it to the end."""
+    data = [sum(int(bits[8 * byte + i]) << i for i in range(8)) for byte in range(len(bits) // 8)]
+    last = FIRST_BYTE + len(data)
+    steps = []
+    for edge in range(last + TAIL_PERIODS):
+        inside = FIRST_BYTE <= edge < last
+        steps.append({"dll_preset": int(edge < PRESET_PERIODS), "dll_hold": 0, "dll_arm": int(edge >= PRESET_PERIODS),
+                      "dll_band": 0, "clk_en": 1, "zq_step": 0, "zq_rep_pu": 0, "zq_rep_pd": 0, "zq_swap": 0,
+                      "zq_strobe": 0, "zq_pu": codes["zq_pu"], "zq_pd": codes["zq_pd"], "vref_code": codes["vref_code"],
+                      "dqs_code": codes["dqs_code"], "rd_phase": codes["rd_phase"], "rd_en": 0,
+                      "drv_oe": int(edge >= FIRST_BYTE - OE_LEAD), "drv_odt": 0, "dram_rd": 0,
+                      "tx_byte": data[edge - FIRST_BYTE] if inside else 0, "dqst_byte": 0x55 if inside else 0,
+                      "dqsc_byte": 0xAA if inside else 0xFF})
+    return steps
+
+
+def model_write(params, codes, bits, channel=None):
+    """The DRAM pad's waveforms of DQ, DQS_t and DQS_c for one write burst through the link model."""
+    front = FrontEnd(params, channel=channel)
+    steps = steps_of_write(codes, bits)
+    for edge, outs in enumerate(steps):
+        front.step(edge, outs)
+        if edge == FIRST_BYTE - OE_LEAD - 1:
+            error = front.dll.delay - SER - front.dll.static[0]
+            if abs(error) > LOCK_TOLERANCE:
+                raise ModelStageError(f"the model's DLL stands {error * 1e12:.2f} ps off lock before the write")
+    start = (FIRST_BYTE - OE_LEAD) * SER
+    stop = len(steps) * SER
+    time, dq = front.waveform("dq", "far", start, stop)
+    _, true = front.waveform("dqs_t", "far", start, stop)
+    _, complement = front.waveform("dqs_c", "far", start, stop)
+    return {"time": time, "v(dq_far)": dq, "v(dqst_far)": true, "v(dqsc_far)": complement}
+
+
+def write_figures(columns, bits):
+    """Write eye at the DRAM pad as the lane measures it, with the margin estimate."""
+    time = columns["time"]
+    bits = np.asarray(bits)
+    crossings, _ = measure.pair_crossings(time, columns["v(dqst_far)"], columns["v(dqsc_far)"])
+    if crossings.size == 0:
+        raise measure.MeasureError("the write strobe never crossed at the DRAM")
+    gaps = np.nonzero(np.diff(crossings) > 2 * UI)[0]
+    park = crossings[gaps[-1] + 1] - crossings[gaps[-1]] if gaps.size else crossings[0] - time[0]
+    if park < timeline.PARK_TIME:
+        raise measure.MeasureError(f"the write strobe was parked for {park * 1e12:.0f} ps only before the burst")
+    start = crossings[gaps[-1] + 1 if gaps.size else 0] - UI / 2
+    instants = measure.strobe_samples(time, columns["v(dqst_far)"], columns["v(dqsc_far)"],
+                                      timeline.WRITE_SAMPLE_DELAY, bits.size, start, time[-1])
+    edges = instants - timeline.WRITE_SAMPLE_DELAY
+    levels = measure.sample(time, columns["v(dq_far)"], instants)
+    threshold = (levels[bits == 1].min() + levels[bits == 0].max()) / 2
+    height, _ = measure.eye_height(time, columns["v(dq_far)"], edges, UI, bits)
+    figures = {"write_eye_mv": height * 1e3,
+               "write_sample_mv": float(levels[bits == 1].min() - levels[bits == 0].max()) * 1e3,
+               "write_errors": float(measure.compare_bits(bits, (levels > threshold).astype(int)))}
+    crossings_found = eye.eye_edges(time, columns["v(dq_far)"], edges, bits, threshold)
+    margin = eye.timing_margin(crossings_found, JITTER_RMS, NOISE_RMS, TARGET_BER)
+    figures["write_margin_ui"] = margin["margin_ui"]
+    return figures
+
+
+# training trace
+
+def plot_training(trace, corner, folder, chosen=None):
+    """Errors against delay code for each bit offset, one panel for each rd_phase."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sweep = trace.get("dqs")
+    if not sweep:
+        raise ModelStageError("the training trace holds no delay search")
+    phases = sorted(sweep, key=int)
+    figure, axes = plt.subplots(1, len(phases), figsize=(4 * len(phases), 3), dpi=80, sharey=True, squeeze=False)
+    for axis, phase in zip(axes[0], phases):
+        for offset, errors in sorted(sweep[phase].items(), key=lambda item: int(item[0])):
+            codes = sorted(errors, key=int)
+            values = [errors[code] for code in codes]
+            best = chosen is not None and (int(phase), int(offset)) == chosen
+            axis.plot([int(code) for code in codes], values, lw=1.6 if best else 0.5,
+                      color="tab:red" if best else "tab:blue", alpha=1.0 if best else 0.4,
+                      label=f"offset {offset}" if best else None)
+        axis.set_title(f"rd_phase {phase}, {corner}")
+        axis.set_xlabel("delay code")
+        axis.grid(alpha=0.3)
+        if chosen is not None and chosen[0] == int(phase):
+            axis.legend(fontsize=7)
+    axes[0][0].set_ylabel("errors in the burst")
+    figure.tight_layout()
+    path = Path(folder) / f"training_{corner}.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": "benches/model_stage.py"})
+    plt.close(figure)
+    return path
+
+
+# the stage
+
+def run(setup, lock=None, plots=None):
+    """Codes, parameters, bring-up result, figures and CPU seconds of each part at the setup's corner.
+
+    lock is a dll_lock.lock(setup) result made by the caller; without one the stage makes its own.
+    """
+    started = characterise.cpu_seconds()
+    cpu = {}
+    base_path = base_file(setup.corner)
+    base = load_params(base_path)
+    if lock is None:
+        lock = dll_lock.lock(setup)
+        cpu["dll_lock"] = characterise.cpu_seconds() - started
+    if not lock.get("locked"):
+        raise ModelStageError(f"the DLL did not lock at {setup.corner}, so the blocks behind it can't be measured")
+
+    params, parts = measure_blocks(setup, base, lock)
+    cpu.update(parts)
+    note = "" if BASE_CORNERS[setup.corner] == setup.corner else f", as {setup.corner} has no base set of its own"
+    params["source"].append(f"Base set for {setup.corner}: {base_path.relative_to(ROOT)} (hand-entered{note}).")
+    save_params(params, setup.folder / "params.json")
+
+    before = characterise.cpu_seconds()
+    result = bring_up(params, setup.folder / "bring_up")
+    cpu["bring_up"] = characterise.cpu_seconds() - before
+    codes = checked_codes(lane_codes(result), setup.folder / "codes.json")
+
+    before = characterise.cpu_seconds()
+    bits = lane.burst()
+    columns = model_write(params, codes, bits)
+    figures = write_figures(columns, bits)
+    cpu["write"] = characterise.cpu_seconds() - before
+
+    if plots:
+        plot_training(result["trace"], setup.corner, plots, (result["rd_phase"], result["bit_offset"]))
+
+    total = characterise.cpu_seconds() - started
+    figures["cpu_s"] = total
+    for part, seconds in cpu.items():
+        print(f"model_stage_{part}_cpu_s = {seconds:.1f}")
+    print(f"model_stage_cpu_s = {total:.1f}")
+    return {"codes": codes, "params": params, "bring_up": result, "figures": figures, "cpu_s": cpu}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--plots", default=None, help="folder for the training plot")
+    arguments = parser.parse_args()
+    setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "model_stage" / arguments.corner)
+    try:
+        stage = run(setup, plots=arguments.plots)
+    except (ModelStageError, characterise.CharacteriseError, RuntimeError, ValueError) as error:
+        # ValueError covers the benches' measurement errors and a bad parameter set
+        sys.exit(f"model_stage: {error}")
+    for name, value in stage["codes"].items():
+        print(f"code_{name} = {value}")
+    for name, value in stage["figures"].items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

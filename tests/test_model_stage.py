@@ -1,0 +1,310 @@
+import functools
+import json
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dll_lock  # noqa: E402
+import lane  # noqa: E402
+import measure  # noqa: E402
+import model_double  # noqa: E402
+import model_stage  # noqa: E402
+import serializer_bench  # noqa: E402
+from model import characterise, timeline  # noqa: E402
+from model.params import FIELDS, load_params  # noqa: E402
+
+UI = timeline.UI
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def base():
+    return load_params(ROOT / "tests" / "cases" / "model_tt.json")
+
+
+def found(**changes):
+    """A bring-up result as the logic's bench returns it."""
+    values = {"zq_pu": 56, "zq_pd": 57, "zq_fail": False, "vref_code": 39, "dqs_code": 48, "bit_offset": 22,
+              "rd_phase": 0, "read_latency": 2, "train_fail": False, "locked": True, "ready": True, "timeouts": {},
+              "trace": {"dqs": {"0": {"22": {"0": 32, "1": 0, "2": 0}, "23": {"0": 30, "1": 31, "2": 29}},
+                                "1": {"14": {"0": 0, "1": 0, "2": 31}}}}}
+    values.update(changes)
+    return values
+
+
+# codes
+
+def test_lane_codes_move_whole_words_into_the_latency():
+    codes = model_stage.lane_codes(found(bit_offset=22, read_latency=2))
+    assert (codes["read_latency"], codes["bit_offset"]) == (6, 6)
+    codes = model_stage.lane_codes(found(bit_offset=14, read_latency=2))
+    assert (codes["read_latency"], codes["bit_offset"]) == (5, 14)
+    codes = model_stage.lane_codes(found(bit_offset=31, read_latency=4))
+    assert (codes["read_latency"], codes["bit_offset"]) == (8, 15)
+    codes = model_stage.lane_codes(found(zq_pu=57, zq_pd=56, rd_phase=1))
+    assert (codes["zq_pu"], codes["zq_pd"], codes["rd_phase"]) == (57, 56, 1)
+    assert set(codes) == set(lane.CODE_LIMITS)
+
+
+def test_codes_are_checked_by_the_lane(tmp_path):
+    codes = model_stage.lane_codes(found())
+    assert model_stage.checked_codes(codes, tmp_path / "codes.json") == codes
+    assert json.loads((tmp_path / "codes.json").read_text()) == codes
+    with pytest.raises(model_stage.ModelStageError, match="zq_pu"):
+        model_stage.checked_codes({**codes, "zq_pu": 128}, tmp_path / "codes.json")
+    with pytest.raises(model_stage.ModelStageError, match="must hold exactly"):
+        model_stage.checked_codes({**codes, "spare": 1}, tmp_path / "codes.json")
+
+
+# bring-up verdict
+
+@pytest.mark.parametrize("change", [{"zq_fail": True}, {"train_fail": True}, {"locked": False}, {"ready": False},
+                                    {"train_fail": None}])
+def test_failed_bring_up_raises(monkeypatch, tmp_path, base, change):
+    import logic.bench.bringup as bringup
+    monkeypatch.setattr(bringup, "run_bringup", lambda params, folder: found(**change))
+    name = next(iter(change))
+    with pytest.raises(model_stage.ModelStageError, match=name):
+        model_stage.bring_up(base, tmp_path)
+
+
+def test_good_bring_up_passes_through(monkeypatch, tmp_path, base):
+    import logic.bench.bringup as bringup
+    seen = {}
+
+    def fake(params, folder):
+        seen["folder"] = folder
+        return found()
+
+    monkeypatch.setattr(bringup, "run_bringup", fake)
+    assert model_stage.bring_up(base, tmp_path / "relative")["dqs_code"] == 48
+    assert Path(seen["folder"]).is_absolute()
+
+
+# blocks through characterise, with the caller's lock
+
+def fake_parts(base, calls):
+    def part(prefix):
+        def measure_part(setup):
+            calls.append(prefix)
+            return {name: base[name] for name in FIELDS if name.startswith(prefix)}
+        return measure_part
+    return {"slicer": part("slicer_"), "ladder": part("vref_"), "deserializer": part("deserializer_"),
+            "driver": part("driver_pu"), "strobe": part("dqs_")}
+
+
+def test_blocks_reuse_the_lock_and_take_band_1_from_base(monkeypatch, base):
+    calls, locks = [], {}
+    for name, function in fake_parts(base, calls).items():
+        monkeypatch.setitem(characterise.PARTS, name, function)
+
+    def dll_fields(setup, bands=(0, 1), lock=None):
+        locks["dll"] = (lock, bands)
+        values = {name: base[name][:1] if FIELDS[name][1] == 2 else base[name] for name in FIELDS if name.startswith("dll_")}
+        return {**values, "dll_static_error_ps": [0.5], "cpu_s": 1.0}
+
+    def serializer_fields(setup, lock=None):
+        locks["serializer"] = lock
+        return {name: base[name] for name in FIELDS if name.startswith("serializer_") or name == "driver_delay_ps"}
+
+    monkeypatch.setattr(dll_lock, "model_parameters", dll_fields)
+    monkeypatch.setattr(serializer_bench, "model_parameters", serializer_fields)
+    setup = SimpleNamespace(corner="tt", vdd=0.7)
+    lock = {"locked": True}
+    params, costs = model_stage.measure_blocks(setup, base, lock)
+
+    assert locks == {"dll": (lock, (0,)), "serializer": lock}
+    assert params["dll_static_error_ps"] == [0.5, base["dll_static_error_ps"][1]]
+    assert any("Band 1 taken from the base set" in line for line in params["source"])
+    assert set(costs) == set(characterise.PARTS) and all(value >= 0 for value in costs.values())
+
+
+def test_a_part_that_fails_fails_the_stage(monkeypatch, base):
+    calls = []
+    parts = fake_parts(base, calls)
+
+    def broken(setup):
+        raise characterise.CharacteriseError("the ladder run printed no vref")
+
+    parts["ladder"] = broken
+    for name, function in parts.items():
+        monkeypatch.setitem(characterise.PARTS, name, function)
+    with pytest.raises(characterise.CharacteriseError, match="no vref"):
+        model_stage.measure_blocks(SimpleNamespace(corner="tt", vdd=0.7), base, {"locked": True})
+
+
+# the DLL's fields from a given lock
+
+def given_lock(period=1e-9):
+    return {"locked": True, "period": period, "errors": np.linspace(-50e-12, 0, 20), "error_end": 0.7e-12,
+            "vctrl_end": 0.41, "late_offset": 12e-12, "phase_errors": np.full(8, 0.3e-12), "ck0_offset": 300e-12}
+
+
+def test_dll_fields_take_band_0_from_a_given_lock(monkeypatch):
+    def no_lock(setup, band=0):
+        if band == 0:
+            raise AssertionError("band 0 locked again")
+        return {**given_lock(2e-9), "error_end": 1.5e-12}
+
+    monkeypatch.setattr(dll_lock, "lock", no_lock)
+    monkeypatch.setattr(dll_lock, "delay_range", lambda setup, band: (600e-12 * (1 + band), 1500e-12 * (1 + band)))
+    monkeypatch.setattr(dll_lock, "hold_droop", lambda setup, vctrl: (-2.0, 2e-12))
+    monkeypatch.setattr(dll_lock, "wake_starts", lambda result: (0.3, 0.5, -1.7e-9))
+    monkeypatch.setattr(dll_lock, "gain_figures", lambda result: {"median": 0.14})
+    setup = SimpleNamespace(cpu={"dll_lock": 500.0, "dll_lock_band1": 300.0, "dll_range_band0": 10.0,
+                                 "dll_range_band1": 11.0, "dll_hold": 2.0})
+    fields = dll_lock.model_parameters(setup, bands=(0, 1), lock=given_lock())
+    assert fields["dll_static_error_ps"] == pytest.approx([0.7, 1.5])
+    assert fields["dll_late_offset_ps"] == pytest.approx(12.0)
+    assert fields["cpu_s"] == pytest.approx(323.0)
+    fields = dll_lock.model_parameters(setup, bands=(0,), lock=given_lock())
+    assert fields["cpu_s"] == pytest.approx(12.0)
+
+
+def test_dll_fields_refuse_a_lock_of_another_band_or_a_bare_one(monkeypatch):
+    monkeypatch.setattr(dll_lock, "lock", lambda setup, band=0: pytest.fail("locked again"))
+    with pytest.raises(measure.MeasureError, match="period"):
+        dll_lock.model_parameters(SimpleNamespace(cpu={}), bands=(0,), lock=given_lock(2e-9))
+    bare = {key: value for key, value in given_lock().items() if key != "late_offset"}
+    with pytest.raises(measure.MeasureError, match="late_offset"):
+        dll_lock.model_parameters(SimpleNamespace(cpu={}), bands=(0,), lock=bare)
+
+
+# write figures
+
+def synthetic_write(bits, low=0.4, high=0.7, edge=20e-12, swap=False):
+    """DRAM pad waveforms: the pair parked, then toggling with each bit, DQ changing at each strobe
+    crossing, all with linear edges."""
+    bits = np.asarray(bits)
+    first = 2e-9
+    time = np.arange(0, first + (bits.size + 16) * UI, 1e-12)
+    strobe = [0] * 8 + [1 - k % 2 for k in range(bits.size)] + [0] * 16
+    starts = first - 8 * UI
+    true = np.interp(time, *zip(*bit_points(strobe, starts, edge)), left=0.0)
+    data = np.interp(time, *zip(*bit_points([0] * 8 + list(bits) + [1] * 16, starts, edge)), left=0.0)
+    true = low + (high - low) * true
+    complement = low + high - true
+    dq = low + (high - low) * data
+    if swap:
+        true, complement = complement, true
+    return {"time": time, "v(dq_far)": dq, "v(dqst_far)": true, "v(dqsc_far)": complement}
+
+
+def bit_points(levels, start, edge):
+    points = [(0.0, float(levels[0]))]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            centre = start + index * UI
+            points += [(centre - edge / 2, float(levels[index - 1])), (centre + edge / 2, float(levels[index]))]
+    return points
+
+
+def test_write_eye_has_the_known_height_and_margin():
+    bits = measure.prbs6(64)
+    figures = model_stage.write_figures(synthetic_write(bits), bits)
+    assert figures["write_eye_mv"] == pytest.approx(300.0, abs=2.0)
+    assert figures["write_sample_mv"] == pytest.approx(300.0, abs=2.0)
+    assert figures["write_errors"] == 0.0
+    # 125 ps less about 14 sigma of 2 ps
+    assert 0.7 < figures["write_margin_ui"] < 0.85
+    small = model_stage.write_figures(synthetic_write(bits, low=0.55), bits)
+    assert small["write_eye_mv"] == pytest.approx(150.0, abs=2.0)
+    assert all(isinstance(value, float) for value in figures.values())
+
+
+def test_write_eye_refuses_a_swapped_pair_or_a_short_burst():
+    bits = measure.prbs6(64)
+    with pytest.raises(measure.MeasureError):
+        model_stage.write_figures(synthetic_write(bits, swap=True), bits)
+    with pytest.raises(measure.MeasureError, match="crosses"):
+        model_stage.write_figures(synthetic_write(bits[:56]), bits)
+
+
+def test_model_write_through_the_front_end(base):
+    bits = measure.prbs6(64)
+    codes = {"zq_pu": 56, "zq_pd": 56, "vref_code": 39, "dqs_code": 48, "rd_phase": 0}
+    columns = model_stage.model_write(base, codes, bits, channel=model_double)
+    figures = model_stage.write_figures(columns, bits)
+    assert figures["write_errors"] == 0.0
+    assert 50.0 < figures["write_eye_mv"] < 350.0
+    # a weaker pull-up and pull-down give a smaller eye
+    weak = model_stage.write_figures(model_stage.model_write(base, {**codes, "zq_pu": 20, "zq_pd": 20}, bits,
+                                                             channel=model_double), bits)
+    assert weak["write_eye_mv"] < figures["write_eye_mv"] - 10.0
+
+
+def test_model_write_refuses_a_dll_off_lock(base):
+    params = {**base, "dll_loop_gain": [0.001, 0.001]}
+    with pytest.raises(model_stage.ModelStageError, match="off lock"):
+        model_stage.model_write(params, {"zq_pu": 56, "zq_pd": 56, "vref_code": 39, "dqs_code": 48, "rd_phase": 0},
+                                measure.prbs6(64), channel=model_double)
+
+
+# plots and the whole stage
+
+def test_training_plot(tmp_path):
+    path = model_stage.plot_training(found()["trace"], "tt", tmp_path, (0, 22))
+    assert path.name == "training_tt.png" and path.stat().st_size > 1000
+    with pytest.raises(model_stage.ModelStageError, match="delay search"):
+        model_stage.plot_training({"vref": {}}, "tt", tmp_path)
+
+
+def fake_stage(monkeypatch, base, result):
+    import logic.bench.bringup as bringup
+    monkeypatch.setattr(model_stage, "measure_blocks", lambda setup, base_set, lock: (dict(base, source=["fake"]), {"slicer": 1.0}))
+    monkeypatch.setattr(bringup, "run_bringup", lambda params, folder: result)
+    monkeypatch.setattr(model_stage, "model_write", functools.partial(model_stage.model_write, channel=model_double))
+
+
+def test_run_returns_codes_figures_and_costs(monkeypatch, tmp_path, base, capsys):
+    fake_stage(monkeypatch, base, found())
+    setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path)
+    stage = model_stage.run(setup, lock={"locked": True}, plots=tmp_path / "plots")
+    assert stage["codes"] == {"zq_pu": 56, "zq_pd": 57, "vref_code": 39, "dqs_code": 48, "rd_phase": 0,
+                              "bit_offset": 6, "read_latency": 6}
+    assert load_params(tmp_path / "params.json")["source"][-1].startswith("Base set for tt")
+    assert {"write_eye_mv", "write_margin_ui", "cpu_s"} <= set(stage["figures"])
+    assert all(isinstance(value, float) for value in stage["figures"].values())
+    assert set(stage["cpu_s"]) == {"slicer", "bring_up", "write"}
+    assert (tmp_path / "plots" / "training_tt.png").exists()
+    assert "model_stage_cpu_s = " in capsys.readouterr().out
+
+
+def test_run_fails_on_a_failed_bring_up_or_an_unlocked_dll(monkeypatch, tmp_path, base):
+    fake_stage(monkeypatch, base, found(train_fail=True))
+    setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path)
+    with pytest.raises(model_stage.ModelStageError, match="train_fail"):
+        model_stage.run(setup, lock={"locked": True})
+    with pytest.raises(model_stage.ModelStageError, match="did not lock"):
+        model_stage.run(setup, lock={"locked": False})
+
+
+def test_base_sets():
+    assert model_stage.base_file("ff_hot").name == "model_ff.json"
+    assert model_stage.base_file("ss").name == "model_ss.json"
+    with pytest.raises(model_stage.ModelStageError, match="nokit"):
+        model_stage.base_file("nokit")
+
+
+def test_ff_hot_runs_on_the_ff_base_and_says_so(monkeypatch, tmp_path):
+    ff = load_params(ROOT / "tests" / "cases" / "model_ff.json")
+    seen = {}
+
+    def blocks(setup, base_set, lock):
+        seen["corner"] = base_set["corner"]
+        return dict(base_set, source=["fake"]), {}
+
+    fake_stage(monkeypatch, ff, found())
+    monkeypatch.setattr(model_stage, "measure_blocks", blocks)
+    model_stage.run(SimpleNamespace(corner="ff_hot", vdd=0.735, folder=tmp_path), lock={"locked": True})
+    assert seen["corner"] == "ff"
+    assert "model_ff.json" in load_params(tmp_path / "params.json")["source"][-1]
+    assert "ff_hot has no base set of its own" in load_params(tmp_path / "params.json")["source"][-1]
