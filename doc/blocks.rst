@@ -2,8 +2,9 @@ Blocks of the slice
 ===================
 
 Each analog block is one subcircuit in ``circuits/``, one block a file, written by hand on the
-ASAP7 lvt models. The gearbox is SystemVerilog in ``logic/``, and its transistor view is the
-Yosys netlist on the kit's lvt cells that ``make`` writes to ``build/gearbox/gearbox.sp``.
+ASAP7 lvt models. The gearbox and the controller bagsel_ctrl are SystemVerilog in ``logic/``. The
+gearbox's transistor view is the Yosys netlist on the kit's lvt cells that ``make`` writes to
+``build/gearbox/gearbox.sp``. The controller is described in Control logic.
 
 Conventions
 -----------
@@ -33,18 +34,22 @@ Ports
      - Function
    * - bias
      - ``iref ip_cp in_cp in_rx in_dll vdd vss``
-     - ``iref`` takes the 20 uA reference into a diode-connected nfet. ``ip_cp`` sinks 10 uA
-       (it pulls on the charge pump's diode-connected pfet), ``in_cp`` sources 10 uA into the
-       charge pump's diode-connected nfet, ``in_rx`` sources 20 uA into the strobe
-       receiver's diode-connected nfet, and ``in_dll`` sources 5 uA into the delay line's
-       diode-connected nfet.
+     - ``iref`` takes the 20 uA reference into a diode-connected nfet. ``ip_cp`` sinks 2.5 uA
+       from the charge pump's up reference, ``in_cp`` sources 2.5 uA into its down reference,
+       ``in_rx`` sources 20 uA into the strobe receiver's diode-connected nfet, and ``in_dll``
+       sources 5 uA into the delay line's diode-connected nfet. Every mirror is cascoded.
    * - dll_line
      - ``ck_in vctrl band in_dll ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd vss``
-     - Eight current-starved stages; a higher ``vctrl`` gives less delay, and ``vctrl = vdd``
-       is the minimum-delay end. The floor current from ``in_dll`` bounds the maximum delay.
-       ``band = 1`` adds the switched load of the 500 MHz band.
-       Each ``ck<i>`` is a buffered phase of the same polarity as ``ck_in``, rising
-       ``i x D / 8`` after ``ck0``, where D is the line delay; ``ck8`` is the feedback phase.
+     - Eight current-starved stages. A higher ``vctrl`` gives less delay, and ``vctrl = vdd``
+       is the minimum-delay end. The stage current is a floor plus the current of a degenerated
+       control device on ``vctrl``, which works into a pfet diode of its own. The floor bounds
+       the maximum delay and comes from ``in_dll`` and a small part that grows with vdd.
+       ``band = 1`` adds the switched load of the 500 MHz band. Each ``ck<i>`` is a buffered
+       phase of the same polarity as ``ck_in``, rising ``i x D / 8`` after ``ck0``, where D is
+       the line delay. ``ck8`` is the feedback phase. Every phase is loaded with 26 fins of gate:
+       the line expects three serializer inputs (DQ, DQS_t and DQS_c, 3 + 3 fins each) on every
+       phase, the clock select on ``ck0`` and ``ck4``, and the phase detector on ``ck0``,
+       ``ck4`` and ``ck8``, and makes up the rest with its own loads.
    * - dll_pd
      - ``ck0 ck4 ck8 rst_n up dn late vdd vss``
      - Phase-frequency detector on ``ck0`` (reference) and ``ck8`` (feedback). While ``rst_n``
@@ -52,42 +57,66 @@ Ports
        on the rising edge of ``ck4`` that follows the first falling edge of ``ck4`` after
        ``rst_n`` rises, so that the arming flop has half a period to settle; any rising edge of
        ``ck4`` pairs the right edges. ``up`` (raise ``vctrl``) pulses when ``ck8`` lags
-       ``ck0``, ``dn`` when it leads. ``late`` is ``ck8``, delayed by about 10 ps, sampled on
-       the rising edge of ``ck0``.
+       ``ck0``, ``dn`` when it leads. ``late`` is ``ck8``, taken from its input buffer through
+       three minimum inverters and sampled on the rising edge of ``ck0``. In the loop it falls
+       from 1 to 0 about 10 to 20 ps before lock.
    * - dll_cp
      - ``up dn hold preset ip_cp in_cp vctrl vdd vss``
-     - Up and down currents into the 2 pF loop capacitor on ``vctrl``, mirrored from the bias
-       references. ``hold = 1`` turns both off; ``preset = 1`` pulls ``vctrl`` to ``vdd``.
+     - Up and down currents into the 2 pF loop capacitor on ``vctrl``. Each reference carries
+       the bias current plus the current of a replica of the line's control device at
+       ``vctrl``, so the pump current grows towards the minimum-delay end as the line's delay
+       slope falls. Each switch is a stack of two, and an off nfet stack on ``vctrl`` balances
+       the up switch's leakage. ``hold = 1`` turns both mirrors off at their gates and parks the
+       switches. ``preset = 1`` pulls ``vctrl`` to ``vdd``.
    * - serializer
      - ``d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dout vdd vss``
      - The byte register loads ``d0`` to ``d7`` on the rising edge of ``ck6``, and its upper
        nibble is retimed on the next rising edge of ``ck2``. In the following period ``dout``
        carries bit i while D_i CK_i (~CK_i+1 + D_i+1 ~CK_i+2) holds, with indices running into
-       the next byte (D_8 is the next byte's D_0). ``dout = 1`` drives the pad high.
+       the next byte (D_8 is the next byte's D_0). ``dout = 1`` drives the pad high. The
+       slice holds three, for DQ, DQS_t and DQS_c, each fed by its own byte from the gearbox
+       and driving its own driver.
    * - driver
-     - ``din oe odt pu0 .. pu5 pd0 .. pd5 pad vddq vdd vss``
+     - ``din oe odt pu0 .. pu5 puh pd0 .. pd5 pdh pad vddq vdd vss``
      - Segmented POD driver. ``oe = 1`` drives ``din`` with the pull-up legs of code ``pu``
-       and the pull-down legs of code ``pd``; ``oe = 0, odt = 1`` turns on the pull-up legs
-       alone (termination); ``oe = 0, odt = 0`` is off. Predrivers run on ``vdd``, the legs
-       on ``vddq``.
+       and the pull-down legs of code ``pd``. ``oe = 0, odt = 1`` turns on the pull-up legs
+       alone (termination), and ``oe = 0, odt = 0`` is off. ``puh`` and ``pdh`` enable a leg of
+       half the conductance of ``pu0`` and ``pd0``, so a code in half steps is 2 x code plus the
+       half-step bit. Predrivers run on ``vdd``, the legs on ``vddq``.
+   * - zq_replica
+     - ``pu0 .. pu5 puh pd0 .. pd5 pdh en step swap vhalf zq mid inp inn vddq vdd vss``
+     - Replicas of the driver's legs at 5/24 of the fins and 24/5 of the resistance, so that
+       240 ohm on a replica is 50 ohm at the pad. A pull-up replica at code ``pu`` sits on the
+       ``zq`` pin, which has 240 ohm to ``vss`` outside. A second pull-up replica at ``pu`` and
+       a pull-down replica at ``pd`` form a pair whose middle is ``mid``, left open in the slice.
+       ``en = 0`` turns every leg off. A mux puts the ``zq`` pin (``step = 0``) or ``mid``
+       (``step = 1``) on ``inp`` and ``vhalf`` on ``inn``, and ``swap = 1`` exchanges the two.
+       A slicer beside the block compares ``inp`` with ``inn``, so with ``swap = 0`` a 1 means
+       the replica node is above ``vhalf``. A higher code raises ``zq`` in the pull-up step and
+       lowers ``mid`` in the pull-down step. With ``en = 1`` the block draws about 1.5 mA on each
+       of its two paths.
    * - slicer
      - ``clk inp inn outp outn vdd vss``
      - StrongARM latch with an nfet input pair and an SR latch. It decides on the rising
        edge of ``clk``; ``outp = 1`` when ``inp`` is above ``inn``. The outputs change only
        with a new decision.
    * - vref_ladder
-     - ``c0 c1 c2 c3 c4 c5 vref vref75 vhalf vddq vss``
-     - Resistor ladder on ``vddq``. ``vref`` runs from 55% to 90% of ``vddq`` over codes 0
-       to 63; ``vref75`` is a fixed tap at 75% for the strobe receiver and ``vhalf`` is
-       ``vddq / 2`` for ZQ. Each output has a decoupling capacitor.
+     - ``c0 c1 c2 c3 c4 c5 vref vhalf vddq vss``
+     - Resistor ladder on ``vddq`` with a decoded two-level mux. ``vref`` runs from 55% to 90%
+       of ``vddq`` over codes 0 to 63, and ``vhalf`` is ``vddq / 2`` for ZQ. Each output has a
+       decoupling capacitor.
    * - dqs_receiver
-     - ``dqs ref in_rx out vdd vss``
-     - Differential amplifier of ``dqs`` against ``ref`` (the 75% tap), biased by ``in_rx``,
-       then CMOS levels; ``out = 1`` when ``dqs`` is above ``ref``.
+     - ``dqs_t dqs_c in_rx out vdd vss``
+     - Differential amplifier of ``dqs_t`` against ``dqs_c``, biased by ``in_rx`` (20 uA into a
+       diode-connected nfet). Its two mirror-image output nodes are blended into one through
+       inverters weighted 2:1, with no feedback, and then brought to CMOS levels. ``out = 1``
+       when ``dqs_t`` is above ``dqs_c``.
    * - dqs_delay
      - ``in c0 c1 c2 c3 c4 c5 out outb vdd vss``
-     - Inverter chain with 6-bit binary switched loads; ``out`` follows ``in``, ``outb`` is
-       its complement with matched delay.
+     - Sixteen inverter stages with 6-bit binary switched varactor loads, bit k being 2^k
+       whole cells spread over the nodes. ``out`` follows ``in``, and ``outb`` is its
+       complement with matched delay. The code lines are buffered and decoupled inside
+       (200 fF a line, 400 fF for ``c5``).
    * - deserializer
      - ``se so dqs dqsb rd_en rd_phase ck0 ck4 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss``
      - ``se`` and ``so`` are the even and odd slicers' ``outp``; the even slicer decides on
@@ -100,14 +129,71 @@ Ports
        The local byte register samples it on ``ck0`` (``rd_phase = 0``) or ``ck4``
        (``rd_phase = 1``). ``q0`` is the first bit of the byte on the line.
    * - gearbox (RTL)
-     - ``ser_clk word_clk rst_n dqs_en tx_word[15:0] rx_byte[7:0] tx_byte[7:0] dqs_byte[7:0] rx_word[15:0]``
-     - On writes, word_clk selects the byte with no register: the low byte of tx_word while it is
-       high and the high byte while it is low, so the serializer's ck6 register takes the low byte
-       first. dqs_byte is ``8'h55`` (a 1 on bit 0) while dqs_en is high and ``8'h00`` otherwise.
-       On reads, a register on the falling edge of word_clk takes the first byte of each pair, and
-       rx_word takes both on the rising edge, the first byte low. The SPICE view's ports come in
-       this order, bit by bit, with ``vdd vss`` last; ser_clk is a port but unused. tx_word and dqs_en
-       must hold from before the rising edge of word_clk that starts their word until after the
-       next falling edge: the serializer loads the low byte about 45 ps after word_clk rises (tt)
-       and the high byte about 45 ps after it falls. The lane changes them midway between a
-       falling edge and the next rising edge.
+     - ``ser_clk word_clk rst_n dqs_en tx_word[15:0] rx_byte[7:0] tx_byte[7:0] dqst_byte[7:0] dqsc_byte[7:0] rx_word[15:0]``
+     - On writes, a register on the rising edge of word_clk takes tx_word and dqs_en. A byte
+       register on the falling edge of ser_clk takes the word's low byte and, one period later,
+       its high byte, choosing the half by word_clk as sampled on the falling edge before.
+       tx_byte, dqst_byte and dqsc_byte all leave that register. dqst_byte is ``8'h55``
+       (10101010 on the line, bit 0 first) while the registered dqs_en is high and ``8'h00``
+       otherwise, and dqsc_byte is ``8'hAA`` and ``8'hFF``. While rst_n is low the byte register
+       loads ``8'h00`` (``8'hFF`` on dqsc_byte). The controller launches tx_word and dqs_en
+       after a rising edge of word_clk and the gearbox samples them on the next one. On reads, a
+       register on the falling edge of word_clk takes the first byte of each pair, and rx_word
+       takes both on the rising edge, the first byte low. The SPICE view's ports come in this
+       order, bit by bit, with ``vdd vss`` last. The write timing is given in
+       Control logic, Gearbox timing.
+   * - bagsel_ctrl (RTL)
+     - ``word_clk rst_n reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0] cmd_ready wr_en
+       wr_word[15:0] rd_req rd_valid rd_word[15:0] tx_word[15:0] dqs_en rx_word[15:0] dll_preset
+       dll_hold dll_arm dll_band clk_en dll_late zq_step zq_rep_pu[6:0] zq_rep_pd[6:0] zq_swap
+       zq_strobe zq_pu[6:0] zq_pd[6:0] zq_cmp vref_code[5:0] dqs_code[5:0] rd_phase rd_en drv_oe
+       drv_odt dram_rd``
+     - Controller on word_clk: register block, bring-up sequencer with a time-out on every step,
+       ZQ calibration, read search against the training burst, idle and wake, the 4 Gb/s band
+       change, and the controller's write and read interface. Its registers, sequence and bench
+       are described in Control logic.
+
+Lane
+----
+
+The transistor lane (``benches/lane.py``) holds every block of the slice together with the bench's
+channel and DRAM. Each line of the strobe pair has its own serializer, driver, copy of the
+uncoupled DQS channel and DRAM pin, as DQ has. The receiver takes the two strobe pads directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Connection
+   * - bias, dll_line, dll_pd, dll_cp
+     - 1 each
+     - The loop, started at the lock of the DLL bench at the corner
+   * - gearbox
+     - 1
+     - Cell netlist, fed tx_word and dqs_en by the bench through 100 ohm
+   * - serializer
+     - 3
+     - DQ, DQS_t and DQS_c from tx_byte, dqst_byte and dqsc_byte
+   * - driver
+     - 3
+     - One a line, all three at the ZQ codes, each into its own channel and DRAM pin
+   * - vref_ladder
+     - 1
+     - ``vref`` to both slicers
+   * - dqs_receiver
+     - 1
+     - ``dqs_t`` and ``dqs_c`` from the two strobe pads
+   * - dqs_delay
+     - 1
+     - From the receiver, ``out`` and ``outb`` to the even and odd slicer clocks
+   * - slicer
+     - 2
+     - Even and odd, DQ pad against ``vref``
+   * - deserializer
+     - 1
+     - Into rx_byte of the gearbox
+
+The DQ channel is coupled to two aggressors, which the bench drives on writes and reads. The
+transistor count is 5257 with the hierarchy expanded, of which the gearbox holds 1414, the three
+serializers 1374, the deserializer 720 and the three drivers 609.

@@ -60,8 +60,9 @@ Write bytes taken from the previous word
    other way). Launching 50 ps after the falling edge raced the high byte instead and sent each
    word's high byte first. The bench now changes words and dqs_en midway between the falling edge
    and the rising edge that starts their word, 0.5 ns from both loads, and the gearbox's
-   description states that window. The select itself still switches only 45 ps before each load
-   at tt, which is listed as open until the logic's timing is closed.
+   description stated that window. The gearbox now sends its bytes from a register (Gearbox,
+   Write bytes from a register on the falling edge of ser_clk), and the window is no longer
+   needed.
 
 Write strobe level taken over the whole run
    The DRAM-side strobe threshold was the middle of the strobe's whole excursion, whose low end
@@ -80,22 +81,145 @@ Serializer widths read a bit off
    one alignment only), takes the levels from the middles of the bits, and starts each group's
    window in the middle of its first bit, so that the edge at a group's boundary is left out.
 
-Strobe path duty cycle under the real strobe (open)
-   In the lane's strobe bench at tt the DQS pad, after the channel, swings only 0.31 to 0.64 V at
-   4 GHz, so its middle sits about 44 mV under the receiver's 75% tap. The receiver's output then
-   falls about 35 ps later after its input than it rises (high 155 ps, low 86 ps of each 250 ps
-   period); its block bench had driven it symmetrically about the tap and met 1 ps. The delay line
-   at code 63 swallows the 86 ps low pulse and passes only the first edge. The lane's code search
-   now uses only the codes up to the first whose delay fails to grow, and the slicers' clocks
-   carry about 21 ps of duty-cycle error at tt. Not fixed yet: the receiver needs a faster fall
-   path (its pull-down runs through two mirrors, its pull-up through one) and a check with the
-   strobe through the channel, and the line a check of the narrowest pulse that it passes.
+Strobe duty error from the pads' ringing
+   The strobe path's first code table took the third and fourth strobe crossings after a park.
+   After the park the pads' half periods ring for about ten edges (113 and 131 ps for the first
+   two at ss), because the channel's skin loss has a long tail, and the delay line turned the
+   uneven halves into a duty error that grew with code to 4.6 ps at ss. The table is now taken on
+   the pads' steady period, replayed as a sum of 11 harmonics fitted to the last period of 24
+   toggles (misfit under 0.2 mV).
+
+Time step held near 1 ps by a replayed waveform
+   Replaying the recorded pads as a PWL source put a breakpoint at every point, so 1.1 ns took
+   1029 steps. The harmonic sum has no breakpoints and takes 298.
+
+Park check tied to the pads' edge
+   The receiver bench counted output crossings from 50 ps before the pads were 100 mV apart, which
+   opened the window only 10 ps before they were 2 mV apart. The outputs of those runs fell 16 to
+   52 ps after that point, so nothing was missed, but a slower park edge would have hidden a fall
+   or a glitch. The check now opens at the last point where DQS_t is less than 2 mV under DQS_c,
+   which does not depend on the edge. The park figures of the first receiver sweep came from the
+   earlier check and were measured again from the saved waveforms (``--reread``).
+
+Runs at ff stopped with a time step too small
+   The delay line's varactors leave internal device nodes with no conductance while their channel
+   is off, and ngspice warned of a singular matrix. Runs of 64 or 16 copies of the strobe path at
+   ff, and some receiver and delay line runs, stopped with a time step too small. Gear
+   integration, tighter tolerances and a 1 Tohm shunt did not help. A 100 Mohm shunt on every node
+   (``rshunt=1e8``) lets most runs finish, and a deck that still stops is run again with a largest
+   step of 2 ps. At ff the delays at 5 ps lie 2.9 ps above those at 0.5 ps, and at 2 ps 0.5 ps
+   above, so the code table runs all its codes at 2 ps once one of them needs it.
+
+Read burst compared at the typical corner's position at ss
+   The first lane at ss wrote cleanly but read 30 of 64 bits wrong. The read stream held the whole
+   burst without an error 21 bits after bit 0 of the word at read latency 5, while the run compared
+   it at bit 15 (read latency 5, bit offset 15), guessed from the position of 14 at tt. From a
+   crossing of the pair at the slice's pad to the delayed strobe at the slicers the strobe path
+   took 2.5 UI at tt (code 7) and 3.48 UI at ss (code 15), so each bit was taken on the delayed copy
+   of the strobe edge three UI before its own instead of two, and bit 0 sat at position 5 of its
+   byte instead of 6. That byte also reached the ck0 register one ser_clk period later, so bit 0
+   landed at 16 + 5 = 21 instead of 8 + 6 = 14. No block was at fault. The read latency and bit
+   offset now come from the logic's training on the model at the corner, and at ss they are read
+   latency 6 and bit offset 5, with which the lane reads without error.
+
+Model stage output among the lane's figures
+   The model stage printed its own CPU lines, model_stage_cpu_s among them, which the lane printed
+   too, so a signoff run would have read two values of one figure. The lane sends the model
+   stage's printing to stderr and prints the model's figures and CPU itself.
 
 DLL lock bench stopped at ff
    The lock bench ran with a largest step of 10 ps to save time; at ff and ff_hot ngspice stopped
    a few nanoseconds in with a time step too small at the reference current's node (gear
    integration, the sparse solver and a looser truncation tolerance all stopped too). At 5 ps,
    the step of every other bench deck, the run goes on; the lock bench now takes it.
+
+DLL bench ran a fixed window
+   The lock bench ran a fixed 180 ns, 17 CPU minutes at tt. Its control block now pauses the
+   transient once a period, measures the last rising edges of ck0 and ck8, and ends the run when
+   the error has stayed within 2 ps for 17 checks, or at 150 cycles after release (80 for a
+   wake). The bench then recomputes every figure from the saved waveforms and needs 16 cycles
+   within 2 ps itself. The check inside ngspice counts one cycle more and uses 1.98 ps, because
+   at a static error of 1.8 ps the two counts differed by one cycle. The lock now takes 4.7 CPU
+   minutes at tt and at most 9 (ff_hot).
+
+Phase error paired with the wrong ck0 edge
+   The DLL bench took the error of each ck8 edge against the nearest ck0 edge, which for a line
+   below T/2 is the wrong one. It now takes ck8's edge k against ck0's edge k + 1, one period
+   after its own launch, which reads right for any delay between 0 and 2 T.
+
+Driver codes left open in the serializer bench
+   The serializer bench left the driver's code inputs unconnected. ngspice settled those nodes
+   at 0.44 V at ss, between the logic levels, so the legs' enable gates were partly on and the
+   pad's levels and edges came from no defined code. A fixed code of 28 at ss, tried next, gave a
+   pull-down of about 70 ohm, a 27.5 ps fall and a width error of 9.56% of a UI. The bench now
+   takes the codes nearest 50 ohm at its corner from the driver's impedance table and drives
+   them through 100 ohm.
+
+Lane simulated time and CPU (unmet)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan limits a lane run to a write and a read burst in at most 22 ns of simulated time and to
+25 CPU minutes on one core, its DLL lock included. Neither limit is met. The best figures are
+25.0 ns (run tt_2 at read latency 5) and 29.5 CPU minutes (run full_tt), both schematic. At the
+logic's read latency of 6 both halves together cover 27.0 ns at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (full_tt)
+     - ss (full_ss)
+   * - Write half, read half
+     - 12.65 ns, 14.35 ns
+     - 12.65 ns, 14.35 ns
+   * - CPU of the two halves
+     - 24.2 min
+     - 25.3 min
+   * - CPU of the DLL lock
+     - 5.3 min
+     - 6.3 min
+   * - CPU of the lane stage, lock included
+     - 29.5 min
+     - 31.6 min
+   * - CPU of the model stage, in addition
+     - 10.9 min
+     - 10.6 min
+
+Both runs are ``benches/lane.py --corner C`` on the schematic. The write half needs 2.5 ns before
+the burst's first word is sampled (the idle word and the parked strobe), then 1 ns to bit 0, 8 ns of
+burst and 1.15 ns of flight. The read half reaches its first compared word 6 to 8 ns into the run
+and then needs the 8 ns of the burst. 22 ns can only be met with a shorter lead into each half.
+
+The cost is set by the device count (5257 transistors, Blocks of the slice, Lane). Device evaluation
+is about nine tenths of the transient's CPU, 53 ms a Newton iteration for 16375 equations at tt.
+Each attempt below changed one setting of the write half and ran it over the same 6 ns window at
+tt (schematic, ``run/lane/profile.py``), against 56.6 CPU s a simulated nanosecond for the deck as it
+runs. None moved the cost by more than the run-to-run spread, so the deck keeps a 5 ps largest step,
+KLU and trapezoidal integration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU s a simulated ns
+   * - Channel's short lines as LC sections
+     - 56.5
+   * - Every vector saved
+     - 63.8
+   * - No KLU
+     - 72.9
+   * - Largest step 4 ps
+     - 67.2
+   * - Largest step 7 ps
+     - 61.1
+   * - Largest step 10 ps (more rejected steps)
+     - 72.3
+   * - Gear integration
+     - 95.7
+   * - vntol 1e-5
+     - 55.5
+   * - abstol 1e-10
+     - 56.6
 
 Channel
 -------
@@ -121,8 +245,24 @@ Gearbox
 
 Flop count
    The first gearbox registered both directions on ser_clk: 43 flops and 1736 transistors, about
-   290 CPU seconds for 1.3 ns. The write path is now a byte select on word_clk with no register,
-   and the read registers run on word_clk, leaving 24 flops.
+   290 CPU seconds for 1.3 ns. The next one kept only the read registers, on word_clk (24 flops),
+   and selected the write byte with word_clk itself, which raced the serializer's load (below).
+   The present write path adds a word register on word_clk and a byte register on ser_clk's
+   falling edge, for 51 flops and 1414 transistors. The read path is unchanged.
+
+Write bytes from a register on the falling edge of ser_clk
+   The byte select switched with word_clk about 45 ps before the serializer's ck6 load at tt, so
+   the bench had to launch words midway between word_clk edges. The gearbox now registers each
+   word on word_clk and sends its bytes from a register on ser_clk. ck6 follows the rising edge of
+   ser_clk by the line's splitter and phase buffer only, so a byte register on that rising edge
+   would change within about 40 ps of the load. On the falling edge it changes half a period from
+   it. The serializer bench now feeds its words through the gearbox's netlist and measures the
+   byte's setup and hold at the ck6 load.
+
+Netlist check at 1 ps steps
+   The gearbox's netlist check ran its transient with a 1 ps step and no largest step, so ngspice
+   never stepped past 1 ps and 11 ns at ss took 443 CPU seconds. It now takes the benches' largest
+   step of 5 ps.
 
 Buffers inserted by synthesis
    Yosys left BUFx2 cells on tie cells that drive ports and on every rx_word bit after flop mapping.
@@ -176,13 +316,72 @@ Preset too slow
    A preset stack of two 16-fin devices did not reach 98% of vdd within 7 ns at ss; it is two
    48-fin devices.
 
+Loop gain out of its window
+   With a fixed pump current of 20 uA the loop gain was 0.018 (ss) to 0.025 (ff) a cycle, under
+   the first plan's 0.02 at ss, and lock from preset took over 200 cycles. At 35 uA it was 0.032
+   to 0.044, and lock still took 147 cycles at tt. The plan now asks for 0.08 to 0.2 over the
+   whole path from preset. A fixed current also gave near vctrl = vdd a fifth of the gain at lock,
+   because the line's delay slope falls with the square of its bias current (1.7 ps/mV at lock
+   and 0.35 ps/mV at vctrl = vdd, ss). The pump's references now carry, on top of 2.5 uA from the bias, the
+   current of a replica of the line's control device (four copies, degenerated by a little under
+   a quarter of its resistor). The pump current then grows towards preset as the slope falls, and
+   the gain stays within a factor of 1.3 from preset to lock at each corner.
+
+Up and down references copied unequally
+   The replica current first reached the up reference through a plain nfet diode, whose low
+   drain voltage left the up pump 8 to 14% stronger than the down pump. The return mirror is now
+   stacked like the down reference, so both copies of the replica see the same drain voltage.
+
+Mirror in triode under its cascode
+   With the cascode gated from the mirror's own bias the mirror device sat at 15 to 60 mV of drain
+   voltage, so the cascode gained little and the output currents moved 8% for 100 mV of vctrl, up
+   against down. The cascode gates now come from diodes at about sixteen times the mirror's
+   density, which gives the mirror 0.1 V and halves that slope.
+
+Hold through a series device
+   The series hold device on each side took about 0.1 V of headroom at the top of the lock range.
+   Hold now turns the mirror off at its gate (a transmission gate from the reference and a pull to
+   the rail), and the switch source is parked as before.
+
+Switch leakage at 100 C
+   Between pulses the up switch (80 fins) leaked 240 nA more into vctrl than the down switch took
+   out at ff_hot, and 150 nA at ss, against a pump current of about 45 uA at the ff_hot lock point,
+   so the loop settled several ps early. Each switch is now a stack of two (88 nA at ff_hot, 62 nA
+   at ss), and an off nfet stack of three times the down switch's width takes most of the rest out
+   of vctrl. It is parked off in hold, as the switches are.
+
+Steered pump current (not kept)
+   Steering the mirror current into a dummy switch between pulses, instead of stopping it, was
+   tried to keep the mirror's drain from swinging. With the dummy drains at the rails the loop's
+   static phase error grew to about -4.5 ps at ss and -7 ps at ff_hot, so the pump stops its
+   current between pulses as before.
+
 Driver
 ------
 
-Code sweep did not converge
+Impedance sweep
    A ``.dc`` sweep of the code bits fell back on gmin stepping at almost every code and aborted,
-   because the code logic flips between points. The impedance bench steps the codes in a
-   transient instead.
+   because the code logic flips between points. A transient that stepped the codes took 170 CPU
+   seconds at ss for 64 codes. The impedance table now comes from one operating point in which
+   every leg works alone between its rail and the pad, held at vddq/2 by a source, so a code's
+   current is code 0's plus the share of each input that is set. Code 0, the seven one-hot codes
+   and three codes measured outright, which must agree with the sum within 0.2%, run in one deck
+   on each side in about 25 CPU seconds. That operating point needs gmin stepping. A
+   transient-only operating point took 41 s, rshunt 30 s and a larger itl1 61 s.
+
+Half-step pull-up leg
+   Half a pull-up unit would be 2.5 fins. The half-step leg is two unit devices (5 fins each) in
+   series behind 3 kohm. Each device sees about half the drain voltage, so the stack conducts
+   0.517 of a unit rather than 0.5 at tt, ss and ff, an error of 0.03 of a half step. The
+   pull-down's half leg is 2 fins behind 3 kohm, an exact half.
+
+Pad fall slower through the channel
+   Into the DRAM's termination through the DQ channel the pad falls in 27.4 ps at ss (20 to 80%)
+   and rises in 15.3 ps, against 12.7 and 13.4 ps into the ideal 50 ohm line of the driver's own
+   testbench. The first step of a fall lands on a shelf near 0.41 V, set by the driver against
+   the package's 45 ohm, and the pad reaches its low level of 0.34 V only when the far end's
+   reflection returns. The 20% level (0.405 V) sits at that shelf, while the rise's shelf lies
+   above its 80% level. The fall still meets 30 ps at ss, so the driver was not changed.
 
 Slow pull-down gate
    The first pull-down gate was driven by a NOR with series pfets, so it rose in 15 ps and fell in
@@ -199,6 +398,35 @@ Transient ending on a sliver of a step
    Runs with the lossless line stopped with "timestep too small" at the stop time, because 1 ps
    steps summed to a few ulps short of it. The stop time is now off the step grid.
 
+ZQ replica
+----------
+
+Scaled fin counts not whole
+   A replica leg has 5/24 of the driver leg's fins and 24/5 of its resistance, which keeps the
+   driver's unit cell per fin. Only multiples of 24 driver fins scale to whole fins, so every
+   leg's count is rounded (33.33 to 33, 0.83 to 1) and its resistor is trimmed so that the leg
+   carries 5/24 of the driver leg's current with vddq/2 across it. Trims from the one-fin
+   transistor resistance at tt (8.9 kohm pfet, 6.7 kohm nfet) left the smaller pull-down legs 3 to
+   4% off, because a transistor's resistance changes with its share of the leg's voltage. Two
+   passes of trimming from simulated leg currents at tt brought every leg within 0.1% at tt. Over
+   the corners the rounding leaves each leg within 2.2% (2.8% for the pull-down's half leg at
+   ss), and the replica's total at the balance code within 0.04%.
+
+Pull-down half leg too strong
+   The pull-down's half leg (0.42 fins scaled) was first one fin behind 24 kohm, 6% strong at ss.
+   Two single fins in series act as about half a fin, like the driver's pull-up half leg, and
+   leave 2.8% at ss.
+
+Flat and reversed steps far from balance
+   With the pull-down's bit 2 rounded down (3 fins for 3.33) and bits 0 and 1 rounded up (1 and 2
+   fins for 0.83 and 1.67), the step from 7 to 8 half steps was nearly flat at ss where the pair's
+   middle sits near 0.45 V, far above vhalf, and 45 of the 16384 entries of the pull-down table
+   step the wrong way there. Rounding bit 2 up to 4 fins made the weights consistent, but the
+   smallest step within 25 mV of vhalf fell from 0.70 to 0.43 of the mean at ss, so bit 2 went back
+   to 3 fins. Near vhalf every step runs the right way, and the search needs only the sign of the
+   node away from balance, so the table check asks for a single crossing of vhalf rather than a
+   monotonic table.
+
 Phase detector
 --------------
 
@@ -207,10 +435,13 @@ Skewed clock buffers
    the lock flop's clock gates and the ck8 buffer did not. The lock flop now has a small clock
    inverter of its own, balanced by the late-data inverter on the ck8 side: 0.03 to 0.27 ps.
 
-Lock bit too early
+Lock bit too early, then too late
    late first changed at T - 22 ps, because its data passed two inverters after the ck8 buffer on
-   top of the flop's setup time. The data is now taken from ck8b through one inverter, which puts
-   the change at T - 8 to T - 17 ps.
+   top of the flop's setup time. Taking the data from ck8b through one inverter put the change at
+   T - 8 to T - 17 ps in the detector's bench, with 20 ps source edges. In the loop, with the
+   line's own edges on ck0 and ck8, late then changed within 1 ps of lock, so a loop that settled
+   a picosecond early never cleared it (ss and ff both held late at 1 after lock). Two more
+   minimum inverters in the data path put the change 10 to 19 ps before lock in the loop.
 
 Runt pulses on arming
    Arming on the first rising edge of ck4 after rst_n rises lets a release close to that edge
@@ -220,11 +451,90 @@ Runt pulses on arming
 Strobe receiver
 ---------------
 
+Fixed 75% reference under the real strobe
+   The first receiver compared DQS with a fixed tap of the ladder at 75% of vddq, chosen over the
+   trained VREF (Design review, R6). In the lane's strobe bench at tt the pad swung only 0.31 to
+   0.64 V at 4 GHz after the channel, so its middle sat about 44 mV under the tap. The output fell
+   about 35 ps later after its input than it rose (high 155 ps, low 86 ps of each 250 ps period),
+   the delay line at high codes swallowed the low pulse, and the slicers' clocks carried about
+   21 ps of duty-cycle error. At ss no delay code reached a sampling point. DQS is now a
+   differential pair, the receiver compares DQS_t with DQS_c, and the ladder's 75% tap is removed.
+
 Output stuck at high common mode
    A pair with a plain mirror load and an inverter chain could not reach the inverter's threshold
    at high input common mode: -20 mV of offset at 0.55 V, failure at 0.65 V, and -8 ps of duty
-   error at ss. Both diode loads are now copied 1:1 to a rail-to-rail output node, and the duty
-   error is under 1 ps at every corner.
+   error at ss. Both diode loads are now copied 1:1 to output nodes that swing rail to rail.
+
+Output latch with a dead band
+   The first differential cell joined its two mirror-image output nodes through cross-coupled
+   inverters as strong as the inverters that drove them. Its duty error through the channel was
+   0.6 ps at ss, but an upward DC sweep found its threshold 12 mV off, and a dead band that wide
+   hides a small strobe. The two nodes now drive one node through a direct inverter and through a
+   second inverter, weighted 2:1, with no feedback. This gives 0.3 ps at ss and no hysteresis.
+
+Threshold at high common mode
+   With 8-fin pfet loads the pair's drains sat so close to its tail at ss that the threshold moved
+   28 mV at a common mode of 0.6 V, and no trip was found at 0.63 V. The loads are now 16 fins,
+   which need less gate voltage. The threshold moves 5.0 mV at 0.6 V and 21 mV at vdd (ss), and
+   the pads cross near 0.51 V at ss.
+
+Input pair too small for a large seed
+   With 16-fin input devices, seed 3 (11.5 mV of pair offset, 3.2 sigma) gave -5.6 ps of duty
+   error at ss. With 64 fins a side the same seed gives 5.7 mV and -2.9 ps.
+
+Duty error with mismatch on every amplifier device (unmet)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan limits the receiver's duty-cycle distortion to 4 ps with the strobe pair through the
+channel at every corner. With mismatch on the input pair alone, from seeds of both signs, the limit
+is met: the worst is 2.94 ps, and 3.40 ps at the slicer clocks (Design review, T1). With mismatch on
+every device ahead of the output inverter it is not met. Two seeds at about +3 and -3 sigma of
+threshold shift at ss give the figures below (schematic, ``benches/dqs_receiver/sweep.py --corners
+ss,ff --seeds 1350,1975 --every-device``). These are the best figures, those of the present design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Duty error
+     - Clock duty error, code 0 and 63
+   * - ss
+     - 1350
+     - +5.52 ps
+     - +5.65 ps, +6.56 ps
+   * - ss
+     - 1975
+     - -7.03 ps
+     - -7.14 ps, -8.44 ps
+   * - ff
+     - 1350
+     - +5.45 ps
+     - +5.79 ps, +5.67 ps
+   * - ff
+     - 1975
+     - -6.22 ps
+     - -5.40 ps, -5.93 ps
+
+Every one of these runs parks cleanly. The input pair, with 64 fins a side, has a sigma of 1.8 mV.
+Shifting every device ahead of the output inverter by one sigma in turn
+(``benches/dqs_receiver/offset.py``, schematic, at the pads' crossing level of each corner) gives a
+sigma of 4.03 mV at ss, 4.26 mV at tt, 4.53 mV at ff and 4.72 mV at ff_hot. The largest terms come
+from the 4-fin turnaround diodes and pull-downs (xdiodet, xdiodec, xdownt and xdownc, up to 2.2 mV
+each), and the 16-fin loads, turnarounds and pull-ups add 0.1 to 1.7 mV each. Over the input-pair
+seeds the duty error follows the offset at about 0.45 ps/mV, so 4 ps at 3 sigma needs a total sigma
+near 3 mV.
+
+One attempt was made, and the design was not changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result at ss (schematic, same deck and seeds)
+   * - xdiodet, xdiodec, xdownt and xdownc at 12 fins in place of 4
+     - +6.73 ps (seed 1350) and -6.80 ps (seed 1975), +0.49 ps matched, about 3 ps more delay.
+       A simple widening of the mirrors is not the fix.
 
 Serializer
 ----------
@@ -250,6 +560,22 @@ Planted fault not caught by the width row
    because true and complement phases are aligned within about 1 ps and no glitch crosses half
    supply. The patch stays in tests/faults as a listed miss, and the design was not changed to
    expose it.
+
+Bit places moved by the time step at ff
+   At 5 ps steps the serializer bench's width run at ff failed its lock check: the loop's phase
+   error jumped from 1 ps to -2.8 ps and +5.0 ps on single cycles. The delay from ser_clk to ck0 read
+   297.8 ps on most cycles and 301.1 to 301.5 ps on six of them, on every phase at once, so each of
+   those cycles shifted the bits that it launched by 3.3 ps. At 2 ps steps it read 300.4 to 300.6 ps
+   on every cycle, and the worst run width of the 010 and 101 group at dout moved from -5.41 ps to
+   -2.35 ps. The width run now takes 2 ps steps at about 2.5 times its CPU. The byte timing run,
+   with margins over 470 ps, and the model's run, which takes each delay from the bit's own phase
+   edge, keep 5 ps.
+
+Serializer runs started off lock
+   The earlier ff and ff_hot runs started while the DLL was still settling, and ck6 moved by up to
+   100 ps against ser_clk through the pattern, so their widths of 50.9% and 38.5% of a UI measured
+   the loop. Every run now starts from the lock made at the same corner in the same process, and
+   fails when the loop's error leaves 4 ps over the pattern.
 
 Bias
 ----
@@ -316,13 +642,31 @@ Floor mirror in weak inversion
 
 Edges lost at the longest delay
    A 1/2 floor mirror stretched each stage at vctrl = 0 to about 0.22 T; the node ramp then took
-   half a period, the swing collapsed and an edge was lost between ck3 and ck4. The floor is back
-   at 5/8, which keeps D below about 1.5 T at vctrl = 0.
+   half a period, the swing collapsed and an edge was lost between ck3 and ck4. The floor went
+   back to 5/8, which kept D below about 1.5 T at vctrl = 0. Its present form is given under
+   Floor too large at ff_hot.
 
-Loop gain at the bottom of its window
-   With the line's 1.8 to 2.5 ps/mV at lock, the first pump current of 20 uA gave a loop gain of
-   0.018 (ss) to 0.025 (ff) a cycle, under the 0.02 limit at ss, and a lock from preset that took
-   over 200 cycles. The pump now runs at 35 uA, which gives 0.032 to 0.044.
+Control device in triode near vdd
+   The control device drained straight into vbp, which sits a stage pfet's gate drop below vdd,
+   so above about 0.55 V (ss) it went into triode and the delay slope at vctrl = vdd fell to a
+   quarter of its value at lock. It now drains into a wide pfet diode of its own, and a pfet copy
+   and an nfet mirror return its current to vbp.
+
+Floor too large at ff_hot
+   The floor that bounds the longest delay held the loop at vctrl = 0.23 V at ff_hot, against
+   0.39 V at ss. There the pump current was a third of that at ss, and the slow end of the line
+   reached only 1.19 T. Part of the floor now comes from a device with its gate at vdd and a
+   1 Mohm resistor, which grows with vdd and a fast process, and the fixed part is smaller (3 of
+   8 fins of the in_dll diode). A version that fed back a copy of the control current at vdd/2 to
+   centre every lock point near vdd/2 was dropped, because it moved the loop gain at ff_hot to
+   0.35 against 0.12 at ss.
+
+Phases loaded unequally
+   ck8 carried three 4 + 4 fin loads inside the line and ck0 the bench's serializer inputs (3 + 3),
+   the clock select and the phase detector, so ck8's edge was 5 ps slower at ss and the detector
+   saw ck8 1.9 ps later than the phases it locks. Every phase now carries 26 fins of gate: the
+   three serializers (DQ, DQS_t and DQS_c) on all eight, the clock select on ck0 and ck4, the
+   detector on ck0, ck4 and ck8, and the line's own loads for the rest.
 
 Strobe delay line
 -----------------
@@ -331,6 +675,210 @@ Mid-code step from merged cells
    A code bit built as one load cell of 2^k times the fins carries less than 2^k times the
    per-device parasitics of the single cells, so the step at the carry into a high bit came out
    short. Each code bit is now built from 2^k whole cells, spread so that every node and both edge
-   directions see a similar load; the sweep of all 64 codes at tt gives steps of 1.9 to 3.7 ps
-   (benches/dqs_delay/sweep.py, schematic).
+   directions see a similar load.
 
+Short pulses lost in resistor-limited stages
+   With a 2 kohm resistor in every stage each node settled as an RC, which needs about 6.7 delays
+   to come within 1% of its rail. At code 63 at ss a 110 ps pulse vanished in 12 stages and came
+   out 71 ps wide from 16. Plain inverters ramp their node and settle in about 2.5 delays, and
+   with 16 of them a 110 ps pulse comes out 4 to 6 ps narrower at code 63 at ss.
+
+Corner spread of pass-gate cells
+   Cells of MOS capacitors behind pass gates spread 1.58 to 1 in range between ss and ff, so a
+   range of 175 ps at ff gave steps up to 5.7 ps at ss against the 6 ps limit. Each cell is now two
+   varactors whose channels are tied to the rails through the code lines when on and to the
+   opposite rails when off. Only the inversion charge switches, and it shrinks at ss where the
+   stages are slow, so the range spreads 1.22 to 1. The overlap capacitance stays when the cell is
+   off, which doubled the delay at code 0 (338 ps at ss for the line alone, against 168 ps with
+   pass gates).
+
+Carry steps from code-line bounce
+   The varactors' channel charge flows through the code lines at every edge. With decoupling in
+   proportion to each bit's cells, bit 0's line had 4 fF and bounced under its one cell, which
+   weakened the low bits, so the steps into codes 16, 32 and 48 were 5.3 to 5.7 ps at ss. Each line
+   now has 200 fF (400 fF for bit 5, which has two cells on every node), and the largest step is
+   4.1 ps at ss.
+
+Control logic
+-------------
+
+Read window ahead of the burst
+   The first bring-up on the model (tt) set train_fail, with 23 to 33 errors at every offset of
+   every code. The window opened 4 word clocks after rd_en, and the burst's bit 0 arrived in the
+   byte that the gearbox took 9 ser_clk periods after the command, one word before the window. The
+   window now opens one word after rd_en (READ_LATENCY reset 2), which puts bit 0 at offsets 14 to
+   23 on all three parameter sets.
+
+Controller inputs changed on the clock edge
+   PRBS writes in the logic bench sent their first word twice. The bench returned from each period
+   at the next rising edge and changed wr_en there, so the generator's advance raced the edge. The
+   bench now changes every controller input at three quarters of a ser_clk period.
+
+Band change search after a write
+   The delay search of the band change set train_fail whenever a burst had been written before it,
+   because the DRAM answers a read with the last burst written. The bench now puts the DRAM in its
+   training mode around the search, as a controller must.
+
+Bench time per period
+   The first logic bench took 0.9 ms of CPU a ser_clk period with a stand-in front end, because
+   cocotb built a 149-bit LogicArray for each read of the probe and both clocks were driven from
+   Python. The probe is now read as the handle's bit string and the clocks are GPI clocks, which
+   gives 0.085 ms a period, so the model's front end takes most of the bench's time.
+
+ZQ check against the wrong table
+   The ZQ offset cases first failed on a check that used the replica table taken with 240 ohm,
+   while the cases use 242.4 ohm. The logic's codes were right. The check now builds the node table
+   through the model's own node voltage with the case's resistor.
+
+Link model
+----------
+
+Sparse LU at every step
+   The channel was planned as one prefactored sparse LU solve of the whole ladder (about 1000 nodes
+   for dq) at each 1 ps step, with the end conductances as a rank-two update. On a prototype of
+   that size a whole step took about 230 us, 2.5 s for an 11 ns solve. The segments' delays
+   decouple the ladder, so the lumped parts are now stepped ten steps at a time through
+   precomputed matrices, and the end nodes by a recurrence solved for the window. An 11 ns dq
+   solve takes 0.2 CPU s.
+
+numpy.linalg.solve under threads
+   A 132 by 132 ``numpy.linalg.solve`` took 2 to 3 s of wall time and 4 to 5 CPU s on the loaded
+   machine, because numpy's bundled OpenBLAS starts its threads, against 1 ms for
+   ``scipy.linalg.solve``. The channel uses scipy.linalg throughout and builds its operating-point
+   matrix term by term. Other model code can meet the same stall.
+
+Receiver toggled by a settled pair
+   Once the DRAM released the strobe pair, both pads settled to vddq and their difference wandered
+   within a millivolt of zero, so the model's receiver, with no offset, toggled on rounding noise
+   and the rings counted edges after the burst. The receiver now changes state only when the
+   difference passes its offset by 5 mV.
+
+Write bytes applied half a period early
+   The front end applied the gearbox's bytes 50 ps after the rising edge of ser_clk, as it applies
+   the word_clk flops' outputs, while the gearbox's byte register loads on the falling edge. With
+   the characterised ss parameters the serializer's ck6 load falls 55.5 ps after a rising edge, so
+   the model loaded the next period's byte and every write left a period early. A loopback can't
+   see it, because the strobe bytes move with DQ. The logic bench's case write_timing_ss checks the
+   first write's arrival at the DRAM against the shared timeline and failed. The bytes now switch
+   at the falling edge plus 50 ps, and the case passes (logic bench, 18 cases, 0 failures,
+   ``logic/bench/run.py``).
+
+Rings kept their count between reads
+   The model held the rings at position 1 only when a strobe edge arrived while rd_en was low, so a
+   read that followed one with an odd count started from the wrong position and only every fourth
+   read of a sweep landed. A fall of rd_en now clears both rings at once, as in the circuit.
+
+Cache lookups cost more than solves
+   Building and hashing each solve's load arrays for the cache took 5 of the 8.6 CPU seconds of a
+   128-read sweep. The key is now the list of load changes in the window, with times taken from
+   its start and rounded to 1 fs. The sweep takes 3.9 s, of which 1.7 s are the three solves.
+
+Ladder operating point
+   One operating point per code took 98 CPU seconds at tt, and 64 ladders in one operating point
+   72 s, most of it in gmin stepping over the off switches' floating nodes. A shunt on every node
+   did not help, because the singular nodes are inside the device model, and the transient
+   fallback took 218 s without settling. The characterisation now holds a ladder at each end code
+   of the eight tap groups (16 s at tt) and takes the codes between on the line through the
+   group's ends.
+
+Ladder step stopped at the code edge
+   A step of the code from 31 to 32 stopped with a time step too small at the code edge at ff with
+   KLU or the sparse solver, trapezoidal or gear integration, and 50 or 200 ps edges, and at tt
+   with the sparse solver. The run now holds code 32 and starts vref at code 31's level by an
+   initial condition. The decoder switches in picoseconds, so the settling is that of the same
+   path.
+
+Slicer and deserializer runs too long
+   The slicer runs at a 0.5 ps largest step took 36 CPU s for the offset alone, and 1 ps gives the
+   same decisions and a resolution time 0.01 ps apart in 10 s. The deserializer's burst took 142 s
+   at 1 ps. 2 ps keeps every delay within 0.4 ps in 67 s, while 5 ps put the move 3 ps late.
+
+Loss-free test line rang after a write
+   The first stand-in line for the model's unit tests had no loss. After the driver let go, the
+   reflection between its open end and the DRAM's pin capacitance crossed the DRAM's 20 mV strobe
+   hysteresis and added samples to the write. The stand-in now loses a tenth of its wave each way,
+   and the write test uses the channel model.
+
+Bring-up with relative paths
+   The first bring-up called from a script ended with "No module named 'logic'" and then with a
+   missing request file. The cocotb runner starts the simulator in its build folder and passes the
+   caller's sys.path as PYTHONPATH, so a relative entry and a relative work folder point elsewhere
+   from there. The model stage resolves its bring-up folder and puts the project's root on
+   PYTHONPATH before it calls the bring-up.
+
+A second DLL lock in the serializer's part
+   The characterisation takes no lock, and the serializer bench's model parameters lock the DLL
+   from preset when given none, so a model stage would have locked twice (328 CPU s at tt and
+   452 s at ss for one lock). The DLL bench's model parameters now take a lock for band 0, and the
+   model stage binds its own lock into both benches while the characterisation runs. Band 1 is
+   taken from the hand-entered base set, which saves a band 1 lock.
+
+DLL loop gain at ff_hot (unmet)
+-------------------------------
+
+The plan asks for a loop gain of 0.08 to 0.2 a cycle at every corner over the whole path from
+preset. At ff_hot the gain falls to 0.073 at its lowest cycle, and the limit is not met. Over the
+last ten counted cycles, 10 to 20 ps from lock, it lies between 0.080 and 0.091. Every other DLL
+limit is met at every corner in the 8 Gb/s band, and the loop has not been run in the 4 Gb/s band. The best figures are those of the design in Blocks of the
+slice (schematic, ``benches/dll_lock.py --corner ff_hot --model``): gain 0.073, 0.092 and 0.149
+(least, median, largest), lock from preset in 76 cycles, static phase error -1.69 ps.
+
+At lock the gain follows the pump current over the loop capacitor times the line's delay slope.
+The slope is set by the control resistor, and both scale with the corner's res_factor and
+cap_factor, which alone spread the gain by about 2 between ss and ff. ff (0.198 at its highest) and
+ff_hot near lock (0.073 to 0.09) sit at the two ends of the window, so no single pump current
+places both inside it. The gain at ff_hot falls near lock because its lock point sits at vctrl
+0.24 V, where the replica current is smallest.
+
+Each attempt below is one change and what the lock bench gave, without the wakes unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Run
+     - Change
+     - Result
+   * - CI 381cf0c
+     - First design, fixed 35 uA pump, 180 ns window
+     - Static error -9.85 ps at ss and -4.90 ps at ff_hot, never settled. tt 147 cycles, ff 117.
+   * - lock1
+     - Pump reference follows a replica of the control device, control device into its own
+       diode, 2.5 uA from the bias
+     - ss gain 0.079 to 0.102, static error -3.3 ps, no lock in 150 cycles. ff 0.154 to 0.186,
+       -0.6 ps. late never fell at either corner.
+   * - lock2
+     - Equal phase loads (three serializers), two more inverters on late
+     - ss -1.8 ps, 0.076 to 0.095. tt +0.5 ps, 0.118 to 0.139, 40 cycles. ff +1.2 ps, 0.146 to
+       0.185, 35 cycles. ff_hot heading for about -11 ps at vctrl 0.23 V.
+   * - lock3
+     - Hold at the mirror gates, stacked switches, cascode gates from 16x diodes
+     - ss -1.6 ps, 72 cycles, 0.078 to 0.095. ff_hot -3.9 ps, no lock, 0.058 to 0.14, vctrl
+       0.229 V.
+   * - lock4
+     - Line fed back the control current at vdd/2 (lock near vdd/2), replica 1.5x
+     - ss -2.8 ps, no lock, 0.105 to 0.127. ff_hot -3.9 ps, gain about 0.35 (stopped).
+   * - lock5
+     - Pump current steered into dummies between pulses
+     - ss heading for -4.6 ps, ff_hot for -7 ps (stopped)
+   * - final1
+     - Cascode diodes at 4x by mistake, leakage balance 2x
+     - ss passed zero towards +6 ps (stopped)
+   * - final2
+     - Cascode diodes at 16x, leakage balance 2x, supply floor 750 kohm
+     - ss -1.38 ps, 67 cycles, 0.078 to 0.097. tt +0.64 ps, 38 cycles. ff +0.96 ps, 32 cycles,
+       0.149 to 0.185. ff_hot -1.78 ps, 102 cycles, 0.055 to 0.139, slow end 1.193 T.
+   * - try5
+     - No supply floor (ff_hot only)
+     - ff_hot -2.5 ps, no lock within 2 ps
+   * - try6, final3
+     - Supply floor 1.5 Mohm, leakage balance 3x
+     - ff_hot -1.88 ps, 71 cycles, 0.096 to 0.156, slow end 1.337 T. ss -0.57 ps, 53 cycles,
+       0.082 to 0.111. ff +1.05 ps, 26 cycles, 0.180 to 0.218.
+   * - final4
+     - Supply floor 1 Mohm
+     - ff 0.173 to 0.196. ss 0.0799 to 0.104.
+   * - final5
+     - Replica resistor 5 kohm to 4.9 kohm (pump 1.5% up), the present design
+     - Every limit met except the gain at ff_hot, 0.073 at its lowest cycle. ss 0.081 to 0.103,
+       tt 0.124 to 0.157, ff 0.176 to 0.198.

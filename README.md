@@ -1,65 +1,88 @@
 # BAGSEL
 
-BAGSEL is the DQ slice of a DRAM controller PHY: one data bit and its strobe at 8 Gb/s with
-pseudo-open-drain (POD) signalling, designed at transistor level on the ASAP7 lvt FinFET models in
-ngspice 45. A DLL of eight current-starved stages locks to one period of the 1 GHz serialiser clock,
-and its eight phases, 125 ps apart, cut each byte into bits with no faster clock. A segmented POD
-driver sends the bits and terminates the line on reads. Reads are sliced by two StrongARM latches
-against a trained reference, clocked on both edges of the received strobe through a switched-load
-delay line, and deserialised into bytes. A 4 Gb/s half-speed mode and an idle state that keeps its
-trained codes are planned but not built yet.
+BAGSEL is the DQ slice of a DRAM controller PHY: one data bit and its differential strobe at 8 Gb/s
+with pseudo-open-drain (POD) signalling, designed at transistor level on the ASAP7 lvt FinFET models
+in ngspice 45, with its control logic in SystemVerilog and a link model in Python. A DLL of eight
+current-starved stages locks to one period of the 1 GHz serialiser clock, and its eight phases,
+125 ps apart, cut each byte into bits with no faster clock. A segmented POD driver with half-step
+legs sends the bits and terminates the line on reads, calibrated against a ZQ replica. Reads are
+sliced by two StrongARM latches against a trained reference, clocked on both edges of the received
+strobe pair through a switched-load delay line, and deserialised into bytes. bagsel_ctrl calibrates,
+locks and trains the slice and runs it in mission mode. A 4 Gb/s half-speed band and an idle state
+that keeps its trained codes are in the logic; their transistor and model benches are not closed
+yet.
 
 ```
-tx_word[15:0] -> gearbox (2:1) -> serializer <- ck0..ck7 <- dll_line <- ser_clk
-                                      |                       ^ vctrl
-                                      v              dll_pd -> dll_cp <- bias <- iref
-                                   driver (pull-up and pull-down legs, termination)
-                                      |
-                                     DQ pad == package + microstrip == DRAM pin (48 ohm)
-                                      |
-vref_ladder -> vref -> slicer even/odd <- dqs_delay <- dqs_receiver <- DQS pad
+tx_word[15:0] -> gearbox (registered, 2:1) -> serializer x3 (DQ, DQS_t, DQS_c) <- ck0..ck7 <- dll_line <- ser_clk
+                                                  |                                ^ vctrl
+                                                  v                       dll_pd -> dll_cp <- bias <- iref
+                                        driver x3 (pull-up and pull-down legs, half-step legs, termination)
+                                                  |            ^ codes
+                          DQ, DQS_t, DQS_c pads == package + microstrip == DRAM pins     zq_replica <- 240 ohm
+                                                  |
+vref_ladder -> vref -> slicer even/odd <- dqs_delay <- dqs_receiver <- DQS_t - DQS_c
                            |
                       deserializer (strobe domain, 1:4 a slicer) -> byte on ck0 or ck4
                            |
-                      gearbox (1:2) -> rx_word[15:0]
+                      gearbox (1:2) -> rx_word[15:0]          bagsel_ctrl (word_clk): registers, bring-up,
+                                                              ZQ, lock, training, PRBS6, idle and wake
 ```
-
-DQS is sent by a second serializer and driver of the same cells, fed the pattern 01010101 on writes.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). *CI 381cf0c* is the
-sign-off run that CI made (`signoff run signoff/bagsel.toml`, whole) on commit 381cf0c; its lane
-at tt read every bit right but wrote 24 errors, because the bench then launched each write word
-just after a word_clk edge, where it races the serializer's byte load (Design notes, Lane and benches). The
-write figures come from *lane write at tt*, the lane bench's deck of the following commit, with
-the words launched midway between word_clk edges and the codes and locked DLL of that CI run,
-simulated for the write alone (14 ns) and measured by benches/lane.py. The sign-off run of this
-commit is CI's; its report is build/signoff/bagsel/report.json. The other rows name their run.
+Every transistor figure below comes from the schematic (no layout is drawn yet), and every code
+comes from bagsel_ctrl's bring-up on the link model at that corner, whose parameters were measured
+at that corner by the blocks' own short benches. The runs were made by hand on the working tree
+before this commit, with its circuits and benches, except that the serializer's short model run
+then took 5 ps steps (now 3 ps) and the tt lane's model stage ran before the front end's byte
+timing was mended (Design notes, Link model), which at tt loads the same byte. Each row names its
+run:
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Write burst errors at tt, 63-bit PRBS6 + 1 bit, 8 Gb/s | 0 of 64 | 0 | lane write at tt |
-| Read burst errors at tt, compared at a fixed latency after rd_en | 0 of 64 | 0 | CI 381cf0c, lane bench at tt |
-| Bits compared, write and read | 128 | at least 126 | CI 381cf0c, lane bench at tt |
-| Write eye height at the DRAM pad, tt | 146.2 mV | (90 mV at ss) | lane write at tt |
-| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination), tt | 0.320 pJ/bit (0.285 of it the DRAM's termination) | at most 1.2 | lane write at tt |
-| Codes found by the bench's search at tt: ZQ pull-up, pull-down, VREF, DQS delay | 28 (49.7 ohm), 28 (50.4 ohm), 35 (0.521 V), 11 with a shift of one bit (185.6 ps, rise minus fall -20.8 ps) | | CI 381cf0c, lane bench at tt |
-| Serialised bit width error, worst of 010, 101, isolated and PRBS bits, driver input and pad | 5.81% tt, 7.76% ss, 6.00% ff, 7.32% ff_hot | at most 10% of a UI | CI 381cf0c, serializer bench |
-| Pad edges 20 to 80%, rise and fall, into the DRAM's termination | 11.9 and 11.4 ps tt, 15.8 and 16.6 ps ss, 9.5 and 8.7 ps ff, 10.3 and 10.0 ps ff_hot | 30 ps or faster at ss (design review R8) | CI 381cf0c, serializer bench |
-| DLL: cycles to settle within 4 ps from preset; from D = T - 40 ps and T + 40 ps | tt 147, 61, 69; ff 117, 44, 56; ss and ff_hot never (static error -9.85 and -4.90 ps) | | CI 381cf0c, serializer bench |
-| Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | -6 dB +- 0.3 dB | tests/test_channel.py |
-| Far-end crosstalk of each aggressor, share of its swing | 0.050 | 0.05 | tests/test_channel.py |
-| DQS delay line at tt: code 0, code 63, largest step, rise minus fall | 121.8 ps, 312.6 ps, 3.7 ps, under 1 ps | monotonic, step under 6 ps at ss | benches/dqs_delay/sweep.py --corner tt, driven by a square wave |
+- *lane tt* and *lane ss*: `benches/lane.py --corner tt` (and `ss`), the lane bench as signoff runs
+  it: the DLL lock, the model stage (blocks measured, model built, the logic's bring-up on it), then
+  the whole transistor lane with the logic's codes.
+- *serializer C*: `benches/serializer_bench.py --corner C`.
+- *pad C*: `benches/pad_bench.py --corner C`.
+- *DLL C*: `benches/dll_lock.py --corner C --model`.
+- *logic*: `logic/bench/run.py` (model, hand-entered parameter sets and one characterised DLL set).
 
-In the same CI run the lane at ff and ff_hot read every bit right (0 of 64) and, like tt, wrote
-with the byte-load race (24 and 26 errors); at ss it stopped in the strobe-code search (the strobe
-path's least delay, 206 ps, is past the 187.5 ps target, and codes from 32 up swallow the strobe's
-short pulses).
+The sign-off run of this commit is CI's; its report is build/signoff/bagsel/report.json, and it also
+runs the lane at ff and ff_hot, which were not run by hand.
 
-Bit counts are those simulated; a burst of 64 bits says nothing about a low error rate.
+| Figure | tt | ss | ff | ff_hot | Limit | Run |
+|---|---|---|---|---|---|---|
+| Write burst errors, 63-bit PRBS6 + 1 bit, 8 Gb/s | 0 of 64 | 0 of 64 | | | 0 | lane |
+| Read burst errors, compared at the logic's fixed latency after rd_en | 0 of 64 | 0 of 64 | | | 0 | lane |
+| Bits compared, write and read | 128 | 128 | | | at least 126 | lane |
+| Write eye height at the DRAM pad | 158.3 mV | 132.0 mV | | | at least 90 mV at ss | lane |
+| Model's write eye, and its difference from the transistors' | 164.0 mV, 3.6% | 151.7 mV, 14.9% | | | at most 20% | lane |
+| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination) | 0.335 pJ/bit (0.288 of it the DRAM's termination) | 0.298 pJ/bit | | | at most 1.2 at tt | lane |
+| Codes from the logic: ZQ pull-up, pull-down (half steps), VREF, DQS delay, read latency and bit offset | 56, 58, 39, 47, 6 and 5 | 106, 96, 39, 15, 6 and 5 | | | | lane |
+| Lane bench CPU (model stage, DLL lock, write and read halves) | 2423 s | 2528 s | | | | lane |
+| Serialised bit width error, worst of 010, 101, isolated and PRBS bits, driver input and pad | 2.98% | 6.11% | 3.18% | 3.33% | at most 10% of a UI | serializer |
+| Byte setup and hold at the serializer's ck6 load, through the gearbox's cell netlist | 520, 479 ps | 516, 481 ps | 525, 474 ps | 545, 455 ps | at least 150 ps each | serializer |
+| Pad edges 20 to 80%, rise and fall, into the DRAM's termination | 13.2, 17.7 ps | 15.6, 21.2 ps | 12.1, 14.3 ps | 12.3, 14.8 ps | 30 ps or faster at ss | serializer |
+| Driver impedance after the logic's ZQ calibration at +15 and -15 mV of comparator offset, worse of the two, pull-up and pull-down | 49.71, 49.56 ohm | 49.94, 49.72 ohm | 49.78, 49.33 ohm | 50.02, 49.78 ohm | 45 to 55 ohm | pad |
+| Return loss at the pad, termination on, worst to 4 GHz | 14.35 dB | 13.53 dB | 14.94 dB | 14.69 dB | at least 12 dB | pad |
+| DLL cycles to lock from preset; static phase error | 35; +0.76 ps | 58; -0.97 ps | 29; +1.01 ps | 76; -1.69 ps | 100; 3 ps | DLL |
+| DLL loop gain a cycle from preset, least to most | 0.124 to 0.157 | 0.081 to 0.103 | 0.176 to 0.198 | 0.073 to 0.149 | 0.08 to 0.2 | DLL |
+| Logic bench: cases, failures, outputs unknown after reset | 18, 0, 0 | | | | 0 failures, 0 unknown | logic |
+| Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | | | | -6 dB +- 0.3 dB | tests/test_channel.py |
 
-![Write eye at the DRAM pad, tt, from lane write at tt (drawn by benches/lane.py --replot)](doc/plots/lane_eyes_tt.png)
+The DLL's loop gain at ff_hot misses the plan's 0.08 at its lowest cycle, and that row is open
+(Design notes, DLL loop gain at ff_hot). The lane's transient is 25 to 27 ns of simulated time and
+costs 29.5 (tt) and 31.6 (ss) CPU minutes with its DLL lock, over the plan's 22 ns and 25 minutes
+(Design notes, Lane and benches). The block benches at the crossed corners are reported in Crossed corners.
+
+Bit counts are those simulated; a burst of 64 bits says nothing about a low error rate. The
+model's write timing margin, 0.57 UI at tt and 0.56 UI at ss (lane tt and lane ss), is an estimate
+with 2 ps rms of random jitter and 3 mV rms of noise at 1e-12.
+
+![Write and read eyes at tt, lane tt](doc/plots/lane_eyes_tt.png)
+
+![Write and read eyes at ss, lane ss](doc/plots/lane_eyes_ss.png)
+
+![Training trace at tt: read errors against the DQS delay code for each bit offset, from the logic's bring-up on the model, lane tt](doc/plots/training_tt.png)
 
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
@@ -67,37 +90,41 @@ Bit counts are those simulated; a burst of 64 bits says nothing about a low erro
 
 | Command | What it does |
 |---|---|
-| `make lane` | The transistor lane at tt (`CORNER=ss` for another corner): a PRBS write burst to the DRAM and a read burst back, through pads, package and channel. It prints the figures and writes the eye plots to doc/plots. |
+| `make lane` | The lane bench at tt (`CORNER=ss` for another corner) through `signoff sim`: the DLL lock, the blocks' short benches, the model built from them, the logic's bring-up on the model, then a PRBS write burst to the DRAM and a read burst back through the transistor lane with the logic's codes. It prints the figures and writes the eye and training plots to doc/plots. About 40 CPU minutes. |
 | `make check` | The tests, then `signoff run signoff/bagsel.toml`, whole. |
-| `make lane-bring-up` | The same lane with every block as its bring-up view (benches/behavioural), used to close the lane before the transistor blocks. |
+| `make bench-logic` | The logic bench: bagsel_ctrl and the gearbox RTL in Icarus under cocotb, against the link model's front end, every case of tests/cases/logic_*.json and the reset test. |
+| `make pad` | The pad bench at one corner: the ZQ replica, the logic's ZQ calibration on the model at +15 and -15 mV, the driver at the codes found. |
+| `make model-stage` | The model stage alone at one corner: codes and the model's figures. |
+| `make dll-lock`, `make strobe-path`, `make crossed` | The DLL from preset and from D = T -+ 40 ps; the strobe path's table at one corner; every block's shortest bench at the crossed corners. |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 figure against the specification's limits in signoff/bagsel.limits.toml. Its last line is the
 verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in signoff/pending with its reason. CI (.ci/run) installs a Python environment from
 requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), runs `make check`, prints
-signoff/pending and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. ngspice 45, Yosys, Icarus Verilog and
-the ASAP7 kit are taken from the machine.
+signoff/pending and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. ngspice 45, Yosys, Icarus Verilog,
+Verilator and the ASAP7 kit are taken from the machine.
 
 ## Status
 
-The first whole transistor lane carries data at the typical corner. The logic (bagsel_ctrl) does
-not exist yet, so the ZQ, VREF and DQS-delay codes, the read phase and the strobe's bit shift
-come from a search in the lane bench script itself (benches/lane.py): DC operating points of the
-driver for ZQ, of the ladder for VREF, and a transient of the strobe path for the delay code. The
-serializer's width row holds at every corner. At ss the lane stops in that strobe-code search,
-and the strobe path misses its duty-cycle budget (signoff/pending: dqs_receiver_duty). The
-half-speed mode, idle, the model, the logic, the pad and slicer benches and the layout flow are
-open, and each open item has a row in signoff/pending.
+The transistor lane with the differential strobe and the registered gearbox carries the PRBS both
+ways at tt and ss with the codes that bagsel_ctrl finds on the link model, and CI runs it at every
+corner. The pad, serializer, DLL and logic benches meet their rows at every corner, apart from the
+DLL's loop gain at ff_hot. The strobe receiver's duty error exceeds its 4 ps budget when every
+device of its amplifier carries mismatch, and the crossed corners show two faults of the DLL at
+ss, 0.665 V and 0 C and a return loss of 11.8 dB with fast passives at ss. The slicer's offset
+bench, the model's wake burst, the 4 Gb/s band in the transistor benches and the logic's layout
+flow are not built. Each open item has a row in signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file, hand-written SPICE; circuits/devices.sp holds the finfet wrappers with the junction rule |
-| logic/ | The gearbox in SystemVerilog, its synthesis script and its tests |
-| channel/ | The channel's generator and ladder netlist, the DRAM pin model |
-| benches/ | The command benches (lane, serializer), the DLL lock bench, block testbenches, measurement code, bring-up views |
+| logic/ | bagsel_ctrl and the gearbox in SystemVerilog, the gearbox's synthesis script, the logic bench (logic/bench) and tests |
+| model/ | The link model: channel, driver, DRAM, strobe and read path, DLL, ZQ, the front end that the logic bench drives, and the characterisation from block benches |
+| channel/ | The channel's RLGC parameters, generator and ladder netlist, the DRAM pin model |
+| benches/ | The command benches (lane with its model stage, serializer, pad), the DLL lock bench, block testbenches, measurement code, bring-up views, the crossed-corner runner |
 | signoff/ | The configuration, the locked limits and the pending list |
-| tests/ | pytest tests, tests/faults (planted test bugs) |
-| doc/ | Block reference, design review, design notes, plots |
+| tests/ | pytest tests, tests/cases (model parameter sets and logic bench cases), tests/faults (planted test bugs) |
+| doc/ | Block reference, control logic, link model, design review, design notes, crossed corners, plots |
