@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 PYTHON := python3
 CORNER ?= tt
 
-.PHONY: all check test lane lane-bring-up channel clean
+.PHONY: all check test lane channel clean
 
 all: gearbox
 
@@ -17,16 +17,12 @@ channel:
 	$(PYTHON) channel/gen_channel.py
 
 test: gearbox
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) test-gearbox
+	$(PYTHON) -m pytest -q tests benches/crossed
+	$(MAKE) test-gearbox lint-logic
 
 # the transistor lane at one corner, with its eye plots
 lane: gearbox
 	LANE_PLOTS=$(abspath doc/plots) signoff sim signoff/bagsel.toml lane --corner $(CORNER)
-
-# the lane with every block as its bring-up view
-lane-bring-up: gearbox
-	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural all --dir run/lane_bring_up
 
 check: test
 	signoff run signoff/bagsel.toml

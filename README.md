@@ -33,32 +33,30 @@ vref_ladder -> vref -> slicer even/odd <- dqs_delay <- dqs_receiver <- DQS_t - D
 Every transistor figure below comes from the schematic (no layout is drawn yet), and every code
 comes from bagsel_ctrl's bring-up on the link model at that corner, whose parameters were measured
 at that corner by the blocks' own short benches. The runs were made by hand on the working tree
-before this commit, with its circuits and benches, except that the serializer's short model run
-then took 5 ps steps (now 3 ps) and the tt lane's model stage ran before the front end's byte
-timing was mended (Design notes, Link model), which at tt loads the same byte. Each row names its
-run:
+before this commit, with its circuits and benches, except that in the tt and ss lanes the
+serializer's short model run took 5 ps steps (now 3 ps), and the tt lane's model stage ran before
+the front end's byte timing was mended (Design notes, Link model), which at tt loads the same byte.
+The ff and ff_hot lanes ran on this commit's circuits and benches. Each row names its run:
 
-- *lane tt* and *lane ss*: `benches/lane.py --corner tt` (and `ss`), the lane bench as signoff runs
-  it: the DLL lock, the model stage (blocks measured, model built, the logic's bring-up on it), then
+- *lane C*: `benches/lane.py --corner C`, the lane bench as signoff runs it: the DLL lock, the model stage (blocks measured, model built, the logic's bring-up on it), then
   the whole transistor lane with the logic's codes.
 - *serializer C*: `benches/serializer_bench.py --corner C`.
 - *pad C*: `benches/pad_bench.py --corner C`.
 - *DLL C*: `benches/dll_lock.py --corner C --model`.
 - *logic*: `logic/bench/run.py` (model, hand-entered parameter sets and one characterised DLL set).
 
-The sign-off run of this commit is CI's; its report is build/signoff/bagsel/report.json, and it also
-runs the lane at ff and ff_hot, which were not run by hand.
+The sign-off run of this commit is CI's; its report is build/signoff/bagsel/report.json.
 
 | Figure | tt | ss | ff | ff_hot | Limit | Run |
 |---|---|---|---|---|---|---|
-| Write burst errors, 63-bit PRBS6 + 1 bit, 8 Gb/s | 0 of 64 | 0 of 64 | | | 0 | lane |
-| Read burst errors, compared at the logic's fixed latency after rd_en | 0 of 64 | 0 of 64 | | | 0 | lane |
-| Bits compared, write and read | 128 | 128 | | | at least 126 | lane |
-| Write eye height at the DRAM pad | 158.3 mV | 132.0 mV | | | at least 90 mV at ss | lane |
-| Model's write eye, and its difference from the transistors' | 164.0 mV, 3.6% | 151.7 mV, 14.9% | | | at most 20% | lane |
-| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination) | 0.335 pJ/bit (0.288 of it the DRAM's termination) | 0.298 pJ/bit | | | at most 1.2 at tt | lane |
-| Codes from the logic: ZQ pull-up, pull-down (half steps), VREF, DQS delay, read latency and bit offset | 56, 58, 39, 47, 6 and 5 | 106, 96, 39, 15, 6 and 5 | | | | lane |
-| Lane bench CPU (model stage, DLL lock, write and read halves) | 2423 s | 2528 s | | | | lane |
+| Write burst errors, 63-bit PRBS6 + 1 bit, 8 Gb/s | 0 of 64 | 0 of 64 | 0 of 64 | 0 of 64 | 0 | lane |
+| Read burst errors, compared at the logic's fixed latency after rd_en | 0 of 64 | 0 of 64 | 0 of 64 | 0 of 64 | 0 | lane |
+| Bits compared, write and read | 128 | 128 | 128 | 128 | at least 126 | lane |
+| Write eye height at the DRAM pad | 158.3 mV | 132.0 mV | 167.6 mV | 162.4 mV | at least 90 mV at ss | lane |
+| Model's write eye, and its difference from the transistors' | 164.0 mV, 3.6% | 151.7 mV, 14.9% | 173.3 mV, 3.4% | 171.8 mV, 5.8% | at most 20% | lane |
+| DQ write-path energy (DLL, DQ serializer, DQ driver, DRAM termination) | 0.335 pJ/bit (0.288 of it the DRAM's termination) | 0.298 pJ/bit | 0.370 pJ/bit | 0.367 pJ/bit | at most 1.2 at tt | lane |
+| Codes from the logic: ZQ pull-up, pull-down (half steps), VREF, DQS delay, read latency and bit offset | 56, 58, 39, 47, 6 and 5 | 106, 96, 39, 15, 6 and 5 | 24, 30, 39, 28, 5 and 14 | 32, 36, 39, 19, 5 and 14 | | lane |
+| Lane bench CPU (model stage, DLL lock, write and read halves) | 2423 s | 2528 s | 3134 s | 3018 s | | lane |
 | Serialised bit width error, worst of 010, 101, isolated and PRBS bits, driver input and pad | 2.98% | 6.11% | 3.18% | 3.33% | at most 10% of a UI | serializer |
 | Byte setup and hold at the serializer's ck6 load, through the gearbox's cell netlist | 520, 479 ps | 516, 481 ps | 525, 474 ps | 545, 455 ps | at least 150 ps each | serializer |
 | Pad edges 20 to 80%, rise and fall, into the DRAM's termination | 13.2, 17.7 ps | 15.6, 21.2 ps | 12.1, 14.3 ps | 12.3, 14.8 ps | 30 ps or faster at ss | serializer |
@@ -75,7 +73,7 @@ costs 29.5 (tt) and 31.6 (ss) CPU minutes with its DLL lock, over the plan's 22 
 (Design notes, Lane and benches). The block benches at the crossed corners are reported in Crossed corners.
 
 Bit counts are those simulated; a burst of 64 bits says nothing about a low error rate. The
-model's write timing margin, 0.57 UI at tt and 0.56 UI at ss (lane tt and lane ss), is an estimate
+model's write timing margin, 0.57 UI at tt, 0.56 UI at ss and 0.57 UI at ff and ff_hot (lane), is an estimate
 with 2 ps rms of random jitter and 3 mV rms of noise at 1e-12.
 
 ![Write and read eyes at tt, lane tt](doc/plots/lane_eyes_tt.png)
@@ -108,7 +106,7 @@ Verilator and the ASAP7 kit are taken from the machine.
 ## Status
 
 The transistor lane with the differential strobe and the registered gearbox carries the PRBS both
-ways at tt and ss with the codes that bagsel_ctrl finds on the link model, and CI runs it at every
+ways at every corner with the codes that bagsel_ctrl finds on the link model there, and CI runs it at every
 corner. The pad, serializer, DLL and logic benches meet their rows at every corner, apart from the
 DLL's loop gain at ff_hot. The strobe receiver's duty error exceeds its 4 ps budget when every
 device of its amplifier carries mismatch, and the crossed corners show two faults of the DLL at
