@@ -144,6 +144,15 @@ Static phase error, ss_cold
    about 6 ps. The lock point would have to move down, or the up pump keep its current to about
    0.5 V at this supply. The block is unchanged, and the case is listed in ``signoff/pending``.
 
+Static phase error with doubled wire loads, ss
+   The specification's stretch row on the write eye with the wire loads of the DLL line and the
+   serializer doubled runs the lane bench at ss with wire_factor 2. In the sign-off run of CI on
+   f771905 the loop settled at vctrl = 0.470 V with +6.3 ps of static error, so the bench's lock
+   criterion (within 2 ps for 16 cycles) was never met in 150 cycles, and the lane bench stopped
+   before the model stage. The slower line moves the lock point up into the same loss of the up
+   pump's headroom as at ss_cold. The row has no figure, and the case is listed in
+   ``signoff/pending``.
+
 Return loss, ss_fastrc
    11.77 dB against the 12 dB row, with both sides calibrated to 49.8 and 50.3 ohm. The legs'
    series resistors are 20% low at this corner, so a calibrated leg takes more of its resistance

@@ -525,6 +525,10 @@ period, reads the outputs at three quarters of the period (after the gearbox's f
 register) and drives the returned inputs before the next rising edge. The controller's inputs
 change at that point too.
 
+Under sign-off the bench first reads the netlist it is given and stops unless that netlist's
+gearbox has exactly the ports of logic/gearbox.sv, so that the RTL simulated here and the gearbox
+in the transistor lane are one design.
+
 Each case names a base parameter set of the model, the fields it overrides and a DRAM mode. The
 base sets are the hand-entered ones (Link model, Parameters).
 

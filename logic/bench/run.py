@@ -8,6 +8,7 @@ A failed case is a figure; the script exits non-zero only when the bench cannot 
 import argparse
 import os
 import json
+import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -41,6 +42,49 @@ def simulate_job(build, job_dir, request, testcase):
         (job_dir / "error.txt").write_text(f"{error!r}\n")
 
 
+def rtl_ports(source, module):
+    """Bit-level port names of a module from its SystemVerilog header, a bus as name0, name1, ..."""
+    text = Path(source).read_text()
+    header = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
+    if header is None:
+        raise ValueError(f"no module {module} in {source}")
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", header.group(1), flags=re.S)
+    ports = []
+    for high, low, name in re.findall(r"(?:input|output)\s+logic\s*(?:\[(\d+):(\d+)\]\s*)?(\w+)", body):
+        if high:
+            ports += [f"{name}{index}" for index in range(min(int(high), int(low)), max(int(high), int(low)) + 1)]
+        else:
+            ports.append(name)
+    if not ports:
+        raise ValueError(f"no ports read from module {module} in {source}")
+    return ports
+
+
+def netlist_ports(path, subckt):
+    """Port names of a subcircuit in a SPICE netlist, continuation lines included."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == subckt:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise ValueError(f"no subcircuit {subckt} in {path}")
+
+
+def check_gearbox(netlist):
+    """The gearbox of the netlist under test must have the ports of the RTL that the bench simulates."""
+    expected = set(rtl_ports(ROOT / "logic" / "gearbox.sv", "gearbox")) | {"vdd", "vss"}
+    found = set(netlist_ports(netlist, "gearbox"))
+    if found != expected:
+        raise ValueError(f"the netlist's gearbox differs from logic/gearbox.sv: missing "
+                         f"{sorted(expected - found) or 'none'}, extra {sorted(found - expected) or 'none'}")
+    return len(found)
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -55,6 +99,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="simulator processes at once")
     parser.add_argument("--case", action="append", help="run this case only (name without logic_); repeatable")
     args = parser.parse_args(argv)
+
+    # under sign-off, the RTL simulated here must be the design whose gearbox netlist the lane holds
+    if "SIGNOFF_NETLIST" in os.environ:
+        try:
+            check_gearbox(os.environ["SIGNOFF_NETLIST"])
+        except (OSError, ValueError) as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 2
 
     files = cases.case_files(args.case)
     if not files:
@@ -121,11 +173,11 @@ def main(argv=None):
 
     for line in lines:
         print(line)
-    print(f"logic.cases = {len(files)}")
-    print(f"logic.failures = {failures}")
+    print(f"cases = {len(files)}")
+    print(f"failures = {failures}")
     if reset is not None:
-        print(f"logic.reset_unknowns = {reset['unknown_bits']}")
-    print(f"logic.cpu_s = {cpu_seconds():.1f}")
+        print(f"reset_unknowns = {reset['unknown_bits']}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if reset is None:
         # no count is never a count of zero
         print(f"logic bench: the reset test left no result; see {work}/job0/test.log", file=sys.stderr)

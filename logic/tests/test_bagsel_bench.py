@@ -225,3 +225,44 @@ def test_run_bringup_relative_paths(tmp_path, monkeypatch):
     assert not found["zq_fail"] and found["zq_pu_search"][0] == found["zq_pu_search"][1]
     assert (tmp_path / "work" / "bring_up.json").exists()
     assert not any(os.path.isabs(entry) for entry in sys.path)
+
+
+# gearbox netlist against the RTL
+
+def gearbox_netlist(tmp_path, ports):
+    path = tmp_path / "cells.spice"
+    text = ".subckt INVx1 VSS VDD A Y\n.ends\n.subckt gearbox " + " ".join(ports[:20]) + "\n"
+    text += "".join(f"+ {' '.join(ports[start:start + 20])}\n" for start in range(20, len(ports), 20))
+    path.write_text(text + "x0 vss vdd a b INVx1\n.ends gearbox\n")
+    return path
+
+
+def test_gearbox_ports_from_rtl():
+    from logic.bench import run
+    ports = run.rtl_ports(ROOT / "logic" / "gearbox.sv", "gearbox")
+    assert ports[:4] == ["ser_clk", "word_clk", "rst_n", "dqs_en"]
+    assert "tx_word0" in ports and "tx_word15" in ports and "tx_word16" not in ports
+    assert len(ports) == 4 + 16 + 8 + 8 + 8 + 8 + 16
+
+
+def test_gearbox_netlist_matches_rtl(tmp_path):
+    from logic.bench import run
+    ports = run.rtl_ports(ROOT / "logic" / "gearbox.sv", "gearbox") + ["vdd", "vss"]
+    assert run.check_gearbox(gearbox_netlist(tmp_path, ports)) == len(ports)
+
+
+def test_gearbox_netlist_with_a_port_missing_fails(tmp_path):
+    from logic.bench import run
+    ports = [port for port in run.rtl_ports(ROOT / "logic" / "gearbox.sv", "gearbox") if port != "dqsc_byte7"]
+    with pytest.raises(ValueError, match="dqsc_byte7"):
+        run.check_gearbox(gearbox_netlist(tmp_path, ports + ["vdd", "vss"]))
+
+
+def test_netlist_without_a_gearbox_fails(tmp_path):
+    from logic.bench import run
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt driver din pad vdd vss\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit gearbox"):
+        run.check_gearbox(path)
+    with pytest.raises(OSError):
+        run.check_gearbox(tmp_path / "missing.spice")
