@@ -410,28 +410,11 @@ class Lane:
         bits = self.bits
         vdd = self.vdd
 
-        # the DRAM samples at each crossing of its strobe pair plus a quarter period; the burst is the
-        # last run of crossings, and the pair must have been parked for a byte before it
-        crossings, _ = measure.pair_crossings(time, columns["v(dqst_far)"], columns["v(dqsc_far)"])
-        if crossings.size == 0:
-            raise measure.MeasureError("the write strobe never crossed at the DRAM")
-        gaps = np.nonzero(np.diff(crossings) > 2 * UI)[0]
-        if gaps.size:
-            park = crossings[gaps[-1] + 1] - crossings[gaps[-1]]
-        else:
-            park = crossings[0] - time[0]
-        if park < timeline.PARK_TIME:
-            raise measure.MeasureError(f"the write strobe was parked for {park * 1e12:.0f} ps only before the burst")
-        start = crossings[gaps[-1] + 1 if gaps.size else 0] - UI / 2
-        instants = measure.strobe_samples(time, columns["v(dqst_far)"], columns["v(dqsc_far)"],
-                                          timeline.WRITE_SAMPLE_DELAY, BURST_BITS, start, time[-1])
-        edges = instants - timeline.WRITE_SAMPLE_DELAY
-        levels = measure.sample(time, columns["v(dq_far)"], instants)
-        opening = levels[bits == 1].min() - levels[bits == 0].max()
-        # the DRAM's reference is trained to the middle of the eye at its own sampling instants
-        threshold = (levels[bits == 1].min() + levels[bits == 0].max()) / 2
-        received = (levels > threshold).astype(int)
-        height, phase = measure.eye_height(time, columns["v(dq_far)"], edges, UI, bits)
+        # the DRAM samples at each crossing of its strobe pair plus a quarter period, against a
+        # reference trained to the middle of the eye at its own sampling instants
+        taken = measure.dram_write(time, columns["v(dq_far)"], columns["v(dqst_far)"], columns["v(dqsc_far)"], bits,
+                                   UI, timeline.WRITE_SAMPLE_DELAY, timeline.PARK_TIME)
+        edges, received = taken["edges"], taken["received"]
 
         # energy over the burst: slice supplies while the burst leaves the pads, the DRAM's
         # termination while it arrives
@@ -444,8 +427,9 @@ class Lane:
             first = edges[0] if part == "termination" else pads[0]
             energy[part] = measure.energy(time, vdd, -columns[f"i({supply})"], first - UI / 2,
                                           first + (BURST_BITS - 0.5) * UI) / BURST_BITS
-        return {"write_errors": measure.compare_bits(bits, received), "compared": received.size, "write_eye_mv": height * 1e3,
-                "write_sample_mv": opening * 1e3, "write_phase_ps": phase * 1e12, "dram_vref_v": threshold,
+        return {"write_errors": measure.compare_bits(bits, received), "compared": received.size,
+                "write_eye_mv": taken["height"] * 1e3, "write_sample_mv": taken["opening"] * 1e3,
+                "write_phase_ps": taken["phase"] * 1e12, "dram_vref_v": taken["threshold"],
                 "write_flight_ps": (edges[0] - pads[0]) * 1e12, "edges": edges, "energy": energy}
 
     def read_stream(self, columns):

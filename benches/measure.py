@@ -134,6 +134,33 @@ def eye_height(time, value, first_bit, ui, bits, points=64):
     return float(opening[best]), float(phases[best])
 
 
+def dram_write(time, dq, true, complement, bits, ui, sample_delay, park_time):
+    """A write burst as the DRAM takes it: DQ sampled at each crossing of its strobe pair plus
+    sample_delay, over the last run of crossings, which must follow a park of at least park_time.
+
+    Returns the sampling instants, the bit edges (the crossings), the sampled levels, the reference
+    at the middle of the eye at those instants, the bits received against it, and the eye height
+    and its phase with each bit starting at its own crossing.
+    """
+    bits = np.asarray(bits)
+    crossed, _ = pair_crossings(time, true, complement)
+    if crossed.size == 0:
+        raise MeasureError("the write strobe never crossed at the DRAM")
+    gaps = np.nonzero(np.diff(crossed) > 2 * ui)[0]
+    park = crossed[gaps[-1] + 1] - crossed[gaps[-1]] if gaps.size else crossed[0] - time[0]
+    if park < park_time:
+        raise MeasureError(f"the write strobe was parked for {park * 1e12:.0f} ps only before the burst")
+    start = crossed[gaps[-1] + 1 if gaps.size else 0] - ui / 2
+    instants = strobe_samples(time, true, complement, sample_delay, bits.size, start, time[-1])
+    levels = sample(time, dq, instants)
+    edges = instants - sample_delay
+    threshold = (levels[bits == 1].min() + levels[bits == 0].max()) / 2
+    height, phase = eye_height(time, dq, edges, ui, bits)
+    return {"instants": instants, "edges": edges, "levels": levels, "threshold": threshold,
+            "received": (levels > threshold).astype(int), "opening": levels[bits == 1].min() - levels[bits == 0].max(),
+            "height": height, "phase": phase}
+
+
 def bit_start(time, value, level, bits, first, ui, search, step=1e-12):
     """Delay d at which bit k of bits occupies first + d + k*ui onward, for d from -ui/2 to search.
 

@@ -8,7 +8,6 @@ the DLL's and the serializer's parts.
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -74,11 +73,6 @@ def bring_up(params, folder):
     """The logic's bring-up on the model; raises unless it locked, calibrated and trained."""
     from logic.bench.bringup import run_bringup
 
-    # the bring-up's simulator runs in a folder of its own and takes its paths from here
-    folder = Path(folder).resolve()
-    path = os.environ.get("PYTHONPATH", "")
-    if str(ROOT) not in path.split(os.pathsep):
-        os.environ["PYTHONPATH"] = os.pathsep.join(part for part in (str(ROOT), path) if part)
     result = run_bringup(params, folder)
     failed = [name for name in ("zq_fail", "train_fail") if result.get(name) is not False]
     failed += [name for name in ("locked", "ready") if result.get(name) is not True]
@@ -152,24 +146,11 @@ def write_figures(columns, bits):
     """Write eye at the DRAM pad as the lane measures it, with the margin estimate."""
     time = columns["time"]
     bits = np.asarray(bits)
-    crossings, _ = measure.pair_crossings(time, columns["v(dqst_far)"], columns["v(dqsc_far)"])
-    if crossings.size == 0:
-        raise measure.MeasureError("the write strobe never crossed at the DRAM")
-    gaps = np.nonzero(np.diff(crossings) > 2 * UI)[0]
-    park = crossings[gaps[-1] + 1] - crossings[gaps[-1]] if gaps.size else crossings[0] - time[0]
-    if park < timeline.PARK_TIME:
-        raise measure.MeasureError(f"the write strobe was parked for {park * 1e12:.0f} ps only before the burst")
-    start = crossings[gaps[-1] + 1 if gaps.size else 0] - UI / 2
-    instants = measure.strobe_samples(time, columns["v(dqst_far)"], columns["v(dqsc_far)"],
-                                      timeline.WRITE_SAMPLE_DELAY, bits.size, start, time[-1])
-    edges = instants - timeline.WRITE_SAMPLE_DELAY
-    levels = measure.sample(time, columns["v(dq_far)"], instants)
-    threshold = (levels[bits == 1].min() + levels[bits == 0].max()) / 2
-    height, _ = measure.eye_height(time, columns["v(dq_far)"], edges, UI, bits)
-    figures = {"write_eye_mv": height * 1e3,
-               "write_sample_mv": float(levels[bits == 1].min() - levels[bits == 0].max()) * 1e3,
-               "write_errors": float(measure.compare_bits(bits, (levels > threshold).astype(int)))}
-    crossings_found = eye.eye_edges(time, columns["v(dq_far)"], edges, bits, threshold)
+    taken = measure.dram_write(time, columns["v(dq_far)"], columns["v(dqst_far)"], columns["v(dqsc_far)"], bits,
+                               UI, timeline.WRITE_SAMPLE_DELAY, timeline.PARK_TIME)
+    figures = {"write_eye_mv": taken["height"] * 1e3, "write_sample_mv": float(taken["opening"]) * 1e3,
+               "write_errors": float(measure.compare_bits(bits, taken["received"]))}
+    crossings_found = eye.eye_edges(time, columns["v(dq_far)"], taken["edges"], bits, taken["threshold"])
     margin = eye.timing_margin(crossings_found, JITTER_RMS, NOISE_RMS, TARGET_BER)
     figures["write_margin_ui"] = margin["margin_ui"]
     return figures

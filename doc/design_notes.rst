@@ -803,14 +803,14 @@ Bring-up with relative paths
    The first bring-up called from a script ended with "No module named 'logic'" and then with a
    missing request file. The cocotb runner starts the simulator in its build folder and passes the
    caller's sys.path as PYTHONPATH, so a relative entry and a relative work folder point elsewhere
-   from there. The model stage resolves its bring-up folder and puts the project's root on
-   PYTHONPATH before it calls the bring-up.
+   from there. The bring-up now resolves its work folder, and the logic bench's simulator start
+   makes every sys.path entry absolute, with the project's root on it, while the runner starts.
 
 A second DLL lock in the serializer's part
    The characterisation takes no lock, and the serializer bench's model parameters lock the DLL
    from preset when given none, so a model stage would have locked twice (328 CPU s at tt and
-   452 s at ss for one lock). The DLL bench's model parameters now take a lock for band 0, and the
-   model stage binds its own lock into both benches while the characterisation runs. Band 1 is
+   452 s at ss for one lock). The DLL bench's and the serializer bench's model parameters now take
+   a lock, and the characterisation passes the model stage's lock to both. Band 1 is
    taken from the hand-entered base set, which saves a band 1 lock.
 
 DLL loop gain at ff_hot (unmet)

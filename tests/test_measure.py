@@ -290,3 +290,56 @@ def test_eye_height_against_the_strobe_crossings():
         measure.eye_height(time, dq, crossings[:-1], UI, bits)
     with pytest.raises(measure.MeasureError):
         measure.eye_height(time, dq, crossings[::-1], UI, bits)
+
+
+# the DRAM's write sampling
+
+def write_burst(bits, park=1e-9, swap=False, step=1e-12):
+    """Strobe pair parked (true low) for park, then toggling once a UI from a rise, and DQ whose bit k
+    holds from crossing k for one UI, with 0.62 V and 0.40 V levels and 10 ps edges."""
+    time = np.arange(0.0, park + (len(bits) + 4) * UI, step)
+    first = park
+    phase = np.floor((time - first) / UI)
+    toggling = (time >= first) & (phase < len(bits))
+    true = np.where(toggling, np.where(phase % 2 == 0, 0.62, 0.40), 0.40)
+    complement = 1.02 - true
+    index = np.clip(phase, 0, len(bits) - 1).astype(int)
+    dq = np.where(time >= first, np.where(np.asarray(bits)[index] == 1, 0.62, 0.40), 0.40)
+    width = round(10e-12 / step)
+    kernel = np.ones(width) / width
+    smooth = lambda wave: np.convolve(np.pad(wave, (width, width), mode="edge"), kernel, mode="same")[width:-width]
+    true, complement, dq = smooth(true), smooth(complement), smooth(dq)
+    if swap:
+        true, complement = complement, true
+    return time, dq, true, complement
+
+
+def test_dram_write_takes_each_bit_at_its_crossing_plus_a_quarter():
+    bits = measure.prbs6(16)
+    time, dq, true, complement = write_burst(bits)
+    taken = measure.dram_write(time, dq, true, complement, bits, UI, UI / 4, 8 * UI)
+    assert np.array_equal(taken["received"], bits)
+    assert taken["edges"][0] == pytest.approx(1e-9, abs=2e-12)
+    assert np.allclose(np.diff(taken["edges"]), UI, atol=2e-12)
+    assert taken["threshold"] == pytest.approx(0.51, abs=5e-3)
+    assert taken["opening"] == pytest.approx(0.22, abs=5e-3)
+    assert 0.15 < taken["height"] <= 0.225
+
+
+def test_dram_write_with_its_pair_swapped_reads_wrong():
+    bits = measure.prbs6(16)
+    time, dq, true, complement = write_burst(bits, swap=True)
+    try:
+        taken = measure.dram_write(time, dq, true, complement, bits, UI, UI / 4, 8 * UI)
+    except measure.MeasureError:
+        return
+    assert not np.array_equal(taken["received"], bits)
+
+
+def test_dram_write_refuses_a_short_park_and_a_silent_strobe():
+    bits = measure.prbs6(16)
+    time, dq, true, complement = write_burst(bits, park=3 * UI)
+    with pytest.raises(measure.MeasureError, match="parked"):
+        measure.dram_write(time, dq, true, complement, bits, UI, UI / 4, 8 * UI)
+    with pytest.raises(measure.MeasureError, match="never crossed"):
+        measure.dram_write(time, dq, np.full(time.size, 0.4), np.full(time.size, 0.6), bits, UI, UI / 4, 8 * UI)

@@ -85,8 +85,8 @@ def test_good_bring_up_passes_through(monkeypatch, tmp_path, base):
         return found()
 
     monkeypatch.setattr(bringup, "run_bringup", fake)
-    assert model_stage.bring_up(base, tmp_path / "relative")["dqs_code"] == 48
-    assert Path(seen["folder"]).is_absolute()
+    assert model_stage.bring_up(base, tmp_path / "bring_up")["dqs_code"] == 48
+    assert Path(seen["folder"]) == tmp_path / "bring_up"
 
 
 # blocks through characterise, with the caller's lock

@@ -5,7 +5,6 @@ found to the file the request names, so that a failed case is a result, not a lo
 
 import json
 import os
-import re
 import time
 import traceback
 from pathlib import Path
@@ -30,12 +29,7 @@ def write(path, data):
 
 def output_ports(source, module):
     """Names of a module's output ports, from its SystemVerilog source."""
-    text = Path(source).read_text()
-    header = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
-    if header is None:
-        raise ValueError(f"no module {module} in {source}")
-    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", header.group(1), flags=re.S)
-    return re.findall(r"output\s+logic\s*(?:\[[^\]]*\]\s*)?(\w+)", body)
+    return [name for direction, name, _ in cases.module_ports(source, module) if direction == "output"]
 
 
 def unknown_bits(handle):

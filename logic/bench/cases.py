@@ -3,6 +3,7 @@ procedure run on bagsel_ctrl and the gearbox."""
 
 import json
 import random
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -363,3 +364,18 @@ async def run_case(bench, front, case, params):
                             f"first word launched {first_word} word clocks after wake")
             outcome.require(after["status"]["locked"], "not locked after wake")
     return outcome
+
+
+def module_ports(source, module):
+    """(direction, name, width) of each port of a module, from its SystemVerilog header."""
+    text = Path(source).read_text()
+    header = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
+    if header is None:
+        raise ValueError(f"no module {module} in {source}")
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", header.group(1), flags=re.S)
+    ports = [(direction, name, abs(int(high) - int(low)) + 1 if high else 1)
+             for direction, high, low, name
+             in re.findall(r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\]\s*)?(\w+)", body)]
+    if not ports:
+        raise ValueError(f"no ports read from module {module} in {source}")
+    return ports

@@ -8,7 +8,6 @@ A failed case is a figure; the script exits non-zero only when the bench cannot 
 import argparse
 import os
 import json
-import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -43,21 +42,9 @@ def simulate_job(build, job_dir, request, testcase):
 
 
 def rtl_ports(source, module):
-    """Bit-level port names of a module from its SystemVerilog header, a bus as name0, name1, ..."""
-    text = Path(source).read_text()
-    header = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
-    if header is None:
-        raise ValueError(f"no module {module} in {source}")
-    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", header.group(1), flags=re.S)
-    ports = []
-    for high, low, name in re.findall(r"(?:input|output)\s+logic\s*(?:\[(\d+):(\d+)\]\s*)?(\w+)", body):
-        if high:
-            ports += [f"{name}{index}" for index in range(min(int(high), int(low)), max(int(high), int(low)) + 1)]
-        else:
-            ports.append(name)
-    if not ports:
-        raise ValueError(f"no ports read from module {module} in {source}")
-    return ports
+    """Bit-level port names of a module, a bus as name0, name1, ..."""
+    return [name + (str(bit) if width > 1 else "") for _, name, width in cases.module_ports(source, module)
+            for bit in range(width)]
 
 
 def netlist_ports(path, subckt):
