@@ -5,6 +5,7 @@ LOGIC_SOURCES := $(addprefix logic/,prbs6_gen.sv prbs6_sync_check.sv burst_check
 
 lint-logic:
 	verilator --lint-only -Wall --top-module bagsel_ctrl $(LOGIC_SOURCES)
+	verilator --lint-only -Wall --top-module bagsel_logic $(LOGIC_SOURCES) logic/gearbox.sv logic/bagsel_logic.sv
 
 test-logic: lint-logic
 	$(PYTHON) -m pytest -q logic/tests/test_bagsel_*.py
