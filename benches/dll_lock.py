@@ -2,8 +2,10 @@
 """The DLL's block bench: bias, line, phase detector and charge pump, loaded by the serializers' input stages.
 
 lock() starts from preset and returns the settled vctrl, which the lane and serializer benches
-start from. settle() starts the loop at a chosen vctrl, as after a wake. Every run ends once the
-phase error has stayed within LOCK_WINDOW for LOCK_CYCLES cycles, or at its cap.
+start from. settle() starts the loop at a chosen vctrl, as after a wake. A lock run ends once the
+phase error has stayed within LOCK_WINDOW for LOCK_CYCLES cycles (locked), a wake run once it has
+stayed within SETTLE_WINDOW as long, and either ends early once the error has stopped moving
+outside its window (settled), or at its cap.
 
 CPU budget: a lock from preset takes at most 10 CPU minutes at any corner, and the command with
 both wakes, the line's range and the held pump (--model) at most 25.
@@ -37,6 +39,11 @@ LOCK_CAP = 150
 WAKE_CAP = 80
 SETTLE_WINDOW = 4e-12
 WAKE_OFFSET = 40e-12
+# settled: within SETTLED_WINDOW of its own mean for LOCK_CYCLES cycles. The window is far below
+# LOCK_WINDOW because a loop still closing on lock at the lowest gain of the corners (0.073) moves
+# more than 0.2 ps in that count while it is over 0.3 ps from its final error, so no loop that would
+# lock is stopped as settled.
+SETTLED_WINDOW = 0.1e-12
 # per-cycle gains are read only where the error is well clear of the pump's ripple
 GAIN_FLOOR = 10e-12
 # phases averaged over the last cycles of the locked stretch, and the static error over the last few
@@ -84,38 +91,64 @@ def schedule(release, cap, band=0):
     return first, first + (count - 1) * period
 
 
-def control(vdd, release, cap, band):
-    """ngspice control lines that pause the run once a period and end it on lock or at the cap.
+def control(vdd, release, cap, band, window=LOCK_WINDOW):
+    """ngspice control lines that pause the run once a period and end it on lock, once settled outside
+    the window, or at the cap.
 
     Each check takes the last rising edges of ck0 and ck8 and wraps their difference into one
-    period, which is exact near lock; far from lock only its size matters, and it is large.
+    period, which is exact near lock; far from lock only its size matters, and it is large. The
+    last count errors are kept in history0 (newest) to history<count - 1> for the settled test.
     """
     period = period_of(band)
     first, last = schedule(release, cap, band)
     level = vdd / 2
-    # a hair stricter than the bench's own count, so that the run never stops a cycle short of it
-    window = LOCK_WINDOW - 0.02e-12
+    # a hair stricter than the bench's own counts, so that the run never stops a cycle short of them
+    inside_window = window - 0.02e-12
+    still_window = SETTLED_WINDOW - 0.002e-12
     count = LOCK_CYCLES + 1
+    history = [f"history{index}" for index in range(count)]
     phases = " ".join(f"$&rise{index}" for index in range(1, 9))
     lines = [f"let period = {period:.6e}", f"let check = {first:.6e}", f"let last = {last:.6e}",
-             "let inside = 0",
+             "let inside = 0", "let filled = 0", "let settled = 0",
+             *[f"let {name} = 0" for name in history],
              "stop when time > $&check", "run",
              "while check < last",
              f"  meas tran rise0 when v(ck0)={level:.5f} rise=last",
              f"  meas tran rise8 when v(ck8)={level:.5f} rise=last",
              "  let error = rise8 - rise0 - period * floor((rise8 - rise0) / period + 0.5)",
-             f"  if abs(error) < {window:.4e}",
+             f"  if abs(error) < {inside_window:.4e}",
              "    let inside = inside + 1",
              "  else",
              "    let inside = 0",
-             "  end",
-             f"  if inside > {count - PHASE_CYCLES}",
-             f"    meas tran riseser when v(ser_clk)={level:.5f} rise=last"]
+             "  end"]
+    # settled test over the history
+    lines += [f"  let {history[index]} = {history[index - 1]}" for index in range(count - 1, 0, -1)]
+    lines += ["  let history0 = error", "  let filled = filled + 1",
+              f"  let centre = ({' + '.join(history)}) / {count}", "  let still = 0",
+              f"  if filled >= {count}", "    let still = 1"]
+    for name in history:
+        lines += [f"    if abs({name} - centre) > {still_window:.4e}", "      let still = 0", "    end"]
+    lines += ["  end",
+              # phase rows on the last checks of a locked stretch, and wherever the error has stopped
+              # moving, so that a settled run has them too
+              "  let printing = 0",
+              f"  if inside > {count - PHASE_CYCLES}", "    let printing = 1", "  end",
+              "  if filled > 1",
+              f"    if abs(history0 - history1) < {2 * still_window:.4e}", "      let printing = 1", "    end",
+              "  end",
+              "  if printing > 0",
+              f"    meas tran riseser when v(ser_clk)={level:.5f} rise=last"]
     lines += [f"    meas tran rise{index} when v(ck{index})={level:.5f} rise=last" for index in range(1, 8)]
     lines += [f"    echo phases $&riseser $&rise0 {phases}",
               "  end",
               f"  if inside >= {count}",
               "    break",
+              "  end",
+              "  if still > 0",
+              f"    if abs(centre) >= {window:.4e}",
+              "      let settled = 1",
+              "      break",
+              "    end",
               "  end",
               "  let check = check + period",
               "  delete all",
@@ -124,12 +157,14 @@ def control(vdd, release, cap, band):
               "end",
               "let lock_stop = check",
               "let lock_inside = inside",
+              "let lock_settled = settled",
               "print lock_stop",
-              "print lock_inside"]
+              "print lock_inside",
+              "print lock_settled"]
     return lines
 
 
-def body(setup, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, save="dll"):
+def body(setup, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, save="dll", window=LOCK_WINDOW):
     vdd = setup.vdd
     period = period_of(band)
     lines = [
@@ -161,7 +196,7 @@ def body(setup, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, s
     saved = vectors + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)] + [f"v({node})" for node in BIAS_NODES]
     _, last = schedule(release, cap, band)
     lines += [".save " + " ".join(saved), f".tran 1p {last + period:.4e} 0 {bench_common.MAX_STEP}", ".control",
-              *control(vdd, release, cap, band)]
+              *control(vdd, release, cap, band, window)]
     # levels over the last LOCK_CYCLES periods, for the lane's start
     lines += [f"let window = check - {LOCK_CYCLES * period:.6e}"]
     lines += [f"meas tran level{index} avg v({node}) from=$&window to=$&check" for index, node in
@@ -200,6 +235,16 @@ def lock_index(errors, window=LOCK_WINDOW, count=LOCK_CYCLES):
         if run == count:
             return index - count + 1
     return None
+
+
+def settled_index(errors, window=SETTLED_WINDOW, count=LOCK_CYCLES):
+    """Index of the first error of the last count errors if each lies within window of their mean; None
+    if any strays or there are fewer than count."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < count or not np.all(np.isfinite(errors)):
+        return None
+    tail = errors[-count:]
+    return errors.size - count if np.all(np.abs(tail - np.mean(tail)) <= window) else None
 
 
 def cycles_after(time, release, period=PERIOD):
@@ -290,38 +335,47 @@ def phase_offsets(rows, period=PERIOD):
     return np.mean(delay - targets, axis=0), float(np.mean(offset))
 
 
-def analyse(columns, log, vdd, release, period=PERIOD):
-    """Every figure of one loop run from its waveforms and the lines its control block printed."""
+def analyse(columns, log, vdd, release, period=PERIOD, window=LOCK_WINDOW):
+    """Every figure of one loop run from its waveforms and the lines its control block printed.
+
+    within_window is the lock rule, count errors in a row within window of zero; settled means the
+    last count errors lie within SETTLED_WINDOW of their own mean, wherever that is. locked, which
+    the benches behind the loop wait for, is either of the two.
+    """
     values = bench_common.measured(log, ["lock_stop", "lock_inside"] +
                                    [f"level{index}" for index in range(len(BIAS_NODES) + 1)])
     times, errors = phase_errors(columns, vdd, period)
-    index = lock_index(errors)
-    locked = index is not None and values["lock_inside"] >= LOCK_CYCLES
+    index = lock_index(errors, window)
+    within = index is not None and values["lock_inside"] >= LOCK_CYCLES
+    still = settled_index(errors)
     tail = errors[-STATIC_CYCLES:]
     late_cycle, late_offset = late_fall(columns, times, errors, release, vdd)
     result = {"times": times, "errors": errors, "columns": columns, "release": release, "period": period,
-              "locked": locked,
+              "locked": within or still is not None,
+              "within_window": within,
+              "settled": still is not None,
               "lock_cycles": cycles_after(times[index], release, period) if index is not None else None,
+              "settled_cycles": cycles_after(times[still], release, period) if still is not None else None,
               "stop_cycles": cycles_after(values["lock_stop"], release, period),
               "vctrl_end": values["level0"],
               "bias_end": {node: values[f"level{position + 1}"] for position, node in enumerate(BIAS_NODES)},
               "error_end": float(np.mean(tail)),
               "settle": settle_cycles(times, errors, release, period=period),
               "late_cycles": late_cycle, "late_offset": late_offset}
-    if locked:
-        result["phase_errors"], result["ck0_offset"] = phase_offsets(phase_rows(log), period)
+    if result["locked"]:
+        result["phase_errors"], result["ck0_offset"] = phase_offsets(phase_rows(log)[-PHASE_CYCLES:], period)
     return result
 
 
-def run(setup, name, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP):
-    """One loop run that ends on lock or at the cap, with its figures."""
-    text, vectors = body(setup, preset_until, release, vctrl_start, band, cap, save=name)
+def run(setup, name, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, window=LOCK_WINDOW):
+    """One loop run that ends on lock, once settled or at the cap, with its figures."""
+    text, vectors = body(setup, preset_until, release, vctrl_start, band, cap, save=name, window=window)
     before = cpu_seconds()
     log = setup.run(name, text)
     # the setup reads each run's own CPU where it can, which stays right with other runs going
     cpu = getattr(setup, "cpu", {}).get(name, cpu_seconds() - before)
     columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
-    return {**analyse(columns, log, setup.vdd, release, period_of(band)), "cpu_s": cpu}
+    return {**analyse(columns, log, setup.vdd, release, period_of(band), window), "cpu_s": cpu}
 
 
 def lock(setup, band=0):
@@ -330,8 +384,10 @@ def lock(setup, band=0):
 
 
 def settle(setup, name, vctrl_start, band=0):
-    """Restart the loop at vctrl_start, as after a wake, and track it until lock or WAKE_CAP cycles."""
-    return run(setup, name, preset_until=None, release=1e-9, vctrl_start=vctrl_start, band=band, cap=WAKE_CAP)
+    """Restart the loop at vctrl_start, as after a wake, and track it until it has stayed within
+    SETTLE_WINDOW for LOCK_CYCLES cycles, has settled outside it, or WAKE_CAP cycles."""
+    return run(setup, name, preset_until=None, release=1e-9, vctrl_start=vctrl_start, band=band, cap=WAKE_CAP,
+               window=SETTLE_WINDOW)
 
 
 def wake_starts(locked, offset=WAKE_OFFSET):
@@ -466,7 +522,7 @@ def model_parameters(setup, bands=(0, 1), lock=None):
     locks = {band: given if band == 0 and given is not None else lock_from_preset(setup, band) for band in bands}
     for band, result in locks.items():
         if not result["locked"]:
-            raise measure.MeasureError(f"the loop did not lock in band {band} within {LOCK_CAP} cycles")
+            raise measure.MeasureError(f"the loop neither locked nor settled in band {band} within {LOCK_CAP} cycles")
     if locks[bands[0]]["late_offset"] is None:
         raise measure.MeasureError("late never fell from 1 to 0 on the way to lock")
     ranges = {band: delay_range(setup, band) for band in bands}
@@ -493,6 +549,10 @@ def figures(locked, wakes=None, prefix="dll"):
     """The figures of a lock from preset and of the wake runs, as name: value."""
     never = lambda value: 999 if value is None else value
     found = {f"{prefix}_lock_cycles": never(locked["lock_cycles"]),
+             f"{prefix}_locked_within_window": int(bool(locked.get("within_window", locked["locked"]))),
+             f"{prefix}_settled": int(bool(locked.get("settled", locked["locked"]))),
+             f"{prefix}_settled_cycles": never(locked.get("settled_cycles")),
+             f"{prefix}_stop_cycles": never(locked.get("stop_cycles")),
              f"{prefix}_lock_error_ps": locked["error_end"] * 1e12,
              f"{prefix}_vctrl_lock_v": locked["vctrl_end"],
              f"{prefix}_settle_preset_cycles": never(locked["settle"]),
@@ -519,9 +579,11 @@ def main():
     parser.add_argument("--dir", default=None)
     parser.add_argument("--band", type=int, choices=(0, 1), default=0)
     parser.add_argument("--no-wake", action="store_true", help="lock from preset only")
-    parser.add_argument("--model", action="store_true", help="also the line's range and the pump's droop")
+    parser.add_argument("--model", action="store_true", help="also the line's range in both bands and the held pump's droop")
+    parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
     arguments = parser.parse_args()
-    setup = bench_common.Setup(arguments.corner, arguments.dir or f"run/dll_lock_{arguments.corner}")
+    setup = bench_common.Setup(arguments.corner, arguments.dir or f"run/dll_lock_{arguments.corner}",
+                               overrides={"wire_factor": arguments.wire_factor} if arguments.wire_factor is not None else None)
     start = cpu_seconds()
     try:
         locked = lock(setup, arguments.band)
@@ -533,16 +595,36 @@ def main():
                                      arguments.band)
         found = figures(locked, wakes)
         found["dll_line_gain_ps_per_mv"] = wake_starts(locked)[2] * 1e9
-        if arguments.model:
-            fast, slow = delay_range(setup, arguments.band)
-            droop, capacitance = hold_droop(setup, locked["vctrl_end"])
-            found.update({"dll_delay_min_ps": fast * 1e12, "dll_delay_max_ps": slow * 1e12,
-                          "dll_hold_droop_mv_per_us": droop * 1e-3, "dll_vctrl_capacitance_pf": capacitance * 1e12})
     except (RuntimeError, measure.MeasureError) as error:
         sys.exit(f"dll_lock: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    show(found)
+
+    # the loop's figures stand even where a part of the model's fails, which then fails the command
+    failed = []
+    if arguments.model:
+        for band in (0, 1):
+            try:
+                fast, slow = delay_range(setup, band)
+            except (RuntimeError, measure.MeasureError) as error:
+                failed.append(f"the line's range in band {band}: {error}")
+                continue
+            found = {f"dll_delay_min_band{band}_t": fast / period_of(band), f"dll_delay_max_band{band}_t": slow / period_of(band)}
+            if band == arguments.band:
+                found.update({"dll_delay_min_ps": fast * 1e12, "dll_delay_max_ps": slow * 1e12})
+            show(found)
+        try:
+            droop, capacitance = hold_droop(setup, locked["vctrl_end"])
+            show({"dll_hold_droop_mv_per_us": droop * 1e-3, "dll_vctrl_capacitance_pf": capacitance * 1e12})
+        except (RuntimeError, measure.MeasureError) as error:
+            failed.append(f"the held pump: {error}")
     print(f"dll_bench_cpu_s = {cpu_seconds() - start:.1f}")
+    if failed:
+        sys.exit("dll_lock: " + "; ".join(failed))
+
+
+def show(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 if __name__ == "__main__":

@@ -63,7 +63,7 @@ TIMING_WORDS = [0x00FF, 0xFF00]
 COSTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations", "total_s": r"Total analysis time \(seconds\)",
          "transient_s": r"Transient analysis time", "load_s": "Transient load time", "factor_s": "Transient factor time",
          "solve_s": "Transient solve time"}
-WIDTH_VECTORS = ["v(dout)", "v(pad)", "v(ser_clk)"] + [f"v(ck{index})" for index in range(9)]
+WIDTH_VECTORS = ["v(dout)", "v(pad)"] + [f"v(ck{index})" for index in range(9)]
 TIMING_VECTORS = ["v(ck0)", "v(ck6)", "v(ck8)"] + [f"v(d{bit})" for bit in range(8)]
 
 
@@ -226,13 +226,14 @@ def ck0_offset(time, ck0, level):
     return float(np.median(rises - np.floor(rises / SER) * SER))
 
 
-def loop_error(columns, level, start):
-    """The loop's phase error of largest size (ck8 less the ck0 edge a period after its launch) from start on."""
+def loop_error(columns, level, start, about=0.0):
+    """The loop's phase error (ck8 less the ck0 edge a period after its launch) from start on, less
+    about, of largest size."""
     times, errors = dll_lock.phase_errors(columns, 2 * level)
     picked = errors[times > start]
     if picked.size == 0:
         raise measure.MeasureError("no ck8 edge after the start of the pattern")
-    return measure.worst(picked)
+    return measure.worst(picked - about)
 
 
 def transitions(time, wave, level, bits, start, first_bit, last_bit):
@@ -330,17 +331,20 @@ def group_widths(columns, node, level, bits, first, delay, spans):
     return results
 
 
-def analyse_widths(vdd, columns, data_bytes, spans):
+def analyse_widths(vdd, columns, data_bytes, spans, settled=0.0):
     """Every figure of a width run: widths by group at dout and the pad, the model's fields, pad
-    levels and edges, delays, and the loop's phase error over the pattern."""
+    levels and edges, delays, and the loop's phase error over the pattern, which must stay within
+    the settle window of the lock's own static error (settled)."""
     time = columns["time"]
     bits = stream_bits(data_bytes)
     first = ck0_offset(time, columns["v(ck0)"], vdd / 2)
     start_byte = min(span[0] for span in spans.values())
     stop_byte = max(span[1] for span in spans.values())
     error = loop_error(columns, vdd / 2, start_byte * SER)
-    if abs(error) > dll_lock.SETTLE_WINDOW:
-        raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps over the pattern: it is off lock")
+    drift = loop_error(columns, vdd / 2, start_byte * SER, settled)
+    if abs(drift) > dll_lock.SETTLE_WINDOW:
+        raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps over the pattern, "
+                                   f"{drift * 1e12:+.1f} ps from its lock: it is off lock")
 
     # bit k starts at first + delay + k*UI; the whole stream from byte 1 fixes the delay
     aligned = bits[8:8 * stop_byte]
@@ -414,7 +418,10 @@ def run_costs(log):
 
 def drive_codes(setup):
     """Pull-up and pull-down codes in half steps nearest DRIVE_OHMS, with their impedances."""
-    table = pad_measure.driver_impedance(setup)
+    return codes_from_table(pad_measure.driver_impedance(setup))
+
+
+def codes_from_table(table):
     codes = [int(np.argmin(np.abs(np.asarray(table[side]) - DRIVE_OHMS))) for side in ("pu_ohm", "pd_ohm")]
     return codes, [float(table[side][code]) for side, code in zip(("pu_ohm", "pd_ohm"), codes)]
 
@@ -426,15 +433,17 @@ def width_run(setup, lock, drive, name, model=False):
     step = MODEL_STEP if model else WIDTH_STEP
     log = setup.run(name, width_deck(setup, lock, data_bytes, drive, name, step))
     columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", WIDTH_VECTORS)
-    return {**analyse_widths(setup.vdd, columns, data_bytes, spans), "costs": run_costs(log)}
+    return {**analyse_widths(setup.vdd, columns, data_bytes, spans, lock["error_end"]), "costs": run_costs(log)}
 
 
 def timing_run(setup, lock, name="serializer_timing"):
     log = setup.run(name, timing_deck(setup, lock, name))
     columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", TIMING_VECTORS)
     error = loop_error(columns, setup.vdd / 2, FIRST_WORD * WORD)
-    if abs(error) > dll_lock.SETTLE_WINDOW:
-        raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps in the timing run: it is off lock")
+    drift = loop_error(columns, setup.vdd / 2, FIRST_WORD * WORD, lock["error_end"])
+    if abs(drift) > dll_lock.SETTLE_WINDOW:
+        raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps in the timing run, "
+                                   f"{drift * 1e12:+.1f} ps from its lock: it is off lock")
     return {**byte_timing(setup, columns), "timing_loop_error_ps": error * 1e12, "costs": run_costs(log)}
 
 
@@ -446,13 +455,15 @@ def checked_lock(setup, lock):
     return lock
 
 
-def model_parameters(setup, lock=None):
+def model_parameters(setup, lock=None, drive=None):
     """The serializer's and driver's delays for the link model at the setup's corner, from a short run
     of a few bytes at the driver input and the pad. lock is a dll_lock.lock result made in the same
-    process at this corner; without one the DLL locks first."""
-    runs = ["driver_impedance", "serializer_model"] + (["dll_lock"] if lock is None else [])
+    process at this corner; without one the DLL locks first. drive, the pull-up and pull-down codes
+    that codes_from_table gives for this corner's impedance table, saves the table's run."""
+    runs = (["driver_impedance"] if drive is None else []) + ["serializer_model"] + (["dll_lock"] if lock is None else [])
     lock = checked_lock(setup, lock)
-    drive, _ = drive_codes(setup)
+    if drive is None:
+        drive, _ = drive_codes(setup)
     found = width_run(setup, lock, drive, "serializer_model", model=True)
     return {**found["fields"], "cpu_s": sum(setup.cpu[name] for name in runs)}
 
@@ -463,9 +474,12 @@ def main():
     parser.add_argument("--dir", default=None)
     parser.add_argument("--behavioural", default="")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
+    parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or "run/serializer_bench",
-                               [b for b in arguments.behavioural.split(",") if b])
+                               [b for b in arguments.behavioural.split(",") if b],
+                               overrides={"wire_factor": arguments.wire_factor} if arguments.wire_factor is not None else None,
+                               jobs=arguments.jobs)
     started = clock.process_time()
 
     try:

@@ -124,6 +124,16 @@ def test_off_lock_run_fails():
     assert found["width_loop_error_ps"] == pytest.approx(-3, abs=0.05)
 
 
+def test_loop_settled_off_zero_is_judged_about_its_lock():
+    data_bytes, spans = bench.width_stream(model=True)
+    found = bench.analyse_widths(VDD, serialised(data_bytes, loop_error=6.3e-12), data_bytes, spans, settled=6.3e-12)
+    assert found["width_loop_error_ps"] == pytest.approx(6.3, abs=0.05)
+    with pytest.raises(measure.MeasureError, match="off lock"):
+        bench.analyse_widths(VDD, serialised(data_bytes, loop_error=6.3e-12), data_bytes, spans, settled=1e-12)
+    with pytest.raises(measure.MeasureError, match="off lock"):
+        bench.analyse_widths(VDD, serialised(data_bytes, loop_error=-2e-12), data_bytes, spans, settled=3e-12)
+
+
 def test_glitch_or_lost_bit_fails():
     data_bytes, spans = bench.width_stream(model=True)
     # a glitch in the run of two zeros between 0x55 and 0xAA
