@@ -3,6 +3,8 @@
 import os
 import subprocess
 import threading
+import time as clock
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -23,10 +25,12 @@ class Setup:
     Under signoff the header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every
     block is its transistor schematic. A design run builds the same from the corner table, and may
     swap chosen blocks for their bring-up views in benches/behavioural, or take a block from a file
-    of its own (views, block name to path). cpu holds the CPU seconds of every run, by name.
+    of its own (views, block name to path). cpu holds the CPU seconds of every run, by name. At most
+    jobs runs go at once, whatever the number of threads that start them, and copies of a setup share
+    that limit.
     """
 
-    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None, views=None):
+    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None, views=None, jobs=1):
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -54,6 +58,9 @@ class Setup:
             self.signoff = False
         self.klu = not self.behavioural if klu is None else klu
         self.cpu = {}
+        self.jobs = jobs
+        self.slots = threading.BoundedSemaphore(jobs)
+        self.spent = threading.local()
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def _design_netlist(self):
@@ -85,8 +92,42 @@ class Setup:
         solver = ".options klu" if self.klu else ""
         text = "\n".join([f"* {name} at {self.corner}", self.header, solver, self.netlist, models, body, ".end", ""])
         optran = run_deck.OPTRAN_DIRECT if direct_op else run_deck.OPTRAN
-        log, self.cpu[name] = run_timed(text, self.folder / name, name, timeout, optran)
+        try:
+            with self.slots:
+                log, seconds = run_timed(text, self.folder / name, name, timeout, optran)
+        except RuntimeError as error:
+            # a failed run's CPU still counts against the part that started it
+            self.spent.seconds = getattr(self.spent, "seconds", 0.0) + getattr(error, "cpu_s", 0.0)
+            raise
+        self.cpu[name] = seconds
+        self.spent.seconds = getattr(self.spent, "seconds", 0.0) + seconds
         return log
+
+
+def thread_cpu(setup):
+    """CPU seconds of the calling thread, its own and those of the setup's runs that it started."""
+    spent = getattr(setup, "spent", None)
+    return clock.thread_time() + getattr(spent, "seconds", 0.0)
+
+
+def in_background(setup, function, *args):
+    """function(*args) on a thread of its own. The Future returned gains cpu_s, the thread's CPU
+    seconds with its runs (thread_cpu), before it is done."""
+    future = Future()
+
+    def work():
+        begun = thread_cpu(setup)
+        try:
+            value = function(*args)
+        except BaseException as error:
+            future.cpu_s = thread_cpu(setup) - begun
+            future.set_exception(error)
+        else:
+            future.cpu_s = thread_cpu(setup) - begun
+            future.set_result(value)
+
+    threading.Thread(target=work, daemon=True).start()
+    return future
 
 
 def run_timed(text, folder, name, timeout, optran):
@@ -108,10 +149,13 @@ def run_timed(text, folder, name, timeout, optran):
         timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
     log = output.read_text(errors="replace")
+    seconds = usage.ru_utime + usage.ru_stime
     bad = [line for line in log.split("\n") if run_deck.ERRORS.search(line)]
     if process.returncode or bad:
-        raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code %d' % process.returncode])[0].strip()}")
-    return log, usage.ru_utime + usage.ru_stime
+        error = RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code %d' % process.returncode])[0].strip()}")
+        error.cpu_s = seconds
+        raise error
+    return log, seconds
 
 
 def read_columns(path, names):

@@ -6,7 +6,8 @@ stage (benches/model_stage.py) measures the blocks, builds the link model and ru
 bring-up on it, and the lane then runs with the codes that the logic found. The write and the read
 are two transients of one deck, run at once, each started from the DLL's locked vctrl and bias
 nodes. --stage model stops after the model stage. --codes skips the model stage and is for
-bring-up runs by hand only.
+bring-up runs by hand only. With --jobs 2 (the default) two runs go at once: the DLL's lock beside
+the model stage's blocks that need none, the blocks two at a time, and the two halves.
 """
 
 import argparse
@@ -16,7 +17,7 @@ import json
 import numbers
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -56,7 +57,7 @@ SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core"
             "vddq_misc", "vddq_dram")
 ENERGY = {"dll": "vdd_dll", "serializer": "vdd_ser", "predriver": "vdd_drv", "driver": "vddq_drv",
           "termination": "vddq_term"}
-LOCK_KEYS = ("vctrl_end", "bias_end", "error_end", "locked", "lock_cycles")
+LOCK_KEYS = ("vctrl_end", "bias_end", "error_end", "locked", "within_window", "lock_cycles")
 AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
 CODE_LIMITS = {"zq_pu": 127, "zq_pd": 127, "vref_code": 63, "dqs_code": 63, "rd_phase": 1, "bit_offset": 15,
          "read_latency": 64}
@@ -518,6 +519,7 @@ def main():
     parser.add_argument("--save", default="", help="more vectors to save in both runs, comma-separated, for bring-up")
     parser.add_argument("--measure-only", action="store_true",
                         help="measure an earlier run's waveforms in --dir again, simulating nothing (bring-up)")
+    parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--plots", default=os.environ.get("LANE_PLOTS"), help="folder for the eye and training plots")
     arguments = parser.parse_args()
@@ -526,7 +528,9 @@ def main():
 
     behavioural = bench_common.BLOCKS if arguments.behavioural == "all" else [b for b in arguments.behavioural.split(",") if b]
     views = dict(item.split("=", 1) for item in arguments.view)
-    setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural, views=views)
+    setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural, views=views,
+                               overrides={"wire_factor": arguments.wire_factor} if arguments.wire_factor is not None else None,
+                               jobs=arguments.jobs)
     extra = [vector for vector in arguments.save.split(",") if vector]
     module = None if arguments.codes or arguments.measure_only else model_stage_module()
     model = None
@@ -548,11 +552,19 @@ def main():
                 lane.ladder = lane.ladder_levels()
                 lock = locking.result() if locking else lock
         else:
+            # the DLL locks on the lane's own setup while the model stage measures the blocks that need no lock
             lock = lock_from_file(arguments.lock) if arguments.lock else None
             made = None
             if lock is None and not setup.is_behavioural("dll_line"):
-                made = lock = dll_lock.lock(setup)
-            model = run_model(setup, made, arguments.plots, module)
+                made = bench_common.in_background(setup, dll_lock.lock, setup) if arguments.jobs > 1 else dll_lock.lock(setup)
+            try:
+                model = run_model(setup, made, arguments.plots, module)
+            finally:
+                # a stage that fails early must not leave the lock's run behind
+                if isinstance(made, Future):
+                    wait([made])
+            if made is not None:
+                lock = made.result() if isinstance(made, Future) else made
             if arguments.stage == "model":
                 for name, value in model["codes"].items():
                     print(f"code_{name} = {value}")
@@ -597,6 +609,7 @@ def main():
         print(f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}")
     if lock is not None and "locked" in lock:
         print(f"dll_locked = {int(bool(lock['locked']))}")
+        print(f"dll_locked_within_window = {int(bool(lock.get('within_window', lock['locked'])))}")
     print(f"vref_start_v = {lane.ladder['vref']:.4f}")
     print(f"write_errors = {write['write_errors']}", f"read_errors = {read['read_errors']}",
           f"bits_compared = {write['compared'] + read['compared']}", f"write_eye_mv = {write['write_eye_mv']:.1f}",

@@ -3,12 +3,15 @@
 
 CPU budget: 15 CPU minutes a corner given the caller's DLL lock, and 25 without one (the lock from
 preset takes up to 10). The DLL's band 1 comes from the hand-entered base set, and one lock serves
-the DLL's and the serializer's parts.
+the DLL's and the serializer's parts. With --jobs 2 the blocks run two at a time, the DLL's and
+the serializer's once the lock is made.
 """
 
 import argparse
+import functools
 import json
 import sys
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -193,27 +196,50 @@ def plot_training(trace, corner, folder, chosen=None):
 
 # the stage
 
+def checked(lock, corner):
+    """The lock, once made, unless the DLL did not lock."""
+    value = lock.result() if isinstance(lock, Future) else lock
+    if not value.get("locked"):
+        raise ModelStageError(f"the DLL did not lock at {corner}, so the blocks behind it can't be measured")
+    return value
+
+
 def run(setup, lock=None, plots=None):
     """Codes, parameters, bring-up result, figures and CPU seconds of each part at the setup's corner.
 
-    lock is a dll_lock.lock(setup) result made by the caller; without one the stage makes its own.
+    lock is a dll_lock.lock(setup) result made by the caller, or a Future of one that the blocks
+    which need no lock don't wait for; without one the stage makes its own. With setup.jobs above 1
+    the blocks are measured at once, up to that many runs at a time.
     """
-    started = characterise.cpu_seconds()
     cpu = {}
     base_path = base_file(setup.corner)
     base = load_params(base_path)
+    own = None
     if lock is None:
-        lock = dll_lock.lock(setup)
-        cpu["dll_lock"] = characterise.cpu_seconds() - started
-    if not lock.get("locked"):
-        raise ModelStageError(f"the DLL did not lock at {setup.corner}, so the blocks behind it can't be measured")
+        if getattr(setup, "jobs", 1) > 1:
+            lock = own = bench_common.in_background(setup, dll_lock.lock, setup)
+        else:
+            started = bench_common.thread_cpu(setup)
+            lock = dll_lock.lock(setup)
+            cpu["dll_lock"] = bench_common.thread_cpu(setup) - started
+    if isinstance(lock, Future):
+        given = lock
+        lock = functools.partial(checked, given, setup.corner)
+    else:
+        checked(lock, setup.corner)
 
     params, parts = measure_blocks(setup, base, lock)
+    if own is not None:
+        # the stage needs its own lock even when no part has asked for it
+        checked(own, setup.corner)
+        cpu["dll_lock"] = own.cpu_s
     cpu.update(parts)
     note = "" if BASE_CORNERS[setup.corner] == setup.corner else f", as {setup.corner} has no base set of its own"
     params["source"].append(f"Base set for {setup.corner}: {base_path.relative_to(ROOT)} (hand-entered{note}).")
     save_params(params, setup.folder / "params.json")
 
+    # the bring-up runs a logic simulator of its own, whose CPU counts with this process's children,
+    # so no run of the bench may go on beside it
     before = characterise.cpu_seconds()
     result = bring_up(params, setup.folder / "bring_up")
     cpu["bring_up"] = characterise.cpu_seconds() - before
@@ -228,7 +254,7 @@ def run(setup, lock=None, plots=None):
     if plots:
         plot_training(result["trace"], setup.corner, plots, (result["rd_phase"], result["bit_offset"]))
 
-    total = characterise.cpu_seconds() - started
+    total = sum(cpu.values())
     figures["cpu_s"] = total
     for part, seconds in cpu.items():
         print(f"model_stage_{part}_cpu_s = {seconds:.1f}")
@@ -241,8 +267,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plots", default=None, help="folder for the training plot")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     arguments = parser.parse_args()
-    setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "model_stage" / arguments.corner)
+    setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "model_stage" / arguments.corner,
+                               jobs=arguments.jobs)
     try:
         stage = run(setup, plots=arguments.plots)
     except (ModelStageError, characterise.CharacteriseError, RuntimeError, ValueError) as error:

@@ -9,7 +9,9 @@ import importlib
 import re
 import resource
 import sys
+import threading
 import time as clock
+from concurrent.futures import Future, wait
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +55,11 @@ DES_EDGE = 20e-12
 # the move 3 ps late
 DES_MAX_STEP = "2p"
 DES_CLOCK = 0.75e-9
+# The run ends this long after the ck0 edge that loads the last byte, the first edge at least
+# DES_MOVE_LIMIT after the last strobe edge. That covers the byte register's clock to q with room,
+# and the last byte is read 10 ps before the end.
+DES_MOVE_LIMIT = 0.3e-9
+DES_SETTLED = 0.3e-9
 # the byte flop's own setup and hold are not run; these stand for them beside the holding register's
 # measured clock to output
 BYTE_FLOP_SETUP = 10e-12
@@ -361,6 +368,13 @@ DES_VECTORS = (["v(dqs)", "v(dqsb)", "v(ck0)", "v(xdes.move)"] + [f"v(q{i})" for
                + [f"v(xdes.x{side}.load{position})" for side in ("even", "odd") for position in range(4)])
 
 
+def deserializer_stop(edges):
+    """The end of the burst run: DES_SETTLED after the first ck0 edge that follows the last byte's move."""
+    moved = edges[-1] + DES_MOVE_LIMIT
+    clock = DES_CLOCK + np.ceil((moved - DES_CLOCK) / 1e-9) * 1e-9
+    return float(clock + DES_SETTLED)
+
+
 def deserializer_timing(setup):
     """Capture and move delays from the strobe edges, the holding register's clock to output and the
     byte register's clock to q, from one short read burst."""
@@ -374,8 +388,7 @@ def deserializer_timing(setup):
     for i in range(8):
         lines += [f"xloadp{i} gear{i} q{i} vdd vdd pfet nfin=2", f"xloadn{i} gear{i} q{i} 0 0 nfet nfin=2",
                   f"cload{i} q{i} 0 0.5f"]
-    stop = edges[-1] + 1.4e-9
-    lines += [".save " + " ".join(DES_VECTORS), f".tran 1p {stop:.4e} 0 {DES_MAX_STEP}", ".control", "run",
+    lines += [".save " + " ".join(DES_VECTORS), f".tran 1p {deserializer_stop(edges):.4e} 0 {DES_MAX_STEP}", ".control", "run",
               *bench_common.wrdata("burst.txt", list(DES_VECTORS)), ".endc"]
     setup.run("deserializer_burst", "\n".join(lines))
     columns = bench_common.read_columns(setup.folder / "deserializer_burst" / "burst.txt", list(DES_VECTORS))
@@ -441,13 +454,39 @@ def _module(name):
         return None
 
 
+def lock_value(lock):
+    """A lock given as it is, as a Future of one, or as a function that returns one."""
+    if isinstance(lock, Future):
+        return lock.result()
+    return lock() if callable(lock) else lock
+
+
+class Once:
+    """A value that the first caller makes and later callers, on any thread, wait for."""
+
+    def __init__(self, make):
+        self.make = make
+        self.guard = threading.Lock()
+        self.made = None
+
+    def __call__(self):
+        with self.guard:
+            if self.made is None:
+                self.made = Future()
+                try:
+                    self.made.set_result(self.make())
+                except Exception as error:
+                    self.made.set_exception(error)
+        return self.made.result()
+
+
 def measure_dll(setup, bands=(0, 1), lock=None):
     """The DLL's fields; with band 0 alone, each field by band holds band 0's value only. lock, a
     band 0 lock made earlier in this process, stands in for the bench's own."""
     dll_lock = _module("dll_lock")
     if dll_lock is None or not hasattr(dll_lock, "model_parameters"):
         raise CharacteriseError("benches/dll_lock.py has no model_parameters(setup)")
-    found = dll_lock.model_parameters(setup, bands=tuple(bands), lock=lock)
+    found = dll_lock.model_parameters(setup, bands=tuple(bands), lock=lock_value(lock))
     params = {name: found[name] for name in FIELDS if name.startswith("dll_")}
     # the bench takes each phase against i T / 8 and the model places it at i D / 8, D being T plus the
     # static error at lock, so that share comes off
@@ -464,19 +503,24 @@ def measure_strobe(setup):
     return {name: found[name] for name in FIELDS if name.startswith("dqs_")}
 
 
-def measure_serializer(setup, lock=None):
+def measure_serializer(setup, lock=None, impedance=None):
+    """impedance, a function that returns the driver's impedance table, saves the bench its own run."""
     serializer_bench = _module("serializer_bench")
     if serializer_bench is None or not hasattr(serializer_bench, "model_parameters"):
         raise CharacteriseError("benches/serializer_bench.py has no model_parameters(setup)")
-    found = serializer_bench.model_parameters(setup, lock=lock)
+    if impedance is None:
+        found = serializer_bench.model_parameters(setup, lock=lock_value(lock))
+    else:
+        found = serializer_bench.model_parameters(setup, lock=lock_value(lock),
+                                                  drive=serializer_bench.codes_from_table(impedance())[0])
     return {name: found[name] for name in FIELDS if name.startswith("serializer_") or name == "driver_delay_ps"}
 
 
-def measure_driver(setup):
+def measure_driver(setup, impedance=None):
     pad = _module("pad_measure")
     if pad is None:
         raise CharacteriseError("benches/pad_measure.py is missing")
-    impedance = pad.driver_impedance(setup)
+    impedance = impedance() if impedance is not None else pad.driver_impedance(setup)
     table = pad.replica_table(setup)
     if abs(table["resistor_ohm"] - 240.0) > 1e-9:
         raise CharacteriseError(f"the replica table was taken with {table['resistor_ohm']} ohm, not 240")
@@ -513,6 +557,9 @@ def measure_deserializer(setup):
 
 PARTS = {"slicer": measure_slicer, "ladder": measure_ladder, "deserializer": measure_deserializer,
          "driver": measure_driver, "strobe": measure_strobe, "dll": measure_dll, "serializer": measure_serializer}
+# Parts run at once start in this order, the longest chain of runs first. The DLL and serializer
+# parts wait for the lock, and the serializer part for the driver's impedance table.
+START_ORDER = ("strobe", "driver", "deserializer", "slicer", "ladder", "dll", "serializer")
 # the other benches' functions that a part calls, checked before any run starts
 NEEDS = {"driver": [("pad_measure", "driver_impedance"), ("pad_measure", "replica_table"),
                     ("pad_measure", "pad_edges"), ("pad_measure", "return_loss")],
@@ -538,10 +585,12 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
     Fields left over come from base, a parameter set, and the source field says which they are;
     with no base every field must be measured. dll_bands (0, 1) or (0,) chooses the DLL's bands,
     band 1's figures coming from base when it is left out. lock, a band 0 DLL lock made earlier in
-    this process, serves the DLL and serializer parts in place of their own. costs, a dict, gains
-    the CPU seconds of each part.
+    this process (or a Future of one, or a function that returns one), serves the DLL and serializer
+    parts in place of their own. costs, a dict, gains the CPU seconds of each part. With setup.jobs
+    above 1 every part runs on a thread of its own, and the setup holds the runs to jobs at a time.
     """
-    started = cpu_seconds()
+    import bench_common
+    started = bench_common.thread_cpu(setup)
     chosen = list(PARTS) if parts is None else list(parts)
     unknown = [part for part in chosen if part not in PARTS]
     if unknown:
@@ -550,18 +599,38 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
     if missing:
         raise CharacteriseError(f"no bench provides {', '.join(missing)} yet")
     params = {"corner": setup.corner, "vdd_v": setup.vdd, "vddq_v": setup.vdd}
-    measured = []
     costs = {} if costs is None else costs
-    for part in chosen:
-        begun = cpu_seconds()
+    # one impedance run serves the driver and the serializer
+    shared = {}
+    if PARTS.get("driver") is measure_driver and PARTS.get("serializer") is measure_serializer \
+            and {"driver", "serializer"} <= set(chosen):
+        pad = _module("pad_measure")
+        shared["impedance"] = Once(lambda: pad.driver_impedance(setup))
+
+    def measure_part(part):
         if part == "dll":
-            params.update(PARTS[part](setup, dll_bands, lock))
-        elif part == "serializer":
-            params.update(PARTS[part](setup, lock))
-        else:
-            params.update(PARTS[part](setup))
-        costs[part] = cpu_seconds() - begun
-        measured.append(part)
+            return PARTS[part](setup, dll_bands, lock)
+        if part == "serializer":
+            return PARTS[part](setup, lock, **shared)
+        if part == "driver":
+            return PARTS[part](setup, **shared)
+        return PARTS[part](setup)
+
+    together = getattr(setup, "jobs", 1) > 1 and len(chosen) > 1
+    if together:
+        order = [part for part in START_ORDER if part in chosen] + [part for part in chosen if part not in START_ORDER]
+        running = {part: bench_common.in_background(setup, measure_part, part) for part in order}
+        wait(list(running.values()))
+        for part in chosen:
+            costs[part] = running[part].cpu_s
+        for part in chosen:
+            params.update(running[part].result())
+    else:
+        for part in chosen:
+            begun = bench_common.thread_cpu(setup)
+            params.update(measure_part(part))
+            costs[part] = bench_common.thread_cpu(setup) - begun
+    measured = list(chosen)
     partial = [name for name, (_, length) in FIELDS.items()
                if length == 2 and isinstance(params.get(name), list) and len(params[name]) == 1]
     if partial and base is None:
@@ -579,7 +648,7 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
     if partial:
         params["source"].append(f"Band 1 taken from the base set of corner {base['corner']}, not measured: "
                                 f"{', '.join(partial)}.")
-    seconds = cpu_seconds() - started
+    seconds = bench_common.thread_cpu(setup) - started + (sum(costs[part] for part in chosen) if together else 0.0)
     print(f"characterise_cpu_s = {seconds:.1f}")
     return validate(params)
 
@@ -593,8 +662,9 @@ def main():
     parser.add_argument("--base", default=None, help="parameter file for the fields not measured")
     parser.add_argument("--dll-bands", default="0,1", help="the DLL's bands to lock: 0,1 or 0 (band 1 from --base)")
     parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     arguments = parser.parse_args()
-    setup = bench_common.Setup(arguments.corner, Path(arguments.dir) / arguments.corner)
+    setup = bench_common.Setup(arguments.corner, Path(arguments.dir) / arguments.corner, jobs=arguments.jobs)
     base = load_params(arguments.base) if arguments.base else None
     try:
         params = characterise(setup, base, [part for part in arguments.parts.split(",") if part],

@@ -227,4 +227,34 @@ def test_model_stage_alone_prints_each_figure_once(tmp_path, monkeypatch, capsys
     assert {f"code_{name}" for name in CODES} <= set(names)
     assert "write_eye_mv = 150" in lines and "write_margin_ui = 0.4" in lines
     assert "model_stage_cpu_s = 20.0" in lines and "cpu_s = 20.0" in lines
-    assert stage.calls[0][1]["vctrl_end"] == 0.4
+    # the stage is handed the lane's lock while it is being made, and it is the lane's
+    assert stage.calls[0][1].result()["vctrl_end"] == 0.4
+
+
+def test_lane_runs_its_halves_from_the_lock_made_beside_the_model_stage(tmp_path, monkeypatch):
+    made = {"vctrl_end": 0.37, "bias_end": {"ip_cp": 0.41}, "locked": True, "error_end": 1e-12, "lock_cycles": 40}
+    stage = FakeStage(stage_result())
+    monkeypatch.setattr(lane, "model_stage_module", lambda: stage)
+    monkeypatch.setattr(lane.dll_lock, "lock", lambda setup: made)
+    monkeypatch.setattr(lane.Lane, "ladder_levels", lambda self: {"vref": 0.5, "vhalf": 0.35})
+    starts = {}
+
+    def deck(half):
+        def build(self, vctrl, bias):
+            starts[half] = (vctrl, bias)
+            return "", []
+        return build
+
+    monkeypatch.setattr(lane.Lane, "write_deck", deck("write"))
+    monkeypatch.setattr(lane.Lane, "read_deck", deck("read"))
+
+    def halted(self, name, body, **options):
+        raise RuntimeError(f"{name} not run here")
+
+    monkeypatch.setattr(lane.bench_common.Setup, "run", halted)
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--corner", "tt", "--dir", str(tmp_path)])
+    with pytest.raises(SystemExit, match="not run here"):
+        lane.main()
+    assert starts == {"write": (0.37, {"ip_cp": 0.41}), "read": (0.37, {"ip_cp": 0.41})}
+    assert json.loads((tmp_path / "lock.json").read_text())["vctrl_end"] == 0.37
+    assert stage.calls[0][1].result() is made

@@ -276,3 +276,112 @@ def test_dll_band_1_from_the_base(monkeypatch, tmp_path):
     assert "Band 1" in params["source"][-1]
     with pytest.raises(ch.CharacteriseError, match="band 1"):
         ch.characterise(fake_setup(tmp_path), None, ["dll"], dll_bands=(0,))
+
+
+def test_deserializer_run_ends_after_the_clock_that_loads_the_last_byte():
+    edges = ch.DES_FIRST + np.arange(4 + ch.DES_BITS) * ch.UI
+    # the last strobe edge at 3.275 ns, its byte loaded on the ck0 edge at 3.75 ns
+    assert ch.deserializer_stop(edges) == pytest.approx(3.75e-9 + ch.DES_SETTLED)
+    # a burst that ends too close to an edge waits for the next one
+    assert ch.deserializer_stop(edges + 0.3e-9) == pytest.approx(4.75e-9 + ch.DES_SETTLED)
+
+
+def driver_fakes(calls):
+    table = {"pu_ohm": np.full(128, 90.0), "pd_ohm": np.full(128, 90.0)}
+    table["pu_ohm"][1], table["pd_ohm"][0] = 50.5, 49.0
+
+    def impedance(setup):
+        calls.append("impedance")
+        return table
+
+    pad = SimpleNamespace(driver_impedance=impedance,
+                          replica_table=lambda setup: {"resistor_ohm": 240.0, "pu_step_v": np.full(128, 0.35),
+                                                       "pd_step_v": np.full((128, 128), 0.35)},
+                          pad_edges=lambda setup, pull_up, pull_down: {"rise_ps": 12.0, "fall_ps": 11.0},
+                          return_loss=lambda setup, pull_up, pull_down: {"c_ip_ff": 70.0})
+
+    def model_parameters(setup, lock=None, drive=None):
+        calls.append(("serializer", lock, drive))
+        if drive is None:
+            impedance(setup)
+        base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
+        return {name: base[name] for name in FIELDS if name.startswith("serializer_") or name == "driver_delay_ps"}
+
+    serializer = SimpleNamespace(model_parameters=model_parameters,
+                                 codes_from_table=lambda found: ([int(np.argmin(abs(found["pu_ohm"] - 50))),
+                                                                  int(np.argmin(abs(found["pd_ohm"] - 50)))], None))
+    modules = {"pad_measure": pad, "serializer_bench": serializer}
+    return lambda name: modules.get(name)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_driver_and_serializer_share_one_impedance_run(tmp_path, monkeypatch, jobs):
+    calls = []
+    monkeypatch.setattr(ch, "_module", driver_fakes(calls))
+    base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
+    setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=jobs)
+    ch.characterise(setup, base, ["serializer", "driver"], lock={"locked": True})
+    assert calls.count("impedance") == 1
+    assert ("serializer", {"locked": True}, [1, 0]) in calls
+    # alone, the serializer part measures its own table
+    calls.clear()
+    ch.characterise(setup, base, ["serializer"], lock={"locked": True})
+    assert calls == [("serializer", {"locked": True}, None), "impedance"]
+
+
+def test_a_lock_may_be_a_future_or_a_function():
+    from concurrent.futures import Future
+    made = Future()
+    made.set_result({"locked": True})
+    assert ch.lock_value(made) == {"locked": True}
+    assert ch.lock_value(lambda: {"locked": False}) == {"locked": False}
+    assert ch.lock_value({"locked": True}) == {"locked": True}
+    assert ch.lock_value(None) is None
+
+
+def test_once_makes_its_value_once_and_keeps_a_failure():
+    made = []
+    once = ch.Once(lambda: made.append(1) or len(made))
+    assert once() == 1 and once() == 1 and made == [1]
+    failing = ch.Once(lambda: 1 / 0)
+    for _ in range(2):
+        with pytest.raises(ZeroDivisionError):
+            failing()
+
+
+def test_parts_run_at_once_keep_their_own_costs_and_order(tmp_path, monkeypatch):
+    import threading
+    import time as clock
+    base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
+    started = []
+    both = threading.Barrier(2, timeout=10)
+
+    def part(name, fields, busy):
+        def measure(setup):
+            started.append(name)
+            both.wait()
+            end = clock.thread_time() + busy
+            while clock.thread_time() < end:
+                pass
+            return fields
+        return measure
+
+    monkeypatch.setitem(ch.PARTS, "slicer", part("slicer", {"slicer_offset_mv": 0.4}, 0.05))
+    monkeypatch.setitem(ch.PARTS, "ladder", part("ladder", {"slicer_offset_mv": 0.9, "vref_tau_ns": 2.0}, 0.25))
+    costs = {}
+    setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=2)
+    params = ch.characterise(setup, base, ["slicer", "ladder"], costs=costs)
+    # both parts ran at the same time (the barrier), and the later part's fields win as in turn
+    assert started and set(started) == {"slicer", "ladder"}
+    assert params["slicer_offset_mv"] == 0.9 and params["vref_tau_ns"] == 2.0
+    assert list(costs) == ["slicer", "ladder"]
+    assert 0.04 < costs["slicer"] < 0.2 and 0.24 < costs["ladder"] < 0.5
+
+
+def test_a_part_that_fails_at_once_fails_the_whole(tmp_path, monkeypatch):
+    base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
+    monkeypatch.setitem(ch.PARTS, "slicer", lambda setup: {"slicer_offset_mv": 0.4})
+    monkeypatch.setitem(ch.PARTS, "ladder", lambda setup: (_ for _ in ()).throw(ch.CharacteriseError("ladder broke")))
+    setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=2)
+    with pytest.raises(ch.CharacteriseError, match="ladder broke"):
+        ch.characterise(setup, base, ["slicer", "ladder"])

@@ -308,3 +308,37 @@ def test_ff_hot_runs_on_the_ff_base_and_says_so(monkeypatch, tmp_path):
     assert seen["corner"] == "ff"
     assert "model_ff.json" in load_params(tmp_path / "params.json")["source"][-1]
     assert "ff_hot has no base set of its own" in load_params(tmp_path / "params.json")["source"][-1]
+
+
+def test_run_takes_a_lock_that_is_still_being_made(monkeypatch, tmp_path, base):
+    from concurrent.futures import Future
+    seen = []
+
+    def blocks(setup, base_set, lock):
+        seen.append(characterise.lock_value(lock))
+        return dict(base, source=["fake"]), {"dll": 2.0}
+
+    fake_stage(monkeypatch, base, found())
+    monkeypatch.setattr(model_stage, "measure_blocks", blocks)
+    setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path, jobs=2)
+    made = Future()
+    made.set_result({"locked": True})
+    stage = model_stage.run(setup, lock=made)
+    assert seen == [{"locked": True}] and "dll_lock" not in stage["cpu_s"]
+    unlocked = Future()
+    unlocked.set_result({"locked": False})
+    with pytest.raises(model_stage.ModelStageError, match="did not lock"):
+        model_stage.run(setup, lock=unlocked)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_run_makes_its_own_lock_and_counts_it_first(monkeypatch, tmp_path, base, jobs):
+    fake_stage(monkeypatch, base, found())
+    monkeypatch.setattr(dll_lock, "lock", lambda setup: {"locked": True})
+    setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path, jobs=jobs)
+    stage = model_stage.run(setup)
+    assert list(stage["cpu_s"]) == ["dll_lock", "slicer", "bring_up", "write"]
+    assert stage["figures"]["cpu_s"] == pytest.approx(sum(stage["cpu_s"].values()))
+    monkeypatch.setattr(dll_lock, "lock", lambda setup: {"locked": False})
+    with pytest.raises(model_stage.ModelStageError, match="did not lock"):
+        model_stage.run(setup)
