@@ -197,3 +197,54 @@ uncoupled DQS channel and DRAM pin, as DQ has. The receiver takes the two strobe
 The DQ channel is coupled to two aggressors, which the bench drives on writes and reads. The
 transistor count is 5257 with the hierarchy expanded, of which the gearbox holds 1414, the three
 serializers 1374, the deserializer 720 and the three drivers 609.
+
+Read slicer offset
+------------------
+
+The slicer's input-referred offset before trim is measured by ``benches/slicer_bench.py`` over
+seeds 1 to 30, each drawing a threshold shift of sigma 10 mV / sqrt(nfin) on every one of its 23
+devices. The inputs sit at a common mode of 0.745 vdd, the middle of the POD read levels (the
+DRAM's 48 ohm pull-down against the slice's 50 ohm termination), which is the common mode the link
+model's characterisation uses. The clock runs at 4 GHz through 100 ohm with 20 ps edges, each
+input has 50 ohm and 200 fF, and ``outp`` carries the deserializer's four capture-flop inputs.
+In one transient a seed's thresholds after a high and after a low decision are each bisected to a
+0.2 mV bracket, and the offset is their mean. The figures below come from the schematic, one run
+by hand at each corner (``benches/slicer_bench.py --corner C``); signoff runs the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode
+     - Worst offset (seed)
+     - Mean
+     - Sigma
+     - CPU
+   * - tt
+     - 0.522 V
+     - 10.3 mV (13)
+     - +1.09 mV
+     - 4.61 mV
+     - 158 s
+   * - ss
+     - 0.495 V
+     - 10.5 mV (13)
+     - +1.24 mV
+     - 4.74 mV
+     - 141 s
+   * - ff
+     - 0.548 V
+     - 10.3 mV (13)
+     - +1.08 mV
+     - 4.58 mV
+     - 128 s
+   * - ff_hot
+     - 0.548 V
+     - 10.5 mV (13)
+     - +1.28 mV
+     - 4.81 mV
+     - 145 s
+
+The limit is 15 mV. The hysteresis between the two thresholds was below one bracket at every
+seed. The pad bench's ZQ calibration runs with +15 and -15 mV of comparator offset, which bounds
+the worst seed.

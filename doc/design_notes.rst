@@ -221,6 +221,73 @@ KLU and trapezoidal integration.
    * - abstol 1e-10
      - 56.6
 
+Model stage ran its blocks in turn
+   The lane bench locked the DLL, then measured the model stage's seven blocks one after another,
+   about 40 minutes of its 50 on one core, which made it the longest path of CI. The blocks that
+   need no lock now run beside the lock, two ngspice runs at a time, and the setup holds every run
+   of the bench to that count. At ff the lane bench took 27.9 minutes in place of 53.7 (the old
+   figure under CI's load), with every figure equal to the last printed digit.
+
+Driver impedance run twice
+   The model stage ran the driver's impedance table for the driver's fields and again inside the
+   serializer's short run, for its drive codes. One run now serves both, 19 to 25 CPU s less a
+   stage.
+
+Strobe codes runs ended on their edges
+   A control block that paused the strobe codes runs every 5 ps, to end them on their last clock
+   edge, put a time point at each pause and restarted the step, so the runs took more points than
+   the fixed window and no longer matched it. The codes runs keep their fixed end.
+
+Width run at 3 ps
+   At ff the serializer's width run at 3 ps took 30% less CPU than at 2 ps, but moved the widths by
+   up to 0.22 ps and ck0's delay after ser_clk by 0.87 ps. The width run keeps 2 ps.
+
+DLL bench ran to its cap on a settled loop
+   A loop that settles outside the 2 ps lock window never met the bench's lock rule, so it ran to
+   the 150-cycle cap and the benches behind it refused it, although its error had stopped moving
+   long before (flat to 0.03 ps over the last 70 cycles at ss with doubled wire loads). The bench
+   now tells a loop locked (16 errors in a row within 2 ps of zero, as before) from one settled
+   (the last 16 errors within 0.1 ps of their own mean), stops on either, and prints both with the
+   static error. The settled window is far below the lock window, so that at the lowest loop gain
+   of the corners no loop that would lock is stopped early. At wire_factor 1.0 every corner stops
+   on the same check as before with the same figures.
+
+Wake runs to the lock rule
+   The two wake runs (from D = T - 40 ps and T + 40 ps) ran until the 2 ps lock rule was met,
+   although what they show is settling within 4 ps in 50 cycles. They now end once the error has
+   stayed within 4 ps for 16 cycles, and simulate 7 to 25% fewer cycles with the same figures.
+
+Serializer bench refused a settled loop
+   The serializer bench judged the loop's phase error over its runs against zero, so a loop
+   settled 6.3 ps late (ss with doubled wire loads) was refused as off lock before any width was
+   measured. It now judges the error against the lock's own static error, which is what shows the
+   loop leaving its lock, and prints the error itself as before.
+
+Doubled wire loads
+------------------
+
+Up pump out of headroom at a higher lock point
+   With the wire loads of the DLL line and serializer doubled, the line is 15 to 16% slower at a
+   given vctrl, and at ss the loop locks at 0.470 V instead of 0.396 V. The up side then has 0.19 V
+   from vdd to vctrl for its mirror and its cascode and switch, the mirror takes 0.13 V, the
+   cascode falls into triode and the up current comes out 13% short of the down current, so the
+   loop settles 6.3 ps late against the 3 ps limit. At ff_hot it settles 3.7 ps early, although its
+   pump mismatch improves, and that cause was not found. Seven variants of the pump (a wider up
+   cascode and switch, a denser cascode bias diode, every up pfet 1.5 times wider, the switch and
+   cascode swapped, and no cascode) were screened on its DC deck at ss and, where it mattered, at
+   ff_hot, tt and ff. Each moves the whole mismatch curve by about as much at the lock points of
+   wire_factor 1.0 as at 0.47 V, so each would trade margin at 1.0 (ff_hot's -1.69 ps would pass
+   3 ps with every up pfet wider) for less error at 2.0. None went on to the loop. A fix needs an
+   up side whose reference sees the output's own drain voltage, which is a new pump. Not mended.
+
+Line's slow end lost with doubled loads
+   With doubled wire loads the line passes no clock to ck8 at vctrl = 0 at tt, ss and ff. With the
+   floor current alone each stage starves its rising and falling edges unequally, the high time
+   shrinks along the line and a stage swallows it (at ss the clock dies by ck5 at 0.1 V and reaches
+   ck8 at 0.2 V). It is the fault of the line at ss, 0.665 V and 0 C (Crossed corners). The loop
+   never comes near that region, but the range measurement and the lane's model stage read the slow
+   end at vctrl = 0 and stop there. Not mended.
+
 Channel
 -------
 
@@ -286,6 +353,15 @@ Latch input load
 Unequal bench sources
    Inputs with unequal source impedance took the clock's kickback unequally, so 1 mV seemed not to
    resolve. Both inputs now have 50 ohm and 200 fF.
+
+Offset search at 2 ps steps
+   The offset bench first ran trapezoidal integration at a 2 ps largest step. At ss its offsets
+   agreed with a 0.5 ps gear run within 0.04 mV, but at tt, ff and ff_hot seed 18 came out 0.24 to
+   0.36 mV high (9.22 against 8.86 mV at ff), more than the 0.2 mV that the search must hold. The
+   step sat at its limit throughout the regeneration, so the error came from too few steps there,
+   which the truncation control does not see. Gear at 1 ps was still 0.18 mV high. The bench now
+   runs trap at 1 ps, within 0.04 mV of gear at 0.5 ps for the largest offsets at every corner,
+   for about one and a half times the CPU of the 2 ps runs.
 
 Charge pump
 -----------
@@ -729,6 +805,41 @@ ZQ check against the wrong table
    The ZQ offset cases first failed on a check that used the replica table taken with 240 ohm,
    while the cases use 242.4 ohm. The logic's codes were right. The check now builds the node table
    through the model's own node voltage with the case's resistor.
+
+Logic layout
+------------
+
+Checker ripple through half adders
+   The self-synchronising checker's error count came out of synthesis as a chain of about 35 half
+   adders in series, because the flow maps adders to the kit's full and half adder cells before
+   abc. The chain took 2.25 ns at the slow corner against the 2 ns word_clk period. With
+   ADDER_MAP_FILE empty, abc maps the arithmetic as gates and the path is 1.30 ns after synthesis.
+
+Slice outputs within 300 ps
+   With 300 ps from the word_clk edge for the DLL, ZQ and driver controls, the slow corner missed
+   by 60 ps after the flow's repair. The word_clk tree is about 200 ps deep there (four buffer
+   levels to 1121 flops), and a flop's clock to output with its port buffer adds about 140 ps.
+   rd_en's window leaves about 0.5 ns after the edge, so the budget is now 400 ps.
+
+Reset release into the gearbox
+   rst_n reached the gearbox's falling-edge byte register on ser_clk 8.6 ps late at the slow
+   corner after clock tree synthesis, because the word_clk tree is about 160 ps deeper than the
+   ser_clk tree and the flow does not balance them. tx_word and dqs_en are held at 0 from reset
+   until the first write, so the release is checked at the second falling edge.
+
+Slow detailed routing
+   Detailed routing costs about 4000 CPU s of the flow's 5000, with about 2450 violations left
+   after its first iteration (mostly end-of-line spacing and shorts on M2), at 45% and at 35%
+   utilisation alike. The design holds about 11,000 cells, 1078 of them tie cells on the unused
+   set inputs of the kit's only asynchronous-reset flop. Not fixed, and listed with the cost of CI.
+
+Planted flow fault not caught
+   The planted slip leaves the fast corner out of the flow's corners, so that hold is repaired at
+   the slow corner alone. It inserted 48 hold buffers instead of 194, and the routed design's
+   worst hold slack at the fast corner stayed at +2.1 ps (+1.5 ps at global routing, on wr_word[8]
+   into the controller's write hold register), because the 20 ps hold margin applied at the slow
+   corner covers what the fast corner needs. No path of the constraints needs more hold at the fast corner than that margin buys at
+   the slow one. The constraints were not made worse to catch it, and it stays a listed miss.
 
 Link model
 ----------

@@ -73,8 +73,9 @@ is open and has a row in ``signoff/pending``.
        averaged; a last half-step trial rounds to the nearer code.
      - Logic bench cases zq_offset_ss_plus, zq_offset_ss_minus, zq_offset_ff_plus and
        zq_offset_ff_minus (+-15 mV of comparator offset at ss and ff), and the pad bench
-       at every corner with +15 and -15 mV (T3). The pad bench takes the allowed 15 mV
-       rather than the worst of the 30 seeds, whose offset has not been measured.
+       at every corner with +15 and -15 mV (T3). The slicer bench's worst of 30 seeds is
+       10.3 to 10.5 mV at every corner (``benches/slicer_bench.py``, schematic), so the
+       pad bench's 15 mV bounds it.
    * - R6
      - A strobe receiver that compares with the trained VREF gives about 14 ps of duty-cycle
        error when VREF sits 15 mV off the strobe's midpoint.

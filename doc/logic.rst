@@ -813,3 +813,106 @@ above check the gearbox's own timing at 500 and 250 MHz.
 The gearbox's netlist more than doubles the serializer run's CPU time: at tt, from the locked vctrl
 (0.3806 V) for 15 ns, the run took 456 CPU s with the netlist and 201 CPU s with ideal byte
 sources in its place.
+
+Layout
+------
+
+bagsel_ctrl and the gearbox are laid out together as one design, bagsel_logic
+(``logic/bagsel_logic.sv``), which connects tx_word, dqs_en and rx_word between them and brings every
+other port out. The gearbox's word register then takes tx_word over real wires from the
+controller's flops, and both blocks share one word_clk tree. ``flow/run.py`` takes the design
+through the kit's stock OpenROAD flow (platform asap7, lvt cells) to the routed and extracted
+design, then times it at the slow and at the fast corner, each in a fresh OpenROAD session with the
+extracted parasitics and the design's SDC, and prints the route violations, the worst setup and
+hold slack of both corners and the derate that the session read back. Signoff runs it as the flow
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - Synthesis corner
+     - WC
+     - Cells are mapped against the slow corner
+   * - CORNERS
+     - slow fast, with the kit's WC and BC NLDM lists
+     - The flow repairs setup and hold at both
+   * - ADDER_MAP_FILE
+     - empty
+     - The checker's sixteen conditional increments came out as a ripple of half adders 2.25 ns deep
+       at the slow corner; mapped as gates the path is 1.30 ns
+   * - Utilisation, placement density
+     - 35%, 0.45
+     -
+   * - HOLD_SLACK_MARGIN
+     - 20 ps
+     - Room between the flow's estimate and the extracted timing
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - The controller-side port delays count from the word_clk tree's mean arrival, so the SDC is
+       read again once the tree exists, then timing is repaired
+   * - NUM_CORES
+     - 2
+     -
+
+The constraints (``flow/bagsel_logic.sdc``, ps and fF) stand for the logic's neighbours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Constraint
+     - Neighbour
+   * - word_clk, ser_clk
+     - 2000 ps and 1000 ps, both rising at 0; uncertainty 20 ps setup, 10 ps hold; derate 0.95
+       early and 1.05 late
+     - ser_clk is twice word_clk and phase aligned
+   * - Register, write and read ports of the controller
+     - 1000 ps max, 0 min, from the mean arrival of word_clk at the registers
+     - The memory controller on the same word_clk tree
+   * - tx_byte, dqst_byte, dqsc_byte
+     - 150 ps max, -250 ps min on ser_clk
+     - The serializers load on ck6, 0 to 100 ps after ser_clk rises, with 150 ps of setup and hold
+   * - rx_byte
+     - 900 ps max, 330 ps min on ser_clk
+     - The deserializer's byte register on ck0 or ck4 and its clock to output
+   * - DLL, ZQ, VREF, DQS delay, driver controls, rd_en
+     - Settle within 400 ps of the word_clk edge at the port
+     - rd_en's window before the first preamble edge reaches the rings
+   * - dll_late, zq_cmp
+     - 500 ps max, no hold check
+     - Asynchronous, two synchroniser flops each
+   * - rst_n
+     - 200 ps max, 0 min, multicycle of 2 into ser_clk
+     - tx_word and dqs_en stay 0 from reset until the first write, so the byte register loads the
+       same bytes at the first two falling edges of ser_clk after the release
+
+The figures below come from the routed layout, extracted by the flow, in the flow bench's run by
+``signoff sim signoff/bagsel.toml flow`` on this commit. Signoff runs the same bench in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Route violations
+     - 0
+   * - Setup slack, slow and fast
+     - 0.031 ns and 0.144 ns
+   * - Hold slack, slow and fast
+     - 0.046 ns and 0.018 ns
+   * - Derate, early and late
+     - 5%
+   * - Cells (fill and taps left out)
+     - 10975, of which 1121 flops, 1078 tie cells and 551 repair and hold buffers
+   * - Cell area
+     - 1412.5 um2
+   * - CPU
+     - 4949 s on two threads, about 4000 s of it in detailed routing
+
+The slow corner is the kit's WC library at 0.63 V, below the project's ss supply of 0.665 V, so the
+slow corner's slack is pessimistic. The kit's only asynchronous-reset flop (DFFASRHQNx1) takes a
+tie cell on its set input, which gives the 1078 tie cells. ``doc/plots/routed_logic.png`` shows M2 to
+M7 of the routed design (``make flow-plot``).

@@ -44,6 +44,13 @@ The ff and ff_hot lanes ran on this commit's circuits and benches. Each row name
 - *pad C*: `benches/pad_bench.py --corner C`.
 - *DLL C*: `benches/dll_lock.py --corner C --model`.
 - *logic*: `logic/bench/run.py` (model, hand-entered parameter sets and one characterised DLL set).
+- *slicer C*: `benches/slicer_bench.py --corner C`, 30 fixed mismatch seeds on every device (schematic).
+- *flow*: `signoff sim signoff/bagsel.toml flow` on this commit's flow (routed layout with the
+  flow's extracted parasitics).
+- *serializer, doubled* and *DLL, doubled*: `make wide-wires` (`--wire-factor 2` on the serializer
+  and DLL benches), and at ss the serializer bench by hand on this commit (Doubled wire loads).
+- *lane, doubled*: `benches/lane.py --corner ss --wire-factor 2 --codes FILE` by hand, with the
+  codes of the lane at ss (Doubled wire loads).
 
 The sign-off run of this commit is CI's; its report is build/signoff/bagsel/report.json.
 
@@ -65,6 +72,11 @@ The sign-off run of this commit is CI's; its report is build/signoff/bagsel/repo
 | DLL cycles to lock from preset; static phase error | 35; +0.76 ps | 58; -0.97 ps | 29; +1.01 ps | 76; -1.69 ps | 100; 3 ps | DLL |
 | DLL loop gain a cycle from preset, least to most | 0.124 to 0.157 | 0.081 to 0.103 | 0.176 to 0.198 | 0.073 to 0.149 | 0.08 to 0.2 | DLL |
 | Logic bench: cases, failures, outputs unknown after reset | 18, 0, 0 | | | | 0 failures, 0 unknown | logic |
+| Read slicer offset before trim, worst of 30 mismatch seeds (seed) | 10.3 mV (13) | 10.5 mV (13) | 10.3 mV (13) | 10.5 mV (13) | at most 15 mV | slicer |
+| Routed logic (extracted layout): route violations; worst setup and hold slack of the slow and fast corners with a 5% derate | 0; 0.031 ns, 0.018 ns (flow CPU 4949 s) | | | | 0; at least 0 | flow |
+| Serialised bit width error with the DLL line's and serializer's wire loads doubled | 4.19% | 9.27% | 2.89% | 3.50% | at most 10% of a UI | serializer, doubled |
+| DLL static phase error with the wire loads doubled | +2.61 ps | +6.27 ps, settled | +1.40 ps | -3.69 ps, settled | 3 ps | DLL, doubled |
+| Write eye at the DRAM pad with the wire loads doubled, ss | | 119.6 mV, with the codes of the lane at ss (stretch row; signoff's run stops in its model stage) | | | at least 90 mV | lane, doubled |
 | Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | | | | -6 dB +- 0.3 dB | tests/test_channel.py |
 
 The DLL's loop gain at ff_hot misses the plan's 0.08 at its lowest cycle, and that row is open
@@ -84,6 +96,8 @@ with 2 ps rms of random jitter and 3 mV rms of noise at 1e-12.
 
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
+![Routed logic, M2 to M7 of bagsel_ctrl and the gearbox, flow](doc/plots/routed_logic.png)
+
 ## Use
 
 | Command | What it does |
@@ -93,6 +107,9 @@ with 2 ps rms of random jitter and 3 mV rms of noise at 1e-12.
 | `make bench-logic` | The logic bench: bagsel_ctrl and the gearbox RTL in Icarus under cocotb, against the link model's front end, every case of tests/cases/logic_*.json and the reset test. |
 | `make pad` | The pad bench at one corner: the ZQ replica, the logic's ZQ calibration on the model at +15 and -15 mV, the driver at the codes found. |
 | `make model-stage` | The model stage alone at one corner: codes and the model's figures. |
+| `make slicer-offset` | The slicer's offset over its 30 mismatch seeds at one corner, about 2 CPU minutes. |
+| `make flow`, `make flow-plot` | The logic through the kit's OpenROAD flow to a routed design, timed at the slow and fast corners (about 5000 CPU seconds on two threads); the routed logic's picture from that run's GDS. |
+| `make wide-wires` | The DLL and serializer benches at every corner and the lane at ss with the wire loads of the DLL line and serializer doubled, every result recorded in run/wide (about 11000 CPU seconds, three runs at once). |
 | `make dll-lock`, `make strobe-path`, `make crossed` | The DLL from preset and from D = T -+ 40 ps; the strobe path's table at one corner; every block's shortest bench at the crossed corners. |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
@@ -101,18 +118,36 @@ verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that eve
 is listed in signoff/pending with its reason. CI (.ci/run) installs a Python environment from
 requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), runs `make check`, prints
 signoff/pending and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. ngspice 45, Yosys, Icarus Verilog,
-Verilator and the ASAP7 kit are taken from the machine.
+Verilator and the ASAP7 kit are taken from the machine, and the flow bench uses the kit's
+OpenROAD flow under $FLOW_HOME.
+
+CI's time is set by its CPU. The last whole run on record, on commit e0f70b3 with an empty HOME,
+took 3925 s (65 minutes) on 8 cores. Each bench prints its CPU seconds, which were, a corner, about
+3000 s for the lane (its model stage, DLL lock and both transistor halves), 1100 to 1600 s for the
+model bench, 1300 to 1900 s for the serializer, 150 s for the slicer and 65 s for the pad, and once
+170 s for the logic and about 5000 s on two threads for the flow, most of it detailed routing. With
+the lane at ss with doubled wire loads, which stops in its model stage, CI adds up to about 29,000
+CPU s, an hour on 8 cores against the specification's aim of 30 minutes. The lane's model stage
+now runs its blocks beside the DLL lock, two runs at a time, which halves the lane bench's own
+wall time (27.9 minutes at ff against 53.7), and the DLL's wake runs end on their own criterion.
+The measured time of each CI run is given with its landing.
 
 ## Status
 
 The transistor lane with the differential strobe and the registered gearbox carries the PRBS both
-ways at every corner with the codes that bagsel_ctrl finds on the link model there, and CI runs it at every
-corner. The pad, serializer, DLL and logic benches meet their rows at every corner, apart from the
-DLL's loop gain at ff_hot. The strobe receiver's duty error exceeds its 4 ps budget when every
-device of its amplifier carries mismatch, and the crossed corners show two faults of the DLL at
-ss, 0.665 V and 0 C and a return loss of 11.8 dB with fast passives at ss. The slicer's offset
-bench, the model's wake burst, the 4 Gb/s band in the transistor benches and the logic's layout
-flow are not built. Each open item has a row in signoff/pending.
+ways at every corner with the codes that bagsel_ctrl finds on the link model there, and CI runs it
+at every corner. The pad, serializer, slicer, DLL and logic benches meet their rows at every corner,
+apart from the DLL's loop gain at ff_hot, and the logic is routed by the kit's OpenROAD flow with
+no violation and positive slack at the slow and fast corners. With the wire loads of the DLL line
+and serializer doubled (Doubled wire loads), the serializer still meets its width row at every
+corner, but the DLL settles 6.3 ps late at ss and 3.7 ps early at ff_hot and its line passes no
+clock at vctrl = 0 at tt, ss and ff, so signoff's lane at ss with doubled loads stops in its model
+stage; by hand, with the codes of the ss lane, its write eye is 119.6 mV. The strobe receiver's
+duty error exceeds its 4 ps budget when every device of its amplifier carries mismatch, and the
+crossed corners show two faults of the DLL at ss, 0.665 V and 0 C and a return loss of 11.8 dB
+with fast passives at ss. The planted flow slip (hold repair left out at the fast corner) is not
+caught, the model's wake burst and the 4 Gb/s band in the transistor benches are not built, and
+CI takes about an hour against its aim of 30 minutes. Each open item has a row in signoff/pending.
 
 ## Layout of the repository
 
@@ -122,7 +157,8 @@ flow are not built. Each open item has a row in signoff/pending.
 | logic/ | bagsel_ctrl and the gearbox in SystemVerilog, the gearbox's synthesis script, the logic bench (logic/bench) and tests |
 | model/ | The link model: channel, driver, DRAM, strobe and read path, DLL, ZQ, the front end that the logic bench drives, and the characterisation from block benches |
 | channel/ | The channel's RLGC parameters, generator and ladder netlist, the DRAM pin model |
-| benches/ | The command benches (lane with its model stage, serializer, pad), the DLL lock bench, block testbenches, measurement code, bring-up views, the crossed-corner runner |
+| benches/ | The command benches (lane with its model stage, serializer, pad, slicer), the DLL lock bench, the doubled-wire runner, block testbenches, measurement code, bring-up views, the crossed-corner runner |
+| flow/ | The logic's layout: the OpenROAD flow's config.mk and SDC, the bench that runs the flow and times the routed design, and the routed picture's script |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases (model parameter sets and logic bench cases), tests/faults (planted test bugs) |
-| doc/ | Block reference, control logic, link model, design review, design notes, crossed corners, plots |
+| doc/ | Block reference, control logic, link model, design review, design notes, crossed corners, doubled wire loads, plots |
