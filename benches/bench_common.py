@@ -23,19 +23,21 @@ class Setup:
     """Where a bench's decks get their models, parameters and cells, and where they run.
 
     Under signoff the header and the cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every
-    block is its transistor schematic. A design run builds the same from the corner table, and may
+    block is its transistor schematic. A design run builds the same from the corner table for the
+    blocks a bench names (all of them by default, the gearbox's cell netlist among them), and may
     swap chosen blocks for their bring-up views in benches/behavioural, or take a block from a file
-    of its own (views, block name to path). cpu holds the CPU seconds of every run, by name. At most
-    jobs runs go at once, whatever the number of threads that start them, and copies of a setup share
-    that limit.
+    of its own (views, block name to path). netlist_files lists the files that netlist includes.
+    cpu holds the CPU seconds of every run, by name. At most jobs runs go at once, whatever the
+    number of threads that start them, and copies of a setup share that limit.
     """
 
-    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None, views=None, jobs=1):
+    def __init__(self, corner=None, folder=None, behavioural=(), overrides=None, klu=None, views=None, jobs=1,
+                 blocks=BLOCKS):
         if "SIGNOFF_HEADER" in os.environ:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+            self.netlist_files = [Path(os.environ["SIGNOFF_NETLIST"])]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.params = {name: float(os.environ[f"SIGNOFF_{name.upper()}"])
                            for name in ("res_factor", "cap_factor", "wire_factor")}
@@ -51,11 +53,17 @@ class Setup:
             self.header = run_deck.header(self.corner, overrides)
             self.behavioural = set(behavioural)
             self.views = {block: Path(path).resolve() for block, path in (views or {}).items()}
-            unknown = set(self.views) - set(BLOCKS)
+            unknown = (set(self.views) | set(blocks)) - set(BLOCKS)
             if unknown:
                 raise SystemExit(f"no block named {', '.join(sorted(unknown))}")
-            self.netlist = self._design_netlist()
+            if not blocks:
+                raise SystemExit("a setup needs one block or more")
+            unused = set(self.views) - set(blocks)
+            if unused:
+                raise SystemExit(f"a view of {', '.join(sorted(unused))}, which the bench does not include")
+            self.netlist_files = self._design_files(blocks)
             self.signoff = False
+        self.netlist = "".join(f'.include "{path}"\n' for path in self.netlist_files)
         self.klu = not self.behavioural if klu is None else klu
         self.cpu = {}
         self.jobs = jobs
@@ -63,9 +71,9 @@ class Setup:
         self.spent = threading.local()
         self.folder.mkdir(parents=True, exist_ok=True)
 
-    def _design_netlist(self):
-        lines = []
-        for block in BLOCKS:
+    def _design_files(self, blocks):
+        paths = []
+        for block in [block for block in BLOCKS if block in blocks]:
             if block in self.views:
                 path = self.views[block]
             elif block in self.behavioural:
@@ -76,8 +84,8 @@ class Setup:
                 path = ROOT / "circuits" / f"{block}.sp"
             if not path.exists():
                 raise SystemExit(f"no view of {block}: {path} is missing (run make, or pass it as behavioural)")
-            lines.append(f'.include "{path}"')
-        return "\n".join(lines) + "\n"
+            paths.append(path)
+        return paths
 
     def is_behavioural(self, block):
         return block in self.behavioural
@@ -102,6 +110,15 @@ class Setup:
         self.cpu[name] = seconds
         self.spent.seconds = getattr(self.spent, "seconds", 0.0) + seconds
         return log
+
+
+def wire_overrides(factor):
+    """Setup overrides for a bench's --wire-factor: none when it is not given."""
+    if factor is None:
+        return None
+    if not np.isfinite(factor) or factor <= 0:
+        raise ValueError(f"a wire factor must be a positive number, not {factor}")
+    return {"wire_factor": factor}
 
 
 def thread_cpu(setup):

@@ -8,7 +8,8 @@ stayed within SETTLE_WINDOW as long, and either ends early once the error has st
 outside its window (settled), or at its cap.
 
 CPU budget: a lock from preset takes at most 10 CPU minutes at any corner, and the command with
-both wakes, the line's range and the held pump (--model) at most 25.
+both wakes, the line's range and the held pump (--model) at most 25. The idle and wake (--idle)
+take at most 300 CPU s besides the lock.
 """
 
 import argparse
@@ -20,8 +21,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "clock_gate"))
 
 import bench_common  # noqa: E402
+import gate_bench  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 1e-9
@@ -107,7 +110,6 @@ def control(vdd, release, cap, band, window=LOCK_WINDOW):
     still_window = SETTLED_WINDOW - 0.002e-12
     count = LOCK_CYCLES + 1
     history = [f"history{index}" for index in range(count)]
-    phases = " ".join(f"$&rise{index}" for index in range(1, 9))
     lines = [f"let period = {period:.6e}", f"let check = {first:.6e}", f"let last = {last:.6e}",
              "let inside = 0", "let filled = 0", "let settled = 0",
              *[f"let {name} = 0" for name in history],
@@ -139,7 +141,9 @@ def control(vdd, release, cap, band, window=LOCK_WINDOW):
               "  if printing > 0",
               f"    meas tran riseser when v(ser_clk)={level:.5f} rise=last"]
     lines += [f"    meas tran rise{index} when v(ck{index})={level:.5f} rise=last" for index in range(1, 8)]
-    lines += [f"    echo phases $&riseser $&rise0 {phases}",
+    # echo keeps six digits, a whole picosecond past 100 ns, so the edges go out against the check time
+    lines += [f"    let edge{name} = rise{name} - check" for name in ["ser"] + list(range(9))]
+    lines += ["    echo phases " + " ".join(f"$&edge{name}" for name in ["ser"] + list(range(9))),
               "  end",
               f"  if inside >= {count}",
               "    break",
@@ -285,7 +289,7 @@ def loop_gains(errors, final=0.0, floor=GAIN_FLOOR, skip=SETTLING_CYCLES):
     return 1 - after[usable] / now[usable]
 
 
-def late_fall(columns, edges, errors, release, vdd):
+def late_fall(columns, edges, errors, release, vdd, period=PERIOD):
     """Cycle of the first fall of late from 1 to 0 after release, and the late bit's offset x there.
 
     late reads 1 while T/2 - x < D <= T - x, so it falls between the ck8 edge whose error was
@@ -299,7 +303,7 @@ def late_fall(columns, edges, errors, release, vdd):
     index = int(np.searchsorted(edges, falls[0])) - 1
     if index < 1 or index >= errors.size:
         raise measure.MeasureError("late fell outside the edges that were measured")
-    return cycles_after(falls[0], release), -float(errors[index - 1] + errors[index]) / 2
+    return cycles_after(falls[0], release, period), -float(errors[index - 1] + errors[index]) / 2
 
 
 def phase_rows(log):
@@ -349,7 +353,7 @@ def analyse(columns, log, vdd, release, period=PERIOD, window=LOCK_WINDOW):
     within = index is not None and values["lock_inside"] >= LOCK_CYCLES
     still = settled_index(errors)
     tail = errors[-STATIC_CYCLES:]
-    late_cycle, late_offset = late_fall(columns, times, errors, release, vdd)
+    late_cycle, late_offset = late_fall(columns, times, errors, release, vdd, period)
     result = {"times": times, "errors": errors, "columns": columns, "release": release, "period": period,
               "locked": within or still is not None,
               "within_window": within,
@@ -573,6 +577,181 @@ def figures(locked, wakes=None, prefix="dll"):
     return found
 
 
+# idle and wake
+# The logic's outputs (clk_en, dll_hold, dll_arm) change together, IDLE_LAUNCH after the ser_clk
+# rise that carries a word_clk edge.
+WORD_PERIOD = 2 * PERIOD
+IDLE_LAUNCH = 60e-12
+IDLE_RELEASE = 1e-9
+IDLE_LOCKED_CYCLES = 4
+WAKE_CYCLES = 8
+# The models need steps of 5 ps at most wherever the loop switches, and larger limits failed with
+# time steps too small. A pacer outside the loop (a sine and a cosine of PACE_FREQUENCY, each on an
+# ideal capacitor) holds the step at 4.4 to 5 ps by its own truncation error while the loop runs,
+# and is flat in the idle, where the step can grow to IDLE_MAX_STEP.
+PACE_FREQUENCY = 28e9
+IDLE_MAX_STEP = 10e-9
+# ser_clk stops at its source from the first period that starts IDLE_SETTLE after sleep, when the
+# line's last edge has left it, and restarts RESUME_CYCLES periods ahead of the wake edge. Between,
+# it would move only the gate's own input stage, which has no path to vctrl, at about 20 steps a ns.
+IDLE_SETTLE = 2e-9
+RESUME_CYCLES = 2
+PACE_LEAD = 0.5e-9
+
+
+def idle_times(idle_s=1e-6, wake_cycles=WAKE_CYCLES, period=PERIOD):
+    """Sleep and wake instants (the logic's outputs changing) and the stop of an idle run.
+
+    Sleep falls on a word_clk edge IDLE_LOCKED_CYCLES after the detector's first arming edge, and
+    the idle lasts a whole number of word clocks. The run stops two periods after the ck0 edge
+    that closes the cycle after wake_cycles, so that ck8 has come too with the line far beyond its
+    slow end (up to 2.7 T), as after a hold that let vctrl fall to vss.
+    """
+    if not idle_s > 0 or wake_cycles < 1:
+        raise measure.MeasureError("the idle must be positive and the wake one cycle or more")
+    rise = np.ceil((IDLE_RELEASE - CLOCK_START) / period) + 2 + IDLE_LOCKED_CYCLES
+    rise += rise % 2
+    sleep = CLOCK_START + rise * period + IDLE_LAUNCH
+    words = max(1, int(round(idle_s / WORD_PERIOD)))
+    wake = sleep + words * WORD_PERIOD
+    first = wake - IDLE_LAUNCH + period
+    return sleep, wake, first + (wake_cycles + 3) * period + CHECK_PHASE * period
+
+
+def clock_source(vdd, stop, pause, resume, edge=20e-12, period=PERIOD):
+    """PWL of ser_clk: the lock runs' pulse train, held low over the periods that start from pause
+    until resume."""
+    points = [(0.0, 0.0)]
+    for index in range(int(np.ceil((stop - CLOCK_START) / period))):
+        start = CLOCK_START + index * period
+        if pause <= start < resume - edge:
+            continue
+        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
+    return bench_common.pwl(points)
+
+
+def idle_body(setup, lock, idle_s=1e-6, wake_cycles=WAKE_CYCLES, max_step=IDLE_MAX_STEP):
+    """The loop started at the lock's vctrl with ser_clk through the clock gate, a few locked cycles,
+    the logic's sleep (gate off, hold, detector disarmed), the idle, and its wake."""
+    vdd = setup.vdd
+    sleep, wake, stop = idle_times(idle_s, wake_cycles)
+    edge = 20e-12
+    pause = CLOCK_START + np.ceil((sleep + IDLE_SETTLE - CLOCK_START) / PERIOD) * PERIOD
+    resume = wake - IDLE_LAUNCH - RESUME_CYCLES * PERIOD
+    enable = bench_common.pwl([(0, vdd), (sleep, vdd), (sleep + edge, 0), (wake, 0), (wake + edge, vdd)])
+    hold = bench_common.pwl([(0, 0), (sleep, 0), (sleep + edge, vdd), (wake, vdd), (wake + edge, 0)])
+    arm = bench_common.pwl([(0, 0), (IDLE_RELEASE, 0), (IDLE_RELEASE + edge, vdd), (sleep, vdd), (sleep + edge, 0),
+                            (wake, 0), (wake + edge, vdd)])
+    lines = gate_bench.include_line(setup)
+    lines += ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}", "iref vdd_core iref 20u",
+              "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
+              "xrxload in_rx in_rx 0 0 nfet nfin=2",
+              f"vser ser_src 0 {clock_source(vdd, stop, pause, resume, edge)}",
+              "rser ser_src ser_clk 100",
+              f"ven en_src 0 {enable}", "ren en_src clk_en 100",
+              "xgate ser_clk clk_en gclk vdd_dll 0 clock_gate",
+              "xline gclk vctrl band in_dll " + " ".join(PHASES) + " vdd_dll 0 dll_line",
+              "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
+              "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp",
+              "vband band_src 0 0", "rband band_src band 100",
+              f"vhold hold_src 0 {hold}", "rhold hold_src hold 100",
+              "vpreset preset_src 0 0", "rpreset preset_src preset 100",
+              f"vrst rst_src 0 {arm}", "rrst rst_src rst_n 100",
+              "clate late 0 1f"]
+    lines += gate_bench.gearbox_loads("gclk", "vdd_core")
+    lines += phase_loads()
+    window = [(0, 1)]
+    if resume > pause:
+        window += [(pause, 1), (pause + edge, 0), (resume - PACE_LEAD - edge, 0), (resume - PACE_LEAD, 1)]
+    lines += [f"vpacewindow pace_window 0 {bench_common.pwl(window)}", "rpacewindow pace_window 0 1k",
+              f"bpace pace 0 v = v(pace_window) * sin({2 * np.pi * PACE_FREQUENCY:.6e} * time)", "cpace pace 0 1p",
+              f"bpacequadrature pace_quadrature 0 v = v(pace_window) * cos({2 * np.pi * PACE_FREQUENCY:.6e} * time)",
+              "cpacequadrature pace_quadrature 0 1p"]
+    lines.append(f".ic v(vctrl)={lock['vctrl_end']:.5f}")
+    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)"]
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.6e} 0 {max_step:.3e}", ".control", "run",
+              *bench_common.wrdata("dll_idle.txt", vectors), ".endc"]
+    return "\n".join(lines), vectors, (sleep, wake)
+
+
+def idle_errors(columns, vdd, sleep, wake, count, period=PERIOD):
+    """Phase errors before sleep and in each cycle after wake.
+
+    Before sleep the edges pair as in a lock run, counted from the start. After wake the count
+    restarts: ck8's edge k after wake meets ck0's edge k + 1 after wake. count errors after wake
+    are needed.
+    """
+    if not CLOCK_START < sleep < wake:
+        raise measure.MeasureError("sleep must come after the clock starts and before wake")
+    before = columns["time"] < sleep + 1.5 * period
+    if columns["time"][-1] <= wake:
+        raise measure.MeasureError("the run ended before the wake")
+    _, locked = phase_errors({name: value[before] for name, value in columns.items()}, vdd, period)
+    level = vdd / 2
+    rises = []
+    for name in ("v(ck0)", "v(ck8)"):
+        times, directions = measure.crossings(columns["time"], columns[name], level)
+        rises.append(times[(directions > 0) & (times > wake)])
+    rise0, rise8 = rises
+    if rise0.size < count + 1 or rise8.size < count:
+        raise measure.MeasureError(f"{rise0.size} ck0 and {rise8.size} ck8 edges after wake, "
+                                   f"{count + 1} and {count} needed")
+    if rise8[0] <= rise0[0]:
+        raise measure.MeasureError("ck8 rose before ck0 after wake")
+    # pairs by launch, so a line beyond 2 T after a failed hold still reads its own error
+    woken = rise8[:count] - rise0[1:count + 1]
+    # no loop gain moves the error by half a period in one cycle
+    if np.any(np.abs(locked) >= period) or np.any(np.abs(np.diff(woken)) > period / 2):
+        raise measure.MeasureError("a phase error of a whole period: an edge was lost or gained")
+    return locked, woken
+
+
+def vctrl_at(columns, instant):
+    time = columns["time"]
+    if not time[0] <= instant <= time[-1]:
+        raise measure.MeasureError(f"vctrl is not in the record at {instant * 1e9:.3f} ns")
+    return float(np.interp(instant, time, columns["v(vctrl)"]))
+
+
+def idle_wake(setup, lock, idle_s=1e-6, wake_cycles=WAKE_CYCLES):
+    """The loop through an idle of idle_s and its wake, from the lock's vctrl at the setup's corner.
+
+    lock is a band 0 lock() result (vctrl_end and error_end are read). Returns droop_mv (vctrl at
+    wake less vctrl at sleep, signed), droop_mv_per_us, phase_error_ps (the error of cycle
+    wake_cycles after wake less the lock's static error) and phase_error_raw_ps, errors (s, one a
+    cycle after wake, through cycle wake_cycles + 1), locked_error_ps (the run's own error before
+    sleep) and cpu_s.
+    """
+    missing = [key for key in ("vctrl_end", "error_end") if key not in lock]
+    if missing:
+        raise measure.MeasureError(f"the lock given lacks {', '.join(missing)}")
+    text, vectors, (sleep, wake) = idle_body(setup, lock, idle_s, wake_cycles)
+    name = "dll_idle"
+    before = cpu_seconds()
+    setup.run(name, text)
+    cpu = getattr(setup, "cpu", {}).get(name, cpu_seconds() - before)
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    locked, woken = idle_errors(columns, setup.vdd, sleep, wake, wake_cycles + 1)
+    droop = vctrl_at(columns, wake) - vctrl_at(columns, sleep)
+    raw = float(woken[wake_cycles - 1])
+    return {"droop_mv": droop * 1e3, "droop_mv_per_us": droop * 1e3 / ((wake - sleep) * 1e6),
+            "phase_error_ps": (raw - lock["error_end"]) * 1e12, "phase_error_raw_ps": raw * 1e12,
+            "errors": woken, "locked_error_ps": float(np.mean(locked[-STATIC_CYCLES:])) * 1e12,
+            "vctrl_sleep_v": vctrl_at(columns, sleep), "vctrl_wake_v": vctrl_at(columns, wake),
+            "cpu_s": cpu}
+
+
+def idle_figures(result, prefix="dll"):
+    return {f"{prefix}_idle_droop_mv": result["droop_mv"],
+            f"{prefix}_idle_droop_mv_per_us": result["droop_mv_per_us"],
+            f"{prefix}_idle_vctrl_wake_v": result["vctrl_wake_v"],
+            f"{prefix}_idle_locked_error_ps": result["locked_error_ps"],
+            f"{prefix}_wake_phase_error_ps": result["phase_error_ps"],
+            f"{prefix}_wake_phase_error_raw_ps": result["phase_error_raw_ps"],
+            **{f"{prefix}_wake_cycle{index}_error_ps": value * 1e12 for index, value in enumerate(result["errors"], start=1)},
+            f"{prefix}_idle_cpu_s": result["cpu_s"]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -580,10 +759,11 @@ def main():
     parser.add_argument("--band", type=int, choices=(0, 1), default=0)
     parser.add_argument("--no-wake", action="store_true", help="lock from preset only")
     parser.add_argument("--model", action="store_true", help="also the line's range in both bands and the held pump's droop")
+    parser.add_argument("--idle", action="store_true", help="also an idle of 1 us with ser_clk gated, and its wake (band 0)")
     parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or f"run/dll_lock_{arguments.corner}",
-                               overrides={"wire_factor": arguments.wire_factor} if arguments.wire_factor is not None else None)
+                               overrides=bench_common.wire_overrides(arguments.wire_factor))
     start = cpu_seconds()
     try:
         locked = lock(setup, arguments.band)
@@ -617,6 +797,13 @@ def main():
             show({"dll_hold_droop_mv_per_us": droop * 1e-3, "dll_vctrl_capacitance_pf": capacitance * 1e12})
         except (RuntimeError, measure.MeasureError) as error:
             failed.append(f"the held pump: {error}")
+    if arguments.idle:
+        try:
+            if arguments.band:
+                raise measure.MeasureError("the idle bench runs in band 0")
+            show(idle_figures(idle_wake(setup, locked)))
+        except (RuntimeError, measure.MeasureError) as error:
+            failed.append(f"the idle and wake: {error}")
     print(f"dll_bench_cpu_s = {cpu_seconds() - start:.1f}")
     if failed:
         sys.exit("dll_lock: " + "; ".join(failed))

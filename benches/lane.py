@@ -99,11 +99,11 @@ def model_stage_module():
     return model_stage
 
 
-def run_model(setup, lock=None, plots=None, module=None):
+def run_model(setup, lock=None, plots=None, module=None, wake=False):
     """The model stage in a folder of its own (model/ under the lane's), with the codes checked.
 
     The stage gets a copy of the setup, so that its runs neither share folders with the lane's nor
-    add to the lane's CPU figures.
+    add to the lane's CPU figures. wake asks the stage for its wakes, which only the model bench prints.
     """
     module = module or model_stage_module()
     staged = copy.copy(setup)
@@ -113,7 +113,7 @@ def run_model(setup, lock=None, plots=None, module=None):
     # the stage prints its own progress, which goes to stderr so that the bench's figures stay its own
     try:
         with contextlib.redirect_stdout(sys.stderr):
-            result = module.run(staged, lock=lock, plots=plots)
+            result = module.run(staged, lock=lock, plots=plots, wake=wake)
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"lane: the model stage failed: {error}")
     for key in ("codes", "figures", "cpu_s"):
@@ -529,7 +529,7 @@ def main():
     behavioural = bench_common.BLOCKS if arguments.behavioural == "all" else [b for b in arguments.behavioural.split(",") if b]
     views = dict(item.split("=", 1) for item in arguments.view)
     setup = bench_common.Setup(arguments.corner, arguments.dir, behavioural, views=views,
-                               overrides={"wire_factor": arguments.wire_factor} if arguments.wire_factor is not None else None,
+                               overrides=bench_common.wire_overrides(arguments.wire_factor),
                                jobs=arguments.jobs)
     extra = [vector for vector in arguments.save.split(",") if vector]
     module = None if arguments.codes or arguments.measure_only else model_stage_module()
@@ -558,7 +558,7 @@ def main():
             if lock is None and not setup.is_behavioural("dll_line"):
                 made = bench_common.in_background(setup, dll_lock.lock, setup) if arguments.jobs > 1 else dll_lock.lock(setup)
             try:
-                model = run_model(setup, made, arguments.plots, module)
+                model = run_model(setup, made, arguments.plots, module, wake=arguments.stage == "model")
             finally:
                 # a stage that fails early must not leave the lock's run behind
                 if isinstance(made, Future):
@@ -572,6 +572,8 @@ def main():
                 if "dll_lock" in setup.cpu:
                     print(f"dll_lock_cpu_s = {setup.cpu['dll_lock']:.1f}")
                 print(f"cpu_s = {model['cpu_total'] + sum(setup.cpu.values()):.1f}")
+                if model.get("failed"):
+                    raise SystemExit("lane: " + "; ".join(model["failed"]))
                 return
             lane = Lane(setup, model["codes"], extra)
             lane.ladder = lane.ladder_levels()

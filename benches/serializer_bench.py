@@ -1,14 +1,24 @@
 #!/usr/bin/env python3
 """Serializer at 8 Gb/s behind a locked DLL: every bit's width at the driver input and at the pad,
 and the byte's setup and hold at the ck6 load with the bytes coming from the gearbox's cell netlist.
+Then the band change to 4 Gb/s from that lock, and every bit's width of a PRBS6 burst at 4 Gb/s
+through the gearbox, the serializer and the driver.
 
-CPU budget: 40 CPU minutes a corner in all, the lock from preset and both wakes included.
+The band change runs on transistors from the 8 Gb/s lock's vctrl and bias nodes: ser_clk stops, the
+band and preset rise with the detector disarmed, ser_clk restarts at 500 MHz, preset falls, the
+detector is released and the loop relocks, ending on the DLL bench's lock criterion. The 4 Gb/s
+width run then starts from the band 1 lock's vctrl and bias nodes, as the 8 Gb/s run starts from its
+own lock.
+
+CPU budget: 40 CPU minutes a corner for the 8 Gb/s part, the lock from preset and both wakes
+included, and 1500 CPU seconds for the band change and the 4 Gb/s run.
 """
 
 import argparse
 import re
 import sys
 import time as clock
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,6 +37,9 @@ from serializer_block.setup_hold import setup_hold  # noqa: E402
 UI = timeline.UI
 SER = timeline.SER_PERIOD
 WORD = timeline.WORD_PERIOD
+Rate = namedtuple("Rate", "ui ser word band")
+FULL = Rate(UI, SER, WORD, 0)
+HALF = Rate(2 * UI, 2 * SER, 2 * WORD, 1)
 EDGE = 20e-12
 SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")
 # the loop's detector leaves reset here, and the first bytes are zeros until it has settled
@@ -42,6 +55,10 @@ DRIVE_OHMS = 50.0
 # under 3 CPU minutes, and its fields came within 0.6 ps of a 2 ps run at ff.
 WIDTH_STEP = "2p"
 MODEL_STEP = "3p"
+# the 4 Gb/s run holds the gearbox's cell netlist too, which doubles the cost of a time point, so
+# it takes the model run's 3 ps; at twice the UI the step's error is half the share of a bit
+HALF_STEP = "3p"
+HALF_CPU_BUDGET = 1500
 
 # every position carries 010 and 101, an isolated bit with four of the other value on each side,
 # and PRBS6
@@ -60,6 +77,23 @@ GEARBOX_RESET = timeline.launch_time(0)
 # every bit of the byte rises and falls in both halves of a word, the idle word after them included
 TIMING_WORDS = [0x00FF, 0xFF00]
 
+# at 4 Gb/s one word clock holds as many bytes of settling as two do at 8 Gb/s
+HALF_FIRST_WORD = 1
+HALF_BYTES = 8
+
+# band change from the 8 Gb/s lock: two 1 GHz cycles, then ser_clk stops low while band and preset
+# rise, and restarts at 500 MHz on the dll_lock clock grid. Preset stands for two 2 ns periods
+# (vctrl is at its rail in 2.5 ns at ss) rather than the logic's 16 word clocks, which wait for
+# the late bit only. The detector stays disarmed from the change until a period after preset falls.
+CHANGE_CYCLES = 2
+CHANGE_TIME = dll_lock.CLOCK_START + CHANGE_CYCLES * SER
+RESTART_TIME = dll_lock.CLOCK_START + 3 * HALF.ser
+PRESET_END = RESTART_TIME + HALF.ser
+HALF_RELEASE = PRESET_END + HALF.ser / 2
+# edges of the 1 GHz cycles have left the line by then, so phase pairing starts clean
+PAIRING_START = RESTART_TIME - SER
+LOOP_VECTORS = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)"]
+
 COSTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations", "total_s": r"Total analysis time \(seconds\)",
          "transient_s": r"Transient analysis time", "load_s": "Transient load time", "factor_s": "Transient factor time",
          "solve_s": "Transient solve time"}
@@ -77,9 +111,13 @@ def stream_bits(data_bytes):
     return np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)], dtype=int)
 
 
-def width_stream(model=False):
-    """The bytes of a width run, leading and trailing zeros included, and each group's span in bytes."""
-    groups = {"model": MODEL_BYTES} if model else {**PATTERNS, "prbs": prbs_bytes(PRBS_BYTES)}
+def width_stream(model=False, half=False):
+    """The bytes of a width run, leading and trailing zeros included, and each group's span in bytes.
+    The 4 Gb/s run (half) carries PRBS6 alone, one 64-bit burst."""
+    if half:
+        groups = {"prbs": prbs_bytes(HALF_BYTES)}
+    else:
+        groups = {"model": MODEL_BYTES} if model else {**PATTERNS, "prbs": prbs_bytes(PRBS_BYTES)}
     data_bytes = [0x00] * LEAD_BYTES
     spans = {}
     for name, group in groups.items():
@@ -90,21 +128,22 @@ def width_stream(model=False):
 
 # decks
 
-def loop(setup, lock):
+def loop(setup, lock, rate=FULL):
     """Supplies, bias and the DLL loop, started at the locked vctrl and bias nodes, with the strobe
     serializers' loads on every phase."""
     vdd = setup.vdd
     lines = [f"{name} {name} 0 {{vdd}}" for name in SUPPLIES]
     lines += ["iref vdd_core iref 20u", "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
               "xrxload in_rx in_rx 0 0 nfet nfin=2",
-              f"vser ser_src 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {SER / 2 - EDGE:.4e} {SER:.4e})",
+              f"vser ser_src 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {rate.ser / 2 - EDGE:.4e} {rate.ser:.4e})",
               "rser ser_src ser_clk 100",
               f"xline ser_clk vctrl band in_dll {' '.join(dll_lock.PHASES)} vdd_dll 0 dll_line",
               "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
               "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp", "clate late 0 1f",
               f"vrst rst_src 0 {bench_common.pwl([(0, 0), (DETECTOR_RELEASE, 0), (DETECTOR_RELEASE + EDGE, vdd)])}",
               "rrst rst_src rst_n 100"]
-    for name in ("band", "hold", "preset"):
+    lines += bench_common.code_sources("band", ["band"], rate.band, vdd)
+    for name in ("hold", "preset"):
         lines += bench_common.code_sources(name, [name], 0, vdd)
     lines += dll_lock.phase_loads(("dqst", "dqsc"))
     lines += [f".ic v(vctrl)={lock['vctrl_end']:.5f}",
@@ -153,29 +192,35 @@ def words_of(data_bytes):
     return [data_bytes[index] | data_bytes[index + 1] << 8 for index in range(0, len(data_bytes), 2)]
 
 
-def gearbox(vdd, words):
+def launch_time(edge, rate=FULL):
+    """timeline.launch_time on the word clock of the rate."""
+    return timeline.launch_time(edge) + edge * (rate.word - WORD)
+
+
+def gearbox(vdd, words, rate=FULL, first_word=FIRST_WORD):
     """The gearbox's cell netlist in front of the serializer, fed as a controller's flops would.
 
-    Word k is launched after word_clk edge FIRST_WORD - 1 + k and sampled on the next one; zeros
+    Word k is launched after word_clk edge first_word - 1 + k and sampled on the next one; zeros
     stand before the first and after the last. The strobe and read sides are idle, each output
     loaded by about a flop.
     """
+    word_period = rate.word
     ports = ["ser_gear", "word_clk", "gear_rst", "dqs_en"] + [f"tx_word{i}" for i in range(16)]
     ports += [f"rx_byte{i}" for i in range(8)] + [f"d{i}" for i in range(8)]
     ports += [f"dqst_byte{i}" for i in range(8)] + [f"dqsc_byte{i}" for i in range(8)] + [f"rx_word{i}" for i in range(16)]
-    lines = [f"vword word_src 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {WORD / 2 - EDGE:.4e} {WORD:.4e})",
+    lines = [f"vword word_src 0 pulse(0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {word_period / 2 - EDGE:.4e} {word_period:.4e})",
              "rword word_src word_clk 100", "rsergear ser_src ser_gear 100",
              f"vgearrst gear_rst_src 0 {bench_common.pwl([(0, 0), (GEARBOX_RESET, 0), (GEARBOX_RESET + EDGE, vdd)])}",
              "rgearrst gear_rst_src gear_rst 100"]
 
     # words change LAUNCH_DELAY after the middle of word_clk's rising edge
-    sequence = [0] * (FIRST_WORD - 1) + list(words) + [0]
+    sequence = [0] * (first_word - 1) + list(words) + [0]
     for bit in range(16):
         levels = [(0.0, 0.0)]
         for edge, word in enumerate(sequence):
             level = vdd if word >> bit & 1 else 0
             if level != levels[-1][1]:
-                middle = timeline.launch_time(edge) + EDGE / 2
+                middle = launch_time(edge, rate) + EDGE / 2
                 levels += [(middle - EDGE / 2, levels[-1][1]), (middle + EDGE / 2, level)]
         lines += [f"vtx{bit} tx{bit}_src 0 {bench_common.pwl(levels)}", f"rtx{bit} tx{bit}_src tx_word{bit} 100"]
     lines += bench_common.code_sources("dqsen", ["dqs_en"], 0, vdd)
@@ -195,9 +240,10 @@ def transient(vectors, stop, name, step=bench_common.MAX_STEP):
             "rusage all", *bench_common.wrdata(f"{name}.txt", vectors), ".endc"]
 
 
-def width_stop(data_bytes):
-    """The end of a width run: the last pattern byte has left the pad by then at any corner."""
-    return (len(data_bytes) - TAIL_BYTES) * SER + 0.8e-9
+def width_stop(data_bytes, rate=FULL):
+    """The end of a width run: the last pattern byte has left the pad by then at any corner. ck0
+    follows ser_clk by about 0.3 ns at 1 GHz and 0.6 ns at 500 MHz, which the end allows for."""
+    return (len(data_bytes) - TAIL_BYTES) * rate.ser + 0.8e-9 + 0.3 * (rate.ser - SER)
 
 
 def width_deck(setup, lock, data_bytes, drive, name, step=WIDTH_STEP):
@@ -215,30 +261,85 @@ def timing_deck(setup, lock, name):
     return "\n".join(lines + transient(TIMING_VECTORS, timing_stop(), name))
 
 
+def half_width_deck(setup, lock, drive, name):
+    """The 4 Gb/s width run: PRBS6 words through the gearbox, the DQ serializer and the driver, with
+    the loop started at the band 1 lock."""
+    data_bytes, spans = width_stream(half=True)
+    start, stop = spans["prbs"]
+    lines = loop(setup, lock, HALF) + gearbox(setup.vdd, words_of(data_bytes[start:stop]), HALF, HALF_FIRST_WORD)
+    lines += serializer() + driver(setup.vdd, drive)
+    return "\n".join(lines + transient(WIDTH_VECTORS, width_stop(data_bytes, HALF), name, HALF_STEP))
+
+
+def change_clock(vdd):
+    """ser_clk for the band change: CHANGE_CYCLES cycles at 1 GHz from CLOCK_START, stopped low, then
+    500 MHz from RESTART_TIME. Two sources in series, so that the long 500 MHz part stays a pulse."""
+    points = [(0.0, 0.0)]
+    for cycle in range(CHANGE_CYCLES):
+        rise = dll_lock.CLOCK_START + cycle * SER
+        points += [(rise, 0), (rise + EDGE, vdd), (rise + SER / 2, vdd), (rise + SER / 2 + EDGE, 0)]
+    return [f"vserfull ser_full 0 {bench_common.pwl(points)}",
+            f"vserhalf ser_src ser_full pulse(0 {vdd} {RESTART_TIME:.4e} {EDGE:.3e} {EDGE:.3e} "
+            f"{HALF.ser / 2 - EDGE:.4e} {HALF.ser:.4e})"]
+
+
+def band_change_deck(setup, lock, name):
+    """The DLL loop as in dll_lock's lock run, started at the 8 Gb/s lock, through the band change
+    to a relock at 500 MHz that ends on the lock criterion or at the cap."""
+    vdd = setup.vdd
+    high = lambda start, stop=None: bench_common.pwl([(0, 0), (start, 0), (start + EDGE, vdd)] +
+                                                    ([] if stop is None else [(stop, vdd), (stop + EDGE, 0)]))
+    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}", "iref vdd_core iref 20u",
+             "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias", "xrxload in_rx in_rx 0 0 nfet nfin=2",
+             *change_clock(vdd), "rser ser_src ser_clk 100",
+             f"xline ser_clk vctrl band in_dll {' '.join(dll_lock.PHASES)} vdd_dll 0 dll_line",
+             "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
+             "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp", "clate late 0 1f",
+             f"vband band_src 0 {high(CHANGE_TIME)}", "rband band_src band 100",
+             "vhold hold_src 0 0", "rhold hold_src hold 100",
+             f"vpreset preset_src 0 {high(CHANGE_TIME, PRESET_END)}", "rpreset preset_src preset 100",
+             f"vrst rst_src 0 {high(HALF_RELEASE)}", "rrst rst_src rst_n 100"]
+    lines += dll_lock.phase_loads()
+    lines += [f".ic v(vctrl)={lock['vctrl_end']:.5f}",
+              ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in lock["bias_end"].items())]
+    saved = LOOP_VECTORS + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)]
+    saved += [f"v({node})" for node in dll_lock.BIAS_NODES]
+    _, last = dll_lock.schedule(HALF_RELEASE, dll_lock.LOCK_CAP, HALF.band)
+    lines += [".save " + " ".join(saved), f".tran 1p {last + HALF.ser:.4e} 0 {bench_common.MAX_STEP}", ".control",
+              *dll_lock.control(vdd, HALF_RELEASE, dll_lock.LOCK_CAP, HALF.band)]
+    # levels over the last LOCK_CYCLES periods, for the width run's start
+    lines += [f"let window = check - {dll_lock.LOCK_CYCLES * HALF.ser:.6e}"]
+    lines += [f"meas tran level{index} avg v({node}) from=$&window to=$&check"
+              for index, node in enumerate(["vctrl"] + dll_lock.BIAS_NODES)]
+    lines += [*bench_common.wrdata(f"{name}.txt", LOOP_VECTORS), ".endc"]
+    return "\n".join(lines)
+
+
 # measurements
 
-def ck0_offset(time, ck0, level):
-    """ck0's rising edge less the start of its ser_clk period, the median over the run from 2 ns on."""
+def ck0_offset(time, ck0, level, period=SER):
+    """ck0's rising edge less the start of its ser_clk period, the median over the run from two
+    periods on."""
     edges, directions = measure.crossings(time, ck0, level)
-    rises = edges[(directions > 0) & (edges > 2 * SER)]
+    rises = edges[(directions > 0) & (edges > 2 * period)]
     if rises.size < 3:
         raise measure.MeasureError("ck0 rises fewer than three times")
-    return float(np.median(rises - np.floor(rises / SER) * SER))
+    return float(np.median(rises - np.floor(rises / period) * period))
 
 
-def loop_error(columns, level, start, about=0.0):
+def loop_error(columns, level, start, about=0.0, period=SER):
     """The loop's phase error (ck8 less the ck0 edge a period after its launch) from start on, less
     about, of largest size."""
-    times, errors = dll_lock.phase_errors(columns, 2 * level)
+    times, errors = dll_lock.phase_errors(columns, 2 * level, period)
     picked = errors[times > start]
     if picked.size == 0:
         raise measure.MeasureError("no ck8 edge after the start of the pattern")
     return measure.worst(picked - about)
 
 
-def transitions(time, wave, level, bits, start, first_bit, last_bit):
+def transitions(time, wave, level, bits, start, first_bit, last_bit, ui=UI):
     """The crossing of wave through level that starts each bit from first_bit to last_bit where the
-    pattern changes, bit k being expected near start + k*UI: {k: (time, direction)}.
+    pattern changes, bit k being expected near start + k*ui: {k: (time, direction)}.
 
     Every change must show exactly one crossing in its own direction within half a UI of its place,
     and no crossing may lie where the pattern holds its level.
@@ -246,10 +347,10 @@ def transitions(time, wave, level, bits, start, first_bit, last_bit):
     if first_bit < 1 or last_bit >= len(bits) or first_bit > last_bit:
         raise measure.MeasureError("the bit span lies outside the pattern")
     times, directions = measure.crossings(time, wave, level)
-    inside = (times > start + (first_bit - 0.5) * UI) & (times < start + (last_bit + 0.5) * UI)
+    inside = (times > start + (first_bit - 0.5) * ui) & (times < start + (last_bit + 0.5) * ui)
     found = {}
     for when, direction in zip(times[inside], directions[inside]):
-        index = int(round((when - start) / UI))
+        index = int(round((when - start) / ui))
         if index in found or bits[index] == bits[index - 1] or direction != (1 if bits[index] else -1):
             raise measure.MeasureError(f"a crossing at {when * 1e12:.1f} ps that the pattern does not hold (bit {index})")
         found[index] = (float(when), int(direction))
@@ -262,15 +363,15 @@ def transitions(time, wave, level, bits, start, first_bit, last_bit):
     return found
 
 
-def phase_delays(found, phases, first):
+def phase_delays(found, phases, first, ui=UI):
     """Rows (position, direction, delay) of each transition against the rising edge of ck<k mod 8>
-    nearest first + k*UI, the instant its bit k is launched; phases[i] holds ck<i>'s rising edges."""
+    nearest first + k*ui, the instant its bit k is launched; phases[i] holds ck<i>'s rising edges."""
     rows = []
     for index, (when, direction) in sorted(found.items()):
         edges = np.asarray(phases[index % 8], dtype=float)
-        target = first + index * UI
+        target = first + index * ui
         nearest = edges[np.argmin(np.abs(edges - target))] if edges.size else np.nan
-        if not abs(nearest - target) < UI / 2:
+        if not abs(nearest - target) < ui / 2:
             raise measure.MeasureError(f"no rising edge of ck{index % 8} within half a UI of bit {index}")
         rows.append((index % 8, direction, when - nearest))
     return np.array(rows, dtype=float).reshape(-1, 3)
@@ -315,7 +416,7 @@ def driver_delays(dout, pad):
     return np.array(rising), np.array(falling)
 
 
-def group_widths(columns, node, level, bits, first, delay, spans):
+def group_widths(columns, node, level, bits, first, delay, spans, ui=UI):
     """Worst width error of each pattern group at one node, in s.
 
     A group's window runs from the middle of its first bit to the middle of its last, so that the
@@ -324,24 +425,30 @@ def group_widths(columns, node, level, bits, first, delay, spans):
     results = {}
     for name, (start_byte, stop_byte) in spans.items():
         group = bits[8 * start_byte:8 * stop_byte]
-        start = first + delay + (8 * start_byte + 0.5) * UI
-        stop = first + delay + (8 * stop_byte - 0.5) * UI
-        results[name] = measure.worst(measure.run_widths(columns["time"], columns[f"v({node})"], level, group, UI,
+        start = first + delay + (8 * start_byte + 0.5) * ui
+        stop = first + delay + (8 * stop_byte - 0.5) * ui
+        results[name] = measure.worst(measure.run_widths(columns["time"], columns[f"v({node})"], level, group, ui,
                                                          start, stop))
     return results
 
 
-def analyse_widths(vdd, columns, data_bytes, spans, settled=0.0):
-    """Every figure of a width run: widths by group at dout and the pad, the model's fields, pad
-    levels and edges, delays, and the loop's phase error over the pattern, which must stay within
-    the settle window of the lock's own static error (settled)."""
+def rate_name(rate):
+    """8g or 4g, from the rate's UI."""
+    return f"{round(1e-9 / rate.ui)}g"
+
+
+def analyse_widths(vdd, columns, data_bytes, spans, settled=0.0, rate=FULL, fields=True):
+    """Every figure of a width run: widths by group at dout and the pad, the model's fields (unless
+    fields is false), pad levels and edges, delays, and the loop's phase error over the pattern,
+    which must stay within the settle window of the lock's own static error (settled)."""
+    ui, ser = rate.ui, rate.ser
     time = columns["time"]
     bits = stream_bits(data_bytes)
-    first = ck0_offset(time, columns["v(ck0)"], vdd / 2)
+    first = ck0_offset(time, columns["v(ck0)"], vdd / 2, ser)
     start_byte = min(span[0] for span in spans.values())
     stop_byte = max(span[1] for span in spans.values())
-    error = loop_error(columns, vdd / 2, start_byte * SER)
-    drift = loop_error(columns, vdd / 2, start_byte * SER, settled)
+    error = loop_error(columns, vdd / 2, start_byte * ser, period=ser)
+    drift = loop_error(columns, vdd / 2, start_byte * ser, settled, ser)
     if abs(drift) > dll_lock.SETTLE_WINDOW:
         raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps over the pattern, "
                                    f"{drift * 1e12:+.1f} ps from its lock: it is off lock")
@@ -349,37 +456,39 @@ def analyse_widths(vdd, columns, data_bytes, spans, settled=0.0):
     # bit k starts at first + delay + k*UI; the whole stream from byte 1 fixes the delay
     aligned = bits[8:8 * stop_byte]
     dout_level = vdd / 2
-    dout_delay = measure.bit_start(time, columns["v(dout)"], dout_level, aligned, first + 8 * UI, UI, 2 * UI)
-    window = (time > first + start_byte * SER) & (time < first + stop_byte * SER)
+    dout_delay = measure.bit_start(time, columns["v(dout)"], dout_level, aligned, first + 8 * ui, ui, 2 * UI)
+    window = (time > first + start_byte * ser) & (time < first + stop_byte * ser)
     pad = columns["v(pad)"]
     rough = (np.percentile(pad[window], 98) + np.percentile(pad[window], 2)) / 2
-    pad_delay = measure.bit_start(time, pad, rough, aligned, first + 8 * UI, UI, 3 * UI)
-    middles = measure.sample(time, pad, first + pad_delay + (8 * start_byte + np.arange(8 * (stop_byte - start_byte)) + 0.5) * UI)
+    pad_delay = measure.bit_start(time, pad, rough, aligned, first + 8 * ui, ui, 3 * UI)
+    middles = measure.sample(time, pad, first + pad_delay + (8 * start_byte + np.arange(8 * (stop_byte - start_byte)) + 0.5) * ui)
     pattern = bits[8 * start_byte:8 * stop_byte]
     high, low = float(np.median(middles[pattern == 1])), float(np.median(middles[pattern == 0]))
     pad_level = (high + low) / 2
 
     results = {}
     for node, level, delay in (("dout", dout_level, dout_delay), ("pad", pad_level, pad_delay)):
-        widths = group_widths(columns, node, level, bits, first, delay, spans)
+        widths = group_widths(columns, node, level, bits, first, delay, spans, ui)
         results.update({f"width_{node}_{name}_ps": value * 1e12 for name, value in widths.items()})
         results[f"width_{node}_worst_ps"] = measure.worst(list(widths.values())) * 1e12
     worst = max(abs(results["width_dout_worst_ps"]), abs(results["width_pad_worst_ps"]))
 
     # the model's fields over every bit of the pattern
     first_bit, last_bit = 8 * start_byte, 8 * stop_byte - 1
-    at_dout = transitions(time, columns["v(dout)"], dout_level, bits, first + dout_delay, first_bit, last_bit)
-    at_pad = transitions(time, pad, pad_level, bits, first + pad_delay, first_bit, last_bit)
-    phases = []
-    for index in range(8):
-        edges, directions = measure.crossings(time, columns[f"v(ck{index})"], vdd / 2)
-        phases.append(edges[directions > 0])
-    fields = serializer_fields(phase_delays(at_dout, phases, first))
+    at_dout = transitions(time, columns["v(dout)"], dout_level, bits, first + dout_delay, first_bit, last_bit, ui)
+    at_pad = transitions(time, pad, pad_level, bits, first + pad_delay, first_bit, last_bit, ui)
     rising, falling = driver_delays(at_dout, at_pad)
-    fields["driver_delay_ps"] = float(np.mean(np.concatenate([rising, falling]))) * 1e12
+    found = {}
+    if fields:
+        phases = []
+        for index in range(8):
+            edges, directions = measure.crossings(time, columns[f"v(ck{index})"], vdd / 2)
+            phases.append(edges[directions > 0])
+        found = serializer_fields(phase_delays(at_dout, phases, first, ui))
+        found["driver_delay_ps"] = float(np.mean(np.concatenate([rising, falling]))) * 1e12
 
     rise, fall = measure.edge_times(time[window], pad[window], high, low)
-    return {"width_error_8g_pct": worst / (UI * 1e12) * 100, **results, "fields": fields,
+    return {f"width_error_{rate_name(rate)}_pct": worst / (ui * 1e12) * 100, **results, "fields": found,
             "driver_delay_rise_ps": float(np.mean(rising)) * 1e12, "driver_delay_fall_ps": float(np.mean(falling)) * 1e12,
             "pad_rise_20_80_ps": rise * 1e12, "pad_fall_20_80_ps": fall * 1e12,
             "dout_delay_ps": dout_delay * 1e12, "pad_delay_ps": pad_delay * 1e12, "pad_high_v": high, "pad_low_v": low,
@@ -447,6 +556,37 @@ def timing_run(setup, lock, name="serializer_timing"):
     return {**byte_timing(setup, columns), "timing_loop_error_ps": error * 1e12, "costs": run_costs(log)}
 
 
+def from_time(columns, start):
+    """The columns from start on."""
+    keep = columns["time"] >= start
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def band_change(setup, lock, name="serializer_band_change"):
+    """The band change from the 8 Gb/s lock and the relock at 500 MHz, with dll_lock's figures."""
+    log = setup.run(name, band_change_deck(setup, lock, name))
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", LOOP_VECTORS)
+    found = dll_lock.analyse(from_time(columns, PAIRING_START), log, setup.vdd, HALF_RELEASE, HALF.ser)
+    return {**found, "cpu_s": setup.cpu[name]}
+
+
+def half_width_run(setup, lock, drive, name="serializer_width_4g"):
+    data_bytes, spans = width_stream(half=True)
+    log = setup.run(name, half_width_deck(setup, lock, drive, name))
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", WIDTH_VECTORS)
+    found = analyse_widths(setup.vdd, columns, data_bytes, spans, lock["error_end"], HALF, fields=False)
+    found.pop("fields")
+    return {**found, "costs": run_costs(log)}
+
+
+def half_speed(setup, lock, drive):
+    """Band change and relock, then the 4 Gb/s width run from the band 1 lock."""
+    relocked = band_change(setup, lock)
+    if not relocked["locked"]:
+        raise measure.MeasureError(f"the DLL did not relock in band 1 within {dll_lock.LOCK_CAP} cycles")
+    return relocked, half_width_run(setup, relocked, drive)
+
+
 def checked_lock(setup, lock):
     if lock is None:
         lock = dll_lock.lock(setup)
@@ -475,10 +615,11 @@ def main():
     parser.add_argument("--behavioural", default="")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
+    parser.add_argument("--no-half-speed", action="store_true", help="leave out the band change and the 4 Gb/s run")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or "run/serializer_bench",
                                [b for b in arguments.behavioural.split(",") if b],
-                               overrides={"wire_factor": arguments.wire_factor} if arguments.wire_factor is not None else None,
+                               overrides=bench_common.wire_overrides(arguments.wire_factor),
                                jobs=arguments.jobs)
     started = clock.process_time()
 
@@ -489,6 +630,8 @@ def main():
             drive, ohms = drive_codes(setup)
             lock = locking.result() if locking else checked_lock(setup, None)
             early, late, slope = dll_lock.wake_starts(lock)
+            # the longest chain goes first
+            half = None if arguments.no_half_speed else pool.submit(half_speed, setup, lock, drive)
             widths = pool.submit(width_run, setup, lock, drive, "serializer_width")
             timing = pool.submit(timing_run, setup, lock)
             wakes = {name: pool.submit(dll_lock.settle, setup, f"dll_wake_{name}", start)
@@ -520,6 +663,30 @@ def main():
     python = clock.process_time() - started
     print(f"serializer_python_cpu_s = {python:.1f}")
     print(f"serializer_bench_cpu_s = {sum(setup.cpu.values()) + python:.1f}")
+    if half is not None:
+        show_half_speed(setup, half)
+
+
+def show_half_speed(setup, job):
+    """The 4 Gb/s figures; a failed band change or width run fails the command after the 8 Gb/s figures."""
+    runs = ("serializer_band_change", "serializer_width_4g")
+    try:
+        relocked, widths = job.result()
+    except (RuntimeError, measure.MeasureError) as error:
+        print(f"half_speed_cpu_s = {sum(setup.cpu.get(name, 0.0) for name in runs):.1f}")
+        sys.exit(f"serializer_bench: 4 Gb/s: {error}")
+    costs = widths.pop("costs")
+    for name, value in widths.items():
+        print(f"{name if name.startswith('width_error_') else 'half_' + name} = {value:.2f}")
+    for name, value in dll_lock.figures(relocked, prefix="dll_band1").items():
+        print(f"{name} = {value:.4g}")
+    for part, value in costs.items():
+        print(f"serializer_width_4g_{part} = {value:.0f}" if part in ("timepoints", "iterations")
+              else f"serializer_width_4g_{part} = {value:.3f}")
+    for name in runs:
+        print(f"{name}_cpu_s = {setup.cpu[name]:.1f}")
+    print(f"half_speed_cpu_budget_s = {HALF_CPU_BUDGET}")
+    print(f"half_speed_cpu_s = {sum(setup.cpu[name] for name in runs):.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ It takes about 3 CPU minutes a corner.
 """
 
 import argparse
-import os
 import re
 import sys
 import time as clock
@@ -252,33 +251,29 @@ def worst(offsets):
     return seed, offsets[seed]
 
 
-class Environment:
-    """Header, cell netlist, corner and run folder, from signoff's variables or from the command line."""
+def slicer_setup(corner=None, folder=None):
+    """A setup holding the slicer alone, or signoff's cells under signoff."""
+    corner = corner or "tt"
+    return bench_common.Setup(corner, folder or ROOT / "run" / "slicer" / corner, blocks=["slicer"])
 
-    def __init__(self, corner=None, folder=None):
-        if "SIGNOFF_HEADER" in os.environ:
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = inline(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            self.corner = corner or "tt"
-            self.folder = Path(folder or ROOT / "run" / "slicer" / self.corner)
-            self.header = run_deck.header(self.corner)
-            self.netlist = inline(ROOT / "circuits" / "slicer.sp")
-            self.vdd = float(run_deck.corner(self.corner)["vdd"])
-        self.folder = self.folder.resolve()
-        self.common = READ_COMMON * self.vdd
-        self.cpu = {}
 
-    def offset(self, name, shifts, steps=STEPS, span=SPAN, planted=0.0):
-        """Offset and hysteresis in volts of one mismatch draw."""
-        text = deck(self.header, with_shifts(self.netlist, shifts), self.vdd, self.common, steps, span, planted)
-        log, self.cpu[name] = bench_common.run_timed(f"* slicer offset, {name} at {self.corner}\n{text}\n.end\n",
-                                                     self.folder / name, name, TIMEOUT, run_deck.OPTRAN)
-        found = parse(log, self.vdd, steps)
-        return (found["high"] + found["low"]) / 2, found["high"] - found["low"]
+def slicer_netlist(setup):
+    """The setup's cells as one text, which the seeds edit."""
+    return "\n".join(inline(path) for path in setup.netlist_files)
+
+
+def common_mode(setup):
+    return READ_COMMON * setup.vdd
+
+
+def offset(setup, name, shifts, steps=STEPS, span=SPAN, planted=0.0):
+    """Offset and hysteresis in volts of one mismatch draw."""
+    text = deck(setup.header, with_shifts(slicer_netlist(setup), shifts), setup.vdd, common_mode(setup), steps, span,
+                planted)
+    log, setup.cpu[name] = bench_common.run_timed(f"* slicer offset, {name} at {setup.corner}\n{text}\n.end\n",
+                                                  Path(setup.folder).resolve() / name, name, TIMEOUT, run_deck.OPTRAN)
+    found = parse(log, setup.vdd, steps)
+    return (found["high"] + found["low"]) / 2, found["high"] - found["low"]
 
 
 def main():
@@ -289,11 +284,11 @@ def main():
     started = clock.process_time()
 
     try:
-        bench = Environment(arguments.corner, arguments.dir)
-        devices = slicer_devices(bench.netlist)
+        setup = slicer_setup(arguments.corner, arguments.dir)
+        devices = slicer_devices(slicer_netlist(setup))
         offsets, hysteresis = {}, {}
         for seed in SEEDS:
-            offsets[seed], hysteresis[seed] = bench.offset(f"seed_{seed:02d}", draw(seed, devices))
+            offsets[seed], hysteresis[seed] = offset(setup, f"seed_{seed:02d}", draw(seed, devices))
     except (SlicerBenchError, RuntimeError, OSError) as error:
         print(f"slicer_bench: {error}", file=sys.stderr)
         return 1
@@ -301,17 +296,17 @@ def main():
     print(f"{'seed':>4} {'offset_mv':>10} {'hysteresis_mv':>14} {'cpu_s':>6}")
     for seed in SEEDS:
         print(f"{seed:>4} {offsets[seed] * 1e3:>10.2f} {hysteresis[seed] * 1e3:>14.2f} "
-              f"{bench.cpu[f'seed_{seed:02d}']:>6.1f}")
+              f"{setup.cpu[f'seed_{seed:02d}']:>6.1f}")
     values = np.array([offsets[seed] for seed in SEEDS])
     seed, value = worst(offsets)
-    cpu = sum(bench.cpu.values()) + clock.process_time() - started
+    cpu = sum(setup.cpu.values()) + clock.process_time() - started
     print(f"offset_worst_mv = {abs(value) * 1e3:.3f}")
     print(f"offset_worst_signed_mv = {value * 1e3:.3f}")
     print(f"offset_worst_seed = {seed}")
     print(f"offset_mean_mv = {values.mean() * 1e3:.3f}")
     print(f"offset_sigma_mv = {values.std(ddof=1) * 1e3:.3f}")
     print(f"seeds = {len(SEEDS)}")
-    print(f"common_mode_v = {bench.common:.4f}")
+    print(f"common_mode_v = {common_mode(setup):.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

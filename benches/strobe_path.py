@@ -48,6 +48,11 @@ GROUP = 16
 # At ff the delays at 5 ps lie 2.9 ps above those at 0.5 ps and at 2 ps 0.5 ps above, so all
 # codes take the same step to keep the table's steps true.
 RETRY_STEP = "2p"
+# Corners whose codes runs start at the retry step. The truncation error test never shortens the
+# step of these runs, because their node charges lie far under chgtol, so each step carries a
+# whole edge. At ff a 5 ps run stops at a point that moves with the codes in the deck (395 ps in
+# codes 32 to 47, 34.5 ps in codes 40 to 47), and its first try cost 230 CPU s before the retry.
+CODES_STEP = {"ff": RETRY_STEP}
 # the pair counts as parked once DQS_t sits this far under DQS_c
 PARK_MARGIN = 0.1
 # The park check starts where the pair first moves this far apart. Through the channel the pads part
@@ -55,6 +60,8 @@ PARK_MARGIN = 0.1
 PARK_SEPARATION = 2e-3
 # the slicers' data inputs, fixed, since the slicers only load the clocks here
 SLICER_DATA = (0.52, 0.50)
+# cells of the decks run by hand, beside the bench's channel and DRAM pin
+BLOCKS = ["driver", "slicer", "dqs_receiver", "dqs_delay"]
 
 
 def pair_crossings(time, true, complement):
@@ -316,6 +323,11 @@ def shorter_step(text):
     return shorter
 
 
+def codes_step(corner):
+    """Largest step of the codes runs at a corner, as ngspice writes it."""
+    return CODES_STEP.get(corner, bench_common.MAX_STEP)
+
+
 def stopped_short(error):
     return "timestep too small" in str(error).lower()
 
@@ -418,7 +430,7 @@ def steady_period(columns, pad_times, pad_directions):
     return true, complement, peak, misfit
 
 
-def codes_deck(setup, true, complement, peak, stop, codes):
+def codes_deck(setup, true, complement, peak, stop, codes, step=bench_common.MAX_STEP):
     """Every code's own receiver, delay line and clock loads, on the pads' steady period from DQS_t's peak."""
     lines = bench_supplies(setup.vdd)
     lines += [periodic_source("padt", "padt", true, 2 * UI, peak), periodic_source("padc", "padc", complement, 2 * UI, peak)]
@@ -430,7 +442,7 @@ def codes_deck(setup, true, complement, peak, stop, codes):
         lines += code_lines(f"c{code}_", bits, code)
         lines += clock_loads(f"even{code}", f"even{code}") + clock_loads(f"odd{code}", f"odd{code}")
         vectors += [f"v(rx{code})", f"v(even{code})", f"v(odd{code})"]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {bench_common.MAX_STEP}", ".control", "run",
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {step}", ".control", "run",
               *bench_common.wrdata("codes.txt", vectors), ".endc"]
     return "\n".join(lines), vectors
 
@@ -494,12 +506,15 @@ def measure(setup, codes=range(CODES), termination_half_steps=None):
 
     text, vectors = pads_deck(setup, termination_half_steps)
     reruns = 0
+    # CPU of the runs done again at the shorter step
+    redone = 0.0
     try:
         setup.run("strobe_pads", text, direct_op=True)
     except RuntimeError as error:
         if not stopped_short(error):
             raise
         reruns += 1
+        redone += getattr(error, "cpu_s", 0.0)
         setup.run("strobe_pads", shorter_step(text), direct_op=True)
     pads = bench_common.read_columns(setup.folder / "strobe_pads" / "pads.txt", vectors)
     figures, pad_times, pad_directions = pads_figures(pads, vdd)
@@ -509,14 +524,17 @@ def measure(setup, codes=range(CODES), termination_half_steps=None):
     limit = 1.8 * figures["clock_rise"]
     stop = (REPLAY_STEADY + 1) * 2 * UI + limit
     groups = [codes[first:first + GROUP] for first in range(0, len(codes), GROUP)]
-    decks = [codes_deck(setup, true, complement, peak, stop, group) for group in groups]
+    step = codes_step(setup.corner)
+    decks = [codes_deck(setup, true, complement, peak, stop, group, step) for group in groups]
     try:
         for index, (text, _) in enumerate(decks):
             setup.run(f"strobe_codes{index}", text)
     except RuntimeError as error:
-        if not stopped_short(error):
+        if not stopped_short(error) or step == RETRY_STEP:
             raise
         reruns += len(decks)
+        redone += getattr(error, "cpu_s", 0.0) + sum(getattr(setup, "cpu", {}).get(f"strobe_codes{done}", 0.0)
+                                                     for done in range(index))
         for index, (text, _) in enumerate(decks):
             setup.run(f"strobe_codes{index}", shorter_step(text))
     table = {}
@@ -536,14 +554,14 @@ def measure(setup, codes=range(CODES), termination_half_steps=None):
              "receiver_delay": (figures["receiver_rise"] + figures["receiver_fall"]) / 2,
              "receiver_dcd": figures["receiver_rise"] - figures["receiver_fall"],
              "receiver_first": figures["receiver_first"], "receiver_offset": offset, "receiver_hysteresis": hysteresis,
-             "replay_misfit": misfit, "reruns": reruns,
+             "replay_misfit": misfit, "reruns": reruns, "codes_step": step, "redone_cpu_s": redone,
              "code0_clock_rise": figures["clock_rise"], "code0_clock_fall": figures["clock_fall"],
              "code0_clock_first": figures["clock_first"],
              "codes": codes, "clock_rise": [table[code]["pad_rise"] for code in codes],
              "clock_fall": [table[code]["pad_fall"] for code in codes],
              "line_rise": [table[code]["line_rise"] for code in codes],
              "line_fall": [table[code]["line_fall"] for code in codes],
-             "cpu_s": sum(seconds for name, seconds in cpu.items() if name.startswith("strobe_"))}
+             "cpu_s": sum(seconds for name, seconds in cpu.items() if name.startswith("strobe_")) + redone}
     found.update(dqs_flight_ps=found["flight"] * 1e12, dqs_receiver_delay_ps=found["receiver_delay"] * 1e12,
                  dqs_receiver_duty_error_ps=found["receiver_dcd"] * 1e12, dqs_receiver_offset_mv=offset * 1e3)
     if codes == list(range(CODES)):
@@ -583,7 +601,7 @@ def main():
     parser.add_argument("--codes", default=f"0-{CODES - 1}", help="delay codes, as 0-63 or 0,31,32,63")
     arguments = parser.parse_args()
     folder = arguments.dir or ROOT / "run" / "strobe_path" / arguments.corner
-    setup = bench_common.Setup(arguments.corner, folder)
+    setup = bench_common.Setup(arguments.corner, folder, blocks=BLOCKS)
     try:
         found = measure(setup, parse_codes(arguments.codes))
     except (RuntimeError, MeasureError) as error:
@@ -598,6 +616,7 @@ def main():
     print(f"receiver_hysteresis_mv = {found['receiver_hysteresis'] * 1e3:.3f}")
     print(f"replay_misfit_mv = {found['replay_misfit'] * 1e3:.3f}")
     print(f"reruns = {found['reruns']}")
+    print(f"codes_step_ps = {float(found['codes_step'].rstrip('p')):g}")
     for index, code in enumerate(found["codes"]):
         print(f"clock_rise_ps_{code} = {found['clock_rise'][index] * 1e12:.2f}")
         print(f"clock_fall_ps_{code} = {found['clock_fall'][index] * 1e12:.2f}")
@@ -609,6 +628,7 @@ def main():
             print(f"clock_{name}_ps = {value * 1e12:.2f}")
     for name, seconds in getattr(setup, "cpu", {}).items():
         print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"strobe_redone_cpu_s = {found['redone_cpu_s']:.1f}")
     print(f"strobe_path_cpu_s = {found['cpu_s']:.1f}")
 
 

@@ -38,6 +38,15 @@ Ports
        from the charge pump's up reference, ``in_cp`` sources 2.5 uA into its down reference,
        ``in_rx`` sources 20 uA into the strobe receiver's diode-connected nfet, and ``in_dll``
        sources 5 uA into the delay line's diode-connected nfet. Every mirror is cascoded.
+   * - clock_gate
+     - ``clk en gclk vdd vss``
+     - Glitch-free gate of ser_clk ahead of the DLL line and the gearbox. A latch, transparent
+       while ``clk`` is low, holds ``en``, and ``gclk`` is ``clk`` and the latched enable through a
+       nand and an 8 + 8 fin inverter. ``en`` must settle before the rising edge of ``clk``. The
+       logic's clk_en changes just after a word_clk edge, which is a rising edge of ser_clk, so it
+       is taken in the following low phase and the gated clock starts and stops on whole pulses.
+       ``gclk`` drives the line's ``ck_in`` and the gearbox's ten ser_clk flops (about 24 fins of
+       gate).
    * - dll_line
      - ``ck_in vctrl band in_dll ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd vss``
      - Eight current-starved stages. A higher ``vctrl`` gives less delay, and ``vctrl = vdd``
@@ -194,6 +203,12 @@ uncoupled DQS channel and DRAM pin, as DQ has. The receiver takes the two strobe
      - 1
      - Into rx_byte of the gearbox
 
+The lane does not place clock_gate. The line's ``ck_in`` and the gearbox take ser_clk directly,
+as they do in the serializer bench. Only the DLL bench's idle and wake run
+(``benches/dll_lock.py --idle``), which the model bench also runs for its transistor wake, puts the
+gate between ser_clk and the line, with the gearbox's clock load on ``gclk`` and ``en`` driven as
+bagsel_ctrl drives clk_en.
+
 The DQ channel is coupled to two aggressors, which the bench drives on writes and reads. The
 transistor count is 5257 with the hierarchy expanded, of which the gearbox holds 1414, the three
 serializers 1374, the deserializer 720 and the three drivers 609.
@@ -248,3 +263,36 @@ by hand at each corner (``benches/slicer_bench.py --corner C``); signoff runs th
 The limit is 15 mV. The hysteresis between the two thresholds was below one bracket at every
 seed. The pad bench's ZQ calibration runs with +15 and -15 mV of comparator offset, which bounds
 the worst seed.
+
+Clock gate
+----------
+
+``benches/clock_gate/gate_bench.py --corner C`` drives ``clk`` at 1 GHz through 100 ohm with 20 ps
+edges and toggles ``en``, also through 100 ohm with 20 ps edges, at 0.05, 0.1, 0.25, 0.45, 0.55,
+0.75 and 0.9 of a period after a rising edge of ``clk``, each level held for two periods. ``gclk``
+carries the line's splitter input and the gearbox's ten ser_clk flops. Each gated pulse is matched
+with the rising edge of ``clk`` that should start it, from the enable's level at that edge. The
+narrowest pulse must be wider than 45% of the period, with no pulse missing or extra. The figures
+come from the schematic, one run by hand at each of ss and ff_hot. tt and ff were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff_hot
+   * - Narrowest gated pulse
+     - 0.4999 T
+     - 0.5000 T
+   * - Pulses expected and found, missing, extra
+     - 19, 19, 0, 0
+     - 19, 19, 0, 0
+   * - Highest ``gclk`` over a gated period
+     - 0.9 mV
+     - 0.8 mV
+   * - Delay from ``clk`` to ``gclk``, rising
+     - 18.9 ps
+     - 13.6 ps
+   * - CPU
+     - 9.3 s
+     - 9.5 s

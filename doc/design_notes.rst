@@ -263,6 +263,69 @@ Serializer bench refused a settled loop
    measured. It now judges the error against the lock's own static error, which is what shows the
    loop leaving its lock, and prints the error itself as before.
 
+Late bit counted in nanoseconds
+   The DLL bench counted the cycles to the late bit's fall in 1 ns units whatever the band, so a
+   band 1 lock printed twice its count (46 at ss for 23 cycles of 2 ns). The count now uses the
+   loop's period.
+
+Phase rows at a picosecond past 100 ns
+   The lock run's control block echoed each edge's time, and echo keeps six digits, which past
+   100 ns is a whole picosecond. A band 1 lock ends 60 to 130 ns into its run, so its per-phase
+   errors came out in steps of 1 ps (the ss and ff runs of ``benches/dll_lock.py --band 1``). The
+   edges are now echoed as their difference from the check time.
+
+4 Gb/s width run ended before its alignment search
+   The serializer bench's first 4 Gb/s width run at ss failed after its transient. The bit
+   alignment samples up to two UI past ck0 beyond the burst, and ck0 follows ser_clk by 0.59 ns at
+   500 MHz against 0.3 ns at 1 GHz, so the last samples fell after the end of the run. The run now
+   ends 0.3 of the extra period later (23.1 ns in all). Command:
+   ``benches/serializer_bench.py --corner ss --jobs 1``.
+
+Strobe codes runs tried at 5 ps at ff
+   The strobe path's codes runs at ff stopped with a time step too small at 5 ps and then ran all
+   four groups again at 2 ps, which cost 230 CPU s in each lane and model bench at ff. The codes
+   runs never shorten their step, because every node charge lies far under chgtol, so each step
+   carries a whole edge. Where a 5 ps run stops at ff moves with the codes in the deck (395 ps in
+   codes 32 to 47, 34.5 ps in codes 40 to 47), so no order of the groups avoids it. The codes runs
+   at ff now start at 2 ps, which gives the same 256 entries of the table to 0.01 ps, and the other
+   corners keep 5 ps with the retry. Command: ``benches/strobe_path.py --corner ff``.
+
+The transistor DLL's idle failed at ss
+   In the first model bench at ss the DLL's idle and wake run (``dll_lock.idle_wake``) stopped at
+   0.32 ns with a time step too small at node xbias.turnmirrormid, and the whole stage failed with
+   it, so the model's figures were lost. The stage now prints every model figure first and then
+   ends with an error that names the failed run.
+
+Idle run too costly at the lock bench's steps
+   The ASAP7 models need a largest step of 5 ps wherever the loop switches. The idle run failed
+   with a time step too small 0.3 ns in at a largest step of 1 ns, and 4.7 ns in at 20 ps, while at
+   5 ps a held microsecond would cost about 200,000 steps. A pacer outside the loop, a 28 GHz sine
+   and cosine each on an ideal 1 pF capacitor, now holds the step at 4.4 to 5 ps by its own
+   truncation error while the loop runs, and is flat in the idle, where the step grows to 10 ns.
+   Against a run at 5 ps (40 ns idle at ss) it moved the error before sleep by 0.03 ps and the
+   error at the burst by 0.003 ps. A single 40 GHz sine held the step near 3 ps and cost more than
+   the 5 ps run.
+
+Gated clock source still costs steps
+   With ser_clk running at the clock gate's input through the idle, every clock edge cut the step
+   to 2 ps, about 20 steps a ns, and the idle run passed 330 CPU s before the wake. ser_clk is now
+   held low at its source from the first period that starts 2 ns after sleep until two periods
+   before the wake edge. Only the gate's input stage would move in that time, and it has no path
+   to vctrl.
+
+Idle run too short for a line at its slow end
+   With the planted down-side pump fault (Charge pump, Hold fault moved to the down side) the
+   held pump took vctrl to vss and the line to its slow end, and the idle run at ss stopped with
+   too few ck8 edges, because it ended on the ck0 edge that closes the ninth cycle after wake and
+   ck8 came more than a period later. A period more was not enough: in the model bench on the
+   patched copy at ss the line at vctrl = 0 after the idle ran at 2.64 T, well beyond the 1.63 T
+   that the range run gives at the slow end, so ck8 of a launch came after the ck0 of the launch
+   after next, and the check that refused any error of a whole period called it a lost edge. The
+   run now stops two periods after that ck0 edge (enough for 2.7 T), and the errors after wake,
+   which pair ck8 and ck0 by launch, are no longer refused for their size, only for a jump of half
+   a period between cycles. Commands: ``benches/dll_lock.py --corner ss --no-wake --model --idle``
+   and ``benches/lane.py --stage model --corner ss`` on a patched copy of the tree.
+
 Doubled wire loads
 ------------------
 
@@ -431,6 +494,37 @@ Steered pump current (not kept)
    tried to keep the mirror's drain from swinging. With the dummy drains at the rails the loop's
    static phase error grew to about -4.5 ps at ss and -7 ps at ff_hot, so the pump stops its
    current between pulses as before.
+
+Planted hold fault that stopped the lock
+   Each switch enable is the pump direction and holdb through a nand, and hold also turns the
+   mirror off at its gate and parks the switch source. A hold enable of one side with the wrong
+   sense in that form turns the side off outside hold as well, so the loop never locks and the
+   fault is caught by the lock, not by the wake. The planted fault
+   (``tests/faults/dll_cp_hold_wrong_sense.patch``) therefore turns one side's nand into a nor of
+   the direction and hold, so that the switch follows its pulses outside hold and is on in hold,
+   and ties that side's hold gating and park to their running state.
+
+Fault nor that moved the lock
+   The fault was first built on the up side. A nor that kept the nand's 4-fin devices turned the
+   up switch off later through its two-high pfets, and the loop settled 11.7 ps early at ss
+   (vctrl 0.4007 V against 0.3955 V), outside the 2 ps window. 8-fin pfets and a 2-fin nfet
+   settled 7.8 ps late, 6-fin pfets and a 3-fin nfet 2.3 ps early, and 7-fin pfets and a 3-fin
+   nfet locked as the design does (57 cycles and -0.55 ps at ss, 66 cycles and -1.20 ps at
+   ff_hot). On the idle bench that up-side fault held a droop of +31,850 mV/us at ss and
+   +24,140 mV/us at ff_hot, took vctrl to vdd within the 1 us idle and left -217.2 ps (ss) and
+   -254.5 ps (ff_hot) at the burst, against -0.17 and -1.10 ps for the design. Command:
+   ``benches/dll_lock.py --corner C --no-wake --model --idle`` on a patched copy, schematic.
+
+Hold fault moved to the down side
+   The up-side fault sends the line to its fast end, which the model's wake row cannot see (Link
+   model, Wake row blind to a line that comes back short), so it could not stand as a fault of
+   wake_errors. The planted fault now acts on the down side: the down switch's nand of dn and
+   holdb is a nor of dn and hold (6-fin pfets, a 3-fin nfet on dn and a 2-fin nfet on hold), and
+   the down mirror's hold gating and park are tied to their running state, so in hold the down
+   pump drains vctrl to vss, the line's slow end. On a patched copy at ss it locks from preset in
+   51 cycles at +0.055 ps, within the 2 ps window, and the held pump's droop
+   (``dll_lock.hold_droop``) is -45,550 mV/us against -0.066 mV/us for the design. Command:
+   ``benches/dll_lock.py --corner ss --no-wake --model --idle`` on the copy, schematic.
 
 Driver
 ------
@@ -841,6 +935,16 @@ Planted flow fault not caught
    corner covers what the fast corner needs. No path of the constraints needs more hold at the fast corner than that margin buys at
    the slow one. The constraints were not made worse to catch it, and it stays a listed miss.
 
+Detailed routing on two threads
+   The flow routed on two threads (NUM_CORES 2), and detailed routing took 2781 s of the 3427 s
+   that the flow's step log gave for the hand run in run/flow/bench. On four threads the routed
+   database has the same checksum after detailed routing, and the route violations, slacks, cell
+   count and area are equal to the last printed digit (0, 0.0307 and 0.0457 ns at the slow corner,
+   0.1439 and 0.0178 ns at the fast corner, 10975 cells, 1412.49 um2). Detailed routing took 2080 s
+   and the flow 2919 s of wall time, for 5798 CPU s against 5550 in CI on two threads. The flow
+   now takes four threads (flow/config.mk). Command: ``flow/run.py`` on a copy of the tree, routed
+   layout. The wall times come from runs under different machine loads.
+
 Link model
 ----------
 
@@ -910,6 +1014,24 @@ Loss-free test line rang after a write
    hysteresis and added samples to the write. The stand-in now loses a tenth of its wave each way,
    and the write test uses the channel model.
 
+Wake row blind to a line that comes back short
+   The wake row counts the errors of the first burst at the DRAM. With a droop of +3000 mV/us
+   forced on the model (CI's parameter set at ss), vctrl ran up until the line sat at its fast end
+   (D = 0.66 T). The first burst after a 1 us idle left with the DLL 91 ps short, and the DRAM
+   still took all 64 bits right, because DQ and the strobe leave on the same shortened phases.
+   Only the read-back of the same burst failed (13 bit errors). With the line at its slow end the error was +170 ps, and the
+   DRAM took 38 bits wrong and lost 12 strobe edges. A droop of 100 mV/us either way (58 ps at the
+   burst) gave no error on either side. The bench now prints the read-back errors of the same
+   burst beside the wake row (wake_read_errors), logic/tests/test_wake_burst.py holds both rails,
+   and the planted pump fault drains vctrl towards vss (Charge pump, Hold fault moved to the down
+   side).
+
+Idle count one word short of the gated clock
+   The first check of the idle compared IDLE_TIME with the word clocks during which clk_en was low
+   and found 500 against 501. The logic's counter is cleared on the word that stops the clock and
+   counts from the next, so the bench now expects exactly one word more of gated clock than
+   IDLE_TIME and fails on any other difference.
+
 Bring-up with relative paths
    The first bring-up called from a script ended with "No module named 'logic'" and then with a
    missing request file. The cocotb runner starts the simulator in its build folder and passes the
@@ -930,7 +1052,8 @@ DLL loop gain at ff_hot (unmet)
 The plan asks for a loop gain of 0.08 to 0.2 a cycle at every corner over the whole path from
 preset. At ff_hot the gain falls to 0.073 at its lowest cycle, and the limit is not met. Over the
 last ten counted cycles, 10 to 20 ps from lock, it lies between 0.080 and 0.091. Every other DLL
-limit is met at every corner in the 8 Gb/s band, and the loop has not been run in the 4 Gb/s band. The best figures are those of the design in Blocks of the
+limit is met at every corner in the 8 Gb/s band. The 4 Gb/s band misses its own limits (DLL in
+the 4 Gb/s band). The best figures are those of the design in Blocks of the
 slice (schematic, ``benches/dll_lock.py --corner ff_hot --model``): gain 0.073, 0.092 and 0.149
 (least, median, largest), lock from preset in 76 cycles, static phase error -1.69 ps.
 
@@ -993,3 +1116,55 @@ Each attempt below is one change and what the lock bench gave, without the wakes
      - Replica resistor 5 kohm to 4.9 kohm (pump 1.5% up), the present design
      - Every limit met except the gain at ff_hot, 0.073 at its lowest cycle. ss 0.081 to 0.103,
        tt 0.124 to 0.157, ff 0.176 to 0.198.
+
+DLL in the 4 Gb/s band (unmet)
+------------------------------
+
+In band 1 (T = 2 ns) the line meets its range at every corner and the loop locks or settles from
+preset well within 100 cycles, but the static phase error misses 3 ps at ss and ff_hot and the loop
+gain lies above 0.2 at tt, ff and ff_hot. No fix was attempted. Either fix moves band 0 as well
+(dll_cp has no band input) or changes the line's range at every corner (dll_line), and would need
+the band 1 lock at four corners and the band 0 lock again, about 100 minutes of one core, which
+the round did not have. Figures are from the schematic, ``benches/dll_lock.py --corner C --band 1
+--no-wake --model`` one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+     - ff_hot
+   * - Static phase error, band 1 (band 0)
+     - -4.42 ps (-0.97 ps)
+     - -0.44 ps (+0.76 ps)
+     - -0.09 ps (+1.01 ps)
+     - -3.96 ps (-1.69 ps)
+   * - Loop gain, least, median and largest
+     - 0.174, 0.185, 0.192
+     - 0.279, 0.308, 0.318
+     - 0.403, 0.447, 0.456
+     - 0.152, 0.175, 0.294
+
+Static phase error that grows with the period
+   The loop settles with ck8 early, at -4.42 ps at ss and -3.96 ps at ff_hot, and never enters the
+   2 ps window. With dll_pd and dll_cp alone, vctrl forced at the ss band 1 lock point (0.3681 V)
+   and clock edges of 20 ps from 100 ohm, the net charge that the pump puts into vctrl each cycle
+   is zero at about -0.9 ps for a 1 ns period and -2.9 ps for 2 ns. The pump gains about 0.17 fC a
+   cycle for each added nanosecond of period, an average of about 170 nA, against 22 to 32 nA of
+   DC leakage of the off switches at ss, so a node of the pump that recovers between pulses (the
+   mirror drains or the cascode gate biases) is the likely cause. A read of the pump's nodes at
+   1 ns found the mirror drains at the rails before every pulse and the cascode gate biases moving
+   by about 6 mV a pulse. Its 2 ns run stopped with a time step too small, so the node that changes
+   with the period was not found. No change was made.
+
+Loop gain doubled by the band load
+   The band load doubles every stage delay at a given vctrl, so the line's delay slope doubles,
+   while the pump current, which follows a replica of the control device, and the loop capacitor
+   stay as they are. The gain is then about twice band 0's at every corner, up to 0.456 at ff
+   against the plan's 0.2. The loop stays stable and locks in 14 cycles at ff. Holding the gain in
+   band 1 needs the line's relative delay slope halved in that band alone, for example by a
+   degeneration resistor switched by band with the band load resized to keep the lock point. An
+   extra floor current in band 1 would lower the gain too, but it shortens the slow end, which at
+   ff_hot is 1.249 T against the 1.2 T it must reach. No change was made.

@@ -28,8 +28,15 @@ is open and has a row in ``signoff/pending``.
        lock from preset within 100 cycles, and settling within 4 ps from D = T - 40 ps and
        T + 40 ps within 50. From presets of 0.661, 0.589, 0.489 and 0.433 T it locks in 58
        (ss), 35 (tt), 29 (ff) and 76 (ff_hot) cycles. It settles from T - 40 ps in 28, 16, 13
-       and 37 cycles and from T + 40 ps in 23, 18, 14 and 23. The 500 MHz band's loop is
-       open, and the T +- 5 ps starts are open with the model's wake row.
+       and 37 cycles and from T + 40 ps in 23, 18, 14 and 23. In the 500 MHz band, run by hand
+       (``--band 1``), it locks from preset in 20 (tt) and 14 (ff) cycles and settles outside the
+       2 ps window in 47 (ss) and 41 (ff_hot), which T4 gives as unmet. The idle bench
+       (``benches/dll_lock.py --idle``, schematic, by hand at ss and ff_hot) gates the clock and
+       holds the pump for 1 us: the detector rearms on the right edges, the first cycles after
+       wake start 2.4 to 5.9 ps early, the loop takes that back from cycle 3, and at the burst
+       (cycle 8) the error lies 0.17 ps (ss) and 1.10 ps (ff_hot) from the static error. No
+       wake started 5 ps late was run on transistors. On the model, wakes with forced droops of
+       +-20 and +-100 mV/us (+-11.6 and +-58 ps at the burst) write and read without error.
    * - R2
      - Non-overlapping predrivers delay only the pull-down's turn-on, so every isolated 0 is
        short at the pad.
@@ -39,8 +46,11 @@ is open and has a row in ``signoff/pending``.
      - Serializer bench (``benches/serializer_bench.py --corner C``, schematic): widths of every
        bit of 010, 101, isolated and PRBS patterns at the driver input and at the pad, into the
        DRAM's 48 ohm termination, at every corner. The worst is 6.11% of a UI at ss, an isolated
-       zero 7.64 ps long at the pad, and 2.98 to 3.33% at the other corners. The 4 Gb/s mode is
-       open.
+       zero 7.64 ps long at the pad, and 2.98 to 3.33% at the other corners. At 4 Gb/s, after a
+       band change from the 8 Gb/s lock, the worst is 2.59% of the 250 ps UI at ss and 1.26% at
+       ff_hot (schematic, by hand). The ss figure comes from the width run made again after its
+       run end was mended, not from one whole bench command. tt and ff were not run at 4 Gb/s by
+       hand and are left to CI.
    * - R3
      - The strobe path's own delay exceeds half a UI at ss, so with a static preamble bit 0
        of a read has no strobe edge and every word shifts by a bit.
@@ -97,7 +107,8 @@ is open and has a row in ``signoff/pending``.
      - Logic bench case lock_timeout (a line at ff whose slow end stays short of T, preset
        below T/2) times out without a lock, and the lock detector's unit tests ignore the rise
        at T/2. In the DLL bench late falls 9.8 to 19.5 ps before lock at every corner, and
-       at ff from a preset of 0.489 T. The 4 Gb/s band is open.
+       at ff from a preset of 0.489 T. In the 4 Gb/s band (by hand) late falls in cycle 23 (ss),
+       15 (tt), 11 (ff) and 26 (ff_hot), before the loop locks or settles in 47, 20, 14 and 41.
    * - R8
      - With the pull-down 10% high and slow edges the write eye budget falls under 90 mV.
      - Medium
@@ -145,8 +156,12 @@ is open and has a row in ``signoff/pending``.
      - The logic counts word clocks in idle; beyond 1 us, wake presets vctrl and runs the
        normal lock step before traffic, keeping every trained code.
      - Logic bench case wake_20us (ss, idle of 10000 word clocks): long_wake, relock, every
-       code kept and the first burst read back right. The wake row at ff_hot with the droop
-       that the charge-pump bench measures is open with the model (T2).
+       code kept and the first burst read back right. The model's long wake (20 us) on the
+       parameter sets of CI's run on commit e943bb7 at every corner, with the droop that the
+       charge-pump bench measured at each: long_wake set, every code kept, 0 write and 0 read
+       errors, and the burst 104 (tt), 107 (ss), 99 (ff) and 111 (ff_hot) word clocks after the
+       wake (model and RTL). The model bench at ss gives the same (107 word clocks). On
+       transistors 1 us of hold moves vctrl by +0.325 mV at ff_hot (idle bench, schematic).
    * - T1
      - Before the read preamble the DRAM's driver is off and the termination holds DQS_t and
        DQS_c both at 0.70 V, so the receiver rests where its offset puts it. When that equals
@@ -176,10 +191,29 @@ is open and has a row in ``signoff/pending``.
      - The wake count is 4 word clocks after reset (at most 32), and the wake row runs with
        that default. The planted fault is a hold that leaves one pump switch on, with the hold
        enable of one side wired with the wrong sense, which takes vctrl to a rail within the
-       idle.
-     - Pending with idle and wake: the model's wake row at every corner with the droop that
-       the charge-pump bench measures there, and the fault on that row. The register block
-       already holds the wake count (reset 4, 2 to 32).
+       idle. It acts on the down side and takes the line to its slow end, because a line that
+       comes back short still writes without error (Design notes, Wake row blind to a line that
+       comes back short).
+     - The model's wake row at every corner, on the parameter sets of CI's run on commit
+       e943bb7 with the droop that ``dll_lock.hold_droop`` measured there: 0 write and 0 read
+       errors, 6 word clocks to the burst and a phase error within 0.09 ps (model and RTL). The
+       model bench at ss, run by hand with a droop of -0.066 mV/us, gives the same, with
+       wake_phase_error_transistor_ps -0.13 ps. In the transistor idle bench
+       (``benches/dll_lock.py --no-wake --idle``, schematic, by hand) 1 us of hold moves vctrl
+       by +0.079 mV at ss and +0.325 mV at ff_hot, and the error at the burst lies -0.17 and
+       -1.10 ps from the static error. The planted fault
+       ``tests/faults/dll_cp_hold_wrong_sense.patch`` stands in the sign-off configuration as
+       the [[fault]] dll_cp_hold_wrong_sense, which must fail wake_errors, planted at a release
+       only (release = true), because its row runs the whole model bench again at four corners
+       after the specification's check, about 45 minutes that CI does not have. On a patched copy at
+       ss it locks as the design does (51 cycles, +0.055 ps) and its held pump droops at
+       -45,550 mV/us, against -0.066 mV/us. The model bench on that copy at ss
+       (``benches/lane.py --stage model --corner ss``) gave wake_errors = 38 of 64 bits at the
+       DRAM, 8 read-back errors and a model phase error of +167 ps at the burst, with the
+       long wake's relock error-free. That run ended with an error from the transistor idle,
+       whose stop was too short for a line beyond 2 T (Design notes, Idle run too short for a
+       line at its slow end); the idle was mended after it. CI's fault check does not plant it
+       (signoff/pending, fault_dll_cp_hold_wrong_sense). The register block holds the wake count (reset 4, 2 to 32).
    * - T3
      - At ff, with an ideal code of 34.98 and an offset worth 2.49 codes, the two searches
        give 37 and 32, and their mean of 34.5 cannot be applied by a 6-bit driver. Rounding
@@ -209,8 +243,14 @@ is open and has a row in ``signoff/pending``.
        58 (ss), 35 (tt), 29 (ff) and 76 (ff_hot), static error -0.97, +0.76, +1.01 and
        -1.69 ps. The loop gain stays within 0.081 to 0.198 except at ff_hot, whose lowest
        cycle gives 0.073, which is unmet (Design notes, DLL loop gain at ff_hot). The slow end
-       is 1.26 to 1.68 T in the 8 Gb/s band, and 1.25 to 1.58 T in the 4 Gb/s band at ss, ff and
-       ff_hot. The loop in the 4 Gb/s band is open. The lane starts vctrl at this bench's lock.
+       is 1.26 to 1.68 T in the 8 Gb/s band. The lane starts vctrl at this bench's lock. In the
+       4 Gb/s band, run by hand at every corner (``--band 1``, schematic), the line spans 0.41 to
+       0.61 T at its fast end and 1.249 to 1.668 T at its slow end. The loop locks from preset in
+       20 (tt) and 14 (ff) cycles at -0.44 and -0.09 ps, and at ss and ff_hot it settles in 47 and
+       41 cycles at -4.42 and -3.96 ps, outside the 2 ps window and the 3 ps limit. Its gain is
+       0.174 to 0.192 (ss), 0.279 to 0.318 (tt), 0.403 to 0.456 (ff) and 0.152 to 0.294
+       (ff_hot). The static error at ss and ff_hot and the gain at tt, ff and ff_hot are unmet,
+       and no fix was attempted (Design notes, DLL in the 4 Gb/s band).
    * - T5
      - The serializer without its look-ahead term is a planted case that is not caught, and
        while it stands in signoff/pending that list can never empty.

@@ -28,8 +28,8 @@ SystemVerilog in ``logic/``, with one module a file.
    * - run_tracker
      - Longest error-free run of codes in each of 64 lanes (bit offset and rd_phase)
 
-Yosys (read_slang, generic cells) maps the controller to 1057 flops and 7648 cells. Its layout and
-timing belong to the flow and have not been run.
+Yosys (read_slang, generic cells) maps the controller to 1057 flops and 7648 cells. Its routed
+layout and timing on the kit's cells are given under Layout below.
 
 Clocking
 --------

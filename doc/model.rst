@@ -22,6 +22,10 @@ The bench's timing (write launch, write latency, the DRAM's read sequence and rd
      - Time-domain solver of the DQ and DQS lines with both end loads
    * - eye.py
      - Write eye at the DRAM's sampling instants, bathtub and timing margin estimate
+   * - wake.py
+     - The wake burst's words, its launch edge and the count of the DRAM's errors
+   * - bathtub.py
+     - The write bathtub plot of a model stage's folder
    * - frontend.py
      - The front end that the logic bench steps once a ser_clk period
    * - dll.py, serializer.py, read.py, dram.py, zq.py
@@ -465,6 +469,294 @@ and both sample the middle of a bit. At ss the runs at the two rd_phase values a
 and end on the same code, and the logic keeps the first found (rd_phase 0). VREF 39 is the centre
 of the model's VREF run, codes 20 to 58 at both corners.
 
+Idle and wake
+-------------
+
+When the stage runs as the model bench (``benches/lane.py --stage model``), the logic's bring-up on
+the model is followed, in the same cocotb simulation and on the same front end, by two wakes. The
+lane bench's own model stage needs only the codes and runs neither. Each wake writes CTRL.idle,
+runs the idle for a count of word clocks, clears CTRL.idle and writes a burst of four words as soon
+as cmd_ready allows. The burst is the lane's pattern (one period of PRBS6 and one bit), bit j of
+word w leaving as bit 16 w + j, and it is then read back. Both wakes run with the logic's reset
+registers, so the wake count is 4 word clocks and the idle limit 500 units of 2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake
+     - Idle
+     - Logic's path
+   * - short
+     - 500 word clocks (1000 ns), the longest idle that the reset limit still takes as short
+     - Rearm the detector, traffic after the wake count
+   * - long
+     - 10000 word clocks (20 us)
+     - long_wake set, vctrl preset and the lock step run before traffic
+
+During the idle the model's DLL has its clock stopped and its pump held, and vctrl drifts at the
+droop that the held charge pump gives at that corner (dll_hold_droop_mv_per_us, measured by
+``dll_lock.hold_droop`` at the locked vctrl). The line delay follows the drift through the line's
+gain near lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - idle_ns, long_idle_ns
+     - The idle from the logic's IDLE_TIME register, in ns
+   * - wake_errors, long_wake_errors
+     - Bits of the burst that the DRAM took wrong, of the 64 sent
+   * - wake_read_errors, long_wake_read_errors
+     - Bits of the four words read back that differ from those sent
+   * - wake_word_clocks, long_wake_word_clocks
+     - Word clocks from the wake to the launch of the burst's first word
+   * - wake_phase_error_ps, long_wake_phase_error_ps
+     - The model DLL's line delay less the period less its static error, at the launch of bit 0
+   * - wake_codes_kept, long_wake_codes_kept
+     - 1 when ZQ, VREF, DQS delay, bit offset, rd_phase and read latency are as trained
+   * - long_wake
+     - The logic's long_wake status after the long wake
+   * - wake_phase_error_transistor_ps, idle_droop_mv
+     - The transistor DLL through 1 us with its clock gated, 8 cycles after wake
+       (``dll_lock.idle_wake``, schematic)
+
+The DRAM's samples between the write's command and the park of the read that follows are compared
+in order with the bits sent. A bit taken wrong, a bit sent and never sampled and a sample beyond
+the 64th each count as one error, so a lost strobe edge fails the burst. A word that never comes
+back counts 16 read errors. The logic counts the idle from the word after the one that stops the
+clock, so IDLE_TIME is one less than the word clocks with clk_en low. The bench checks this to the
+word and fails when the two disagree. The word clocks to the burst are counted as the logic
+bench's wake case counts them: the logic wakes on the edge after the register write, and the first
+word is taken on the edge after cmd_ready and launched on the next.
+
+The wake row alone cannot see a line that comes back short. DQ and the strobe leave on the same
+phases, so a line at its fast end after the idle (91 ps short at ss) still writes all 64 bits
+right, and only the read-back fails (Design notes, Link model, Wake row blind to a line that comes
+back short). A line at its slow end (+170 ps) fails the write with 38 errors.
+
+A wake that stops early (a stalled cmd_ready, a missing launch, an unknown output) ends the bench
+with an error and prints no wake figure. A failed transistor run of the DLL's idle leaves the
+model's figures printed and then ends the bench with an error that names it. The wakes add about
+6 CPU s at ss to the bring-up's simulation (model_stage_wake_cpu_s, not counted in
+model_stage_bring_up_cpu_s).
+
+Transistor idle
+~~~~~~~~~~~~~~~
+
+``benches/dll_lock.py --corner C --no-wake --idle`` locks the loop from preset and then runs the
+idle bench (``idle_wake``). The loop starts at the lock's vctrl with ser_clk through clock_gate and
+the gearbox's clock load on ``gclk``, and the detector is released at 1 ns. After four cycles
+locked, on a word_clk edge (60 ps after a ser_clk rise), clk_en falls, hold rises and the
+detector's ``rst_n`` falls together, as bagsel_ctrl changes them. After 1 us (500 word clocks) the
+three return. The cycle count starts with the first gated ser_clk edge after wake, and the run
+stops a period after the ck0 edge that closes the ninth cycle. The droop is vctrl at wake less
+vctrl at sleep, the step at the entry to hold included. The phase error at the burst is ck8 less
+ck0 in the eighth cycle after wake (traffic starts 4 word clocks after wake), less the lock run's
+static error. Schematic, one run by hand at each of ss and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff_hot
+   * - vctrl at sleep, lock run's static error
+     - 0.3955 V, -0.97 ps
+     - 0.2434 V, -1.69 ps
+   * - vctrl change over 1 us of hold
+     - +0.079 mV
+     - +0.325 mV
+   * - Phase error at the burst, less the static error (raw)
+     - -0.17 ps (-1.13 ps)
+     - -1.10 ps (-2.80 ps)
+   * - Errors of cycles 1 to 9 after wake (ps)
+     - -3.57, -4.64, -2.28, -1.30, -0.98, -0.97, -1.05, -1.13, -1.19
+     - -6.76, -7.67, -3.38, -2.36, -2.32, -2.49, -2.66, -2.80, -2.91
+   * - CPU of the idle run (in the whole command)
+     - 196 s (264 s)
+     - 216 s (261 s)
+
+In cycles 1 and 2 the detector is not yet armed (it arms on the second ck4 rising edge after
+wake), and the line's first edges after the rest run 2.4 to 3.5 ps (ss) and 5.0 to 5.9 ps
+(ff_hot) faster than locked. The loop takes them back from cycle 3. At ff_hot the error then drifts
+from the static error again, by about 0.15 ps a cycle from cycle 5 to 9, and has not returned to
+it at the burst. The run stops there, so where it ends is not known.
+
+``dll_lock.hold_droop`` at the locked vctrl gives -0.066 mV/us at ss and +0.11 mV/us at ff_hot,
+the leakage alone. The transient also holds the charge that the entry to hold puts on vctrl, which
+a 40 ns idle at ss shows to be most of it (+0.092 mV). The model takes the first figure.
+
+Wake figures
+~~~~~~~~~~~~
+
+The model bench at ss (``OPENBLAS_NUM_THREADS=1 build/venv/bin/python benches/lane.py --stage model
+--corner ss --dir run/wake/model_ss``, schematic block runs, exit 0) gives the figures below. The
+wake rows come from the model and the RTL, the transistor rows from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - Limit
+   * - idle_ns
+     - 1000
+     - at least 1000
+   * - wake_errors, wake_read_errors (of 64)
+     - 0, 0
+     - 0
+   * - wake_word_clocks
+     - 6
+     - at most 32
+   * - wake_phase_error_ps (model)
+     - +0.04
+     -
+   * - wake_phase_error_transistor_ps, idle_droop_mv
+     - -0.13, +0.079
+     -
+   * - long_idle_ns, long_wake
+     - 20000, 1
+     -
+   * - long_wake_errors, long_wake_read_errors, long_wake_word_clocks
+     - 0, 0, 107
+     -
+   * - wake_codes_kept, long_wake_codes_kept
+     - 1, 1
+     -
+
+Its CPU was 2119.7 s in all, of which the model stage took 1626.3 s, the transistor wake 867.6 s
+and the wakes on the model 5.3 s. The wakes alone were also run at every corner on the parameter
+sets of CI's run on commit e943bb7, through ``logic.bench.bringup.run_bringup`` with the two idles,
+without new block runs (model and RTL).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake errors, read errors
+     - Word clocks
+     - Model phase error
+     - Long wake errors, word clocks
+   * - tt
+     - 0, 0
+     - 6
+     - +0.020 ps
+     - 0, 104
+   * - ss
+     - 0, 0
+     - 6
+     - +0.039 ps
+     - 0, 107
+   * - ff
+     - 0, 0
+     - 6
+     - +0.012 ps
+     - 0, 99
+   * - ff_hot
+     - 0, 0
+     - 6
+     - -0.085 ps
+     - 0, 111
+
+With a droop forced on the ss set, the short wake gives the figures below (model and RTL).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Droop
+     - Phase error at the burst
+     - DRAM errors (samples)
+     - Read errors
+   * - -3000 mV/us (line at its slow end)
+     - +170 ps
+     - 38 (52)
+     - 8
+   * - -100 mV/us
+     - +58 ps
+     - 0 (64)
+     - 0
+   * - -20 mV/us
+     - +11.6 ps
+     - 0 (64)
+     - 0
+   * - +20 mV/us
+     - -11.6 ps
+     - 0 (64)
+     - 0
+   * - +100 mV/us
+     - -58 ps
+     - 0 (64)
+     - 0
+   * - +3000 mV/us (line at its fast end)
+     - -91 ps
+     - 0 (64)
+     - 13
+
+Write margin and its bathtub
+----------------------------
+
+write_margin_ui comes from the model's own write of the lane's burst at the corner with the
+logic's codes. The parts of the eye that are fixed by the design enter as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Effect
+     - Parameter
+     - Where it enters
+   * - DLL phase error of each of ck1 to ck7 at lock
+     - dll_phase_error_ps, from the DLL lock bench at the corner, with its share of the static
+       error taken out
+     - model/dll.py, each phase at ck0 + i D / 8 plus its own error, for DQ and both strobe lines
+   * - DLL static error
+     - dll_static_error_ps
+     - model/dll.py, the line delay at lock
+   * - Serializer bit widths
+     - serializer_width_error_ps, serializer_delay_rise_ps and _fall_ps
+     - model/serializer.py
+   * - Driver edges
+     - driver_rise_ps and driver_fall_ps, pad edges 20 to 80% into the DRAM's termination from
+       ``pad_measure.pad_edges`` at the corner
+     - model/frontend.py, the ramp of the driver's Thevenin level behind the pad's own RC
+   * - Driver impedance at the trained codes
+     - driver_pu_ohm, driver_pd_ohm
+     - model/frontend.py, near-end loads
+   * - Channel, pads, termination, far-end crosstalk of two PRBS aggressors
+     - Channel model, kL and kC
+     - model/channel.py
+
+The margin is an estimate, not a measured error rate, and rests on these assumptions:
+
+- The deterministic eye is the model's write of one 64-bit burst (one period of PRBS6 and one bit)
+  at the DRAM pin, with the trained codes and a locked DLL. It holds the channel's intersymbol
+  interference and reflections, the far-end crosstalk of two aggressors with their own PRBS, the
+  driver's measured edges and impedance, the serializer's bit widths and the DLL's phase errors.
+  Patterns longer than six bits are not covered.
+- The DRAM samples DQ a quarter strobe period after each crossing of DQS_t and DQS_c, and its
+  reference sits in the middle of the eye at those instants, as a trained VREF would. The strobe
+  leaves on the same DLL phases as DQ, so a phase error moves both.
+- Every DQ edge carries Gaussian random jitter of 2 ps rms, unbounded and independent from edge
+  to edge, and the strobe carries none apart from it.
+- The DRAM's input carries Gaussian noise of 3 mV rms. It is a stated figure, not one from a noise
+  analysis, and it is turned into timing by the slope of DQ at each crossing and added to the
+  jitter in quadrature.
+- The error ratio at a sampling offset is the sum, over the transitions of the burst, of the
+  chance that the transition lands on the wrong side of the offset, divided by the 64 bits. Every
+  transition of the burst is taken as equally likely as in random data.
+- The margin is the width of the sampling offsets, common to every bit, at which that ratio stays
+  at or below 1e-12, in UI of 125 ps.
+- Supply noise, jitter of ser_clk, the DLL's error after a wake, device mismatch, and the DRAM's
+  own setup and hold and strobe-to-data skew are not included.
+
+``model/bathtub.py`` draws the bathtub from a model stage's folder (params.json and codes.json),
+which it runs through the same write and the same estimate as the stage, so its margin is the
+stage's figure. At ss it gives 0.562 UI (Datasheet, Plots). Command:
+``build/venv/bin/python model/bathtub.py run/wake/model_ss/model --out doc/plots`` after the model
+bench at ss above.
+
 Channel check
 -------------
 
@@ -842,9 +1134,60 @@ where the error falls under 10 ps. The cycles to lock and to settle are given wi
      - 328, 199, 194, 787
      - 541, 384, 228, 1212
 
-In the 4 Gb/s band (T = 2 ns) the line spans 0.609 to 1.583 T at ss, 0.472 to 1.559 T at ff and
-0.411 to 1.249 T at ff_hot (``dll_lock.delay_range``, about 95 CPU s each, schematic). The loop has
-not been run in that band.
+In the 4 Gb/s band (T = 2 ns) the loop was run by hand from preset at every corner
+(``benches/dll_lock.py --corner C --band 1 --no-wake --model``, schematic). It misses the static
+error at ss and ff_hot and the loop gain at tt, ff and ff_hot (Design notes, DLL in the 4 Gb/s
+band).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure, band 1
+     - ss
+     - tt
+     - ff
+     - ff_hot
+   * - Line delay range, D(vdd) to D(0)
+     - 0.609 to 1.583 T
+     - 0.558 to 1.668 T
+     - 0.472 to 1.559 T
+     - 0.411 to 1.249 T
+   * - Cycles to lock within 2 ps
+     - never, settled in 47
+     - 20
+     - 14
+     - never, settled in 41
+   * - Static phase error
+     - -4.42 ps
+     - -0.44 ps
+     - -0.09 ps
+     - -3.96 ps
+   * - Loop gain, least, median and largest
+     - 0.174, 0.185, 0.192
+     - 0.279, 0.308, 0.318
+     - 0.403, 0.447, 0.456
+     - 0.152, 0.175, 0.294
+   * - Cycle of late's fall
+     - 23
+     - 15
+     - 11
+     - 26
+   * - vctrl at lock
+     - 0.368 V
+     - 0.377 V
+     - 0.338 V
+     - 0.234 V
+   * - Droop of vctrl in hold at the locked vctrl
+     - -0.043 mV/us
+     - -0.050 mV/us
+     - -0.052 mV/us
+     - +0.154 mV/us
+   * - CPU s: lock, whole command
+     - 686, 851
+     - 291, 397
+     - 407, 617
+     - 675, 831
 
 Read training sweeps
 ~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 """Layout bench of the logic: bagsel_ctrl and the gearbox through the kit's stock OpenROAD flow to a
 routed design, then its timing at the slow and the fast corner, one fresh session each.
 
-CPU budget: 120 minutes on two threads. The flow takes about 14 CPU minutes to global routing
+CPU budget: 120 CPU minutes, on four threads in routing. The flow takes about 14 CPU minutes to global routing
 (pin access alone about 4) and far more in detailed routing, whose first iteration took 26.
 """
 

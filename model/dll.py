@@ -1,8 +1,11 @@
 """The DLL cycle by cycle: line delay, phases, the phase detector's arming and late bit, the pump."""
 
+from collections import deque
 from dataclasses import dataclass
 
 PS = 1e-12
+# launches kept for a look back over a burst
+HISTORY = 64
 
 
 @dataclass
@@ -43,12 +46,27 @@ class Dll:
         self.delay = self.low[band]
         self.late = 0
         self.launches = []
+        self.history = deque(maxlen=HISTORY)
         self.armed_at = None
         self.release = None
         self.fell = False
         self.ck4 = []
         self.pending = None
         self.pairs = 0
+
+    def launch_at(self, index):
+        """The launch of ser_clk edge index among the recent ones; None if the clock was stopped then
+        or the edge is too old."""
+        for launch in reversed(self.history):
+            if launch.index == index:
+                return launch
+            if launch.index < index:
+                break
+        return None
+
+    def lock_error(self, launch):
+        """ck8 less the ck0 edge a period after the launch, less the static error at lock."""
+        return launch.delay - launch.period - self.static[self.band]
 
     def clamp(self):
         self.delay = min(max(self.delay, self.low[self.band]), self.high[self.band])
@@ -117,6 +135,7 @@ class Dll:
             phases = [ck0 + i * delay / 8 + self.phase_error[i] for i in range(8)]
             launch = Launch(index, start, period, delay, phases)
             self.launches = self.launches[-2:] + [launch]
+            self.history.append(launch)
             self.ck4 += [(phases[4], True), (phases[4] + period / 2, False)]
             self.pending = launch
         elif preset:

@@ -108,6 +108,19 @@ def eye_edges(time, dq, edges, bits, threshold, ui=timeline.UI, delay=timeline.W
             "right_slope": np.array(right_slope), "bits": bits.size, "ui": ui}
 
 
+def edge_log_ratios(edges, jitter_rms, noise_rms, offsets):
+    """Natural logs of the bit error ratio at each sampling offset from the edges that open a bit
+    (left) and from those that close it (right), apart; bathtub adds the two."""
+    if jitter_rms <= 0 or noise_rms < 0:
+        raise MeasureError("random jitter must be positive and noise not negative")
+    left_sigma = np.hypot(jitter_rms, noise_rms / np.maximum(edges["left_slope"], 1e-30))
+    right_sigma = np.hypot(jitter_rms, noise_rms / np.maximum(edges["right_slope"], 1e-30))
+    x = np.atleast_1d(np.asarray(offsets, dtype=float))
+    left = logsumexp(log_ndtr((edges["left"][None, :] - x[:, None]) / left_sigma), axis=1)
+    right = logsumexp(log_ndtr((x[:, None] - edges["right"][None, :]) / right_sigma), axis=1)
+    return left - np.log(edges["bits"]), right - np.log(edges["bits"])
+
+
 def bathtub(edges, jitter_rms, noise_rms=0.0, offsets=None):
     """Bit error ratio against sampling offset from the eye's edges, with Gaussian random jitter.
 
@@ -119,14 +132,9 @@ def bathtub(edges, jitter_rms, noise_rms=0.0, offsets=None):
     """
     if jitter_rms <= 0 or noise_rms < 0:
         raise MeasureError("random jitter must be positive and noise not negative")
-    left_sigma = np.hypot(jitter_rms, noise_rms / np.maximum(edges["left_slope"], 1e-30))
-    right_sigma = np.hypot(jitter_rms, noise_rms / np.maximum(edges["right_slope"], 1e-30))
 
     def log_ratio(x):
-        x = np.atleast_1d(np.asarray(x, dtype=float))
-        terms = np.hstack([log_ndtr((edges["left"][None, :] - x[:, None]) / left_sigma),
-                           log_ndtr((x[:, None] - edges["right"][None, :]) / right_sigma)])
-        return logsumexp(terms, axis=1) - np.log(edges["bits"])
+        return np.logaddexp(*edge_log_ratios(edges, jitter_rms, noise_rms, x))
 
     if offsets is None:
         offsets = np.linspace(-edges["ui"] / 2, edges["ui"] / 2, 501)

@@ -80,3 +80,87 @@ def test_a_background_failure_reaches_the_caller():
     with pytest.raises(ValueError, match="no lock"):
         future.result()
     assert future.cpu_s >= 0
+
+
+# views
+
+def included(setup):
+    return [Path(path) for path in setup.netlist_files]
+
+
+def test_a_bench_takes_only_the_blocks_it_names(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(bench_common, "GEARBOX", tmp_path / "no_gearbox.sp")
+    setup = bench_common.Setup("tt", tmp_path, blocks=["dqs_delay", "slicer"])
+    # in the order of BLOCKS, whatever the order given
+    assert included(setup) == [ROOT / "circuits" / "slicer.sp", ROOT / "circuits" / "dqs_delay.sp"]
+    assert setup.netlist == "".join(f'.include "{path}"\n' for path in included(setup))
+    with pytest.raises(SystemExit, match="no_gearbox.sp is missing"):
+        bench_common.Setup("tt", tmp_path)
+    with pytest.raises(SystemExit, match="no_gearbox.sp is missing"):
+        bench_common.Setup("tt", tmp_path, blocks=["slicer", "gearbox"])
+
+
+def test_every_block_by_default_with_views_and_bring_up_views(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    gearbox = tmp_path / "gearbox.sp"
+    gearbox.write_text("* gearbox\n")
+    driver = tmp_path / "driver_copy.sp"
+    driver.write_text("* driver\n")
+    monkeypatch.setattr(bench_common, "GEARBOX", gearbox)
+    setup = bench_common.Setup("tt", tmp_path, behavioural=["slicer"], views={"driver": driver})
+    files = dict(zip(bench_common.BLOCKS, included(setup)))
+    assert len(files) == len(bench_common.BLOCKS) == len(included(setup))
+    assert files["gearbox"] == gearbox and files["driver"] == driver
+    assert files["slicer"] == ROOT / "benches" / "behavioural" / "slicer.sp"
+    assert files["bias"] == ROOT / "circuits" / "bias.sp"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"blocks": ["slicer", "nokit_block"]}, "no block named nokit_block"),
+    ({"blocks": []}, "one block or more"),
+    ({"blocks": ["slicer"], "views": {"driver": __file__}}, "view of driver, which the bench does not include"),
+])
+def test_wrong_blocks_fail(tmp_path, monkeypatch, arguments, message):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit, match=message):
+        bench_common.Setup("tt", tmp_path, **arguments)
+
+
+def test_signoff_netlist_whatever_the_blocks(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_CORNER": "ss",
+              "SIGNOFF_VDD": 0.665, "SIGNOFF_RES_FACTOR": 1.2, "SIGNOFF_CAP_FACTOR": 1.15, "SIGNOFF_WIRE_FACTOR": 2.0}
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+    setup = bench_common.Setup("tt", tmp_path / "elsewhere", blocks=["slicer"])
+    assert included(setup) == [cells] and setup.netlist == f'.include "{cells}"\n'
+    assert setup.corner == "ss" and setup.vdd == 0.665 and setup.params["wire_factor"] == 2.0
+
+
+# wire factor
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_wire_overrides_set_the_factor(factor):
+    assert bench_common.wire_overrides(factor) == {"wire_factor": factor}
+
+
+def test_wire_overrides_reach_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    setup = bench_common.Setup("ss", tmp_path, blocks=["slicer"], overrides=bench_common.wire_overrides(2.0))
+    assert ".param wire_factor=2.0" in setup.header and ".param wire_factor=1.0" not in setup.header
+    assert setup.params == {"res_factor": 1.2, "cap_factor": 1.15, "wire_factor": 2.0}
+    plain = bench_common.Setup("ss", tmp_path, blocks=["slicer"], overrides=bench_common.wire_overrides(None))
+    assert ".param wire_factor=1.0" in plain.header
+
+
+def test_no_wire_factor_no_overrides():
+    assert bench_common.wire_overrides(None) is None
+
+
+@pytest.mark.parametrize("factor", [0.0, -2.0, float("nan"), float("inf")])
+def test_a_wire_factor_that_is_no_scale_fails(factor):
+    with pytest.raises(ValueError, match="positive"):
+        bench_common.wire_overrides(factor)

@@ -147,8 +147,9 @@ class FakeStage:
         self.error = error
         self.calls = []
 
-    def run(self, setup, lock=None, plots=None):
+    def run(self, setup, lock=None, plots=None, wake=False):
         self.calls.append((setup, lock, plots))
+        self.wake = wake
         if self.error:
             raise self.error
         return self.result
@@ -182,9 +183,9 @@ def test_model_stage_runs_apart_and_its_codes_are_checked(tmp_path):
 
 def test_model_stage_prints_nothing_among_the_figures(tmp_path, capsys):
     class Talking(FakeStage):
-        def run(self, setup, lock=None, plots=None):
+        def run(self, setup, lock=None, plots=None, wake=False):
             print("model_stage_cpu_s = 1.0")
-            return super().run(setup, lock, plots)
+            return super().run(setup, lock, plots, wake)
 
     lane.run_model(argparse.Namespace(vdd=0.7, folder=tmp_path, cpu={}), module=Talking(stage_result()))
     printed = capsys.readouterr()
@@ -229,6 +230,7 @@ def test_model_stage_alone_prints_each_figure_once(tmp_path, monkeypatch, capsys
     assert "model_stage_cpu_s = 20.0" in lines and "cpu_s = 20.0" in lines
     # the stage is handed the lane's lock while it is being made, and it is the lane's
     assert stage.calls[0][1].result()["vctrl_end"] == 0.4
+    assert stage.wake is True
 
 
 def test_lane_runs_its_halves_from_the_lock_made_beside_the_model_stage(tmp_path, monkeypatch):
@@ -256,5 +258,6 @@ def test_lane_runs_its_halves_from_the_lock_made_beside_the_model_stage(tmp_path
     with pytest.raises(SystemExit, match="not run here"):
         lane.main()
     assert starts == {"write": (0.37, {"ip_cp": 0.41}), "read": (0.37, {"ip_cp": 0.41})}
+    assert stage.wake is False
     assert json.loads((tmp_path / "lock.json").read_text())["vctrl_end"] == 0.37
     assert stage.calls[0][1].result() is made

@@ -43,20 +43,21 @@ def clock(time, first, period=SER):
     return wave(time, changes, 0, VDD)
 
 
-def serialised(data_bytes, loop_error=0.0, glitch=None, drop=None):
+def serialised(data_bytes, loop_error=0.0, glitch=None, drop=None, rate=bench.FULL, pad_rise=PAD_RISE, pad_fall=PAD_FALL):
     """Waveforms of a width run: clocks, dout from the model serializer above and the pad behind it."""
+    ui, ser = rate.ui, rate.ser
     bits = bench.stream_bits(data_bytes)
-    time = np.arange(0, bench.width_stop(data_bytes), STEP)
-    columns = {"time": time, "v(ser_clk)": clock(time, RAMP / 2)}
+    time = np.arange(0, bench.width_stop(data_bytes, rate), STEP)
+    columns = {"time": time, "v(ser_clk)": clock(time, RAMP / 2, ser)}
     for index in range(8):
-        columns[f"v(ck{index})"] = clock(time, CK0 + index * UI)
-    columns["v(ck8)"] = clock(time, CK0 + SER + loop_error)
+        columns[f"v(ck{index})"] = clock(time, CK0 + index * ui, ser)
+    columns["v(ck8)"] = clock(time, CK0 + ser + loop_error, ser)
     dout, pad = [], []
     for index in range(1, bits.size):
         if bits[index] != bits[index - 1] and index != drop:
-            start = CK0 + index * UI + SHIFT[index % 8] + (RISE if bits[index] else FALL)
+            start = CK0 + index * ui + SHIFT[index % 8] + (RISE if bits[index] else FALL)
             dout.append((start, bits[index]))
-            pad.append((start + (PAD_RISE if bits[index] else PAD_FALL), bits[index]))
+            pad.append((start + (pad_rise if bits[index] else pad_fall), bits[index]))
     if glitch is not None:
         dout += [(glitch, 1), (glitch + 30e-12, 0)]
         dout.sort()
@@ -83,13 +84,13 @@ def test_model_fields_from_a_known_serializer():
     assert found["pad_high_v"] == pytest.approx(PAD_HIGH) and found["pad_low_v"] == pytest.approx(PAD_LOW)
 
 
-def run_errors(bits, spans, pad):
+def run_errors(bits, spans, pad, pad_rise=PAD_RISE, pad_fall=PAD_FALL):
     """Width error of every run that lies wholly inside a group, from the model serializer's shifts."""
     errors = []
     for first, last in spans.values():
         changes = [index for index in range(8 * first + 1, 8 * last) if bits[index] != bits[index - 1]]
         for start, stop in zip(changes[:-1], changes[1:]):
-            edge = (FALL - RISE) + ((PAD_FALL - PAD_RISE) if pad else 0)
+            edge = (FALL - RISE) + ((pad_fall - pad_rise) if pad else 0)
             errors.append(SHIFT[stop % 8] - SHIFT[start % 8] + (edge if bits[start] else -edge))
     return np.array(errors) * 1e12
 
@@ -348,3 +349,135 @@ def test_width_runs_take_their_own_largest_step(monkeypatch, model, step):
     data_bytes, _ = bench.width_stream(model)
     assert [line for line in decks[0].split("\n") if line.startswith(".tran")] == \
         [f".tran 1p {bench.width_stop(data_bytes):.4e} 0 {step}"]
+
+
+# 4 Gb/s
+
+def test_half_speed_widths_against_a_250_ps_ui():
+    data_bytes, spans = bench.width_stream(half=True)
+    bits = bench.stream_bits(data_bytes)
+    assert list(spans) == ["prbs"]
+    found = bench.analyse_widths(VDD, serialised(data_bytes, rate=bench.HALF), data_bytes, spans, rate=bench.HALF,
+                                 fields=False)
+    pad = np.abs(run_errors(bits, spans, pad=True)).max()
+    assert "width_error_8g_pct" not in found and found["fields"] == {}
+    assert abs(found["width_pad_worst_ps"]) == pytest.approx(pad, abs=0.1)
+    assert found["width_error_4g_pct"] == pytest.approx(pad / 250 * 100, abs=0.05)
+    assert found["ck0_after_ser_ps"] == pytest.approx((CK0 - RAMP / 2) * 1e12, abs=0.05)
+    assert found["driver_delay_rise_ps"] == pytest.approx(PAD_RISE * 1e12, abs=0.05)
+    # the same serializer at 8 Gb/s has the same widths in ps and twice the share of its UI
+    full = bench.analyse_widths(VDD, serialised(data_bytes), data_bytes, spans, fields=False)
+    assert full["width_error_8g_pct"] == pytest.approx(2 * found["width_error_4g_pct"], abs=0.1)
+
+
+@pytest.mark.parametrize("worse", ["dout", "pad"])
+def test_half_speed_figure_takes_the_worse_node(worse):
+    data_bytes, spans = bench.width_stream(half=True)
+    bits = bench.stream_bits(data_bytes)
+    # a pad whose edges undo the serializer's rise and fall skew is better than dout, and one that
+    # doubles it is worse
+    pad_rise, pad_fall = (PAD_RISE, PAD_RISE - (FALL - RISE)) if worse == "dout" else (PAD_RISE, PAD_FALL)
+    columns = serialised(data_bytes, rate=bench.HALF, pad_rise=pad_rise, pad_fall=pad_fall)
+    found = bench.analyse_widths(VDD, columns, data_bytes, spans, rate=bench.HALF, fields=False)
+    dout = np.abs(run_errors(bits, spans, pad=False)).max()
+    pad = np.abs(run_errors(bits, spans, pad=True, pad_rise=pad_rise, pad_fall=pad_fall)).max()
+    assert (dout > pad + 3) if worse == "dout" else (pad > dout + 3)
+    assert found["width_error_4g_pct"] == pytest.approx(max(dout, pad) / 250 * 100, abs=0.05)
+
+
+def test_half_speed_run_read_at_the_wrong_rate_fails():
+    data_bytes, spans = bench.width_stream(half=True)
+    columns = serialised(data_bytes, rate=bench.HALF)
+    with pytest.raises(measure.MeasureError):
+        bench.analyse_widths(VDD, columns, data_bytes, spans, fields=False)
+
+
+def test_half_speed_glitch_lost_bit_or_off_lock_fails():
+    data_bytes, spans = bench.width_stream(half=True)
+    half = bench.HALF
+    bits = bench.stream_bits(data_bytes)
+    first = 8 * spans["prbs"][0]
+    zero = next(index for index in range(first + 1, bits.size) if bits[index] == 0)
+    change = next(index for index in range(first + 20, bits.size) if bits[index] != bits[index - 1])
+    # a 30 ps glitch in the middle of the first zero of the burst, and a transition that never came
+    for broken in (serialised(data_bytes, rate=half, glitch=CK0 + (zero + 0.5) * half.ui),
+                   serialised(data_bytes, rate=half, drop=change)):
+        with pytest.raises(measure.MeasureError):
+            bench.analyse_widths(VDD, broken, data_bytes, spans, rate=half, fields=False)
+    with pytest.raises(measure.MeasureError, match="off lock"):
+        bench.analyse_widths(VDD, serialised(data_bytes, loop_error=6e-12, rate=half), data_bytes, spans, rate=half,
+                             fields=False)
+    columns = serialised(data_bytes, rate=half)
+    del columns["v(pad)"]
+    with pytest.raises(KeyError):
+        bench.analyse_widths(VDD, columns, data_bytes, spans, rate=half, fields=False)
+
+
+def test_half_speed_stream_is_one_prbs_burst_behind_the_gearbox_latency():
+    data_bytes, spans = bench.width_stream(half=True)
+    start, stop = spans["prbs"]
+    assert stop - start == 8 and data_bytes[stop:] == [0] * bench.TAIL_BYTES
+    assert list(bench.stream_bits(data_bytes)[8 * start:8 * stop]) == list(measure.prbs6(64))
+    # bit 0 of the first word leaves on the ck0 after ser_clk edge (first + 1) word clocks + 1 period
+    first_edge = bench.HALF_FIRST_WORD - 1
+    assert start * bench.HALF.ser == pytest.approx((first_edge + 1) * bench.HALF.word + bench.HALF.ser)
+
+
+def test_launch_time_on_either_word_clock():
+    assert bench.launch_time(3) == pytest.approx(bench.timeline.launch_time(3))
+    assert bench.launch_time(3, bench.HALF) == pytest.approx(3 * 4e-9 + bench.timeline.LAUNCH_DELAY)
+    assert bench.rate_name(bench.FULL) == "8g" and bench.rate_name(bench.HALF) == "4g"
+
+
+def source_levels(deck, name, vdd):
+    """Times at which a pwl source line of the deck reaches vdd and leaves it."""
+    line = next(line for line in deck.split("\n") if line.startswith(name + " "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises = [later[0] for earlier, later in zip(points, points[1:]) if earlier[1] < vdd / 2 <= later[1]]
+    falls = [later[0] for earlier, later in zip(points, points[1:]) if earlier[1] >= vdd / 2 > later[1]]
+    return rises, falls
+
+
+def test_band_change_deck_sequence():
+    class Setup:
+        vdd = VDD
+
+    lock = {"vctrl_end": 0.39, "bias_end": {"iref": 0.48}}
+    deck = bench.band_change_deck(Setup(), lock, "change")
+    band, _ = source_levels(deck, "vband", VDD)
+    preset_on, preset_off = source_levels(deck, "vpreset", VDD)
+    release, _ = source_levels(deck, "vrst", VDD)
+    clock_rises, _ = source_levels(deck, "vserfull", VDD)
+    assert len(clock_rises) == bench.CHANGE_CYCLES and clock_rises[-1] < band[0]
+    assert band == pytest.approx(preset_on) and len(band) == 1
+    assert preset_on[0] < bench.RESTART_TIME < preset_off[0] < release[0]
+    assert preset_off[0] - preset_on[0] > 4e-9
+    pulse = next(line for line in deck.split("\n") if line.startswith("vserhalf "))
+    assert pulse.split("pulse(")[1].split()[2] == f"{bench.RESTART_TIME:.4e}" and pulse.rstrip(")").endswith("2.0000e-09")
+    # the 500 MHz edges sit on the lock checks' grid
+    assert (bench.RESTART_TIME - bench.dll_lock.CLOCK_START) / 2e-9 == pytest.approx(round((bench.RESTART_TIME - bench.dll_lock.CLOCK_START) / 2e-9))
+    assert ".ic v(vctrl)=0.39000" in deck and "v(iref)=0.48000" in deck
+    assert "let period = 2.000000e-09" in deck
+
+
+def test_from_time_keeps_the_later_samples():
+    columns = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.array([5.0, 6.0, 7.0, 8.0])}
+    kept = bench.from_time(columns, 1.5)
+    assert kept["time"].tolist() == [2.0, 3.0] and kept["v(a)"].tolist() == [7.0, 8.0]
+
+
+def test_half_speed_needs_a_relock(monkeypatch):
+    monkeypatch.setattr(bench, "band_change", lambda setup, lock: {"locked": False})
+    monkeypatch.setattr(bench, "half_width_run", lambda *args: pytest.fail("a width run without a band 1 lock"))
+    with pytest.raises(measure.MeasureError, match="relock"):
+        bench.half_speed(None, {}, (55, 57))
+
+
+def test_half_speed_run_lasts_past_its_alignment_search():
+    """The alignment samples every bit from byte 1 at up to two UIs (dout) and three (pad) of 125 ps
+    past ck0, which follows ser_clk by up to 0.62 ns at 500 MHz."""
+    data_bytes, spans = bench.width_stream(half=True)
+    last = 0.62e-9 + 8 * spans["prbs"][1] * bench.HALF.ui + 3 * UI
+    assert bench.width_stop(data_bytes, bench.HALF) > last
+    assert bench.width_stop(*bench.width_stream()[:1]) == pytest.approx((len(bench.width_stream()[0]) - 1) * SER + 0.8e-9)

@@ -186,17 +186,29 @@ def signoff_environment(folder, netlist):
     header.write_text(f"* {CORNER}\n{run_deck.header(CORNER)}")
     cells = folder / "cells.spice"
     cells.write_text(netlist)
+    entry = run_deck.corner(CORNER)
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(folder / "run"),
-            "SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": str(run_deck.corner(CORNER)["vdd"])}
+            "SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": str(entry["vdd"]),
+            **{f"SIGNOFF_{name.upper()}": str(value) for name, value in entry["params"].items()}}
 
 
 def test_signoff_variables_are_taken(tmp_path, monkeypatch):
     for name, value in signoff_environment(tmp_path, signoff_netlist()).items():
         monkeypatch.setenv(name, value)
-    environment = bench.Environment("ss", tmp_path / "elsewhere")
-    assert environment.corner == CORNER and environment.folder == (tmp_path / "run").resolve()
-    assert environment.netlist == signoff_netlist()
-    assert environment.common == pytest.approx(0.745 * 0.70)
+    setup = bench.slicer_setup("ss", tmp_path / "elsewhere")
+    assert setup.corner == CORNER and setup.folder == tmp_path / "run"
+    assert bench.slicer_netlist(setup) == signoff_netlist()
+    assert bench.common_mode(setup) == pytest.approx(0.745 * 0.70)
+
+
+def test_by_hand_the_slicer_alone_is_taken_at_the_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(bench.bench_common, "GEARBOX", tmp_path / "no_gearbox.sp")
+    setup = bench.slicer_setup("ss", tmp_path / "run")
+    assert setup.netlist_files == [ROOT / "circuits" / "slicer.sp"]
+    assert bench.slicer_netlist(setup) == bench.inline(ROOT / "circuits" / "slicer.sp")
+    assert setup.header == run_deck.header("ss") and setup.vdd == 0.665
+    assert bench.common_mode(setup) == pytest.approx(0.745 * 0.665)
 
 
 # runs at tt
@@ -207,7 +219,7 @@ def signoff_bench(tmp_path_factory):
     saved = dict(os.environ)
     os.environ.update(signoff_environment(folder, signoff_netlist()))
     try:
-        yield bench.Environment()
+        yield bench.slicer_setup()
     finally:
         os.environ.clear()
         os.environ.update(saved)
@@ -215,13 +227,13 @@ def signoff_bench(tmp_path_factory):
 
 @pytest.mark.parametrize("planted", [PLANTED, -PLANTED])
 def test_planted_source_offset_is_found(signoff_bench, planted):
-    offset, _ = signoff_bench.offset(f"planted_{planted * 1e3:+.0f}", {}, SHORT_STEPS, SHORT_SPAN, planted)
+    offset, _ = bench.offset(signoff_bench, f"planted_{planted * 1e3:+.0f}", {}, SHORT_STEPS, SHORT_SPAN, planted)
     assert offset == pytest.approx(planted, abs=0.3e-3)
 
 
 def test_input_device_shift_moves_the_offset(signoff_bench):
     # a positive delvtrand lowers the threshold of xinp, so inp must sit lower for a balance
-    offset, _ = signoff_bench.offset("shift_xinp", {"xinp": PLANTED}, SHORT_STEPS, SHORT_SPAN)
+    offset, _ = bench.offset(signoff_bench, "shift_xinp", {"xinp": PLANTED}, SHORT_STEPS, SHORT_SPAN)
     assert offset == pytest.approx(-PLANTED, abs=0.3e-3)
 
 

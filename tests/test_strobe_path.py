@@ -413,3 +413,102 @@ def test_table_figures_refuse_unordered_codes():
 
 def test_parse_codes():
     assert strobe_path.parse_codes("0-3,10,62-63") == [0, 1, 2, 3, 10, 62, 63]
+
+
+# step of the codes runs
+
+def test_codes_step_by_corner():
+    assert strobe_path.codes_step("ff") == strobe_path.RETRY_STEP == "2p"
+    for corner in ("tt", "ss", "ff_hot"):
+        assert strobe_path.codes_step(corner) == "5p"
+
+
+@pytest.mark.parametrize("step", ["5p", "2p"])
+def test_codes_deck_takes_its_step(step):
+    class Corner:
+        vdd = VDD
+
+    terms = [0.5] + [(0.0, 0.1)] * 3
+    text, _ = strobe_path.codes_deck(Corner(), terms, terms, 0.0, 1e-9, [0, 1], step)
+    assert text.count(".tran") == 1 and f".tran 1p 1.0000e-09 0 {step}\n.control" in text
+    if step == "5p":
+        assert "0 2p\n.control" in strobe_path.shorter_step(text)
+    else:
+        with pytest.raises(RuntimeError, match="no largest step"):
+            strobe_path.shorter_step(text)
+
+
+class StoppingSetup:
+    """Runs that record their deck's step and stop short where told, each with its CPU."""
+
+    def __init__(self, corner, stops=(), seconds=10.0):
+        self.corner, self.vdd, self.folder = corner, VDD, Path("unused")
+        self.stops, self.seconds = set(stops), seconds
+        self.cpu, self.steps = {}, []
+
+    def run(self, name, body, **options):
+        step = body.split(".tran")[1].split("\n")[0].split()[-1] if ".tran" in body else None
+        self.steps.append((name, step))
+        if (name, step) in self.stops:
+            error = RuntimeError(f"ngspice failed on {name}: doAnalyses: TRAN:  Timestep too small; time = 3.9e-10")
+            error.cpu_s = 1.0
+            raise error
+        self.cpu[name] = self.seconds
+        return "log"
+
+
+@pytest.fixture
+def quiet_measure(monkeypatch):
+    """measure() with the reading and figures of every run replaced, so that only its runs count."""
+    terms = [0.5] + [(0.0, 0.1)] * 3
+    monkeypatch.setattr(strobe_path.bench_common, "read_columns", lambda path, vectors: {})
+    figures = {"flight": 0.0, "receiver_rise": 0.0, "receiver_fall": 0.0, "receiver_first": 0.0, "clock_rise": 300 * PS,
+               "clock_fall": 0.0, "clock_first": 0.0, "crossing_level": 0.5}
+    monkeypatch.setattr(strobe_path, "pads_figures", lambda columns, vdd: (figures, None, None))
+    monkeypatch.setattr(strobe_path, "steady_period", lambda columns, times, directions: (terms, terms, 0.0, 0.0))
+    monkeypatch.setattr(strobe_path, "codes_figures", lambda columns, vdd, codes, limit: {
+        code: {"pad_rise": 0.0, "pad_fall": 0.0, "line_rise": 0.0, "line_fall": 0.0} for code in codes})
+    monkeypatch.setattr(strobe_path.bench_common, "measured", lambda log, names: {"up": 0.5, "down": 0.5})
+
+
+def codes_steps(setup):
+    return [(name, step) for name, step in setup.steps if name.startswith("strobe_codes")]
+
+
+def test_ff_starts_its_codes_at_the_short_step(quiet_measure):
+    setup = StoppingSetup("ff")
+    found = strobe_path.measure(setup, termination_half_steps=24)
+    assert codes_steps(setup) == [(f"strobe_codes{index}", "2p") for index in range(4)]
+    assert found["reruns"] == 0 and found["codes_step"] == "2p" and found["redone_cpu_s"] == 0.0
+    # pads and offset: the pads run keeps 5 ps
+    assert ("strobe_pads", "5p") in setup.steps
+
+
+def test_a_stop_at_the_short_step_fails(quiet_measure):
+    setup = StoppingSetup("ff", stops={("strobe_codes1", "2p")})
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        strobe_path.measure(setup, termination_half_steps=24)
+    assert codes_steps(setup) == [("strobe_codes0", "2p"), ("strobe_codes1", "2p")]
+
+
+def test_another_corner_keeps_the_long_step_and_its_retry(quiet_measure):
+    setup = StoppingSetup("tt")
+    found = strobe_path.measure(setup, termination_half_steps=55)
+    assert codes_steps(setup) == [(f"strobe_codes{index}", "5p") for index in range(4)]
+    assert found["reruns"] == 0 and found["cpu_s"] == pytest.approx(10.0 * 6)
+
+    setup = StoppingSetup("tt", stops={("strobe_codes2", "5p")})
+    found = strobe_path.measure(setup, termination_half_steps=55)
+    assert codes_steps(setup) == [(f"strobe_codes{index}", "5p") for index in range(3)] + \
+        [(f"strobe_codes{index}", "2p") for index in range(4)]
+    assert found["reruns"] == 4 and found["codes_step"] == "5p"
+    # the two groups that finished at 5 ps and the one that stopped count as well
+    assert found["redone_cpu_s"] == pytest.approx(10.0 + 10.0 + 1.0)
+    assert found["cpu_s"] == pytest.approx(10.0 * 6 + 21.0)
+
+
+def test_a_stopped_pads_run_counts_its_cpu(quiet_measure):
+    setup = StoppingSetup("ss", stops={("strobe_pads", "5p")})
+    found = strobe_path.measure(setup, termination_half_steps=106)
+    assert [step for name, step in setup.steps if name == "strobe_pads"] == ["5p", "2p"]
+    assert found["reruns"] == 1 and found["redone_cpu_s"] == pytest.approx(1.0)

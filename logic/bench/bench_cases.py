@@ -138,4 +138,62 @@ async def bring_up(dut):
         "trace": trace, "words": words, "edges": bench.edge,
         "cpu_s": time.process_time() - started,
     }
+    if order.get("wakes") and status["ready"]:
+        found["wakes"] = []
+        before = regs
+        for wanted in order["wakes"]:
+            begun = time.process_time()
+            try:
+                outcome = await wake_burst(bench, front, int(wanted["idle_words"]), before)
+            except Exception as error:
+                # the logic's state is unknown after a failed wake, so no later wake runs
+                found["wakes"].append({"idle_words": wanted["idle_words"], "error": f"{type(error).__name__}: {error}",
+                                       "traceback": traceback.format_exc(limit=6)})
+                break
+            outcome["cpu_s"] = time.process_time() - begun
+            found["wakes"].append(outcome)
+            before = outcome.pop("registers")
     write(order["result"], found)
+
+
+KEPT = ("zq_pu", "zq_pd", "vref_code", "dqs_code", "bit_offset", "rd_phase", "read_latency")
+
+
+async def wake_burst(bench, front, idle_words, before):
+    """Idle for idle_words word clocks, wake, write a PRBS burst as soon as cmd_ready allows and read
+    it back; what the DRAM caught, what came back, and the model DLL's error at the burst's launch."""
+    from model import timeline, wake
+    from model.dram import prbs6
+
+    bits = prbs6(timeline.BURST_BITS)
+    words = wake.burst_words(bits)
+    gated = bench.gated_words
+    await bench.write_reg("ctrl", harness.CTRL_IDLE)
+    await bench.words(idle_words)
+    await bench.write_reg("ctrl", 0)
+    # the logic wakes on the edge after the register write, the burst's first word is taken on the
+    # edge after cmd_ready and launched on the next
+    waited = await bench.write_burst(words, limit=2000)
+    gated = bench.gated_words - gated
+    take = bench.write_edges[-1]
+    launch = front.dll.launch_at(wake.launch_edge(take))
+    if launch is None:
+        raise harness.BenchError(f"the DLL made no launch at ser_clk edge {wake.launch_edge(take)}")
+    phase_error = front.dll.lock_error(launch)
+
+    back = await bench.read_burst(partial=True)
+    regs = await bench.registers()
+    # the DRAM samples nothing while it answers the read
+    start = take * timeline.SER_PERIOD
+    reads = [read for read in front.dram.reads if read.command > start]
+    if not reads:
+        raise harness.BenchError("the DRAM saw no read after the burst")
+    caught = wake.capture_errors(list(front.dram.samples.values()), bits, start, reads[0].park)
+    return {"idle_words": idle_words, "idle_time": regs["idle_time"], "gated_words": gated,
+            "word_clocks": waited - 1 + 2, "dram_errors": caught["errors"], "dram_samples": caught["captured"],
+            "read_errors": wake.word_errors(words, back), "read_words": len(back),
+            "phase_error_ps": phase_error * 1e12, "long_wake": regs["status"]["long_wake"],
+            "locked": regs["status"]["locked"], "ready": regs["status"]["ready"],
+            "codes_kept": all(regs[name] == before[name] for name in KEPT),
+            "changed": {name: [before[name], regs[name]] for name in KEPT if regs[name] != before[name]},
+            "registers": regs}

@@ -66,6 +66,7 @@ class Bench:
         self.trace = []
         self.write_edges = []
         self.words_run = 0
+        self.gated_words = 0
         self.clocks = None
         self.clock_band = 0
         self.ins = {}
@@ -142,6 +143,7 @@ class Bench:
         first = self.probe
         await self.period()
         self.words_run += 1
+        self.gated_words += not first["clk_en"]
         return first
 
     async def words(self, count):
@@ -211,8 +213,9 @@ class Bench:
         dut.wr_word.value = 0
         return waited
 
-    async def read_burst(self, limit=64):
-        """Wait for cmd_ready, request a read and collect the four words that come back."""
+    async def read_burst(self, limit=64, partial=False):
+        """Wait for cmd_ready, request a read and collect the four words that come back; with
+        partial, the words that came within limit word clocks, however few."""
         dut = self.dut
         await self.until(lambda probe: probe["cmd_ready"], limit, "cmd_ready for a read")
         dut.rd_req.value = 1
@@ -225,6 +228,8 @@ class Bench:
                 words.append(probe["rd_word"])
                 if len(words) == 4:
                     return words
+        if partial:
+            return words
         raise BenchError(f"the read returned {len(words)} words within {limit} word clocks")
 
     async def check_read(self, limit=64):

@@ -8,9 +8,12 @@ current-starved stages locks to one period of the 1 GHz serialiser clock, and it
 legs sends the bits and terminates the line on reads, calibrated against a ZQ replica. Reads are
 sliced by two StrongARM latches against a trained reference, clocked on both edges of the received
 strobe pair through a switched-load delay line, and deserialised into bytes. bagsel_ctrl calibrates,
-locks and trains the slice and runs it in mission mode. A 4 Gb/s half-speed band and an idle state
-that keeps its trained codes are in the logic; their transistor and model benches are not closed
-yet.
+locks and trains the slice and runs it in mission mode. A 4 Gb/s half-speed band relocks the DLL at
+500 MHz through a band switch, and an idle state gates ser_clk glitch-free, holds the charge pump
+and keeps every trained code.
+
+The datasheet (doc/datasheet.rst) gives the slice's ports, registers, operating conditions,
+bring-up sequence, results at every corner with the run that made each, energy and open items.
 
 ```
 tx_word[15:0] -> gearbox (registered, 2:1) -> serializer x3 (DQ, DQS_t, DQS_c) <- ck0..ck7 <- dll_line <- ser_clk
@@ -51,6 +54,14 @@ The ff and ff_hot lanes ran on this commit's circuits and benches. Each row name
   and DLL benches), and at ss the serializer bench by hand on this commit (Doubled wire loads).
 - *lane, doubled*: `benches/lane.py --corner ss --wire-factor 2 --codes FILE` by hand, with the
   codes of the lane at ss (Doubled wire loads).
+- *serializer, half*: `benches/serializer_bench.py --corner C`, its band change and 4 Gb/s width run
+  (at ss the width run was repeated alone from the same band change, at ff_hot the figures were read
+  from the run's files; Design notes).
+- *DLL, band 1*: `benches/dll_lock.py --corner C --band 1 --no-wake --model`; *DLL, idle*:
+  `benches/dll_lock.py --corner C --no-wake --idle` (schematic).
+- *model wake*: the wakes of the model bench (`benches/lane.py --stage model`) on the parameter sets
+  that CI on e943bb7 measured at each corner, and the whole model bench at ss
+  (model, from schematic block runs).
 
 The sign-off run of this commit is CI's; its report is build/signoff/bagsel/report.json.
 
@@ -78,6 +89,11 @@ The sign-off run of this commit is CI's; its report is build/signoff/bagsel/repo
 | DLL static phase error with the wire loads doubled | +2.61 ps | +6.27 ps, settled | +1.40 ps | -3.69 ps, settled | 3 ps | DLL, doubled |
 | Write eye at the DRAM pad with the wire loads doubled, ss | | 119.6 mV, with the codes of the lane at ss (stretch row; signoff's run stops in its model stage) | | | at least 90 mV | lane, doubled |
 | Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | | | | -6 dB +- 0.3 dB | tests/test_channel.py |
+| Serialised bit width error at 4 Gb/s, after the band change and a relock at 500 MHz on transistors | | 2.59% | | 1.26% | at most 10% of a UI | serializer, half |
+| DLL in the 500 MHz band: range; cycles to lock or settle from preset; static error | 0.558 to 1.668 T; 20; -0.44 ps | 0.609 to 1.583 T; 47 (settled); -4.42 ps | 0.472 to 1.559 T; 14; -0.09 ps | 0.411 to 1.249 T; 41 (settled); -3.96 ps | brackets 0.85 and 1.2 T; 100; 3 ps | DLL, band 1 |
+| Model's first burst after 1 us of idle on retained codes: DRAM errors of 64 bits, word clocks from wake, idle | 0, 6, 1000 ns | 0, 6, 1000 ns | 0, 6, 1000 ns | 0, 6, 1000 ns | 0, 32, at least 1000 ns | model wake |
+| Model's first burst after 20 us of idle (long wake, relock before traffic): errors, word clocks | 0, 104 | 0, 107 | 0, 99 | 0, 111 | | model wake |
+| DLL on transistors through 1 us of idle with ser_clk gated: vctrl droop; phase error at the first burst less the static error | | +0.079 mV; -0.17 ps | | +0.325 mV; -1.10 ps | droop under 3 mV/us at ff_hot | DLL, idle |
 
 The DLL's loop gain at ff_hot misses the plan's 0.08 at its lowest cycle, and that row is open
 (Design notes, DLL loop gain at ff_hot). The lane's transient is 25 to 27 ns of simulated time and
@@ -94,6 +110,8 @@ with 2 ps rms of random jitter and 3 mV rms of noise at 1e-12.
 
 ![Training trace at tt: read errors against the DQS delay code for each bit offset, from the logic's bring-up on the model, lane tt](doc/plots/training_tt.png)
 
+![Estimated bit error ratio of the model's write against the sampling offset at ss, with 2 ps rms jitter and 3 mV rms noise, model wake run at ss](doc/plots/bathtub_ss.png)
+
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
 ![Routed logic, M2 to M7 of bagsel_ctrl and the gearbox, flow](doc/plots/routed_logic.png)
@@ -108,8 +126,10 @@ with 2 ps rms of random jitter and 3 mV rms of noise at 1e-12.
 | `make pad` | The pad bench at one corner: the ZQ replica, the logic's ZQ calibration on the model at +15 and -15 mV, the driver at the codes found. |
 | `make model-stage` | The model stage alone at one corner: codes and the model's figures. |
 | `make slicer-offset` | The slicer's offset over its 30 mismatch seeds at one corner, about 2 CPU minutes. |
-| `make flow`, `make flow-plot` | The logic through the kit's OpenROAD flow to a routed design, timed at the slow and fast corners (about 5000 CPU seconds on two threads); the routed logic's picture from that run's GDS. |
+| `make flow`, `make flow-plot` | The logic through the kit's OpenROAD flow to a routed design, timed at the slow and fast corners (about 5800 CPU seconds, on four threads in routing); the routed logic's picture from that run's GDS. |
 | `make wide-wires` | The DLL and serializer benches at every corner and the lane at ss with the wire loads of the DLL line and serializer doubled, every result recorded in run/wide (about 11000 CPU seconds, three runs at once). |
+| `make clock-gate`, `make dll-idle` | The clock gate's bench at one corner (narrowest gated pulse); the DLL's lock and its 1 us idle with ser_clk gated, then the wake. |
+| `make results-table` | doc/results_table.rst from the values.csv of a CI run (doc/results_table.py). |
 | `make dll-lock`, `make strobe-path`, `make crossed` | The DLL from preset and from D = T -+ 40 ps; the strobe path's table at one corner; every block's shortest bench at the crossed corners. |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
@@ -121,16 +141,17 @@ signoff/pending and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. ngspice 45, Yosy
 Verilator and the ASAP7 kit are taken from the machine, and the flow bench uses the kit's
 OpenROAD flow under $FLOW_HOME.
 
-CI's time is set by its CPU. The last whole run on record, on commit e0f70b3 with an empty HOME,
-took 3925 s (65 minutes) on 8 cores. Each bench prints its CPU seconds, which were, a corner, about
-3000 s for the lane (its model stage, DLL lock and both transistor halves), 1100 to 1600 s for the
-model bench, 1300 to 1900 s for the serializer, 150 s for the slicer and 65 s for the pad, and once
-170 s for the logic and about 5000 s on two threads for the flow, most of it detailed routing. With
-the lane at ss with doubled wire loads, which stops in its model stage, CI adds up to about 29,000
-CPU s, an hour on 8 cores against the specification's aim of 30 minutes. The lane's model stage
-now runs its blocks beside the DLL lock, two runs at a time, which halves the lane bench's own
-wall time (27.9 minutes at ff against 53.7), and the DLL's wake runs end on their own criterion.
-The measured time of each CI run is given with its landing.
+CI's time is set by its CPU. The last whole run on record, on commit e943bb7 with an empty HOME,
+took 7026 s (117 minutes) on 8 cores. Each bench prints its CPU seconds, which were there, a corner,
+2860 to 3356 s for the lane (its model stage, DLL lock and both transistor halves), 1093 to 1545 s
+for the model bench, 1904 to 2324 s for the serializer, about 200 s for the slicer and 70 s for the
+pad, and once 220 s for the logic and about 5550 s for the flow, most of it detailed routing.
+signoff starts eight runs at once in the order of the specification's rows, so the flow began only
+after about 50 minutes and set the end. This commit adds the 4 Gb/s band change and width run to
+the serializer bench (about 1500 CPU s a corner), the transistor idle and the wakes to the model
+bench (about 270 CPU s a corner) and a fourth planted fault, which runs the model bench again; it
+routes the flow on four threads (the same routed result as on two) and drops the strobe path's
+failed first try at ff. The measured time of each CI run is given with its landing.
 
 ## Status
 
@@ -146,8 +167,11 @@ stage; by hand, with the codes of the ss lane, its write eye is 119.6 mV. The st
 duty error exceeds its 4 ps budget when every device of its amplifier carries mismatch, and the
 crossed corners show two faults of the DLL at ss, 0.665 V and 0 C and a return loss of 11.8 dB
 with fast passives at ss. The planted flow slip (hold repair left out at the fast corner) is not
-caught, the model's wake burst and the 4 Gb/s band in the transistor benches are not built, and
-CI takes about an hour against its aim of 30 minutes. Each open item has a row in signoff/pending.
+caught. The 4 Gb/s band meets its width row, but the DLL in that band settles about 4 ps early at
+ss and ff_hot and its loop gain is about twice band 0's. The model's first burst after 1 us and
+20 us of idle is error-free at every corner, and the planted charge-pump fault (a hold that leaves
+the down switch on) drives the line to its slow end in the idle. CI takes far longer than its aim of
+30 minutes. Each open item has a row in signoff/pending.
 
 ## Layout of the repository
 
@@ -161,4 +185,4 @@ CI takes about an hour against its aim of 30 minutes. Each open item has a row i
 | flow/ | The logic's layout: the OpenROAD flow's config.mk and SDC, the bench that runs the flow and times the routed design, and the routed picture's script |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases (model parameter sets and logic bench cases), tests/faults (planted test bugs) |
-| doc/ | Block reference, control logic, link model, design review, design notes, crossed corners, doubled wire loads, plots |
+| doc/ | Datasheet, block reference, control logic, link model, design review, design notes, crossed corners, doubled wire loads, the results table and its generator, plots |
