@@ -979,7 +979,10 @@ Not run in CI:
   about 45 minutes that CI does not have. It was caught by hand at ss (38 of 64 bits wrong).
 - By hand, bit_width_4g was run at ss and ff_hot only, and
   the ss figure comes from the width run made again after its run end was mended, not from one
-  whole bench command. tt and ff at 4 Gb/s are left to CI.
+  whole bench command. In CI on ba12798 the 4 Gb/s width was 0.62% at tt and 2.59% at ss, and at ff
+  the 4 Gb/s width run started out of lock, printed no width and failed the bench, so none of the
+  serializer's figures at ff were taken (Design notes, 4 Gb/s width run at ff out of lock from its
+  start).
 
 Unmet:
 

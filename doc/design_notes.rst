@@ -281,6 +281,17 @@ Phase rows at a picosecond past 100 ns
    ends 0.3 of the extra period later (23.1 ns in all). Command:
    ``benches/serializer_bench.py --corner ss --jobs 1``.
 
+4 Gb/s width run at ff out of lock from its start (unmet)
+   In CI on ba12798 the serializer bench at ff ended with "4 Gb/s: a phase error of a whole
+   period". The band change and relock had run, and the 4 Gb/s width run started from the band 1
+   lock's vctrl (0.338 V) and bias levels with the clock at 500 MHz. Its line passed ck0 only at
+   5.5 and 11.1 ns and then every period from 13.1 ns, and ck8 first at 18.2 ns, 1.28 ns after a
+   ck0 edge against the 2 ns of lock, so the loop had been pumped away from lock by the lost start
+   and the pairing of edges by count failed. At tt, ss and ff_hot the same run starts cleanly. The
+   cause of the lost start at ff (the nodes that the run starts at zero, the band load's among
+   them, are the likely place) was not found, and no change was made. The bench exits non-zero, so
+   signoff takes none of its figures at ff, the 8 Gb/s width of 3.18% among them.
+
 Strobe codes runs tried at 5 ps at ff
    The strobe path's codes runs at ff stopped with a time step too small at 5 ps and then ran all
    four groups again at 2 ps, which cost 230 CPU s in each lane and model bench at ff. The codes

@@ -49,8 +49,9 @@ is open and has a row in ``signoff/pending``.
        zero 7.64 ps long at the pad, and 2.98 to 3.33% at the other corners. At 4 Gb/s, after a
        band change from the 8 Gb/s lock, the worst is 2.59% of the 250 ps UI at ss and 1.26% at
        ff_hot (schematic, by hand). The ss figure comes from the width run made again after its
-       run end was mended, not from one whole bench command. tt and ff were not run at 4 Gb/s by
-       hand and are left to CI.
+       run end was mended, not from one whole bench command. In CI on ba12798 tt gave 0.62%, and at
+       ff the 4 Gb/s run started out of lock and gave no width, which is open (signoff/pending,
+       bit_width_4g).
    * - R3
      - The strobe path's own delay exceeds half a UI at ss, so with a static preamble bit 0
        of a read has no strobe edge and every word shifts by a bit.

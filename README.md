@@ -89,7 +89,7 @@ The sign-off run of this commit is CI's; its report is build/signoff/bagsel/repo
 | DLL static phase error with the wire loads doubled | +2.61 ps | +6.27 ps, settled | +1.40 ps | -3.69 ps, settled | 3 ps | DLL, doubled |
 | Write eye at the DRAM pad with the wire loads doubled, ss | | 119.6 mV, with the codes of the lane at ss (stretch row; signoff's run stops in its model stage) | | | at least 90 mV | lane, doubled |
 | Channel S21 at 4 GHz (DQ), ngspice .ac read with scikit-rf | -5.99 dB | | | | -6 dB +- 0.3 dB | tests/test_channel.py |
-| Serialised bit width error at 4 Gb/s, after the band change and a relock at 500 MHz on transistors | | 2.59% | | 1.26% | at most 10% of a UI | serializer, half |
+| Serialised bit width error at 4 Gb/s, after the band change and a relock at 500 MHz on transistors | 0.62% (CI on ba12798) | 2.59% (also in CI on ba12798) | no figure: the width run started out of lock (CI on ba12798) | 1.26% (also in CI on ba12798) | at most 10% of a UI | serializer, half |
 | DLL in the 500 MHz band: range; cycles to lock or settle from preset; static error | 0.558 to 1.668 T; 20; -0.44 ps | 0.609 to 1.583 T; 47 (settled); -4.42 ps | 0.472 to 1.559 T; 14; -0.09 ps | 0.411 to 1.249 T; 41 (settled); -3.96 ps | brackets 0.85 and 1.2 T; 100; 3 ps | DLL, band 1 |
 | Model's first burst after 1 us of idle on retained codes: DRAM errors of 64 bits, word clocks from wake, idle | 0, 6, 1000 ns | 0, 6, 1000 ns | 0, 6, 1000 ns | 0, 6, 1000 ns | 0, 32, at least 1000 ns | model wake |
 | Model's first burst after 20 us of idle (long wake, relock before traffic): errors, word clocks | 0, 104 | 0, 107 | 0, 99 | 0, 111 | | model wake |
@@ -167,8 +167,9 @@ stage; by hand, with the codes of the ss lane, its write eye is 119.6 mV. The st
 duty error exceeds its 4 ps budget when every device of its amplifier carries mismatch, and the
 crossed corners show two faults of the DLL at ss, 0.665 V and 0 C and a return loss of 11.8 dB
 with fast passives at ss. The planted flow slip (hold repair left out at the fast corner) is not
-caught. The 4 Gb/s band meets its width row, but the DLL in that band settles about 4 ps early at
-ss and ff_hot and its loop gain is about twice band 0's. The model's first burst after 1 us and
+caught. The 4 Gb/s band meets its width row at tt and ss in CI and at ff_hot by hand, but at ff
+the 4 Gb/s width run starts out of lock and gives no figure, and the DLL in that band settles
+about 4 ps early at ss and ff_hot with a loop gain about twice band 0's. The model's first burst after 1 us and
 20 us of idle is error-free at every corner, and the planted charge-pump fault (a hold that leaves
 the down switch on) drives the line to its slow end in the idle. CI takes far longer than its aim of
 30 minutes. Each open item has a row in signoff/pending.
