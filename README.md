@@ -151,7 +151,8 @@ after about 50 minutes and set the end. This commit adds the 4 Gb/s band change 
 the serializer bench (about 1500 CPU s a corner), the transistor idle and the wakes to the model
 bench (about 270 CPU s a corner) and a fourth planted fault, which runs the model bench again; it
 routes the flow on four threads (the same routed result as on two) and drops the strobe path's
-failed first try at ff. The measured time of each CI run is given with its landing.
+failed first try at ff. The whole CI on ba12798 (by hand, clean clone, empty HOME) took 8824 s
+(147 minutes), the flow starting at 99 minutes. The measured time of each CI run is given with its landing.
 
 ## Status
 
