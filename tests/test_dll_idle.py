@@ -9,20 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dll_lock  # noqa: E402
 import measure  # noqa: E402
+from test_dll_settled import PERIOD, VDD, wave  # noqa: E402
 
-PERIOD = 1e-9
-VDD = 0.7
 OFFSET = 0.32e-9
 IDLE = 40e-9
 COUNT = 9
-
-
-def wave(time, rises):
-    level = np.zeros(time.size)
-    for rise in rises:
-        level = np.maximum(level, np.interp(time, [rise - 5e-12, rise + 5e-12, rise + PERIOD / 2 - 5e-12,
-                                                   rise + PERIOD / 2 + 5e-12], [0, VDD, VDD, 0], left=0, right=0))
-    return level
 
 
 def idle_run(locked_error=-1e-12, woken=None, droop=-2e-3, vctrl=0.4, lose=None):
