@@ -2,19 +2,22 @@
 """The whole lane at one corner: a PRBS write burst into the DRAM and a read burst back.
 
 Every block is its transistor schematic under signoff. The DLL locks on its own bench, the model
-stage (benches/model_stage.py) measures the blocks, builds the link model and runs the logic's
-bring-up on it, and the lane then runs with the codes that the logic found. The write and the read
-are two transients of one deck, run at once, each started from the DLL's locked vctrl and bias
-nodes. --stage model stops after the model stage. --codes skips the model stage and is for
-bring-up runs by hand only. With --jobs 2 (the default) two runs go at once: the DLL's lock beside
-the model stage's blocks that need none, the blocks two at a time, and the two halves.
+stage (benches/model_stage.py) measures the blocks, builds the link model, runs the logic's
+bring-up on it with the model's wakes after an idle, and the lane then runs with the codes that the
+logic found. The write and the read are two transients of one deck, run at once, each started from
+the DLL's locked vctrl and bias nodes. --stage model stops after the model stage. --codes skips the
+model stage and is for bring-up runs by hand only. With --jobs 2 (the default) two runs go at once:
+the DLL's lock beside the model stage's blocks that need none, the blocks two at a time, and the
+two halves.
+
+The bench exits non-zero only when ngspice or the logic simulator fails. A measurement that finds
+nothing leaves its figures out and says why on stderr, and the other figures stand.
 """
 
 import argparse
 import contextlib
 import copy
 import json
-import numbers
 import os
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor, wait
@@ -28,7 +31,10 @@ sys.path.insert(0, str(ROOT))
 
 import bench_common  # noqa: E402
 import dll_lock  # noqa: E402
+import lane_common  # noqa: E402
 import measure  # noqa: E402
+import model_stage  # noqa: E402
+from lane_common import CODE_LIMITS, burst  # noqa: E402
 from model import timeline  # noqa: E402
 
 UI = timeline.UI
@@ -59,80 +65,44 @@ ENERGY = {"dll": "vdd_dll", "serializer": "vdd_ser", "predriver": "vdd_drv", "dr
           "termination": "vddq_term"}
 LOCK_KEYS = ("vctrl_end", "bias_end", "error_end", "locked", "within_window", "lock_cycles")
 AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
-CODE_LIMITS = {"zq_pu": 127, "zq_pd": 127, "vref_code": 63, "dqs_code": 63, "rd_phase": 1, "bit_offset": 15,
-         "read_latency": 64}
+HALVES = ("write", "read")
 
 
-def burst():
-    return measure.prbs6(BURST_BITS)
-
-
-def check_codes(codes, source):
-    """Every key of CODE_LIMITS, each an integer from 0 to its limit, and the read after rd_en."""
-    if not isinstance(codes, dict) or set(codes) != set(CODE_LIMITS):
-        raise SystemExit(f"lane: {source} must hold exactly {', '.join(CODE_LIMITS)}")
-    for name, largest in CODE_LIMITS.items():
-        value = codes[name]
-        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= largest:
-            raise SystemExit(f"lane: {name} = {value!r} in {source} is not an integer from 0 to {largest}")
-    if codes["read_latency"] <= timeline.RD_EN_WORDS:
-        raise SystemExit(f"lane: read_latency {codes['read_latency']} in {source} is not after rd_en")
-    return dict(codes)
-
-
-def read_codes(path):
-    try:
-        codes = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"lane: can't read the codes in {path}: {error}")
-    return check_codes(codes, path)
-
-
-def model_stage_module():
-    try:
-        import model_stage
-    except ModuleNotFoundError as error:
-        if error.name != "model_stage":
-            raise
-        raise SystemExit("lane: no codes. benches/model_stage.py, which runs the logic's bring-up on the link "
-                         "model, is missing; bring-up runs by hand give a codes file with --codes")
-    return model_stage
-
-
-def run_model(setup, lock=None, plots=None, module=None, wake=False):
-    """The model stage in a folder of its own (model/ under the lane's), with the codes checked.
+def run_model(setup, lock=None, plots=None):
+    """The model stage in a folder of its own (model/ under the lane's), with its figures and codes
+    checked.
 
     The stage gets a copy of the setup, so that its runs neither share folders with the lane's nor
-    add to the lane's CPU figures. wake asks the stage for its wakes, which only the model bench prints.
+    add to the lane's CPU figures. A failed simulation raises. What the stage could not measure is
+    listed under "failed", and codes is None when it gave no codes the lane can run with.
     """
-    module = module or model_stage_module()
     staged = copy.copy(setup)
     staged.folder = Path(setup.folder) / "model"
     staged.folder.mkdir(parents=True, exist_ok=True)
     staged.cpu = {}
     # the stage prints its own progress, which goes to stderr so that the bench's figures stay its own
-    try:
-        with contextlib.redirect_stdout(sys.stderr):
-            result = module.run(staged, lock=lock, plots=plots, wake=wake)
-    except (RuntimeError, ValueError) as error:
-        raise SystemExit(f"lane: the model stage failed: {error}")
-    for key in ("codes", "figures", "cpu_s"):
-        if key not in result:
-            raise SystemExit(f"lane: the model stage returned no {key}")
-    figures = result["figures"]
-    if "write_eye_mv" not in figures:
-        raise SystemExit("lane: the model stage gave no write_eye_mv")
-    for name, value in figures.items():
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not np.isfinite(value):
-            raise SystemExit(f"lane: the model's {name} = {value!r} is not a number")
-    cpu = result["cpu_s"]
-    parts = dict(cpu) if isinstance(cpu, dict) else {}
-    if "cpu_s" in figures:
-        total = float(figures["cpu_s"])
-    else:
-        total = float(sum(parts.values())) if isinstance(cpu, dict) else float(cpu)
-    return {**result, "codes": check_codes(result["codes"], "the model stage's codes"), "cpu_parts": parts,
-            "cpu_total": total}
+    with contextlib.redirect_stdout(sys.stderr):
+        try:
+            result = model_stage.run(staged, lock=lock, plots=plots)
+        except ValueError as error:
+            result = {"codes": None, "figures": {}, "cpu_s": {}, "failed": [f"the model stage: {error}"]}
+    failed = list(result.get("failed") or [])
+    figures = {}
+    for name, value in (result.get("figures") or {}).items():
+        if lane_common.is_figure(value):
+            figures[name] = value
+        else:
+            failed.append(f"the model's {name} = {value!r} is not a number")
+    codes = result.get("codes")
+    if codes is not None:
+        try:
+            codes = lane_common.check_codes(codes, "the model stage's codes")
+        except lane_common.CodesError as error:
+            failed.append(str(error))
+            codes = None
+    parts = {part: float(seconds) for part, seconds in (result.get("cpu_s") or {}).items()}
+    return {"codes": codes, "figures": figures, "cpu_parts": parts, "cpu_total": float(sum(parts.values())),
+            "failed": failed}
 
 
 def eye_agreement(model_eye, lane_eye):
@@ -142,16 +112,8 @@ def eye_agreement(model_eye, lane_eye):
     return 100 * abs(model_eye - lane_eye) / lane_eye
 
 
-def number(value):
-    return str(value) if isinstance(value, int) else f"{value:.6g}"
-
-
-def model_lines(model, prefix):
-    """The model stage's figures as `name = number` lines, each name after prefix, then its CPU."""
-    lines = [f"{prefix}{name} = {number(value)}" for name, value in model["figures"].items() if name != "cpu_s"]
-    lines += [f"model_stage_{part}_cpu_s = {value:.1f}" for part, value in model["cpu_parts"].items()]
-    lines.append(f"model_stage_cpu_s = {model['cpu_total']:.1f}")
-    return lines
+def model_lines(model):
+    return lane_common.model_lines(model["figures"], model["cpu_parts"], model["cpu_total"])
 
 
 class Lane:
@@ -471,9 +433,13 @@ def plot_eyes(write_columns, write, read_columns, read, folder, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    panels = [(write_columns, "v(dq_far)", write["edges"], "write, DRAM pad", write["dram_vref_v"])]
+    panels = []
+    if write is not None:
+        panels.append((write_columns, "v(dq_far)", write["edges"], "write, DRAM pad", write["dram_vref_v"]))
     if read is not None and "edges" in read:
         panels.append((read_columns, "v(dq_pad)", read["edges"], "read, slice pad", None))
+    if not panels:
+        return
     figure, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2), dpi=100, squeeze=False)
     for axis, (columns, node, edges, title, level) in zip(axes[0], panels):
         time = columns["time"]
@@ -499,6 +465,92 @@ def lock_from_file(path):
         return json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise SystemExit(f"lane: can't read the DLL lock in {path}: {error}")
+
+
+def codes_from_file(path):
+    try:
+        return lane_common.read_codes(path)
+    except lane_common.CodesError as error:
+        raise SystemExit(f"lane: {error}")
+
+
+def keep_lock(setup, lock):
+    if lock:
+        (setup.folder / "lock.json").write_text(json.dumps({key: lock[key] for key in LOCK_KEYS if key in lock}, indent=1))
+
+
+def lock_lines(lock):
+    if not lock:
+        return []
+    lines = []
+    if "error_end" in lock:
+        lines.append(f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}")
+    if "locked" in lock:
+        lines += [f"dll_locked = {int(bool(lock['locked']))}",
+                  f"dll_locked_within_window = {int(bool(lock.get('within_window', lock['locked'])))}"]
+    return lines
+
+
+def measured_halves(lane, columns, failed):
+    """Each half's figures from its waveforms, or None with the reason in failed when it finds nothing."""
+    found = {}
+    for half, measure_half in (("write", lane.write_figures), ("read", lane.read_figures)):
+        if half not in columns:
+            found[half] = None
+            continue
+        try:
+            found[half] = measure_half(columns[half])
+        except measure.MeasureError as error:
+            failed.append(f"no {half} figures: {error}")
+            found[half] = None
+    return found["write"], found["read"]
+
+
+def lane_lines(write, read, model, failed):
+    """The transistor lane's figures, each only where its half was measured, and the eye agreement."""
+    lines = []
+    if write is not None:
+        lines += [f"write_errors = {write['write_errors']}", f"write_eye_mv = {write['write_eye_mv']:.1f}",
+                  f"write_sample_mv = {write['write_sample_mv']:.1f}", f"dram_vref_v = {write['dram_vref_v']:.4f}",
+                  f"write_flight_ps = {write['write_flight_ps']:.1f}",
+                  f"write_energy_pj = {sum(write['energy'].values()) * 1e12:.4f}"]
+        lines += [f"write_energy_{part}_pj = {value * 1e12:.4f}" for part, value in write["energy"].items()]
+    if read is not None:
+        lines.append(f"read_errors = {read['read_errors']}")
+        if "read_eye_mv" in read:
+            lines.append(f"read_eye_mv = {read['read_eye_mv']:.1f}")
+    compared = [half["compared"] for half in (write, read) if half is not None]
+    if compared:
+        lines.append(f"bits_compared = {sum(compared)}")
+    if write is not None and model and "write_eye_mv" in model["figures"]:
+        try:
+            lines.append(f"eye_agreement_pct = {eye_agreement(model['figures']['write_eye_mv'], write['write_eye_mv']):.1f}")
+        except measure.MeasureError as error:
+            failed.append(f"no eye agreement: {error}")
+    return lines
+
+
+def cpu_lines(setup, columns):
+    lines = []
+    simulated = {half: columns[half]["time"][-1] for half in HALVES if half in columns}
+    for half in HALVES:
+        if half in simulated:
+            lines.append(f"{half}_sim_ns = {simulated[half] * 1e9:.2f}")
+        if half in setup.cpu:
+            lines.append(f"lane_{half}_cpu_s = {setup.cpu[half]:.1f}")
+    for part, name in (("dll_lock", "lane_dll_cpu_s"), ("ladder", "lane_ladder_cpu_s")):
+        if part in setup.cpu:
+            lines.append(f"{name} = {setup.cpu[part]:.1f}")
+    if len(simulated) == len(HALVES) and all(np.isfinite(setup.cpu.get(half, np.nan)) for half in HALVES):
+        spent = sum(setup.cpu[half] for half in HALVES)
+        lines.append(f"lane_ui_cpu_s = {spent / (sum(simulated.values()) / UI):.3f}")
+    lines.append(f"lane_cpu_s = {sum(setup.cpu.values()):.1f}")
+    return lines
+
+
+def say(failed):
+    for problem in failed:
+        print(f"lane: {problem}", file=sys.stderr)
 
 
 def main():
@@ -532,121 +584,106 @@ def main():
                                overrides=bench_common.wire_overrides(arguments.wire_factor),
                                jobs=arguments.jobs)
     extra = [vector for vector in arguments.save.split(",") if vector]
-    module = None if arguments.codes or arguments.measure_only else model_stage_module()
-    model = None
-
     try:
-        if arguments.measure_only:
-            lock = lock_from_file(arguments.lock or setup.folder / "lock.json")
-            saved = setup.folder / "model.json"
-            if not arguments.codes and saved.exists():
-                model = json.loads(saved.read_text())
-            lane = Lane(setup, read_codes(arguments.codes or setup.folder / "codes.json"), extra)
-            lane.ladder = json.loads((setup.folder / "ladder.json").read_text())
-        elif arguments.codes:
-            # the DLL locks on its own bench while the ladder's operating point is found
-            lane = Lane(setup, read_codes(arguments.codes), extra)
-            lock = lock_from_file(arguments.lock) if arguments.lock else None
-            with ThreadPoolExecutor(arguments.jobs) as pool:
-                locking = None if lock or setup.is_behavioural("dll_line") else pool.submit(dll_lock.lock, setup)
-                lane.ladder = lane.ladder_levels()
-                lock = locking.result() if locking else lock
-        else:
-            # the DLL locks on the lane's own setup while the model stage measures the blocks that need no lock
-            lock = lock_from_file(arguments.lock) if arguments.lock else None
-            made = None
-            if lock is None and not setup.is_behavioural("dll_line"):
-                made = bench_common.in_background(setup, dll_lock.lock, setup) if arguments.jobs > 1 else dll_lock.lock(setup)
-            try:
-                model = run_model(setup, made, arguments.plots, module, wake=arguments.stage == "model")
-            finally:
-                # a stage that fails early must not leave the lock's run behind
-                if isinstance(made, Future):
-                    wait([made])
-            if made is not None:
-                lock = made.result() if isinstance(made, Future) else made
-            if arguments.stage == "model":
-                for name, value in model["codes"].items():
-                    print(f"code_{name} = {value}")
-                print(*model_lines(model, ""), sep="\n")
-                if "dll_lock" in setup.cpu:
-                    print(f"dll_lock_cpu_s = {setup.cpu['dll_lock']:.1f}")
-                print(f"cpu_s = {model['cpu_total'] + sum(setup.cpu.values()):.1f}")
-                if model.get("failed"):
-                    raise SystemExit("lane: " + "; ".join(model["failed"]))
-                return
-            lane = Lane(setup, model["codes"], extra)
+        run_bench(arguments, setup, extra)
+    except RuntimeError as error:
+        sys.exit(f"lane: {error}")
+
+
+def run_bench(arguments, setup, extra):
+    """The bench after its arguments. Raises RuntimeError when a simulation fails, after printing
+    what it has."""
+    model = None
+    if arguments.measure_only:
+        lock = lock_from_file(arguments.lock or setup.folder / "lock.json")
+        saved = setup.folder / "model.json"
+        if not arguments.codes and saved.exists():
+            model = json.loads(saved.read_text())
+        lane = Lane(setup, codes_from_file(arguments.codes or setup.folder / "codes.json"), extra)
+        lane.ladder = json.loads((setup.folder / "ladder.json").read_text())
+    elif arguments.codes:
+        # the DLL locks on its own bench while the ladder's operating point is found
+        lane = Lane(setup, codes_from_file(arguments.codes), extra)
+        lock = lock_from_file(arguments.lock) if arguments.lock else None
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            locking = None if lock or setup.is_behavioural("dll_line") else pool.submit(dll_lock.lock, setup)
             lane.ladder = lane.ladder_levels()
-
-        if not arguments.measure_only:
-            if lock:
-                (setup.folder / "lock.json").write_text(json.dumps({key: lock[key] for key in LOCK_KEYS if key in lock}, indent=1))
-            (setup.folder / "ladder.json").write_text(json.dumps(lane.ladder))
-            (setup.folder / "codes.json").write_text(json.dumps(lane.codes))
-            if model:
-                kept = {key: model[key] for key in ("codes", "figures", "cpu_parts", "cpu_total")}
-                (setup.folder / "model.json").write_text(json.dumps(kept, indent=1, default=float))
-        codes = lane.codes
-        vctrl = lock["vctrl_end"] if lock else 0.4
-        bias = lock["bias_end"] if lock else None
-
-        decks = {"write": lane.write_deck(vctrl, bias), "read": lane.read_deck(vctrl, bias)}
-        if arguments.measure_only:
-            setup.cpu.update({half: float("nan") for half in decks})
-        else:
-            with ThreadPoolExecutor(arguments.jobs) as pool:
-                for done in [pool.submit(setup.run, half, text) for half, (text, _) in decks.items()]:
-                    done.result()
-        columns = {half: bench_common.read_columns(setup.folder / half / f"{half}.txt", vectors)
-                   for half, (_, vectors) in decks.items()}
-        write = lane.write_figures(columns["write"])
-        read = lane.read_figures(columns["read"])
-    except (RuntimeError, measure.MeasureError) as error:
-        raise SystemExit(f"lane: {error}")
-
-    for name, value in codes.items():
-        print(f"code_{name} = {value}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    if lock is not None and "error_end" in lock:
-        print(f"dll_lock_error_ps = {lock['error_end'] * 1e12:.2f}")
-    if lock is not None and "locked" in lock:
-        print(f"dll_locked = {int(bool(lock['locked']))}")
-        print(f"dll_locked_within_window = {int(bool(lock.get('within_window', lock['locked'])))}")
-    print(f"vref_start_v = {lane.ladder['vref']:.4f}")
-    print(f"write_errors = {write['write_errors']}", f"read_errors = {read['read_errors']}",
-          f"bits_compared = {write['compared'] + read['compared']}", f"write_eye_mv = {write['write_eye_mv']:.1f}",
-          f"write_sample_mv = {write['write_sample_mv']:.1f}", f"dram_vref_v = {write['dram_vref_v']:.4f}",
-          f"write_flight_ps = {write['write_flight_ps']:.1f}", sep="\n")
-    if "read_eye_mv" in read:
-        print(f"read_eye_mv = {read['read_eye_mv']:.1f}")
-    print(f"write_energy_pj = {sum(write['energy'].values()) * 1e12:.4f}")
-    for part, value in write["energy"].items():
-        print(f"write_energy_{part}_pj = {value * 1e12:.4f}")
-    simulated = {half: columns[half]["time"][-1] for half in columns}
-    for half in ("write", "read"):
-        print(f"{half}_sim_ns = {simulated[half] * 1e9:.2f}", f"lane_{half}_cpu_s = {setup.cpu[half]:.1f}", sep="\n")
-    if "dll_lock" in setup.cpu:
-        print(f"lane_dll_cpu_s = {setup.cpu['dll_lock']:.1f}")
-    if "ladder" in setup.cpu:
-        print(f"lane_ladder_cpu_s = {setup.cpu['ladder']:.1f}")
-    print(f"lane_ui_cpu_s = {(setup.cpu['write'] + setup.cpu['read']) / (sum(simulated.values()) / UI):.3f}")
-    print(f"lane_cpu_s = {sum(setup.cpu.values()):.1f}")
-    closed = None
-    if model:
-        print(*model_lines(model, "model_"), sep="\n")
-        print(f"bench_cpu_s = {sum(setup.cpu.values()) + model['cpu_total']:.1f}")
+            lock = locking.result() if locking else lock
+        keep_lock(setup, lock)
+    else:
+        # the DLL locks on the lane's own setup while the model stage measures the blocks that need no lock
+        lock = lock_from_file(arguments.lock) if arguments.lock else None
+        made = None
+        if lock is None and not setup.is_behavioural("dll_line"):
+            made = bench_common.in_background(setup, dll_lock.lock, setup) if arguments.jobs > 1 else dll_lock.lock(setup)
         try:
-            print(f"eye_agreement_pct = {eye_agreement(model['figures']['write_eye_mv'], write['write_eye_mv']):.1f}")
-        except measure.MeasureError as error:
-            closed = error
-    print("read stream: " + "".join(map(str, read["stream"])), file=sys.stderr)
-    if read["read_errors"]:
-        whole = ", ".join(map(str, read["found"])) or "nowhere"
-        print(f"read burst whole at stream bit {whole}; compared at {codes['bit_offset']}", file=sys.stderr)
+            model = run_model(setup, made, arguments.plots)
+        finally:
+            # a stage that fails early must not leave the lock's run behind
+            if isinstance(made, Future):
+                wait([made])
+        if made is not None:
+            lock = made.result() if isinstance(made, Future) else made
+        kept = {key: model[key] for key in ("codes", "figures", "cpu_parts", "cpu_total", "failed")}
+        (setup.folder / "model.json").write_text(json.dumps(kept, indent=1, default=float))
+        keep_lock(setup, lock)
+
+        if arguments.stage == "model" or model["codes"] is None:
+            # no codes, no transistor lane: the model's figures and the lock's stand alone
+            for name, value in (model["codes"] or {}).items():
+                print(f"code_{name} = {value}")
+            print(*lock_lines(lock), *model_lines(model), sep="\n")
+            if "dll_lock" in setup.cpu:
+                print(f"lane_dll_cpu_s = {setup.cpu['dll_lock']:.1f}")
+            print(f"bench_cpu_s = {model['cpu_total'] + sum(setup.cpu.values()):.1f}")
+            say(model["failed"])
+            if model["codes"] is None and arguments.stage == "lane":
+                say(["no codes from the model stage, so the transistor lane was not run"])
+            return
+        lane = Lane(setup, model["codes"], extra)
+        lane.ladder = lane.ladder_levels()
+
+    if not arguments.measure_only:
+        (setup.folder / "ladder.json").write_text(json.dumps(lane.ladder))
+        (setup.folder / "codes.json").write_text(json.dumps(lane.codes))
+    codes = lane.codes
+    vctrl = lock["vctrl_end"] if lock else 0.4
+    bias = lock["bias_end"] if lock else None
+
+    # both halves, each measured on its own; a half whose run failed is reported after the other's figures
+    decks = {"write": lane.write_deck(vctrl, bias), "read": lane.read_deck(vctrl, bias)}
+    crashed = {}
+    if arguments.measure_only:
+        setup.cpu.update({half: float("nan") for half in decks})
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            running = {half: pool.submit(setup.run, half, text) for half, (text, _) in decks.items()}
+        crashed = {half: future.exception() for half, future in running.items() if future.exception() is not None}
+    columns = {half: bench_common.read_columns(setup.folder / half / f"{half}.txt", vectors)
+               for half, (_, vectors) in decks.items() if half not in crashed}
+    failed = list(model.get("failed", [])) if model else []
+    write, read = measured_halves(lane, columns, failed)
+
+    lines = [f"code_{name} = {value}" for name, value in codes.items()]
+    lines.append(f"vctrl_start_v = {vctrl:.4f}")
+    lines += lock_lines(lock)
+    lines.append(f"vref_start_v = {lane.ladder['vref']:.4f}")
+    lines += lane_lines(write, read, model, failed)
+    lines += cpu_lines(setup, columns)
+    if model:
+        lines += model_lines(model)
+        lines.append(f"bench_cpu_s = {sum(setup.cpu.values()) + model['cpu_total']:.1f}")
+    print(*lines, sep="\n")
+    if read is not None:
+        print("read stream: " + "".join(map(str, read["stream"])), file=sys.stderr)
+        if read["read_errors"]:
+            whole = ", ".join(map(str, read["found"])) or "nowhere"
+            print(f"read burst whole at stream bit {whole}; compared at {codes['bit_offset']}", file=sys.stderr)
+    say(failed)
     if arguments.plots:
-        plot_eyes(columns["write"], write, columns["read"], read, arguments.plots, setup.corner)
-    if closed:
-        raise SystemExit(f"lane: no eye agreement: {closed}")
+        plot_eyes(columns.get("write"), write, columns.get("read"), read, arguments.plots, setup.corner)
+    if crashed:
+        raise next(iter(crashed.values()))
 
 
 if __name__ == "__main__":

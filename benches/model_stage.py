@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
-"""The lane's codes from the logic's bring-up on a link model measured at the corner.
+"""The lane's codes from the logic's bring-up on a link model measured at the corner, with the
+model's write eye and margin and its first bursts after an idle.
 
 CPU budget: 15 CPU minutes a corner given the caller's DLL lock, and 25 without one (the lock from
-preset takes up to 10). The wakes of the model bench (--wake) add 20 more: a few seconds of logic
-simulation and the transistor DLL's 1 us idle, which took 14.5 minutes at ss. The DLL's band 1
-comes from the hand-entered base set, and one lock serves the DLL's and the serializer's parts.
-With --jobs 2 the blocks run two at a time, the DLL's and the serializer's once the lock is made.
+preset takes up to 10). The wakes run in the bring-up's logic simulation and add a few seconds.
+The DLL's band 1 comes from the hand-entered base set, and one lock serves the DLL's and the
+serializer's parts. With --jobs 2 the blocks run two at a time, the DLL's and the serializer's once
+the lock is made.
 """
 
 import argparse
 import functools
-import json
+import resource
 import sys
+import time as clock
 from concurrent.futures import Future, wait
 from pathlib import Path
 
@@ -22,10 +24,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import bench_common  # noqa: E402
+import characterise  # noqa: E402
 import dll_lock  # noqa: E402
-import lane  # noqa: E402
+import lane_common  # noqa: E402
 import measure  # noqa: E402
-from model import characterise, eye, timeline  # noqa: E402
+import write_eye  # noqa: E402
+from model import eye, timeline  # noqa: E402
+from model import wake as wake_model  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
 from model.params import load_params, save_params  # noqa: E402
 
@@ -49,23 +54,29 @@ FIRST_BYTE = PRESET_PERIODS + LOCK_PERIODS
 OE_LEAD = round(timeline.WRITE_OE_LEAD_WORDS * timeline.WORD_PERIOD / SER)
 TAIL_PERIODS = 12
 # the margin estimate assumes 2 ps rms random jitter on every edge and 3 mV rms of noise at the
-# DRAM pad, with a target bit error ratio of 1e-12, as model/write_burst.py does
+# DRAM pad, with a target bit error ratio of 1e-12
 JITTER_RMS = 2e-12
 NOISE_RMS = 3e-3
 TARGET_BER = 1e-12
 
-# the wakes after bring-up: 500 word clocks is the longest idle that the logic's default limit
-# (500 units of 2 ns) still takes as short, and 10000 (20 us) one that it takes as long
+# The wakes after bring-up, in its simulation and in this order. 500 word clocks (1 us) is the
+# longest idle that the logic's default limit (500 units of 2 ns) still takes as short, and 10000
+# (20 us) one that it takes as long, which relocks before traffic.
 WAKES = ({"idle_words": 500, "prefix": "", "long": False}, {"idle_words": 10000, "prefix": "long_", "long": True})
-WAKE_KEYS = ("idle_time", "gated_words", "word_clocks", "dram_errors", "read_errors", "phase_error_ps", "long_wake",
-             "codes_kept", "cpu_s")
-# the transistor DLL's idle and wake, as the short wake above
-TRANSISTOR_IDLE = 1e-6
-TRANSISTOR_WAKE_CYCLES = 8
+WAKE_COUNTS = {"wake_errors": "dram_errors", "wake_read_errors": "read_errors", "wake_word_clocks": "word_clocks",
+               "wake_phase_error_ps": "phase_error_ps"}
+WAKE_FLAGS = {"wake_codes_kept": "codes_kept", "wake_relocked": "long_wake"}
+BRING_UP_CODES = ("zq_pu", "zq_pd", "vref_code", "dqs_code", "rd_phase", "bit_offset", "read_latency")
 
 
-class ModelStageError(RuntimeError):
+class ModelStageError(ValueError):
     """A model stage that can't give its codes or figures."""
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator run it has waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return clock.process_time() + children.ru_utime + children.ru_stime
 
 
 def base_file(corner):
@@ -74,107 +85,95 @@ def base_file(corner):
     return CASES / f"model_{BASE_CORNERS[corner]}.json"
 
 
-def measure_blocks(setup, base, lock):
+def measure_blocks(setup, base, lock, costs=None):
     """Every part of characterise at the setup's corner, the DLL in band 0 alone; the parameters and
-    the CPU seconds of each part."""
-    costs = {}
+    the CPU seconds of each part, which costs (a dict) gains as the parts end."""
+    costs = {} if costs is None else costs
     params = characterise.characterise(setup, base, list(characterise.PARTS), DLL_BANDS, lock=lock, costs=costs)
     return params, costs
 
 
 def bring_up(params, folder, wakes=None):
-    """The logic's bring-up on the model, and the wakes after it if asked; raises unless it locked,
-    calibrated and trained."""
+    """The logic's bring-up on the model, and the wakes after it if asked."""
     from logic.bench.bringup import run_bringup
 
     if wakes:
-        result = run_bringup(params, folder, wakes=[{"idle_words": wake["idle_words"]} for wake in wakes])
-    else:
-        result = run_bringup(params, folder)
+        return run_bringup(params, folder, wakes=[{"idle_words": wake["idle_words"]} for wake in wakes])
+    return run_bringup(params, folder)
+
+
+def bring_up_failure(result):
+    """Why the bring-up gave no codes, or None when it locked, calibrated and trained."""
     failed = [name for name in ("zq_fail", "train_fail") if result.get(name) is not False]
     failed += [name for name in ("locked", "ready") if result.get(name) is not True]
-    if failed:
-        raise ModelStageError("the logic's bring-up on the model ended with " +
-                              ", ".join(f"{name} = {result.get(name)}" for name in failed) +
-                              f" (timeouts {result.get('timeouts')})")
-    return result
+    if not failed:
+        return None
+    return ("the logic's bring-up on the model ended with " + ", ".join(f"{name} = {result.get(name)}" for name in failed)
+            + f" (timeouts {result.get('timeouts')})")
 
 
 def wake_figures(result, wakes=WAKES):
-    """The figures of each wake after bring-up, each name after its prefix; raises unless every wake
-    ran to its end and its two idle lengths agree."""
-    from model import wake as wake_model
+    """The figures of each wake after bring-up, each name after its wake's prefix, the wakes' CPU
+    seconds, and what could not be read.
 
+    A wake that did not run or finish leaves all its figures out, and a value that is not a number
+    leaves its own figure out. A wake taken as long where a short one was meant, or the reverse,
+    keeps its figures and is reported.
+    """
     found = result.get("wakes")
     if not isinstance(found, list):
-        raise ModelStageError("the bring-up returned no wakes")
-    figures = {}
+        return {}, 0.0, ["the bring-up returned no wakes"]
+    figures, problems, cpu = {}, [], 0.0
     for index, wanted in enumerate(wakes):
         label = f"the wake after {wanted['idle_words']} idle word clocks"
-        if index >= len(found):
-            raise ModelStageError(f"{label} did not run")
-        entry = found[index]
+        entry = found[index] if index < len(found) else None
+        if not isinstance(entry, dict):
+            problems.append(f"{label} did not run")
+            continue
         if "error" in entry:
-            raise ModelStageError(f"{label} did not finish: {entry['error']}")
-        missing = [key for key in WAKE_KEYS if key not in entry]
-        if missing or entry.get("idle_words") != wanted["idle_words"]:
-            raise ModelStageError(f"{label} returned {entry.get('idle_words')} idle word clocks and lacks "
-                                  f"{', '.join(missing) or 'nothing'}")
-        try:
-            idle_ns = wake_model.idle_lengths(entry["idle_time"], entry["gated_words"])
-        except wake_model.WakeError as error:
-            raise ModelStageError(f"{label}: {error}") from None
+            problems.append(f"{label} did not finish: {entry['error']}")
+            continue
+        if entry.get("idle_words") != wanted["idle_words"]:
+            problems.append(f"{label} came back as one of {entry.get('idle_words')!r}")
+            continue
+        if lane_common.is_figure(entry.get("cpu_s")):
+            cpu += entry["cpu_s"]
         prefix = wanted["prefix"]
-        figures[f"{prefix}idle_ns"] = float(idle_ns)
-        figures[f"{prefix}wake_errors"] = entry["dram_errors"]
-        figures[f"{prefix}wake_read_errors"] = entry["read_errors"]
-        figures[f"{prefix}wake_word_clocks"] = entry["word_clocks"]
-        figures[f"{prefix}wake_phase_error_ps"] = float(entry["phase_error_ps"])
-        figures[f"{prefix}wake_codes_kept"] = int(bool(entry["codes_kept"]))
-        if wanted["long"]:
-            figures["long_wake"] = int(bool(entry["long_wake"]))
-        elif entry["long_wake"]:
-            raise ModelStageError(f"{label} was taken as long")
-    for name, value in figures.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
-            raise ModelStageError(f"{name} = {value!r} from the wakes is not a number")
-    figures["wake_cpu_s"] = float(sum(entry["cpu_s"] for entry in found[:len(wakes)]))
-    return figures
-
-
-def transistor_wake(setup, lock):
-    """The transistor DLL held through an idle with its clock gated, then woken: droop and phase
-    error at the first burst."""
-    found = dll_lock.idle_wake(setup, characterise.lock_value(lock), idle_s=TRANSISTOR_IDLE,
-                               wake_cycles=TRANSISTOR_WAKE_CYCLES)
-    figures = {}
-    for name, key in (("wake_phase_error_transistor_ps", "phase_error_ps"), ("idle_droop_mv", "droop_mv")):
-        value = found.get(key) if isinstance(found, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
-            raise ModelStageError(f"the DLL bench's idle_wake gave {key} = {value!r}")
-        figures[name] = float(value)
-    return figures
+        try:
+            figures[f"{prefix}idle_ns"] = float(wake_model.idle_lengths(entry.get("idle_time"), entry.get("gated_words")))
+        except wake_model.WakeError as error:
+            problems.append(f"{label}: {error}")
+        for name, key in WAKE_COUNTS.items():
+            value = entry.get(key)
+            if lane_common.is_figure(value):
+                figures[prefix + name] = value
+            else:
+                problems.append(f"{label}: {key} = {value!r} is not a number")
+        for name, key in WAKE_FLAGS.items():
+            value = entry.get(key)
+            if isinstance(value, bool):
+                figures[prefix + name] = int(value)
+            else:
+                problems.append(f"{label}: {key} = {value!r} is not true or false")
+        if isinstance(entry.get("long_wake"), bool) and entry["long_wake"] != wanted["long"]:
+            problems.append(f"{label} was {'' if entry['long_wake'] else 'not '}taken as long")
+    return figures, float(cpu), problems
 
 
 def lane_codes(result):
     """The lane's codes from what the logic found: the logic's bit offset within its window becomes
     a whole word of latency and an offset within that word."""
+    missing = [name for name in BRING_UP_CODES
+               if isinstance(result.get(name), bool) or not isinstance(result.get(name), int)]
+    if missing:
+        raise ModelStageError(f"the bring-up gave no whole number for {', '.join(missing)}")
     offset, latency = result["bit_offset"], result["read_latency"]
     codes = {"zq_pu": result["zq_pu"], "zq_pd": result["zq_pd"], "vref_code": result["vref_code"],
              "dqs_code": result["dqs_code"], "rd_phase": result["rd_phase"], "bit_offset": offset % WORD_BITS,
              "read_latency": latency + LOGIC_WINDOW_WORDS + 1 + offset // WORD_BITS}
-    if set(codes) != set(lane.CODE_LIMITS):
-        raise ModelStageError(f"the codes {', '.join(codes)} are not the lane's {', '.join(lane.CODE_LIMITS)}")
+    if set(codes) != set(lane_common.CODE_LIMITS):
+        raise ModelStageError(f"the codes {', '.join(codes)} are not the lane's {', '.join(lane_common.CODE_LIMITS)}")
     return codes
-
-
-def checked_codes(codes, path):
-    """Write the codes and read them back with the lane's own check."""
-    Path(path).write_text(json.dumps(codes) + "\n")
-    try:
-        return lane.read_codes(path)
-    except SystemExit as error:
-        raise ModelStageError(str(error)) from None
 
 
 # the model's own write
@@ -217,23 +216,30 @@ def model_write(params, codes, bits, channel=None):
 
 def write_edges(columns, bits):
     """The DRAM's take of a write burst, and DQ's crossings of its threshold around each sampling
-    instant (eye.eye_edges)."""
+    instant (write_eye.eye_edges)."""
     time = columns["time"]
     bits = np.asarray(bits)
     taken = measure.dram_write(time, columns["v(dq_far)"], columns["v(dqst_far)"], columns["v(dqsc_far)"], bits,
                                UI, timeline.WRITE_SAMPLE_DELAY, timeline.PARK_TIME)
-    return taken, eye.eye_edges(time, columns["v(dq_far)"], taken["edges"], bits, taken["threshold"])
+    return taken, write_eye.eye_edges(time, columns["v(dq_far)"], taken["edges"], bits, taken["threshold"])
 
 
 def write_figures(columns, bits):
-    """Write eye at the DRAM pad as the lane measures it, with the margin estimate."""
+    """Write eye at the DRAM pad as the lane measures it, and the margin estimate unless the eye
+    gives no edges to take it from; what could not be measured."""
     bits = np.asarray(bits)
-    taken, crossings_found = write_edges(columns, bits)
+    time = columns["time"]
+    taken = measure.dram_write(time, columns["v(dq_far)"], columns["v(dqst_far)"], columns["v(dqsc_far)"], bits,
+                               UI, timeline.WRITE_SAMPLE_DELAY, timeline.PARK_TIME)
     figures = {"write_eye_mv": taken["height"] * 1e3, "write_sample_mv": float(taken["opening"]) * 1e3,
-               "write_errors": float(measure.compare_bits(bits, taken["received"]))}
-    margin = eye.timing_margin(crossings_found, JITTER_RMS, NOISE_RMS, TARGET_BER)
-    figures["write_margin_ui"] = margin["margin_ui"]
-    return figures
+               "write_errors": measure.compare_bits(bits, taken["received"])}
+    problems = []
+    try:
+        edges = write_eye.eye_edges(time, columns["v(dq_far)"], taken["edges"], bits, taken["threshold"])
+        figures["write_margin_ui"] = eye.timing_margin(edges, JITTER_RMS, NOISE_RMS, TARGET_BER)["margin_ui"]
+    except ValueError as error:
+        problems.append(f"no write margin: {error}")
+    return figures, problems
 
 
 # training trace
@@ -244,7 +250,7 @@ def plot_training(trace, corner, folder, chosen=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    sweep = trace.get("dqs")
+    sweep = trace.get("dqs") if isinstance(trace, dict) else None
     if not sweep:
         raise ModelStageError("the training trace holds no delay search")
     phases = sorted(sweep, key=int)
@@ -281,17 +287,29 @@ def checked(lock, corner):
     return value
 
 
-def run(setup, lock=None, plots=None, wake=False):
-    """Codes, parameters, bring-up result, figures and CPU seconds of each part at the setup's corner.
+def run(setup, lock=None, plots=None, wakes=True):
+    """Codes, parameters, bring-up result, figures, CPU seconds of each part and what could not be
+    measured, at the setup's corner.
 
     lock is a dll_lock.lock(setup) result made by the caller, or a Future of one that the blocks
     which need no lock don't wait for; without one the stage makes its own. With setup.jobs above 1
-    the blocks are measured at once, up to that many runs at a time. wake adds the wakes after
-    bring-up (WAKES) and the transistor DLL's idle and wake to the figures.
+    the blocks are measured at once, up to that many runs at a time. wakes adds the model's wakes
+    after bring-up (WAKES).
+
+    A failed simulation raises. A measurement that finds nothing leaves its figures out and says why
+    in "failed"; without parameters or a bring-up that trained, codes is None and the model's write
+    is not run.
     """
-    cpu = {}
-    base_path = base_file(setup.corner)
-    base = load_params(base_path)
+    cpu, figures, failed = {}, {}, []
+    stage = {"codes": None, "params": None, "bring_up": None, "figures": figures, "cpu_s": cpu, "failed": failed}
+    try:
+        base_path = base_file(setup.corner)
+        base = load_params(base_path)
+    except ValueError as error:
+        failed.append(f"no base set: {error}")
+        return stage
+
+    # blocks
     own = None
     if lock is None:
         if getattr(setup, "jobs", 1) > 1:
@@ -301,100 +319,103 @@ def run(setup, lock=None, plots=None, wake=False):
             lock = dll_lock.lock(setup)
             cpu["dll_lock"] = bench_common.thread_cpu(setup) - started
     if isinstance(lock, Future):
-        given = lock
-        lock = functools.partial(checked, given, setup.corner)
+        lock = functools.partial(checked, lock, setup.corner)
     else:
-        checked(lock, setup.corner)
-
-    waking = None
-    if wake and getattr(setup, "jobs", 1) > 1:
-        waking = bench_common.in_background(setup, transistor_wake, setup, lock)
+        try:
+            checked(lock, setup.corner)
+        except ModelStageError as error:
+            failed.append(str(error))
+            return stage
+    parts = {}
+    params = None
     try:
-        params, parts = measure_blocks(setup, base, lock)
+        params, _ = measure_blocks(setup, base, lock, parts)
+    except ValueError as error:
+        failed.append(f"the blocks: {error}")
     finally:
-        # a failed stage must not leave the DLL's idle run behind
-        if waking is not None:
-            wait([waking])
+        # the stage's own lock is counted first, and must not run on behind a failed stage
+        if own is not None:
+            wait([own])
+            cpu["dll_lock"] = own.cpu_s
+        cpu.update(parts)
     if own is not None:
-        # the stage needs its own lock even when no part has asked for it
-        checked(own, setup.corner)
-        cpu["dll_lock"] = own.cpu_s
-    cpu.update(parts)
+        try:
+            checked(own, setup.corner)
+        except ModelStageError as error:
+            if not any(str(error) in line for line in failed):
+                failed.append(str(error))
+            params = None
+    if params is None:
+        return stage
     note = "" if BASE_CORNERS[setup.corner] == setup.corner else f", as {setup.corner} has no base set of its own"
     params["source"].append(f"Base set for {setup.corner}: {base_path.relative_to(ROOT)} (hand-entered{note}).")
     save_params(params, setup.folder / "params.json")
-
-    # a failed transistor run leaves the model's figures standing and fails the command after them
-    transistor = None
-    failed = []
-    if wake:
-        if waking is None:
-            started = bench_common.thread_cpu(setup)
-            waking = Future()
-            try:
-                waking.set_result(transistor_wake(setup, lock))
-            except (RuntimeError, ValueError) as error:
-                waking.set_exception(error)
-            waking.cpu_s = bench_common.thread_cpu(setup) - started
-        cpu["transistor_wake"] = waking.cpu_s
-        try:
-            transistor = waking.result()
-        except (RuntimeError, ValueError) as error:
-            failed.append(f"the transistor DLL's idle and wake: {error}")
+    stage["params"] = params
 
     # the bring-up runs a logic simulator of its own, whose CPU counts with this process's children,
     # so no run of the bench may go on beside it
-    before = characterise.cpu_seconds()
-    result = bring_up(params, setup.folder / "bring_up", WAKES if wake else None)
-    cpu["bring_up"] = characterise.cpu_seconds() - before
-    codes = checked_codes(lane_codes(result), setup.folder / "codes.json")
+    before = cpu_seconds()
+    try:
+        result = bring_up(params, setup.folder / "bring_up", WAKES if wakes else None)
+    finally:
+        cpu["bring_up"] = cpu_seconds() - before
+    stage["bring_up"] = result
+    problem = bring_up_failure(result)
+    if problem:
+        failed.append(problem)
+        return stage
+    try:
+        codes = lane_common.write_codes(lane_codes(result), setup.folder / "codes.json")
+    except ValueError as error:
+        failed.append(f"no codes: {error}")
+        return stage
+    stage["codes"] = codes
     woken = {}
-    if wake:
-        woken = wake_figures(result)
+    if wakes:
+        woken, cpu["wake"], problems = wake_figures(result)
         # the wakes ran in the bring-up's simulation, so their CPU is taken out of its share
-        cpu["wake"] = woken.pop("wake_cpu_s")
         cpu["bring_up"] -= cpu["wake"]
-        woken.update(transistor or {})
+        failed += problems
 
-    before = characterise.cpu_seconds()
-    bits = lane.burst()
-    columns = model_write(params, codes, bits)
-    figures = write_figures(columns, bits)
-    cpu["write"] = characterise.cpu_seconds() - before
+    # the model's write
+    before = cpu_seconds()
+    bits = lane_common.burst()
+    try:
+        written, problems = write_figures(model_write(params, codes, bits), bits)
+        figures.update(written)
+        failed += problems
+    except ValueError as error:
+        failed.append(f"the model's write: {error}")
+    cpu["write"] = cpu_seconds() - before
     figures.update(woken)
 
     if plots:
-        plot_training(result["trace"], setup.corner, plots, (result["rd_phase"], result["bit_offset"]))
-
-    total = sum(cpu.values())
-    figures["cpu_s"] = total
-    for part, seconds in cpu.items():
-        print(f"model_stage_{part}_cpu_s = {seconds:.1f}")
-    print(f"model_stage_cpu_s = {total:.1f}")
-    return {"codes": codes, "params": params, "bring_up": result, "figures": figures, "cpu_s": cpu, "failed": failed}
+        try:
+            plot_training(result.get("trace"), setup.corner, plots, (result["rd_phase"], result["bit_offset"]))
+        except ModelStageError as error:
+            failed.append(f"no training plot: {error}")
+    return stage
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plots", default=None, help="folder for the training plot")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
-    parser.add_argument("--wake", action="store_true", help="the wakes after bring-up and the transistor DLL's wake")
+    parser.add_argument("--no-wakes", action="store_true", help="leave out the model's wakes after bring-up")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "model_stage" / arguments.corner,
                                jobs=arguments.jobs)
     try:
-        stage = run(setup, plots=arguments.plots, wake=arguments.wake)
-    except (ModelStageError, characterise.CharacteriseError, RuntimeError, ValueError) as error:
-        # ValueError covers the benches' measurement errors and a bad parameter set
+        stage = run(setup, plots=arguments.plots, wakes=not arguments.no_wakes)
+    except RuntimeError as error:
         sys.exit(f"model_stage: {error}")
-    for name, value in stage["codes"].items():
+    for name, value in (stage["codes"] or {}).items():
         print(f"code_{name} = {value}")
-    for name, value in stage["figures"].items():
-        print(f"{name} = {value:.4g}")
-    if stage["failed"]:
-        sys.exit("model_stage: " + "; ".join(stage["failed"]))
+    print(*lane_common.model_lines(stage["figures"], stage["cpu_s"], sum(stage["cpu_s"].values())), sep="\n")
+    for problem in stage["failed"]:
+        print(f"model_stage: {problem}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 import bench_common  # noqa: E402
 import run_deck  # noqa: E402
-from model.characterise import READ_COMMON  # noqa: E402
+from lane_common import READ_COMMON  # noqa: E402
 
 SEEDS = tuple(range(1, 31))
 SIGMA_ONE_FIN = 10e-3
@@ -288,24 +288,30 @@ def main():
         devices = slicer_devices(slicer_netlist(setup))
         offsets, hysteresis = {}, {}
         for seed in SEEDS:
-            offsets[seed], hysteresis[seed] = offset(setup, f"seed_{seed:02d}", draw(seed, devices))
+            # a seed whose offset can't be found is left out, and the count of seeds shows it
+            try:
+                offsets[seed], hysteresis[seed] = offset(setup, f"seed_{seed:02d}", draw(seed, devices))
+            except SlicerBenchError as error:
+                print(f"slicer_bench: seed {seed}: {error}", file=sys.stderr)
     except (SlicerBenchError, RuntimeError, OSError) as error:
         print(f"slicer_bench: {error}", file=sys.stderr)
         return 1
 
     print(f"{'seed':>4} {'offset_mv':>10} {'hysteresis_mv':>14} {'cpu_s':>6}")
-    for seed in SEEDS:
+    for seed in offsets:
         print(f"{seed:>4} {offsets[seed] * 1e3:>10.2f} {hysteresis[seed] * 1e3:>14.2f} "
               f"{setup.cpu[f'seed_{seed:02d}']:>6.1f}")
-    values = np.array([offsets[seed] for seed in SEEDS])
-    seed, value = worst(offsets)
     cpu = sum(setup.cpu.values()) + clock.process_time() - started
-    print(f"offset_worst_mv = {abs(value) * 1e3:.3f}")
-    print(f"offset_worst_signed_mv = {value * 1e3:.3f}")
-    print(f"offset_worst_seed = {seed}")
-    print(f"offset_mean_mv = {values.mean() * 1e3:.3f}")
-    print(f"offset_sigma_mv = {values.std(ddof=1) * 1e3:.3f}")
-    print(f"seeds = {len(SEEDS)}")
+    if offsets:
+        values = np.array(list(offsets.values()))
+        seed, value = worst(offsets)
+        print(f"offset_worst_mv = {abs(value) * 1e3:.3f}")
+        print(f"offset_worst_signed_mv = {value * 1e3:.3f}")
+        print(f"offset_worst_seed = {seed}")
+        print(f"offset_mean_mv = {values.mean() * 1e3:.3f}")
+        if values.size > 1:
+            print(f"offset_sigma_mv = {values.std(ddof=1) * 1e3:.3f}")
+    print(f"seeds = {len(offsets)}")
     print(f"common_mode_v = {common_mode(setup):.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -1,4 +1,4 @@
-LANE_CODES ?= run/model_stage/codes_$(CORNER).json
+LANE_CODES ?= run/model_stage/$(CORNER)/codes.json
 
 .PHONY: lane-by-hand lane-bring-up-by-hand lane-model-by-hand
 
@@ -10,7 +10,6 @@ lane-by-hand: gearbox
 lane-bring-up-by-hand: gearbox
 	$(PYTHON) benches/lane.py --corner $(CORNER) --codes $(LANE_CODES) --behavioural all --dir run/lane_bring_up
 
-# the model stage alone (DLL lock, blocks measured, the model, the logic's bring-up on it), as the
-# model bench runs it
+# the lane bench's DLL lock and model stage alone, printing the model's figures as the lane does
 lane-model-by-hand: gearbox
 	$(PYTHON) benches/lane.py --stage model --corner $(CORNER) --dir run/lane/model_$(CORNER) --plots run/lane/plots

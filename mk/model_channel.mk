@@ -2,4 +2,4 @@
 
 # a write burst through the model's channel from ideal drivers: solve time, eye and margin estimate
 model-burst:
-	$(PYTHON) model/write_burst.py --corner $(CORNER)
+	$(PYTHON) benches/write_burst.py --corner $(CORNER)

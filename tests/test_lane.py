@@ -1,6 +1,8 @@
 import argparse
 import json
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+import lane_common  # noqa: E402
 import measure  # noqa: E402
 
 UI = lane.UI
@@ -122,87 +125,27 @@ def test_read_words_follow_the_latency():
 def test_codes_file_is_checked(tmp_path):
     path = tmp_path / "codes.json"
     path.write_text(json.dumps(CODES))
-    assert lane.read_codes(path) == CODES
+    assert lane_common.read_codes(path) == CODES
     for broken in ({**CODES, "extra": 1}, {key: CODES[key] for key in list(CODES)[1:]}, {**CODES, "vref_code": 64},
                    {**CODES, "rd_phase": True}, {**CODES, "dqs_code": 1.5}, {**CODES, "read_latency": 2}):
         path.write_text(json.dumps(broken))
+        with pytest.raises(lane_common.CodesError):
+            lane_common.read_codes(path)
         with pytest.raises(SystemExit):
-            lane.read_codes(path)
+            lane.codes_from_file(path)
     path.write_text("{ not json")
-    with pytest.raises(SystemExit):
-        lane.read_codes(path)
-    with pytest.raises(SystemExit):
-        lane.read_codes(tmp_path / "missing.json")
+    with pytest.raises(lane_common.CodesError):
+        lane_common.read_codes(path)
+    with pytest.raises(lane_common.CodesError):
+        lane_common.read_codes(tmp_path / "missing.json")
 
 
-def test_no_model_stage_is_a_plain_failure(monkeypatch):
-    monkeypatch.setitem(sys.modules, "model_stage", None)
-    with pytest.raises(SystemExit, match="no codes"):
-        lane.model_stage_module()
-
-
-class FakeStage:
-    def __init__(self, result=None, error=None):
-        self.result = result
-        self.error = error
-        self.calls = []
-
-    def run(self, setup, lock=None, plots=None, wake=False):
-        self.calls.append((setup, lock, plots))
-        self.wake = wake
-        if self.error:
-            raise self.error
-        return self.result
-
-
-def stage_result(**changes):
-    return {"codes": dict(CODES), "params": {}, "bring_up": {}, "figures": {"write_eye_mv": 150.0, "write_margin_ui": 0.4},
-            "cpu_s": {"driver": 10.0, "channel": 5.5}, **changes}
-
-
-def test_model_stage_runs_apart_and_its_codes_are_checked(tmp_path):
-    setup = argparse.Namespace(vdd=0.7, folder=tmp_path, cpu={"dll_lock": 100.0})
-    stage = FakeStage(stage_result())
-    model = lane.run_model(setup, lock={"vctrl_end": 0.38}, plots="plots", module=stage)
-    staged, lock, plots = stage.calls[0]
-    assert staged.folder == tmp_path / "model" and staged.folder.is_dir()
-    assert staged.cpu == {} and setup.cpu == {"dll_lock": 100.0} and setup.folder == tmp_path
-    assert lock == {"vctrl_end": 0.38} and plots == "plots"
-    assert model["codes"] == CODES
-    assert model["cpu_total"] == pytest.approx(15.5)
-    assert lane.model_lines(model, "model_") == ["model_write_eye_mv = 150", "model_write_margin_ui = 0.4",
-                                                 "model_stage_driver_cpu_s = 10.0", "model_stage_channel_cpu_s = 5.5",
-                                                 "model_stage_cpu_s = 15.5"]
-    assert lane.run_model(setup, module=FakeStage(stage_result(cpu_s=42.0)))["cpu_total"] == 42.0
-    figures = {"write_eye_mv": 150.0, "cpu_s": 20.0}
-    model = lane.run_model(setup, module=FakeStage(stage_result(figures=figures)))
-    assert model["cpu_total"] == 20.0
-    assert lane.model_lines(model, "") == ["write_eye_mv = 150", "model_stage_driver_cpu_s = 10.0",
-                                           "model_stage_channel_cpu_s = 5.5", "model_stage_cpu_s = 20.0"]
-
-
-def test_model_stage_prints_nothing_among_the_figures(tmp_path, capsys):
-    class Talking(FakeStage):
-        def run(self, setup, lock=None, plots=None, wake=False):
-            print("model_stage_cpu_s = 1.0")
-            return super().run(setup, lock, plots, wake)
-
-    lane.run_model(argparse.Namespace(vdd=0.7, folder=tmp_path, cpu={}), module=Talking(stage_result()))
-    printed = capsys.readouterr()
-    assert printed.out == "" and "model_stage_cpu_s" in printed.err
-
-
-def test_model_stage_faults_stop_the_lane(tmp_path):
-    setup = argparse.Namespace(vdd=0.7, folder=tmp_path, cpu={})
-    broken = [stage_result(codes={**CODES, "dqs_code": 64}), stage_result(codes={**CODES, "rd_phase": None}),
-              stage_result(figures={"write_margin_ui": 0.4}), stage_result(figures={"write_eye_mv": float("nan")}),
-              {key: value for key, value in stage_result().items() if key != "codes"}]
-    for result in broken:
-        with pytest.raises(SystemExit):
-            lane.run_model(setup, module=FakeStage(result))
-    for error in (RuntimeError("ngspice failed"), measure.MeasureError("train_fail"), ValueError("bad set")):
-        with pytest.raises(SystemExit, match="model stage failed"):
-            lane.run_model(setup, module=FakeStage(error=error))
+def test_the_model_stage_sits_below_the_lane():
+    script = "import sys; import model_stage; print('lane' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT / "benches", capture_output=True, text=True,
+                          check=True)
+    assert done.stdout.strip() == "False"
+    assert lane.model_stage is sys.modules["model_stage"]
 
 
 def test_eye_agreement():
@@ -216,48 +159,221 @@ def test_eye_agreement():
         lane.eye_agreement(150.0, -20.0)
 
 
-def test_model_stage_alone_prints_each_figure_once(tmp_path, monkeypatch, capsys):
-    stage = FakeStage(stage_result(figures={"write_eye_mv": 150.0, "write_margin_ui": 0.4, "cpu_s": 20.0}))
-    monkeypatch.setattr(lane, "model_stage_module", lambda: stage)
-    monkeypatch.setattr(lane.dll_lock, "lock", lambda setup: {"vctrl_end": 0.4, "bias_end": {}, "locked": True})
-    monkeypatch.setattr(sys, "argv", ["lane.py", "--stage", "model", "--corner", "tt", "--dir", str(tmp_path)])
-    lane.main()
-    lines = capsys.readouterr().out.strip().split("\n")
-    names = [line.split(" = ")[0] for line in lines]
-    assert len(names) == len(set(names))
-    assert {f"code_{name}" for name in CODES} <= set(names)
-    assert "write_eye_mv = 150" in lines and "write_margin_ui = 0.4" in lines
-    assert "model_stage_cpu_s = 20.0" in lines and "cpu_s = 20.0" in lines
-    # the stage is handed the lane's lock while it is being made, and it is the lane's
-    assert stage.calls[0][1].result()["vctrl_end"] == 0.4
-    assert stage.wake is True
+# the model stage inside the lane
+
+MODEL_FIGURES = {"write_eye_mv": 150.0, "write_sample_mv": 148.0, "write_errors": 0, "write_margin_ui": 0.55,
+                 "idle_ns": 1000.0, "wake_errors": 0, "wake_read_errors": 0, "wake_word_clocks": 6,
+                 "wake_phase_error_ps": 0.04, "wake_codes_kept": 1, "wake_relocked": 0,
+                 "long_idle_ns": 20000.0, "long_wake_errors": 0, "long_wake_read_errors": 0,
+                 "long_wake_word_clocks": 104, "long_wake_phase_error_ps": 0.02, "long_wake_codes_kept": 1,
+                 "long_wake_relocked": 1}
+STAGE_CPU = {"strobe": 250.0, "dll": 40.0, "bring_up": 15.0, "wake": 8.0, "write": 2.0}
+LOCK = {"vctrl_end": 0.37, "bias_end": {"ip_cp": 0.41}, "locked": True, "within_window": True, "error_end": 0.8e-12,
+        "lock_cycles": 40}
 
 
-def test_lane_runs_its_halves_from_the_lock_made_beside_the_model_stage(tmp_path, monkeypatch):
-    made = {"vctrl_end": 0.37, "bias_end": {"ip_cp": 0.41}, "locked": True, "error_end": 1e-12, "lock_cycles": 40}
-    stage = FakeStage(stage_result())
-    monkeypatch.setattr(lane, "model_stage_module", lambda: stage)
-    monkeypatch.setattr(lane.dll_lock, "lock", lambda setup: made)
+def stage_result(**changes):
+    return {"codes": dict(CODES), "params": {}, "bring_up": {}, "figures": dict(MODEL_FIGURES),
+            "cpu_s": dict(STAGE_CPU), "failed": [], **changes}
+
+
+class Stage:
+    """model_stage.run as the lane calls it."""
+
+    def __init__(self, result=None, error=None):
+        self.result = result
+        self.error = error
+        self.calls = []
+
+    def __call__(self, setup, lock=None, plots=None):
+        self.calls.append((setup, lock, plots))
+        print("model_stage_cpu_s = 1.0")
+        if self.error:
+            raise self.error
+        return self.result
+
+
+def test_model_stage_runs_apart_and_its_figures_are_checked(tmp_path, monkeypatch, capsys):
+    setup = argparse.Namespace(vdd=0.7, folder=tmp_path, cpu={"dll_lock": 100.0})
+    stage = Stage(stage_result())
+    monkeypatch.setattr(lane.model_stage, "run", stage)
+    model = lane.run_model(setup, lock={"vctrl_end": 0.38}, plots="plots")
+    staged, lock, plots = stage.calls[0]
+    assert staged.folder == tmp_path / "model" and staged.folder.is_dir()
+    assert staged.cpu == {} and setup.cpu == {"dll_lock": 100.0} and setup.folder == tmp_path
+    assert lock == {"vctrl_end": 0.38} and plots == "plots"
+    assert model["codes"] == CODES and model["failed"] == []
+    assert model["cpu_total"] == pytest.approx(315.0)
+    # the stage's own printing goes to stderr, away from the bench's figures
+    printed = capsys.readouterr()
+    assert printed.out == "" and "model_stage_cpu_s" in printed.err
+    lines = lane.model_lines(model)
+    assert "model_write_margin_ui = 0.55" in lines and "model_wake_word_clocks = 6" in lines
+    assert "model_long_idle_ns = 20000" in lines and "model_stage_wake_cpu_s = 8.0" in lines
+    assert lines[-1] == "model_stage_cpu_s = 315.0"
+
+
+def test_model_stage_faults_leave_their_figures_out(tmp_path, monkeypatch):
+    setup = argparse.Namespace(vdd=0.7, folder=tmp_path, cpu={})
+    for result, kept in ((stage_result(codes={**CODES, "dqs_code": 64}), None),
+                         (stage_result(codes={**CODES, "rd_phase": None}), None),
+                         (stage_result(figures={**MODEL_FIGURES, "write_eye_mv": float("nan")}), CODES),
+                         (stage_result(figures={**MODEL_FIGURES, "wake_errors": None}), CODES)):
+        monkeypatch.setattr(lane.model_stage, "run", Stage(result))
+        model = lane.run_model(setup)
+        assert model["codes"] == kept and len(model["failed"]) == 1
+        assert all(lane_common.is_figure(value) for value in model["figures"].values())
+    monkeypatch.setattr(lane.model_stage, "run", Stage(error=measure.MeasureError("train_fail")))
+    model = lane.run_model(setup)
+    assert model["codes"] is None and "train_fail" in model["failed"][0]
+    monkeypatch.setattr(lane.model_stage, "run", Stage(error=RuntimeError("ngspice failed on slicer_offset.sp")))
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        lane.run_model(setup)
+
+
+def fake_lane(monkeypatch, tmp_path, result=None, error=None, write=None, crash=None):
+    """lane.main on a stage and on halves that simulate nothing: each half's waveforms come from
+    write_columns and read_columns, and crash names a half whose ngspice run fails."""
+    stage = Stage(result or stage_result(), error)
+    monkeypatch.setattr(lane.model_stage, "run", stage)
+    monkeypatch.setattr(lane.dll_lock, "lock", lambda setup: dict(LOCK))
     monkeypatch.setattr(lane.Lane, "ladder_levels", lambda self: {"vref": 0.5, "vhalf": 0.35})
-    starts = {}
+    built = {}
 
     def deck(half):
         def build(self, vctrl, bias):
-            starts[half] = (vctrl, bias)
-            return "", []
+            built[half] = (self, vctrl, bias)
+            return f"* {half}", [half]
         return build
 
     monkeypatch.setattr(lane.Lane, "write_deck", deck("write"))
     monkeypatch.setattr(lane.Lane, "read_deck", deck("read"))
 
-    def halted(self, name, body, **options):
-        raise RuntimeError(f"{name} not run here")
+    def run(self, name, body, **options):
+        if name == crash:
+            raise RuntimeError(f"ngspice failed on {name}.sp: timestep too small")
+        self.cpu[name] = 600.0
+        return ""
 
-    monkeypatch.setattr(lane.bench_common.Setup, "run", halted)
+    def columns(path, names):
+        bench = built[names[0]][0]
+        if names[0] == "write":
+            return write(bench) if write else write_columns(bench)
+        return read_columns(bench, bench.codes["bit_offset"])
+
+    monkeypatch.setattr(lane.bench_common.Setup, "run", run)
+    monkeypatch.setattr(lane.bench_common, "read_columns", columns)
     monkeypatch.setattr(sys, "argv", ["lane.py", "--corner", "tt", "--dir", str(tmp_path)])
-    with pytest.raises(SystemExit, match="not run here"):
-        lane.main()
-    assert starts == {"write": (0.37, {"ip_cp": 0.41}), "read": (0.37, {"ip_cp": 0.41})}
-    assert stage.wake is False
+    return stage, built
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.strip().split("\n"):
+        name, value = line.split(" = ")
+        assert name not in figures, f"{name} printed twice"
+        figures[name] = float(value)
+    return figures
+
+
+def test_lane_prints_every_row_of_its_own_and_the_model_s(tmp_path, monkeypatch, capsys):
+    stage, built = fake_lane(monkeypatch, tmp_path)
+    lane.main()
+    figures = printed_figures(capsys.readouterr().out)
+    rows = tomllib.loads((ROOT / "signoff" / "bagsel.limits.toml").read_text())["spec"]
+    wanted = {row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith("lane.")}
+    assert wanted and wanted <= set(figures)
+    assert {"model_wake_errors", "model_wake_read_errors", "model_wake_word_clocks", "model_idle_ns",
+            "model_write_margin_ui", "model_wake_phase_error_ps"} <= wanted | set(figures)
+    assert figures["model_idle_ns"] == 1000 and figures["model_wake_word_clocks"] == 6
+    assert figures["model_long_wake_word_clocks"] == 104 and figures["model_long_idle_ns"] == 20000
+    assert figures["write_errors"] == 0 and figures["read_errors"] == 0 and figures["bits_compared"] == 128
+    assert figures["write_eye_mv"] == pytest.approx(350, abs=5)
+    assert figures["eye_agreement_pct"] == pytest.approx(100 * (350 - 150) / 350, abs=1.5)
+    assert figures["bench_cpu_s"] == pytest.approx(figures["lane_cpu_s"] + figures["model_stage_cpu_s"])
+    assert figures["lane_cpu_s"] == pytest.approx(1200.0)
+    # the halves start from the lock made beside the model stage, which the stage was handed
+    assert {half: entry[1:] for half, entry in built.items()} == {"write": (0.37, {"ip_cp": 0.41}),
+                                                                  "read": (0.37, {"ip_cp": 0.41})}
+    assert stage.calls[0][1].result()["vctrl_end"] == 0.37
     assert json.loads((tmp_path / "lock.json").read_text())["vctrl_end"] == 0.37
-    assert stage.calls[0][1].result() is made
+
+
+def test_a_failed_wake_leaves_its_figures_out_and_the_lane_runs(tmp_path, monkeypatch, capsys):
+    short = {name: value for name, value in MODEL_FIGURES.items() if name.startswith(("write", "long_")) is False}
+    figures = {name: value for name, value in MODEL_FIGURES.items() if name not in short}
+    fake_lane(monkeypatch, tmp_path, stage_result(figures=figures,
+                                                  failed=["the wake after 500 idle word clocks did not finish"]))
+    lane.main()
+    printed = capsys.readouterr()
+    found = printed_figures(printed.out)
+    assert not {f"model_{name}" for name in short} & set(found)
+    assert found["model_write_margin_ui"] == 0.55 and found["write_errors"] == 0 and "eye_agreement_pct" in found
+    assert "500 idle word clocks did not finish" in printed.err
+
+
+@pytest.mark.parametrize("reason", [
+    "the logic's bring-up on the model ended with train_fail = True (timeouts {})",
+    # the wide-wire lane at ss: the line passes no clock at vctrl = 0, so its range can't be read
+    "the blocks: ck8 never rose",
+    "the blocks: the DLL did not lock at ss, so the blocks behind it can't be measured"])
+def test_a_model_stage_with_no_codes_prints_what_it_has_and_runs_no_lane(tmp_path, monkeypatch, capsys, reason):
+    _, built = fake_lane(monkeypatch, tmp_path, stage_result(
+        codes=None, figures={}, cpu_s={"strobe": 250.0, "bring_up": 15.0}, failed=[reason]))
+    lane.main()
+    printed = capsys.readouterr()
+    found = printed_figures(printed.out)
+    assert built == {}
+    assert not {"write_errors", "read_errors", "write_eye_mv", "eye_agreement_pct"} & set(found)
+    assert found["dll_locked"] == 1 and found["model_stage_bring_up_cpu_s"] == 15.0
+    assert found["bench_cpu_s"] == pytest.approx(265.0)
+    assert reason in printed.err and "transistor lane was not run" in printed.err
+
+
+def test_a_closed_eye_leaves_the_agreement_out(tmp_path, monkeypatch, capsys):
+    fake_lane(monkeypatch, tmp_path, write=lambda bench: write_columns(bench, data=np.roll(bench.bits, 1)))
+    lane.main()
+    printed = capsys.readouterr()
+    found = printed_figures(printed.out)
+    assert found["write_eye_mv"] <= 0 and found["write_errors"] > 20
+    assert "eye_agreement_pct" not in found and "no eye agreement" in printed.err
+    assert found["read_errors"] == 0 and found["model_wake_errors"] == 0
+
+
+def test_a_write_that_finds_no_strobe_leaves_the_write_out(tmp_path, monkeypatch, capsys):
+    fake_lane(monkeypatch, tmp_path, write=lambda bench: write_columns(bench, park=6))
+    lane.main()
+    printed = capsys.readouterr()
+    found = printed_figures(printed.out)
+    assert not {"write_errors", "write_eye_mv", "eye_agreement_pct", "write_energy_pj"} & set(found)
+    assert found["read_errors"] == 0 and found["bits_compared"] == 64
+    assert "no write figures" in printed.err
+
+
+@pytest.mark.parametrize("half", ["write", "read"])
+def test_a_failed_ngspice_run_of_a_half_exits_non_zero(tmp_path, monkeypatch, capsys, half):
+    fake_lane(monkeypatch, tmp_path, crash=half)
+    with pytest.raises(SystemExit) as stopped:
+        lane.main()
+    assert stopped.value.code and "ngspice failed" in str(stopped.value.code)
+    found = printed_figures(capsys.readouterr().out)
+    other = "read" if half == "write" else "write"
+    assert f"{other}_errors" in found and f"{half}_errors" not in found
+
+
+def test_a_failed_simulation_in_the_model_stage_exits_non_zero(tmp_path, monkeypatch):
+    _, built = fake_lane(monkeypatch, tmp_path, error=RuntimeError("ngspice failed on strobe_codes_0.sp"))
+    with pytest.raises(SystemExit, match="ngspice failed") as stopped:
+        lane.main()
+    assert stopped.value.code and built == {}
+
+
+def test_the_model_stage_alone_prints_each_figure_once(tmp_path, monkeypatch, capsys):
+    _, built = fake_lane(monkeypatch, tmp_path)
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--stage", "model", "--corner", "tt", "--dir", str(tmp_path)])
+    lane.main()
+    found = printed_figures(capsys.readouterr().out)
+    assert built == {}
+    assert {f"code_{name}" for name in CODES} <= set(found)
+    assert found["model_write_eye_mv"] == 150 and found["model_wake_errors"] == 0
+    assert found["model_stage_cpu_s"] == 315.0

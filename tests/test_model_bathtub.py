@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import lane  # noqa: E402
-import measure  # noqa: E402
+import bathtub as bathtub_bench  # noqa: E402
+import lane_common  # noqa: E402
 import model_double  # noqa: E402
 import model_stage  # noqa: E402
 from model import bathtub, eye, timeline  # noqa: E402
@@ -62,7 +62,7 @@ def test_noise_widens_a_slow_edge_only():
 
 
 def test_curves_refuse_no_jitter():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(eye.MarginError):
         bathtub.curves(edges(), 0.0, 3e-3)
 
 
@@ -72,7 +72,7 @@ def test_plot_marks_the_margin(tmp_path):
     path = bathtub.plot(found, margin, tmp_path / "plots" / "bathtub_ss.png", "ss")
     from PIL import Image
     with Image.open(path) as image:
-        assert image.info["Software"] == "model/bathtub.py"
+        assert image.info["Software"] == "benches/bathtub.py"
         assert image.size[0] < 600
     # 85 ps less about 14 sigma
     assert 0.40 < margin["margin_ui"] < 0.50
@@ -86,7 +86,7 @@ def base():
 
 
 def margin_of(params):
-    bits = lane.burst()
+    bits = lane_common.burst()
     columns = model_stage.model_write(params, CODES, bits, channel=model_double)
     _, found = model_stage.write_edges(columns, bits)
     return eye.timing_margin(found, model_stage.JITTER_RMS, model_stage.NOISE_RMS, model_stage.TARGET_BER)
@@ -110,22 +110,22 @@ def test_from_folder_rebuilds_the_stage_margin(tmp_path, monkeypatch, base):
     folder.mkdir(parents=True)
     save_params(base, folder / "params.json")
     (folder / "codes.json").write_text(json.dumps(CODES))
-    corner, _, margin = bathtub.from_folder(tmp_path / "lane")
+    corner, _, margin = bathtub_bench.from_folder(tmp_path / "lane")
     assert corner == "ss"
     assert margin["margin_ui"] == pytest.approx(margin_of(base)["margin_ui"])
 
 
 def test_from_folder_refuses_missing_or_garbled_files(tmp_path, base):
-    with pytest.raises(bathtub.BathtubError, match="no params.json"):
-        bathtub.from_folder(tmp_path)
+    with pytest.raises(bathtub_bench.BathtubError, match="no params.json"):
+        bathtub_bench.from_folder(tmp_path)
     save_params(base, tmp_path / "params.json")
     (tmp_path / "codes.json").write_text("{not json")
-    with pytest.raises(bathtub.BathtubError):
-        bathtub.from_folder(tmp_path)
+    with pytest.raises(bathtub_bench.BathtubError):
+        bathtub_bench.from_folder(tmp_path)
     (tmp_path / "codes.json").write_text(json.dumps({"zq_pu": 56}))
-    with pytest.raises(bathtub.BathtubError, match="zq_pd"):
-        bathtub.from_folder(tmp_path)
+    with pytest.raises(bathtub_bench.BathtubError, match="zq_pd"):
+        bathtub_bench.from_folder(tmp_path)
     (tmp_path / "codes.json").write_text(json.dumps(CODES))
     (tmp_path / "params.json").write_text("{}")
-    with pytest.raises(bathtub.BathtubError, match="missing"):
-        bathtub.from_folder(tmp_path)
+    with pytest.raises(bathtub_bench.BathtubError, match="missing"):
+        bathtub_bench.from_folder(tmp_path)

@@ -13,7 +13,8 @@ for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "channel", ROOT / "cha
 import channel_bench as bench  # noqa: E402
 import rlgc  # noqa: E402
 import run_deck  # noqa: E402
-from model import channel, write_burst  # noqa: E402
+import write_burst  # noqa: E402
+from model import channel  # noqa: E402
 
 VDDQ = 0.7
 STOP = 2.5e-9

@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from model import characterise as ch  # noqa: E402
+import characterise as ch  # noqa: E402
+import measure  # noqa: E402
 from model.params import FIELDS, load_params  # noqa: E402
 
 PS = 1e-12
@@ -218,13 +220,10 @@ def test_dll_phases_come_off_the_static_error(monkeypatch, tmp_path):
              "dll_line_gain_ps_per_mv": [-2.0, -4.0], "dll_hold_droop_mv_per_us": 0.1, "dll_late_offset_ps": 10.0,
              "cpu_s": 100.0}
     fake = SimpleNamespace(model_parameters=lambda setup, bands, lock=None: found)
-    monkeypatch.setattr(ch, "_module", lambda name: fake)
+    monkeypatch.setattr(ch, "dll_lock", fake)
     params = ch.measure_dll(fake_setup(tmp_path))
     assert "cpu_s" not in params
     assert params["dll_phase_error_ps"] == pytest.approx([i - i * 8.0 / 8 for i in range(8)])
-    monkeypatch.setattr(ch, "_module", lambda name: None)
-    with pytest.raises(ch.CharacteriseError, match="model_parameters"):
-        ch.measure_dll(fake_setup(tmp_path))
 
 
 def test_driver_tables_from_the_pad_measurements(monkeypatch, tmp_path):
@@ -239,7 +238,7 @@ def test_driver_tables_from_the_pad_measurements(monkeypatch, tmp_path):
                            replica_table=lambda setup: {"resistor_ohm": 240.0, "pu_step_v": np.full(128, 0.35),
                                                         "pd_step_v": np.full((128, 128), 0.35)},
                            pad_edges=edges, return_loss=lambda setup, pull_up, pull_down: {"c_ip_ff": 70.0})
-    monkeypatch.setattr(ch, "_module", lambda name: fake)
+    monkeypatch.setattr(ch, "pad_measure", fake)
     params = ch.measure_driver(fake_setup(tmp_path))
     assert calls["codes"] == (56, 62)
     assert params["driver_rise_ps"] == 12.0 and params["driver_pad_cap_ff"] == 70.0
@@ -247,15 +246,6 @@ def test_driver_tables_from_the_pad_measurements(monkeypatch, tmp_path):
     fake.replica_table = lambda setup: {"resistor_ohm": 200.0, "pu_step_v": [], "pd_step_v": []}
     with pytest.raises(ch.CharacteriseError, match="240"):
         ch.measure_driver(fake_setup(tmp_path))
-
-
-def test_characterise_refuses_before_running_when_a_bench_is_missing(tmp_path, monkeypatch):
-    ran = []
-    monkeypatch.setitem(ch.PARTS, "slicer", lambda setup: ran.append("slicer") or {})
-    monkeypatch.setattr(ch, "_module", lambda name: None)
-    with pytest.raises(ch.CharacteriseError, match="strobe_path.measure"):
-        ch.characterise(fake_setup(tmp_path), None, ["slicer", "strobe"])
-    assert ran == []
 
 
 def test_dll_band_1_from_the_base(monkeypatch, tmp_path):
@@ -269,7 +259,7 @@ def test_dll_band_1_from_the_base(monkeypatch, tmp_path):
         asked["bands"] = bands
         return one
 
-    monkeypatch.setattr(ch, "_module", lambda name: SimpleNamespace(model_parameters=model_parameters))
+    monkeypatch.setattr(ch, "dll_lock", SimpleNamespace(model_parameters=model_parameters))
     params = ch.characterise(fake_setup(tmp_path), base, ["dll"], dll_bands=(0,))
     assert asked["bands"] == (0,)
     assert params["dll_loop_gain"] == [0.12, base["dll_loop_gain"][1]]
@@ -310,14 +300,14 @@ def driver_fakes(calls):
     serializer = SimpleNamespace(model_parameters=model_parameters,
                                  codes_from_table=lambda found: ([int(np.argmin(abs(found["pu_ohm"] - 50))),
                                                                   int(np.argmin(abs(found["pd_ohm"] - 50)))], None))
-    modules = {"pad_measure": pad, "serializer_bench": serializer}
-    return lambda name: modules.get(name)
+    return {"pad_measure": pad, "serializer_bench": serializer}
 
 
 @pytest.mark.parametrize("jobs", [1, 2])
 def test_driver_and_serializer_share_one_impedance_run(tmp_path, monkeypatch, jobs):
     calls = []
-    monkeypatch.setattr(ch, "_module", driver_fakes(calls))
+    for name, fake in driver_fakes(calls).items():
+        monkeypatch.setattr(ch, name, fake)
     base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
     setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=jobs)
     ch.characterise(setup, base, ["serializer", "driver"], lock={"locked": True})
@@ -385,3 +375,32 @@ def test_a_part_that_fails_at_once_fails_the_whole(tmp_path, monkeypatch):
     setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=2)
     with pytest.raises(ch.CharacteriseError, match="ladder broke"):
         ch.characterise(setup, base, ["slicer", "ladder"])
+
+
+def raising(error):
+    def part(setup):
+        raise error
+    return part
+
+
+@pytest.mark.parametrize("order", [("slicer", "ladder"), ("ladder", "slicer")])
+def test_a_failed_simulation_is_raised_ahead_of_a_measurement_at_once(tmp_path, monkeypatch, order):
+    base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
+    monkeypatch.setitem(ch.PARTS, "slicer", raising(ch.CharacteriseError("the slicer's clock rose 3 times")))
+    monkeypatch.setitem(ch.PARTS, "ladder", raising(RuntimeError("ngspice failed on ladder_table.sp")))
+    costs = {}
+    setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=2)
+    with pytest.raises(RuntimeError, match="ngspice failed") as raised:
+        ch.characterise(setup, base, list(order), costs=costs)
+    assert not isinstance(raised.value, ValueError)
+    # each part's cost is kept although the set failed
+    assert set(costs) == {"slicer", "ladder"}
+
+
+def test_first_failure_of_measurements_alone_keeps_the_first():
+    first, second = ch.CharacteriseError("one"), measure.MeasureError("two")
+    assert ch.first_failure([first, second]) is first
+    assert ch.first_failure([second, first]) is second
+    ngspice = RuntimeError("ngspice failed")
+    assert ch.first_failure([first, ngspice]) is ngspice and ch.first_failure([ngspice, first]) is ngspice
+    assert isinstance(first, ValueError) and isinstance(first, measure.MeasureError)

@@ -6,9 +6,12 @@ import pytest
 from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+import write_eye  # noqa: E402
+from measure import MeasureError  # noqa: E402
 from model import eye, timeline  # noqa: E402
-from model.eye import MeasureError  # noqa: E402
+from model.eye import MarginError  # noqa: E402
 
 UI = timeline.UI
 EDGE = 20e-12
@@ -49,7 +52,7 @@ def burst(bits=BITS, skew=0.0, levels=None):
 
 def test_opening_at_the_dram_samples():
     time, dq, dqs_t, dqs_c = burst()
-    result = eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
+    result = write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
     assert np.allclose(result["edges"], FIRST + np.arange(BITS.size) * UI, atol=1e-15)
     assert result["opening"] == pytest.approx(HIGH - LOW, abs=1e-9)
     assert result["threshold"] == pytest.approx((HIGH + LOW) / 2, abs=1e-9)
@@ -61,7 +64,7 @@ def test_samples_a_quarter_strobe_period_after_each_crossing():
     # on a ramp the sample gives its instant away: crossing + UI / 2, not before the crossing
     time, _, dqs_t, dqs_c = burst(skew=7e-12)
     ramp = time * 1e9
-    result = eye.write_eye(time, ramp, dqs_t, dqs_c, BITS)
+    result = write_eye.write_eye(time, ramp, dqs_t, dqs_c, BITS)
     expected = FIRST + 7e-12 + np.arange(BITS.size) * UI + UI / 2
     assert np.allclose(result["samples"], expected * 1e9, atol=1e-9)
 
@@ -69,7 +72,7 @@ def test_samples_a_quarter_strobe_period_after_each_crossing():
 def test_late_strobe_samples_on_the_next_edge():
     # 57.5 ps late, each sample lands 120 ps into its bit, a quarter of the way along the edge to the next
     time, dq, dqs_t, dqs_c = burst(skew=57.5e-12)
-    result = eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
+    result = write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
     assert result["opening"] == pytest.approx((HIGH - LOW) / 2, abs=1e-9)
     assert result["eye_height"] == pytest.approx(HIGH - LOW, abs=1e-9)
 
@@ -77,25 +80,25 @@ def test_late_strobe_samples_on_the_next_edge():
 @pytest.mark.parametrize("index", [0, 2, 14])
 def test_lowest_one_sets_the_opening_wherever_it_lies(index):
     time, dq, dqs_t, dqs_c = burst(levels={index: 0.62})
-    assert eye.write_eye(time, dq, dqs_t, dqs_c, BITS)["opening"] == pytest.approx(0.22, abs=1e-9)
+    assert write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)["opening"] == pytest.approx(0.22, abs=1e-9)
 
 
 @pytest.mark.parametrize("index", [1, 5, 13])
 def test_highest_zero_sets_the_opening_wherever_it_lies(index):
     time, dq, dqs_t, dqs_c = burst(levels={index: 0.46, 12 if index != 12 else 4: 0.44})
-    assert eye.write_eye(time, dq, dqs_t, dqs_c, BITS)["opening"] == pytest.approx(0.24, abs=1e-9)
+    assert write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)["opening"] == pytest.approx(0.24, abs=1e-9)
 
 
 def test_swapped_strobe_pair_fails():
     time, dq, dqs_t, dqs_c = burst()
     with pytest.raises(MeasureError):
-        eye.write_eye(time, dq, dqs_c, dqs_t, BITS)
+        write_eye.write_eye(time, dq, dqs_c, dqs_t, BITS)
 
 
 def test_strobe_short_of_the_burst_fails():
     time, dq, dqs_t, dqs_c = burst()
     with pytest.raises(MeasureError):
-        eye.write_eye(time, dq, dqs_t, dqs_c, np.concatenate([BITS, BITS]))
+        write_eye.write_eye(time, dq, dqs_t, dqs_c, np.concatenate([BITS, BITS]))
 
 
 def test_strobe_glitch_fails():
@@ -103,7 +106,7 @@ def test_strobe_glitch_fails():
     glitch = (time > FIRST + 2.4 * UI) & (time < FIRST + 2.5 * UI)
     dqs_t = np.where(glitch, 0.1, dqs_t)
     with pytest.raises(MeasureError):
-        eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
+        write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
 
 
 @pytest.mark.parametrize("case", ["nan", "short", "all ones", "not bits", "no crossing"])
@@ -122,7 +125,7 @@ def test_garbled_waveforms_fail(case):
     elif case == "no crossing":
         dqs_t = np.full(time.size, 0.2)
     with pytest.raises(MeasureError):
-        eye.write_eye(time, dq, dqs_t, dqs_c, bits)
+        write_eye.write_eye(time, dq, dqs_t, dqs_c, bits)
 
 
 # timing margin
@@ -135,8 +138,8 @@ def alternating_edges(count, left=-UI / 2, right=UI / 2, slope=1e10):
 
 def test_eye_edges_of_a_known_waveform():
     time, dq, dqs_t, dqs_c = burst(skew=6e-12)
-    result = eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
-    edges = eye.eye_edges(time, dq, result["edges"], BITS, (HIGH + LOW) / 2)
+    result = write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
+    edges = write_eye.eye_edges(time, dq, result["edges"], BITS, (HIGH + LOW) / 2)
     transitions = np.count_nonzero(np.diff(BITS))
     assert edges["left"].size == edges["right"].size == transitions
     # the strobe is 6 ps late, so the samples sit 6 ps nearer the closing edge
@@ -147,11 +150,11 @@ def test_eye_edges_of_a_known_waveform():
 
 def test_eye_edges_missing_transition_fails():
     time, dq, dqs_t, dqs_c = burst()
-    result = eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
+    result = write_eye.write_eye(time, dq, dqs_t, dqs_c, BITS)
     with pytest.raises(MeasureError):
-        eye.eye_edges(time, np.full(time.size, HIGH), result["edges"], BITS, (HIGH + LOW) / 2)
+        write_eye.eye_edges(time, np.full(time.size, HIGH), result["edges"], BITS, (HIGH + LOW) / 2)
     with pytest.raises(MeasureError):
-        eye.eye_edges(time, dq, result["edges"][:-1], BITS, (HIGH + LOW) / 2)
+        write_eye.eye_edges(time, dq, result["edges"][:-1], BITS, (HIGH + LOW) / 2)
 
 
 def test_margin_of_edges_half_a_ui_from_the_sample():
@@ -193,5 +196,5 @@ def test_closed_eye_has_no_margin():
 @pytest.mark.parametrize("arguments", [{"jitter_rms": 0.0}, {"jitter_rms": 2e-12, "noise_rms": -1e-3},
                                        {"jitter_rms": 2e-12, "ber": 0.0}, {"jitter_rms": 2e-12, "ber": 0.7}])
 def test_margin_bad_arguments_fail(arguments):
-    with pytest.raises(MeasureError):
+    with pytest.raises(MarginError):
         eye.timing_margin(alternating_edges(8), **arguments)

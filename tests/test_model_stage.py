@@ -12,13 +12,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import characterise  # noqa: E402
 import dll_lock  # noqa: E402
-import lane  # noqa: E402
+import lane_common  # noqa: E402
 import measure  # noqa: E402
 import model_double  # noqa: E402
 import model_stage  # noqa: E402
 import serializer_bench  # noqa: E402
-from model import characterise, timeline  # noqa: E402
+from model import timeline  # noqa: E402
 from model.params import FIELDS, load_params  # noqa: E402
 
 UI = timeline.UI
@@ -51,42 +52,51 @@ def test_lane_codes_move_whole_words_into_the_latency():
     assert (codes["read_latency"], codes["bit_offset"]) == (8, 15)
     codes = model_stage.lane_codes(found(zq_pu=57, zq_pd=56, rd_phase=1))
     assert (codes["zq_pu"], codes["zq_pd"], codes["rd_phase"]) == (57, 56, 1)
-    assert set(codes) == set(lane.CODE_LIMITS)
+    assert set(codes) == set(lane_common.CODE_LIMITS)
+
+
+@pytest.mark.parametrize("change", [{"dqs_code": None}, {"bit_offset": True}, {"zq_pu": 56.5}])
+def test_lane_codes_refuse_a_garbled_result(change):
+    with pytest.raises(model_stage.ModelStageError, match=next(iter(change))):
+        model_stage.lane_codes(found(**change))
+    result = found()
+    del result["read_latency"]
+    with pytest.raises(model_stage.ModelStageError, match="read_latency"):
+        model_stage.lane_codes(result)
 
 
 def test_codes_are_checked_by_the_lane(tmp_path):
     codes = model_stage.lane_codes(found())
-    assert model_stage.checked_codes(codes, tmp_path / "codes.json") == codes
+    assert lane_common.write_codes(codes, tmp_path / "codes.json") == codes
     assert json.loads((tmp_path / "codes.json").read_text()) == codes
-    with pytest.raises(model_stage.ModelStageError, match="zq_pu"):
-        model_stage.checked_codes({**codes, "zq_pu": 128}, tmp_path / "codes.json")
-    with pytest.raises(model_stage.ModelStageError, match="must hold exactly"):
-        model_stage.checked_codes({**codes, "spare": 1}, tmp_path / "codes.json")
+    with pytest.raises(lane_common.CodesError, match="zq_pu"):
+        lane_common.write_codes({**codes, "zq_pu": 128}, tmp_path / "codes.json")
+    with pytest.raises(lane_common.CodesError, match="must hold exactly"):
+        lane_common.write_codes({**codes, "spare": 1}, tmp_path / "codes.json")
 
 
 # bring-up verdict
 
 @pytest.mark.parametrize("change", [{"zq_fail": True}, {"train_fail": True}, {"locked": False}, {"ready": False},
                                     {"train_fail": None}])
-def test_failed_bring_up_raises(monkeypatch, tmp_path, base, change):
-    import logic.bench.bringup as bringup
-    monkeypatch.setattr(bringup, "run_bringup", lambda params, folder: found(**change))
-    name = next(iter(change))
-    with pytest.raises(model_stage.ModelStageError, match=name):
-        model_stage.bring_up(base, tmp_path)
+def test_failed_bring_up_is_named(change):
+    assert next(iter(change)) in model_stage.bring_up_failure(found(**change))
 
 
 def test_good_bring_up_passes_through(monkeypatch, tmp_path, base):
     import logic.bench.bringup as bringup
     seen = {}
 
-    def fake(params, folder):
-        seen["folder"] = folder
+    def fake(params, folder, wakes=None):
+        seen.update(folder=folder, wakes=wakes)
         return found()
 
     monkeypatch.setattr(bringup, "run_bringup", fake)
-    assert model_stage.bring_up(base, tmp_path / "bring_up")["dqs_code"] == 48
-    assert Path(seen["folder"]) == tmp_path / "bring_up"
+    result = model_stage.bring_up(base, tmp_path / "bring_up")
+    assert result["dqs_code"] == 48 and model_stage.bring_up_failure(result) is None
+    assert Path(seen["folder"]) == tmp_path / "bring_up" and seen["wakes"] is None
+    model_stage.bring_up(base, tmp_path / "bring_up", model_stage.WAKES)
+    assert seen["wakes"] == [{"idle_words": 500}, {"idle_words": 10000}]
 
 
 # blocks through characterise, with the caller's lock
@@ -209,15 +219,28 @@ def bit_points(levels, start, edge):
 
 def test_write_eye_has_the_known_height_and_margin():
     bits = measure.prbs6(64)
-    figures = model_stage.write_figures(synthetic_write(bits), bits)
+    figures, problems = model_stage.write_figures(synthetic_write(bits), bits)
+    assert problems == []
     assert figures["write_eye_mv"] == pytest.approx(300.0, abs=2.0)
     assert figures["write_sample_mv"] == pytest.approx(300.0, abs=2.0)
-    assert figures["write_errors"] == 0.0
+    assert figures["write_errors"] == 0
     # 125 ps less about 14 sigma of 2 ps
     assert 0.7 < figures["write_margin_ui"] < 0.85
-    small = model_stage.write_figures(synthetic_write(bits, low=0.55), bits)
+    small, _ = model_stage.write_figures(synthetic_write(bits, low=0.55), bits)
     assert small["write_eye_mv"] == pytest.approx(150.0, abs=2.0)
-    assert all(isinstance(value, float) for value in figures.values())
+
+
+def test_a_write_with_no_edge_in_a_bit_keeps_its_eye_and_leaves_the_margin_out():
+    bits = measure.prbs6(64)
+    columns = synthetic_write(bits)
+    # DQ held low through the first 0 to 1 after bit 10, so that rising edge never comes
+    rise = next(k for k in range(10, 60) if bits[k - 1] == 0 and bits[k] == 1)
+    first = 2e-9
+    held = (columns["time"] > first + (rise - 1) * UI) & (columns["time"] < first + (rise + 1) * UI - 1e-12)
+    columns["v(dq_far)"] = np.where(held, 0.4, columns["v(dq_far)"])
+    figures, problems = model_stage.write_figures(columns, bits)
+    assert "write_margin_ui" not in figures and len(problems) == 1 and "no write margin" in problems[0]
+    assert figures["write_errors"] >= 1 and figures["write_eye_mv"] <= 0
 
 
 def test_write_eye_refuses_a_swapped_pair_or_a_short_burst():
@@ -232,12 +255,12 @@ def test_model_write_through_the_front_end(base):
     bits = measure.prbs6(64)
     codes = {"zq_pu": 56, "zq_pd": 56, "vref_code": 39, "dqs_code": 48, "rd_phase": 0}
     columns = model_stage.model_write(base, codes, bits, channel=model_double)
-    figures = model_stage.write_figures(columns, bits)
-    assert figures["write_errors"] == 0.0
+    figures, _ = model_stage.write_figures(columns, bits)
+    assert figures["write_errors"] == 0
     assert 50.0 < figures["write_eye_mv"] < 350.0
     # a weaker pull-up and pull-down give a smaller eye
-    weak = model_stage.write_figures(model_stage.model_write(base, {**codes, "zq_pu": 20, "zq_pd": 20}, bits,
-                                                             channel=model_double), bits)
+    weak, _ = model_stage.write_figures(model_stage.model_write(base, {**codes, "zq_pu": 20, "zq_pd": 20}, bits,
+                                                                channel=model_double), bits)
     assert weak["write_eye_mv"] < figures["write_eye_mv"] - 10.0
 
 
@@ -257,34 +280,97 @@ def test_training_plot(tmp_path):
         model_stage.plot_training({"vref": {}}, "tt", tmp_path)
 
 
-def fake_stage(monkeypatch, base, result):
+def fake_stage(monkeypatch, base, result, blocks=None):
     import logic.bench.bringup as bringup
-    monkeypatch.setattr(model_stage, "measure_blocks", lambda setup, base_set, lock: (dict(base, source=["fake"]), {"slicer": 1.0}))
-    monkeypatch.setattr(bringup, "run_bringup", lambda params, folder: result)
+    asked = {}
+
+    def run_bringup(params, folder, wakes=None):
+        asked["wakes"] = wakes
+        return result
+
+    def measured(setup, base_set, lock, costs=None):
+        if costs is not None:
+            costs["slicer"] = 1.0
+        return dict(base, source=["fake"]), costs
+
+    monkeypatch.setattr(model_stage, "measure_blocks", blocks or measured)
+    monkeypatch.setattr(bringup, "run_bringup", run_bringup)
     monkeypatch.setattr(model_stage, "model_write", functools.partial(model_stage.model_write, channel=model_double))
+    return asked
 
 
-def test_run_returns_codes_figures_and_costs(monkeypatch, tmp_path, base, capsys):
-    fake_stage(monkeypatch, base, found())
+def test_run_returns_codes_figures_and_costs(monkeypatch, tmp_path, base):
+    asked = fake_stage(monkeypatch, base, found())
     setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path)
-    stage = model_stage.run(setup, lock={"locked": True}, plots=tmp_path / "plots")
+    stage = model_stage.run(setup, lock={"locked": True}, plots=tmp_path / "plots", wakes=False)
+    assert asked["wakes"] is None
     assert stage["codes"] == {"zq_pu": 56, "zq_pd": 57, "vref_code": 39, "dqs_code": 48, "rd_phase": 0,
                               "bit_offset": 6, "read_latency": 6}
+    assert lane_common.read_codes(tmp_path / "codes.json") == stage["codes"]
     assert load_params(tmp_path / "params.json")["source"][-1].startswith("Base set for tt")
-    assert {"write_eye_mv", "write_margin_ui", "cpu_s"} <= set(stage["figures"])
-    assert all(isinstance(value, float) for value in stage["figures"].values())
+    assert set(stage["figures"]) == {"write_eye_mv", "write_sample_mv", "write_errors", "write_margin_ui"}
+    assert stage["failed"] == []
     assert set(stage["cpu_s"]) == {"slicer", "bring_up", "write"}
     assert (tmp_path / "plots" / "training_tt.png").exists()
-    assert "model_stage_cpu_s = " in capsys.readouterr().out
 
 
-def test_run_fails_on_a_failed_bring_up_or_an_unlocked_dll(monkeypatch, tmp_path, base):
-    fake_stage(monkeypatch, base, found(train_fail=True))
+@pytest.mark.parametrize("change", [{"train_fail": True}, {"zq_fail": True}, {"ready": False}])
+def test_a_failed_bring_up_gives_no_codes_and_no_write(monkeypatch, tmp_path, base, change):
+    fake_stage(monkeypatch, base, found(**change))
     setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path)
-    with pytest.raises(model_stage.ModelStageError, match="train_fail"):
+    stage = model_stage.run(setup, lock={"locked": True})
+    assert stage["codes"] is None and stage["figures"] == {}
+    assert len(stage["failed"]) == 1 and next(iter(change)) in stage["failed"][0]
+    assert stage["params"] is not None and "write" not in stage["cpu_s"] and "bring_up" in stage["cpu_s"]
+    assert not (tmp_path / "codes.json").exists()
+
+
+def test_an_unlocked_dll_gives_no_model(monkeypatch, tmp_path, base):
+    fake_stage(monkeypatch, base, found())
+    setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path)
+    stage = model_stage.run(setup, lock={"locked": False})
+    assert stage["codes"] is None and stage["params"] is None and stage["figures"] == {}
+    assert "did not lock" in stage["failed"][0]
+
+
+def test_blocks_that_find_nothing_give_no_model_and_a_failed_run_raises(monkeypatch, tmp_path, base):
+    def no_range(setup, base_set, lock, costs=None):
+        costs.update(strobe=250.0, dll=40.0)
+        raise characterise.CharacteriseError("ck8 never rose")
+
+    fake_stage(monkeypatch, base, found(), blocks=no_range)
+    setup = SimpleNamespace(corner="ss", vdd=0.665, folder=tmp_path)
+    stage = model_stage.run(setup, lock={"locked": True})
+    assert stage["codes"] is None and stage["params"] is None
+    assert stage["failed"] == ["the blocks: ck8 never rose"]
+    assert stage["cpu_s"] == {"strobe": 250.0, "dll": 40.0}
+
+    def crashed(setup, base_set, lock, costs=None):
+        raise RuntimeError("ngspice failed on dll_range_band0.sp: timestep too small")
+
+    fake_stage(monkeypatch, base, found(), blocks=crashed)
+    with pytest.raises(RuntimeError, match="ngspice failed"):
         model_stage.run(setup, lock={"locked": True})
-    with pytest.raises(model_stage.ModelStageError, match="did not lock"):
-        model_stage.run(setup, lock={"locked": False})
+
+
+def test_a_failed_logic_simulation_raises(monkeypatch, tmp_path, base):
+    import logic.bench.bringup as bringup
+    from logic.bench import simulate
+    fake_stage(monkeypatch, base, found())
+
+    def broken(params, folder, wakes=None):
+        raise simulate.SimulationError("the logic's bring-up did not finish")
+
+    monkeypatch.setattr(bringup, "run_bringup", broken)
+    with pytest.raises(RuntimeError, match="did not finish"):
+        model_stage.run(SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path), lock={"locked": True})
+
+
+def test_a_model_dll_off_lock_leaves_the_write_out(monkeypatch, tmp_path, base):
+    fake_stage(monkeypatch, {**base, "dll_loop_gain": [0.001, 0.001]}, found(wakes=[]))
+    stage = model_stage.run(SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path), lock={"locked": True}, wakes=False)
+    assert stage["codes"] is not None and "write_eye_mv" not in stage["figures"]
+    assert any("off lock" in line for line in stage["failed"])
 
 
 def test_base_sets():
@@ -292,18 +378,19 @@ def test_base_sets():
     assert model_stage.base_file("ss").name == "model_ss.json"
     with pytest.raises(model_stage.ModelStageError, match="nokit"):
         model_stage.base_file("nokit")
+    stage = model_stage.run(SimpleNamespace(corner="nokit", vdd=0.7, folder=Path("unused")), lock={"locked": True})
+    assert stage["codes"] is None and "nokit" in stage["failed"][0]
 
 
 def test_ff_hot_runs_on_the_ff_base_and_says_so(monkeypatch, tmp_path):
     ff = load_params(ROOT / "tests" / "cases" / "model_ff.json")
     seen = {}
 
-    def blocks(setup, base_set, lock):
+    def blocks(setup, base_set, lock, costs=None):
         seen["corner"] = base_set["corner"]
-        return dict(base_set, source=["fake"]), {}
+        return dict(base_set, source=["fake"]), costs
 
-    fake_stage(monkeypatch, ff, found())
-    monkeypatch.setattr(model_stage, "measure_blocks", blocks)
+    fake_stage(monkeypatch, ff, found(), blocks=blocks)
     model_stage.run(SimpleNamespace(corner="ff_hot", vdd=0.735, folder=tmp_path), lock={"locked": True})
     assert seen["corner"] == "ff"
     assert "model_ff.json" in load_params(tmp_path / "params.json")["source"][-1]
@@ -314,31 +401,45 @@ def test_run_takes_a_lock_that_is_still_being_made(monkeypatch, tmp_path, base):
     from concurrent.futures import Future
     seen = []
 
-    def blocks(setup, base_set, lock):
+    def blocks(setup, base_set, lock, costs=None):
         seen.append(characterise.lock_value(lock))
-        return dict(base, source=["fake"]), {"dll": 2.0}
+        costs["dll"] = 2.0
+        return dict(base, source=["fake"]), costs
 
-    fake_stage(monkeypatch, base, found())
-    monkeypatch.setattr(model_stage, "measure_blocks", blocks)
+    fake_stage(monkeypatch, base, found(), blocks=blocks)
     setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path, jobs=2)
     made = Future()
     made.set_result({"locked": True})
     stage = model_stage.run(setup, lock=made)
     assert seen == [{"locked": True}] and "dll_lock" not in stage["cpu_s"]
-    unlocked = Future()
-    unlocked.set_result({"locked": False})
-    with pytest.raises(model_stage.ModelStageError, match="did not lock"):
-        model_stage.run(setup, lock=unlocked)
 
 
 @pytest.mark.parametrize("jobs", [1, 2])
 def test_run_makes_its_own_lock_and_counts_it_first(monkeypatch, tmp_path, base, jobs):
-    fake_stage(monkeypatch, base, found())
+    fake_stage(monkeypatch, base, found(wakes=[]))
     monkeypatch.setattr(dll_lock, "lock", lambda setup: {"locked": True})
     setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path, jobs=jobs)
-    stage = model_stage.run(setup)
+    stage = model_stage.run(setup, wakes=False)
     assert list(stage["cpu_s"]) == ["dll_lock", "slicer", "bring_up", "write"]
-    assert stage["figures"]["cpu_s"] == pytest.approx(sum(stage["cpu_s"].values()))
     monkeypatch.setattr(dll_lock, "lock", lambda setup: {"locked": False})
-    with pytest.raises(model_stage.ModelStageError, match="did not lock"):
-        model_stage.run(setup)
+    stage = model_stage.run(setup)
+    assert stage["codes"] is None and any("did not lock" in line for line in stage["failed"])
+
+
+def test_the_stage_alone_exits_non_zero_only_on_a_failed_simulation(tmp_path, monkeypatch, capsys):
+    stage = {"codes": None, "params": None, "bring_up": None, "figures": {}, "cpu_s": {"strobe": 250.0},
+             "failed": ["the blocks: ck8 never rose"]}
+    monkeypatch.setattr(model_stage, "run", lambda setup, plots=None, wakes=True: stage)
+    monkeypatch.setattr(sys, "argv", ["model_stage.py", "--corner", "tt", "--dir", str(tmp_path)])
+    model_stage.main()
+    printed = capsys.readouterr()
+    assert printed.out.split("\n")[:2] == ["model_stage_strobe_cpu_s = 250.0", "model_stage_cpu_s = 250.0"]
+    assert "ck8 never rose" in printed.err
+
+    def crashed(setup, plots=None, wakes=True):
+        raise RuntimeError("ngspice failed on strobe_pads.sp")
+
+    monkeypatch.setattr(model_stage, "run", crashed)
+    with pytest.raises(SystemExit, match="ngspice failed") as stopped:
+        model_stage.main()
+    assert stopped.value.code

@@ -244,3 +244,28 @@ def test_a_failing_deck_fails_the_bench(tmp_path):
     assert done.returncode != 0
     assert "offset_worst_mv" not in done.stdout
     assert "ngspice failed" in done.stderr
+
+
+def test_a_seed_that_finds_no_offset_is_left_out_and_counted(monkeypatch, capsys):
+    class FakeSetup:
+        vdd = VDD
+        cpu = {}
+
+    def fake_offset(setup, name, shifts):
+        setup.cpu[name] = 1.0
+        if name == "seed_02":
+            raise bench.SlicerBenchError("the trials never decided both ways")
+        return (-7e-3 if name == "seed_03" else 2e-3), 0.1e-3
+
+    monkeypatch.setattr(bench, "SEEDS", [1, 2, 3])
+    monkeypatch.setattr(bench, "slicer_setup", lambda corner, folder: FakeSetup())
+    monkeypatch.setattr(bench, "slicer_netlist", lambda setup: "")
+    monkeypatch.setattr(bench, "slicer_devices", lambda text: {})
+    monkeypatch.setattr(bench, "draw", lambda seed, devices: {})
+    monkeypatch.setattr(bench, "offset", fake_offset)
+    monkeypatch.setattr(sys, "argv", ["slicer_bench.py"])
+    assert bench.main() == 0
+    printed = capsys.readouterr()
+    assert "seeds = 2" in printed.out
+    assert "offset_worst_mv = 7.000" in printed.out and "offset_worst_seed = 3" in printed.out
+    assert "seed 2: the trials never decided both ways" in printed.err

@@ -1,25 +1,30 @@
 #!/usr/bin/env python3
 """The link model's parameters at one corner, from short block runs.
 
-Run by hand: python3 model/characterise.py --corner ss --out run/model_frontend/model_ss.json
+Run by hand: python3 benches/characterise.py --corner ss --out run/characterise/model_ss.json
 """
 
 import argparse
-import importlib
 import re
-import resource
 import sys
 import threading
-import time as clock
 from concurrent.futures import Future, wait
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
+import bench_common  # noqa: E402
+import dll_lock  # noqa: E402
+import measure  # noqa: E402
+import pad_measure  # noqa: E402
+import run_deck  # noqa: E402
+import serializer_bench  # noqa: E402
+import strobe_path  # noqa: E402
+from lane_common import READ_COMMON  # noqa: E402
 from model.params import FIELDS, load_params, save_params, validate  # noqa: E402
 
 PS = 1e-12
@@ -29,8 +34,7 @@ CLOCK_PERIOD = 250e-12
 CLOCK_EDGE = 100e-12
 # the decision is read this long into the period, just before the next rising edge
 READ_AT = 330e-12
-# read slicer common mode (the middle of the read levels) and its sweep for the offset
-READ_COMMON = 0.745
+# offset sweep at the read common mode
 OFFSET_SPAN = 1.5e-3
 OFFSET_STEP = 0.25e-3
 # presetting decisions before each offset trial, also the input of the resolution time
@@ -66,14 +70,8 @@ BYTE_FLOP_SETUP = 10e-12
 BYTE_FLOP_HOLD = 5e-12
 
 
-class CharacteriseError(RuntimeError):
-    """A block run that can't give its parameter."""
-
-
-def cpu_seconds():
-    """CPU time of this process and of every simulator run it has waited for."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return clock.process_time() + children.ru_utime + children.ru_stime
+class CharacteriseError(measure.MeasureError):
+    """A block run that gives no parameter."""
 
 
 # slicer
@@ -98,7 +96,6 @@ def differential_sources(sequence, common, period, change, edge=10e-12):
 
 
 def slicer_lines(vdd, positive, negative, decisions, source_ohm, source_cap):
-    import bench_common
     stop = decisions * CLOCK_PERIOD + 120e-12
     return [
         "vsupply vdd 0 {vdd}",
@@ -119,7 +116,6 @@ def slicer_lines(vdd, positive, negative, decisions, source_ohm, source_cap):
 
 
 def run_slicer(setup, name, lines):
-    import bench_common
     setup.run(name, "\n".join(lines))
     columns = bench_common.read_columns(setup.folder / name / "slicer.txt", ["v(clk)", "v(outp)"])
     return columns["time"], columns["v(clk)"], columns["v(outp)"]
@@ -127,7 +123,6 @@ def run_slicer(setup, name, lines):
 
 def decisions_of(time, clk, outp, vdd, count):
     """Each decision as read just before the next rising clock edge, and each clock crossing."""
-    import measure
     rises, directions = measure.crossings(time, clk, vdd / 2)
     rises = rises[directions > 0]
     if rises.size < count:
@@ -157,7 +152,6 @@ def threshold(values, decisions):
 
 def resolve_time(time, outp, rises, vdd, toggles):
     """Latest clock-to-output crossing over the decisions that changed the output."""
-    import measure
     crossings, _ = measure.crossings(time, outp, vdd / 2)
     worst = None
     for index in toggles:
@@ -288,7 +282,6 @@ def ladder_table(setup):
 
 
 def parse_ladder(log, codes):
-    import run_deck
     found = run_deck.measures(log)
     missing = [code for code in codes if f"ref{code}" not in found or f"half{code}" not in found]
     if missing:
@@ -323,7 +316,6 @@ def ladder_tau(setup, table, stop=16e-9):
     its edge time, integration or solver, stopped with a time step too small at the edge at one corner
     or another. The decoder switches in picoseconds, so the settling is the same path's.
     """
-    import bench_common
     lines = ["vsupply vddq 0 {vdd}", "vhigh high 0 {vdd}"]
     bits = ["high" if 32 >> i & 1 else "0" for i in range(6)]
     lines.append(ladder_instance(setup, "ladder", bits, "vref", "vhalf"))
@@ -338,7 +330,6 @@ def ladder_tau(setup, table, stop=16e-9):
 
 def deserializer_stimulus(vdd, clock_at, bits):
     """Parked strobe, rd_en, two preamble cycles and a short burst, with the slicer outputs and clocks."""
-    import bench_common
     edges = DES_FIRST + np.arange(4 + len(bits)) * UI
     dqs = [(0, vdd), (DES_PARK - DES_EDGE / 2, vdd), (DES_PARK + DES_EDGE / 2, 0)]
     for number, at in enumerate(edges, start=1):
@@ -378,8 +369,6 @@ def deserializer_stop(edges):
 def deserializer_timing(setup):
     """Capture and move delays from the strobe edges, the holding register's clock to output and the
     byte register's clock to q, from one short read burst."""
-    import bench_common
-    import measure
     vdd = setup.vdd
     bits = [int(bit) for bit in measure.prbs6(DES_BITS)]
     lines, edges = deserializer_stimulus(vdd, DES_CLOCK, bits)
@@ -396,13 +385,11 @@ def deserializer_timing(setup):
 
 
 def _rises(time, value, level):
-    import measure
     times, directions = measure.crossings(time, value, level)
     return times[directions > 0]
 
 
 def deserializer_figures(columns, vdd, edges, bits):
-    import measure
     time = columns["time"]
     half = vdd / 2
     loads = {side: np.sort(np.concatenate([_rises(time, columns[f"v(xdes.x{side}.load{position})"], half)
@@ -447,11 +434,9 @@ def deserializer_figures(columns, vdd, edges, bits):
 
 # the whole set
 
-def _module(name):
-    try:
-        return importlib.import_module(name)
-    except ImportError:
-        return None
+def first_failure(errors):
+    """The error to raise of several: a failed simulation before a measurement that found nothing."""
+    return next((error for error in errors if not isinstance(error, ValueError)), errors[0])
 
 
 def lock_value(lock):
@@ -483,9 +468,6 @@ class Once:
 def measure_dll(setup, bands=(0, 1), lock=None):
     """The DLL's fields; with band 0 alone, each field by band holds band 0's value only. lock, a
     band 0 lock made earlier in this process, stands in for the bench's own."""
-    dll_lock = _module("dll_lock")
-    if dll_lock is None or not hasattr(dll_lock, "model_parameters"):
-        raise CharacteriseError("benches/dll_lock.py has no model_parameters(setup)")
     found = dll_lock.model_parameters(setup, bands=tuple(bands), lock=lock_value(lock))
     params = {name: found[name] for name in FIELDS if name.startswith("dll_")}
     # the bench takes each phase against i T / 8 and the model places it at i D / 8, D being T plus the
@@ -496,18 +478,12 @@ def measure_dll(setup, bands=(0, 1), lock=None):
 
 
 def measure_strobe(setup):
-    strobe_path = _module("strobe_path")
-    if strobe_path is None or not hasattr(strobe_path, "measure"):
-        raise CharacteriseError("benches/strobe_path.py has no measure(setup)")
     found = strobe_path.measure(setup)
     return {name: found[name] for name in FIELDS if name.startswith("dqs_")}
 
 
 def measure_serializer(setup, lock=None, impedance=None):
     """impedance, a function that returns the driver's impedance table, saves the bench its own run."""
-    serializer_bench = _module("serializer_bench")
-    if serializer_bench is None or not hasattr(serializer_bench, "model_parameters"):
-        raise CharacteriseError("benches/serializer_bench.py has no model_parameters(setup)")
     if impedance is None:
         found = serializer_bench.model_parameters(setup, lock=lock_value(lock))
     else:
@@ -517,17 +493,14 @@ def measure_serializer(setup, lock=None, impedance=None):
 
 
 def measure_driver(setup, impedance=None):
-    pad = _module("pad_measure")
-    if pad is None:
-        raise CharacteriseError("benches/pad_measure.py is missing")
-    impedance = impedance() if impedance is not None else pad.driver_impedance(setup)
-    table = pad.replica_table(setup)
+    impedance = impedance() if impedance is not None else pad_measure.driver_impedance(setup)
+    table = pad_measure.replica_table(setup)
     if abs(table["resistor_ohm"] - 240.0) > 1e-9:
         raise CharacteriseError(f"the replica table was taken with {table['resistor_ohm']} ohm, not 240")
     code = int(np.argmin(np.abs(np.asarray(impedance["pu_ohm"]) - 50.0)))
     pull_down = int(np.argmin(np.abs(np.asarray(impedance["pd_ohm"]) - 50.0)))
-    edges = pad.pad_edges(setup, code, pull_down)
-    loss = pad.return_loss(setup, code, pull_down)
+    edges = pad_measure.pad_edges(setup, code, pull_down)
+    loss = pad_measure.return_loss(setup, code, pull_down)
     return {"driver_pu_ohm": [float(value) for value in impedance["pu_ohm"]],
             "driver_pd_ohm": [float(value) for value in impedance["pd_ohm"]],
             "driver_rise_ps": edges["rise_ps"], "driver_fall_ps": edges["fall_ps"],
@@ -560,28 +533,13 @@ PARTS = {"slicer": measure_slicer, "ladder": measure_ladder, "deserializer": mea
 # Parts run at once start in this order, the longest chain of runs first. The DLL and serializer
 # parts wait for the lock, and the serializer part for the driver's impedance table.
 START_ORDER = ("strobe", "driver", "deserializer", "slicer", "ladder", "dll", "serializer")
-# the other benches' functions that a part calls, checked before any run starts
-NEEDS = {"driver": [("pad_measure", "driver_impedance"), ("pad_measure", "replica_table"),
-                    ("pad_measure", "pad_edges"), ("pad_measure", "return_loss")],
-         "strobe": [("strobe_path", "measure")], "dll": [("dll_lock", "model_parameters")],
-         "serializer": [("serializer_bench", "model_parameters")]}
-
-
-def unavailable(parts):
-    """The functions that the parts need and that no bench provides yet."""
-    missing = []
-    for part in parts:
-        for module, function in NEEDS.get(part, []):
-            found = _module(module)
-            if found is None or not hasattr(found, function):
-                missing.append(f"{module}.{function}")
-    return missing
 
 
 def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, costs=None):
     """The parameter set at the setup's corner.
 
-    Every part in parts (all by default) is measured, and a part that can't be fails the whole.
+    Every part in parts (all by default) is measured, and a part that can't be fails the whole; of
+    parts run at once, a failed simulation is raised ahead of a measurement that found nothing.
     Fields left over come from base, a parameter set, and the source field says which they are;
     with no base every field must be measured. dll_bands (0, 1) or (0,) chooses the DLL's bands,
     band 1's figures coming from base when it is left out. lock, a band 0 DLL lock made earlier in
@@ -589,23 +547,18 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
     parts in place of their own. costs, a dict, gains the CPU seconds of each part. With setup.jobs
     above 1 every part runs on a thread of its own, and the setup holds the runs to jobs at a time.
     """
-    import bench_common
     started = bench_common.thread_cpu(setup)
     chosen = list(PARTS) if parts is None else list(parts)
     unknown = [part for part in chosen if part not in PARTS]
     if unknown:
         raise CharacteriseError(f"no part named {', '.join(unknown)}")
-    missing = unavailable(chosen)
-    if missing:
-        raise CharacteriseError(f"no bench provides {', '.join(missing)} yet")
     params = {"corner": setup.corner, "vdd_v": setup.vdd, "vddq_v": setup.vdd}
     costs = {} if costs is None else costs
     # one impedance run serves the driver and the serializer
     shared = {}
     if PARTS.get("driver") is measure_driver and PARTS.get("serializer") is measure_serializer \
             and {"driver", "serializer"} <= set(chosen):
-        pad = _module("pad_measure")
-        shared["impedance"] = Once(lambda: pad.driver_impedance(setup))
+        shared["impedance"] = Once(lambda: pad_measure.driver_impedance(setup))
 
     def measure_part(part):
         if part == "dll":
@@ -623,6 +576,9 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
         wait(list(running.values()))
         for part in chosen:
             costs[part] = running[part].cpu_s
+        failed = [running[part].exception() for part in chosen if running[part].exception() is not None]
+        if failed:
+            raise first_failure(failed)
         for part in chosen:
             params.update(running[part].result())
     else:
@@ -642,7 +598,7 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
         if base is None:
             raise CharacteriseError(f"not measured and no base to take them from: {', '.join(left)}")
         params.update({name: base[name] for name in left})
-    params["source"] = [f"Block runs at {setup.corner} (schematic): {', '.join(measured)}, by model/characterise.py."]
+    params["source"] = [f"Block runs at {setup.corner} (schematic): {', '.join(measured)}, by benches/characterise.py."]
     if left:
         params["source"].append(f"Taken from the base set of corner {base['corner']}, not measured: {', '.join(left)}.")
     if partial:
@@ -654,7 +610,6 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
 
 
 def main():
-    import bench_common
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=str(ROOT / "run" / "characterise"))

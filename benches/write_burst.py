@@ -14,11 +14,12 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import run_deck  # noqa: E402
+import write_eye  # noqa: E402
 from model import channel, eye, timeline  # noqa: E402
 
 UI = timeline.UI
@@ -87,9 +88,9 @@ def main():
 
     first = burst(vddq)
     again = burst(vddq)
-    result = eye.write_eye(again["time"], again["dq"], again["dqs_t"], again["dqs_c"], again["bits"],
+    result = write_eye.write_eye(again["time"], again["dq"], again["dqs_t"], again["dqs_c"], again["bits"],
                            start=FIRST_BIT - 4 * UI)
-    edges = eye.eye_edges(again["time"], again["dq"], result["edges"], again["bits"], result["threshold"])
+    edges = write_eye.eye_edges(again["time"], again["dq"], result["edges"], again["bits"], result["threshold"])
     margin = eye.timing_margin(edges, JITTER_RMS, NOISE_RMS)
     print(f"burst_first_cpu_s = {first['cpu_s']:.3f}")
     print(f"burst_cpu_s = {again['cpu_s']:.3f}")
@@ -97,6 +98,7 @@ def main():
     print(f"ideal_write_eye_mv = {result['eye_height'] * 1e3:.1f}")
     print(f"ideal_write_phase_ps = {result['phase'] * 1e12:.1f}")
     print(f"ideal_write_margin_ui_estimate = {margin['margin_ui']:.3f}")
+
 
 if __name__ == "__main__":
     main()
