@@ -78,6 +78,16 @@ def report(figures, start):
     sys.stdout.flush()
 
 
+def measured(label, function, *args):
+    """function(*args), or None with the reason on stderr where the measurement finds nothing, so
+    that the bench's other figures stand; an ngspice failure still ends the bench."""
+    try:
+        return function(*args)
+    except pad_measure.PadError as error:
+        print(f"pad_bench: no {label}: {error}", file=sys.stderr)
+        return None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -85,8 +95,12 @@ def main():
     arguments = parser.parse_args()
     start = cpu_seconds()
     setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "pad_bench" / arguments.corner)
+    figures = {}
 
-    table = pad_measure.replica_table(setup)
+    table = measured("replica table", pad_measure.replica_table, setup)
+    if table is None:
+        report(figures, start)
+        return
     (setup.folder / "replica_table.json").write_text(json.dumps(
         {key: np.asarray(value).tolist() for key, value in table.items()}))
     try:
@@ -99,13 +113,20 @@ def main():
         print(f"pad_bench: {error}", file=sys.stderr)
         sys.exit(2)
 
-    impedance = pad_measure.driver_impedance(setup, [(pu, pd) for pu, pd, _ in codes])
-    balanced = pad_measure.replica_impedance(table, impedance)
-    figures = {"replica_pu_ohm": balanced["pu_ohm"], "replica_pd_ohm": balanced["pd_ohm"]}
-    figures["ron_pu_ohm"] = farther([pu for pu, _ in impedance["outright"]])
-    figures["ron_pd_ohm"] = farther([pd for _, pd in impedance["outright"]])
-    losses = [pad_measure.return_loss(setup, pu, pd)["return_loss_db"] for pu, pd, _ in codes]
-    figures["return_loss_db"] = min(losses)
+    impedance = measured("driver impedance", pad_measure.driver_impedance, setup,
+                         [(pu, pd) for pu, pd, _ in codes])
+    if impedance is not None:
+        balanced = measured("replica impedance", pad_measure.replica_impedance, table, impedance)
+        if balanced is not None:
+            figures.update({"replica_pu_ohm": balanced["pu_ohm"], "replica_pd_ohm": balanced["pd_ohm"]})
+        for name, index in (("ron_pu_ohm", 0), ("ron_pd_ohm", 1)):
+            value = measured(name, farther, [pair[index] for pair in impedance["outright"]])
+            if value is not None:
+                figures[name] = value
+    losses = [measured(f"return loss at {pu}/{pd}", pad_measure.return_loss, setup, pu, pd)
+              for pu, pd, _ in codes]
+    if all(loss is not None for loss in losses):
+        figures["return_loss_db"] = min(loss["return_loss_db"] for loss in losses)
     for offset, (pu, pd, fail) in zip(OFFSETS_MV, codes):
         label = "plus" if offset > 0 else "minus"
         figures[f"zq_pu_code_{label}"] = pu

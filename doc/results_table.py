@@ -140,7 +140,7 @@ def source(row, netlists):
         return "RTL on the model"
     if "model" in about and "transistors" in about:
         return "model and schematic"
-    if about.startswith("model ") or about.endswith(", model"):
+    if about.startswith("model ") or about.endswith(", model") or ", model," in about:
         return "model"
     if len(netlists) > 1:
         raise TableError(f"row {row['name']} mixes netlists {', '.join(sorted(netlists))}")

@@ -193,6 +193,20 @@ def nrz(time, bits, start, edge, low, high):
     return level
 
 
+def test_a_measurement_that_finds_nothing_leaves_its_figure_out_and_a_failed_run_ends_the_bench(capsys):
+    def empty():
+        raise pad_measure.PadError("the pad never switched")
+
+    def crashed():
+        raise RuntimeError("ngspice failed on deck.sp: timestep too small")
+
+    assert pad_bench.measured("pad edges", lambda: 42.0) == 42.0
+    assert pad_bench.measured("pad edges", empty) is None
+    assert "no pad edges: the pad never switched" in capsys.readouterr().err
+    with pytest.raises(RuntimeError, match="ngspice"):
+        pad_bench.measured("pad edges", crashed)
+
+
 def test_edge_figures_of_known_edges():
     bits = pad_measure.edge_bits()
     time = np.arange(0, pad_measure.EDGE_LEAD + (len(bits) + 1) * pad_measure.UI, 0.5e-12)

@@ -120,6 +120,10 @@ def test_sources_from_words_and_netlist():
     assert results_table.source({"name": "a", "about": "difference of the model's eye from the transistors'"},
                                 {"schematic"}) == "model and schematic"
     assert results_table.source({"name": "a", "about": "model estimate of write margin"}, {"schematic"}) == "model"
+    assert results_table.source({"name": "a", "about": "phase error from the model's DLL, model, every corner"},
+                                {"schematic"}) == "model"
+    assert results_table.source({"name": "a", "about": "droop over 1 us, transistors, every corner"},
+                                {"schematic"}) == "schematic"
     assert results_table.source({"name": "a", "about": "seeds behind the worst offset"}, {"schematic"}) == "schematic"
     assert results_table.source({"name": "a", "about": "eye, transistors"}, {"layout"}) == "extracted layout"
     assert results_table.source({"name": "a", "about": "slack"}, {"configured"}) == "routed layout"
