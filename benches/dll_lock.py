@@ -7,9 +7,11 @@ phase error has stayed within LOCK_WINDOW for LOCK_CYCLES cycles (locked), a wak
 stayed within SETTLE_WINDOW as long, and either ends early once the error has stopped moving
 outside its window (settled), or at its cap.
 
+open_loop_point() finds the vctrl at which the line alone gives D = T, from copies of the line held
+at fixed levels, for benches that start the loop near lock without a lock from preset.
+
 CPU budget: a lock from preset takes at most 10 CPU minutes at any corner, and the command with
-both wakes, the line's range and the held pump (--model) at most 25. The idle and wake (--idle)
-take at most 300 CPU s besides the lock.
+both wakes, the line's range and the held pump (--model) at most 25.
 """
 
 import argparse
@@ -21,10 +23,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent / "clock_gate"))
 
 import bench_common  # noqa: E402
-import gate_bench  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 1e-9
@@ -42,11 +42,20 @@ LOCK_CAP = 150
 WAKE_CAP = 80
 SETTLE_WINDOW = 4e-12
 WAKE_OFFSET = 40e-12
+# the logic's wake count after reset (4 word clocks), which the idle and hold benches run with
+WAKE_CYCLES = 8
 # settled: within SETTLED_WINDOW of its own mean for LOCK_CYCLES cycles. The window is far below
 # LOCK_WINDOW because a loop still closing on lock at the lowest gain of the corners (0.073) moves
 # more than 0.2 ps in that count while it is over 0.3 ps from its final error, so no loop that would
 # lock is stopped as settled.
 SETTLED_WINDOW = 0.1e-12
+# open-loop lock point: a coarse set of levels that brackets the band 0 lock point of every corner,
+# then a pair either side of its estimate. The coarse copies end on their second launch, up to 4 ps
+# short of the settled delay, and the pair on its fourth, within 1 ps. The estimate fell 6 mV below
+# the crossing at ff_hot, where the line's floor bends 1/D, so the pair stands 10 mV either side.
+OPEN_LOOP_LEVELS = (0.2, 0.3, 0.4, 0.5)
+OPEN_LOOP_STEP = 10e-3
+OPEN_LOOP_PERIODS = (3, 5)
 # per-cycle gains are read only where the error is well clear of the pump's ripple
 GAIN_FLOOR = 10e-12
 # phases averaged over the last cycles of the locked stretch, and the static error over the last few
@@ -59,6 +68,7 @@ CHECK_PHASE = 0.7
 
 
 SERIALIZERS = ("dq", "dqst", "dqsc")
+LOOP_VECTORS = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)"]
 
 
 def period_of(band):
@@ -94,9 +104,9 @@ def schedule(release, cap, band=0):
     return first, first + (count - 1) * period
 
 
-def control(vdd, release, cap, band, window=LOCK_WINDOW):
+def control(vdd, release, cap, band, window=LOCK_WINDOW, settled_only=False):
     """ngspice control lines that pause the run once a period and end it on lock, once settled outside
-    the window, or at the cap.
+    the window, or at the cap; with settled_only, once settled wherever it lies, or at the cap.
 
     Each check takes the last rising edges of ck0 and ck8 and wraps their difference into one
     period, which is exact near lock; far from lock only its size matters, and it is large. The
@@ -144,17 +154,14 @@ def control(vdd, release, cap, band, window=LOCK_WINDOW):
     # echo keeps six digits, a whole picosecond past 100 ns, so the edges go out against the check time
     lines += [f"    let edge{name} = rise{name} - check" for name in ["ser"] + list(range(9))]
     lines += ["    echo phases " + " ".join(f"$&edge{name}" for name in ["ser"] + list(range(9))),
-              "  end",
-              f"  if inside >= {count}",
-              "    break",
-              "  end",
-              "  if still > 0",
-              f"    if abs(centre) >= {window:.4e}",
-              "      let settled = 1",
-              "      break",
-              "    end",
-              "  end",
-              "  let check = check + period",
+              "  end"]
+    if settled_only:
+        lines += ["  if still > 0", "    let settled = 1", "    break", "  end"]
+    else:
+        lines += [f"  if inside >= {count}", "    break", "  end",
+                  "  if still > 0", f"    if abs(centre) >= {window:.4e}", "      let settled = 1", "      break",
+                  "    end", "  end"]
+    lines += ["  let check = check + period",
               "  delete all",
               "  stop when time > $&check",
               "  resume",
@@ -196,17 +203,24 @@ def body(setup, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, s
     lines += phase_loads()
     if vctrl_start is not None:
         lines.append(f".ic v(vctrl)={vctrl_start:.5f}")
-    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)"]
-    saved = vectors + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)] + [f"v({node})" for node in BIAS_NODES]
+    lines += loop_tail(vdd, release, cap, band, save, window)
+    return "\n".join(lines), list(LOOP_VECTORS)
+
+
+def loop_tail(vdd, release, cap, band, save, window=LOCK_WINDOW, settled_only=False):
+    """The .save, .tran and control lines that end a loop deck: the stop checks of control(), the
+    levels of vctrl and BIAS_NODES over the last LOCK_CYCLES periods, and LOOP_VECTORS written to
+    save.txt. The deck must name ser_clk, ck0 to ck8, vctrl, late and BIAS_NODES as the lock deck does."""
+    period = period_of(band)
+    saved = LOOP_VECTORS + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)] + [f"v({node})" for node in BIAS_NODES]
     _, last = schedule(release, cap, band)
-    lines += [".save " + " ".join(saved), f".tran 1p {last + period:.4e} 0 {bench_common.MAX_STEP}", ".control",
-              *control(vdd, release, cap, band, window)]
+    lines = [".save " + " ".join(saved), f".tran 1p {last + period:.4e} 0 {bench_common.MAX_STEP}", ".control",
+             *control(vdd, release, cap, band, window, settled_only)]
     # levels over the last LOCK_CYCLES periods, for the lane's start
     lines += [f"let window = check - {LOCK_CYCLES * period:.6e}"]
     lines += [f"meas tran level{index} avg v({node}) from=$&window to=$&check" for index, node in
               enumerate(["vctrl"] + BIAS_NODES)]
-    lines += [*bench_common.wrdata(save + ".txt", vectors), ".endc"]
-    return "\n".join(lines), vectors
+    return lines + [*bench_common.wrdata(save + ".txt", LOOP_VECTORS), ".endc"]
 
 
 def phase_errors(columns, vdd, period=PERIOD):
@@ -374,6 +388,11 @@ def analyse(columns, log, vdd, release, period=PERIOD, window=LOCK_WINDOW):
 def run(setup, name, preset_until, release, vctrl_start=None, band=0, cap=LOCK_CAP, window=LOCK_WINDOW):
     """One loop run that ends on lock, once settled or at the cap, with its figures."""
     text, vectors = body(setup, preset_until, release, vctrl_start, band, cap, save=name, window=window)
+    return run_loop(setup, name, text, vectors, release, band, window)
+
+
+def run_loop(setup, name, text, vectors, release, band=0, window=LOCK_WINDOW):
+    """Run a loop deck that ends in loop_tail(name) and analyse it."""
     before = cpu_seconds()
     log = setup.run(name, text)
     # the setup reads each run's own CPU where it can, which stays right with other runs going
@@ -480,6 +499,75 @@ def delay_range(setup, band=0):
     return delays["fast"], delays["slow"]
 
 
+def line_delays(setup, name, levels, periods, band=0):
+    """D of a line copy held at each vctrl of levels, over the last full edge of one run of periods
+    clock periods, as level: D, and the reason for each level whose copy gave no delay."""
+    vdd = setup.vdd
+    period = period_of(band)
+    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}",
+             f"vser ser_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"]
+    for index, level in enumerate(levels):
+        lines += line_copy(f"_{index}", vdd, band, level)
+    vectors = [f"v(ck{phase}_{index})" for index in range(len(levels)) for phase in (0, 4, 8)]
+    lines += [".save " + " ".join(vectors), f".tran 1p {CLOCK_START + periods * period:.4e} 0 {bench_common.MAX_STEP}",
+              ".control", "run", *bench_common.wrdata(name + ".txt", vectors), ".endc"]
+    setup.run(name, "\n".join(lines))
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    delays, failures = {}, {}
+    for index, level in enumerate(levels):
+        try:
+            delays[float(level)] = chained_delay(columns["time"], *(columns[f"v(ck{phase}_{index})"] for phase in (0, 4, 8)),
+                                                 vdd / 2)
+        except measure.MeasureError as error:
+            failures[float(level)] = str(error)
+    return delays, failures
+
+
+def crossing_point(delays, period=PERIOD):
+    """vctrl at which D = period, from the closest two levels that bracket it.
+
+    1/D is taken as straight between them, because the line's current rises nearly linearly with
+    vctrl above the control device's threshold.
+    """
+    points = sorted((float(level), float(delay)) for level, delay in dict(delays).items())
+    if len(points) < 2 or not all(np.isfinite(level) and np.isfinite(delay) and delay > 0 for level, delay in points):
+        raise measure.MeasureError("a lock point needs positive delays at two levels or more")
+    if any(later[1] >= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise measure.MeasureError("the line's delay does not fall as vctrl rises: "
+                                   + ", ".join(f"{level:.4f} V {delay * 1e12:.1f} ps" for level, delay in points))
+    pairs = [(low, high) for low, high in zip(points, points[1:]) if low[1] >= period >= high[1]]
+    if not pairs:
+        raise measure.MeasureError(f"no level brings D to {period * 1e12:.0f} ps: "
+                                   + ", ".join(f"{level:.4f} V {delay * 1e12:.1f} ps" for level, delay in points))
+    (low, slow), (high, fast) = pairs[0]
+    return low + (high - low) * (1 / period - 1 / slow) / (1 / fast - 1 / slow)
+
+
+def open_loop_point(setup, band=0):
+    """vctrl at which the line alone gives D = T, from a coarse run of line copies and a fine pair
+    either side of its estimate. Returns vctrl, the delays by level and the CPU seconds."""
+    period = period_of(band)
+    coarse_periods, fine_periods = OPEN_LOOP_PERIODS
+    name = "dll_open_loop" + ("_band1" if band else "")
+    # A copy far beyond T at the low end can give no ck8 edge in the coarse run (0.2 V at tt), and
+    # only the copies either side of the crossing are needed.
+    coarse, failures = line_delays(setup, name + "_coarse", OPEN_LOOP_LEVELS, coarse_periods, band)
+    try:
+        estimate = crossing_point(coarse, period)
+    except measure.MeasureError as error:
+        lost = "; ".join(f"{level:.3f} V: {reason}" for level, reason in failures.items())
+        raise measure.MeasureError(f"{error}{' (no delay at ' + lost + ')' if lost else ''}") from None
+    fine, _ = line_delays(setup, name + "_fine", (estimate - OPEN_LOOP_STEP, estimate + OPEN_LOOP_STEP),
+                          fine_periods, band)
+    # the coarse copies read a little short, so they serve only where the pair misses the crossing
+    try:
+        vctrl = crossing_point(fine, period)
+    except measure.MeasureError:
+        vctrl = crossing_point({**coarse, **fine}, period)
+    cpu = sum(getattr(setup, "cpu", {}).get(f"{name}_{part}", 0.0) for part in ("coarse", "fine"))
+    return {"vctrl": vctrl, "estimate": estimate, "coarse": coarse, "fine": fine, "cpu_s": cpu}
+
+
 def hold_droop(setup, vctrl):
     """Drift of vctrl with the pump held, in V/s (upward positive): the pump's leakage at vctrl over the
     capacitance of its vctrl node, from an operating point and a 1 MHz small-signal run."""
@@ -577,181 +665,6 @@ def figures(locked, wakes=None, prefix="dll"):
     return found
 
 
-# idle and wake
-# The logic's outputs (clk_en, dll_hold, dll_arm) change together, IDLE_LAUNCH after the ser_clk
-# rise that carries a word_clk edge.
-WORD_PERIOD = 2 * PERIOD
-IDLE_LAUNCH = 60e-12
-IDLE_RELEASE = 1e-9
-IDLE_LOCKED_CYCLES = 4
-WAKE_CYCLES = 8
-# The models need steps of 5 ps at most wherever the loop switches, and larger limits failed with
-# time steps too small. A pacer outside the loop (a sine and a cosine of PACE_FREQUENCY, each on an
-# ideal capacitor) holds the step at 4.4 to 5 ps by its own truncation error while the loop runs,
-# and is flat in the idle, where the step can grow to IDLE_MAX_STEP.
-PACE_FREQUENCY = 28e9
-IDLE_MAX_STEP = 10e-9
-# ser_clk stops at its source from the first period that starts IDLE_SETTLE after sleep, when the
-# line's last edge has left it, and restarts RESUME_CYCLES periods ahead of the wake edge. Between,
-# it would move only the gate's own input stage, which has no path to vctrl, at about 20 steps a ns.
-IDLE_SETTLE = 2e-9
-RESUME_CYCLES = 2
-PACE_LEAD = 0.5e-9
-
-
-def idle_times(idle_s=1e-6, wake_cycles=WAKE_CYCLES, period=PERIOD):
-    """Sleep and wake instants (the logic's outputs changing) and the stop of an idle run.
-
-    Sleep falls on a word_clk edge IDLE_LOCKED_CYCLES after the detector's first arming edge, and
-    the idle lasts a whole number of word clocks. The run stops two periods after the ck0 edge
-    that closes the cycle after wake_cycles, so that ck8 has come too with the line far beyond its
-    slow end (up to 2.7 T), as after a hold that let vctrl fall to vss.
-    """
-    if not idle_s > 0 or wake_cycles < 1:
-        raise measure.MeasureError("the idle must be positive and the wake one cycle or more")
-    rise = np.ceil((IDLE_RELEASE - CLOCK_START) / period) + 2 + IDLE_LOCKED_CYCLES
-    rise += rise % 2
-    sleep = CLOCK_START + rise * period + IDLE_LAUNCH
-    words = max(1, int(round(idle_s / WORD_PERIOD)))
-    wake = sleep + words * WORD_PERIOD
-    first = wake - IDLE_LAUNCH + period
-    return sleep, wake, first + (wake_cycles + 3) * period + CHECK_PHASE * period
-
-
-def clock_source(vdd, stop, pause, resume, edge=20e-12, period=PERIOD):
-    """PWL of ser_clk: the lock runs' pulse train, held low over the periods that start from pause
-    until resume."""
-    points = [(0.0, 0.0)]
-    for index in range(int(np.ceil((stop - CLOCK_START) / period))):
-        start = CLOCK_START + index * period
-        if pause <= start < resume - edge:
-            continue
-        points += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
-    return bench_common.pwl(points)
-
-
-def idle_body(setup, lock, idle_s=1e-6, wake_cycles=WAKE_CYCLES, max_step=IDLE_MAX_STEP):
-    """The loop started at the lock's vctrl with ser_clk through the clock gate, a few locked cycles,
-    the logic's sleep (gate off, hold, detector disarmed), the idle, and its wake."""
-    vdd = setup.vdd
-    sleep, wake, stop = idle_times(idle_s, wake_cycles)
-    edge = 20e-12
-    pause = CLOCK_START + np.ceil((sleep + IDLE_SETTLE - CLOCK_START) / PERIOD) * PERIOD
-    resume = wake - IDLE_LAUNCH - RESUME_CYCLES * PERIOD
-    enable = bench_common.pwl([(0, vdd), (sleep, vdd), (sleep + edge, 0), (wake, 0), (wake + edge, vdd)])
-    hold = bench_common.pwl([(0, 0), (sleep, 0), (sleep + edge, vdd), (wake, vdd), (wake + edge, 0)])
-    arm = bench_common.pwl([(0, 0), (IDLE_RELEASE, 0), (IDLE_RELEASE + edge, vdd), (sleep, vdd), (sleep + edge, 0),
-                            (wake, 0), (wake + edge, vdd)])
-    lines = gate_bench.include_line(setup)
-    lines += ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}", "iref vdd_core iref 20u",
-              "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
-              "xrxload in_rx in_rx 0 0 nfet nfin=2",
-              f"vser ser_src 0 {clock_source(vdd, stop, pause, resume, edge)}",
-              "rser ser_src ser_clk 100",
-              f"ven en_src 0 {enable}", "ren en_src clk_en 100",
-              "xgate ser_clk clk_en gclk vdd_dll 0 clock_gate",
-              "xline gclk vctrl band in_dll " + " ".join(PHASES) + " vdd_dll 0 dll_line",
-              "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
-              "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp",
-              "vband band_src 0 0", "rband band_src band 100",
-              f"vhold hold_src 0 {hold}", "rhold hold_src hold 100",
-              "vpreset preset_src 0 0", "rpreset preset_src preset 100",
-              f"vrst rst_src 0 {arm}", "rrst rst_src rst_n 100",
-              "clate late 0 1f"]
-    lines += gate_bench.gearbox_loads("gclk", "vdd_core")
-    lines += phase_loads()
-    window = [(0, 1)]
-    if resume > pause:
-        window += [(pause, 1), (pause + edge, 0), (resume - PACE_LEAD - edge, 0), (resume - PACE_LEAD, 1)]
-    lines += [f"vpacewindow pace_window 0 {bench_common.pwl(window)}", "rpacewindow pace_window 0 1k",
-              f"bpace pace 0 v = v(pace_window) * sin({2 * np.pi * PACE_FREQUENCY:.6e} * time)", "cpace pace 0 1p",
-              f"bpacequadrature pace_quadrature 0 v = v(pace_window) * cos({2 * np.pi * PACE_FREQUENCY:.6e} * time)",
-              "cpacequadrature pace_quadrature 0 1p"]
-    lines.append(f".ic v(vctrl)={lock['vctrl_end']:.5f}")
-    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)"]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.6e} 0 {max_step:.3e}", ".control", "run",
-              *bench_common.wrdata("dll_idle.txt", vectors), ".endc"]
-    return "\n".join(lines), vectors, (sleep, wake)
-
-
-def idle_errors(columns, vdd, sleep, wake, count, period=PERIOD):
-    """Phase errors before sleep and in each cycle after wake.
-
-    Before sleep the edges pair as in a lock run, counted from the start. After wake the count
-    restarts: ck8's edge k after wake meets ck0's edge k + 1 after wake. count errors after wake
-    are needed.
-    """
-    if not CLOCK_START < sleep < wake:
-        raise measure.MeasureError("sleep must come after the clock starts and before wake")
-    before = columns["time"] < sleep + 1.5 * period
-    if columns["time"][-1] <= wake:
-        raise measure.MeasureError("the run ended before the wake")
-    _, locked = phase_errors({name: value[before] for name, value in columns.items()}, vdd, period)
-    level = vdd / 2
-    rises = []
-    for name in ("v(ck0)", "v(ck8)"):
-        times, directions = measure.crossings(columns["time"], columns[name], level)
-        rises.append(times[(directions > 0) & (times > wake)])
-    rise0, rise8 = rises
-    if rise0.size < count + 1 or rise8.size < count:
-        raise measure.MeasureError(f"{rise0.size} ck0 and {rise8.size} ck8 edges after wake, "
-                                   f"{count + 1} and {count} needed")
-    if rise8[0] <= rise0[0]:
-        raise measure.MeasureError("ck8 rose before ck0 after wake")
-    # pairs by launch, so a line beyond 2 T after a failed hold still reads its own error
-    woken = rise8[:count] - rise0[1:count + 1]
-    # no loop gain moves the error by half a period in one cycle
-    if np.any(np.abs(locked) >= period) or np.any(np.abs(np.diff(woken)) > period / 2):
-        raise measure.MeasureError("a phase error of a whole period: an edge was lost or gained")
-    return locked, woken
-
-
-def vctrl_at(columns, instant):
-    time = columns["time"]
-    if not time[0] <= instant <= time[-1]:
-        raise measure.MeasureError(f"vctrl is not in the record at {instant * 1e9:.3f} ns")
-    return float(np.interp(instant, time, columns["v(vctrl)"]))
-
-
-def idle_wake(setup, lock, idle_s=1e-6, wake_cycles=WAKE_CYCLES):
-    """The loop through an idle of idle_s and its wake, from the lock's vctrl at the setup's corner.
-
-    lock is a band 0 lock() result (vctrl_end and error_end are read). Returns droop_mv (vctrl at
-    wake less vctrl at sleep, signed), droop_mv_per_us, phase_error_ps (the error of cycle
-    wake_cycles after wake less the lock's static error) and phase_error_raw_ps, errors (s, one a
-    cycle after wake, through cycle wake_cycles + 1), locked_error_ps (the run's own error before
-    sleep) and cpu_s.
-    """
-    missing = [key for key in ("vctrl_end", "error_end") if key not in lock]
-    if missing:
-        raise measure.MeasureError(f"the lock given lacks {', '.join(missing)}")
-    text, vectors, (sleep, wake) = idle_body(setup, lock, idle_s, wake_cycles)
-    name = "dll_idle"
-    before = cpu_seconds()
-    setup.run(name, text)
-    cpu = getattr(setup, "cpu", {}).get(name, cpu_seconds() - before)
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
-    locked, woken = idle_errors(columns, setup.vdd, sleep, wake, wake_cycles + 1)
-    droop = vctrl_at(columns, wake) - vctrl_at(columns, sleep)
-    raw = float(woken[wake_cycles - 1])
-    return {"droop_mv": droop * 1e3, "droop_mv_per_us": droop * 1e3 / ((wake - sleep) * 1e6),
-            "phase_error_ps": (raw - lock["error_end"]) * 1e12, "phase_error_raw_ps": raw * 1e12,
-            "errors": woken, "locked_error_ps": float(np.mean(locked[-STATIC_CYCLES:])) * 1e12,
-            "vctrl_sleep_v": vctrl_at(columns, sleep), "vctrl_wake_v": vctrl_at(columns, wake),
-            "cpu_s": cpu}
-
-
-def idle_figures(result, prefix="dll"):
-    return {f"{prefix}_idle_droop_mv": result["droop_mv"],
-            f"{prefix}_idle_droop_mv_per_us": result["droop_mv_per_us"],
-            f"{prefix}_idle_vctrl_wake_v": result["vctrl_wake_v"],
-            f"{prefix}_idle_locked_error_ps": result["locked_error_ps"],
-            f"{prefix}_wake_phase_error_ps": result["phase_error_ps"],
-            f"{prefix}_wake_phase_error_raw_ps": result["phase_error_raw_ps"],
-            **{f"{prefix}_wake_cycle{index}_error_ps": value * 1e12 for index, value in enumerate(result["errors"], start=1)},
-            f"{prefix}_idle_cpu_s": result["cpu_s"]}
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -759,7 +672,6 @@ def main():
     parser.add_argument("--band", type=int, choices=(0, 1), default=0)
     parser.add_argument("--no-wake", action="store_true", help="lock from preset only")
     parser.add_argument("--model", action="store_true", help="also the line's range in both bands and the held pump's droop")
-    parser.add_argument("--idle", action="store_true", help="also an idle of 1 us with ser_clk gated, and its wake (band 0)")
     parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or f"run/dll_lock_{arguments.corner}",
@@ -797,13 +709,6 @@ def main():
             show({"dll_hold_droop_mv_per_us": droop * 1e-3, "dll_vctrl_capacitance_pf": capacitance * 1e12})
         except (RuntimeError, measure.MeasureError) as error:
             failed.append(f"the held pump: {error}")
-    if arguments.idle:
-        try:
-            if arguments.band:
-                raise measure.MeasureError("the idle bench runs in band 0")
-            show(idle_figures(idle_wake(setup, locked)))
-        except (RuntimeError, measure.MeasureError) as error:
-            failed.append(f"the idle and wake: {error}")
     print(f"dll_bench_cpu_s = {cpu_seconds() - start:.1f}")
     if failed:
         sys.exit("dll_lock: " + "; ".join(failed))

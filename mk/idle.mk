@@ -4,6 +4,7 @@
 clock-gate:
 	$(PYTHON) benches/clock_gate/gate_bench.py --corner $(CORNER) --dir run/clock_gate_$(CORNER)
 
-# the DLL from preset, then 1 us of idle with ser_clk gated and the wake (about 800 CPU s at ff_hot)
-dll-idle: gearbox
-	$(PYTHON) benches/dll_lock.py --corner $(CORNER) --no-wake --idle --dir run/dll_idle_$(CORNER)
+# the idle bench: the loop settled from the line's open-loop lock point, 1 us of idle with ser_clk
+# gated and the pump held, then the wake
+dll-idle:
+	$(PYTHON) benches/idle_bench.py --corner $(CORNER) --dir run/idle_$(CORNER)

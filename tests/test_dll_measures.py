@@ -196,3 +196,101 @@ def test_chained_delay_refuses_a_dead_phase():
     time = np.arange(0, 5e-9, 1e-12)
     with pytest.raises(measure.MeasureError):
         dll_lock.chained_delay(time, clock(time, 0.3e-9), clock(time, 0.8e-9), np.zeros(time.size), 0.35)
+
+
+def rate_line(level):
+    """A line whose rate 1/D rises linearly with vctrl, 1 GHz at 0.3 V and 1.25 GHz at 0.4 V."""
+    return 1 / (1e9 + 2.5e9 * (level - 0.3))
+
+
+def test_crossing_point_of_a_line_whose_rate_is_straight():
+    delays = {level: rate_line(level) for level in (0.2, 0.25, 0.35, 0.5)}
+    assert dll_lock.crossing_point(delays) == pytest.approx(0.3, abs=1e-6)
+    assert dll_lock.crossing_point(delays, 0.8e-9) == pytest.approx(0.4, abs=1e-6)
+    backwards = dict(reversed(list(delays.items())))
+    assert dll_lock.crossing_point(backwards) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_crossing_point_takes_the_pair_that_brackets_the_period():
+    # a point far off the straight rate must not move the answer unless it is in the bracket
+    delays = {0.29: rate_line(0.29), 0.31: rate_line(0.31), 0.5: 0.6e-9, 0.1: 1.9e-9}
+    assert dll_lock.crossing_point(delays) == pytest.approx(0.3, abs=1e-5)
+    skewed = {0.29: 1.02e-9, 0.31: 0.99e-9}
+    assert dll_lock.crossing_point(skewed) > 0.3 > dll_lock.crossing_point({0.29: 1.01e-9, 0.31: 0.98e-9})
+
+
+def test_crossing_point_refuses_a_missed_bracket_a_rising_delay_and_garbled_input():
+    with pytest.raises(measure.MeasureError, match="no level"):
+        dll_lock.crossing_point({0.4: 0.9e-9, 0.5: 0.8e-9})
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        dll_lock.crossing_point({0.2: 0.9e-9, 0.3: 1.1e-9})
+    for garbled in ({0.3: 1.0e-9}, {0.2: np.nan, 0.3: 0.9e-9}, {0.2: -1e-9, 0.3: 0.9e-9}, {}):
+        with pytest.raises(measure.MeasureError):
+            dll_lock.crossing_point(garbled)
+
+
+def test_open_loop_point_refines_on_the_pair_and_falls_back_on_every_level(monkeypatch):
+    runs = []
+
+    def delays(setup, name, levels, periods, band=0):
+        runs.append((name, tuple(levels), periods))
+        # the coarse copies read 3 ps short, as their second launch does
+        short = 3e-12 if name.endswith("coarse") else 0.0
+        return {float(level): rate_line(level) - short for level in levels}, {}
+
+    monkeypatch.setattr(dll_lock, "line_delays", delays)
+    point = dll_lock.open_loop_point(object())
+    assert point["vctrl"] == pytest.approx(0.3, abs=1e-5)
+    assert [run[2] for run in runs] == list(dll_lock.OPEN_LOOP_PERIODS)
+    assert runs[1][1] == pytest.approx((point["estimate"] - dll_lock.OPEN_LOOP_STEP, point["estimate"] + dll_lock.OPEN_LOOP_STEP))
+
+    def missed(setup, name, levels, periods, band=0):
+        if name.endswith("coarse"):
+            return {float(level): rate_line(level) for level in levels}, {}
+        return {float(level) + 0.03: rate_line(level + 0.03) for level in levels}, {}
+
+    monkeypatch.setattr(dll_lock, "line_delays", missed)
+    point = dll_lock.open_loop_point(object())
+    assert point["vctrl"] == pytest.approx(0.3, abs=1e-5)
+
+
+def test_open_loop_point_does_without_a_dead_copy_away_from_the_crossing(monkeypatch):
+    def dead_low(setup, name, levels, periods, band=0):
+        alive = [level for level in levels if level > 0.25]
+        return ({float(level): rate_line(level) for level in alive},
+                {float(level): "ck8 never rose" for level in levels if level <= 0.25})
+
+    monkeypatch.setattr(dll_lock, "line_delays", dead_low)
+    monkeypatch.setattr(dll_lock, "OPEN_LOOP_LEVELS", (0.2, 0.28, 0.5))
+    assert dll_lock.open_loop_point(object())["vctrl"] == pytest.approx(0.3, abs=1e-5)
+    monkeypatch.setattr(dll_lock, "OPEN_LOOP_LEVELS", (0.2, 0.25, 0.5))
+    with pytest.raises(measure.MeasureError, match="0.200 V: ck8 never rose"):
+        dll_lock.open_loop_point(object())
+
+
+def test_line_delays_read_each_copy(monkeypatch, tmp_path):
+    time = np.arange(0, 5.2e-9, 1e-12)
+    wanted = {0.2: 1.3e-9, 0.3: 1.0e-9, 0.45: 0.75e-9}
+    columns = {"time": time}
+    for index, delay in enumerate(wanted.values()):
+        for phase in (0, 4, 8):
+            columns[f"v(ck{phase}_{index})"] = clock(time, 0.3e-9 + phase / 8 * delay)
+
+    class Setup:
+        vdd = 0.7
+        folder = tmp_path
+        decks = []
+
+        def run(self, name, text):
+            self.decks.append(text)
+            return ""
+
+    monkeypatch.setattr(dll_lock.bench_common, "read_columns", lambda path, vectors: columns)
+    setup = Setup()
+    found, failures = dll_lock.line_delays(setup, "open", list(wanted), 5)
+    assert list(found) == list(wanted) and not failures
+    assert list(found.values()) == pytest.approx(list(wanted.values()), abs=0.2e-12)
+    assert "vctrl_2 vctrl_2 0 0.45000" in setup.decks[0]
+    columns["v(ck8_1)"] = np.zeros(time.size)
+    found, failures = dll_lock.line_delays(setup, "open", list(wanted), 5)
+    assert list(found) == [0.2, 0.45] and list(failures) == [0.3] and "ck8 never rose" in failures[0.3]

@@ -130,3 +130,14 @@ def test_the_command_prints_the_loop_figures_and_fails_when_a_range_fails(tmp_pa
     assert "dll_settled = 1" in printed and "dll_locked_within_window = 0" in printed
     assert "dll_delay_max_band1_t = 1.3" in printed and "dll_delay_max_band0_t" not in printed
     assert "dll_hold_droop_mv_per_us = -0.06" in printed
+
+
+def test_a_settled_only_run_stops_on_its_settled_test_wherever_it_lies():
+    lines = dll_lock.control(VDD, RELEASE, 80, 0, settled_only=True)
+    text = "\n".join(lines)
+    assert f"if inside >= {dll_lock.LOCK_CYCLES + 1}" not in text and "if abs(centre) >=" not in text
+    stop = lines.index("    let settled = 1")
+    assert lines[stop - 1].strip() == "if still > 0" and lines[stop + 1].strip() == "break"
+    tail = dll_lock.loop_tail(VDD, RELEASE, 80, 0, "settle", settled_only=True)
+    assert "    let settled = 1" in tail and tail[-1] == ".endc"
+    assert any(line.startswith("wrdata settle.txt v(ck0) v(ck8) v(vctrl) v(late)") for line in tail)
