@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
-"""Serializer at 8 Gb/s behind a locked DLL: every bit's width at the driver input and at the pad,
-and the byte's setup and hold at the ck6 load with the bytes coming from the gearbox's cell netlist.
-Then the band change to 4 Gb/s from that lock, and every bit's width of a PRBS6 burst at 4 Gb/s
-through the gearbox, the serializer and the driver.
+"""Serializer at 8 Gb/s behind a DLL locked from preset: the width of every bit at the driver input
+and at the pad. --byte-timing adds the byte's setup and hold at the ck6 load through the gearbox's
+cell netlist, and --wakes the DLL's settling from D = T -+ 40 ps; neither feeds a row.
 
-The band change runs on transistors from the 8 Gb/s lock's vctrl and bias nodes: ser_clk stops, the
-band and preset rise with the detector disarmed, ser_clk restarts at 500 MHz, preset falls, the
-detector is released and the loop relocks, ending on the DLL bench's lock criterion. The 4 Gb/s
-width run then starts from the band 1 lock's vctrl and bias nodes, as the 8 Gb/s run starts from its
-own lock.
-
-CPU budget: 40 CPU minutes a corner for the 8 Gb/s part, the lock from preset and both wakes
-included, and 1500 CPU seconds for the band change and the 4 Gb/s run.
+CPU budget: 800 CPU s a corner for the lock and the width run.
 """
 
 import argparse
+import copy
 import re
 import sys
 import time as clock
@@ -39,7 +32,6 @@ SER = timeline.SER_PERIOD
 WORD = timeline.WORD_PERIOD
 Rate = namedtuple("Rate", "ui ser word band")
 FULL = Rate(UI, SER, WORD, 0)
-HALF = Rate(2 * UI, 2 * SER, 2 * WORD, 1)
 EDGE = 20e-12
 SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")
 # the loop's detector leaves reset here, and the first bytes are zeros until it has settled
@@ -55,10 +47,6 @@ DRIVE_OHMS = 50.0
 # under 3 CPU minutes, and its fields came within 0.6 ps of a 2 ps run at ff.
 WIDTH_STEP = "2p"
 MODEL_STEP = "3p"
-# the 4 Gb/s run holds the gearbox's cell netlist too, which doubles the cost of a time point, so
-# it takes the model run's 3 ps; at twice the UI the step's error is half the share of a bit
-HALF_STEP = "3p"
-HALF_CPU_BUDGET = 1500
 
 # every position carries 010 and 101, an isolated bit with four of the other value on each side,
 # and PRBS6
@@ -77,28 +65,16 @@ GEARBOX_RESET = timeline.launch_time(0)
 # every bit of the byte rises and falls in both halves of a word, the idle word after them included
 TIMING_WORDS = [0x00FF, 0xFF00]
 
-# at 4 Gb/s one word clock holds as many bytes of settling as two do at 8 Gb/s
-HALF_FIRST_WORD = 1
-HALF_BYTES = 8
-
-# band change from the 8 Gb/s lock: two 1 GHz cycles, then ser_clk stops low while band and preset
-# rise, and restarts at 500 MHz on the dll_lock clock grid. Preset stands for two 2 ns periods
-# (vctrl is at its rail in 2.5 ns at ss) rather than the logic's 16 word clocks, which wait for
-# the late bit only. The detector stays disarmed from the change until a period after preset falls.
-CHANGE_CYCLES = 2
-CHANGE_TIME = dll_lock.CLOCK_START + CHANGE_CYCLES * SER
-RESTART_TIME = dll_lock.CLOCK_START + 3 * HALF.ser
-PRESET_END = RESTART_TIME + HALF.ser
-HALF_RELEASE = PRESET_END + HALF.ser / 2
-# edges of the 1 GHz cycles have left the line by then, so phase pairing starts clean
-PAIRING_START = RESTART_TIME - SER
-LOOP_VECTORS = ["v(ck0)", "v(ck8)", "v(vctrl)", "v(late)"]
-
 COSTS = {"timepoints": "Transient timepoints", "iterations": "Transient iterations", "total_s": r"Total analysis time \(seconds\)",
          "transient_s": r"Transient analysis time", "load_s": "Transient load time", "factor_s": "Transient factor time",
          "solve_s": "Transient solve time"}
-WIDTH_VECTORS = ["v(dout)", "v(pad)"] + [f"v(ck{index})" for index in range(9)]
-TIMING_VECTORS = ["v(ck0)", "v(ck6)", "v(ck8)"] + [f"v(d{bit})" for bit in range(8)]
+# a run started at a lock must begin at its levels to within START_TOLERANCE
+START_NODES = ["vctrl", "xline.vbp", "xline.vbn"]
+START_TOLERANCE = 5e-3
+START_VECTORS = [f"v({node})" for node in START_NODES]
+TRANSIENT_OP = "Transient op started"
+WIDTH_VECTORS = ["v(dout)", "v(pad)"] + [f"v(ck{index})" for index in range(9)] + START_VECTORS
+TIMING_VECTORS = ["v(ck0)", "v(ck6)", "v(ck8)"] + [f"v(d{bit})" for bit in range(8)] + START_VECTORS
 
 
 def prbs_bytes(count):
@@ -111,19 +87,18 @@ def stream_bits(data_bytes):
     return np.array([byte >> bit & 1 for byte in data_bytes for bit in range(8)], dtype=int)
 
 
-def width_stream(model=False, half=False):
-    """The bytes of a width run, leading and trailing zeros included, and each group's span in bytes.
-    The 4 Gb/s run (half) carries PRBS6 alone, one 64-bit burst."""
-    if half:
-        groups = {"prbs": prbs_bytes(HALF_BYTES)}
-    else:
-        groups = {"model": MODEL_BYTES} if model else {**PATTERNS, "prbs": prbs_bytes(PRBS_BYTES)}
+def padded(groups):
+    """The bytes of a width run, leading and trailing zeros included, and each group's span in bytes."""
     data_bytes = [0x00] * LEAD_BYTES
     spans = {}
     for name, group in groups.items():
         spans[name] = (len(data_bytes), len(data_bytes) + len(group))
         data_bytes += group
     return data_bytes + [0x00] * TAIL_BYTES, spans
+
+
+def width_stream(model=False):
+    return padded({"model": MODEL_BYTES} if model else {**PATTERNS, "prbs": prbs_bytes(PRBS_BYTES)})
 
 
 # decks
@@ -251,68 +226,14 @@ def width_deck(setup, lock, data_bytes, drive, name, step=WIDTH_STEP):
     return "\n".join(lines + transient(WIDTH_VECTORS, width_stop(data_bytes), name, step))
 
 
-def timing_stop():
+def timing_stop(rate=FULL, first_word=FIRST_WORD):
     """The ck6 edge after the last change of the byte, the falling edge that loads the idle word's low byte."""
-    return (FIRST_WORD + len(TIMING_WORDS)) * WORD + SER + 0.2e-9
+    return (first_word + len(TIMING_WORDS)) * rate.word + rate.ser + 0.2e-9 + 0.3 * (rate.ser - SER)
 
 
-def timing_deck(setup, lock, name):
-    lines = loop(setup, lock) + gearbox(setup.vdd, TIMING_WORDS) + serializer() + predriver_load()
-    return "\n".join(lines + transient(TIMING_VECTORS, timing_stop(), name))
-
-
-def half_width_deck(setup, lock, drive, name):
-    """The 4 Gb/s width run: PRBS6 words through the gearbox, the DQ serializer and the driver, with
-    the loop started at the band 1 lock."""
-    data_bytes, spans = width_stream(half=True)
-    start, stop = spans["prbs"]
-    lines = loop(setup, lock, HALF) + gearbox(setup.vdd, words_of(data_bytes[start:stop]), HALF, HALF_FIRST_WORD)
-    lines += serializer() + driver(setup.vdd, drive)
-    return "\n".join(lines + transient(WIDTH_VECTORS, width_stop(data_bytes, HALF), name, HALF_STEP))
-
-
-def change_clock(vdd):
-    """ser_clk for the band change: CHANGE_CYCLES cycles at 1 GHz from CLOCK_START, stopped low, then
-    500 MHz from RESTART_TIME. Two sources in series, so that the long 500 MHz part stays a pulse."""
-    points = [(0.0, 0.0)]
-    for cycle in range(CHANGE_CYCLES):
-        rise = dll_lock.CLOCK_START + cycle * SER
-        points += [(rise, 0), (rise + EDGE, vdd), (rise + SER / 2, vdd), (rise + SER / 2 + EDGE, 0)]
-    return [f"vserfull ser_full 0 {bench_common.pwl(points)}",
-            f"vserhalf ser_src ser_full pulse(0 {vdd} {RESTART_TIME:.4e} {EDGE:.3e} {EDGE:.3e} "
-            f"{HALF.ser / 2 - EDGE:.4e} {HALF.ser:.4e})"]
-
-
-def band_change_deck(setup, lock, name):
-    """The DLL loop as in dll_lock's lock run, started at the 8 Gb/s lock, through the band change
-    to a relock at 500 MHz that ends on the lock criterion or at the cap."""
-    vdd = setup.vdd
-    high = lambda start, stop=None: bench_common.pwl([(0, 0), (start, 0), (start + EDGE, vdd)] +
-                                                    ([] if stop is None else [(stop, vdd), (stop + EDGE, 0)]))
-    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}", "iref vdd_core iref 20u",
-             "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias", "xrxload in_rx in_rx 0 0 nfet nfin=2",
-             *change_clock(vdd), "rser ser_src ser_clk 100",
-             f"xline ser_clk vctrl band in_dll {' '.join(dll_lock.PHASES)} vdd_dll 0 dll_line",
-             "xpd ck0 ck4 ck8 rst_n up dn late vdd_dll 0 dll_pd",
-             "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp", "clate late 0 1f",
-             f"vband band_src 0 {high(CHANGE_TIME)}", "rband band_src band 100",
-             "vhold hold_src 0 0", "rhold hold_src hold 100",
-             f"vpreset preset_src 0 {high(CHANGE_TIME, PRESET_END)}", "rpreset preset_src preset 100",
-             f"vrst rst_src 0 {high(HALF_RELEASE)}", "rrst rst_src rst_n 100"]
-    lines += dll_lock.phase_loads()
-    lines += [f".ic v(vctrl)={lock['vctrl_end']:.5f}",
-              ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in lock["bias_end"].items())]
-    saved = LOOP_VECTORS + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)]
-    saved += [f"v({node})" for node in dll_lock.BIAS_NODES]
-    _, last = dll_lock.schedule(HALF_RELEASE, dll_lock.LOCK_CAP, HALF.band)
-    lines += [".save " + " ".join(saved), f".tran 1p {last + HALF.ser:.4e} 0 {bench_common.MAX_STEP}", ".control",
-              *dll_lock.control(vdd, HALF_RELEASE, dll_lock.LOCK_CAP, HALF.band)]
-    # levels over the last LOCK_CYCLES periods, for the width run's start
-    lines += [f"let window = check - {dll_lock.LOCK_CYCLES * HALF.ser:.6e}"]
-    lines += [f"meas tran level{index} avg v({node}) from=$&window to=$&check"
-              for index, node in enumerate(["vctrl"] + dll_lock.BIAS_NODES)]
-    lines += [*bench_common.wrdata(f"{name}.txt", LOOP_VECTORS), ".endc"]
-    return "\n".join(lines)
+def timing_deck(setup, lock, name, rate=FULL, first_word=FIRST_WORD):
+    lines = loop(setup, lock, rate) + gearbox(setup.vdd, TIMING_WORDS, rate, first_word) + serializer() + predriver_load()
+    return "\n".join(lines + transient(TIMING_VECTORS, timing_stop(rate, first_word), name))
 
 
 # measurements
@@ -495,9 +416,56 @@ def analyse_widths(vdd, columns, data_bytes, spans, settled=0.0, rate=FULL, fiel
             "ck0_after_ser_ps": (first - EDGE / 2) * 1e12, "width_loop_error_ps": error * 1e12}
 
 
-def byte_timing(setup, columns):
-    """Least setup and hold of the byte at the serializer's d inputs against ck6, at vdd/2."""
-    start = FIRST_WORD * WORD
+def start_check(columns, lock, tolerance=START_TOLERANCE):
+    """The start levels of a run that the lock's levels seed, as node: volts; an error where one lies
+    off its lock. vctrl is always seeded, and the line's bias wherever the lock holds it.
+
+    ngspice's last resort for an operating point, a transient from rest, drops every .ic, so a deck
+    whose gmin and source stepping fail starts its loop with the bias block and the line near off.
+    """
+    wanted = {"vctrl": lock["vctrl_end"], **{node: lock["bias_end"][node] for node in START_NODES[1:]
+                                              if node in lock["bias_end"]}}
+    found = {}
+    for node in wanted:
+        found[node] = float(columns[f"v({node})"][0])
+        if not abs(found[node] - wanted[node]) <= tolerance:
+            raise measure.MeasureError(f"the run started with {node} at {found[node]:.4f} V against the lock's "
+                                       f"{wanted[node]:.4f} V: its operating point lost the lock's levels")
+    return found
+
+
+def started_run(setup, name, text, vectors, lock):
+    """Run a deck that starts at the lock's levels and read its vectors: (log, columns, problem), the
+    problem being None or why its start lies off the lock.
+
+    On these decks KLU's operating point can fail where the default solver's converges (the 4 Gb/s
+    width run on the gearbox's cells at ff), and ngspice then falls back to its transient operating
+    point, which drops the .ic levels. Such a run is made once more without KLU, under its name
+    with _sparse added.
+    """
+    log = setup.run(name, text)
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    try:
+        start_check(columns, lock)
+        return log, columns, None
+    except measure.MeasureError as error:
+        if not (setup.klu and TRANSIENT_OP in log):
+            return log, columns, str(error)
+        print(f"{name}: {error}; run again without KLU", flush=True)
+    sparse = copy.copy(setup)
+    sparse.klu = False
+    again = name + "_sparse"
+    log = sparse.run(again, text.replace(f"{name}.txt", f"{again}.txt"))
+    columns = bench_common.read_columns(setup.folder / again / f"{again}.txt", vectors)
+    try:
+        start_check(columns, lock)
+        return log, columns, None
+    except measure.MeasureError as error:
+        return log, columns, str(error)
+
+
+def byte_timing(setup, columns, start=FIRST_WORD * WORD):
+    """Least setup and hold of the byte at the serializer's d inputs against ck6, at vdd/2, from start on."""
     data = [columns[f"v(d{bit})"] for bit in range(8)]
     worst_setup, worst_hold = setup_hold(columns["time"], data, columns["v(ck6)"], setup.vdd / 2,
                                          start, columns["time"][-1])
@@ -540,51 +508,24 @@ def codes_from_table(table):
 def width_run(setup, lock, drive, name, model=False):
     data_bytes, spans = width_stream(model)
     step = MODEL_STEP if model else WIDTH_STEP
-    log = setup.run(name, width_deck(setup, lock, data_bytes, drive, name, step))
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", WIDTH_VECTORS)
+    log, columns, problem = started_run(setup, name, width_deck(setup, lock, data_bytes, drive, name, step), WIDTH_VECTORS,
+                                        lock)
+    if problem:
+        raise measure.MeasureError(problem)
     return {**analyse_widths(setup.vdd, columns, data_bytes, spans, lock["error_end"]), "costs": run_costs(log)}
 
 
-def timing_run(setup, lock, name="serializer_timing"):
-    log = setup.run(name, timing_deck(setup, lock, name))
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", TIMING_VECTORS)
-    error = loop_error(columns, setup.vdd / 2, FIRST_WORD * WORD)
-    drift = loop_error(columns, setup.vdd / 2, FIRST_WORD * WORD, lock["error_end"])
+def timing_run(setup, lock, name="serializer_timing", rate=FULL, first_word=FIRST_WORD):
+    log, columns, problem = started_run(setup, name, timing_deck(setup, lock, name, rate, first_word), TIMING_VECTORS, lock)
+    if problem:
+        raise measure.MeasureError(problem)
+    start = first_word * rate.word
+    error = loop_error(columns, setup.vdd / 2, start, period=rate.ser)
+    drift = loop_error(columns, setup.vdd / 2, start, lock["error_end"], rate.ser)
     if abs(drift) > dll_lock.SETTLE_WINDOW:
         raise measure.MeasureError(f"the loop's phase error reached {error * 1e12:.1f} ps in the timing run, "
                                    f"{drift * 1e12:+.1f} ps from its lock: it is off lock")
-    return {**byte_timing(setup, columns), "timing_loop_error_ps": error * 1e12, "costs": run_costs(log)}
-
-
-def from_time(columns, start):
-    """The columns from start on."""
-    keep = columns["time"] >= start
-    return {name: values[keep] for name, values in columns.items()}
-
-
-def band_change(setup, lock, name="serializer_band_change"):
-    """The band change from the 8 Gb/s lock and the relock at 500 MHz, with dll_lock's figures."""
-    log = setup.run(name, band_change_deck(setup, lock, name))
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", LOOP_VECTORS)
-    found = dll_lock.analyse(from_time(columns, PAIRING_START), log, setup.vdd, HALF_RELEASE, HALF.ser)
-    return {**found, "cpu_s": setup.cpu[name]}
-
-
-def half_width_run(setup, lock, drive, name="serializer_width_4g"):
-    data_bytes, spans = width_stream(half=True)
-    log = setup.run(name, half_width_deck(setup, lock, drive, name))
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", WIDTH_VECTORS)
-    found = analyse_widths(setup.vdd, columns, data_bytes, spans, lock["error_end"], HALF, fields=False)
-    found.pop("fields")
-    return {**found, "costs": run_costs(log)}
-
-
-def half_speed(setup, lock, drive):
-    """Band change and relock, then the 4 Gb/s width run from the band 1 lock."""
-    relocked = band_change(setup, lock)
-    if not relocked["locked"]:
-        raise measure.MeasureError(f"the DLL did not relock in band 1 within {dll_lock.LOCK_CAP} cycles")
-    return relocked, half_width_run(setup, relocked, drive)
+    return {**byte_timing(setup, columns, start), "timing_loop_error_ps": error * 1e12, "costs": run_costs(log)}
 
 
 def checked_lock(setup, lock):
@@ -608,6 +549,111 @@ def model_parameters(setup, lock=None, drive=None):
     return {**found["fields"], "cpu_s": sum(setup.cpu[name] for name in runs)}
 
 
+
+
+# output
+
+# names printed so far, so that a run's CPU is not printed twice
+printed = set()
+
+
+def show(found):
+    for name, value in found.items():
+        printed.add(name)
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def attempt(what, function, *args):
+    """function(*args), or None with the reason printed where its measurement finds nothing. An
+    ngspice failure (RuntimeError) goes on up and fails the command."""
+    try:
+        return function(*args)
+    except measure.MeasureError as error:
+        print(f"no {what}: {error}", flush=True)
+        return None
+
+
+def lock_figures(lock, prefix="dll"):
+    """dll_lock's figures of a lock. A path with no gain to read keeps the rest."""
+    try:
+        return dll_lock.figures(lock, prefix=prefix)
+    except measure.MeasureError as error:
+        print(f"no {prefix} loop gain: {error}", flush=True)
+        never = lambda value: 999 if value is None else value
+        return {f"{prefix}_lock_cycles": never(lock["lock_cycles"]),
+                f"{prefix}_locked_within_window": int(bool(lock["within_window"])),
+                f"{prefix}_settled": int(bool(lock["settled"])),
+                f"{prefix}_lock_error_ps": lock["error_end"] * 1e12, f"{prefix}_vctrl_lock_v": lock["vctrl_end"],
+                f"{prefix}_lock_cpu_s": lock["cpu_s"]}
+
+
+def width_figures(found, rate=FULL):
+    """The printed figures of a width run; the width row's figure keeps its own name."""
+    figures = {}
+    for name, value in found.items():
+        if name == "fields":
+            continue
+        if name == "costs":
+            figures.update({f"width_{rate_name(rate)}_{part}": value for part, value in value.items()})
+        else:
+            figures[name] = value
+    fields = found.get("fields") or {}
+    if fields:
+        figures["serializer_delay_rise_ps"] = fields["serializer_delay_rise_ps"]
+        figures["serializer_delay_fall_ps"] = fields["serializer_delay_fall_ps"]
+        for index, value in enumerate(fields["serializer_width_error_ps"]):
+            figures[f"serializer_width_error_bit{index}_ps"] = value
+        figures["driver_delay_ps"] = fields["driver_delay_ps"]
+    return figures
+
+
+# bench
+
+def wakes(setup, lock, pool):
+    """The DLL restarted at D = T - 40 ps and T + 40 ps from the lock's trajectory, with the line's gain."""
+    starts = attempt("wake starts", dll_lock.wake_starts, lock)
+    if starts is None:
+        return
+    early, late, slope = starts
+    show({"dll_gain_ps_per_mv": slope * 1e9})
+    jobs = {name: pool.submit(dll_lock.settle, setup, f"dll_wake_{name}", start) for name, start in (("early", early), ("late", late))}
+    for name, job in jobs.items():
+        wake = attempt(f"wake from the {name} start", job.result)
+        if wake is not None:
+            show({key: value for key, value in dll_lock.figures(lock, {name: wake}).items() if "_wake_" in key})
+
+
+def bench(setup, arguments):
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        # the driver's codes come from a short operating point while the loop locks
+        locking = pool.submit(dll_lock.lock, setup)
+        found = attempt("driver codes", drive_codes, setup)
+        lock = attempt("lock", locking.result)
+        if found is not None:
+            drive, ohms = found
+            show({"drive_pu_code": drive[0], "drive_pd_code": drive[1], "drive_pu_ohm": ohms[0], "drive_pd_ohm": ohms[1]})
+        if lock is None:
+            return
+        show(lock_figures(lock))
+        if not lock["locked"]:
+            print(f"no width: the DLL neither locked nor settled within {dll_lock.LOCK_CAP} cycles", flush=True)
+            return
+
+        widths = pool.submit(width_run, setup, lock, drive, "serializer_width") if found is not None else None
+        timing = pool.submit(timing_run, setup, lock) if arguments.byte_timing else None
+        if arguments.wakes:
+            wakes(setup, lock, pool)
+        if timing is not None:
+            result = attempt("byte timing", timing.result)
+            if result is not None:
+                show({name: value for name, value in result.items() if name != "costs"})
+                show({f"serializer_timing_{part}": value for part, value in result["costs"].items()})
+        if widths is not None:
+            result = attempt("8 Gb/s width", widths.result)
+            if result is not None:
+                show(width_figures(result))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -615,78 +661,34 @@ def main():
     parser.add_argument("--behavioural", default="")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
-    parser.add_argument("--no-half-speed", action="store_true", help="leave out the band change and the 4 Gb/s run")
+    parser.add_argument("--byte-timing", action="store_true", help="also the byte's setup and hold at ck6 through the gearbox's cells")
+    parser.add_argument("--wakes", action="store_true", help="also the DLL's wakes from D = T -+ 40 ps")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or "run/serializer_bench",
                                [b for b in arguments.behavioural.split(",") if b],
                                overrides=bench_common.wire_overrides(arguments.wire_factor),
                                jobs=arguments.jobs)
     started = clock.process_time()
-
+    printed.clear()
+    failure = None
     try:
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            # the driver's codes come from a short operating point while the loop locks
-            locking = pool.submit(checked_lock, setup, None) if arguments.jobs > 1 else None
-            drive, ohms = drive_codes(setup)
-            lock = locking.result() if locking else checked_lock(setup, None)
-            early, late, slope = dll_lock.wake_starts(lock)
-            # the longest chain goes first
-            half = None if arguments.no_half_speed else pool.submit(half_speed, setup, lock, drive)
-            widths = pool.submit(width_run, setup, lock, drive, "serializer_width")
-            timing = pool.submit(timing_run, setup, lock)
-            wakes = {name: pool.submit(dll_lock.settle, setup, f"dll_wake_{name}", start)
-                     for name, start in (("early", early), ("late", late))}
-            widths, timing = widths.result(), timing.result()
-            wakes = {name: job.result() for name, job in wakes.items()}
-    except (RuntimeError, measure.MeasureError) as error:
-        sys.exit(f"serializer_bench: {error}")
+        bench(setup, arguments)
+    except RuntimeError as error:
+        failure = error
 
-    fields = widths.pop("fields")
-    costs = {"serializer_width": widths.pop("costs"), "serializer_timing": timing.pop("costs")}
-    for name, value in {**widths, **timing}.items():
-        print(f"{name} = {value:.2f}")
-    print(f"serializer_delay_rise_ps = {fields['serializer_delay_rise_ps']:.2f}",
-          f"serializer_delay_fall_ps = {fields['serializer_delay_fall_ps']:.2f}", sep="\n")
-    for index, value in enumerate(fields["serializer_width_error_ps"]):
-        print(f"serializer_width_error_bit{index}_ps = {value:.2f}")
-    print(f"driver_delay_ps = {fields['driver_delay_ps']:.2f}")
-    print(f"drive_pu_code = {drive[0]}", f"drive_pd_code = {drive[1]}", sep="\n")
-    print(f"drive_pu_ohm = {ohms[0]:.2f}", f"drive_pd_ohm = {ohms[1]:.2f}", sep="\n")
-    for name, value in dll_lock.figures(lock, wakes).items():
-        print(f"{name} = {value:.4g}")
-    print(f"dll_gain_ps_per_mv = {slope * 1e9:.3f}")
-    for name in ("driver_impedance", "serializer_width", "serializer_timing"):
-        print(f"{name}_cpu_s = {setup.cpu[name]:.1f}")
-    for name, found in costs.items():
-        for part, value in found.items():
-            print(f"{name}_{part} = {value:.0f}" if part in ("timepoints", "iterations") else f"{name}_{part} = {value:.3f}")
+    show_cpu(setup, "serializer", started, failure)
+    if failure is not None:
+        sys.exit(f"serializer_bench: {failure}")
+
+
+def show_cpu(setup, bench_name, started, failure=None):
+    """CPU seconds of every run, of the bench's own Python and in all, a failed run's included."""
+    for name, seconds in setup.cpu.items():
+        if f"{name}_cpu_s" not in printed:
+            print(f"{name}_cpu_s = {seconds:.1f}")
     python = clock.process_time() - started
-    print(f"serializer_python_cpu_s = {python:.1f}")
-    print(f"serializer_bench_cpu_s = {sum(setup.cpu.values()) + python:.1f}")
-    if half is not None:
-        show_half_speed(setup, half)
-
-
-def show_half_speed(setup, job):
-    """The 4 Gb/s figures; a failed band change or width run fails the command after the 8 Gb/s figures."""
-    runs = ("serializer_band_change", "serializer_width_4g")
-    try:
-        relocked, widths = job.result()
-    except (RuntimeError, measure.MeasureError) as error:
-        print(f"half_speed_cpu_s = {sum(setup.cpu.get(name, 0.0) for name in runs):.1f}")
-        sys.exit(f"serializer_bench: 4 Gb/s: {error}")
-    costs = widths.pop("costs")
-    for name, value in widths.items():
-        print(f"{name if name.startswith('width_error_') else 'half_' + name} = {value:.2f}")
-    for name, value in dll_lock.figures(relocked, prefix="dll_band1").items():
-        print(f"{name} = {value:.4g}")
-    for part, value in costs.items():
-        print(f"serializer_width_4g_{part} = {value:.0f}" if part in ("timepoints", "iterations")
-              else f"serializer_width_4g_{part} = {value:.3f}")
-    for name in runs:
-        print(f"{name}_cpu_s = {setup.cpu[name]:.1f}")
-    print(f"half_speed_cpu_budget_s = {HALF_CPU_BUDGET}")
-    print(f"half_speed_cpu_s = {sum(setup.cpu[name] for name in runs):.1f}")
+    print(f"{bench_name}_python_cpu_s = {python:.1f}")
+    print(f"{bench_name}_bench_cpu_s = {sum(setup.cpu.values()) + getattr(failure, 'cpu_s', 0.0) + python:.1f}", flush=True)
 
 
 if __name__ == "__main__":

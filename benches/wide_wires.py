@@ -48,7 +48,7 @@ def plan(wire_factor, python=sys.executable):
     wire = ["--wire-factor", f"{wire_factor:g}"]
     runs = [("lane_ss", "lane", "ss", [python, "benches/lane.py", "--corner", "ss", *wire, "--jobs", "1"])]
     runs += [(f"serializer_{corner}", "serializer", corner,
-              [python, "benches/serializer_bench.py", "--corner", corner, *wire, "--jobs", "1", "--no-half-speed"]) for corner in CORNERS]
+              [python, "benches/serializer_bench.py", "--corner", corner, *wire, "--jobs", "1", "--byte-timing"]) for corner in CORNERS]
     runs += [(f"dll_{corner}", "dll", corner,
               [python, "benches/dll_lock.py", "--corner", corner, "--model", *wire]) for corner in CORNERS]
     return runs

@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import dll_lock  # noqa: E402
 import model_double  # noqa: E402
 import model_stage  # noqa: E402
 from model.params import load_params  # noqa: E402
@@ -136,9 +135,7 @@ def fake_stage(monkeypatch, base, result):
 @pytest.mark.parametrize("jobs", [1, 2])
 def test_run_with_wakes_gives_their_figures_and_no_transistor_run(monkeypatch, tmp_path, base, jobs):
     asked = fake_stage(monkeypatch, base, found())
-    # the setup can run no deck, and the DLL's idle would fail the test if the stage reached it
-    monkeypatch.setattr(dll_lock, "idle_wake", lambda *arguments, **options: pytest.fail("a transistor idle ran"),
-                        raising=False)
+    # the setup has no run(), so any transistor run of the stage would fail the test
     setup = SimpleNamespace(corner="tt", vdd=0.7, folder=tmp_path, jobs=jobs)
     stage = model_stage.run(setup, lock={"locked": True})
     assert asked["wakes"] == [{"idle_words": 500}, {"idle_words": 10000}]

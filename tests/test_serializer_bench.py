@@ -351,133 +351,153 @@ def test_width_runs_take_their_own_largest_step(monkeypatch, model, step):
         [f".tran 1p {bench.width_stop(data_bytes):.4e} 0 {step}"]
 
 
-# 4 Gb/s
-
-def test_half_speed_widths_against_a_250_ps_ui():
-    data_bytes, spans = bench.width_stream(half=True)
-    bits = bench.stream_bits(data_bytes)
-    assert list(spans) == ["prbs"]
-    found = bench.analyse_widths(VDD, serialised(data_bytes, rate=bench.HALF), data_bytes, spans, rate=bench.HALF,
-                                 fields=False)
-    pad = np.abs(run_errors(bits, spans, pad=True)).max()
-    assert "width_error_8g_pct" not in found and found["fields"] == {}
-    assert abs(found["width_pad_worst_ps"]) == pytest.approx(pad, abs=0.1)
-    assert found["width_error_4g_pct"] == pytest.approx(pad / 250 * 100, abs=0.05)
-    assert found["ck0_after_ser_ps"] == pytest.approx((CK0 - RAMP / 2) * 1e12, abs=0.05)
-    assert found["driver_delay_rise_ps"] == pytest.approx(PAD_RISE * 1e12, abs=0.05)
-    # the same serializer at 8 Gb/s has the same widths in ps and twice the share of its UI
-    full = bench.analyse_widths(VDD, serialised(data_bytes), data_bytes, spans, fields=False)
-    assert full["width_error_8g_pct"] == pytest.approx(2 * found["width_error_4g_pct"], abs=0.1)
-
-
-@pytest.mark.parametrize("worse", ["dout", "pad"])
-def test_half_speed_figure_takes_the_worse_node(worse):
-    data_bytes, spans = bench.width_stream(half=True)
-    bits = bench.stream_bits(data_bytes)
-    # a pad whose edges undo the serializer's rise and fall skew is better than dout, and one that
-    # doubles it is worse
-    pad_rise, pad_fall = (PAD_RISE, PAD_RISE - (FALL - RISE)) if worse == "dout" else (PAD_RISE, PAD_FALL)
-    columns = serialised(data_bytes, rate=bench.HALF, pad_rise=pad_rise, pad_fall=pad_fall)
-    found = bench.analyse_widths(VDD, columns, data_bytes, spans, rate=bench.HALF, fields=False)
-    dout = np.abs(run_errors(bits, spans, pad=False)).max()
-    pad = np.abs(run_errors(bits, spans, pad=True, pad_rise=pad_rise, pad_fall=pad_fall)).max()
-    assert (dout > pad + 3) if worse == "dout" else (pad > dout + 3)
-    assert found["width_error_4g_pct"] == pytest.approx(max(dout, pad) / 250 * 100, abs=0.05)
-
-
-def test_half_speed_run_read_at_the_wrong_rate_fails():
-    data_bytes, spans = bench.width_stream(half=True)
-    columns = serialised(data_bytes, rate=bench.HALF)
-    with pytest.raises(measure.MeasureError):
-        bench.analyse_widths(VDD, columns, data_bytes, spans, fields=False)
-
-
-def test_half_speed_glitch_lost_bit_or_off_lock_fails():
-    data_bytes, spans = bench.width_stream(half=True)
-    half = bench.HALF
-    bits = bench.stream_bits(data_bytes)
-    first = 8 * spans["prbs"][0]
-    zero = next(index for index in range(first + 1, bits.size) if bits[index] == 0)
-    change = next(index for index in range(first + 20, bits.size) if bits[index] != bits[index - 1])
-    # a 30 ps glitch in the middle of the first zero of the burst, and a transition that never came
-    for broken in (serialised(data_bytes, rate=half, glitch=CK0 + (zero + 0.5) * half.ui),
-                   serialised(data_bytes, rate=half, drop=change)):
-        with pytest.raises(measure.MeasureError):
-            bench.analyse_widths(VDD, broken, data_bytes, spans, rate=half, fields=False)
-    with pytest.raises(measure.MeasureError, match="off lock"):
-        bench.analyse_widths(VDD, serialised(data_bytes, loop_error=6e-12, rate=half), data_bytes, spans, rate=half,
-                             fields=False)
-    columns = serialised(data_bytes, rate=half)
-    del columns["v(pad)"]
-    with pytest.raises(KeyError):
-        bench.analyse_widths(VDD, columns, data_bytes, spans, rate=half, fields=False)
-
-
-def test_half_speed_stream_is_one_prbs_burst_behind_the_gearbox_latency():
-    data_bytes, spans = bench.width_stream(half=True)
-    start, stop = spans["prbs"]
-    assert stop - start == 8 and data_bytes[stop:] == [0] * bench.TAIL_BYTES
-    assert list(bench.stream_bits(data_bytes)[8 * start:8 * stop]) == list(measure.prbs6(64))
-    # bit 0 of the first word leaves on the ck0 after ser_clk edge (first + 1) word clocks + 1 period
-    first_edge = bench.HALF_FIRST_WORD - 1
-    assert start * bench.HALF.ser == pytest.approx((first_edge + 1) * bench.HALF.word + bench.HALF.ser)
-
-
-def test_launch_time_on_either_word_clock():
+def test_launch_time_and_rate_names():
+    half = bench.Rate(2 * UI, 2 * SER, 2 * bench.WORD, 1)
     assert bench.launch_time(3) == pytest.approx(bench.timeline.launch_time(3))
-    assert bench.launch_time(3, bench.HALF) == pytest.approx(3 * 4e-9 + bench.timeline.LAUNCH_DELAY)
-    assert bench.rate_name(bench.FULL) == "8g" and bench.rate_name(bench.HALF) == "4g"
+    assert bench.launch_time(3, half) == pytest.approx(3 * 4e-9 + bench.timeline.LAUNCH_DELAY)
+    assert bench.rate_name(bench.FULL) == "8g" and bench.rate_name(half) == "4g"
 
 
-def source_levels(deck, name, vdd):
-    """Times at which a pwl source line of the deck reaches vdd and leaves it."""
-    line = next(line for line in deck.split("\n") if line.startswith(name + " "))
-    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
-    points = list(zip(values[::2], values[1::2]))
-    rises = [later[0] for earlier, later in zip(points, points[1:]) if earlier[1] < vdd / 2 <= later[1]]
-    falls = [later[0] for earlier, later in zip(points, points[1:]) if earlier[1] >= vdd / 2 > later[1]]
-    return rises, falls
+def test_timing_run_at_half_speed_stops_after_its_last_load():
+    half = bench.Rate(2 * UI, 2 * SER, 2 * bench.WORD, 1)
+    assert bench.timing_stop() == pytest.approx((bench.FIRST_WORD + 2) * bench.WORD + SER + 0.2e-9)
+    # the idle word's low byte is loaded by the ck6 edge just after ser_clk's rising edge a period
+    # after word_clk edge first + 2, and the run must hold that edge but not the next falling edge
+    load = (1 + 2) * half.word + half.ser
+    assert 0.2e-9 < bench.timing_stop(half, 1) - load < half.ser / 2
 
 
-def test_band_change_deck_sequence():
-    class Setup:
-        vdd = VDD
-
-    lock = {"vctrl_end": 0.39, "bias_end": {"iref": 0.48}}
-    deck = bench.band_change_deck(Setup(), lock, "change")
-    band, _ = source_levels(deck, "vband", VDD)
-    preset_on, preset_off = source_levels(deck, "vpreset", VDD)
-    release, _ = source_levels(deck, "vrst", VDD)
-    clock_rises, _ = source_levels(deck, "vserfull", VDD)
-    assert len(clock_rises) == bench.CHANGE_CYCLES and clock_rises[-1] < band[0]
-    assert band == pytest.approx(preset_on) and len(band) == 1
-    assert preset_on[0] < bench.RESTART_TIME < preset_off[0] < release[0]
-    assert preset_off[0] - preset_on[0] > 4e-9
-    pulse = next(line for line in deck.split("\n") if line.startswith("vserhalf "))
-    assert pulse.split("pulse(")[1].split()[2] == f"{bench.RESTART_TIME:.4e}" and pulse.rstrip(")").endswith("2.0000e-09")
-    # the 500 MHz edges sit on the lock checks' grid
-    assert (bench.RESTART_TIME - bench.dll_lock.CLOCK_START) / 2e-9 == pytest.approx(round((bench.RESTART_TIME - bench.dll_lock.CLOCK_START) / 2e-9))
-    assert ".ic v(vctrl)=0.39000" in deck and "v(iref)=0.48000" in deck
-    assert "let period = 2.000000e-09" in deck
-
-
-def test_from_time_keeps_the_later_samples():
-    columns = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(a)": np.array([5.0, 6.0, 7.0, 8.0])}
-    kept = bench.from_time(columns, 1.5)
-    assert kept["time"].tolist() == [2.0, 3.0] and kept["v(a)"].tolist() == [7.0, 8.0]
+@pytest.mark.parametrize("node", bench.START_NODES)
+def test_start_check_finds_a_run_off_its_lock(node):
+    lock = {"vctrl_end": 0.3384, "bias_end": {"xline.vbp": 0.4478, "xline.vbn": 0.2735, "iref": 0.4176}}
+    columns = {"v(vctrl)": np.array([0.3384, 0.30]), "v(xline.vbp)": np.array([0.4480, 0.5]),
+               "v(xline.vbn)": np.array([0.2731, 0.2])}
+    assert bench.start_check(columns, lock) == pytest.approx({"vctrl": 0.3384, "xline.vbp": 0.448, "xline.vbn": 0.2731})
+    for offset in (-0.006, 0.006):
+        moved = {**columns, f"v({node})": columns[f"v({node})"] + offset}
+        with pytest.raises(measure.MeasureError, match=f"{node} at"):
+            bench.start_check(moved, lock)
+    with pytest.raises(measure.MeasureError):
+        bench.start_check({**columns, f"v({node})": np.array([np.nan, 0.3])}, lock)
+    # a node the lock does not seed is not judged, but vctrl always is
+    unseeded = {**lock, "bias_end": {name: value for name, value in lock["bias_end"].items() if name != node}}
+    moved = {**columns, f"v({node})": columns[f"v({node})"] + 0.1}
+    if node == "vctrl":
+        with pytest.raises(measure.MeasureError):
+            bench.start_check(moved, unseeded)
+    else:
+        assert node not in bench.start_check(moved, unseeded)
+    with pytest.raises(KeyError):
+        bench.start_check(columns, {"bias_end": lock["bias_end"]})
 
 
-def test_half_speed_needs_a_relock(monkeypatch):
-    monkeypatch.setattr(bench, "band_change", lambda setup, lock: {"locked": False})
-    monkeypatch.setattr(bench, "half_width_run", lambda *args: pytest.fail("a width run without a band 1 lock"))
-    with pytest.raises(measure.MeasureError, match="relock"):
-        bench.half_speed(None, {}, (55, 57))
+# exit policy
+
+def geometric_lock(locked=True, moving=True):
+    """A lock result whose error falls by a fifth each cycle from 200 ps, or stands still."""
+    errors = 200e-12 * 0.8 ** np.arange(40) if moving else np.full(40, 50e-12)
+    return {"locked": locked, "within_window": locked, "settled": False, "lock_cycles": 25 if locked else None,
+            "settled_cycles": None, "stop_cycles": 40, "error_end": 0.0 if moving else 50e-12, "vctrl_end": 0.39,
+            "bias_end": {}, "settle": 20, "late_cycles": 10, "late_offset": 10e-12, "errors": errors,
+            "times": np.arange(40) * 1e-9, "cpu_s": 300.0}
 
 
-def test_half_speed_run_lasts_past_its_alignment_search():
-    """The alignment samples every bit from byte 1 at up to two UIs (dout) and three (pad) of 125 ps
-    past ck0, which follows ser_clk by up to 0.62 ns at 500 MHz."""
-    data_bytes, spans = bench.width_stream(half=True)
-    last = 0.62e-9 + 8 * spans["prbs"][1] * bench.HALF.ui + 3 * UI
-    assert bench.width_stop(data_bytes, bench.HALF) > last
-    assert bench.width_stop(*bench.width_stream()[:1]) == pytest.approx((len(bench.width_stream()[0]) - 1) * SER + 0.8e-9)
+def test_lock_figures_keep_the_rest_where_no_gain_can_be_read(capsys):
+    figures = bench.lock_figures(geometric_lock())
+    assert figures["dll_gain_min"] == pytest.approx(0.2) and figures["dll_gain_max"] == pytest.approx(0.2)
+    still = bench.lock_figures(geometric_lock(moving=False), prefix="dll_band1")
+    assert "dll_band1_gain_min" not in still
+    assert still["dll_band1_lock_error_ps"] == pytest.approx(50) and still["dll_band1_lock_cpu_s"] == 300.0
+    assert "no dll_band1 loop gain" in capsys.readouterr().out
+
+
+class FakeSetup:
+    def __init__(self, *args, **kwargs):
+        self.vdd = VDD
+        self.cpu = {}
+        self.folder = Path("nowhere")
+
+
+def run_main(monkeypatch, capsys, lock, width, *options):
+    """serializer_bench's command with its runs replaced: lock and width are results or exceptions
+    to raise. Returns the figures printed, the rest of the output and the exit status."""
+    def give(value, name, seconds):
+        def run(*args, **kwargs):
+            if isinstance(value, Exception):
+                raise value
+            made.append(name)
+            setup.cpu[name] = seconds
+            return value
+        return run
+
+    made = []
+    setup = FakeSetup()
+    monkeypatch.setattr(bench.bench_common, "Setup", lambda *args, **kwargs: setup)
+    monkeypatch.setattr(bench.dll_lock, "lock", give(lock, "dll_lock", 300.0))
+    monkeypatch.setattr(bench, "drive_codes", give(((24, 30), (49.8, 49.9)), "driver_impedance", 16.0))
+    monkeypatch.setattr(bench, "width_run", give(width, "serializer_width", 400.0))
+    monkeypatch.setattr(bench.sys, "argv", ["serializer_bench.py", "--corner", "ff", *options])
+    status = 0
+    try:
+        bench.main()
+    except SystemExit as error:
+        status = error.code
+    output = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    return figures, output, status, made
+
+
+WIDTHS = {"width_error_8g_pct": 3.18, "width_pad_worst_ps": 3.98, "fields": {}, "costs": {"timepoints": 9000.0}}
+
+
+def test_bench_prints_the_width_row_and_its_cpu(monkeypatch, capsys):
+    figures, output, status, made = run_main(monkeypatch, capsys, geometric_lock(), WIDTHS)
+    assert status == 0 and sorted(made) == ["dll_lock", "driver_impedance", "serializer_width"]
+    assert float(figures["width_error_8g_pct"]) == pytest.approx(3.18)
+    assert float(figures["width_8g_timepoints"]) == 9000
+    assert float(figures["dll_gain_min"]) == pytest.approx(0.2)
+    assert float(figures["serializer_bench_cpu_s"]) == pytest.approx(716.0, abs=1)
+    assert "byte_setup_ps" not in figures and "dll_wake_early_start_error_ps" not in figures
+    names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
+    assert len(names) == len(set(names)) and "serializer_width_cpu_s" in names and "dll_lock_cpu_s" in names
+
+
+def test_a_width_that_finds_nothing_leaves_the_lock_standing(monkeypatch, capsys):
+    lost = measure.MeasureError("a phase error of a whole period: an edge was lost or gained")
+    figures, output, status, _ = run_main(monkeypatch, capsys, geometric_lock(), lost)
+    assert status == 0
+    assert "width_error_8g_pct" not in figures and "no 8 Gb/s width: a phase error" in output
+    assert float(figures["dll_lock_error_ps"]) == 0 and float(figures["drive_pu_code"]) == 24
+    assert "serializer_bench_cpu_s" in figures
+
+
+@pytest.mark.parametrize("lock", [geometric_lock(locked=False), measure.MeasureError("the line gave too few edges")])
+def test_no_lock_gives_no_width_and_exits_cleanly(monkeypatch, capsys, lock):
+    figures, output, status, made = run_main(monkeypatch, capsys, lock, WIDTHS)
+    assert status == 0 and "serializer_width" not in made
+    assert "width_error_8g_pct" not in figures and "no " in output
+    assert "serializer_bench_cpu_s" in figures
+
+
+def test_an_ngspice_failure_fails_the_command(monkeypatch, capsys):
+    failed = RuntimeError("ngspice failed on width.sp: timestep too small")
+    failed.cpu_s = 55.0
+    figures, _, status, _ = run_main(monkeypatch, capsys, geometric_lock(), failed)
+    assert status and "timestep too small" in str(status)
+    assert "width_error_8g_pct" not in figures and "dll_lock_error_ps" in figures
+    assert float(figures["serializer_bench_cpu_s"]) == pytest.approx(300 + 16 + 55, abs=1)
+
+
+def test_byte_timing_and_wakes_on_request(monkeypatch, capsys):
+    wake = {"errors": np.array([-40e-12, -20e-12]), "settle": 12, "cpu_s": 90.0}
+    monkeypatch.setattr(bench.dll_lock, "wake_starts", lambda lock: (0.37, 0.41, -1.5e-9))
+    monkeypatch.setattr(bench.dll_lock, "settle", lambda setup, name, start: {**wake, "errors": wake["errors"] * (1 if start < 0.39 else -1)})
+    monkeypatch.setattr(bench, "timing_run", lambda setup, lock: {"byte_setup_ps": 525.0, "byte_hold_ps": 474.0,
+                                                                  "timing_loop_error_ps": 1.2, "costs": {"timepoints": 4000.0}})
+    figures, _, status, _ = run_main(monkeypatch, capsys, geometric_lock(), WIDTHS, "--byte-timing", "--wakes")
+    assert status == 0
+    assert float(figures["byte_setup_ps"]) == 525 and float(figures["byte_hold_ps"]) == 474
+    assert float(figures["dll_wake_early_start_error_ps"]) == pytest.approx(-40)
+    assert float(figures["dll_wake_late_start_error_ps"]) == pytest.approx(40)
+    assert float(figures["dll_settle_wake_late_cycles"]) == 12 and float(figures["dll_gain_ps_per_mv"]) == pytest.approx(-1.5)
+    assert float(figures["width_error_8g_pct"]) == pytest.approx(3.18)
