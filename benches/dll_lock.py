@@ -50,12 +50,16 @@ WAKE_CYCLES = 8
 # lock is stopped as settled.
 SETTLED_WINDOW = 0.1e-12
 # open-loop lock point: a coarse set of levels that brackets the band 0 lock point of every corner,
-# then a pair either side of its estimate. The coarse copies end on their second launch, up to 4 ps
-# short of the settled delay, and the pair on its fourth, within 1 ps. The estimate fell 6 mV below
-# the crossing at ff_hot, where the line's floor bends 1/D, so the pair stands 10 mV either side.
+# then a pair either side of its estimate. Each run is read at the last launch that all its copies
+# brought to ck8: the coarse copies at their second, up to 4 ps short of the settled delay, and the
+# pair at its fourth, within 1 ps. The estimate fell 6 mV below the crossing at ff_hot, where the
+# line's floor bends 1/D, so the pair stands 10 mV either side.
 OPEN_LOOP_LEVELS = (0.2, 0.3, 0.4, 0.5)
 OPEN_LOOP_STEP = 10e-3
 OPEN_LOOP_PERIODS = (3, 5)
+# the line's range: both ends from rest, each read at its own last launch, which at the slow end
+# comes two or more after the first that gets through and lies within 0.3% of the settled delay
+RANGE_PERIODS = 6
 # per-cycle gains are read only where the error is well clear of the pump's ripple
 GAIN_FLOOR = 10e-12
 # phases averaged over the last cycles of the locked stretch, and the static error over the last few
@@ -456,91 +460,156 @@ def line_copy(suffix, vdd, band, level):
     return lines
 
 
-def chained_delay(time, ck0, ck4, ck8, level):
-    """Delay from ck0 to ck8 over the line's last full edge: ck8's last rise less the ck0 rise before the
-    ck4 rise before it. Each half of the line takes under a period for any D below 2T, so no count of
-    edges from the start is needed."""
-    rises = []
-    for wave in (ck0, ck4, ck8):
-        times, directions = measure.crossings(time, wave, level)
-        rises.append(times[directions > 0])
-    rise0, rise4, rise8 = rises
-    if rise8.size == 0:
-        raise measure.MeasureError("ck8 never rose")
-    earlier4 = rise4[rise4 < rise8[-1]]
-    if earlier4.size == 0:
-        raise measure.MeasureError("no ck4 edge ahead of ck8's last")
-    earlier0 = rise0[rise0 < earlier4[-1]]
-    if earlier0.size == 0:
-        raise measure.MeasureError("no ck0 edge ahead of ck4's")
-    return float(rise8[-1] - earlier0[-1])
-
-
-def delay_range(setup, band=0):
-    """Line delay D at vctrl = vdd and at vctrl = 0, from a short run of two lines."""
-    vdd = setup.vdd
-    period = period_of(band)
-    levels = {"fast": vdd, "slow": 0.0}
-    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}",
-             f"vser ser_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"]
-    for name, level in levels.items():
-        lines += line_copy(f"_{name}", vdd, band, level)
-    vectors = [f"v(ck{index}_{name})" for name in levels for index in (0, 4, 8)]
-    name = f"dll_range_band{band}"
-    lines += [".save " + " ".join(vectors), f".tran 1p {CLOCK_START + 6 * period:.4e} 0 {bench_common.MAX_STEP}",
-              ".control", "run", *bench_common.wrdata(name + ".txt", vectors), ".endc"]
-    setup.run(name, "\n".join(lines))
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
-    delays = {}
-    for which in levels:
-        delays[which] = chained_delay(columns["time"], *(columns[f"v(ck{index}_{which})"] for index in (0, 4, 8)), vdd / 2)
-        if not 0.2 * period < delays[which] < 2 * period:
-            raise measure.MeasureError(f"the line at the {which} end gave D = {delays[which] * 1e12:.0f} ps")
-    return delays["fast"], delays["slow"]
-
-
-def line_delays(setup, name, levels, periods, band=0):
-    """D of a line copy held at each vctrl of levels, over the last full edge of one run of periods
-    clock periods, as level: D, and the reason for each level whose copy gave no delay."""
-    vdd = setup.vdd
+def line_deck(vdd, levels, periods, name, band=0):
+    """Line copies, one a vctrl level, from one ser_clk source, run from rest for periods clock
+    periods with every phase of every copy saved."""
     period = period_of(band)
     lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}",
              f"vser ser_src 0 pulse(0 {vdd} {CLOCK_START:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})"]
+    vectors = []
     for index, level in enumerate(levels):
         lines += line_copy(f"_{index}", vdd, band, level)
-    vectors = [f"v(ck{phase}_{index})" for index in range(len(levels)) for phase in (0, 4, 8)]
-    lines += [".save " + " ".join(vectors), f".tran 1p {CLOCK_START + periods * period:.4e} 0 {bench_common.MAX_STEP}",
+        vectors += [f"v(ck{phase}_{index})" for phase in range(9)]
+    lines += [".save " + " ".join(vectors),
+              f".tran 1p {CLOCK_START + periods * period:.4e} 0 {bench_common.MAX_STEP}",
               ".control", "run", *bench_common.wrdata(name + ".txt", vectors), ".endc"]
-    setup.run(name, "\n".join(lines))
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    return "\n".join(lines), vectors
+
+
+def launch_delays(time, phases, level, period=PERIOD):
+    """D of every launch that reached ck8, as arrays of launches (ck0's rises counted from rest) and
+    delays.
+
+    Each ck8 rise is followed back one phase at a time to the latest rise of the phase before, so
+    the reading holds while every stage takes under a period, for any D up to 8 T with matched
+    stages. A count of edges from rest would pair ck8 with the wrong launch wherever a pulse dies
+    on its way from rest, as the first one does at vctrl = 0 in band 0 at tt and ss.
+    """
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in phases]
+    if len(waves) != 9:
+        raise measure.MeasureError(f"{len(waves)} phases given, ck0 to ck8 needed")
+    if any(wave.shape != time.shape for wave in waves) or not all(np.all(np.isfinite(wave)) for wave in waves):
+        raise measure.MeasureError("a phase waveform is garbled or holds values that are not numbers")
+    if any(wave[0] > level for wave in waves):
+        raise measure.MeasureError("the line did not start at rest with every phase low")
+    rises = []
+    for phase, wave in enumerate(waves):
+        times, directions = measure.crossings(time, wave, level)
+        rises.append(times[directions > 0])
+        if rises[-1].size == 0:
+            raise measure.MeasureError(f"ck{phase} never rose")
+
+    # back from ck8 to ck0
+    edges = rises[8]
+    for phase in range(7, -1, -1):
+        index = np.searchsorted(rises[phase], edges) - 1
+        if np.any(index < 0):
+            raise measure.MeasureError(f"ck{phase + 1} rose ahead of every ck{phase} edge")
+        if np.any(edges - rises[phase][index] >= period):
+            raise measure.MeasureError(f"a stage took a period or more from ck{phase} to ck{phase + 1}: an edge was lost")
+        edges = rises[phase][index]
+    launches = index
+    delays = rises[8] - edges
+
+    if np.any(np.diff(launches) < 1):
+        raise measure.MeasureError("two ck8 edges from one launch: an edge was gained")
+    if np.any(np.diff(launches) > 1):
+        raise measure.MeasureError("a launch between two that reached ck8 never did: a pulse was lost")
+    if np.any(np.abs(np.diff(delays)) > period / 2):
+        raise measure.MeasureError("the delay moved by half a period between launches")
+    return launches, delays
+
+
+def same_launch(found):
+    """From each copy's launches and delays, the delay of the last launch that every copy brought to
+    ck8, so that the copies of a deck compare like with like; a copy whose pulses came through only
+    after that launch goes to the failures."""
+    if not found:
+        return {}, {}
+    common = min(int(launches[-1]) for launches, _ in found.values())
     delays, failures = {}, {}
-    for index, level in enumerate(levels):
-        try:
-            delays[float(level)] = chained_delay(columns["time"], *(columns[f"v(ck{phase}_{index})"] for phase in (0, 4, 8)),
-                                                 vdd / 2)
-        except measure.MeasureError as error:
-            failures[float(level)] = str(error)
+    for level, (launches, values) in found.items():
+        hit = np.nonzero(np.asarray(launches) == common)[0]
+        if hit.size:
+            delays[level] = float(values[hit[0]])
+        else:
+            failures[level] = f"launch {common} never reached ck8"
     return delays, failures
 
 
-def crossing_point(delays, period=PERIOD):
-    """vctrl at which D = period, from the closest two levels that bracket it.
+def line_launches(setup, name, levels, periods, band=0):
+    """Run line copies held at levels and read every launch of each, as level: (launches, delays),
+    with the reason for each level whose copy gave no delay."""
+    text, vectors = line_deck(setup.vdd, levels, periods, name, band)
+    setup.run(name, text)
+    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
+    found, failures = {}, {}
+    for index, level in enumerate(levels):
+        try:
+            found[float(level)] = launch_delays(columns["time"], [columns[f"v(ck{phase}_{index})"] for phase in range(9)],
+                                                setup.vdd / 2, period_of(band))
+        except measure.MeasureError as error:
+            failures[float(level)] = str(error)
+    return found, failures
 
-    1/D is taken as straight between them, because the line's current rises nearly linearly with
-    vctrl above the control device's threshold.
+
+def line_delays(setup, name, levels, periods, band=0):
+    """D of a line copy held at each vctrl of levels, at the last launch that every copy of the run
+    brought to ck8, as level: D, and the reason for each level whose copy gave no delay."""
+    found, failures = line_launches(setup, name, levels, periods, band)
+    delays, missed = same_launch(found)
+    return delays, {**failures, **missed}
+
+
+def range_launches(setup, band=0):
+    """Every launch of the line held at vctrl = vdd and at vctrl = 0 in one run from rest, as
+    fast and slow: (launches, delays)."""
+    vdd = setup.vdd
+    levels = {"fast": float(vdd), "slow": 0.0}
+    found, failures = line_launches(setup, f"dll_range_band{band}", list(levels.values()), RANGE_PERIODS, band)
+    ends = {}
+    for which, level in levels.items():
+        if level not in found:
+            raise measure.MeasureError(f"the line at the {which} end gave no delay: {failures[level]}")
+        ends[which] = found[level]
+    return ends
+
+
+def delay_range(setup, band=0):
+    """Line delay D at vctrl = vdd and at vctrl = 0, each at its copy's last launch of one run."""
+    ends = range_launches(setup, band)
+    fast, slow = (float(ends[which][1][-1]) for which in ("fast", "slow"))
+    if not fast > 0.2 * period_of(band):
+        raise measure.MeasureError(f"the line at the fast end gave D = {fast * 1e12:.0f} ps")
+    return fast, slow
+
+
+def lock_point(delays, period=PERIOD):
+    """vctrl where D = period, dD/dvctrl there (s/V) and the width of the bracket, from the two
+    nearest levels either side.
+
+    1/D is taken as straight between them, because the degenerated control device makes the line's
+    current nearly linear in vctrl above threshold.
     """
     points = sorted((float(level), float(delay)) for level, delay in dict(delays).items())
-    if len(points) < 2 or not all(np.isfinite(level) and np.isfinite(delay) and delay > 0 for level, delay in points):
-        raise measure.MeasureError("a lock point needs positive delays at two levels or more")
-    if any(later[1] >= earlier[1] for earlier, later in zip(points, points[1:])):
-        raise measure.MeasureError("the line's delay does not fall as vctrl rises: "
-                                   + ", ".join(f"{level:.4f} V {delay * 1e12:.1f} ps" for level, delay in points))
-    pairs = [(low, high) for low, high in zip(points, points[1:]) if low[1] >= period >= high[1]]
-    if not pairs:
-        raise measure.MeasureError(f"no level brings D to {period * 1e12:.0f} ps: "
-                                   + ", ".join(f"{level:.4f} V {delay * 1e12:.1f} ps" for level, delay in points))
-    (low, slow), (high, fast) = pairs[0]
-    return low + (high - low) * (1 / period - 1 / slow) / (1 / fast - 1 / slow)
+    if len(points) < 2:
+        raise measure.MeasureError("a lock point needs the delay at two levels or more")
+    if not all(np.isfinite(level) and np.isfinite(delay) and delay > 0 for level, delay in points):
+        raise measure.MeasureError("a delay that is not a positive number")
+    pairs = list(zip(points, points[1:]))
+    falling = [(low, high) for low, high in pairs if low[1] >= period > high[1]]
+    rising = [(low, high) for low, high in pairs if low[1] < period <= high[1]]
+    if not falling and not rising:
+        raise measure.MeasureError(f"no two levels bracket D = {period * 1e12:.0f} ps "
+                                   f"({', '.join(f'{level:.3f} V: {delay * 1e12:.0f} ps' for level, delay in points)})")
+    if len(falling) + len(rising) > 1:
+        raise measure.MeasureError("D crosses the period more than once: the line is not monotonic in vctrl")
+    if rising:
+        raise measure.MeasureError("the delay does not fall as vctrl rises")
+    (low, slow), (high, fast) = falling[0]
+    slope = (1 / fast - 1 / slow) / (high - low)
+    return low + (1 / period - 1 / slow) / slope, -period ** 2 * slope, high - low
 
 
 def open_loop_point(setup, band=0):
@@ -549,21 +618,21 @@ def open_loop_point(setup, band=0):
     period = period_of(band)
     coarse_periods, fine_periods = OPEN_LOOP_PERIODS
     name = "dll_open_loop" + ("_band1" if band else "")
-    # A copy far beyond T at the low end can give no ck8 edge in the coarse run (0.2 V at tt), and
-    # only the copies either side of the crossing are needed.
+    # A copy far beyond T at the low end can give no ck8 edge in the coarse run, and only the copies
+    # either side of the crossing are needed.
     coarse, failures = line_delays(setup, name + "_coarse", OPEN_LOOP_LEVELS, coarse_periods, band)
     try:
-        estimate = crossing_point(coarse, period)
+        estimate = lock_point(coarse, period)[0]
     except measure.MeasureError as error:
         lost = "; ".join(f"{level:.3f} V: {reason}" for level, reason in failures.items())
         raise measure.MeasureError(f"{error}{' (no delay at ' + lost + ')' if lost else ''}") from None
     fine, _ = line_delays(setup, name + "_fine", (estimate - OPEN_LOOP_STEP, estimate + OPEN_LOOP_STEP),
                           fine_periods, band)
-    # the coarse copies read a little short, so they serve only where the pair misses the crossing
+    # the coarse copies read an earlier launch, so they serve only where the pair misses the crossing
     try:
-        vctrl = crossing_point(fine, period)
+        vctrl = lock_point(fine, period)[0]
     except measure.MeasureError:
-        vctrl = crossing_point({**coarse, **fine}, period)
+        vctrl = lock_point({**coarse, **fine}, period)[0]
     cpu = sum(getattr(setup, "cpu", {}).get(f"{name}_{part}", 0.0) for part in ("coarse", "fine"))
     return {"vctrl": vctrl, "estimate": estimate, "coarse": coarse, "fine": fine, "cpu_s": cpu}
 
@@ -672,11 +741,18 @@ def main():
     parser.add_argument("--band", type=int, choices=(0, 1), default=0)
     parser.add_argument("--no-wake", action="store_true", help="lock from preset only")
     parser.add_argument("--model", action="store_true", help="also the line's range in both bands and the held pump's droop")
+    parser.add_argument("--range", action="store_true", help="the line's range in both bands only, with no lock")
     parser.add_argument("--wire-factor", type=float, default=None, help="wire loads of the DLL line and serializer times this, outside signoff")
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or f"run/dll_lock_{arguments.corner}",
                                overrides=bench_common.wire_overrides(arguments.wire_factor))
     start = cpu_seconds()
+    if arguments.range:
+        failed = line_ranges(setup)
+        print(f"dll_bench_cpu_s = {cpu_seconds() - start:.1f}")
+        if failed:
+            sys.exit("dll_lock: " + "; ".join(failed))
+        return
     try:
         locked = lock(setup, arguments.band)
         wakes = {}
@@ -712,6 +788,28 @@ def main():
     print(f"dll_bench_cpu_s = {cpu_seconds() - start:.1f}")
     if failed:
         sys.exit("dll_lock: " + "; ".join(failed))
+
+
+def line_ranges(setup):
+    """Print the line's range in both bands as fractions of the period, with the first launch from
+    rest at the slow end and the count of launches that died before it; return the ngspice failures.
+    A band whose range can't be read is left out with its reason."""
+    failed = []
+    for band in (0, 1):
+        period = period_of(band)
+        try:
+            ends = range_launches(setup, band)
+        except RuntimeError as error:
+            failed.append(f"the line's range in band {band}: {error}")
+            continue
+        except measure.MeasureError as error:
+            print(f"dll_lock: no range in band {band}: {error}", file=sys.stderr)
+            continue
+        (_, fast), (launches, slow) = ends["fast"], ends["slow"]
+        show({f"dll_delay_min_band{band}_t": fast[-1] / period, f"dll_delay_max_band{band}_t": slow[-1] / period,
+              f"dll_delay_max_first_band{band}_t": slow[0] / period, f"dll_delay_max_died_band{band}": int(launches[0]),
+              f"dll_range_band{band}_cpu_s": setup.cpu.get(f"dll_range_band{band}", 0.0)})
+    return failed
 
 
 def show(found):

@@ -23,13 +23,13 @@ PERIOD = dll_lock.PERIOD
 BLOCKS = ["bias", "dll_line", "dll_pd", "dll_cp"]
 
 # line copies held at fixed vctrl (fractions of vdd): the slow end, a level between and the fast end,
-# then pairs either side of the lock point found so far
+# then pairs either side of the lock point found so far. Each run is read at the last launch that
+# all its copies brought to ck8. Near lock that is the first launch from rest, 2 to 4 ps short of
+# the settled delay, and at the slow end the first that comes through from rest, as after a hold
+# that let vctrl fall to vss. The slow end has a deck of its own, because a copy at vctrl = 0
+# switches little and costs a fraction of a faster one.
 COARSE_LEVELS = (0.4, 1.0)
 FINE_STEP = 0.01
-# Every copy of a deck gives the delay of the same launch, the last that all of them completed. Near
-# lock that is the first launch from rest, 2 to 4 ps short of the settled delay, and at the slow end,
-# which runs near 2.7 T at tt and ss, it is about 2% long. The slow end has the longest run and a
-# deck of its own, because a copy at vctrl = 0 switches little and costs a fraction of a faster one.
 SLOW_PERIODS = 3.8
 COARSE_PERIODS = 2.1
 FINE_PERIODS = 1.8
@@ -51,103 +51,6 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-# line
-
-def line_deck(vdd, levels, periods, name):
-    """Line copies, one a vctrl level, each with its own bias and loads, from one ser_clk source."""
-    lines = ["vdd_dll vdd_dll 0 {vdd}", "vdd_core vdd_core 0 {vdd}",
-             f"vser ser_src 0 pulse(0 {vdd} {dll_lock.CLOCK_START:.4e} 20p 20p {PERIOD / 2 - 20e-12:.4e} {PERIOD:.4e})"]
-    vectors = []
-    for index, level in enumerate(levels):
-        lines += dll_lock.line_copy(f"_{index}", vdd, 0, level)
-        vectors += [f"v(ck0_{index})", f"v(ck8_{index})"]
-    stop = dll_lock.CLOCK_START + periods * PERIOD
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.4e} 0 {bench_common.MAX_STEP}", ".control", "run",
-              *bench_common.wrdata(name + ".txt", vectors), ".endc"]
-    return "\n".join(lines), vectors
-
-
-def launch_delays(time, ck0, ck8, level, period=PERIOD):
-    """ck0 to ck8 of each launch, the k-th rise of ck8 paired with the k-th rise of ck0.
-
-    The line starts at rest with both low, so the count from the start pairs each launch with its own
-    edge for any delay, also beyond two periods, where the line's slow end lies at some corners.
-    """
-    time = np.asarray(time, dtype=float)
-    ck0, ck8 = np.asarray(ck0, dtype=float), np.asarray(ck8, dtype=float)
-    if not (np.all(np.isfinite(ck0)) and np.all(np.isfinite(ck8))):
-        raise measure.MeasureError("a phase waveform holds values that are not numbers")
-    if ck0.size == 0 or ck8.size == 0 or ck0[0] > level or ck8[0] > level:
-        raise measure.MeasureError("the line did not start at rest with ck0 and ck8 low")
-    rises = []
-    for wave in (ck0, ck8):
-        times, directions = measure.crossings(time, wave, level)
-        rises.append(times[directions > 0])
-    rise0, rise8 = rises
-    if rise8.size == 0:
-        raise measure.MeasureError("ck8 never rose")
-    if rise8.size > rise0.size:
-        raise measure.MeasureError(f"{rise8.size} ck8 edges for {rise0.size} ck0 edges")
-    delays = rise8 - rise0[:rise8.size]
-    if np.any(delays <= 0):
-        raise measure.MeasureError("ck8 rose ahead of its own ck0 edge")
-    if np.any(np.abs(np.diff(delays)) > period / 2):
-        raise measure.MeasureError("the delay moved by half a period between launches: an edge was lost")
-    return delays
-
-
-def same_launch(found):
-    """From the delays of each copy by launch, the delay of the last launch that every copy made, so
-    that the copies of a deck compare like with like."""
-    if not found:
-        return {}
-    count = min(len(delays) for delays in found.values())
-    return {level: float(delays[count - 1]) for level, delays in found.items()}
-
-
-def line_delays(setup, name, levels, periods):
-    """D at each level, in s, of the last launch that every copy in the deck made; a copy that gives
-    no delay is left out with its reason, and the others stand."""
-    text, vectors = line_deck(setup.vdd, levels, periods, name)
-    setup.run(name, text)
-    columns = bench_common.read_columns(setup.folder / name / f"{name}.txt", vectors)
-    found, failures = {}, []
-    for index, level in enumerate(levels):
-        try:
-            found[float(level)] = launch_delays(columns["time"], columns[f"v(ck0_{index})"],
-                                                columns[f"v(ck8_{index})"], setup.vdd / 2)
-        except measure.MeasureError as error:
-            failures.append(f"vctrl = {level:.4f} V: {error}")
-    return same_launch(found), failures
-
-
-def lock_point(delays, period=PERIOD):
-    """vctrl where D = period, and dD/dvctrl there (s/V), from the two nearest levels that bracket it.
-
-    1/D, the rate of the line, is taken as straight between them, because the degenerated control
-    device makes the line's current nearly linear in vctrl above threshold.
-    """
-    points = sorted((float(level), float(delay)) for level, delay in dict(delays).items())
-    if len(points) < 2:
-        raise measure.MeasureError("a lock point needs the delay at two levels or more")
-    if not all(np.isfinite(level) and np.isfinite(delay) and delay > 0 for level, delay in points):
-        raise measure.MeasureError("a delay that is not a positive number")
-    pairs = list(zip(points, points[1:]))
-    falling = [(low, high) for low, high in pairs if low[1] >= period > high[1]]
-    rising = [(low, high) for low, high in pairs if low[1] < period <= high[1]]
-    if not falling and not rising:
-        raise measure.MeasureError(f"no two levels bracket D = {period * 1e12:.0f} ps "
-                                   f"({', '.join(f'{level:.3f} V: {delay * 1e12:.0f} ps' for level, delay in points)})")
-    if len(falling) + len(rising) > 1:
-        raise measure.MeasureError("D crosses the period more than once: the line is not monotonic in vctrl")
-    if rising:
-        raise measure.MeasureError("the delay does not fall as vctrl rises")
-    (low, slow), (high, fast) = falling[0]
-    slope = (1 / fast - 1 / slow) / (high - low)
-    level = low + (1 / period - 1 / slow) / slope
-    return level, -period ** 2 * slope, high - low
 
 
 # pump
@@ -292,6 +195,11 @@ def measured(label, function, *args):
         return None
 
 
+def lost(failures):
+    for level, reason in failures.items():
+        print(f"hold_bench: vctrl = {level:.4f} V: {reason}", file=sys.stderr)
+
+
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -300,11 +208,10 @@ def show(figures):
 def bench(setup, figures):
     """Every figure that can be measured goes into figures, in the order found."""
     vdd = setup.vdd
-    slow, failures = line_delays(setup, "hold_line_slow", [0.0], SLOW_PERIODS)
-    coarse, more = line_delays(setup, "hold_line_coarse", [fraction * vdd for fraction in COARSE_LEVELS],
-                               COARSE_PERIODS)
-    for failure in failures + more:
-        print(f"hold_bench: {failure}", file=sys.stderr)
+    slow, failures = dll_lock.line_delays(setup, "hold_line_slow", [0.0], SLOW_PERIODS)
+    coarse, more = dll_lock.line_delays(setup, "hold_line_coarse", [fraction * vdd for fraction in COARSE_LEVELS],
+                                        COARSE_PERIODS)
+    lost({**failures, **more})
     ends = {}
     for name, found, level in (("dll_delay_min_ps", coarse, vdd), ("dll_delay_max_ps", slow, 0.0)):
         if level in found:
@@ -313,16 +220,15 @@ def bench(setup, figures):
     # a first estimate from a coarse bracket can miss by tens of mV where it spans the line's
     # threshold (ff_hot), so a second pair follows a pair that does not bracket the lock
     known = {**slow, **coarse}
-    found = measured("lock point", lock_point, known)
+    found = measured("lock point", dll_lock.lock_point, known)
     for index in range(1, FINE_PASSES + 1):
         if found is None or found[2] <= 2 * FINE_STEP * (1 + 1e-6):
             break
         around = [min(max(found[0] + step, 0.0), vdd) for step in (-FINE_STEP, FINE_STEP)]
-        fine, failures = line_delays(setup, f"hold_line_fine{index}", around, FINE_PERIODS)
-        for failure in failures:
-            print(f"hold_bench: {failure}", file=sys.stderr)
+        fine, failures = dll_lock.line_delays(setup, f"hold_line_fine{index}", around, FINE_PERIODS)
+        lost(failures)
         known.update(fine)
-        found = measured("lock point", lock_point, known)
+        found = measured("lock point", dll_lock.lock_point, known)
     if found is None:
         return
     vctrl, line_gain, width = found

@@ -61,8 +61,8 @@ def idle_times(idle_s=IDLE_S, wake_cycles=WAKE_CYCLES, period=PERIOD):
 
     Sleep falls on a word_clk edge LOCKED_CYCLES after the detector's first arming edge, and the
     idle lasts a whole number of word clocks. The run stops two periods after the ck0 edge that
-    closes the cycle after wake_cycles, so that ck8 has come too with the line far beyond its slow
-    end (up to 2.7 T), as after a hold that let vctrl fall to vss.
+    closes the cycle after wake_cycles, so that ck8 has come too with the line at its slow end
+    (about 1.7 T), as after a hold that let vctrl fall to vss.
     """
     if not idle_s > 0 or wake_cycles < 1:
         raise measure.MeasureError("the idle must be positive and the wake one cycle or more")
@@ -153,7 +153,7 @@ def idle_body(setup, start, idle_s=IDLE_S, wake_cycles=WAKE_CYCLES, max_step=IDL
               "cpacequadrature pace_quadrature 0 1p"]
     levels = {"vctrl": start["vctrl_end"], **(start.get("bias_end") or {})}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in levels.items()))
-    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)"]
+    vectors = ["v(ck0)", "v(ck8)", "v(vctrl)"] + [f"v(ck{phase})" for phase in range(1, 8)]
     lines += [".save " + " ".join(vectors), f".tran 1p {stop:.6e} 0 {max_step:.3e}", ".control", "run",
               *bench_common.wrdata("idle.txt", vectors), ".endc"]
     return "\n".join(lines), vectors, (sleep, wake)
@@ -174,25 +174,25 @@ def sleep_errors(columns, vdd, sleep, period=PERIOD):
 
 
 def wake_errors(columns, vdd, wake, count, period=PERIOD):
-    """Phase error of each of the first count cycles after wake.
+    """Phase error of each of the first count cycles after wake that reached ck8, as cycle: error.
 
-    The count restarts at wake: ck8's edge k after wake meets ck0's edge k + 1 after wake. Pairing by
-    launch reads a line beyond 2 T, after a hold that let vctrl fall, with its own error.
+    Cycle k is the k-th launch after wake, and its error is its ck8 edge less the ck0 edge of the
+    launch after it. Each ck8 edge is followed back to its own launch (dll_lock.launch_delays),
+    because near vctrl = 0, after a hold that let vctrl fall, the first pulse after wake can die in
+    the line, and a count of edges from wake would then read every error a period long.
     """
     if columns["time"][-1] <= wake:
         raise measure.MeasureError("the run ended before the wake")
-    level = vdd / 2
-    rise0, rise8 = (rises_of(columns, name, level) for name in ("v(ck0)", "v(ck8)"))
-    rise0, rise8 = rise0[rise0 > wake], rise8[rise8 > wake]
-    if rise0.size < count + 1 or rise8.size < count:
-        raise measure.MeasureError(f"{rise0.size} ck0 and {rise8.size} ck8 edges after wake, "
-                                   f"{count + 1} and {count} needed")
-    if rise8[0] <= rise0[0]:
-        raise measure.MeasureError("ck8 rose before ck0 after wake")
-    errors = rise8[:count] - rise0[1:count + 1]
-    # no loop gain moves the error by half a period in one cycle
-    if np.any(np.abs(np.diff(errors)) > period / 2):
-        raise measure.MeasureError("the error jumped by half a period between cycles: an edge was lost or gained")
+    after = columns["time"] > wake
+    time = columns["time"][after]
+    launches, delays = dll_lock.launch_delays(time, [columns[f"v(ck{phase})"][after] for phase in range(9)],
+                                              vdd / 2, period)
+    rise0 = rises_of({"time": time, "v(ck0)": columns["v(ck0)"][after]}, "v(ck0)", vdd / 2)
+    errors = {int(launch) + 1: float(delay + rise0[launch] - rise0[launch + 1])
+              for launch, delay in zip(launches, delays) if launch < count and launch + 1 < rise0.size}
+    if count not in errors:
+        raise measure.MeasureError(f"cycles {', '.join(map(str, errors)) or 'none'} after wake reached ck8 "
+                                   f"with a ck0 edge after them, up to {count} needed")
     return errors
 
 
@@ -216,16 +216,17 @@ def droop_figures(columns, sleep, wake):
 
 
 def wake_figures(errors, static_error, wake_cycles=WAKE_CYCLES):
-    """The error of cycle wake_cycles after wake less the static error, the raw error and every cycle's
-    error; with static_error None, all but the first."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < wake_cycles or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError(f"{errors.size} errors after wake, {wake_cycles} or more needed")
-    raw = float(errors[wake_cycles - 1])
+    """The error of cycle wake_cycles after wake less the static error, the raw error and the error
+    of every cycle that reached ck8, from errors as cycle: error; with static_error None, all but
+    the first."""
+    values = np.array(list(errors.values()), dtype=float)
+    if wake_cycles not in errors or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"no error at cycle {wake_cycles} after wake, or one that is not a number")
+    raw = float(errors[wake_cycles])
     found = {"wake_phase_error_raw_ps": raw * 1e12}
     if static_error is not None:
         found = {"wake_phase_error_ps": (raw - static_error) * 1e12, **found}
-    found.update({f"wake_cycle{index}_error_ps": value * 1e12 for index, value in enumerate(errors, start=1)})
+    found.update({f"wake_cycle{cycle}_error_ps": value * 1e12 for cycle, value in sorted(errors.items())})
     return found
 
 

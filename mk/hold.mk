@@ -1,7 +1,7 @@
 .PHONY: hold hold-fault
 
 # the DLL's block runs open-loop at one corner, then the model's DLL through 1 us of idle and its
-# wake (50 to 80 CPU s)
+# wake (40 to 80 CPU s)
 hold:
 	$(PYTHON) benches/hold_bench.py --corner $(CORNER) --dir run/hold/$(CORNER)
 

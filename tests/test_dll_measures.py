@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -183,50 +184,197 @@ def test_schedule_checks_once_a_period_from_after_release_to_the_cap():
     assert last - first == pytest.approx(round((last - first) / PERIOD) * PERIOD)
 
 
-def test_chained_delay_reads_a_slow_line_without_counting_edges():
-    time = np.arange(0, 8e-9, 1e-12)
-    for delay in (0.45e-9, 1.0e-9, 1.6e-9, 1.9e-9):
-        ck0, ck4, ck8 = (clock(time, 0.3e-9 + fraction * delay) for fraction in (0, 0.5, 1))
-        # a swallowed first edge on ck8 must not matter
-        ck8 = np.where(time < 0.3e-9 + delay + 0.2e-9, 0.0, ck8)
-        assert dll_lock.chained_delay(time, ck0, ck4, ck8, 0.35) == pytest.approx(delay, abs=0.2e-12)
+# the open-loop line
+
+def pulses(time, rises, width=0.4 * PERIOD):
+    """0 to 0.7 V with 10 ps edges, high for width after each rise."""
+    level = np.zeros(time.size)
+    for rise in rises:
+        level = np.maximum(level, np.interp(time, [rise - 5e-12, rise + 5e-12, rise + width - 5e-12, rise + width + 5e-12],
+                                            [0, 0.7, 0.7, 0], left=0, right=0))
+    return level
 
 
-def test_chained_delay_refuses_a_dead_phase():
-    time = np.arange(0, 5e-9, 1e-12)
-    with pytest.raises(measure.MeasureError):
-        dll_lock.chained_delay(time, clock(time, 0.3e-9), clock(time, 0.8e-9), np.zeros(time.size), 0.35)
+def line_phases(delay, launches=6, stop=None, period=PERIOD, died=None):
+    """Time and ck0 to ck8 of a line from rest with matched stages, launch k rising at ck_i at
+    0.3 ns + k T + i D / 8; died = (launch, phase) drops that launch's pulse from phase on."""
+    rise0 = 0.3e-9 + period * np.arange(launches)
+    stop = stop or rise0[-1] + delay + period / 2
+    time = np.arange(0, stop, 1e-12)
+    phases = []
+    for phase in range(9):
+        rises = rise0 + phase * delay / 8
+        if died is not None and phase >= died[1]:
+            rises = np.delete(rises, died[0])
+        phases.append(pulses(time, rises[rises < stop], 0.4 * period))
+    return time, phases
 
+
+@pytest.mark.parametrize("delay", [0.6e-9, 1.3e-9, 2.7e-9])
+def test_launch_delays_follow_each_launch_to_its_own_edge(delay):
+    # at 2.7 T a pairing across the line's halves reads 1.7 T
+    launches, delays = dll_lock.launch_delays(*line_phases(delay), 0.35)
+    assert list(launches) == [0, 1, 2, 3, 4, 5]
+    assert delays == pytest.approx(np.full(6, delay), abs=0.05e-12)
+
+
+def test_launch_delays_in_the_half_speed_band():
+    launches, delays = dll_lock.launch_delays(*line_phases(3.3e-9, period=2 * PERIOD), 0.35, 2 * PERIOD)
+    assert list(launches) == list(range(6)) and delays == pytest.approx(np.full(6, 3.3e-9), abs=0.05e-12)
+
+
+def test_launch_delays_read_a_line_whose_first_pulse_dies_from_rest():
+    # the slow end at tt: the first pulse dies at ck5, and a count of edges from rest reads 2.68 T
+    launches, delays = dll_lock.launch_delays(*line_phases(1.68e-9, died=(0, 5)), 0.35)
+    assert list(launches) == [1, 2, 3, 4, 5]
+    assert delays == pytest.approx(np.full(5, 1.68e-9), abs=0.05e-12)
+
+
+def test_launch_delays_keep_only_the_launches_that_came_through():
+    time, phases = line_phases(1.7e-9, stop=4.2e-9)
+    launches, delays = dll_lock.launch_delays(time, phases, 0.35)
+    assert list(launches) == [0, 1, 2] and delays == pytest.approx(np.full(3, 1.7e-9), abs=0.05e-12)
+
+
+def test_launch_delays_refuse_a_broken_line():
+    time, phases = line_phases(1.0e-9)
+    for bad in (np.zeros(time.size), np.full(time.size, np.nan), np.zeros(time.size - 1)):
+        with pytest.raises(measure.MeasureError):
+            dll_lock.launch_delays(time, phases[:8] + [bad], 0.35)
+    with pytest.raises(measure.MeasureError, match="ck0 to ck8"):
+        dll_lock.launch_delays(time, phases[::2], 0.35)
+    with pytest.raises(measure.MeasureError, match="rest"):
+        dll_lock.launch_delays(time, [0.7 - phases[0]] + phases[1:], 0.35)
+    # a pulse lost between ck7 and ck8 in mid run
+    with pytest.raises(measure.MeasureError, match="lost"):
+        dll_lock.launch_delays(*line_phases(1.0e-9, died=(2, 8)), 0.35)
+    # an edge missing at ck4 that ck5 still has
+    gap = phases[:4] + [pulses(time, np.delete(0.3e-9 + PERIOD * np.arange(6), 2) + 0.5e-9)] + phases[5:]
+    with pytest.raises(measure.MeasureError, match="lost"):
+        dll_lock.launch_delays(time, gap, 0.35)
+    # a glitch on ck8 just after a true edge
+    rises8 = 0.3e-9 + PERIOD * np.arange(6) + 1.0e-9
+    glitch = np.maximum(pulses(time, rises8), pulses(time, [rises8[1] + 0.45e-9], 30e-12))
+    with pytest.raises(measure.MeasureError, match="gained"):
+        dll_lock.launch_delays(time, phases[:8] + [glitch], 0.35)
+
+
+def test_same_launch_takes_the_last_launch_of_every_copy_in_either_order():
+    found = {0.3: (np.array([1, 2]), np.array([1.00e-9, 1.01e-9])),
+             0.7: (np.array([0, 1, 2, 3]), np.array([0.50e-9, 0.51e-9, 0.52e-9, 0.53e-9]))}
+    for order in (found, dict(reversed(found.items()))):
+        assert dll_lock.same_launch(order) == ({0.3: 1.01e-9, 0.7: 0.52e-9}, {})
+    late = {**found, 0.1: (np.array([3]), np.array([1.7e-9]))}
+    delays, failures = dll_lock.same_launch(late)
+    assert delays == {0.3: 1.01e-9, 0.7: 0.52e-9} and list(failures) == [0.1]
+    assert dll_lock.same_launch({}) == ({}, {})
+
+
+class LineSetup:
+    """A setup whose line runs write the copies' nine phases, D by level from delay_of."""
+
+    def __init__(self, folder, delay_of, died=None):
+        self.vdd = 0.7
+        self.folder = folder
+        self.delay_of = delay_of
+        self.died = died
+        self.decks = {}
+        self.cpu = {}
+
+    def run(self, name, text):
+        self.decks[name] = text
+        self.cpu[name] = 1.0
+        levels = [float(value) for value in re.findall(r"(?m)^vctrl_\d+ vctrl_\d+ 0 (\S+)$", text)]
+        stop = float(re.search(r"(?m)^\.tran 1p (\S+)", text).group(1))
+        period = 2 * PERIOD if "vband_0 band_0 0 0.7" in text else PERIOD
+        names, columns = [], []
+        for index, level in enumerate(levels):
+            time, phases = line_phases(self.delay_of(level), launches=8, stop=stop, period=period,
+                                       died=self.died(level) if self.died else None)
+            columns += phases
+            names += [f"v(ck{phase}_{index})" for phase in range(9)]
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in np.array([time] + columns).T)
+        (folder / f"{name}.txt").write_text(" ".join(["time"] + names) + "\n" + rows + "\n")
+        return ""
+
+
+def test_line_delays_read_each_copy_at_a_common_launch(tmp_path):
+    wanted = {0.2: 1.3e-9, 0.3: 1.0e-9, 0.45: 0.75e-9}
+    setup = LineSetup(tmp_path, lambda level: wanted[round(level, 6)])
+    found, failures = dll_lock.line_delays(setup, "open", list(wanted), 5)
+    assert list(found) == list(wanted) and not failures
+    assert list(found.values()) == pytest.approx(list(wanted.values()), abs=0.05e-12)
+    assert "vctrl_2 vctrl_2 0 0.45000" in setup.decks["open"]
+    assert all(f"v(ck{phase}_2)" in setup.decks["open"] for phase in range(9))
+
+
+def test_line_delays_leave_out_a_dead_copy(tmp_path):
+    setup = LineSetup(tmp_path, lambda level: 1.0e-9 if level > 0.25 else 9e-9)
+    found, failures = dll_lock.line_delays(setup, "open", [0.2, 0.3], 5)
+    assert list(found) == [0.3] and list(failures) == [0.2] and "never rose" in failures[0.2]
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_delay_range_reads_a_slow_end_whose_first_pulse_dies(tmp_path, band):
+    period = dll_lock.period_of(band)
+    setup = LineSetup(tmp_path, lambda level: (0.59 if level > 0.35 else 1.68) * period,
+                      died=lambda level: (0, 5) if level < 0.35 else None)
+    fast, slow = dll_lock.delay_range(setup, band)
+    assert fast == pytest.approx(0.59 * period, abs=0.05e-12)
+    assert slow == pytest.approx(1.68 * period, abs=0.05e-12)
+    assert f"dll_range_band{band}" in setup.decks
+
+
+def test_delay_range_reads_beyond_two_periods_and_refuses_a_dead_end(tmp_path):
+    fast, slow = dll_lock.delay_range(LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else 2.7e-9))
+    assert slow == pytest.approx(2.7e-9, abs=0.05e-12)
+    with pytest.raises(measure.MeasureError, match="slow end"):
+        dll_lock.delay_range(LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else 7e-9))
+
+
+# lock point
 
 def rate_line(level):
     """A line whose rate 1/D rises linearly with vctrl, 1 GHz at 0.3 V and 1.25 GHz at 0.4 V."""
     return 1 / (1e9 + 2.5e9 * (level - 0.3))
 
 
-def test_crossing_point_of_a_line_whose_rate_is_straight():
+def test_lock_point_of_a_line_whose_rate_is_straight():
     delays = {level: rate_line(level) for level in (0.2, 0.25, 0.35, 0.5)}
-    assert dll_lock.crossing_point(delays) == pytest.approx(0.3, abs=1e-6)
-    assert dll_lock.crossing_point(delays, 0.8e-9) == pytest.approx(0.4, abs=1e-6)
-    backwards = dict(reversed(list(delays.items())))
-    assert dll_lock.crossing_point(backwards) == pytest.approx(0.3, abs=1e-6)
+    level, gain, width = dll_lock.lock_point(delays)
+    assert level == pytest.approx(0.3, abs=1e-9) and width == pytest.approx(0.1)
+    assert gain == pytest.approx(-PERIOD ** 2 * 2.5e9, rel=1e-9)
+    assert dll_lock.lock_point(delays, 0.8e-9)[0] == pytest.approx(0.4, abs=1e-9)
 
 
-def test_crossing_point_takes_the_pair_that_brackets_the_period():
-    # a point far off the straight rate must not move the answer unless it is in the bracket
-    delays = {0.29: rate_line(0.29), 0.31: rate_line(0.31), 0.5: 0.6e-9, 0.1: 1.9e-9}
-    assert dll_lock.crossing_point(delays) == pytest.approx(0.3, abs=1e-5)
-    skewed = {0.29: 1.02e-9, 0.31: 0.99e-9}
-    assert dll_lock.crossing_point(skewed) > 0.3 > dll_lock.crossing_point({0.29: 1.01e-9, 0.31: 0.98e-9})
+def test_lock_point_takes_the_levels_in_either_order_and_the_nearest_pair():
+    levels = (0.5, 0.1, 0.31, 0.35, 0.29, 0.2)
+    for order in (levels, levels[::-1]):
+        level, gain, width = dll_lock.lock_point({value: rate_line(value) for value in order})
+        assert level == pytest.approx(0.3, abs=1e-9) and width == pytest.approx(0.02)
+        assert gain == pytest.approx(-2.5e-9, rel=1e-9)
+    # a point off the straight rate moves the answer only inside the bracket
+    assert dll_lock.lock_point({0.29: 1.02e-9, 0.31: 0.99e-9})[0] > 0.3 > dll_lock.lock_point({0.29: 1.01e-9, 0.31: 0.98e-9})[0]
 
 
-def test_crossing_point_refuses_a_missed_bracket_a_rising_delay_and_garbled_input():
-    with pytest.raises(measure.MeasureError, match="no level"):
-        dll_lock.crossing_point({0.4: 0.9e-9, 0.5: 0.8e-9})
-    with pytest.raises(measure.MeasureError, match="does not fall"):
-        dll_lock.crossing_point({0.2: 0.9e-9, 0.3: 1.1e-9})
+def test_lock_point_on_a_level_that_hits_the_period():
+    level, gain, _ = dll_lock.lock_point({0.3: 1.25e-9, 0.4: 1.0e-9, 0.5: 0.8e-9})
+    assert level == pytest.approx(0.4, abs=1e-12)
+    assert gain == pytest.approx(-PERIOD ** 2 * (1 / 0.8e-9 - 1 / 1.0e-9) / 0.1, rel=1e-12)
+
+
+def test_lock_point_refuses_a_line_that_cannot_lock_and_garbled_input():
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        dll_lock.lock_point({0.4: 0.9e-9, 0.5: 0.8e-9})
+    with pytest.raises(measure.MeasureError, match="fall"):
+        dll_lock.lock_point({0.2: 0.9e-9, 0.3: 1.1e-9})
+    with pytest.raises(measure.MeasureError, match="monotonic"):
+        dll_lock.lock_point({0.2: 1.2e-9, 0.4: 0.9e-9, 0.6: 1.1e-9})
     for garbled in ({0.3: 1.0e-9}, {0.2: np.nan, 0.3: 0.9e-9}, {0.2: -1e-9, 0.3: 0.9e-9}, {}):
         with pytest.raises(measure.MeasureError):
-            dll_lock.crossing_point(garbled)
+            dll_lock.lock_point(garbled)
 
 
 def test_open_loop_point_refines_on_the_pair_and_falls_back_on_every_level(monkeypatch):
@@ -268,29 +416,28 @@ def test_open_loop_point_does_without_a_dead_copy_away_from_the_crossing(monkeyp
         dll_lock.open_loop_point(object())
 
 
-def test_line_delays_read_each_copy(monkeypatch, tmp_path):
-    time = np.arange(0, 5.2e-9, 1e-12)
-    wanted = {0.2: 1.3e-9, 0.3: 1.0e-9, 0.45: 0.75e-9}
-    columns = {"time": time}
-    for index, delay in enumerate(wanted.values()):
-        for phase in (0, 4, 8):
-            columns[f"v(ck{phase}_{index})"] = clock(time, 0.3e-9 + phase / 8 * delay)
+def test_the_range_command_prints_both_bands_and_leaves_out_a_dead_one(monkeypatch, tmp_path, capsys):
+    def ends(setup, band):
+        if band == 1:
+            raise measure.MeasureError("the line at the slow end gave no delay: ck8 never rose")
+        return {"fast": (np.arange(6), np.full(6, 0.59e-9)), "slow": (np.arange(1, 4), np.array([1.775e-9, 1.69e-9, 1.682e-9]))}
 
     class Setup:
-        vdd = 0.7
-        folder = tmp_path
-        decks = []
+        cpu = {"dll_range_band0": 41.0}
 
-        def run(self, name, text):
-            self.decks.append(text)
-            return ""
+    monkeypatch.setattr(dll_lock.bench_common, "Setup", lambda corner, folder, overrides=None: Setup())
+    monkeypatch.setattr(dll_lock, "range_launches", ends)
+    monkeypatch.setattr(sys, "argv", ["dll_lock.py", "--corner", "tt", "--range", "--dir", str(tmp_path)])
+    dll_lock.main()
+    printed = capsys.readouterr()
+    assert "dll_delay_max_band0_t = 1.682" in printed.out and "dll_delay_max_first_band0_t = 1.775" in printed.out
+    assert "dll_delay_max_died_band0 = 1" in printed.out and "dll_delay_min_band0_t = 0.59" in printed.out
+    assert "band1" not in printed.out and "no range in band 1" in printed.err
 
-    monkeypatch.setattr(dll_lock.bench_common, "read_columns", lambda path, vectors: columns)
-    setup = Setup()
-    found, failures = dll_lock.line_delays(setup, "open", list(wanted), 5)
-    assert list(found) == list(wanted) and not failures
-    assert list(found.values()) == pytest.approx(list(wanted.values()), abs=0.2e-12)
-    assert "vctrl_2 vctrl_2 0 0.45000" in setup.decks[0]
-    columns["v(ck8_1)"] = np.zeros(time.size)
-    found, failures = dll_lock.line_delays(setup, "open", list(wanted), 5)
-    assert list(found) == [0.2, 0.45] and list(failures) == [0.3] and "ck8 never rose" in failures[0.3]
+    def crash(setup, band):
+        raise RuntimeError("ngspice failed on dll_range_band0.sp")
+
+    monkeypatch.setattr(dll_lock, "range_launches", crash)
+    with pytest.raises(SystemExit) as stop:
+        dll_lock.main()
+    assert "ngspice failed" in str(stop.value.code)

@@ -17,99 +17,6 @@ PS = 1e-12
 FIRST = 0.3e-9
 
 
-def line_waves(delay, launches=4, stop=None):
-    """ck0 and ck8 of a line from rest: ck0 rises once a period, ck8 delay after each."""
-    rise0 = FIRST + T * np.arange(launches)
-    rise8 = rise0 + delay
-    stop = stop or rise8[-1] + T / 4
-    time = np.arange(0, stop, 0.5e-12)
-    return time, wave(time, rise0[rise0 < stop]), wave(time, rise8[rise8 < stop])
-
-
-# delay of each launch
-
-@pytest.mark.parametrize("delay", [0.6e-9, 1.3e-9, 2.7e-9])
-def test_launch_delays_pair_each_launch_with_its_own_edge(delay):
-    # 2.7 T: a pairing across the line's halves would read 1.7 T
-    delays = hold_bench.launch_delays(*line_waves(delay), VDD / 2)
-    assert delays == pytest.approx(np.full(4, delay), abs=0.05 * PS)
-
-
-def test_launch_delays_keep_only_whole_launches():
-    time, ck0, ck8 = line_waves(2.7e-9, launches=6, stop=3.9e-9)
-    assert hold_bench.launch_delays(time, ck0, ck8, VDD / 2) == pytest.approx([2.7e-9], abs=0.05 * PS)
-
-
-def test_launch_delays_refuse_a_broken_line():
-    time, ck0, ck8 = line_waves(1.0e-9)
-    for bad in (np.zeros(time.size), np.full(time.size, np.nan)):
-        with pytest.raises(measure.MeasureError):
-            hold_bench.launch_delays(time, ck0, bad, VDD / 2)
-    # not at rest at the start
-    with pytest.raises(measure.MeasureError, match="rest"):
-        hold_bench.launch_delays(time, VDD - ck0, ck8, VDD / 2)
-    # a ck8 pulse lost on the way
-    rise8 = FIRST + T * np.array([0, 2, 3]) + 1.0e-9
-    with pytest.raises(measure.MeasureError, match="lost"):
-        hold_bench.launch_delays(time, ck0, wave(time, rise8), VDD / 2)
-    # more ck8 edges than ck0 edges
-    with pytest.raises(measure.MeasureError):
-        hold_bench.launch_delays(time, ck0, wave(time, FIRST + 0.5e-9 * np.arange(1, 9)), VDD / 2)
-
-
-def test_same_launch_takes_the_last_launch_of_every_copy():
-    found = {0.3: np.array([1.00e-9, 1.01e-9]), 0.7: np.array([0.50e-9, 0.51e-9, 0.52e-9])}
-    assert hold_bench.same_launch(found) == {0.3: 1.01e-9, 0.7: 0.51e-9}
-    assert hold_bench.same_launch(dict(reversed(found.items()))) == {0.3: 1.01e-9, 0.7: 0.51e-9}
-    assert hold_bench.same_launch({0.7: np.array([0.50e-9, 0.51e-9])}) == {0.7: 0.51e-9}
-    assert hold_bench.same_launch({}) == {}
-
-
-# lock point
-
-def hyperbola(level, knee=0.1, scale=0.3e-9):
-    """A line whose rate 1/D is straight in vctrl: D = T at 0.4 V with dD/dvctrl = -3.33 ps/mV."""
-    return scale / (level - knee)
-
-
-def test_lock_point_of_a_known_line():
-    delays = {level: hyperbola(level) for level in (0.2, 0.35, 0.5, 0.7)}
-    level, gain, width = hold_bench.lock_point(delays)
-    assert level == pytest.approx(0.4, abs=1e-9)
-    assert gain == pytest.approx(-T ** 2 / 0.3e-9, rel=1e-9)
-    assert width == pytest.approx(0.15)
-
-
-def test_lock_point_takes_the_levels_in_any_order_and_the_nearest_pair():
-    levels = (0.7, 0.2, 0.41, 0.5, 0.39, 0.35)
-    for order in (levels, levels[::-1]):
-        level, gain, width = hold_bench.lock_point({value: hyperbola(value) for value in order})
-        assert level == pytest.approx(0.4, abs=1e-9)
-        assert gain == pytest.approx(-3.3333e-9, rel=1e-4)
-        assert width == pytest.approx(0.02)
-
-
-def test_lock_point_on_a_level_that_hits_the_period():
-    level, gain, _ = hold_bench.lock_point({0.3: 1.25e-9, 0.4: 1.0e-9, 0.5: 0.8e-9})
-    assert level == pytest.approx(0.4, abs=1e-12)
-    assert gain == pytest.approx(-T ** 2 * (1 / 0.8e-9 - 1 / 1.0e-9) / 0.1, rel=1e-12)
-
-
-def test_lock_point_refuses_a_line_that_cannot_lock():
-    # never reaches T
-    with pytest.raises(measure.MeasureError, match="bracket"):
-        hold_bench.lock_point({0.0: 1.5e-9, 0.4: 1.2e-9, 0.7: 1.1e-9})
-    # slower as vctrl rises
-    with pytest.raises(measure.MeasureError, match="fall"):
-        hold_bench.lock_point({0.3: 0.8e-9, 0.5: 1.2e-9})
-    # crosses T twice
-    with pytest.raises(measure.MeasureError, match="monotonic"):
-        hold_bench.lock_point({0.2: 1.2e-9, 0.4: 0.9e-9, 0.6: 1.1e-9})
-    for bad in ({0.4: 1e-9}, {0.3: 1.2e-9, 0.5: float("nan")}, {0.3: 1.2e-9, 0.5: -0.8e-9}):
-        with pytest.raises(measure.MeasureError):
-            hold_bench.lock_point(bad)
-
-
 # pump
 
 def test_pump_deck_forces_each_pump_its_own_way():
@@ -157,8 +64,9 @@ def wake_params(droop_mv_per_us, gain=0.1, line_gain_ps_per_mv=-2.5):
     return hold_bench.model_parameters(0.6e-9, 2.7e-9, line_gain_ps_per_mv * 1e-9, gain, droop_mv_per_us * 1e3)
 
 
-# the detector arms on the second ck4 rise after wake, so launches 3 to 8 each remove a tenth. At the
-# slow end (2.7 T) that rise comes after the ck0 edge of launch 3, which the detector then misses.
+# the detector arms on the second ck4 rise after wake, so launches 3 to 8 each remove a tenth. For a
+# line beyond 2 T (2.7 T here) that rise comes after the ck0 edge of launch 3, which the detector
+# then misses.
 AFTER_WAKE = 0.9 ** 6
 AFTER_WAKE_SLOW = 0.9 ** 5
 
@@ -195,8 +103,9 @@ def test_wake_error_refuses_a_loop_that_cannot_lock_and_a_garbled_sequence():
 # the bench on a stand-in for its runs
 
 def stand_in_line(level):
-    """D = T at 0.4 V with dD/dvctrl = -2.5 ps/mV, and a slow end of 2.7 T."""
-    return 2.7e-9 if level < 0.1 else 0.4e-9 / level
+    """D = T at 0.4 V with dD/dvctrl = -2.5 ps/mV, and a slow end of 1.7 T whose first pulse from
+    rest dies at ck5, as at tt."""
+    return 1.7e-9 if level < 0.1 else 0.4e-9 / level
 
 
 class StandIn:
@@ -223,8 +132,12 @@ class StandIn:
             for index, level in enumerate(levels):
                 rise0 = FIRST + T * np.arange(5)
                 delay = self.line(level)
-                columns += [wave(time, rise0), wave(time, rise0[rise0 + delay < stop] + delay)]
-                names += [f"v(ck0_{index})", f"v(ck8_{index})"]
+                for phase in range(9):
+                    rises = rise0 + phase * delay / 8
+                    if level < 0.1 and phase >= 5:
+                        rises = rises[1:]
+                    columns.append(wave(time, rises[rises < stop]))
+                    names.append(f"v(ck{phase}_{index})")
             if self.garble == name:
                 columns, names = columns[:-1], names[:-1]
             folder = self.folder / name
@@ -245,7 +158,8 @@ def test_bench_gives_the_model_wake_of_its_measured_figures(tmp_path, leak, star
     figures = {}
     hold_bench.bench(StandIn(tmp_path, leak), figures)
     assert figures["dll_delay_min_ps"] == pytest.approx(400 / 0.7, abs=0.01)
-    assert figures["dll_delay_max_ps"] == pytest.approx(2700, abs=0.01)
+    # a count of edges from rest would read 2700
+    assert figures["dll_delay_max_ps"] == pytest.approx(1700, abs=0.01)
     assert figures["dll_vctrl_lock_v"] == pytest.approx(0.4, abs=1e-6)
     assert figures["dll_line_gain_ps_per_mv"] == pytest.approx(-2.5, rel=1e-4)
     assert figures["dll_hold_droop_mv_per_us"] == pytest.approx(-start / 2.5, rel=1e-9)
@@ -258,7 +172,7 @@ def test_bench_catches_a_pump_left_on_in_hold(tmp_path):
     figures = {}
     hold_bench.bench(StandIn(tmp_path, leak=45e-6), figures)
     assert figures["dll_hold_droop_mv_per_us"] == pytest.approx(-45000)
-    assert figures["model_wake_phase_error_ps"] == pytest.approx(1700 * AFTER_WAKE_SLOW, abs=0.01)
+    assert figures["model_wake_phase_error_ps"] == pytest.approx(700 * AFTER_WAKE, abs=0.01)
 
 
 def test_bench_refines_a_first_lock_point_that_misses(tmp_path):

@@ -16,22 +16,29 @@ IDLE = 40e-9
 COUNT = idle_bench.WAKE_CYCLES + 1
 
 
-def idle_record(locked_error=-1e-12, woken=None, droop=-2e-3, vctrl=0.4, lose=None):
+def idle_record(locked_error=-1e-12, woken=None, droop=-2e-3, vctrl=0.4, lose=None, died=None):
     """Columns of an idle run: the clock edges pass until sleep and again from the period after wake,
     ck8 lands locked_error after the next ck0 before sleep and woken[k] after it in cycle k after wake,
-    and vctrl steps by droop across the idle."""
+    each phase ck_i i/8 of the way, and vctrl steps by droop across the idle. lose drops a ck0 edge,
+    and died = (cycle, phase) drops that cycle's pulse after wake from that phase on."""
     sleep, wake, stop = idle_bench.idle_times(IDLE, COUNT - 1)
     woken = np.linspace(8e-12, 4e-12, COUNT) if woken is None else np.asarray(woken)
     before = idle_bench.CLOCK_START + PERIOD * np.arange(int((sleep - idle_bench.CLOCK_START) / PERIOD) + 1)
     after = wake - idle_bench.LAUNCH + PERIOD * np.arange(1, COUNT + 4)
     rise0 = np.concatenate([before, after]) + OFFSET
-    rise8 = np.concatenate([before + PERIOD + locked_error, after[:COUNT] + PERIOD + woken]) + OFFSET
-    if lose is not None:
-        rise0 = np.delete(rise0, lose)
+    delays = np.concatenate([np.full(before.size, PERIOD + locked_error), PERIOD + woken,
+                             np.full(after.size - COUNT, np.inf)])
     time = np.concatenate([np.arange(0, sleep + 3e-9, 1e-12), np.linspace(sleep + 3e-9, wake, 50)[1:],
                            np.arange(wake + 1e-12, stop + 2 * PERIOD, 1e-12)])
     level = vctrl + droop * np.clip((time - sleep) / (wake - sleep), 0, 1)
-    columns = {"time": time, "v(ck0)": wave(time, rise0), "v(ck8)": wave(time, rise8), "v(vctrl)": level}
+    columns = {"time": time, "v(vctrl)": level}
+    for phase in range(9):
+        rises = rise0 + phase * delays / 8 if phase else rise0
+        if died is not None and phase >= died[1]:
+            rises = np.delete(rises, before.size + died[0] - 1)
+        if lose is not None and phase == 0:
+            rises = np.delete(rises, lose)
+        columns[f"v(ck{phase})"] = wave(time, rises[np.isfinite(rises)])
     return columns, sleep, wake
 
 
@@ -39,21 +46,37 @@ def test_errors_before_sleep_and_after_wake():
     columns, sleep, wake = idle_record()
     assert idle_bench.sleep_errors(columns, VDD, sleep)[-4:] == pytest.approx([-1e-12] * 4, abs=0.05e-12)
     woken = idle_bench.wake_errors(columns, VDD, wake, COUNT)
-    assert woken == pytest.approx(np.linspace(8e-12, 4e-12, COUNT), abs=0.05e-12)
+    assert list(woken) == list(range(1, COUNT + 1))
+    assert cycles(woken) == pytest.approx(np.linspace(8e-12, 4e-12, COUNT), abs=0.05e-12)
+
+
+def cycles(errors):
+    return np.array([errors[cycle] for cycle in sorted(errors)])
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_wake_error_keeps_its_sign(sign):
     columns, sleep, wake = idle_record(woken=sign * np.full(COUNT, 30e-12))
-    assert idle_bench.wake_errors(columns, VDD, wake, COUNT) == pytest.approx(sign * np.full(COUNT, 30e-12), abs=0.05e-12)
+    assert cycles(idle_bench.wake_errors(columns, VDD, wake, COUNT)) == pytest.approx(sign * np.full(COUNT, 30e-12), abs=0.05e-12)
 
 
 def test_a_line_beyond_two_periods_after_wake_reads_its_own_error():
-    # a hold that let vctrl fall to vss leaves D near 2.6 T, so ck8 of a launch comes after the
-    # ck0 of the launch after next
     slow = np.linspace(1.64e-9, 1.60e-9, COUNT)
     columns, sleep, wake = idle_record(woken=slow)
-    assert idle_bench.wake_errors(columns, VDD, wake, COUNT) == pytest.approx(slow, abs=0.05e-12)
+    assert cycles(idle_bench.wake_errors(columns, VDD, wake, COUNT)) == pytest.approx(slow, abs=0.05e-12)
+
+
+def test_a_first_pulse_that_dies_after_wake_leaves_the_others_right():
+    # a hold that let vctrl fall to vss at ss: D near 1.63 T, and the first pulse after wake dies at
+    # ck6, where a count of edges from wake reads every error a period long
+    slow = np.linspace(0.67e-9, 0.63e-9, COUNT)
+    columns, sleep, wake = idle_record(woken=slow, died=(1, 6))
+    errors = idle_bench.wake_errors(columns, VDD, wake, COUNT)
+    assert list(errors) == list(range(2, COUNT + 1))
+    assert cycles(errors) == pytest.approx(slow[1:], abs=0.05e-12)
+    found = idle_bench.wake_figures(errors, 0.0, COUNT - 1)
+    assert found["wake_phase_error_ps"] == pytest.approx(slow[COUNT - 2] * 1e12, abs=0.05)
+    assert "wake_cycle1_error_ps" not in found
 
 
 @pytest.mark.parametrize("droop", [-2e-3, 5e-3])
@@ -84,7 +107,7 @@ def test_a_lost_edge_after_wake_fails():
     sleep, _, _ = idle_bench.idle_times(IDLE, COUNT - 1)
     edges_before = int((sleep - idle_bench.CLOCK_START) / PERIOD) + 1
     columns, sleep, wake = idle_record(lose=edges_before + 3)
-    with pytest.raises(measure.MeasureError, match="lost or gained"):
+    with pytest.raises(measure.MeasureError, match="lost"):
         idle_bench.wake_errors(columns, VDD, wake, COUNT)
 
 
@@ -105,18 +128,18 @@ def test_swapped_sleep_and_wake_fail():
 
 
 def test_wake_figures_take_the_burst_cycle_less_the_static_error():
-    errors = np.linspace(20e-12, 2e-12, COUNT)
+    errors = dict(enumerate(np.linspace(20e-12, 2e-12, COUNT), start=1))
     for static in (-1e-12, 1.5e-12):
         found = idle_bench.wake_figures(errors, static, COUNT - 1)
-        assert found["wake_phase_error_raw_ps"] == pytest.approx(errors[COUNT - 2] * 1e12)
-        assert found["wake_phase_error_ps"] == pytest.approx((errors[COUNT - 2] - static) * 1e12)
+        assert found["wake_phase_error_raw_ps"] == pytest.approx(errors[COUNT - 1] * 1e12)
+        assert found["wake_phase_error_ps"] == pytest.approx((errors[COUNT - 1] - static) * 1e12)
         assert found["wake_cycle1_error_ps"] == pytest.approx(20) and f"wake_cycle{COUNT}_error_ps" in found
     unsettled = idle_bench.wake_figures(errors, None, COUNT - 1)
     assert "wake_phase_error_ps" not in unsettled and "wake_phase_error_raw_ps" in unsettled
     with pytest.raises(measure.MeasureError):
-        idle_bench.wake_figures(errors[:COUNT - 2], 0.0, COUNT - 1)
+        idle_bench.wake_figures({cycle: errors[cycle] for cycle in range(1, COUNT - 1)}, 0.0, COUNT - 1)
     with pytest.raises(measure.MeasureError):
-        idle_bench.wake_figures(np.full(COUNT, np.nan), 0.0, COUNT - 1)
+        idle_bench.wake_figures({**errors, 3: np.nan}, 0.0, COUNT - 1)
 
 
 def test_idle_times_fall_on_word_clocks_and_stop_after_the_burst_cycle():
