@@ -204,10 +204,10 @@ uncoupled DQS channel and DRAM pin, as DQ has. The receiver takes the two strobe
      - Into rx_byte of the gearbox
 
 The lane does not place clock_gate. The line's ``ck_in`` and the gearbox take ser_clk directly,
-as they do in the serializer bench. Only the DLL bench's idle and wake run
-(``benches/dll_lock.py --idle``), which the model bench also runs for its transistor wake, puts the
-gate between ser_clk and the line, with the gearbox's clock load on ``gclk`` and ``en`` driven as
-bagsel_ctrl drives clk_en.
+as they do in the serializer and half_speed benches, so the gate's 14 to 19 ps of delay, common to
+both, is left out of them. Only the idle bench (DLL idle and wake, below) puts the gate between
+ser_clk and the line, with the gearbox's clock load on ``gclk`` and ``en`` driven as bagsel_ctrl
+drives clk_en. The case is listed in ``signoff/pending`` (clock_gate_in_lane).
 
 The DQ channel is coupled to two aggressors, which the bench drives on writes and reads. The
 transistor count is 5257 with the hierarchy expanded, of which the gearbox holds 1414, the three
@@ -296,3 +296,74 @@ come from the schematic, one run by hand at each of ss and ff_hot. tt and ff wer
    * - CPU
      - 9.3 s
      - 9.5 s
+
+DLL idle and wake
+-----------------
+
+The idle bench (``benches/idle_bench.py``, ``make dll-idle``) gives the rows idle_droop and
+wake_phase on transistors. It holds bias, dll_line, dll_pd, dll_cp and clock_gate, with the
+serializers' phase loads and the gearbox's ten ser_clk flops on ``gclk``, and makes three runs.
+
+- The line's lock point, found open-loop (``dll_lock.open_loop_point``): four copies of the line
+  held at 0.2 to 0.5 V for 3 periods, then a pair 10 mV either side of the estimate for 5 periods.
+  A copy that gives no delay is left out and named, and where the pair misses the crossing, it is
+  taken from the closest bracket of every level measured.
+- The loop closed at that point in the idle run's own circuit, run until its error has settled
+  (the last 16 errors within 0.1 ps of their mean, at most 80 cycles), which gives the static
+  phase error.
+- The idle run, started from the settled vctrl and bias levels: 4 locked cycles, sleep on a
+  word_clk edge, 1 us of idle, and the wake.
+
+In the idle run clk_en, dll_hold and dll_arm change together through 100 ohm with 20 ps edges, as
+bagsel_ctrl changes them, and the clock source holds ser_clk low through most of the idle
+(Datasheet, Idle and wake). droop_mv is vctrl at wake less vctrl at sleep, the step at the entry to
+hold included. wake_phase_error_ps is the error of the eighth cycle after wake, when traffic starts
+after 4 word clocks, less the static error. Each error is the line's delay less the period, read
+by following each ck8 rise back phase by phase to its own launch at ck0
+(``dll_lock.launch_delays``). The
+bench exits non-zero only when ngspice fails. A loop that does not settle gives the droop and no
+phase error, and a lost edge after wake leaves the phase error out.
+
+The figures below come from the schematic, ``benches/idle_bench.py --corner C`` by hand. The rows'
+figures are given in Datasheet, Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+   * - Lock point open-loop, settled vctrl
+     - 0.38947 V, 0.38906 V
+     - 0.39482 V, 0.39530 V
+     - 0.34173 V, 0.34145 V
+     - 0.24255 V, 0.24349 V
+   * - Static phase error, cycles to settle
+     - +0.960 ps, 15
+     - -0.754 ps, 13
+     - +0.988 ps, 6
+     - -1.977 ps, 25
+   * - Raw error at the burst, before sleep
+     - +1.354 ps, +1.377 ps
+     - -0.811 ps, -0.533 ps
+     - +0.417 ps, +0.691 ps
+     - -2.704 ps, -1.655 ps
+   * - CPU: lock point, settling, idle run
+     - 85.8, 137.5, 153.1 s
+     - 108.1, 171.9, 179.5 s
+     - 121.5, 120.9, 161.2 s
+     - 118.5, 226.0, 172.8 s
+   * - CPU of the bench
+     - 376 s
+     - 460 s
+     - 404 s
+     - 517 s
+
+The tt and ff_hot runs were made again after the line's reading was unified and gave the same
+figures at 486 and 592 CPU s, the CPU moving with the machine's load. At every corner cycles 1 and
+2 after wake read 3 to 6 ps earlier than before sleep (-6.6 and -7.5 ps at ff_hot, -3.1 and
+-4.1 ps at ss, -2.5 and -2.2 ps at tt, -4.3 and -3.1 ps at ff), are back within about 1 ps by
+cycle 4, and then drift by about 0.15 ps a cycle. The detector arms on the second ck4 rise after
+wake, so cycles 1 and 2 run open-loop. The cause of the early edges was not looked into.

@@ -156,6 +156,6 @@ Return loss, ss_fastrc
    value, and the termination's small-signal resistance is 73.6 ohm. The case is listed in
    ``signoff/pending``.
 
-Not run at the crossed corners: the lane, the DLL's wake runs and hold droop, the slicer's offset
-over 30 seeds, the ladder's kickback and settling, the driver's edges, dqs_delay codes 16 to 47, and
-the 4 Gb/s band of every block.
+Not run at the crossed corners: the lane, the idle and hold benches, the DLL's wake runs and hold
+droop, the slicer's offset over 30 seeds, the ladder's kickback and settling, the driver's edges,
+dqs_delay codes 16 to 47, and the 4 Gb/s band of every block.

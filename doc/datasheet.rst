@@ -282,10 +282,9 @@ on the kit's lvt cells, which ``make`` writes to ``build/gearbox/gearbox.sp``.
    * - deserializer
      - ``se so dqs dqsb rd_en rd_phase ck0 ck4 q0 .. q7 vdd vss``
 
-The clock gate's subcircuit is newer than the sign-off run in Results. The lane and serializer
-benches still run the DLL and gearbox from ser_clk without a gate. Only the DLL bench's idle and
-wake run places it, which the model bench runs for its transistor wake (Blocks of the slice,
-Clock gate).
+The lane, serializer and half_speed benches run the DLL line and the gearbox from ser_clk without
+the clock gate, so its 14 to 19 ps of delay, common to both, is left out of them. Only the idle
+bench places it (Blocks of the slice, Clock gate, and DLL idle and wake). The case is an open item.
 
 Registers
 ---------
@@ -489,14 +488,18 @@ The testbenches change their clocks at the first rising edge of word_clk after d
 and a controller must put the DRAM in its training mode around the search. On the link model the
 band change took 2971 word clocks (Control logic, Results).
 
-The half-speed band runs in the logic bench on the model and in the transistor benches. The
-serializer bench follows its 8 Gb/s runs with the logic's band change on transistors (ser_clk
-stopped, band and preset raised, ser_clk restarted at 500 MHz, the detector released) and a 4 Gb/s
-width run from the band 1 lock. By hand the worst bit is 2.59% of the 250 ps UI at ss and 1.26% at
-ff_hot (Results, Figures run by hand). In the 500 MHz band the DLL line spans 0.41 to 0.61 T at
-its fast end and 1.25 to 1.67 T at its slow end over the four corners. Its loop locks or settles
-from preset within 47 cycles, but settles at -4.42 ps at ss and -3.96 ps at ff_hot against 3 ps,
-and its gain reaches 0.456 at ff against 0.2, both unmet (Design notes, DLL in the 4 Gb/s band).
+The half-speed band runs in the logic bench on the model and in two transistor runs. The half_speed
+bench presets the DLL in band 1, locks it from preset at 500 MHz and measures every bit of a PRBS6
+burst at 4 Gb/s, with its bytes from the gearbox's byte register (row bit_width_4g). The band change
+itself, from a lock at 1 GHz as the logic makes it (ser_clk stopped, band and preset raised,
+ser_clk restarted at 500 MHz, the detector released), runs outside signoff as ``make band-change
+CORNER=C``. At ff it relocks in band 1 in 14 cycles at -0.09 ps and vctrl 0.3384 V, above the
+region below 0.3 V where the line passes no clock beyond ck4 at ss, 0.665 V and 0 C (Crossed
+corners), and the 4 Gb/s widths from it give 0.85% of the 250 ps UI (schematic, by hand). It was
+not run at the other corners. In the 500 MHz band the DLL line spans 0.41 to 0.61 T at its fast end
+and 1.25 to 1.67 T at its slow end over the four corners. Its loop locks or settles from preset
+within 47 cycles, but settles at -4.42 ps at ss and -3.96 ps at ff_hot against 3 ps, and its gain
+reaches 0.456 at ff against 0.2, both unmet (Design notes, DLL in the 4 Gb/s band).
 
 Idle and wake
 -------------
@@ -514,54 +517,260 @@ kept. The first burst after a short wake meets a DLL that has drifted by the dro
 pump and has had WAKE_COUNT word clocks to correct it.
 
 The idle and wake sequence runs in the logic bench on the model (cases wake_1us and wake_20us).
-The model bench follows its bring-up with a wake after 1 us and one after 20 us of idle, each
-followed by a burst and its read-back, with vctrl drifting at the held pump's measured droop (Link
-model, Idle and wake). These give the rows wake_errors, wake_word_clocks and idle_length, which the
-sign-off run below predates, so they have no figure there. On the schematic the DLL bench's idle
-run gates ser_clk through clock_gate and holds the pump for 1 us. vctrl moves by +0.079 mV at ss
-and +0.325 mV at ff_hot, and 8 cycles after wake the error lies 0.17 and 1.10 ps from the static
-error. The DLL bench also releases a held loop about 40 ps off lock, and the loop settles within
-4 ps in 13 to 37 cycles over the four corners (Results, Other figures of the run).
+The lane bench's model stage follows the logic's bring-up with a wake after 1 us and one after
+20 us of idle, each followed by a burst and its read-back, with vctrl drifting at the held pump's
+measured droop (Link model, Idle and wake). The short wake gives the rows wake_errors,
+wake_read_errors, wake_word_clocks and idle_length.
+
+DQ and the strobe leave on the same DLL phases, so a line that drifts in idle moves both alike and
+can leave the write clean. The phase error at the first burst is therefore judged on its own. On
+transistors the idle bench settles the loop from the line's open-loop lock point, holds it for
+1 us with ser_clk gated by clock_gate and the charge pump held, and wakes it after 4 word clocks
+(rows idle_droop and wake_phase, Blocks of the slice, DLL idle and wake). The hold bench gives the
+same phase error from the model's DLL, with the line's gain, the pump's currents and its leakage
+in hold measured open-loop at the corner (row wake_phase_model, Link model, Hold bench). Both are
+given at every corner in Results, Figures run by hand.
+
+In the idle bench clk_en, dll_hold and dll_arm change together through 100 ohm with 20 ps edges,
+and ser_clk runs at 1 GHz through 100 ohm with 20 ps edges. clk_en falls at 8.26 ns, 60 ps after a
+rise of ser_clk at 8.20 ns, which the gate still passes. The gate's input then carries two more
+periods, whose rises at 9.20 and 10.20 ns are gated, before ser_clk falls at 10.72 ns and the bench
+holds it low at its source. The clock restarts at 1006.20 ns, two periods before the rise that
+carries the wake. The rises at 1006.20 and 1007.20 ns are gated, and so is the one at 1008.20 ns,
+because clk_en rises 60 ps after it (the wake, at 1008.26 ns) while the gate's latch is closed.
+The first rise passed is at 1009.20 ns. The gate's input is therefore held low over 995.5 ns of
+the 1000 ns idle. A running clock there would move only the gate's input stage, which has no path
+to vctrl, at about 20 time steps a ns (Design notes, Gated clock source still costs steps).
+
+The loop's settling from a wake 40 ps off lock either way runs outside signoff (``make
+serializer-timing``). In CI on commit e943bb7, when the serializer bench still ran it, the loop
+settled within 4 ps in 13 to 37 cycles over the four corners (Results, Figures of CI on commit
+e943bb7).
 
 Results
 -------
 
-The figures below come from one CI run on commit e943bb7, which ran ``signoff run
-signoff/bagsel.toml`` through ``.ci/run`` on a clean clone, with every bench at each of its
-corners. Its verdict was OPEN, with 22 of 26 binding rows met and the other four without a figure,
-each listed in ``signoff/pending``. Of the two stretch rows, the write margin was met and the write
-eye with doubled wire loads has no figure. Both planted faults of that configuration were caught.
-ron_pullup caught the ZQ replica with the wrong fin ratio (64.9 ohm at ss), and logic_failures the
-inverted ZQ comparator (9 failed cases). The four rows without a figure (bit_width_4g, wake_errors,
-wake_word_clocks and idle_length) belong to parts built after that run, whose figures by hand are
-given under Figures run by hand.
+The sign-off figures come from CI on commit dcda025, which ran ``signoff run signoff/bagsel.toml``
+through ``.ci/run`` on a clean clone, with every bench at each of its corners, then the planted
+faults. The fourth planted fault, a slip in the logic's layout flow, is not built (Open items).
+The serializer, half_speed, idle and hold benches and the lane's model rows run in CI for the
+first time in that run. Its verdict was SIGNOFF PASS, with every binding row met at every corner it
+names (30 of 30 items) and the stretch row write_margin met. The stretch row write_eye_wide_wires
+has no figure, because the lane at ss with wire_factor 2.0 gives no codes (Open items). The three
+planted faults were caught: the ZQ replica with the wrong fin ratio by ron_pullup (64.9 ohm at
+ss), the inverted ZQ comparator by logic_failures (9 failed cases), and the charge pump whose
+hold leaves the down switch on by wake_phase_model at every corner (+371, +412, +206 and +165 ps
+at tt, ss, ff and ff_hot, with the held pump drooping at -37,000 to -61,000 mV/us). The run's
+verdict and fault lines are kept in ``doc/results/verdict_dcda025.txt``. A verdict of PASS covers
+what signoff judges. The fourth planted fault is not built, and the plan's budgets that are not
+met stand in ``signoff/pending`` (Open items).
+
+Two earlier whole runs are on record. CI on commit e943bb7, before the benches were split, kept
+its values (Figures of CI on commit e943bb7, below). A whole CI on commit ba12798 was run by hand
+on a clean clone and took 147 minutes on 8 cores, but its values were not kept, so no figure of it
+is given as a result.
 
 Sign-off rows
 ~~~~~~~~~~~~~
 
-signoff wrote the figures of every row to build/signoff/bagsel/spec/values.csv in that run, and
-the file is kept unchanged as ``doc/results/values_e943bb7.csv``. The table is generated from it
-and the limits by ``doc/results_table.py`` (``make results-table``). A blank cell is a corner at
-which the row is not judged, and "no figure" is a judged corner for which the run printed nothing.
-The source says what was simulated. Schematic rows come from transistor benches with no layout,
-and model rows from the Python link model with parameters measured on the schematic at that
-corner. The eye agreement compares the model with the schematic. RTL rows come from bagsel_ctrl
-and the gearbox in Icarus against the link model. Routed layout means the logic's routed design
-through the kit's OpenROAD flow, timed with the flow's parasitics.
+signoff wrote the figures of every row to build/signoff/bagsel/spec/values.csv in CI on commit
+dcda025, and the file is kept unchanged as ``doc/results/values_dcda025.csv``. The table is
+generated from it and the limits by ``doc/results_table.py`` (``make results-table
+RESULTS_RUN=dcda025``). A blank cell is a corner at which the row is not judged, and "no figure" is
+a judged corner for which the run printed nothing. The source says what was simulated. Schematic
+rows come from transistor benches with no layout, and model rows from the Python link model with
+parameters measured on the schematic at that corner: the lane's model stage for the ``lane.model_*``
+rows, and the hold bench's own block runs for wake_phase_model. The eye agreement compares the
+model with the schematic. RTL rows come from bagsel_ctrl and the gearbox in Icarus against the
+link model. Routed layout means the logic's routed design through the kit's OpenROAD flow, timed
+with the flow's parasitics.
 
 .. include:: results_table.rst
 
 A burst compares 128 bits at each corner, 64 written and 64 read, so zero errors in them say
-nothing about a low error rate. The write margin is an estimate of the link model at 1e-12 with
-2 ps rms of random jitter and 3 mV rms of receiver noise.
+nothing about a low error rate. The wake rows compare 64 bits a burst on the model, which carries
+no random noise or jitter. The write margin is an estimate of the link model at 1e-12 with 2 ps
+rms of random jitter and 3 mV rms of receiver noise.
 
-Other figures of the run
-~~~~~~~~~~~~~~~~~~~~~~~~
+Figures run by hand
+~~~~~~~~~~~~~~~~~~~
 
-The benches of the same run print more figures than the rows judge. The table gives them as
-printed in each bench's log (build/signoff/bagsel/spec/BENCH/CORNER/command.log of that run). The
-limits come from the specification's rows, the plan (BAGSEL architecture, Blocks) and Design
-review, R1.
+The figures below come from runs made by hand, one corner at a time, with
+``build/venv/bin/python`` in front of every command, and corners not named were not run. The
+benches split since CI on commit e943bb7 were run on this revision before CI on commit dcda025,
+and where a run was made on an earlier commit of it, the text names that commit. The DLL's band 1
+rows, the clock gate and the routed logic on four threads come from the tree of commit ba12798,
+whose circuits, logic and flow are those of this revision. The first table gives both phase errors
+after a wake at every corner, from transistors and from the model.
+
+.. list-table:: Idle and wake, run by hand
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - Limit
+     - Bench, source
+   * - idle_droop, vctrl over 1 us of idle
+     - +0.032 mV
+     - +0.079 mV
+     - +0.029 mV
+     - +0.325 mV
+     - within 3 mV
+     - idle, schematic
+   * - wake_phase, error at the first burst less the static error
+     - +0.393 ps
+     - -0.057 ps
+     - -0.571 ps
+     - -0.727 ps
+     - within 5 ps
+     - idle, schematic
+   * - wake_phase_model, the same from the model's DLL
+     - +0.065 ps
+     - +0.082 ps
+     - +0.059 ps
+     - -0.193 ps
+     - within 5 ps
+     - hold, model
+   * - Held pump's leakage that the model takes
+     - -0.055 mV/us
+     - -0.064 mV/us
+     - -0.053 mV/us
+     - +0.123 mV/us
+     -
+     - hold, schematic
+
+The idle figures come from ``benches/idle_bench.py --corner C``: at tt and ff_hot on the bench as
+it now stands (commit 384831d), and at ss and ff on the bench as first committed (ee919f6), which
+read the errors after wake by counting edges rather than launch by launch. The tt and ff_hot runs
+gave the same figures on both. At ff_hot ``signoff sim signoff/bagsel.toml idle --corner ff_hot``
+gave the same figures and met both rows. The hold figures come from ``benches/hold_bench.py
+--corner C`` (commit 384831d), and at ss ``signoff sim signoff/bagsel.toml hold --corner ss`` met
+its row at +0.0817 ps. CI on commit dcda025 gave the same idle and hold figures at every corner to
+the digits shown (Sign-off rows).
+
+.. list-table:: Other figures run by hand
+   :header-rows: 1
+   :widths: 22 9 20 11 26 12
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Command
+     - Source
+   * - bit_width_4g, worst of the driver input and the pad
+     - tt, ss, ff, ff_hot
+     - 0.60%, 2.60%, 0.85%, 1.27% of the UI
+     - at most 10%
+     - ``make bench-half-speed CORNER=C``, at ss ``benches/half_speed_bench.py --corner ss
+       --jobs 1``
+     - schematic
+   * - The same runs' band 1 lock from preset: cycles, static error
+     - tt, ss, ff, ff_hot
+     - 20 and -0.44 ps, settled in 47 at -4.42 ps, 14 and -0.09 ps, settled at -3.96 ps
+     - under 100, within 3 ps (unmet at ss and ff_hot)
+     - as above
+     - schematic
+   * - bit_width_8g, worst of the driver input and the pad; DLL lock; pad edges
+     - ff
+     - 3.18% (pad -3.97 ps, driver input -2.51 ps); 29 cycles at +1.01 ps; 12.1 and 14.3 ps
+     - at most 10%; under 100 cycles; 30 ps or faster at ss
+     - ``make bench-serializer CORNER=ff``
+     - schematic
+   * - Band change from a lock at 1 GHz: relock in band 1; 4 Gb/s width; byte setup and hold at
+       ck6 through the gearbox's netlist
+     - ff
+     - 14 cycles at -0.09 ps, vctrl 0.3384 V; 0.85%; 1051 and 948 ps
+     - at most 10%; at least 150 ps each
+     - ``make band-change CORNER=ff``
+     - schematic
+   * - Lane: write and read errors; bits compared; write eye, the model's, agreement; energy
+     - tt
+     - 0 and 0; 128; 158.3 mV, 163.3 mV, 3.2%; 0.3354 pJ/bit
+     - 0; at least 126; at least 90 mV at ss, at most 20%; at most 1.2 pJ/bit
+     - ``OPENBLAS_NUM_THREADS=1 benches/lane.py --corner tt``
+     - schematic, model
+   * - The lane's model wakes: write and read errors, word clocks, idle; the long wake
+     - tt
+     - 0 and 0 of 64, 6, 1000 ns; 0 and 0, 104 word clocks, relocked
+     - 0, 0, at most 32, at least 1000 ns
+     - as above
+     - model and RTL
+   * - Write margin at 1e-12 (estimate, 2 ps rms jitter and 3 mV rms noise)
+     - tt
+     - 0.573 UI
+     - at least 0.3 UI (stretch)
+     - as above
+     - model
+   * - DLL line's range, D(vdd) to D(0), band 0 and band 1
+     - tt, ss, ff, ff_hot
+     - 0.589 to 1.682 T and 0.558 to 1.668 T, 0.661 to 1.630 T and 0.609 to 1.583 T, 0.489 to
+       1.522 T and 0.472 to 1.559 T, 0.433 to 1.259 T and 0.411 to 1.249 T
+     - slow end under 1.8 T, bracketing 0.85 and 1.2 T
+     - ``make dll-range CORNER=C``
+     - schematic
+   * - DLL at 500 MHz, cycles to lock within 2 ps from preset
+     - ss, tt, ff, ff_hot
+     - never (settled in 47), 20, 14, never (settled in 41)
+     - under 100
+     - ``benches/dll_lock.py --corner C --band 1 --no-wake --model``
+     - schematic
+   * - DLL at 500 MHz, loop gain least and most
+     - ss, tt, ff, ff_hot
+     - 0.174 and 0.192, 0.279 and 0.318, 0.403 and 0.456, 0.152 and 0.294
+     - 0.08 to 0.2 (unmet at tt, ff and ff_hot)
+     - as above
+     - schematic
+   * - Planted fault dll_cp_hold_wrong_sense: held pump's leakage, wake_phase_model
+     - tt, ss, ff, ff_hot
+     - -56,641, -45,194, -61,009 and -37,240 mV/us; +947.2, +1098.8, +206.5 and +165.3 ps
+     - outside 5 ps, so that the fault fails the row
+     - ``benches/hold_bench.py --corner C`` on a patched copy of the tree, as ``make
+       hold-fault`` makes it, on the hold bench as first committed (d243979)
+     - model, schematic block runs
+   * - Planted fault dll_cp_hold_wrong_sense: idle_droop, wake_phase
+     - ss
+     - -393.1 mV (vctrl from 0.3946 to 0.0015 V), +1624.5 ps read a period long
+     - within 3 mV, within 5 ps
+     - ``benches/idle_bench.py --corner ss`` on a patched copy (ee919f6)
+     - schematic
+   * - Clock gate, narrowest gated pulse, highest gclk over a gated period
+     - ss, ff_hot
+     - 0.4999 T and 0.9 mV, 0.5000 T and 0.8 mV
+     - over 0.45 T, no pulse missing or extra
+     - ``benches/clock_gate/gate_bench.py --corner C``
+     - schematic
+   * - Routed logic on four threads, setup and hold slack at the slow and fast corners
+     - once
+     - 0.0307 and 0.0457 ns (slow), 0.1439 and 0.0178 ns (fast), as on two threads
+     - positive
+     - ``flow/run.py`` on a copy of the tree
+     - routed layout
+
+The patched idle run at ss exited without error. The hold bench's runs on the patched copy were
+made before the line's reading was unified: its model then put the line's slow end at 2750 ps at
+tt and 2644 ps at ss, against 1775 and 1667 ps now, so the fault's figures at tt and ss would come
+out smaller, and the patched copy was not run again. The idle bench's +1624.5 ps is a period long,
+because the first pulse after the wake died in the line at vctrl near 0; read launch by launch,
+the cycles after wake lie 625 to 666 ps late (Design notes, Idle and hold benches, Wake errors read
+a period long after a drained hold). The byte timing at 8 Gb/s and the DLL's wakes from T +- 40 ps
+(``make serializer-timing``) were not run by hand on the present serializer bench.
+
+Figures of CI on commit e943bb7
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI on commit e943bb7 kept its values as ``doc/results/values_e943bb7.csv``. Its verdict was OPEN,
+with 22 of the 26 binding rows of that time met and the other four without a figure (bit_width_4g
+and the model's wake rows, built after it). Both planted faults of that configuration were caught:
+ron_pullup caught the ZQ replica with the wrong fin ratio (64.9 ohm at ss), and logic_failures the
+inverted ZQ comparator (9 failed cases). Its benches printed the figures below besides the rows,
+as given in each bench's log. The serializer bench then also ran the byte timing and the DLL's
+wakes, which are now ``make serializer-timing``. The limits come from the specification's rows, the
+plan (BAGSEL architecture, Blocks) and Design review, R1.
 
 .. list-table:: Bench figures, CI on commit e943bb7
    :header-rows: 1
@@ -650,114 +859,7 @@ review, R1.
 The DLL's loop gain at ff_hot falls to 0.073 at its lowest cycle, under the plan's 0.08, and is an
 open item. The routed logic's worst setup and hold slack were 0.0307 and 0.0457 ns at the slow
 corner and 0.1439 and 0.0178 ns at the fast corner, with 10975 cells in 1412 um2 (flow, routed
-layout).
-
-Figures run by hand
-~~~~~~~~~~~~~~~~~~~
-
-The parts added since commit e943bb7 have no CI figure yet. The table gives their figures from runs
-made by hand on the present tree, each at the corners named, with ``build/venv/bin/python`` in front
-of every command. Corners not named were not run by hand and are left to CI. The wake rows compare
-64 bits a burst on the model, which carries no random noise or jitter, so zero errors say nothing
-about a low error rate.
-
-.. list-table:: Figures run by hand
-   :header-rows: 1
-   :widths: 22 9 20 11 26 12
-
-   * - Figure
-     - Corner
-     - Value
-     - Limit
-     - Command
-     - Source
-   * - bit_width_4g, worst of the driver input and the pad
-     - ss, ff_hot
-     - 2.59%, 1.26% of the UI
-     - at most 10%
-     - ``benches/serializer_bench.py --corner C --jobs 1``, the ss width run made again after its
-       run end was mended
-     - schematic
-   * - DLL at 500 MHz, cycles to lock within 2 ps from preset
-     - ss, tt, ff, ff_hot
-     - never (settled in 47), 20, 14, never (settled in 41)
-     - under 100
-     - ``benches/dll_lock.py --corner C --band 1 --no-wake --model``
-     - schematic
-   * - DLL at 500 MHz, static phase error
-     - ss, tt, ff, ff_hot
-     - -4.42, -0.44, -0.09, -3.96 ps
-     - within 3 ps (unmet at ss and ff_hot)
-     - as above
-     - schematic
-   * - DLL at 500 MHz, loop gain least and most
-     - ss, tt, ff, ff_hot
-     - 0.174 and 0.192, 0.279 and 0.318, 0.403 and 0.456, 0.152 and 0.294
-     - 0.08 to 0.2 (unmet at tt, ff and ff_hot)
-     - as above
-     - schematic
-   * - idle_length, wake_errors, wake_word_clocks after 1 us of idle
-     - ss
-     - 1000 ns, 0 of 64, 6
-     - at least 1000 ns, 0, at most 32
-     - ``OPENBLAS_NUM_THREADS=1 benches/lane.py --stage model --corner ss``, droop
-       -0.066 mV/us
-     - model and RTL, schematic block parameters
-   * - The same after 20 us of idle (long wake)
-     - ss
-     - 20000 ns, 0 of 64, 107
-     -
-     - as above
-     - model and RTL
-   * - wake_errors and wake_word_clocks, after 1 us and 20 us, on CI's parameter sets
-     - tt, ss, ff, ff_hot
-     - 0 errors and 6 word clocks after 1 us, 0 errors and 99 to 111 word clocks after 20 us
-     - 0, at most 32
-     - ``logic.bench.bringup.run_bringup`` with the two idles on the params.json of CI's model
-       bench
-     - model and RTL
-   * - Write margin at 1e-12 (estimate, 2 ps rms jitter and 3 mV rms noise)
-     - ss
-     - 0.562 UI
-     - at least 0.3 UI (stretch)
-     - model bench at ss as above
-     - model
-   * - Planted fault dll_cp_hold_wrong_sense: held pump's droop, lock
-     - ss
-     - -45,550 mV/us (design -0.066), 51 cycles at +0.055 ps
-     -
-     - ``benches/dll_lock.py --corner ss --no-wake --model --idle`` on a patched copy
-     - schematic
-   * - Planted fault dll_cp_hold_wrong_sense: wake_errors
-     - ss
-     - 38 of 64 bits (8 read back wrong), +167 ps at the burst
-     - 0, so the fault must fail it
-     - model bench at ss on a patched copy
-     - model and RTL
-   * - Clock gate, narrowest gated pulse, highest gclk over a gated period
-     - ss, ff_hot
-     - 0.4999 T and 0.9 mV, 0.5000 T and 0.8 mV
-     - over 0.45 T, no pulse missing or extra
-     - ``benches/clock_gate/gate_bench.py --corner C``
-     - schematic
-   * - DLL idle on transistors, vctrl change over 1 us of hold
-     - ss, ff_hot
-     - +0.079 mV, +0.325 mV
-     - under 3 mV/us at ff_hot
-     - ``benches/dll_lock.py --corner C --no-wake --idle``
-     - schematic
-   * - DLL idle on transistors, error 8 cycles after wake less the static error
-     - ss, ff_hot
-     - -0.17 ps, -1.10 ps
-     - about 5 ps
-     - as above
-     - schematic
-   * - Routed logic on four threads, setup and hold slack at the slow and fast corners
-     - once
-     - 0.0307 and 0.0457 ns (slow), 0.1439 and 0.0178 ns (fast), as on two threads
-     - positive
-     - ``flow/run.py`` on a copy of the tree
-     - routed layout
+layout, CI on commit e943bb7).
 
 Energy per bit
 ~~~~~~~~~~~~~~
@@ -815,8 +917,10 @@ serializers, but all of its energy is charged to the DQ bit.
      - 0.3701
      - 0.3671
 
-The row write_energy is judged at tt against 1.2 pJ/bit. At tt the plan's budget allows 0.31 pJ/bit
-for the termination and 0.10 each for the driver with its predriver, the DLL and the serializer.
+The lane at tt, run by hand on the present bench (``benches/lane.py --corner tt``), gave the same
+0.3354 pJ/bit, 0.2875 of it the DRAM's termination. The row write_energy is judged at tt against
+1.2 pJ/bit. At tt the plan's budget allows 0.31 pJ/bit for the termination and 0.10 each for the
+driver with its predriver, the DLL and the serializer.
 The lane prints no energy for its other parts. The bias, gearbox, strobe receiver, delay line,
 slicers and deserializer share its core supply, and the strobe pair's serializers and drivers and
 the reference ladder have supplies of their own. bagsel_ctrl is not in the transistor lane. The
@@ -825,11 +929,12 @@ energy of a read, the power in idle and the energy in the 4 Gb/s band are not me
 CPU cost
 ~~~~~~~~
 
-Each bench prints the CPU seconds that it used. The table gives them from the same run's logs.
-The lane bench's figure holds its model stage, its DLL lock and the write and read halves of the
-transistor lane.
+Each bench prints the CPU seconds that it used. The table gives them from the logs of CI on commit
+dcda025 (build/signoff/bagsel/spec/BENCH/CORNER/command.log), against the plan's budget a corner
+(BAGSEL architecture, Budgets). The lane bench's figure holds its DLL lock, its model stage and
+the write and read halves of the transistor lane.
 
-.. list-table:: CPU seconds of each bench, CI on commit e943bb7
+.. list-table:: CPU seconds of each bench, CI on commit dcda025
    :header-rows: 1
 
    * - Bench
@@ -838,89 +943,125 @@ transistor lane.
      - ff
      - ff_hot
      - Sum
+     - Plan, a corner
    * - lane
-     - 2931
-     - 2860
-     - 3356
-     - 3149
-     - 12295
+     - 2791
+     - 2764
+     - 2991
+     - 3014
+     - 11560
+     - 1800
    * - lane, of it the model stage
-     - 762
-     - 695
-     - 1145
-     - 764
-     - 3365
+     - 720
+     - 665
+     - 833
+     - 703
+     - 2921
+     -
    * - lane, of it the DLL lock
-     - 319
-     - 447
-     - 302
-     - 582
-     - 1649
-   * - lane, of it the write and read halves
-     - 853, 995
-     - 792, 926
-     - 952, 956
-     - 886, 917
-     - 7276
-   * - model
-     - 1093
-     - 1237
-     - 1545
-     - 1453
-     - 5328
-   * - serializer
-     - 1909
-     - 2044
-     - 1904
-     - 2324
-     - 8182
-   * - pad
-     - 72
-     - 65
-     - 73
-     - 67
+     - 301
+     - 425
      - 277
+     - 526
+     - 1529
+     -
+   * - lane, of it the write and read halves
+     - 826, 942
+     - 788, 885
+     - 928, 952
+     - 887, 898
+     - 7106
+     -
+   * - lane at ss with wire_factor 2.0 (stretch row, ends after its model stage)
+     -
+     - 1064
+     -
+     -
+     - 1064
+     -
+   * - serializer
+     - 1123
+     - 1229
+     - 1175
+     - 1450
+     - 4978
+     - 800
+   * - half_speed
+     - 981
+     - 1235
+     - 999
+     - 1204
+     - 4419
+     - 1000
+   * - idle
+     - 551
+     - 539
+     - 587
+     - 623
+     - 2300
+     - 400
+   * - hold
+     - 59
+     - 62
+     - 83
+     - 97
+     - 301
+     - 100
+   * - pad
+     - 80
+     - 71
+     - 79
+     - 80
+     - 310
+     - 100
    * - slicer
+     - 196
      - 190
-     - 192
-     - 191
-     - 205
-     - 778
+     - 189
+     - 190
+     - 764
+     - 250
    * - logic, once
-     - 220
+     - 186
      -
      -
      -
-     - 220
-   * - flow, once on two threads
-     - 5550
+     - 186
+     - 300
+   * - flow, once on four threads
+     - 5538
      -
      -
      -
-     - 5550
+     - 5538
+     - 1200
 
-The benches printed 32,630 CPU s in all. The lane at ss with wire_factor 2.0, run for the stretch
-row, stopped in its model stage and printed no CPU figure, and the fault check's runs are not
-counted. The spec check of the run took 6180 s and the fault check 137 s of wall time on 8 cores
-(the run's report), against the specification's aim of 30 minutes for CI. The printed CPU alone
-would need 68 minutes of 8 cores however well it were packed. The cost of CI is an open item.
+CI's time is the CPU of the specification's check over 8 cores, then the longest fault's over 2
+cores, then the tests and the build. The plan budgets it at under 60 minutes on 8 cores, and the
+specification aims at 30 minutes. In CI on commit dcda025 the benches printed 31,420 CPU s in all,
+the specification's check took 4034 s and the fault check 142 s of wall time, and the whole of
+``.ci/run`` took 4420 s (74 minutes) on 8 cores, against both. The lane, serializer, idle and
+flow benches are over their budgets at every corner, and half_speed at ss and ff_hot; the hold,
+pad, slicer and logic benches are within theirs. The check starts eight runs at once, while each
+lane starts two ngspice runs and the flow routes on four threads, so the load average stood at 13
+to 15 for most of the first hour, and a bench's CPU read higher than the same run alone by hand
+(the lane at tt 2791 CPU s against 2048, the serializer at ff 1175 against 893).
 
-No whole CI run has been made since, so the CPU and wall time of CI with the later changes are not
-known. By hand, one corner at a time (schematic), they move as follows. The serializer bench's
-4 Gb/s part took 1524 CPU s at ss and about 2000 s at ff_hot, over its budget of 1500 s, because
-the gearbox's cell netlist makes each time point of the width run about three times as costly and
-the band change at ss and ff_hot ends only 16 cycles after it settles. The model bench at ss took
-2120 CPU s, of which 868 s went to the transistor idle and wake run. The strobe path at ff now
-starts its codes runs at 2 ps and no longer loses 230 CPU s to a failed try at 5 ps in each lane
-and model bench at ff (strobe_path_cpu_s 494.8 s against 693.0 s with the try). The flow routes on
-four threads and took 5798 CPU s and 2919 s of wall time by hand, against 5550 CPU s on two
-threads in CI, with the same routed result. CPU seconds of these hand runs carry about 30% of
-spread from the machine's load.
+By hand, one corner at a time (schematic), the benches took: the lane 2048 CPU s at tt, the
+serializer bench 893 CPU s at ff, the half_speed bench 633 to 982 CPU s at ff, tt and ss and
+1002 CPU s at ff_hot, the idle bench 376 to 592 CPU s, and the hold bench 41 to 63 CPU s, or 61 to
+74 CPU s on the patched copy. The band change at ff, outside signoff, took 1393 CPU s. The flow on
+four threads took 5798 CPU s and 2919 s of wall time by hand, against 5550 CPU s on two threads in
+CI on commit e943bb7, with the same routed result. CPU seconds of hand runs carry about 30% of
+spread from the machine's load. In CI on commit e943bb7 the benches printed 32,630 CPU s in all
+(the lane 2860 to 3356 s a corner, the model bench 1093 to 1545 s, the serializer 1904 to 2324 s),
+and the spec check took 6180 s and the fault check 137 s of wall time on 8 cores. The whole CI on
+commit ba12798, by hand on a clean clone, took 8824 s on 8 cores.
 
 Plots
 ~~~~~
 
-None of the plots comes from the CI run above. Each caption names its run.
+None of the plots comes from a CI run. Each caption names its run.
 
 .. figure:: plots/lane_eyes_tt.png
 
@@ -959,62 +1100,86 @@ None of the plots comes from the CI run above. Each caption names its run.
    instant at ss, for the edges that open a bit and those that close it, with the margin at 1e-12
    (0.562 UI) marked. It assumes 2 ps rms of random jitter on every DQ edge and 3 mV rms of noise
    at the DRAM's input (Link model, Write margin and its bathtub). Model, with parameters measured
-   on the block schematics at ss, by ``build/venv/bin/python model/bathtub.py
-   run/wake/model_ss/model --out doc/plots`` after the model bench at ss
-   (``benches/lane.py --stage model --corner ss``) run by hand.
+   on the block schematics at ss, drawn by the bathtub command (now ``make model-bathtub
+   CORNER=ss``) from a run by hand of the model stage alone at ss (``benches/lane.py --stage model
+   --corner ss``), committed with ba12798.
 
 Open items
 ----------
 
-At commit e943bb7 ``signoff/pending`` also listed three parts as not built: the 4 Gb/s band in the
-transistor benches, the model's wake burst and the planted charge-pump fault. Each is now built and
-has been run by hand (Figures run by hand), but none has a CI figure yet. The items below remain.
-
-Not run in CI:
-
-- The rows bit_width_4g, wake_errors, wake_word_clocks and idle_length have no CI figure before
-  the run of this revision.
-- The fault dll_cp_hold_wrong_sense on wake_errors is planted at a release only, because its row
-  runs the whole model bench again at four corners on two cores after the specification's check,
-  about 45 minutes that CI does not have. It was caught by hand at ss (38 of 64 bits wrong).
-- By hand, bit_width_4g was run at ss and ff_hot only, and
-  the ss figure comes from the width run made again after its run end was mended, not from one
-  whole bench command. In CI on ba12798 the 4 Gb/s width was 0.62% at tt and 2.59% at ss, and at ff
-  the 4 Gb/s width run started out of lock, printed no width and failed the bench, so none of the
-  serializer's figures at ff were taken (Design notes, 4 Gb/s width run at ff out of lock from its
-  start).
+Each item below stands in ``signoff/pending`` with its reason.
 
 Unmet:
 
-- In the 4 Gb/s band the DLL settles at -4.42 ps at ss and -3.96 ps at ff_hot against 3 ps, and its
-  loop gain reaches 0.318 at tt, 0.456 at ff and 0.294 at ff_hot against 0.2. No fix was attempted
-  (Design notes, DLL in the 4 Gb/s band).
-- The serializer bench's 4 Gb/s part costs 1524 CPU s at ss against its budget of 1500 s.
-- The DLL's loop gain at ff_hot falls to 0.073 at its lowest cycle against the plan's 0.08 to 0.2,
-  after 12 recorded attempts (Design notes, DLL loop gain at ff_hot).
-- With mismatch on every device of the strobe receiver's amplifier (about 3 sigma), its duty error
-  through the channel reaches -7.03 ps at ss and -6.22 ps at ff against the plan's 4 ps.
-- A lane run covers 25 to 27 ns of simulated time and costs 29.5 to 31.6 CPU minutes with its DLL
-  lock, against the plan's 22 ns and 25 minutes.
-- CI took 65 minutes on 8 cores on commit e0f70b3, and the spec check alone 103 minutes on commit
-  e943bb7, against the specification's aim of 30 minutes.
+- The DLL's loop gain. In band 0 it falls to 0.073 at its lowest cycle at ff_hot against the plan's
+  0.08 to 0.2 (0.080 to 0.091 over the last ten counted cycles), after 12 recorded attempts
+  (Design notes, DLL loop gain at ff_hot); tt, ss and ff lie within it. In band 1 the band load
+  doubles the line's delay slope while the pump and the loop capacitor stay as they are, so the
+  gain is about twice band 0's: 0.174 to 0.192 at ss, 0.279 to 0.318 at tt, 0.403 to 0.456 at ff
+  and 0.152 to 0.294 at ff_hot (DLL bench in band 1, seen again at ff and ss in the half_speed bench
+  by hand). The loop is stable and locks in 14 to 47 cycles, and no fix was attempted (Design
+  notes, Loop gain doubled by the band load).
+- The DLL's static error in band 1. The loop settles 4.42 ps early at ss and 3.96 ps at ff_hot
+  against the plan's 3 ps (-0.44 ps at tt, -0.09 ps at ff), also in the half_speed bench by hand.
+  With the detector and pump alone the charge balances 2 ps further early at a 2 ns period than at
+  1 ns, a recovery current of about 170 nA in the pump that was not found, and no fix was
+  attempted (Design notes, Static phase error that grows with the period). The 4 Gb/s widths meet
+  their row with it (2.60% at ss, 1.27% at ff_hot).
+- The strobe receiver's duty error. With mismatch on every device of its amplifier (seeds 1350 and
+  1975, about 3 sigma) it is +5.52 and -7.03 ps at ss and +5.45 and -6.22 ps at ff through the
+  channel, against the plan's 4 ps, after one recorded attempt (Design notes, Strobe receiver).
+  With the input pair's mismatch alone, of both signs, it is within 2.94 ps at every corner.
+- The lane bench's CPU. In CI on commit dcda025 it took 2764 to 3014 CPU s a corner (DLL lock 277
+  to 526, model stage 665 to 833, write and read halves 788 to 952 each) against the plan's 1800,
+  and 2048 CPU s at tt alone by hand. Each half still holds every block of the slice (5257
+  transistors), and halves that hold only the blocks they exercise are not built.
+- The serializer bench's CPU. Its lock from preset and the 8 Gb/s width run at 2 ps steps took 1123
+  to 1450 CPU s a corner in that run (lock 295 to 571, widths 786 to 858) against the plan's 800.
+  A start from the line's open-loop lock point is not built in this bench.
+- The half_speed bench's CPU. It took 981, 1235, 999 and 1204 CPU s at tt, ss, ff and ff_hot in that
+  run against the plan's 1000. At ss and ff_hot the band 1 loop settles outside the lock window
+  rather than locks, so its run ends on the settled test after 63 and 57 cycles against 31 and 37
+  at ff and tt.
+- The idle bench's CPU. It took 551, 539, 587 and 623 CPU s at tt, ss, ff and ff_hot in that run
+  against the plan's 400. The open-loop lock point, the settling run and the idle run take about
+  100 to 170, 120 to 230 and 150 to 250 CPU s, most of it in the nanoseconds in which the loop
+  switches.
+- CI's time. CI on commit dcda025 took 4420 s (74 minutes) on 8 cores against the specification's
+  aim of 30 minutes and the plan's 60 (CPU cost).
+
+Not built:
+
+- The clock gate in the lane. clock_gate is placed in the idle bench only. The lane, serializer and
+  half_speed benches drive the DLL line and the gearbox from ser_clk directly, so its 14 to 19 ps
+  of delay, common to both, is left out of them.
+- The fourth planted fault, a slip in the logic's layout flow that a flow row catches. It has no
+  [[fault]] entry, because the slip planted so far is not caught (below).
 
 Crossed corners and doubled wire loads:
 
 - At ss with 0.665 V and 0 C, a crossing outside CI, the DLL line passes no clock beyond ck4
-  below vctrl = 0.3 V, and the loop settles 8.40 ps late (Crossed corners).
+  below vctrl = 0.3 V, and the loop settles 8.40 ps late against the 3 ps limit, because the up
+  pump loses headroom at the cold lock point (Crossed corners). The blocks are unchanged.
 - At ss with fast passives (res 0.8, cap 0.85), also outside CI, the pad's return loss is 11.77 dB
-  against 12 dB.
+  against the 12 dB row, because the calibrated legs take more of their resistance from the pfet,
+  whose incremental resistance is far above its large-signal one (Crossed corners). The driver is
+  unchanged.
 - With the wire loads of the DLL line and serializer doubled, the line passes no clock to ck8 at
-  vctrl = 0 at tt, ss and ff, so signoff's lane at ss stops in its model stage and the stretch row
-  write_eye_wide_wires has no figure. By hand, with the codes of the ss lane, the write eye is
-  119.6 mV. The loop then settles 6.3 ps late at ss and 3.7 ps early at ff_hot (Doubled wire
-  loads).
+  vctrl = 0 at tt, ss and ff, so signoff's lane at ss gets no codes from its model stage, runs no
+  transistor lane, and the stretch row write_eye_wide_wires has no figure. By hand, with the codes
+  of the ss lane, the write eye is 119.6 mV. The loop then settles 6.3 ps late at ss and 3.7 ps
+  early at ff_hot against 3 ps, its gain reaches 0.236 at ff against 0.2, and at 500 MHz ss's slow
+  end is 1.856 T against 1.8 T. The up pump's cascode is in triode at ss's higher lock point, seven
+  pump variants screened on its DC deck each cost margin at wire_factor 1.0, and the circuits are
+  unchanged (Doubled wire loads).
 
-Planted faults that are not caught:
+Planted faults that are not caught (listed misses):
 
 - A serializer without its look-ahead term moves the bit widths only to 5.4% of a UI at tt, within
-  the 10% row.
+  the 10% row, because matched true and complement phases leave no glitch, so it cannot stand as a
+  [[fault]] of bit_width_8g.
 - The logic's flow with hold repair left out at the fast corner still leaves 2.1 ps of hold slack
-  there, because the slow corner's hold margin covers it (Design notes, Planted flow fault not
-  caught).
+  there (17.8 ps without the slip; 48 hold buffers at clock tree synthesis against 194), because
+  the slow corner's 20 ps hold margin covers the fast corner's need (Design notes, Planted flow
+  fault not caught). It is not a [[fault]] of flow_hold_slack, and the constraints were not made
+  worse to catch it.

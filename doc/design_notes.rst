@@ -155,72 +155,6 @@ Driver codes left open in the serializer bench
    takes the codes nearest 50 ohm at its corner from the driver's impedance table and drives
    them through 100 ohm.
 
-Lane simulated time and CPU (unmet)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The plan limits a lane run to a write and a read burst in at most 22 ns of simulated time and to
-25 CPU minutes on one core, its DLL lock included. Neither limit is met. The best figures are
-25.0 ns (run tt_2 at read latency 5) and 29.5 CPU minutes (run full_tt), both schematic. At the
-logic's read latency of 6 both halves together cover 27.0 ns at tt and ss.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt (full_tt)
-     - ss (full_ss)
-   * - Write half, read half
-     - 12.65 ns, 14.35 ns
-     - 12.65 ns, 14.35 ns
-   * - CPU of the two halves
-     - 24.2 min
-     - 25.3 min
-   * - CPU of the DLL lock
-     - 5.3 min
-     - 6.3 min
-   * - CPU of the lane stage, lock included
-     - 29.5 min
-     - 31.6 min
-   * - CPU of the model stage, in addition
-     - 10.9 min
-     - 10.6 min
-
-Both runs are ``benches/lane.py --corner C`` on the schematic. The write half needs 2.5 ns before
-the burst's first word is sampled (the idle word and the parked strobe), then 1 ns to bit 0, 8 ns of
-burst and 1.15 ns of flight. The read half reaches its first compared word 6 to 8 ns into the run
-and then needs the 8 ns of the burst. 22 ns can only be met with a shorter lead into each half.
-
-The cost is set by the device count (5257 transistors, Blocks of the slice, Lane). Device evaluation
-is about nine tenths of the transient's CPU, 53 ms a Newton iteration for 16375 equations at tt.
-Each attempt below changed one setting of the write half and ran it over the same 6 ns window at
-tt (schematic, ``run/lane/profile.py``), against 56.6 CPU s a simulated nanosecond for the deck as it
-runs. None moved the cost by more than the run-to-run spread, so the deck keeps a 5 ps largest step,
-KLU and trapezoidal integration.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - CPU s a simulated ns
-   * - Channel's short lines as LC sections
-     - 56.5
-   * - Every vector saved
-     - 63.8
-   * - No KLU
-     - 72.9
-   * - Largest step 4 ps
-     - 67.2
-   * - Largest step 7 ps
-     - 61.1
-   * - Largest step 10 ps (more rejected steps)
-     - 72.3
-   * - Gear integration
-     - 95.7
-   * - vntol 1e-5
-     - 55.5
-   * - abstol 1e-10
-     - 56.6
-
 Model stage ran its blocks in turn
    The lane bench locked the DLL, then measured the model stage's seven blocks one after another,
    about 40 minutes of its 50 on one core, which made it the longest path of CI. The blocks that
@@ -275,22 +209,44 @@ Phase rows at a picosecond past 100 ns
    edges are now echoed as their difference from the check time.
 
 4 Gb/s width run ended before its alignment search
-   The serializer bench's first 4 Gb/s width run at ss failed after its transient. The bit
-   alignment samples up to two UI past ck0 beyond the burst, and ck0 follows ser_clk by 0.59 ns at
-   500 MHz against 0.3 ns at 1 GHz, so the last samples fell after the end of the run. The run now
-   ends 0.3 of the extra period later (23.1 ns in all). Command:
-   ``benches/serializer_bench.py --corner ss --jobs 1``.
+   The first 4 Gb/s width run at ss, then a part of the serializer bench, failed after its
+   transient. The bit alignment samples up to two UI past ck0 beyond the burst, and ck0 follows
+   ser_clk by 0.59 ns at 500 MHz against 0.3 ns at 1 GHz, so the last samples fell after the end of
+   the run. The run now ends 0.3 of the extra period later (23.1 ns in all). Command:
+   ``benches/half_speed_bench.py --corner ss --jobs 1``.
 
-4 Gb/s width run at ff out of lock from its start (unmet)
-   In CI on ba12798 the serializer bench at ff ended with "4 Gb/s: a phase error of a whole
-   period". The band change and relock had run, and the 4 Gb/s width run started from the band 1
-   lock's vctrl (0.338 V) and bias levels with the clock at 500 MHz. Its line passed ck0 only at
-   5.5 and 11.1 ns and then every period from 13.1 ns, and ck8 first at 18.2 ns, 1.28 ns after a
-   ck0 edge against the 2 ns of lock, so the loop had been pumped away from lock by the lost start
-   and the pairing of edges by count failed. At tt, ss and ff_hot the same run starts cleanly. The
-   cause of the lost start at ff (the nodes that the run starts at zero, the band load's among
-   them, are the likely place) was not found, and no change was made. The bench exits non-zero, so
-   signoff takes none of its figures at ff, the 8 Gb/s width of 3.18% among them.
+4 Gb/s width run started from rest at ff
+   In CI on ba12798 the 4 Gb/s width run at ff passed its first ck0 edge only at 5.5 ns and ran its
+   line at 1.64 T, which was put down to a loop pumped away from lock by a lost start. That was
+   wrong. The run held the gearbox's cell netlist, and its operating point, seeded by .ic at the
+   band 1 lock, failed under KLU through dynamic gmin, true gmin and source stepping. ngspice then
+   took its transient operating point, which drops every .ic, so the run began from rest: vctrl at
+   0.0295 V against the lock's 0.3384 V, in_dll at 0.085 V against 0.239 V and the line's bias
+   near off (xline.vbp 0.626 V against 0.448 V, xline.vbn 0.027 V against 0.274 V). The detector
+   arms on the first ck4 edge, which came at 14.9 ns, so up and dn stayed low and vctrl did not
+   move in the first 5 ns. The line itself starts: alone at ff in band 1 at vctrl 0.338 V from DC
+   its first edge comes at 2.002 ns. The 4 Gb/s run now takes its bytes from the gearbox's byte
+   register alone (below), whose deck converges at ff and ss. Every run seeded from a lock checks
+   vctrl, xline.vbp and xline.vbn at its first point against the lock to 5 mV, is made once more
+   without KLU where the start was lost, and gives no widths, with the reason, if it is still off.
+   From the band 1 lock at ff the run now starts at vctrl 0.3384 V and gives 0.85% of a UI.
+   Command: ``make bench-half-speed CORNER=ff``.
+
+Byte register in place of the gearbox netlist at 4 Gb/s
+   The gearbox's netlist made each time point of the 4 Gb/s width run about three times as costly,
+   and its operating point failed at ff. The run now uses the ten kit flops that the gearbox clocks
+   on the falling edge of ser_clk, behind the gearbox's 100 ohm clock resistor and with its output
+   wires. At ff in band 1 their bytes change 23.7 and 23.9 ps after the falling edge (rise and
+   fall) against 25.3 and 25.5 ps through the whole netlist, over all 36 changes, and the byte's
+   setup and hold at ck6 are 1054 and 944 ps against 1051 and 948 ps. The width run takes 400 to
+   500 CPU s at ff, against 785 s for the failing run with the netlist.
+
+One bench's failure hid a met row
+   The serializer bench ran its 4 Gb/s part after the 8 Gb/s widths and exited non-zero when that
+   part failed at ff, so signoff took none of its figures there and the met row bit_width_8g went
+   to signoff/pending (Design review, U1). The 8 Gb/s and 4 Gb/s runs are now the serializer and
+   half_speed benches. The byte timing, the DLL's wakes from T +- 40 ps and the band change are
+   make targets (``make serializer-timing``, ``make band-change``), outside signoff.
 
 Strobe codes runs tried at 5 ps at ff
    The strobe path's codes runs at ff stopped with a time step too small at 5 ps and then ran all
@@ -301,11 +257,100 @@ Strobe codes runs tried at 5 ps at ff
    at ff now start at 2 ps, which gives the same 256 entries of the table to 0.01 ps, and the other
    corners keep 5 ps with the retry. Command: ``benches/strobe_path.py --corner ff``.
 
+One measurement voided every figure of a bench
+   The lane exited non-zero on any measurement error (a closed eye, a failed model part, a failed
+   wake), so signoff took none of its figures at that corner. The stretch lane at ss with doubled
+   wire loads stopped that way in its model stage, because the line at vctrl = 0 passes no clock
+   there ("ck8 never rose"). Every bench now exits non-zero only when ngspice or the logic
+   simulator fails. A measurement that finds nothing leaves its figure out and says why, and the
+   other figures stand. The pad bench follows the same rule, and the slicer bench leaves out a
+   seed whose offset it cannot find, which the count in slicer_seeds then shows.
+
+A measurement failure could hide a crash
+   Among parts run at once, the characterisation raised the first failed part in part order, so a
+   part that found nothing could mask another part's ngspice failure. A failed simulation is now
+   raised ahead of any measurement failure.
+
+Imports in a circle
+   The lane imported model_stage lazily, with a fallback, and model_stage imported the lane for its
+   code limits, code check and burst. The model package also reached into the benches:
+   model/characterise.py ran the block benches through importlib, and the eye, write burst and
+   bathtub code put benches/ on sys.path. The shared lane pieces now sit in
+   benches/lane_common.py below both, and the characterisation, the write burst from ideal
+   drivers, the eye measurement and the bathtub command live in benches/. model/ imports nothing
+   from benches/.
+
+Transistor idle in the lane's model stage
+   One wake flag ran both the model's wakes and the transistor DLL's 1 us idle, 260 to 868 CPU s a
+   corner in every lane (Design review, V5). The model stage now runs the model's wakes only, in
+   the bring-up's own simulation for about 5 CPU s, and the transistor idle belongs to the idle
+   bench.
+
+Bench CPU time (unmet)
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gives the lane 1800 CPU s a corner, the serializer bench 800, the half_speed bench 1000
+and the idle bench 400 (BAGSEL architecture, Budgets). Run by hand on the schematic, the lane,
+serializer and idle benches miss their budgets, and the half_speed bench meets it except at
+ff_hot.
+
+- The lane at tt took 2048 CPU s (``benches/lane.py --corner tt``): the DLL's lock from preset
+  197 s, the model stage 520 s, the write half 619 s for 12.65 ns and the read half 712 s for
+  14.35 ns. Each half still holds every block of the slice (5257 transistors, Blocks of the slice,
+  Lane), and halves that hold only the blocks they exercise are not built.
+- The serializer bench at ff took 893 CPU s (``make bench-serializer CORNER=ff``): its lock from
+  preset 221 s and the 8 Gb/s width run at 2 ps steps 653 s. Its lock took about 450 s at ss, so
+  about 1100 s are expected there. A start from the line's open-loop lock point is not built in
+  this bench.
+- The half_speed bench took 633 to 982 CPU s at ff, tt and ss, and 1002 s at ff_hot (lock 507 s,
+  widths 496 s) (``make bench-half-speed CORNER=C``).
+- The idle bench took 376 to 592 CPU s a corner (Idle and hold benches, Idle bench without a
+  lock from preset).
+
+The write half needs 2.5 ns before the burst's first word is sampled (the idle word and the parked
+strobe), then 1 ns to bit 0, 8 ns of burst and 1.15 ns of flight. The read half reaches its first
+compared word 6 to 8 ns into the run and then needs the 8 ns of the burst.
+
+The cost is set by the device count. Device evaluation is about nine tenths of the transient's
+CPU, 53 ms a Newton iteration for 16375 equations at tt. Each attempt below changed one setting of
+the write half and ran it over the same 6 ns window at tt (schematic, ``run/lane/profile.py``, a
+working script that is not committed), against 56.6 CPU s a simulated nanosecond for the deck as
+it runs. None moved the cost by more than the run-to-run spread, so the deck keeps a 5 ps largest
+step, KLU and trapezoidal integration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU s a simulated ns
+   * - Channel's short lines as LC sections
+     - 56.5
+   * - Every vector saved
+     - 63.8
+   * - No KLU
+     - 72.9
+   * - Largest step 4 ps
+     - 67.2
+   * - Largest step 7 ps
+     - 61.1
+   * - Largest step 10 ps (more rejected steps)
+     - 72.3
+   * - Gear integration
+     - 95.7
+   * - vntol 1e-5
+     - 55.5
+   * - abstol 1e-10
+     - 56.6
+
+Idle and hold benches
+---------------------
+
 The transistor DLL's idle failed at ss
-   In the first model bench at ss the DLL's idle and wake run (``dll_lock.idle_wake``) stopped at
-   0.32 ns with a time step too small at node xbias.turnmirrormid, and the whole stage failed with
-   it, so the model's figures were lost. The stage now prints every model figure first and then
-   ends with an error that names the failed run.
+   In the first model bench at ss the DLL's idle and wake run, which the model stage then made,
+   stopped at 0.32 ns with a time step too small at node xbias.turnmirrormid, and the whole stage
+   failed with it, so the model's figures were lost. The model stage no longer runs a transistor
+   idle, and the idle bench prints every figure it found before it exits non-zero on a failed
+   ngspice run.
 
 Idle run too costly at the lock bench's steps
    The ASAP7 models need a largest step of 5 ps wherever the loop switches. The idle run failed
@@ -328,14 +373,83 @@ Idle run too short for a line at its slow end
    With the planted down-side pump fault (Charge pump, Hold fault moved to the down side) the
    held pump took vctrl to vss and the line to its slow end, and the idle run at ss stopped with
    too few ck8 edges, because it ended on the ck0 edge that closes the ninth cycle after wake and
-   ck8 came more than a period later. A period more was not enough: in the model bench on the
-   patched copy at ss the line at vctrl = 0 after the idle ran at 2.64 T, well beyond the 1.63 T
-   that the range run gives at the slow end, so ck8 of a launch came after the ck0 of the launch
-   after next, and the check that refused any error of a whole period called it a lost edge. The
-   run now stops two periods after that ck0 edge (enough for 2.7 T), and the errors after wake,
-   which pair ck8 and ck0 by launch, are no longer refused for their size, only for a jump of half
-   a period between cycles. Commands: ``benches/dll_lock.py --corner ss --no-wake --model --idle``
-   and ``benches/lane.py --stage model --corner ss`` on a patched copy of the tree.
+   ck8 came more than a period later. The run now stops two periods after that ck0 edge. The line
+   was first thought to run at 2.64 T there, which came from the count of edges slipping by a
+   launch (Wake errors read a period long after a drained hold). It runs at about 1.63 T, and the
+   longer run stays.
+
+Idle bench without a lock from preset
+   The first idle bench locked the loop from preset before its idle, 285 to 541 CPU s for the lock
+   alone. The idle run at ff_hot, started from vctrl 0.24 V, took 145 CPU s: about 5.5 CPU s a
+   simulated ns wherever the loop switches (40.5 s for the 7.3 ns locked before sleep, 74.2 s for
+   the 12.6 ns after wake) and 1.4 s for 995 ns of idle. The bench now finds the line's lock point
+   open-loop, closes the loop there in the idle run's own circuit and runs it until its error has
+   settled, which gives the static error, and starts the idle run from the settled vctrl and bias
+   levels. It takes 376 to 592 CPU s a corner, over the plan's 400 at ss, ff and ff_hot (Lane and
+   benches, Bench CPU time).
+
+Fine pair that missed the crossing at ff_hot
+   With 1/D taken as straight between 0.2 and 0.3 V, the coarse estimate of the lock point fell
+   6 mV below the crossing at ff_hot (0.2369 V against about 0.2427 V), where the line's floor
+   current bends 1/D. A pair of line copies 5 mV either side gave 1027.2 and 1002.2 ps, both above
+   T. The pair now stands 10 mV either side, and where it still misses, the crossing is taken from
+   the closest bracket of every level measured.
+
+Coarse line copy without a ck8 edge at tt
+   The copy at 0.2 V reached ck4 at 1.51 ns but gave no ck8 edge within the coarse run's 3.2 ns, and
+   the bench stopped with no lock point. A copy that gives no delay is now left out and named, and
+   the lock point fails only when the remaining copies do not bracket T.
+
+Lock point below the coarse levels at ff_hot
+   The hold bench brackets the lock point between line copies at vctrl = 0, 0.4 vdd and vdd and
+   interpolates in 1/D, which the degenerated control device makes nearly straight in vctrl above
+   threshold (at tt 1/D rose by 0.117 to 0.122 GHz for each 50 mV from 0.30 to 0.55 V). At ff_hot
+   the lock lies at 0.240 V, below the coarse level of 0.294 V, and the bracket from 0 V put the
+   first estimate 65 mV low. A second pair now follows any pair that does not bracket the lock.
+
+Line's slow end read a period long from rest
+   The hold bench first read the line's delay by pairing the k-th rise of ck8 with the k-th rise
+   of ck0 from rest, and gave 2.75 T at tt and 2.64 T at ss at vctrl = 0. There the first pulse
+   from rest narrows along the line and dies, at ck5 at tt and at ck6 at ss (at tt ck4's first
+   pulse is 250 ps wide, and ck5 first rises 216 ps after ck4's second rise), so the count paired
+   ck8 with the next launch. The DLL bench's range run, which chains ck8's last rise back through
+   the ck4 and ck0 rises before it, read right, because each half of the line stays under a period.
+   One reading (``dll_lock.launch_delays``) now follows each ck8 rise back phase by phase to its
+   own ck0, leaves out a launch that died, and serves the line's range, the idle bench's lock point
+   and wake errors and the hold bench. It holds while every stage takes under a period (about
+   216 ps at most in band 0 and 417 ps in band 1). The slow end is 1.682 T at tt and 1.630 T at
+   ss, and 1.775 and 1.667 T for the first launch that gets through (``make dll-range``,
+   schematic). The line's block sweep (``benches/dll_line/sweep.py``, in ``make dll-blocks``)
+   still pairs edges by count from rest and would read a period long, or nothing, at vctrl = 0 at
+   tt and ss.
+
+Wake errors read a period long after a drained hold
+   On a patched copy with the hold fault at ss, vctrl fell to 1.5 mV in the idle, and the idle
+   bench's count of cycles from wake read 1665 to 1625 ps, so its wake_phase_error_ps of
+   +1624.5 ps was a period long. With the reading above, cycle 1 is absent because its pulse died in
+   the line, and cycles 2 to 9 read 666 to 625 ps, which puts the line at about 1.63 T, its slow
+   end.
+
+First pulse from rest lost at the slow end (open)
+   In band 0 at tt and ss the first launch from rest dies in the line at vctrl = 0. After a wake
+   with vctrl drained, the detector, armed on that launch's ck4, would meet a later launch's ck8
+   and read the error a period long, in the direction that speeds the line up. This follows from
+   the pairing rule and was not simulated. Normal operation never gets there, because preset goes
+   to vdd and lock sits at 0.24 to 0.39 V. The circuit is unchanged.
+
+Capacitance of vctrl in hold
+   With the planted fault the ac at vctrl in hold read 1.69 pF at tt against 2.01 pF for the
+   design, because the down mirror conducts. The loop capacitance that sets the model's loop gain
+   is therefore taken from a pump running between pulses, and the figure in hold only divides the
+   leakage.
+
+Hold fault caught by the hold bench
+   The patched pump leaves the open-loop figures unchanged and drains vctrl at -37,000 to
+   -61,000 mV/us, so the model's line sits at its slow end after the idle, and the eighth launch
+   after wake is 165 to 1099 ps late at the four corners (model, on schematic block runs,
+   ``make hold-fault CORNER=C``). These runs were made before the line's reading was unified, when
+   the model's slow end was 2.75 T at tt and 2.64 T at ss against 1.775 and 1.667 T now, and the
+   patched copy was not run again.
 
 Doubled wire loads
 ------------------
@@ -397,8 +511,8 @@ Write bytes from a register on the falling edge of ser_clk
    word on word_clk and sends its bytes from a register on ser_clk. ck6 follows the rising edge of
    ser_clk by the line's splitter and phase buffer only, so a byte register on that rising edge
    would change within about 40 ps of the load. On the falling edge it changes half a period from
-   it. The serializer bench now feeds its words through the gearbox's netlist and measures the
-   byte's setup and hold at the ck6 load.
+   it. The serializer bench's byte timing run (``make serializer-timing``) feeds words through the
+   gearbox's netlist and measures the byte's setup and hold at the ck6 load.
 
 Netlist check at 1 ps steps
    The gearbox's netlist check ran its transient with a 1 ps step and no largest step, so ngspice
@@ -521,10 +635,10 @@ Fault nor that moved the lock
    (vctrl 0.4007 V against 0.3955 V), outside the 2 ps window. 8-fin pfets and a 2-fin nfet
    settled 7.8 ps late, 6-fin pfets and a 3-fin nfet 2.3 ps early, and 7-fin pfets and a 3-fin
    nfet locked as the design does (57 cycles and -0.55 ps at ss, 66 cycles and -1.20 ps at
-   ff_hot). On the idle bench that up-side fault held a droop of +31,850 mV/us at ss and
-   +24,140 mV/us at ff_hot, took vctrl to vdd within the 1 us idle and left -217.2 ps (ss) and
-   -254.5 ps (ff_hot) at the burst, against -0.17 and -1.10 ps for the design. Command:
-   ``benches/dll_lock.py --corner C --no-wake --model --idle`` on a patched copy, schematic.
+   ff_hot). In the DLL bench's idle run of the time, since replaced by the idle bench, that
+   up-side fault held a droop of +31,850 mV/us at ss and +24,140 mV/us at ff_hot, took vctrl to
+   vdd within the 1 us idle and left -217.2 ps (ss) and -254.5 ps (ff_hot) at the burst, against
+   -0.17 and -1.10 ps for the design (schematic, on a patched copy).
 
 Hold fault moved to the down side
    The up-side fault sends the line to its fast end, which the model's wake row cannot see (Link
@@ -534,8 +648,10 @@ Hold fault moved to the down side
    the down mirror's hold gating and park are tied to their running state, so in hold the down
    pump drains vctrl to vss, the line's slow end. On a patched copy at ss it locks from preset in
    51 cycles at +0.055 ps, within the 2 ps window, and the held pump's droop
-   (``dll_lock.hold_droop``) is -45,550 mV/us against -0.066 mV/us for the design. Command:
-   ``benches/dll_lock.py --corner ss --no-wake --model --idle`` on the copy, schematic.
+   (``dll_lock.hold_droop``) is -45,550 mV/us against -0.066 mV/us for the design
+   (``benches/dll_lock.py --corner ss --no-wake --model`` on the copy, schematic). The fault now
+   stands on the hold bench's row wake_phase_model (Idle and hold benches, Hold fault caught by
+   the hold bench).
 
 Driver
 ------
@@ -755,8 +871,9 @@ Bit places moved by the time step at ff
 Serializer runs started off lock
    The earlier ff and ff_hot runs started while the DLL was still settling, and ck6 moved by up to
    100 ps against ser_clk through the pattern, so their widths of 50.9% and 38.5% of a UI measured
-   the loop. Every run now starts from the lock made at the same corner in the same process, and
-   fails when the loop's error leaves 4 ps over the pattern.
+   the loop. Every run now starts from the lock made at the same corner in the same process,
+   checks its start against that lock (Lane and benches, 4 Gb/s width run started from rest at
+   ff), and gives no widths, with the reason, when the loop's error leaves 4 ps over the pattern.
 
 Bias
 ----
@@ -1032,10 +1149,11 @@ Wake row blind to a line that comes back short
    still took all 64 bits right, because DQ and the strobe leave on the same shortened phases.
    Only the read-back of the same burst failed (13 bit errors). With the line at its slow end the error was +170 ps, and the
    DRAM took 38 bits wrong and lost 12 strobe edges. A droop of 100 mV/us either way (58 ps at the
-   burst) gave no error on either side. The bench now prints the read-back errors of the same
-   burst beside the wake row (wake_read_errors), logic/tests/test_wake_burst.py holds both rails,
-   and the planted pump fault drains vctrl towards vss (Charge pump, Hold fault moved to the down
-   side).
+   burst) gave no error on either side. The read-back errors of the same burst are now a row of
+   their own (wake_read_errors), logic/tests/test_wake_burst.py holds both rails, and the planted
+   pump fault drains vctrl towards vss (Charge pump, Hold fault moved to the down side). A drift
+   that moves DQ and the strobe alike is judged by the phase error at the first burst, on
+   transistors in the idle bench and on the model in the hold bench (Design review, U2).
 
 Idle count one word short of the gated clock
    The first check of the idle compared IDLE_TIME with the word clocks during which clk_en was low
@@ -1136,8 +1254,10 @@ preset well within 100 cycles, but the static phase error misses 3 ps at ss and 
 gain lies above 0.2 at tt, ff and ff_hot. No fix was attempted. Either fix moves band 0 as well
 (dll_cp has no band input) or changes the line's range at every corner (dll_line), and would need
 the band 1 lock at four corners and the band 0 lock again, about 100 minutes of one core, which
-the round did not have. Figures are from the schematic, ``benches/dll_lock.py --corner C --band 1
---no-wake --model`` one corner at a time.
+were not spent. Figures are from the schematic, ``benches/dll_lock.py --corner C --band 1
+--no-wake --model`` one corner at a time. The half_speed bench's own lock from preset in band 1
+gives the same static errors by hand (-4.42 ps at ss, -3.96 ps at ff_hot, ``make bench-half-speed
+CORNER=C``).
 
 .. list-table::
    :header-rows: 1

@@ -4,9 +4,17 @@ Design review
 The plan was reviewed before design work started, by reading and arithmetic, with concrete failing
 cases worked through it. A second reading of the plan against the specification added four cases
 (S1 to S4). The changes made after the first transistor lane were reviewed in the same way and
-added five more (T1 to T5). Each finding below keeps its failing case, its severity, the fix, and
-the test or run that covers it. Where the part that covers a finding is not built yet, the finding
-is open and has a row in ``signoff/pending``.
+added five more (T1 to T5). After the third landing the half-speed, idle and wake work and the
+cost of the sign-off run were reviewed, with the tt lane, the model bench at ss and the serializer
+bench at ff run again, which added U1 to U5, and a reading of the changed plan added V1 to V5.
+Each finding below keeps its failing case, its severity, the fix, and the test or run that covers
+it. Where the part that covers a finding is not built yet, the finding is open and has a row in
+``signoff/pending``.
+
+The benches split in this revision (serializer, half_speed, idle and hold, and the lane with the
+model's rows) ran in CI for the first time on commit dcda025, which met every binding row at
+every corner and caught the hold fault at every corner (Datasheet, Results). A figure below that
+names no CI run was run by hand, and the Datasheet gives each with its command.
 
 .. list-table::
    :header-rows: 1
@@ -24,34 +32,34 @@ is open and has a row in ``signoff/pending``.
      - The detector arms on the first CK4 rising edge after reset or wake, so that each CK8
        edge meets the CK0 edge one period after its launch for any D below 2 T. The charge
        pump holds until armed.
-     - DLL bench (``benches/dll_lock.py``, schematic) at every corner in the 8 Gb/s band:
-       lock from preset within 100 cycles, and settling within 4 ps from D = T - 40 ps and
-       T + 40 ps within 50. From presets of 0.661, 0.589, 0.489 and 0.433 T it locks in 58
-       (ss), 35 (tt), 29 (ff) and 76 (ff_hot) cycles. It settles from T - 40 ps in 28, 16, 13
-       and 37 cycles and from T + 40 ps in 23, 18, 14 and 23. In the 500 MHz band, run by hand
-       (``--band 1``), it locks from preset in 20 (tt) and 14 (ff) cycles and settles outside the
-       2 ps window in 47 (ss) and 41 (ff_hot), which T4 gives as unmet. The idle bench
-       (``benches/dll_lock.py --idle``, schematic, by hand at ss and ff_hot) gates the clock and
-       holds the pump for 1 us: the detector rearms on the right edges, the first cycles after
-       wake start 2.4 to 5.9 ps early, the loop takes that back from cycle 3, and at the burst
-       (cycle 8) the error lies 0.17 ps (ss) and 1.10 ps (ff_hot) from the static error. No
-       wake started 5 ps late was run on transistors. On the model, wakes with forced droops of
-       +-20 and +-100 mV/us (+-11.6 and +-58 ps at the burst) write and read without error.
+     - Lock from preset in the lane and serializer benches at every corner, and in band 1 in the
+       half_speed bench, under signoff. In CI on commit e943bb7 the loop locked from preset in
+       58 (ss), 35 (tt), 29 (ff) and 76 (ff_hot) cycles, and settled within 4 ps from
+       T - 40 ps in 28, 16, 13 and 37 cycles and from T + 40 ps in 23, 18, 14 and 23
+       (schematic). The wakes from T +- 40 ps have since left signoff for ``make
+       serializer-timing`` and ``make dll-lock``, so no CI run covers them after e943bb7. In
+       band 1 the half_speed bench locks from preset in 20 (tt) and 14 (ff) cycles and settles
+       outside the 2 ps window at ss and ff_hot, which T4 gives as unmet. The idle bench
+       (idle_droop, wake_phase) runs at every corner under signoff: after 1 us of idle the
+       detector rearms on the right edges, and at the burst the error lies -0.727 to +0.393 ps
+       from the static error (schematic). No wake started 5 ps late was run on transistors. Not
+       covered: after a wake with vctrl drained to 0 at tt or ss, the first launch from rest
+       dies in the line and the detector, armed on its ck4, would pair a later launch's ck8
+       (Design notes, First pulse from rest lost at the slow end). That case was not simulated.
+       Normal operation locks at 0.24 to 0.39 V.
    * - R2
      - Non-overlapping predrivers delay only the pull-down's turn-on, so every isolated 0 is
        short at the pad.
      - High
      - Matched predrivers give the pull-down's turn-on and turn-off the same delay; any
        non-overlap delays only the pull-up's turn-on.
-     - Serializer bench (``benches/serializer_bench.py --corner C``, schematic): widths of every
-       bit of 010, 101, isolated and PRBS patterns at the driver input and at the pad, into the
-       DRAM's 48 ohm termination, at every corner. The worst is 6.11% of a UI at ss, an isolated
-       zero 7.64 ps long at the pad, and 2.98 to 3.33% at the other corners. At 4 Gb/s, after a
-       band change from the 8 Gb/s lock, the worst is 2.59% of the 250 ps UI at ss and 1.26% at
-       ff_hot (schematic, by hand). The ss figure comes from the width run made again after its
-       run end was mended, not from one whole bench command. In CI on ba12798 tt gave 0.62%, and at
-       ff the 4 Gb/s run started out of lock and gave no width, which is open (signoff/pending,
-       bit_width_4g).
+     - Serializer bench (row bit_width_8g) and half_speed bench (row bit_width_4g) at every
+       corner under signoff, each measuring every bit of 010, 101, isolated and PRBS patterns at
+       the driver input and at the pad, into the DRAM's 48 ohm termination (schematic). In CI
+       on commit e943bb7 the 8 Gb/s worst was 6.11% of a UI at ss, an isolated zero 7.64 ps long
+       at the pad, and 2.98 to 3.33% at the other corners. On the present benches by hand, the
+       8 Gb/s worst is 3.18% at ff, and the 4 Gb/s worst is 0.60% (tt), 2.60% (ss), 0.85% (ff)
+       and 1.27% (ff_hot) of the 250 ps UI.
    * - R3
      - The strobe path's own delay exceeds half a UI at ss, so with a static preamble bit 0
        of a read has no strobe edge and every word shifts by a bit.
@@ -59,12 +67,13 @@ is open and has a row in ``signoff/pending``.
      - The DRAM sends two toggling preamble cycles; rd_en releases the rings while DQS is
        parked; the burst's first bit is picked by a trained offset. Before a write burst the
        slice drives DQS low for one byte.
-     - Lane bench: the read burst starts with the PRBS6 phase 100000 and is compared at a
-       latency fixed by the design's timing after rd_en, so a slip by one bit fails the
-       compare. At tt and ss the lane reads the burst without error with the codes that the
-       logic found on the model, read latency 6 and bit offset 5 at both (runs full_tt and
-       full_ss, schematic). The model cases with strobe delays of 60, 190 and 310 ps are open
-       with the model.
+     - Lane bench at every corner under signoff: the read burst starts with the PRBS6 phase
+       100000 and is compared at a latency fixed by the design's timing after rd_en, so a slip
+       by one bit fails the compare. In CI on commit e943bb7 the lane read every bit right at
+       every corner with the codes that the logic found on the model, and by hand on the
+       present lane bench at tt, at read latency 6 and bit offset 5 (schematic). tests/test_lane.py refuses a read compared at the wrong
+       position. The model cases with strobe delays of 60, 190 and 310 ps are open with the
+       model.
    * - R4
      - The self-synchronising checker passes a read slipped by a bit, or an all-zero read,
        so training can centre between two eyes.
@@ -84,9 +93,9 @@ is open and has a row in ``signoff/pending``.
        averaged; a last half-step trial rounds to the nearer code.
      - Logic bench cases zq_offset_ss_plus, zq_offset_ss_minus, zq_offset_ff_plus and
        zq_offset_ff_minus (+-15 mV of comparator offset at ss and ff), and the pad bench
-       at every corner with +15 and -15 mV (T3). The slicer bench's worst of 30 seeds is
-       10.3 to 10.5 mV at every corner (``benches/slicer_bench.py``, schematic), so the
-       pad bench's 15 mV bounds it.
+       at every corner with +15 and -15 mV (T3). In CI on commit e943bb7 the slicer bench's
+       worst of 30 seeds was 10.3 to 10.5 mV at every corner (schematic), so the pad bench's
+       15 mV bounds it.
    * - R6
      - A strobe receiver that compares with the trained VREF gives about 14 ps of duty-cycle
        error when VREF sits 15 mV off the strobe's midpoint.
@@ -114,10 +123,10 @@ is open and has a row in ``signoff/pending``.
      - With the pull-down 10% high and slow edges the write eye budget falls under 90 mV.
      - Medium
      - Pad edges of 30 ps or faster (20 to 80%) at ss; the budget uses 0.31 V.
-     - Serializer bench (``benches/serializer_bench.py --corner C``, schematic) prints the pad's
-       20 to 80% edges into the DRAM's termination through the channel at every corner:
-       15.6 ps rising and 21.2 ps falling at ss, and at most 13.2 and 17.7 ps at the other
-       corners. The model's sweep of edges and impedance is open with the model.
+     - The serializer bench prints the pad's 20 to 80% edges into the DRAM's termination
+       through the channel at every corner. In CI on commit e943bb7 they were 15.6 ps rising
+       and 21.2 ps falling at ss, and at most 13.2 and 17.7 ps at the other corners
+       (schematic). The model's sweep of edges and impedance is open with the model.
    * - S1
      - The DRAM sends 68 strobe edges (4 of preamble, 64 of burst) and bytes move only as
        whole bytes, so the last four bits of a burst stay in half-filled capture flops when
@@ -138,8 +147,9 @@ is open and has a row in ``signoff/pending``.
      - The pad bench calibrates on the replica table that its transistor runs of zq_replica
        give with 240 ohm at that corner, in both steps, and the replica alone balances at
        49.99 to 50.02 ohm of driver impedance. The planted replica with the wrong fin ratio
-       fails the impedance and return-loss rows at ss. At tt and ff it moves the pull-up to
-       45.6 and 45.3 ohm, inside the row, and is not caught there.
+       (the [[fault]] zq_replica_wrong_ratio) fails the impedance and return-loss rows at ss,
+       and CI on commit e943bb7 caught it on ron_pullup (64.9 ohm). At tt and ff it moves the
+       pull-up to 45.6 and 45.3 ohm, inside the row, and is not caught there.
    * - S3
      - Equal inductive and capacitive coupling cancels the far-end crosstalk, so the write
        eye is measured without the 30 mV that the budget counts.
@@ -157,12 +167,12 @@ is open and has a row in ``signoff/pending``.
      - The logic counts word clocks in idle; beyond 1 us, wake presets vctrl and runs the
        normal lock step before traffic, keeping every trained code.
      - Logic bench case wake_20us (ss, idle of 10000 word clocks): long_wake, relock, every
-       code kept and the first burst read back right. The model's long wake (20 us) on the
-       parameter sets of CI's run on commit e943bb7 at every corner, with the droop that the
-       charge-pump bench measured at each: long_wake set, every code kept, 0 write and 0 read
-       errors, and the burst 104 (tt), 107 (ss), 99 (ff) and 111 (ff_hot) word clocks after the
-       wake (model and RTL). The model bench at ss gives the same (107 word clocks). On
-       transistors 1 us of hold moves vctrl by +0.325 mV at ff_hot (idle bench, schematic).
+       code kept and the first burst read back right. The lane's model stage runs the same
+       20 us wake at every corner under signoff and prints its figures as lane.model_long_*,
+       which no row judges. By hand at tt it gives 0 write and 0 read errors and the burst
+       104 word clocks after the wake, relocked, with every code kept (model and RTL). On the
+       parameter sets of CI on commit e943bb7 the long wake gave the burst 104 (tt), 107 (ss),
+       99 (ff) and 111 (ff_hot) word clocks after the wake, error-free.
    * - T1
      - Before the read preamble the DRAM's driver is off and the termination holds DQS_t and
        DQS_c both at 0.70 V, so the receiver rests where its offset puts it. When that equals
@@ -182,8 +192,8 @@ is open and has a row in ``signoff/pending``.
        parked, and gave one edge for each toggle. The duty error is within 2.94 ps. The first
        rise after the park comes 4.6 to 6.3 ps later than the steady ones, so the first
        preamble cycle carries up to 9.2 ps (ff_hot, seed 324). The lane reads its burst with
-       0 errors at tt and ss, 128 bits compared in each run (runs full_tt and full_ss of
-       ``benches/lane.py``, schematic), and signoff runs the lane at every corner.
+       0 errors at every corner in CI on commit e943bb7, 128 bits compared at each, and signoff
+       runs the lane at every corner.
    * - T2
      - Traffic starting 32 word clocks (64 cycles) after wake lets any droop that keeps the
        detector on the right edges fall to about 1 ps at a loop gain of 0.1, so a leaky hold
@@ -194,27 +204,20 @@ is open and has a row in ``signoff/pending``.
        enable of one side wired with the wrong sense, which takes vctrl to a rail within the
        idle. It acts on the down side and takes the line to its slow end, because a line that
        comes back short still writes without error (Design notes, Wake row blind to a line that
-       comes back short).
-     - The model's wake row at every corner, on the parameter sets of CI's run on commit
-       e943bb7 with the droop that ``dll_lock.hold_droop`` measured there: 0 write and 0 read
-       errors, 6 word clocks to the burst and a phase error within 0.09 ps (model and RTL). The
-       model bench at ss, run by hand with a droop of -0.066 mV/us, gives the same, with
-       wake_phase_error_transistor_ps -0.13 ps. In the transistor idle bench
-       (``benches/dll_lock.py --no-wake --idle``, schematic, by hand) 1 us of hold moves vctrl
-       by +0.079 mV at ss and +0.325 mV at ff_hot, and the error at the burst lies -0.17 and
-       -1.10 ps from the static error. The planted fault
-       ``tests/faults/dll_cp_hold_wrong_sense.patch`` stands in the sign-off configuration as
-       the [[fault]] dll_cp_hold_wrong_sense, which must fail wake_errors, planted at a release
-       only (release = true), because its row runs the whole model bench again at four corners
-       after the specification's check, about 45 minutes that CI does not have. On a patched copy at
-       ss it locks as the design does (51 cycles, +0.055 ps) and its held pump droops at
-       -45,550 mV/us, against -0.066 mV/us. The model bench on that copy at ss
-       (``benches/lane.py --stage model --corner ss``) gave wake_errors = 38 of 64 bits at the
-       DRAM, 8 read-back errors and a model phase error of +167 ps at the burst, with the
-       long wake's relock error-free. That run ended with an error from the transistor idle,
-       whose stop was too short for a line beyond 2 T (Design notes, Idle run too short for a
-       line at its slow end); the idle was mended after it. CI's fault check does not plant it
-       (signoff/pending, fault_dll_cp_hold_wrong_sense). The register block holds the wake count (reset 4, 2 to 32).
+       comes back short). The register block holds the wake count (reset 4, 2 to 32).
+     - The rows of U2 at every corner under signoff: the lane's model wake rows, the idle
+       bench and the hold bench. By hand the lane's model stage at tt gives 0 write and 0 read
+       errors 6 word clocks after wake, the idle bench a droop of +0.029 to +0.325 mV and a
+       phase error of -0.727 to +0.393 ps, and the hold bench a model phase error of -0.193 to
+       +0.082 ps at the four corners (Datasheet, Results). The planted fault
+       ``tests/faults/dll_cp_hold_wrong_sense.patch`` is the [[fault]] dll_cp_hold_wrong_sense,
+       which must fail wake_phase_model and runs in CI's fault check. By hand on a patched copy
+       the hold bench read droops of -37,240 to -61,009 mV/us and model phase errors of +165 to
+       +1099 ps at the four corners (V3), before the line's open-loop reading was mended. In
+       CI on commit dcda025 it was caught at every corner, at +371, +412, +206 and +165 ps at
+       tt, ss, ff and ff_hot.
+       tests/test_dll_idle.py checks that the patch applies and changes only the down side's
+       devices.
    * - T3
      - At ff, with an ideal code of 34.98 and an offset worth 2.49 codes, the two searches
        give 37 and 32, and their mean of 34.5 cannot be applied by a 6-bit driver. Rounding
@@ -225,8 +228,8 @@ is open and has a row in ``signoff/pending``.
        averaged in half steps and applied exactly. The budget is 5% for the pull-up and 8%
        for the pull-down.
      - Pad bench at every corner with +15 and -15 mV of comparator offset (schematic, codes
-       from the logic on the model): the same codes with both signs, pull-up 49.71 to 50.02
-       ohm and pull-down 49.33 to 49.78 ohm. Logic bench cases
+       from the logic on the model). In CI on commit e943bb7 it gave the same codes with both
+       signs, pull-up 49.71 to 50.02 ohm and pull-down 49.33 to 49.78 ohm. Logic bench cases
        ``tests/cases/logic_zq_offset_ss_plus.json``, ``logic_zq_offset_ss_minus.json``,
        ``logic_zq_offset_ff_plus.json`` and ``logic_zq_offset_ff_minus.json``: offsets worth
        more than two codes (pull-up passes 38 and 31 at ss, 25 and 21 at ff) with ideal codes
@@ -240,18 +243,19 @@ is open and has a row in ``signoff/pending``.
      - Loop gain of 0.08 to 0.2 over the whole path from preset. The DLL bench ends on lock
        (within 2 ps for 16 cycles) with a cap of 150 cycles, in both bands, and the line's
        slow end stays under 1.8 T at every corner.
-     - DLL bench at every corner in the 8 Gb/s band (schematic): cycles to lock from preset
-       58 (ss), 35 (tt), 29 (ff) and 76 (ff_hot), static error -0.97, +0.76, +1.01 and
-       -1.69 ps. The loop gain stays within 0.081 to 0.198 except at ff_hot, whose lowest
-       cycle gives 0.073, which is unmet (Design notes, DLL loop gain at ff_hot). The slow end
-       is 1.26 to 1.68 T in the 8 Gb/s band. The lane starts vctrl at this bench's lock. In the
-       4 Gb/s band, run by hand at every corner (``--band 1``, schematic), the line spans 0.41 to
-       0.61 T at its fast end and 1.249 to 1.668 T at its slow end. The loop locks from preset in
-       20 (tt) and 14 (ff) cycles at -0.44 and -0.09 ps, and at ss and ff_hot it settles in 47 and
-       41 cycles at -4.42 and -3.96 ps, outside the 2 ps window and the 3 ps limit. Its gain is
-       0.174 to 0.192 (ss), 0.279 to 0.318 (tt), 0.403 to 0.456 (ff) and 0.152 to 0.294
-       (ff_hot). The static error at ss and ff_hot and the gain at tt, ff and ff_hot are unmet,
-       and no fix was attempted (Design notes, DLL in the 4 Gb/s band).
+     - In CI on commit e943bb7 the loop locked from preset in 58 (ss), 35 (tt), 29 (ff) and 76
+       (ff_hot) cycles at -0.97, +0.76, +1.01 and -1.69 ps. The loop gain stays within 0.081
+       to 0.198 except at ff_hot, whose lowest cycle gives 0.073, which is unmet (Design notes,
+       DLL loop gain at ff_hot). The lane locks from preset and starts its halves at that lock.
+       The line's range, read by following each ck8 edge back phase by phase (``make
+       dll-range`` at every corner, schematic), reaches 1.259 to 1.682 T at its slow end in
+       band 0 and 1.249 to 1.668 T in band 1. In band 1 the half_speed bench locks from preset
+       at every corner under signoff. By hand it locks in 20 (tt) and 14 (ff) cycles at -0.44
+       and -0.09 ps, and at ss and ff_hot it settles at -4.42 and -3.96 ps, outside the 2 ps
+       window and the 3 ps limit. Its gain, from the DLL bench in band 1, is 0.174 to 0.192
+       (ss), 0.279 to 0.318 (tt), 0.403 to 0.456 (ff) and 0.152 to 0.294 (ff_hot). The static
+       error at ss and ff_hot and the gain at tt, ff and ff_hot are unmet, and no fix was
+       attempted (Design notes, DLL in the 4 Gb/s band).
    * - T5
      - The serializer without its look-ahead term is a planted case that is not caught, and
        while it stands in signoff/pending that list can never empty.
@@ -260,3 +264,139 @@ is open and has a row in ``signoff/pending``.
        part is pending, and a listed miss is neither, which its entry states. Keeping it in the
        one list of what is unmet or not caught keeps it in view.
      - signoff/pending (fault_serializer_no_lookahead), with the planted serializer's widths
+   * - U1
+     - The serializer bench ran its 4 Gb/s part after the 8 Gb/s widths. At ff the 4 Gb/s run
+       started out of lock and the bench exited non-zero, so signoff took none of its figures
+       there, and bit_width_8g, met at ff at 3.18%, went to signoff/pending, where an 8 Gb/s
+       regression at ff would have passed CI.
+     - High
+     - The 4 Gb/s run is a bench of its own (half_speed), and each bench exits non-zero only
+       when ngspice fails. bit_width_8g has left signoff/pending.
+     - Signoff's serializer and half_speed benches at every corner, neither row in
+       signoff/pending. tests/test_serializer_bench.py and tests/test_half_speed_bench.py: a
+       width run that finds nothing leaves the lock's figures standing, no lock gives no width
+       and exits 0, and an ngspice failure fails the command. By hand the serializer bench at ff
+       gives 3.18% and the half_speed bench 0.60 to 2.60% at the four corners.
+   * - U2
+     - DQ and DQS leave on the same DLL phases, so a line that drifts in idle moves both alike
+       and the write stays clean: on the model a droop of 100 mV/us either way writes without
+       error, and a line 91 ps short after wake fails only the read-back. The planted hold
+       fault was planted only at a release.
+     - High
+     - Rows for the read-back of the first burst after the idle (wake_read_errors, model), the
+       droop over 1 us and the phase error at the first burst (idle_droop and wake_phase,
+       transistors, idle bench), and the same phase error from the model's DLL on the pump's
+       measured leakage in hold (wake_phase_model, hold bench, no lock from preset). The hold
+       fault is aimed at wake_phase_model and runs in CI.
+     - Signoff's idle and hold benches and the lane's model wake rows at every corner, and the
+       [[fault]] dll_cp_hold_wrong_sense in CI's fault check, caught at every corner in CI on
+       commit dcda025.
+       tests/test_idle_bench.py, tests/test_hold_bench.py (among them a pump left on in hold,
+       which the bench must catch) and tests/test_model_stage_wake.py. By hand every row is met
+       at every corner (Datasheet, Results, Figures run by hand), and the patched copy fails
+       wake_phase_model at every corner (T2).
+   * - U3
+     - In CI on commit ba12798 the 4 Gb/s width run at ff gave no ck0 edge before 5.5 ns and a
+       line at 1.64 T, beyond its band 1 slow end, and its cause was recorded as the loop
+       pumped away by a lost start. Band 1 at ff locks near ss-cold's dead zone, so a real band
+       change might fail the same way.
+     - Medium
+     - The cause was found: the run's operating point, which held the gearbox's whole cell
+       netlist, failed under KLU, and ngspice's transient operating point dropped every .ic, so
+       the run started from rest (Design notes, 4 Gb/s width run started from rest at ff). The
+       line starts from DC and was not changed. The 4 Gb/s run takes its bytes from the
+       gearbox's byte register alone, and every run seeded from a lock checks vctrl and the
+       line's bias at its first point, runs once more without KLU where they were lost, and
+       otherwise gives no widths and says why.
+     - Signoff's half_speed bench at every corner. tests/test_half_speed_bench.py (a start lost
+       to the transient operating point is run again without KLU, a run off its lock keeps its
+       start levels, the register is the gearbox's output stage) and
+       tests/test_serializer_bench.py (the start check finds a run off its lock). The band
+       change from a locked 8 Gb/s state at ff (``make band-change CORNER=ff``, by hand)
+       relocks in band 1 in 14 cycles at vctrl 0.3384 V, above ss-cold's dead zone, and gives
+       0.85%. The band change at the other corners was not run.
+   * - U4
+     - The datasheet disagreed with its runs: it said both that no whole CI had run since
+       e943bb7 and that figures came from CI on ba12798, whose values were not kept; it gave
+       ff_hot's 4 Gb/s width as a CI figure, the idle run's clock as gated for 1 us where its
+       source was held low, and the hold fault as caught at ss by a run that ended in an error.
+     - Medium
+     - Each CI run's values.csv is kept in doc/results, the results table is built from the
+       last one, and each sentence was corrected. Figures of CI on ba12798 are no longer given
+       as results.
+     - doc/results_table.py builds the table from the kept values of CI on commit dcda025, and
+       tests/test_results_table.py checks that the committed table matches its generator.
+       Every figure in the Datasheet names its run.
+   * - U5
+     - One signoff run took about 41000 CPU s (lane 12100, serializer 14000, model 6100, flow
+       5800, stretch lane 1250, the rest 1750), so CI took 117 to 147 minutes on 8 cores
+       against its limit of 120, and a fault aimed at the model bench or the flow added up to
+       an hour.
+     - High
+     - Runs that feed no row leave signoff for make targets; the model bench folds into the
+       lane; each lane half holds only the blocks it exercises; the 4 Gb/s run takes its bytes
+       from a register of kit cells; locks that no row judges start from the line's lock point
+       found open-loop; the logic keeps asynchronous reset only where needed; the longest runs
+       start first. Of these the lane halves and the serializer bench's open-loop start are
+       not built (signoff/pending, lane_cost and serializer_cost), and the logic's asynchronous
+       reset is unchanged (Design notes, Slow detailed routing).
+     - CI on a clean clone of the commit that lands, under 60 minutes on 8 cores with the four
+       faults, each bench printing its CPU seconds. Not met by this revision: CI on commit
+       dcda025 took 74 minutes on 8 cores for 31,420 CPU s of benches, and the fourth fault is
+       not built (signoff/pending, ci_duration and fault_layout). The specification's aim of
+       30 minutes stays open.
+   * - V1
+     - The budget counted every CPU second on 8 cores, but faults run after the
+       specification's check on 2 cores each: about 27000 CPU s with a flow fault of 1500 CPU s
+       came to at least 61 minutes.
+     - High
+     - CI's time is the check's CPU over 8 cores plus the longest fault's over 2 plus the tests
+       and the build. The check is budgeted at about 21000 CPU s and the flow at 1200.
+     - CI on a clean clone of the commit that lands, under 60 minutes on 8 cores with the four
+       faults, and each bench's CPU against its budget (Datasheet, CPU cost). Not met by this
+       revision: CI on commit dcda025 took 74 minutes on 8 cores, the fourth fault is not
+       built, and the lane, serializer, half_speed and idle benches were over their budgets in
+       that run (signoff/pending, ci_duration, fault_layout, lane_cost, serializer_cost,
+       half_speed_cost and idle_cost).
+   * - V2
+     - An idle bench with a lock from preset (285 to 541 CPU s) and a transistor idle (260 to
+       868) cannot meet 400 CPU s, and a fault aimed at it would add about 24 minutes to CI.
+     - High
+     - The fault's row moves to a hold bench of the DLL's block runs with no lock (about a
+       minute a corner), and the idle bench starts from the line's lock point found open-loop.
+     - Both benches' CPU at every corner. In CI on commit dcda025 the hold bench took 59 to 97
+       CPU s, within its 100, and the idle bench 539 to 623 CPU s, over its 400 at every corner
+       (signoff/pending, idle_cost). The hold fault's reruns took 48 to 89 CPU s a corner, and
+       the fault check 142 s of wall time. tests/test_idle_bench.py checks the decks' starting
+       points.
+   * - V3
+     - A hold fault that drains vctrl can make the transistor wake raise an error at one
+       corner, which voids the row at every corner, and a crash is no catch.
+     - High
+     - The model's row comes from op and ac runs that always finish, and a bench exits non-zero
+       only when ngspice fails.
+     - The patched copy run by hand at every corner: the hold bench printed wake_phase_model
+       outside +-5 ps at each, and the idle bench at ss printed both rows and exited 0.
+       tests/test_hold_bench.py (a pump left on in hold is caught) and tests/test_idle_bench.py
+       (a broken hold still gives both rows).
+   * - V4
+     - Folding the model into the lane makes one exit code carry fourteen lane rows and five
+       model rows, so a long-wake error would again void met rows (U1).
+     - Medium
+     - The long wake prints its figures and judges nothing, and every bench leaves out a
+       figure it cannot measure rather than exiting.
+     - Signoff's lane at every corner. tests/test_lane.py (a failed wake leaves its figures out
+       and the lane runs, a closed eye leaves the agreement out, a model stage with no codes
+       prints what it has, a failed ngspice run of a half exits non-zero) and
+       tests/test_model_stage_wake.py. The pad and slicer benches follow the same rule
+       (tests/test_pad_measure.py, tests/test_slicer_bench.py).
+   * - V5
+     - The lane called the model stage with one wake flag, which also ran the transistor DLL
+       idle, 260 to 868 CPU s a corner.
+     - Medium
+     - The model's wakes and the transistor idle are apart, and only the idle bench runs the
+       latter.
+     - The lane's CPU at every corner in CI (Datasheet, CPU cost). In CI on commit dcda025 the
+       lane took 2764 to 3014 CPU s a corner, of which the model stage 665 to 833 and its two
+       wakes 5 to 8, against the plan's 1800 (signoff/pending, lane_cost). tests/test_model_stage_wake.py checks that the wakes run
+       no transistor simulation.

@@ -717,9 +717,14 @@ The logic bench reads them at three quarters of the period, where they already h
 ck6 loads after the next rising edge.
 
 The figures below come from the schematic (the gearbox's Yosys netlist on the kit's lvt cells and
-the hand-written blocks). The serializer bench feeds words through the gearbox's netlist, launched
-50 ps after word_clk rises, with the driver at the codes nearest 50 ohm of its corner. Command:
-``build/venv/bin/python benches/serializer_bench.py --corner CORNER --dir run/gearbox/bench_CORNER``.
+the hand-written blocks), from the first runs of the serializer bench with the gearbox, which then
+fed its words through the gearbox's netlist in the width run itself, launched 50 ps after
+word_clk rises, with the driver at the codes nearest 50 ohm of its corner. The byte timing is now a
+run of its own after the serializer bench's lock and widths, outside signoff: ``make
+serializer-timing CORNER=C`` (``benches/serializer_bench.py --corner C --byte-timing --wakes``). It
+has not been run by hand on the present bench. In CI on commit e943bb7, when the serializer bench
+still ran it, setup and hold were 516 and 481 ps at ss and at least 455 ps each at every corner
+(Datasheet, Results).
 
 .. list-table::
    :header-rows: 1
@@ -805,14 +810,19 @@ of word_clk.
      - 0
      - 119.5
 
-The serializer bench runs at 8 Gb/s only. In the 4 Gb/s band ck6 still follows ser_clk's rising
-edge by the splitter and phase buffer delay, and the byte changes at most 83 ps after the falling
-edge, so setup and hold are each near 1 ns against the 150 ps needed. The half-band netlist runs
-above check the gearbox's own timing at 500 and 250 MHz.
+In the 4 Gb/s band ck6 still follows ser_clk's rising edge by the splitter and phase buffer delay,
+and the byte changes at most 83 ps after the falling edge, so setup and hold are each near 1 ns
+against the 150 ps needed. The half-band netlist runs above check the gearbox's own timing at 500
+and 250 MHz. ``make band-change CORNER=ff`` measured 1051 ps of setup and 948 ps of hold at ck6
+through the gearbox's netlist after a band change on transistors (schematic, by hand).
 
-The gearbox's netlist more than doubles the serializer run's CPU time: at tt, from the locked vctrl
-(0.3806 V) for 15 ns, the run took 456 CPU s with the netlist and 201 CPU s with ideal byte
-sources in its place.
+The gearbox's netlist more than doubles the width run's CPU time: at tt, from the locked vctrl
+(0.3806 V) for 15 ns, the run took 456 CPU s with the netlist and 201 CPU s with byte sources in
+its place. The 8 Gb/s width run of the serializer bench therefore takes its bytes from sources
+through 100 ohm that change at the byte register's instant, and the 4 Gb/s run of the half_speed
+bench from the gearbox's byte register alone, the ten kit flops on the falling edge of ser_clk. At
+ff in band 1 that register's bytes change within 1.6 ps of the whole netlist's (Design notes, Byte
+register in place of the gearbox netlist at 4 Gb/s).
 
 Layout
 ------

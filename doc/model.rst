@@ -21,25 +21,42 @@ The bench's timing (write launch, write latency, the DRAM's read sequence and rd
    * - channel.py
      - Time-domain solver of the DQ and DQS lines with both end loads
    * - eye.py
-     - Write eye at the DRAM's sampling instants, bathtub and timing margin estimate
+     - Timing margin estimate from an eye's edges, with random jitter and noise
+   * - bathtub.py
+     - Bathtub curves of the model's write and their plot
    * - wake.py
      - The wake burst's words, its launch edge and the count of the DRAM's errors
-   * - bathtub.py
-     - The write bathtub plot of a model stage's folder
    * - frontend.py
      - The front end that the logic bench steps once a ser_clk period
    * - dll.py, serializer.py, read.py, dram.py, zq.py
      - DLL, serializer, strobe path and read path, the bench's DRAM, ZQ replica and comparator
    * - params.py
      - The parameter set of one corner, field by field, and its checks
-   * - characterise.py
-     - The parameter set of one corner from block runs
-   * - ``benches/model_stage.py``
-     - The model stage of the lane bench: characterisation, bring-up and the model's write
-   * - write_burst.py
-     - A write burst through the channel from ideal drivers
    * - timeline.py
      - Bench timing shared with the transistor lane
+
+The scripts that build and run the model from block benches sit in ``benches/`` beside the
+transistor benches, and ``model/`` imports nothing from there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File in benches/
+     - Contents
+   * - characterise.py
+     - The parameter set of one corner from block runs
+   * - model_stage.py
+     - The model stage of the lane bench: characterisation, bring-up with the model's wakes, and
+       the model's write
+   * - write_eye.py
+     - The write eye at the DRAM pad as the DRAM samples it, and the edges that bound it, for
+       the model and the transistor lane alike
+   * - write_burst.py
+     - A write burst through the channel from ideal drivers
+   * - bathtub.py
+     - The bathtub command, from a model stage's folder
+   * - hold_bench.py
+     - The DLL's block runs that the model's DLL takes, and its wake after an idle
 
 Channel
 -------
@@ -94,12 +111,13 @@ Write eye
 ~~~~~~~~~
 
 The DRAM samples DQ at each crossing of DQS_t and DQS_c plus a quarter strobe period (half a UI).
-``write_eye`` takes the crossings from the first rise of DQS_t through DQS_c out of the parked pair,
-one for each bit. It returns the opening at those instants (the lowest one less the highest zero),
-and the eye height at the best phase as the lane bench measures it, so that the model's figure and
-the transistors' are the same measurement. ``timing_margin`` estimates the write timing margin at
-1e-12 from the eye's edges with Gaussian random jitter, adding the voltage noise divided by the
-slope at each crossing in quadrature. It is an estimate, not a measured rate.
+``write_eye`` (``benches/write_eye.py``) takes the crossings from the first rise of DQS_t through
+DQS_c out of the parked pair, one for each bit. It returns the opening at those instants (the
+lowest one less the highest zero), and the eye height at the best phase, for the model's write and
+the transistor lane alike, so that the two figures are the same measurement. ``timing_margin``
+(``model/eye.py``) estimates the write timing margin at 1e-12 from the eye's edges with Gaussian
+random jitter, adding the voltage noise divided by the slope at each crossing in quadrature. It is
+an estimate, not a measured rate.
 
 Blocks
 ------
@@ -248,10 +266,11 @@ documented schematic figures of an earlier design and which were assumed (among 
 driver tables, the replica tables, every offset, and the delay line at ss and ff). The logic bench
 runs on these sets.
 
-``model/characterise.py`` measures a set at one corner from block runs
-(``make model-params CORNER=ss``). Each part calls the block bench below, and a part that cannot be
-measured fails the whole run. Fields of the parts left out come from a base set, and the ``source``
-field says which.
+``benches/characterise.py`` measures a set at one corner from block runs
+(``make model-params CORNER=ss``). Each part calls the block bench below. A part that cannot be
+measured leaves no set, and the command exits with the reason. Among parts run at once a failed
+ngspice run is reported ahead of a part that found nothing. Fields of the parts left out come from
+a base set, and the ``source`` field says which.
 
 .. list-table::
    :header-rows: 1
@@ -300,18 +319,23 @@ Model stage
 ``benches/model_stage.py`` gives the transistor lane its codes. At the corner it measures every
 part of the table above, writes the parameter set to ``params.json`` in its folder, runs the
 logic's bring-up (bagsel_ctrl under cocotb and Icarus, Control logic, Bring-up for other benches)
-on the model built from that set, and computes the model's own write figures with the codes that
-the logic found. The lane bench runs it ahead of the transistor lane, and signoff's model bench
-runs it alone (``benches/lane.py --stage model``). By hand it runs as ``make model-stage
-CORNER=C``.
+on the model built from that set with the two wakes below, and computes the model's own write
+figures with the codes that the logic found. The lane bench runs it ahead of the transistor lane
+and prints its figures as ``model_*``, which signoff reads as ``lane.model_*`` (rows wake_errors,
+wake_read_errors, wake_word_clocks, idle_length and write_margin). ``benches/lane.py --stage
+model`` (``make lane-model-by-hand``) stops after it, and ``make model-stage CORNER=C`` runs it
+alone.
 
 The DLL locks once from preset on its own bench, and that lock serves both the DLL's part and the
 serializer's part, so the stage makes no lock of its own when the lane gives it one. The DLL is
 measured in band 0 only. Its band 1 fields come from the hand-entered base set of the corner, and
 ff_hot takes the ff set. The ``source`` field of the set names the parts measured, the fields
-taken from the base set and the base file. The stage fails when a part cannot be measured, when the
-model's DLL is off lock before its write, and when the bring-up ends with zq_fail, train_fail, no
-lock or not ready.
+taken from the base set and the base file. A part that finds nothing or a DLL that does not lock
+gives no model and no codes. A bring-up that ends with zq_fail, train_fail, no lock or not ready
+gives no codes and no model write, and a model DLL off lock before its write leaves the write
+figures out. Each says why on stderr, and the lane then prints what it has and runs no transistor
+lane. The stage, alone or in the lane, exits non-zero only when ngspice or the logic simulator
+fails.
 
 The logic's read window starts with the word that the gearbox sets on edge 2 + READ_LATENCY, and
 its bit offset runs from 0 to 31. The lane reads words from edge read_latency after the read
@@ -340,51 +364,35 @@ opening at the DRAM's sampling instants, and write_margin_ui is the timing margi
 described under Write eye.
 
 The stage's budget is 15 CPU minutes a corner with the lane's lock and 25 without. It prints
-model_stage_PART_cpu_s for each part and model_stage_cpu_s. Schematic block runs, from
-``benches/model_stage.py --corner C --dir run/model_stage/C``, each making its own lock:
+model_stage_PART_cpu_s for each part and model_stage_cpu_s. In the lane bench at tt, run by hand
+(``benches/lane.py --corner tt``, schematic block runs), the lane's DLL lock from preset took
+196.9 CPU s and the stage 519.6 CPU s:
 
 .. list-table::
    :header-rows: 1
 
-   * - CPU s
-     - tt
-     - ss
-   * - DLL lock from preset
-     - 328.0
-     - 451.5
+   * - Part
+     - CPU s at tt
    * - slicer
-     - 44.6
-     - 35.1
+     - 27.4
    * - ladder
-     - 20.7
-     - 10.2
+     - 13.7
    * - deserializer
-     - 67.7
-     - 61.9
+     - 40.0
    * - driver (impedance and replica tables, pad edges, return loss)
-     - 61.3
-     - 64.8
+     - 59.7
    * - strobe
-     - 259.7
-     - 244.7
+     - 209.4
    * - dll (band 0 from the lock, the line's range, the held pump)
-     - 47.1
-     - 52.1
+     - 41.9
    * - serializer
-     - 121.2
-     - 115.3
+     - 108.7
    * - bring-up on the model
-     - 17.0
-     - 17.7
+     - 12.7
+   * - both wakes on the model
+     - 5.0
    * - model's write
-     - 1.7
-     - 2.0
-   * - model_stage_cpu_s
-     - 970.1
-     - 1057.0
-
-With the lane's lock the stage took 655.7 CPU s at tt and 634.0 s at ss (runs full_tt and full_ss
-of ``benches/lane.py --corner C``).
+     - 1.1
 
 Characterised figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -459,8 +467,8 @@ come from the schematic.
      - 3.6%
      - 14.9%
 
-The ss opening at the sampling instants under full_ss is that of the model bench run model_ss
-(``benches/lane.py --stage model --corner ss``), made on the same tree.
+The ss opening at the sampling instants under full_ss comes from the model stage alone at ss on
+the same tree (``benches/lane.py --stage model --corner ss``).
 
 In the logic's terms the trained bit offset is 21 at both corners. At tt the longest error-free
 run of delay codes (32 to 63) ends at code 63, so its centre, code 47, is not the eye's centre. A
@@ -472,9 +480,8 @@ of the model's VREF run, codes 20 to 58 at both corners.
 Idle and wake
 -------------
 
-When the stage runs as the model bench (``benches/lane.py --stage model``), the logic's bring-up on
-the model is followed, in the same cocotb simulation and on the same front end, by two wakes. The
-lane bench's own model stage needs only the codes and runs neither. Each wake writes CTRL.idle,
+The model stage follows the logic's bring-up on the model, in the same cocotb simulation and on
+the same front end, with two wakes (``--no-wakes`` leaves them out). Each wake writes CTRL.idle,
 runs the idle for a count of word clocks, clears CTRL.idle and writes a burst of four words as soon
 as cmd_ready allows. The burst is the lane's pattern (one period of PRBS6 and one bit), bit j of
 word w leaving as bit 16 w + j, and it is then read back. Both wakes run with the logic's reset
@@ -498,6 +505,10 @@ droop that the held charge pump gives at that corner (dll_hold_droop_mv_per_us, 
 ``dll_lock.hold_droop`` at the locked vctrl). The line delay follows the drift through the line's
 gain near lock.
 
+The lane prints each figure with the prefix ``model_``. The short wake's figures feed the rows
+wake_errors, wake_read_errors, wake_word_clocks and idle_length, and the long wake's are printed
+and judge nothing.
+
 .. list-table::
    :header-rows: 1
    :widths: 36 64
@@ -516,120 +527,122 @@ gain near lock.
      - The model DLL's line delay less the period less its static error, at the launch of bit 0
    * - wake_codes_kept, long_wake_codes_kept
      - 1 when ZQ, VREF, DQS delay, bit offset, rd_phase and read latency are as trained
-   * - long_wake
-     - The logic's long_wake status after the long wake
-   * - wake_phase_error_transistor_ps, idle_droop_mv
-     - The transistor DLL through 1 us with its clock gated, 8 cycles after wake
-       (``dll_lock.idle_wake``, schematic)
+   * - wake_relocked, long_wake_relocked
+     - The logic's long_wake status after each wake, 0 and 1 when right
 
 The DRAM's samples between the write's command and the park of the read that follows are compared
 in order with the bits sent. A bit taken wrong, a bit sent and never sampled and a sample beyond
 the 64th each count as one error, so a lost strobe edge fails the burst. A word that never comes
 back counts 16 read errors. The logic counts the idle from the word after the one that stops the
-clock, so IDLE_TIME is one less than the word clocks with clk_en low. The bench checks this to the
-word and fails when the two disagree. The word clocks to the burst are counted as the logic
-bench's wake case counts them: the logic wakes on the edge after the register write, and the first
-word is taken on the edge after cmd_ready and launched on the next.
+clock, so IDLE_TIME is one less than the word clocks with clk_en low. The figures are checked
+against this to the word. The word clocks to the burst are counted as the logic bench's wake case
+counts them: the logic wakes on the edge after the register write, and the first word is taken on
+the edge after cmd_ready and launched on the next.
 
-The wake row alone cannot see a line that comes back short. DQ and the strobe leave on the same
+The wake rows alone cannot see a line that comes back short. DQ and the strobe leave on the same
 phases, so a line at its fast end after the idle (91 ps short at ss) still writes all 64 bits
 right, and only the read-back fails (Design notes, Link model, Wake row blind to a line that comes
-back short). A line at its slow end (+170 ps) fails the write with 38 errors.
+back short). A line at its slow end (+170 ps) fails the write with 38 errors. The phase error at
+the first burst is therefore judged on its own, on transistors by the idle bench (Blocks of the
+slice, DLL idle and wake) and on the model by the hold bench below.
 
-A wake that stops early (a stalled cmd_ready, a missing launch, an unknown output) ends the bench
-with an error and prints no wake figure. A failed transistor run of the DLL's idle leaves the
-model's figures printed and then ends the bench with an error that names it. The wakes add about
-6 CPU s at ss to the bring-up's simulation (model_stage_wake_cpu_s, not counted in
-model_stage_bring_up_cpu_s).
+A wake that does not run or finish (a stalled cmd_ready, a missing launch, an unknown output), or
+a figure that is garbled, leaves its own figures out with the reason on stderr, and the other
+wake, the codes and the lane stand. The wakes add about 5 CPU s to the bring-up's simulation
+(model_stage_wake_cpu_s, not counted in model_stage_bring_up_cpu_s).
 
-Transistor idle
-~~~~~~~~~~~~~~~
+Hold bench
+~~~~~~~~~~
 
-``benches/dll_lock.py --corner C --no-wake --idle`` locks the loop from preset and then runs the
-idle bench (``idle_wake``). The loop starts at the lock's vctrl with ser_clk through clock_gate and
-the gearbox's clock load on ``gclk``, and the detector is released at 1 ns. After four cycles
-locked, on a word_clk edge (60 ps after a ser_clk rise), clk_en falls, hold rises and the
-detector's ``rst_n`` falls together, as bagsel_ctrl changes them. After 1 us (500 word clocks) the
-three return. The cycle count starts with the first gated ser_clk edge after wake, and the run
-stops a period after the ck0 edge that closes the ninth cycle. The droop is vctrl at wake less
-vctrl at sleep, the step at the entry to hold included. The phase error at the burst is ck8 less
-ck0 in the eighth cycle after wake (traffic starts 4 word clocks after wake), less the lock run's
-static error. Schematic, one run by hand at each of ss and ff_hot.
+The hold bench (``benches/hold_bench.py``, ``make hold``) gives the row wake_phase_model: the phase
+error of the model's DLL at the first burst after 1 us of idle, with the line's gain, the pump's
+currents and its leakage in hold measured at the corner. Its block runs are short and open-loop,
+and none locks from preset.
+
+- The line's slow end, from a copy of the line at vctrl = 0 in a deck of its own (3.8 periods).
+- Copies at 0.4 vdd and vdd (2.1 periods), then a pair 10 mV either side of the lock point found
+  so far (1.8 periods), and a second pair where the first does not bracket it, as at ff_hot.
+- An operating point of three pumps with vctrl forced at the lock point: one forced up, one forced
+  down, and one running between pulses, whose ac gives the loop capacitance.
+- ``dll_lock.hold_droop`` for the leakage in hold at the lock point.
+
+Each line delay is read by ``dll_lock.launch_delays``, which follows each ck8 rise back phase by
+phase to its own ck0 (Design notes, Idle and hold benches, Line's slow end read a period long from
+rest). The lock point and the line gain are interpolated in 1/D, and the line gain is
+-T^2 d(1/D)/dvctrl. The loop gain is the mean of the up and down currents times the line gain over
+the running pump's capacitance. The model's DLL (``model/dll.py``) is then driven cycle by cycle as
+the logic drives it: it locks, sleeps on a word_clk edge for 500 word clocks with its clock gated,
+its pump held and its detector disarmed, and wakes. model_wake_phase_error_ps is the error of the
+eighth launch after wake, as the idle bench counts it, less the model's error before sleep. The
+lane's wake_phase_error_ps above is taken at bit 0 of the burst, so the two differ by construction.
+
+The figures below come from the schematic, ``benches/hold_bench.py --corner C`` by hand, on the
+hold bench after the line's reading was unified. The wake error and the row are given in Datasheet,
+Results.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
+     - ff
      - ff_hot
-   * - vctrl at sleep, lock run's static error
-     - 0.3955 V, -0.97 ps
-     - 0.2434 V, -1.69 ps
-   * - vctrl change over 1 us of hold
-     - +0.079 mV
-     - +0.325 mV
-   * - Phase error at the burst, less the static error (raw)
-     - -0.17 ps (-1.13 ps)
-     - -1.10 ps (-2.80 ps)
-   * - Errors of cycles 1 to 9 after wake (ps)
-     - -3.57, -4.64, -2.28, -1.30, -0.98, -0.97, -1.05, -1.13, -1.19
-     - -6.76, -7.67, -3.38, -2.36, -2.32, -2.49, -2.66, -2.80, -2.91
-   * - CPU of the idle run (in the whole command)
-     - 196 s (264 s)
-     - 216 s (261 s)
+   * - Lock point
+     - 0.3877 V
+     - 0.3934 V
+     - 0.3400 V
+     - 0.2404 V
+   * - Line gain
+     - -2.457 ps/mV
+     - -2.064 ps/mV
+     - -2.933 ps/mV
+     - -2.443 ps/mV
+   * - Up and down current
+     - 93.7, 95.4 uA
+     - 85.9, 87.4 uA
+     - 86.1, 86.3 uA
+     - 51.2, 48.5 uA
+   * - Loop capacitance
+     - 2.011 pF
+     - 2.311 pF
+     - 1.711 pF
+     - 1.711 pF
+   * - Loop gain
+     - 0.116
+     - 0.077
+     - 0.148
+     - 0.071
+   * - Droop in hold
+     - -0.055 mV/us
+     - -0.064 mV/us
+     - -0.053 mV/us
+     - +0.123 mV/us
+   * - CPU
+     - 41 s
+     - 44 s
+     - 63 s
+     - 59 s
 
-In cycles 1 and 2 the detector is not yet armed (it arms on the second ck4 rising edge after
-wake), and the line's first edges after the rest run 2.4 to 3.5 ps (ss) and 5.0 to 5.9 ps
-(ff_hot) faster than locked. The loop takes them back from cycle 3. At ff_hot the error then drifts
-from the static error again, by about 0.15 ps a cycle from cycle 5 to 9, and has not returned to
-it at the burst. The run stops there, so where it ends is not known.
-
-``dll_lock.hold_droop`` at the locked vctrl gives -0.066 mV/us at ss and +0.11 mV/us at ff_hot,
-the leakage alone. The transient also holds the charge that the entry to hold puts on vctrl, which
-a 40 ns idle at ss shows to be most of it (+0.092 mV). The model takes the first figure.
+The open-loop loop gain lies 5 to 25% under the closed-loop gain that the DLL bench reads near lock
+(0.124 to 0.157, 0.081 to 0.103, 0.176 to 0.198 and 0.080 to 0.091), which leaves the wake row on
+the pessimistic side. The open-loop lock point at ss lies 2.1 mV from the closed loop's 0.3955 V.
+The droop here is the steady leakage alone. The transistor idle also carries the charge that the
+hold switches put on vctrl as they turn, and the detector's first pulses after wake, which is why
+the signs differ at ss. The model's detector keeps pairing the right edges beyond 2 T, where the
+circuit's would not (Design review, R1). ``make hold-fault CORNER=C`` runs the same bench on a copy
+of the tree with the planted hold fault, which must print model_wake_phase_error_ps outside
++-5 ps.
 
 Wake figures
 ~~~~~~~~~~~~
 
-The model bench at ss (``OPENBLAS_NUM_THREADS=1 build/venv/bin/python benches/lane.py --stage model
---corner ss --dir run/wake/model_ss``, schematic block runs, exit 0) gives the figures below. The
-wake rows come from the model and the RTL, the transistor rows from the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss
-     - Limit
-   * - idle_ns
-     - 1000
-     - at least 1000
-   * - wake_errors, wake_read_errors (of 64)
-     - 0, 0
-     - 0
-   * - wake_word_clocks
-     - 6
-     - at most 32
-   * - wake_phase_error_ps (model)
-     - +0.04
-     -
-   * - wake_phase_error_transistor_ps, idle_droop_mv
-     - -0.13, +0.079
-     -
-   * - long_idle_ns, long_wake
-     - 20000, 1
-     -
-   * - long_wake_errors, long_wake_read_errors, long_wake_word_clocks
-     - 0, 0, 107
-     -
-   * - wake_codes_kept, long_wake_codes_kept
-     - 1, 1
-     -
-
-Its CPU was 2119.7 s in all, of which the model stage took 1626.3 s, the transistor wake 867.6 s
-and the wakes on the model 5.3 s. The wakes alone were also run at every corner on the parameter
-sets of CI's run on commit e943bb7, through ``logic.bench.bringup.run_bringup`` with the two idles,
-without new block runs (model and RTL).
+In the lane bench at tt, run by hand (``benches/lane.py --corner tt``, model on schematic block
+runs), the short wake gives 0 write and 0 read errors of 64, 6 word clocks, 1000 ns of idle and a
+model phase error of +0.020 ps at bit 0, and the long wake 0 and 0 errors, 104 word clocks,
+relocked, with every code kept. The wakes were also run at every corner on the parameter sets of
+CI's run on commit e943bb7, through ``logic.bench.bringup.run_bringup`` with the two idles, without
+new block runs (model and RTL).
 
 .. list-table::
    :header-rows: 1
@@ -751,11 +764,12 @@ The margin is an estimate, not a measured error rate, and rests on these assumpt
 - Supply noise, jitter of ser_clk, the DLL's error after a wake, device mismatch, and the DRAM's
   own setup and hold and strobe-to-data skew are not included.
 
-``model/bathtub.py`` draws the bathtub from a model stage's folder (params.json and codes.json),
-which it runs through the same write and the same estimate as the stage, so its margin is the
-stage's figure. At ss it gives 0.562 UI (Datasheet, Plots). Command:
-``build/venv/bin/python model/bathtub.py run/wake/model_ss/model --out doc/plots`` after the model
-bench at ss above.
+``benches/bathtub.py`` draws the bathtub from a model stage's folder (params.json and codes.json),
+or the lane's folder above it, which it runs through the same write and the same estimate as the
+stage, so its margin is the stage's figure: from the lane's folder at tt it gives 0.573 UI, as the
+lane did. ``make model-bathtub CORNER=C`` draws it from the folder of ``make model-stage``. The plot
+at ss in Datasheet, Plots (0.562 UI) was drawn by the same code, then ``model/bathtub.py``, from a
+run of the model stage alone at ss (``benches/lane.py --stage model --corner ss``).
 
 Channel check
 -------------
@@ -837,9 +851,9 @@ Characterisation figures
 Slicer, ladder and deserializer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Schematic, one corner a run. Command: ``build/venv/bin/python model/characterise.py --corner C
+Schematic, one corner a run. Command: ``build/venv/bin/python benches/characterise.py --corner C
 --dir run/model_frontend/char --parts slicer,ladder,deserializer --base tests/cases/model_C.json
---out run/model_frontend/char_C.json``.
+--out run/model_frontend/char_C.json`` (then ``model/characterise.py``).
 
 .. list-table::
    :header-rows: 1
@@ -1133,6 +1147,11 @@ where the error falls under 10 ps. The cycles to lock and to settle are given wi
      - 285, 210, 206, 757
      - 328, 199, 194, 787
      - 541, 384, 228, 1212
+
+The range in both bands also comes from ``make dll-range`` (``benches/dll_lock.py --range``), with
+no lock, reading each end launch by launch: the same ends to the third decimal at every corner,
+and at tt and ss 1.775 and 1.667 T for the first launch from rest that gets through at vctrl = 0
+(schematic, by hand).
 
 In the 4 Gb/s band (T = 2 ns) the loop was run by hand from preset at every corner
 (``benches/dll_lock.py --corner C --band 1 --no-wake --model``, schematic). It misses the static

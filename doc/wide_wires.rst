@@ -18,11 +18,13 @@ then with 2.0, and the change (for a worst-of figure, the change of its size). T
   run/wide/dll_C).
 - Serializer, 1.0: CI's serializer bench on commit f771905, whose DLL and serializer circuits are
   those of this commit.
-- Serializer, 2.0: ``make wide-wires`` (``benches/serializer_bench.py --corner C --wire-factor 2
-  --jobs 1``, run/wide/serializer_C) at tt, ff and ff_hot. At ss that run refused the loop, which
-  had settled 6.3 ps late, because the bench then judged the loop's error against zero. The bench
-  now judges it against the lock's own static error, and the ss column comes from
-  ``benches/serializer_bench.py --corner ss --wire-factor 2`` on this commit (run/main/wide).
+- Serializer, 2.0: ``make wide-wires`` (run/wide/serializer_C) at tt, ff and ff_hot. At ss that
+  run refused the loop, which had settled 6.3 ps late, because the bench then judged the loop's
+  error against zero. The bench now judges it against the lock's own static error, and the ss
+  column comes from the serializer bench run again by hand at ss with ``--wire-factor 2``
+  (run/main/wide). The serializer bench then also ran its byte timing, which ``make wide-wires``
+  now asks for with ``--byte-timing``
+  (``benches/serializer_bench.py --corner C --wire-factor 2 --jobs 1 --byte-timing``).
 - Lane, 1.0: CI's lane at ss on commit f771905.
 - Lane, 2.0: ``make wide-wires`` (``benches/lane.py --corner ss --wire-factor 2 --jobs 1``), and
   by hand ``benches/lane.py --corner ss --wire-factor 2 --codes FILE``, with the codes of the CI
@@ -235,9 +237,10 @@ Lane at ss
      - +7.24 ps
      - within 3 ps
 
-Signoff's lane at ss with ``wire_factor`` 2.0 stops in its model stage, because the stage reads the
-DLL line's range and the slow end passes no clock, so the stretch row write_eye_wide_wires has no
-figure from it. The 119.6 mV comes from the run by hand, in which the loop started settled at
+Signoff's lane at ss with ``wire_factor`` 2.0 ends after its model stage, because the stage reads
+the DLL line's range and the slow end passes no clock ("ck8 never rose"), so it finds no codes,
+prints the model figures it has and runs no transistor lane. It exits without error, and the
+stretch row write_eye_wide_wires has no figure from it. The 119.6 mV comes from the run by hand, in which the loop started settled at
 +6.27 ps (vctrl 0.4698 V) with the codes that the logic found on the model at ss with 1.0. The DLL
 and serializer carry no code, so the write path runs as it would with codes found at 2.0. The read
 path's codes might differ at 2.0, and the read burst passed with them all the same.

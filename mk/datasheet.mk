@@ -1,6 +1,6 @@
 .PHONY: results-table test-datasheet
 
-RESULTS_RUN ?= e943bb7
+RESULTS_RUN ?= dcda025
 
 # the datasheet's results table from the kept values.csv of a CI run
 results-table:
