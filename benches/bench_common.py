@@ -1,6 +1,7 @@
 """Deck assembly and runs shared by the command benches (lane, serializer, DLL lock)."""
 
 import os
+import resource
 import subprocess
 import threading
 import time as clock
@@ -119,6 +120,14 @@ def wire_overrides(factor):
     if not np.isfinite(factor) or factor <= 0:
         raise ValueError(f"a wire factor must be a positive number, not {factor}")
     return {"wire_factor": factor}
+
+
+def process_cpu():
+    """CPU seconds of this process and of every child it has waited for, ngspice and the logic
+    simulator among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def thread_cpu(setup):

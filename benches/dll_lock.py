@@ -719,9 +719,14 @@ def figures(locked, wakes=None, prefix="dll"):
              f"{prefix}_settle_preset_cycles": never(locked["settle"]),
              f"{prefix}_late_fall_cycles": never(locked["late_cycles"]),
              f"{prefix}_late_offset_ps": 999 if locked["late_offset"] is None else locked["late_offset"] * 1e12}
-    gains = gain_figures(locked)
-    found.update({f"{prefix}_gain_min": gains["min"], f"{prefix}_gain_max": gains["max"],
-                  f"{prefix}_gain_median": gains["median"]})
+    # a path with too few cycles to read a gain from keeps the other figures
+    try:
+        gains = gain_figures(locked)
+    except measure.MeasureError as error:
+        print(f"no {prefix} loop gain: {error}", flush=True)
+    else:
+        found.update({f"{prefix}_gain_min": gains["min"], f"{prefix}_gain_max": gains["max"],
+                      f"{prefix}_gain_median": gains["median"]})
     if "phase_errors" in locked:
         for index, value in enumerate(locked["phase_errors"][:7], start=1):
             found[f"{prefix}_phase{index}_error_ps"] = value * 1e12

@@ -22,7 +22,7 @@ import bench_common  # noqa: E402
 import dll_lock  # noqa: E402
 import measure  # noqa: E402
 import serializer_bench as serial  # noqa: E402
-from serializer_bench import attempt, lock_figures, show  # noqa: E402
+from serializer_bench import attempt, show  # noqa: E402
 
 HALF = serial.Rate(2 * serial.UI, 2 * serial.SER, 2 * serial.WORD, 1)
 EDGE = serial.EDGE
@@ -205,7 +205,7 @@ def band_change(setup, lock, name="dll_band_change"):
 def changed_lock(setup):
     """A lock from preset at 1 GHz, its figures, and the band change from it."""
     full = dll_lock.lock(setup)
-    show(lock_figures(full))
+    show(dll_lock.figures(full))
     if not full["locked"]:
         raise measure.MeasureError(f"the DLL neither locked nor settled at 1 GHz within {dll_lock.LOCK_CAP} cycles")
     return band_change(setup, full)
@@ -222,7 +222,7 @@ def bench(setup, arguments):
             show({"drive_pu_code": drive[0], "drive_pd_code": drive[1], "drive_pu_ohm": ohms[0], "drive_pd_ohm": ohms[1]})
         if lock is None:
             return
-        show(lock_figures(lock, "dll_band1"))
+        show(dll_lock.figures(lock, prefix="dll_band1"))
         if not lock["locked"]:
             print(f"no width: the DLL neither locked nor settled in band 1 within {dll_lock.LOCK_CAP} cycles", flush=True)
             return

@@ -3,7 +3,6 @@
 preset, then the model's DLL on those figures through 1 us of idle and a wake of 4 word clocks."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -45,12 +44,6 @@ PRESET_CYCLES = 2
 LOCK_TOLERANCE = 1e-15
 LOCK_RUN = 16
 LOCK_CAP = 4000
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # pump
@@ -136,10 +129,7 @@ class Logic:
         start = self.edge * self.period
         launch = self.dll.cycle(self.edge, start, self.period, previous["clk_en"], previous["hold"],
                                 previous["preset"])
-        if arm and not (self.previous and self.previous["arm"]):
-            self.dll.rearm(start + timeline.LAUNCH_DELAY)
-        elif not arm:
-            self.dll.disarm()
+        self.dll.follow_arm(arm, bool(self.previous and self.previous["arm"]), start + timeline.LAUNCH_DELAY)
         self.previous = outs
         self.edge += 1
         return launch
@@ -265,7 +255,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     arguments = parser.parse_args()
-    start = cpu_seconds()
+    start = bench_common.process_cpu()
     setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "hold" / arguments.corner,
                                blocks=BLOCKS)
     figures = {}
@@ -275,7 +265,7 @@ def main():
     except RuntimeError as error:
         failure = error
     figures.update({f"{name}_cpu_s": seconds for name, seconds in setup.cpu.items()})
-    show({**figures, "cpu_s": cpu_seconds() - start})
+    show({**figures, "cpu_s": bench_common.process_cpu() - start})
     if failure is not None:
         sys.exit(f"hold_bench: {failure}")
 

@@ -3,7 +3,6 @@
 gated by clock_gate and the charge pump held, and the wake after 4 word clocks."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -48,12 +47,6 @@ IDLE_MAX_STEP = 10e-9
 # it would move only the gate's own input stage, which has no path to vctrl, at about 20 steps a ns.
 IDLE_SETTLE = 2e-9
 RESUME_CYCLES = 2
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def idle_times(idle_s=IDLE_S, wake_cycles=WAKE_CYCLES, period=PERIOD):
@@ -298,13 +291,13 @@ def main():
     arguments = parser.parse_args()
     setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / f"idle_{arguments.corner}",
                                blocks=BLOCKS)
-    start = cpu_seconds()
+    start = bench_common.process_cpu()
     try:
         measure_idle(setup)
     except RuntimeError as error:
-        print(f"cpu_s = {cpu_seconds() - start:.1f}")
+        print(f"cpu_s = {bench_common.process_cpu() - start:.1f}")
         sys.exit(f"idle_bench: {error}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {bench_common.process_cpu() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -11,9 +11,7 @@ the lock is made.
 
 import argparse
 import functools
-import resource
 import sys
-import time as clock
 from concurrent.futures import Future, wait
 from pathlib import Path
 
@@ -71,12 +69,6 @@ BRING_UP_CODES = ("zq_pu", "zq_pd", "vref_code", "dqs_code", "rd_phase", "bit_of
 
 class ModelStageError(ValueError):
     """A model stage that can't give its codes or figures."""
-
-
-def cpu_seconds():
-    """CPU time of this process and of every simulator run it has waited for."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return clock.process_time() + children.ru_utime + children.ru_stime
 
 
 def base_file(corner):
@@ -354,11 +346,11 @@ def run(setup, lock=None, plots=None, wakes=True):
 
     # the bring-up runs a logic simulator of its own, whose CPU counts with this process's children,
     # so no run of the bench may go on beside it
-    before = cpu_seconds()
+    before = bench_common.process_cpu()
     try:
         result = bring_up(params, setup.folder / "bring_up", WAKES if wakes else None)
     finally:
-        cpu["bring_up"] = cpu_seconds() - before
+        cpu["bring_up"] = bench_common.process_cpu() - before
     stage["bring_up"] = result
     problem = bring_up_failure(result)
     if problem:
@@ -378,7 +370,7 @@ def run(setup, lock=None, plots=None, wakes=True):
         failed += problems
 
     # the model's write
-    before = cpu_seconds()
+    before = bench_common.process_cpu()
     bits = lane_common.burst()
     try:
         written, problems = write_figures(model_write(params, codes, bits), bits)
@@ -386,7 +378,7 @@ def run(setup, lock=None, plots=None, wakes=True):
         failed += problems
     except ValueError as error:
         failed.append(f"the model's write: {error}")
-    cpu["write"] = cpu_seconds() - before
+    cpu["write"] = bench_common.process_cpu() - before
     figures.update(woken)
 
     if plots:

@@ -9,7 +9,6 @@ logic's two runs and the two return-loss runs about 10 s in all).
 
 import argparse
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -65,14 +64,8 @@ def farther(values, target=50.0):
     return float(values[np.argmax(np.abs(values - target))])
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def report(figures, start):
-    figures["pad_cpu_s"] = cpu_seconds() - start
+    figures["pad_cpu_s"] = bench_common.process_cpu() - start
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     sys.stdout.flush()
@@ -93,7 +86,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     arguments = parser.parse_args()
-    start = cpu_seconds()
+    start = bench_common.process_cpu()
     setup = bench_common.Setup(arguments.corner, arguments.dir or ROOT / "run" / "pad_bench" / arguments.corner)
     figures = {}
 

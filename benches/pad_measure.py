@@ -18,8 +18,8 @@ CHECK_CODES = (127, 85, 42)
 CHECK_TOLERANCE = 2e-3
 
 
-class PadError(RuntimeError):
-    """A run or its results can't give the figure asked for."""
+class PadError(measure.MeasureError):
+    """A run's results can't give the figure asked for."""
 
 
 def split(value):

@@ -573,20 +573,6 @@ def attempt(what, function, *args):
         return None
 
 
-def lock_figures(lock, prefix="dll"):
-    """dll_lock's figures of a lock. A path with no gain to read keeps the rest."""
-    try:
-        return dll_lock.figures(lock, prefix=prefix)
-    except measure.MeasureError as error:
-        print(f"no {prefix} loop gain: {error}", flush=True)
-        never = lambda value: 999 if value is None else value
-        return {f"{prefix}_lock_cycles": never(lock["lock_cycles"]),
-                f"{prefix}_locked_within_window": int(bool(lock["within_window"])),
-                f"{prefix}_settled": int(bool(lock["settled"])),
-                f"{prefix}_lock_error_ps": lock["error_end"] * 1e12, f"{prefix}_vctrl_lock_v": lock["vctrl_end"],
-                f"{prefix}_lock_cpu_s": lock["cpu_s"]}
-
-
 def width_figures(found, rate=FULL):
     """The printed figures of a width run; the width row's figure keeps its own name."""
     figures = {}
@@ -634,7 +620,7 @@ def bench(setup, arguments):
             show({"drive_pu_code": drive[0], "drive_pd_code": drive[1], "drive_pu_ohm": ohms[0], "drive_pd_ohm": ohms[1]})
         if lock is None:
             return
-        show(lock_figures(lock))
+        show(dll_lock.figures(lock))
         if not lock["locked"]:
             print(f"no width: the DLL neither locked nor settled within {dll_lock.LOCK_CAP} cycles", flush=True)
             return

@@ -88,6 +88,13 @@ class Dll:
         self.disarm()
         self.release = time
 
+    def follow_arm(self, arm, was_armed, time):
+        """The logic's dll_arm: a rise rearms the detector at time, and a low level keeps it disarmed."""
+        if arm and not was_armed:
+            self.rearm(time)
+        elif not arm:
+            self.disarm()
+
     def _arming(self, until):
         """Consume ck4 edges up to until; the detector arms on a rise that follows a fall after release."""
         while self.ck4 and self.ck4[0][0] < until:

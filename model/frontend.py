@@ -236,10 +236,7 @@ class FrontEnd:
         # DLL
         launch = self.dll.cycle(edge, start, period, bool(previous["clk_en"]), bool(previous["dll_hold"]),
                                 bool(previous["dll_preset"]))
-        if outs["dll_arm"] and not (self.previous and self.previous["dll_arm"]):
-            self.dll.rearm(switch)
-        elif not outs["dll_arm"]:
-            self.dll.disarm()
+        self.dll.follow_arm(outs["dll_arm"], bool(self.previous and self.previous["dll_arm"]), switch)
         self.dll.set_band(outs["dll_band"])
 
         # drivers and serializers

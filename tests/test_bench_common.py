@@ -1,3 +1,4 @@
+import subprocess
 import sys
 import threading
 import time as clock
@@ -164,3 +165,15 @@ def test_no_wire_factor_no_overrides():
 def test_a_wire_factor_that_is_no_scale_fails(factor):
     with pytest.raises(ValueError, match="positive"):
         bench_common.wire_overrides(factor)
+
+
+def test_process_cpu_counts_a_finished_child_and_this_process():
+    before = bench_common.process_cpu()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    after_child = bench_common.process_cpu()
+    assert after_child - before >= 0.28
+    end = clock.process_time() + 0.2
+    while clock.process_time() < end:
+        pass
+    assert bench_common.process_cpu() - after_child >= 0.19

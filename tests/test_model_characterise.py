@@ -404,3 +404,11 @@ def test_first_failure_of_measurements_alone_keeps_the_first():
     ngspice = RuntimeError("ngspice failed")
     assert ch.first_failure([first, ngspice]) is ngspice and ch.first_failure([ngspice, first]) is ngspice
     assert isinstance(first, ValueError) and isinstance(first, measure.MeasureError)
+
+
+def test_a_pad_measurement_that_finds_nothing_is_no_failed_simulation():
+    import pad_measure
+
+    empty, ngspice = pad_measure.PadError("the pad never switched"), RuntimeError("ngspice failed")
+    assert isinstance(empty, measure.MeasureError)
+    assert ch.first_failure([empty, ngspice]) is ngspice and ch.first_failure([ngspice, empty]) is ngspice

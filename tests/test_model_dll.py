@@ -119,3 +119,14 @@ def test_band_change_keeps_the_place_in_the_range():
     dll.delay = 0.5 * (dll.low[0] + dll.high[0])
     dll.set_band(1)
     assert dll.delay == pytest.approx(0.5 * (dll.low[1] + dll.high[1]))
+
+
+def test_arm_rearms_on_its_rise_only_and_disarms_while_low():
+    dll = Dll(params(dll_loop_gain=[0.1, 0.1]))
+    dll.follow_arm(True, False, 5 * T)
+    assert dll.release == 5 * T and dll.armed_at is None
+    dll.armed_at = 6 * T
+    dll.follow_arm(True, True, 7 * T)
+    assert dll.release == 5 * T and dll.armed_at == 6 * T
+    dll.follow_arm(False, True, 8 * T)
+    assert dll.release is None and dll.armed_at is None

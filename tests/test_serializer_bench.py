@@ -403,9 +403,9 @@ def geometric_lock(locked=True, moving=True):
 
 
 def test_lock_figures_keep_the_rest_where_no_gain_can_be_read(capsys):
-    figures = bench.lock_figures(geometric_lock())
+    figures = bench.dll_lock.figures(geometric_lock())
     assert figures["dll_gain_min"] == pytest.approx(0.2) and figures["dll_gain_max"] == pytest.approx(0.2)
-    still = bench.lock_figures(geometric_lock(moving=False), prefix="dll_band1")
+    still = bench.dll_lock.figures(geometric_lock(moving=False), prefix="dll_band1")
     assert "dll_band1_gain_min" not in still
     assert still["dll_band1_lock_error_ps"] == pytest.approx(50) and still["dll_band1_lock_cpu_s"] == 300.0
     assert "no dll_band1 loop gain" in capsys.readouterr().out
