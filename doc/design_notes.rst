@@ -271,6 +271,13 @@ A measurement failure could hide a crash
    part that found nothing could mask another part's ngspice failure. A failed simulation is now
    raised ahead of any measurement failure.
 
+A pad measurement taken for a failed simulation
+   The pad measurements raised their own error as a kind of RuntimeError, which is how a failed
+   ngspice run shows, so a driver table or pad edge that found nothing would have ended the lane's
+   model stage and the serializer benches as a crash. It was found by reading the code after CI on
+   commit dcda025, in which no pad measurement failed. The pad's error is now a measurement error,
+   and a DLL lock with too few cycles to read a loop gain from leaves out the gain alone.
+
 Imports in a circle
    The lane imported model_stage lazily, with a fallback, and model_stage imported the lane for its
    code limits, code check and burst. The model package also reached into the benches:
