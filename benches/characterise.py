@@ -69,6 +69,14 @@ DES_SETTLED = 0.3e-9
 BYTE_FLOP_SETUP = 10e-12
 BYTE_FLOP_HOLD = 5e-12
 
+# The strobe part runs 16 of the delay line's 64 codes, one deck instead of four, and fits the rest
+# with a share for each bit and for each pair of neighbouring bits, because a bit's cells share
+# nodes with the others'. Against tables of all 64 codes the fit came within 1 ps at every corner,
+# for steps of 2 to 4 ps, and the logic's training found the same codes on it.
+DELAY_BITS = 6
+DELAY_CODES = (0, 1, 2, 4, 8, 16, 32, 3, 6, 12, 24, 48, 21, 42, 31, 63)
+DELAY_FIT_LIMIT = 0.5e-12
+
 
 class CharacteriseError(measure.MeasureError):
     """A block run that gives no parameter."""
@@ -477,9 +485,42 @@ def measure_dll(setup, bands=(0, 1), lock=None):
     return params
 
 
-def measure_strobe(setup):
-    found = strobe_path.measure(setup)
-    return {name: found[name] for name in FIELDS if name.startswith("dqs_")}
+def delay_terms(code):
+    bits = [code >> bit & 1 for bit in range(DELAY_BITS)]
+    return [1] + bits + [bits[bit] * bits[bit + 1] for bit in range(DELAY_BITS - 1)]
+
+
+def delay_table(codes, delays):
+    """Every code's delay from the codes measured: a share for each bit and for each pair of
+    neighbouring bits, fitted by least squares. A fit that misses a measured code by more than
+    DELAY_FIT_LIMIT fails, and so do too few codes to fit or a delay that is not a finite number."""
+    codes = [int(code) for code in codes]
+    delays = np.asarray(delays, dtype=float)
+    if len(set(codes)) != len(codes) or any(not 0 <= code < 2 ** DELAY_BITS for code in codes):
+        raise CharacteriseError(f"the delay line's codes {codes} repeat or lie outside 0 to {2 ** DELAY_BITS - 1}")
+    terms = np.array([delay_terms(code) for code in codes], dtype=float)
+    if delays.shape != (len(codes),) or not np.all(np.isfinite(delays)):
+        raise CharacteriseError(f"{len(codes)} finite delays are needed, one for each code")
+    if np.linalg.matrix_rank(terms) < terms.shape[1] or len(codes) == terms.shape[1]:
+        raise CharacteriseError(f"the codes {codes} can't fit the bits and their neighbouring pairs with a check")
+    shares, *_ = np.linalg.lstsq(terms, delays, rcond=None)
+    misfit = np.max(np.abs(terms @ shares - delays))
+    if misfit > DELAY_FIT_LIMIT:
+        raise CharacteriseError(f"the delay line's fit misses a measured code by {misfit / PS:.2f} ps")
+    return np.array([delay_terms(code) for code in range(2 ** DELAY_BITS)], dtype=float) @ shares
+
+
+def measure_strobe(setup, impedance=None):
+    """impedance, a function that returns the driver's impedance table, gives the termination's code
+    in place of the strobe bench's own run."""
+    code = None
+    if impedance is not None:
+        code = int(np.argmin(np.abs(np.asarray(impedance()["pu_ohm"]) - strobe_path.TARGET_OHM)))
+    found = strobe_path.measure(setup, codes=DELAY_CODES, termination_half_steps=code)
+    table = {name: found[name] for name in FIELDS if name.startswith("dqs_") and name in found}
+    for field, key in (("dqs_delay_rise_ps", "line_rise"), ("dqs_delay_fall_ps", "line_fall")):
+        table[field] = [float(value) / PS for value in delay_table(found["codes"], found[key])]
+    return table
 
 
 def measure_serializer(setup, lock=None, impedance=None):
@@ -531,7 +572,7 @@ def measure_deserializer(setup):
 PARTS = {"slicer": measure_slicer, "ladder": measure_ladder, "deserializer": measure_deserializer,
          "driver": measure_driver, "strobe": measure_strobe, "dll": measure_dll, "serializer": measure_serializer}
 # Parts run at once start in this order, the longest chain of runs first. The DLL and serializer
-# parts wait for the lock, and the serializer part for the driver's impedance table.
+# parts wait for the lock, and the serializer and strobe parts for the driver's impedance table.
 START_ORDER = ("strobe", "driver", "deserializer", "slicer", "ladder", "dll", "serializer")
 
 
@@ -554,20 +595,20 @@ def characterise(setup, base=None, parts=None, dll_bands=(0, 1), lock=None, cost
         raise CharacteriseError(f"no part named {', '.join(unknown)}")
     params = {"corner": setup.corner, "vdd_v": setup.vdd, "vddq_v": setup.vdd}
     costs = {} if costs is None else costs
-    # one impedance run serves the driver and the serializer
+    # one impedance run serves the driver, the serializer and the strobe's termination
+    own = {"driver": measure_driver, "serializer": measure_serializer, "strobe": measure_strobe}
+    sharing = [part for part in chosen if own.get(part) is not None and PARTS.get(part) is own[part]]
     shared = {}
-    if PARTS.get("driver") is measure_driver and PARTS.get("serializer") is measure_serializer \
-            and {"driver", "serializer"} <= set(chosen):
+    if len(sharing) > 1:
         shared["impedance"] = Once(lambda: pad_measure.driver_impedance(setup))
 
     def measure_part(part):
+        given = shared if part in sharing else {}
         if part == "dll":
             return PARTS[part](setup, dll_bands, lock)
         if part == "serializer":
-            return PARTS[part](setup, lock, **shared)
-        if part == "driver":
-            return PARTS[part](setup, **shared)
-        return PARTS[part](setup)
+            return PARTS[part](setup, lock, **given)
+        return PARTS[part](setup, **given)
 
     together = getattr(setup, "jobs", 1) > 1 and len(chosen) > 1
     if together:

@@ -51,6 +51,8 @@ LOCK_TOLERANCE = 0.5e-12
 FIRST_BYTE = PRESET_PERIODS + LOCK_PERIODS
 OE_LEAD = round(timeline.WRITE_OE_LEAD_WORDS * timeline.WORD_PERIOD / SER)
 TAIL_PERIODS = 12
+# DQ is held high around the burst, as the lane's idle words hold it
+IDLE_BYTE = 0xFF
 # the margin estimate assumes 2 ps rms random jitter on every edge and 3 mV rms of noise at the
 # DRAM pad, with a target bit error ratio of 1e-12
 JITTER_RMS = 2e-12
@@ -183,7 +185,7 @@ def steps_of_write(codes, bits):
                       "zq_strobe": 0, "zq_pu": codes["zq_pu"], "zq_pd": codes["zq_pd"], "vref_code": codes["vref_code"],
                       "dqs_code": codes["dqs_code"], "rd_phase": codes["rd_phase"], "rd_en": 0,
                       "drv_oe": int(edge >= FIRST_BYTE - OE_LEAD), "drv_odt": 0, "dram_rd": 0,
-                      "tx_byte": data[edge - FIRST_BYTE] if inside else 0, "dqst_byte": 0x55 if inside else 0,
+                      "tx_byte": data[edge - FIRST_BYTE] if inside else IDLE_BYTE, "dqst_byte": 0x55 if inside else 0,
                       "dqsc_byte": 0xAA if inside else 0xFF})
     return steps
 

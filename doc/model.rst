@@ -747,7 +747,9 @@ The margin is an estimate, not a measured error rate, and rests on these assumpt
   at the DRAM pin, with the trained codes and a locked DLL. It holds the channel's intersymbol
   interference and reflections, the far-end crosstalk of two aggressors with their own PRBS, the
   driver's measured edges and impedance, the serializer's bit widths and the DLL's phase errors.
-  Patterns longer than six bits are not covered.
+  The aggressors are timed as the lane bench drives them, 0.40 ns after each ser_clk edge
+  (AGGRESSOR_LEAD), from a byte before the burst to a byte after it, and DQ is high around the
+  burst as the lane's idle words hold it. Patterns longer than six bits are not covered.
 - The DRAM samples DQ a quarter strobe period after each crossing of DQS_t and DQS_c, and its
   reference sits in the middle of the eye at those instants, as a trained VREF would. The strobe
   leaves on the same DLL phases as DQ, so a phase error moves both.
@@ -1090,8 +1092,8 @@ run/dll/final5/C`` (lock from preset, the two wakes, the line's range and the he
 The error is ck8's rising edge less the ck0 edge one period after its launch. Loop gain is the
 share of the remaining error, less the final static error, removed each cycle. It is read on every
 cycle from the first cycle that removes 1% of the error, leaving out the first two of those, down to
-where the error falls under 10 ps. The cycles to lock and to settle are given with the design review
-(Design review, R1 and T4).
+where the error falls under 10 ps. The cycles to lock and to settle from a wake are given in
+Datasheet, Results (Figures of CI on commit e943bb7).
 
 .. list-table::
    :header-rows: 1

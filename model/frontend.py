@@ -193,6 +193,8 @@ class FrontEnd:
         self.pad_done = None
         self.receiver = 0
         self.aggressor_state = [list(seed) for seed in AGGRESSOR_SEEDS]
+        self.aggressors_moving = False
+        self.strobe_before = 0
         self.reads = []
 
     # the contract
@@ -248,8 +250,8 @@ class FrontEnd:
             byte_at = self._byte_reader(line, byte_switch + period)
             for time, level in self.serializers[line].emit(launch, byte_at):
                 self._near_level(line, time + self.driver_delay, level)
-        if self.aggressors and launch is not None and mode == DRIVE:
-            self._near_aggressors(launch)
+        if self.aggressors and launch is not None:
+            self._near_aggressors(launch, self._byte_reader("dqs_t", byte_switch + period))
 
         # DRAM
         if outs["dram_rd"] and edge % WORD == 0:
@@ -310,13 +312,25 @@ class FrontEnd:
         if tracks.mode.at(time)[0] == DRIVE:
             self._changed(line, time)
 
-    def _near_aggressors(self, launch):
+    def _near_aggressors(self, launch, byte_at):
+        """The neighbours as the lane bench drives them: each from its seed a byte before the strobe
+        starts to toggle until a byte after it stops, high otherwise, and timed from ser_clk
+        (timeline.AGGRESSOR_LEAD) rather than from DQ's own path."""
+        strobe = self.serializers["dqs_t"]
+        moving = bool(self.strobe_before or strobe.sent or strobe.upcoming(byte_at))
+        self.strobe_before = strobe.sent
+        if moving and not self.aggressors_moving:
+            self.aggressor_state = [list(seed) for seed in AGGRESSOR_SEEDS]
+        self.aggressors_moving = moving
         tracks = self.lines["dq"]
+        ui = launch.period / 8
         for number, state in enumerate(self.aggressor_state):
             for i in range(8):
-                state.append(state[-5] ^ state[-6])
-                bit = state.pop(0)
-                time = launch.phases[i] + self.serializers["dq"].rise + self.driver_delay
+                bit = 1
+                if moving:
+                    state.append(state[-5] ^ state[-6])
+                    bit = state.pop(0)
+                time = launch.start + timeline.AGGRESSOR_LEAD + i * ui
                 if tracks.near_aggressors[number].set(time, bit):
                     self._changed("dq", time)
 

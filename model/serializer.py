@@ -20,6 +20,7 @@ class Serializer:
         self.shift = [sum(width - mean for width in widths[:i]) * PS for i in range(8)]
         self.level = 0
         self.loaded = 0
+        self.sent = 0
         self.pending = None
         self.last = None
 
@@ -36,6 +37,7 @@ class Serializer:
         self.resolve(byte_at)
         transitions = []
         if launch is None:
+            self.sent = 0
             if self.last is not None and self.level:
                 transitions.append((self.last.phases[7] + self.last.period / 2 + self.fall, 0))
                 self.level = 0
@@ -44,6 +46,7 @@ class Serializer:
 
         if self.pending is not None:
             raise RuntimeError("the serializer's byte register was never loaded before the next launch")
+        self.sent = self.loaded
         for i in range(8):
             bit = self.loaded >> i & 1
             if bit != self.level:
@@ -53,3 +56,10 @@ class Serializer:
         self.last = launch
         self.resolve(byte_at)
         return transitions
+
+    def upcoming(self, byte_at):
+        """The byte the next launch will send, as far as it is known now."""
+        if self.pending is None:
+            return self.loaded
+        byte = byte_at(self.pending)
+        return self.loaded if byte is None else byte

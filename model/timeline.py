@@ -18,6 +18,11 @@ WRITE_LATENCY_SER = 1
 WRITE_OE_LEAD_WORDS = 1
 # the DRAM samples DQ a quarter strobe period after each crossing of DQS_t and DQS_c
 WRITE_SAMPLE_DELAY = UI / 2
+# The bench's neighbours of DQ run their PRBS over the write burst with a byte to spare on either
+# side, timed from ser_clk: each aggressor bit is centred this long after the ser_clk edge that
+# starts the same bit of DQ at ck0. That matches DQ's own path at tt only, so at ss DQ's edges
+# trail the aggressors' by about 35 ps, and the model must time them the same way.
+AGGRESSOR_LEAD = 0.4e-9
 
 # read
 # a read command at word_clk edge k: the DRAM parks the pair (DQS_t low, DQS_c high) at

@@ -248,6 +248,61 @@ def test_driver_tables_from_the_pad_measurements(monkeypatch, tmp_path):
         ch.measure_driver(fake_setup(tmp_path))
 
 
+# strobe delay table
+
+def known_delay(code):
+    """A line of 3.5 ps bit 0 doubling per bit from 340 ps, with neighbouring pairs a little slower."""
+    bits = [code >> bit & 1 for bit in range(6)]
+    return (340.0 + sum(3.5 * 2 ** bit * flag for bit, flag in enumerate(bits))
+            + sum(0.3 * (bit + 1) * bits[bit] * bits[bit + 1] for bit in range(5))) * PS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_table_from_sixteen_codes(order):
+    codes = list(ch.DELAY_CODES)[::order]
+    table = ch.delay_table(codes, [known_delay(code) for code in codes])
+    assert table == pytest.approx([known_delay(code) for code in range(64)], abs=0.01 * PS)
+    assert table[63] - table[0] == pytest.approx(63 * 3.5 * PS + 4.5 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("change", ["swapped", "missing", "nan", "repeated", "no check"])
+def test_delay_table_refuses_a_bad_set(change):
+    codes = list(ch.DELAY_CODES)
+    delays = [known_delay(code) for code in codes]
+    if change == "swapped":
+        first, second = codes.index(21), codes.index(42)
+        delays[first], delays[second] = delays[second], delays[first]
+    elif change == "missing":
+        delays = delays[:-1]
+    elif change == "nan":
+        delays[3] = float("nan")
+    elif change == "repeated":
+        codes[-1] = 0
+    else:
+        codes, delays = codes[:12], delays[:12]
+    with pytest.raises(ch.CharacteriseError):
+        ch.delay_table(codes, delays)
+
+
+def test_strobe_part_runs_one_deck_and_fills_every_code(monkeypatch, tmp_path):
+    import strobe_path
+
+    calls = {}
+
+    def fake(setup, codes=range(64), termination_half_steps=None):
+        calls["codes"] = sorted(codes)
+        return {"codes": sorted(codes), "line_rise": [known_delay(code) for code in sorted(codes)],
+                "line_fall": [known_delay(code) + 1 * PS for code in sorted(codes)], "dqs_flight_ps": 400.0,
+                "dqs_receiver_delay_ps": 45.0, "dqs_receiver_duty_error_ps": -0.5, "dqs_receiver_offset_mv": 1.0}
+
+    monkeypatch.setattr(ch.strobe_path, "measure", fake)
+    params = ch.measure_strobe(fake_setup(tmp_path))
+    assert len(calls["codes"]) <= strobe_path.GROUP
+    assert params["dqs_delay_rise_ps"] == pytest.approx([known_delay(code) / PS for code in range(64)], abs=0.01)
+    assert params["dqs_delay_fall_ps"][10] == pytest.approx(known_delay(10) / PS + 1.0, abs=0.01)
+    assert params["dqs_receiver_delay_ps"] == 45.0 and "dqs_flight_ps" not in params
+
+
 def test_dll_band_1_from_the_base(monkeypatch, tmp_path):
     base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
     one = {"dll_loop_gain": [0.12], "dll_static_error_ps": [1.0], "dll_phase_error_ps": [0.0] * 8,
@@ -317,6 +372,28 @@ def test_driver_and_serializer_share_one_impedance_run(tmp_path, monkeypatch, jo
     calls.clear()
     ch.characterise(setup, base, ["serializer"], lock={"locked": True})
     assert calls == [("serializer", {"locked": True}, None), "impedance"]
+
+
+@pytest.mark.parametrize("parts", [["strobe", "driver"], ["strobe", "serializer"], ["strobe"]])
+def test_strobe_termination_from_the_impedance_table(tmp_path, monkeypatch, parts):
+    calls = []
+    for name, fake in driver_fakes(calls).items():
+        monkeypatch.setattr(ch, name, fake)
+    found = []
+
+    def measure(setup, codes=range(64), termination_half_steps=None):
+        found.append(termination_half_steps)
+        codes = sorted(codes)
+        return {"codes": codes, "line_rise": [known_delay(code) for code in codes],
+                "line_fall": [known_delay(code) for code in codes]}
+
+    monkeypatch.setattr(ch.strobe_path, "measure", measure)
+    base = load_params(ROOT / "tests" / "cases" / "model_tt.json")
+    setup = SimpleNamespace(**vars(fake_setup(tmp_path)), jobs=1)
+    ch.characterise(setup, base, parts, lock={"locked": True})
+    # the fake table is nearest 50 ohm at code 1 on the pull-up side and 0 on the pull-down side
+    assert found == ([None] if parts == ["strobe"] else [1])
+    assert calls.count("impedance") == (0 if parts == ["strobe"] else 1)
 
 
 def test_a_lock_may_be_a_future_or_a_function():

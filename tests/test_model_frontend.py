@@ -205,3 +205,66 @@ def test_write_then_read_back(base):
     front, _, bits = write_and_read(params, Dram("training"))
     assert front.dram.writes() == [data]
     assert bits.find("".join(map(str, prbs6(64)))) >= 0
+
+
+# neighbours of DQ
+
+AGGRESSOR_STARTS = ((1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0))
+
+
+def aggressor_write(params, first=5, count=2, periods=12):
+    """A write of count bytes given from edge first, with the strobe toggling over them; DQ's and
+    each neighbour's track."""
+    front = FrontEnd(params, channel=model_double)
+    for edge in range(periods):
+        inside = first <= edge < first + count
+        front.step(edge, outs(drv_oe=int(edge >= first - 2), drv_odt=0, tx_byte=0x0F if inside else 0,
+                              dqst_byte=0x55 if inside else 0, dqsc_byte=0xAA if inside else 0xFF))
+    return front.lines["dq"]
+
+
+def burst_launch(tracks):
+    """The ser_clk edge of the launch that sends the burst's first byte, from DQ's first rise."""
+    return int(tracks.level.times[1] // T)
+
+
+def aggressor_bits(track, first_bit_time, count):
+    return [track.at(first_bit_time + (k + 0.5) * UI) for k in range(count)]
+
+
+def test_aggressors_run_from_their_seeds_a_byte_either_side_of_the_strobe(base):
+    tracks = aggressor_write(base)
+    # two launches carry the burst, so the neighbours move over four and rest high around them
+    start = (burst_launch(tracks) - 1) * T + timeline.AGGRESSOR_LEAD
+    for track, seed in zip(tracks.near_aggressors, AGGRESSOR_STARTS):
+        assert aggressor_bits(track, start, 32) == list(prbs6(32, seed))
+        assert aggressor_bits(track, start - 8 * UI, 8) == [1] * 8
+        assert aggressor_bits(track, start + 32 * UI, 16) == [1] * 16
+    assert aggressor_bits(tracks.near_aggressors[0], start, 32) != aggressor_bits(tracks.near_aggressors[1], start, 32)
+
+
+def test_aggressors_keep_to_ser_clk_when_the_dq_path_slows(base):
+    fast = aggressor_write(base)
+    slow = aggressor_write({**base, "dll_ck0_offset_ps": base["dll_ck0_offset_ps"] + 40.0,
+                            "driver_delay_ps": base["driver_delay_ps"] + 30.0})
+    moved = [b - a for a, b in zip(fast.level.times[1:], slow.level.times[1:])]
+    assert moved and min(moved) == pytest.approx(70 * PS, abs=1 * PS)
+    for before, after in zip(fast.near_aggressors, slow.near_aggressors):
+        assert after.times == before.times and after.values == before.values
+    # the first neighbour's seed falls at its third bit
+    first = fast.near_aggressors[0].times[1]
+    assert first == pytest.approx((burst_launch(fast) - 1) * T + timeline.AGGRESSOR_LEAD + 2 * UI, abs=0.01 * PS)
+
+
+def test_aggressors_wait_for_a_burst(base):
+    front = FrontEnd(base, channel=model_double)
+    for edge in range(8):
+        front.step(edge, outs(drv_oe=1, drv_odt=0, tx_byte=0x0F))
+    assert all(track.values == [1] for track in front.lines["dq"].near_aggressors)
+
+
+def test_aggressors_match_the_lane_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    assert tuple(map(tuple, lane.AGGRESSOR_STARTS)) == AGGRESSOR_STARTS

@@ -264,6 +264,20 @@ def test_model_write_through_the_front_end(base):
     assert weak["write_eye_mv"] < figures["write_eye_mv"] - 10.0
 
 
+def test_model_write_holds_dq_high_around_the_burst(base):
+    bits = measure.prbs6(64)
+    codes = {"zq_pu": 56, "zq_pd": 56, "vref_code": 39, "dqs_code": 48, "rd_phase": 0}
+    steps = model_stage.steps_of_write(codes, bits)
+    inside = [step["tx_byte"] for step in steps if step["dqst_byte"]]
+    assert inside == [sum(int(bits[8 * byte + i]) << i for i in range(8)) for byte in range(8)]
+    assert {step["tx_byte"] for step in steps if not step["dqst_byte"]} == {0xFF}
+    columns = model_stage.model_write(base, codes, bits, channel=model_double)
+    # the stand-in channel loses a tenth of each wave, so the ends sit near the high level, well above the middle
+    low = base["vddq_v"] * base["driver_pd_ohm"][56] / (base["driver_pd_ohm"][56] + 48.0)
+    for value in (columns["v(dq_far)"][0], columns["v(dq_far)"][-1]):
+        assert value > (base["vddq_v"] + low) / 2 + 0.05
+
+
 def test_model_write_refuses_a_dll_off_lock(base):
     params = {**base, "dll_loop_gain": [0.001, 0.001]}
     with pytest.raises(model_stage.ModelStageError, match="off lock"):
