@@ -4,11 +4,12 @@
 Every block is its transistor schematic under signoff. The DLL locks on its own bench, the model
 stage (benches/model_stage.py) measures the blocks, builds the link model, runs the logic's
 bring-up on it with the model's wakes after an idle, and the lane then runs with the codes that the
-logic found. The write and the read are two transients of one deck, run at once, each started from
-the DLL's locked vctrl and bias nodes. --stage model stops after the model stage. --codes skips the
-model stage and is for bring-up runs by hand only. With --jobs 2 (the default) two runs go at once:
-the DLL's lock beside the model stage's blocks that need none, the blocks two at a time, and the
-two halves.
+logic found. The write and the read are two decks, each with the blocks it exercises and the input
+loads of the rest, run at once and each started from the DLL's locked vctrl and bias nodes. The
+clock gate, enabled, stands in front of the DLL line and the gearbox in both, as in the slice.
+--stage model stops after the model stage. --codes skips the model stage and is for bring-up runs
+by hand only. With --jobs 2 (the default) two runs go at once: the DLL's lock beside the model
+stage's blocks that need none, the blocks two at a time, and the two halves.
 
 The bench exits non-zero only when ngspice or the logic simulator fails. A measurement that finds
 nothing leaves its figures out and says why on stderr, and the other figures stand.
@@ -50,10 +51,8 @@ WRITE_IDLE_EDGE = 0.5e-9
 # run time at which the DRAM parks the strobe pair; the slice's termination has charged both strobe
 # lines to vddq by then, so the receiver sees the pair go from 0.70/0.70 V into the park
 READ_PARK = 0.85e-9
-# from the ser_clk edge that starts bit 0 to its start at the slice's pad (ck0's lag behind ser_clk,
-# the serializer and the driver, 0.40 ns at tt) and to its arrival at the DRAM (0.94 ns at tt, with
-# room for the slow corner)
-WRITE_PAD_DELAY = 0.4e-9
+# from the ser_clk edge that starts bit 0 to its arrival at the DRAM (0.94 ns at tt, with room for
+# the slow corner)
 WRITE_ARRIVAL = 1.15e-9
 # rx_word is read this long after the gearbox's edge, once its flops have settled; it holds until the
 # next edge, where the logic's checker takes it
@@ -61,11 +60,88 @@ RX_SETTLED = 0.3e-9
 
 SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_drv", "vddq_drv", "vddq_term", "vdd_core", "vdd_dqs", "vddq_dqs",
             "vddq_misc", "vddq_dram")
+# the ladder's supply, left out of the write half, because with klu an .ic needs a node that a device loads
+LADDER_SUPPLY = "vddq_misc"
 ENERGY = {"dll": "vdd_dll", "serializer": "vdd_ser", "predriver": "vdd_drv", "driver": "vddq_drv",
           "termination": "vddq_term"}
 LOCK_KEYS = ("vctrl_end", "bias_end", "error_end", "locked", "within_window", "lock_cycles")
 AGGRESSOR_STARTS = [(1, 1, 0, 1, 0, 1), (0, 0, 1, 1, 1, 0)]
 HALVES = ("write", "read")
+
+
+# flops of the gearbox leaf that a half leaves out, counted on the built netlists: the read leaf's
+# on word_clk, and the write leaf's on ser_clk and on word_clk, whose D pin also takes word_clk
+READ_WORD_CLOCKS = 24
+WRITE_SER_CLOCKS = 10
+WRITE_WORD_CLOCKS = 17
+LEAVES = ("gearbox_write", "gearbox_read")
+
+
+def supplies(half):
+    return [name for name in SUPPLIES if half == "read" or name != LADDER_SUPPLY]
+
+
+def leaf_includes(setup):
+    """The gearbox's two leaves and the clock gate in a design run. Under signoff the lane's own
+    cells hold them."""
+    if setup.signoff:
+        return []
+    folder = ROOT / "benches" / "behavioural" if setup.is_behavioural("gearbox") else ROOT / "build" / "gearbox"
+    paths = [folder / f"{leaf}.sp" for leaf in LEAVES] + [ROOT / "circuits" / "clock_gate.sp"]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise SystemExit(f"lane: no {', '.join(missing)} (run make gearbox)")
+    return [f'.include "{path}"' for path in paths]
+
+
+def flop_loads(name, node, count, fins=2, supply="vdd_core"):
+    """count flop inputs on node, each the kit flop's input inverter of fins + fins."""
+    lines = []
+    for index in range(count):
+        lines += [f"x{name}{index}p {name}{index} {node} {supply} {supply} pfet nfin={fins}",
+                  f"x{name}{index}n {name}{index} {node} 0 0 nfet nfin={fins}"]
+    return lines
+
+
+def pad_loads():
+    """What the read path puts on the pads in the write half.
+
+    The strobe receiver's front is kept whole (its tail mirror from in_rx, the 64-fin pair and the
+    diode loads), because the diode loads keep the pair's gate-drain coupling as in the receiver and
+    in_rx needs its mirror. Each slicer's 20-fin input device has its drain and source on ground,
+    which gives the gate capacitance of the latch's evaluate phase, the larger of its two phases.
+    """
+    return ["xpadrxbias in_rx in_rx 0 0 nfet nfin=2",
+            "xpadrxtail padrx_tail in_rx 0 0 nfet nfin=6",
+            "xpadrxt padrx_loadt dqst_pad padrx_tail 0 nfet nfin=64",
+            "xpadrxc padrx_loadc dqsc_pad padrx_tail 0 nfet nfin=64",
+            "xpadrxloadt padrx_loadt padrx_loadt vdd_core vdd_core pfet nfin=16",
+            "xpadrxloadc padrx_loadc padrx_loadc vdd_core vdd_core pfet nfin=16",
+            "xpadslicee 0 dq_pad 0 0 nfet nfin=20",
+            "xpadsliceo 0 dq_pad 0 0 nfet nfin=20"]
+
+
+def serializer_phase_loads():
+    """The three serializers' phase inputs in the read half: a 3 + 3 inverter a phase each, on its
+    own supply, into the splitter's 0.5 fF."""
+    lines = []
+    for copy, supply in (("dq", "vdd_ser"), ("dqst", "vdd_dqs"), ("dqsc", "vdd_dqs")):
+        for index in range(8):
+            node = f"serload{copy}{index}"
+            lines += [f"x{node}n {node} ck{index} 0 0 nfet nfin=3",
+                      f"x{node}p {node} ck{index} {supply} {supply} pfet nfin=3",
+                      f"c{node} {node} 0 0.5f"]
+    return lines
+
+
+def deserializer_clock_loads():
+    """The deserializer's byte clock select in the write half, a 2 + 2 gate on ck0 and on ck4."""
+    lines = []
+    for index in (0, 4):
+        lines += [f"xdesload{index}n desload{index} ck{index} 0 0 nfet nfin=2",
+                  f"xdesload{index}p desload{index} ck{index} vdd_core vdd_core pfet nfin=2",
+                  f"cdesload{index} desload{index} 0 0.5f"]
+    return lines
 
 
 def run_model(setup, lock=None, plots=None):
@@ -194,7 +270,8 @@ class Lane:
                 points += [(moment - EDGE / 2, points[-1][1]), (moment + EDGE / 2, vdd * value)]
         return self.source(name, node, points)
 
-    def blocks(self):
+    def blocks(self, half):
+        """The blocks that the half exercises, and the input loads of the rest."""
         codes = self.codes
         vdd = self.vdd
         phases = " ".join(f"ck{index}" for index in range(9))
@@ -204,49 +281,65 @@ class Lane:
         def byte(prefix):
             return " ".join(f"{prefix}{index}" for index in range(8))
 
-        lines = []
+        lines = leaf_includes(self.setup)
+
+        # clock gate, enabled, in front of the line and the gearbox's ser_clk flops
+        lines.append("xgate ser_clk clk_en gclk vdd_dll 0 clock_gate")
+        lines += bench_common.code_sources("clken", ["clk_en"], 1, vdd)
 
         # DLL
         lines += ["iref vdd_core iref 20u",
                   "xbias iref ip_cp in_cp in_rx in_dll vdd_core 0 bias",
-                  f"xline ser_clk vctrl band in_dll {phases} vdd_dll 0 dll_line",
+                  f"xline gclk vctrl band in_dll {phases} vdd_dll 0 dll_line",
                   "xpd ck0 ck4 ck8 pd_rst_n up dn late vdd_dll 0 dll_pd",
                   "xcp up dn hold preset ip_cp in_cp vctrl vdd_dll 0 dll_cp",
                   "clate late 0 1f"]
         for name in ("band", "hold", "preset"):
             lines += bench_common.code_sources(name, [name], 0, vdd)
 
-        # gearbox
-        tx = " ".join(f"tx_word{index}" for index in range(16))
-        rx = " ".join(f"rx_word{index}" for index in range(16))
-        lines.append(f"xgear ser_clk word_clk rst_n dqs_en {tx} {rx_byte} {byte('txb')} {byte('dqstb')} {byte('dqscb')} "
-                     f"{rx} vdd_core 0 gearbox")
-        lines += [f"crx{index} rx_word{index} 0 1f" for index in range(16)]
-
-        # serializers and drivers
+        # drivers, terminating in the read
         pu, pd = codes["zq_pu"], codes["zq_pd"]
         legs = " ".join(f"pu{index}" for index in range(6)) + " puh " + " ".join(f"pd{index}" for index in range(6)) + " pdh"
-        lines += [f"xserdq {byte('txb')} {ck} dout_dq vdd_ser 0 serializer",
-                  f"xserdqst {byte('dqstb')} {ck} dout_dqst vdd_dqs 0 serializer",
-                  f"xserdqsc {byte('dqscb')} {ck} dout_dqsc vdd_dqs 0 serializer",
-                  f"xdrvdq dout_dq oe odt {legs} dq_pad vddq_drv vdd_drv 0 driver",
+        lines += [f"xdrvdq dout_dq oe odt {legs} dq_pad vddq_drv vdd_drv 0 driver",
                   f"xdrvdqst dout_dqst oe odt {legs} dqst_pad vddq_dqs vdd_dqs 0 driver",
                   f"xdrvdqsc dout_dqsc oe odt {legs} dqsc_pad vddq_dqs vdd_dqs 0 driver",
                   "cdqpad dq_pad 0 200f", "cdqstpad dqst_pad 0 200f", "cdqscpad dqsc_pad 0 200f"]
         lines += bench_common.code_sources("pu", [f"pu{index}" for index in range(6)] + ["puh"], (pu >> 1) | (pu & 1) << 6, vdd)
         lines += bench_common.code_sources("pd", [f"pd{index}" for index in range(6)] + ["pdh"], (pd >> 1) | (pd & 1) << 6, vdd)
 
-        # read path
-        lines += [f"xladder {' '.join(f'vc{index}' for index in range(6))} vref vhalf vddq_misc 0 vref_ladder",
-                  "chalf vhalf 0 1f",
-                  "xdqsrx dqst_pad dqsc_pad in_rx strobe vdd_core 0 dqs_receiver",
-                  f"xdqsdelay strobe {' '.join(f'dc{index}' for index in range(6))} dqsd dqsdb vdd_core 0 dqs_delay",
-                  "xse dqsd dq_pad vref se seb vdd_core 0 slicer",
-                  "xso dqsdb dq_pad vref so sob vdd_core 0 slicer",
-                  f"xdes se so dqsd dqsdb rd_en rd_phase ck0 ck4 {rx_byte} vdd_core 0 deserializer"]
-        lines += bench_common.code_sources("vc", [f"vc{index}" for index in range(6)], codes["vref_code"], vdd)
-        lines += bench_common.code_sources("dc", [f"dc{index}" for index in range(6)], codes["dqs_code"], vdd)
-        lines += bench_common.code_sources("phase", ["rd_phase"], codes["rd_phase"], vdd)
+        if half == "write":
+            tx = " ".join(f"tx_word{index}" for index in range(16))
+            lines.append(f"xgear gclk word_clk rst_n dqs_en {tx} {byte('txb')} {byte('dqstb')} {byte('dqscb')} "
+                         "vdd_core 0 gearbox_write")
+            lines += flop_loads("readflop", "word_clk", READ_WORD_CLOCKS)
+            lines += [f"xserdq {byte('txb')} {ck} dout_dq vdd_ser 0 serializer",
+                      f"xserdqst {byte('dqstb')} {ck} dout_dqst vdd_dqs 0 serializer",
+                      f"xserdqsc {byte('dqscb')} {ck} dout_dqsc vdd_dqs 0 serializer"]
+            lines += deserializer_clock_loads()
+            lines += pad_loads()
+        else:
+            rx = " ".join(f"rx_word{index}" for index in range(16))
+            lines.append(f"xgear word_clk rst_n {rx_byte} {rx} vdd_core 0 gearbox_read")
+            lines += [f"crx{index} rx_word{index} 0 1f" for index in range(16)]
+            lines += flop_loads("serflop", "gclk", WRITE_SER_CLOCKS)
+            lines += flop_loads("wordflop", "word_clk", WRITE_WORD_CLOCKS)
+            lines += flop_loads("seenflop", "word_clk", 1, fins=3)
+            lines += serializer_phase_loads()
+            # the serializers' idle outputs: DQ high from the all-ones word, the pair parked
+            lines += self.level("doutdq", "dout_dq", [], start=1)
+            lines += self.level("doutdqst", "dout_dqst", [])
+            lines += self.level("doutdqsc", "dout_dqsc", [], start=1)
+
+            lines += [f"xladder {' '.join(f'vc{index}' for index in range(6))} vref vhalf vddq_misc 0 vref_ladder",
+                      "chalf vhalf 0 1f",
+                      "xdqsrx dqst_pad dqsc_pad in_rx strobe vdd_core 0 dqs_receiver",
+                      f"xdqsdelay strobe {' '.join(f'dc{index}' for index in range(6))} dqsd dqsdb vdd_core 0 dqs_delay",
+                      "xse dqsd dq_pad vref se seb vdd_core 0 slicer",
+                      "xso dqsdb dq_pad vref so sob vdd_core 0 slicer",
+                      f"xdes se so dqsd dqsdb rd_en rd_phase ck0 ck4 {rx_byte} vdd_core 0 deserializer"]
+            lines += bench_common.code_sources("vc", [f"vc{index}" for index in range(6)], codes["vref_code"], vdd)
+            lines += bench_common.code_sources("dc", [f"dc{index}" for index in range(6)], codes["dqs_code"], vdd)
+            lines += bench_common.code_sources("phase", ["rd_phase"], codes["rd_phase"], vdd)
 
         # channel and DRAM pins
         lines += ["xchdq near_a1 dq_pad near_a2 far_a1 dq_far far_a2 0 channel_dq",
@@ -280,25 +373,25 @@ class Lane:
         values = bench_common.measured(self.setup.run("ladder", "\n".join(lines)), ["vref_level", "vhalf_level"])
         return {"vref": values["vref_level"], "vhalf": values["vhalf_level"]}
 
-    def start(self, vctrl, bias):
+    def start(self, half, vctrl, bias):
         # The lane skips the operating point (uic): ngspice finds none with gmin or source stepping,
         # and its transient fallback leaves the bias's 100 fF nodes far from their values. vctrl and
         # the nodes with large capacitors start at their locked values from the DLL bench; every
         # other node starts at 0 V and settles before the clocks matter.
-        lines = [f".ic v(vctrl)={vctrl:.5f}", ".ic " + " ".join(f"v({name})={self.vdd}" for name in SUPPLIES)]
+        lines = [f".ic v(vctrl)={vctrl:.5f}", ".ic " + " ".join(f"v({name})={self.vdd}" for name in supplies(half))]
         if bias:
             lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in bias.items()))
         # vref's 400 fF settles through the tap mux over about 10 ns, longer than the read's lead
-        if self.ladder:
+        if self.ladder and half == "read":
             lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in self.ladder.items()))
         return lines
 
     def common(self, half, stop):
-        lines = [f"{name} {name} 0 {{vdd}}" for name in SUPPLIES]
+        lines = [f"{name} {name} 0 {{vdd}}" for name in supplies(half)]
         lines += self.clocks(half, stop)
         lines += self.level("rst", "rst_n", [(0.25e-9, 1)])
         lines += self.level("pdrst", "pd_rst_n", [(self.first_edge(half, SER) + 1.2e-9, 1)])
-        lines += self.blocks()
+        lines += self.blocks(half)
         return lines
 
     def finish(self, half, stop, vectors):
@@ -322,7 +415,6 @@ class Lane:
         lines += self.level("dqsen", "dqs_en", [(launches[0], 1), (launches[-1], 0)])
         lines += self.level("oe", "oe", [(self.time("write", timeline.oe_time(0)), 1)])
         lines += self.level("odt", "odt", [])
-        lines += self.level("rden", "rd_en", [])
 
         # the DRAM terminates every pin and never drives
         lines += self.level("dramodt", "dram_odt", [], start=1)
@@ -330,8 +422,8 @@ class Lane:
         lines += [f"vdramdq dram_dq 0 {vdd}", "vdramdqst dram_dqst 0 0", f"vdramdqsc dram_dqsc 0 {vdd}"]
 
         # neighbours switch with DQ at the slice's pads
-        lines += self.aggressors(self.write_bit0() + WRITE_PAD_DELAY, near=True)
-        lines += self.start(vctrl, bias)
+        lines += self.aggressors(self.write_bit0() + timeline.AGGRESSOR_LEAD, near=True)
+        lines += self.start("write", vctrl, bias)
         vectors = ["v(dq_far)", "v(dqst_far)", "v(dqsc_far)", "v(dqst_pad)", "v(dqsc_pad)"]
         vectors += [f"i({name})" for name in ENERGY.values()]
         finish, vectors = self.finish("write", self.write_stop(), vectors)
@@ -343,9 +435,6 @@ class Lane:
         lines += self.level("oe", "oe", [])
         lines += self.level("odt", "odt", [], start=1)
         lines += self.level("rden", "rd_en", [(self.time("read", timeline.rd_en_time(0)), 1)])
-        lines += self.level("dqsen", "dqs_en", [])
-        for bit in range(16):
-            lines += self.level(f"tx{bit}", f"tx_word{bit}", [], start=1)
 
         # the DRAM's read: the pair parked, two preamble cycles, the burst with DQ edge-aligned to
         # DQS_t, the pair parked again, then its driver lets go
@@ -361,7 +450,7 @@ class Lane:
         lines += self.level("dramodt", "dram_odt", [])
 
         lines += self.aggressors(bit0, near=False)
-        lines += self.start(vctrl, bias)
+        lines += self.start("read", vctrl, bias)
         vectors = ["v(dq_pad)", "v(dqst_pad)", "v(dqsc_pad)"] + [f"v(rx_word{index})" for index in range(16)]
         finish, vectors = self.finish("read", self.read_stop(), vectors)
         return "\n".join(lines + finish), vectors

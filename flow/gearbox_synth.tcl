@@ -2,6 +2,7 @@ yosys -import
 
 set lib_dir $::env(GEARBOX_LIB_DIR)
 set out_dir $::env(GEARBOX_OUT_DIR)
+set top $::env(GEARBOX_TOP)
 set seq_lib [glob $lib_dir/*SEQ_LVT_TT*.lib]
 set liberty_args {}
 foreach lib [lsort [glob $lib_dir/*_LVT_TT_*.lib]] {
@@ -13,8 +14,8 @@ foreach lib [lsort [glob $lib_dir/*_LVT_TT_*.lib]] {
 # for pin access stay in. the x4 flops cost more devices than a QN flop and its inverter.
 set dont_use {-dont_use SDF* -dont_use ICG* -dont_use DFF*Qx4*}
 
-read_slang logic/gearbox.sv --top gearbox
-synth -top gearbox -flatten
+read_slang logic/gearbox.sv --top $top
+synth -top $top -flatten
 dfflibmap -liberty $seq_lib {*}$dont_use
 opt -purge
 abc {*}$liberty_args {*}$dont_use
@@ -28,6 +29,6 @@ insbuf -buf BUFx2_ASAP7_75t_L A Y
 opt_clean -purge
 check -assert
 
-tee -o $out_dir/gearbox_stat.txt stat {*}$liberty_args
-write_verilog -noattr $out_dir/gearbox_cells.v
-write_json $out_dir/gearbox.json
+tee -o $out_dir/${top}_stat.txt stat {*}$liberty_args
+write_verilog -noattr $out_dir/${top}_cells.v
+write_json $out_dir/$top.json

@@ -11,7 +11,41 @@ module gearbox (
     output logic [15:0] rx_word
 );
 
-    // write word register
+    gearbox_write write_path (
+        .ser_clk   (ser_clk),
+        .word_clk  (word_clk),
+        .rst_n     (rst_n),
+        .dqs_en    (dqs_en),
+        .tx_word   (tx_word),
+        .tx_byte   (tx_byte),
+        .dqst_byte (dqst_byte),
+        .dqsc_byte (dqsc_byte)
+    );
+
+    gearbox_read read_path (
+        .word_clk (word_clk),
+        .rst_n    (rst_n),
+        .rx_byte  (rx_byte),
+        .rx_word  (rx_word)
+    );
+
+endmodule
+
+// the two leaves are synthesised on their own for the lane's halves, and stay in this file
+// because the flow and the logic bench read the gearbox as one source
+/* verilator lint_off DECLFILENAME */
+module gearbox_write (
+    input  logic        ser_clk,
+    input  logic        word_clk,
+    input  logic        rst_n,
+    input  logic        dqs_en,
+    input  logic [15:0] tx_word,
+    output logic [7:0]  tx_byte,
+    output logic [7:0]  dqst_byte,
+    output logic [7:0]  dqsc_byte
+);
+
+    // word register
     logic [15:0] word;
     logic        word_strobe;
 
@@ -47,7 +81,15 @@ module gearbox (
     assign dqst_byte = {1'b0, ~strobe_n, 1'b0, ~strobe_n, 1'b0, ~strobe_n, 1'b0, ~strobe_n};
     assign dqsc_byte = {1'b1, strobe_n, 1'b1, strobe_n, 1'b1, strobe_n, 1'b1, strobe_n};
 
-    // read path
+endmodule
+
+module gearbox_read (
+    input  logic        word_clk,
+    input  logic        rst_n,
+    input  logic [7:0]  rx_byte,
+    output logic [15:0] rx_word
+);
+
     // both word_clk edges sample rx_byte where ser_clk rises, clear of the deserializer's byte
     // register, which changes after ck0 or ck4. the registers hold complements because the kit's
     // flops have a QN output only, which saves an inverter on every output bit of the cell netlist.
@@ -66,3 +108,4 @@ module gearbox (
     assign rx_word = ~rx_word_n;
 
 endmodule
+/* verilator lint_on DECLFILENAME */

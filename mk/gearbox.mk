@@ -5,7 +5,11 @@ GEARBOX_LIBS := $(foreach lib,AO_LVT_TT_nldm_211120 INVBUF_LVT_TT_nldm_220122 OA
 
 .PHONY: gearbox test-gearbox bench-gearbox
 
-gearbox: build/gearbox/gearbox.sp
+# the whole gearbox for the benches that clock both paths, and each path as a leaf of its own
+# for the lane's halves
+GEARBOX_VIEWS := $(foreach top,gearbox gearbox_write gearbox_read,build/gearbox/$(top).sp)
+
+gearbox: $(GEARBOX_VIEWS)
 
 # typical-corner lvt liberty, unzipped where the kit ships it gzipped
 build/gearbox/lib/%.lib: $(GEARBOX_NLDM)/%.lib.gz
@@ -16,13 +20,14 @@ build/gearbox/lib/%.lib: $(GEARBOX_NLDM)/%.lib
 	mkdir -p $(@D)
 	cp $< $@
 
-build/gearbox/gearbox.json: logic/gearbox.sv flow/gearbox_synth.tcl $(GEARBOX_LIBS)
+build/gearbox/gearbox.json build/gearbox/gearbox_write.json build/gearbox/gearbox_read.json: \
+		build/gearbox/%.json: logic/gearbox.sv flow/gearbox_synth.tcl $(GEARBOX_LIBS)
 	mkdir -p $(@D)
-	GEARBOX_LIB_DIR=build/gearbox/lib GEARBOX_OUT_DIR=build/gearbox TMPDIR=/tmp \
-		yosys -q -l build/gearbox/synth.log -c flow/gearbox_synth.tcl
+	GEARBOX_LIB_DIR=build/gearbox/lib GEARBOX_OUT_DIR=build/gearbox GEARBOX_TOP=$* TMPDIR=/tmp \
+		yosys -q -l build/gearbox/$*_synth.log -c flow/gearbox_synth.tcl
 
-build/gearbox/gearbox.sp: build/gearbox/gearbox.json logic/write_spice.py
-	$(PYTHON) logic/write_spice.py $< $@
+$(GEARBOX_VIEWS): build/gearbox/%.sp: build/gearbox/%.json logic/write_spice.py
+	$(PYTHON) logic/write_spice.py --top $* $< $@
 
 test-gearbox:
 	$(PYTHON) -m pytest -q logic/tests benches/gearbox \

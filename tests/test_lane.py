@@ -377,3 +377,113 @@ def test_the_model_stage_alone_prints_each_figure_once(tmp_path, monkeypatch, ca
     assert {f"code_{name}" for name in CODES} <= set(found)
     assert found["model_write_eye_mv"] == 150 and found["model_wake_errors"] == 0
     assert found["model_stage_cpu_s"] == 315.0
+
+
+def deck_lane(signoff=False):
+    setup = argparse.Namespace(vdd=0.7, signoff=signoff, is_behavioural=lambda block: False)
+    bench = lane.Lane(setup, dict(CODES))
+    bench.ladder = {"vref": 0.5, "vhalf": 0.35}
+    return bench
+
+
+def instances(text):
+    """{instance: (nodes, subcircuit)} of a deck's x lines, parameters left out."""
+    found = {}
+    for line in text.split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].startswith("x"):
+            found[words[0]] = (words[1:-1], words[-1])
+    return found
+
+
+def gate_fins(text, node):
+    """Fins of every fet in text whose gate is node, by kind."""
+    fins = {"nfet": 0, "pfet": 0}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 6 and words[0].startswith("x") and words[5] in fins and words[2] == node:
+            fins[words[5]] += int(line.split("nfin=")[1].split()[0])
+    return fins
+
+
+def subcircuit(path, name):
+    text = (ROOT / path).read_text()
+    return text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+
+
+@pytest.fixture
+def decks():
+    bench = deck_lane()
+    return {"write": bench.write_deck(0.39, {"ip_cp": 0.42})[0], "read": bench.read_deck(0.39, {"ip_cp": 0.42})[0]}
+
+
+def test_each_half_holds_only_the_blocks_it_exercises(decks):
+    blocks = {half: {kind for _, kind in instances(text).values()} for half, text in decks.items()}
+    common = {"clock_gate", "bias", "dll_line", "dll_pd", "dll_cp", "driver", "channel_dq", "channel_dqs", "dram_pin"}
+    read_path = {"dqs_receiver", "dqs_delay", "slicer", "deserializer", "vref_ladder", "gearbox_read"}
+    assert blocks["write"] - {"nfet", "pfet"} == common | {"gearbox_write", "serializer"}
+    assert blocks["read"] - {"nfet", "pfet"} == common | read_path
+    for half, text in decks.items():
+        assert ".include" in text and "gearbox " not in text
+        assert ("vref" in text.split(".ic")[-1]) == (half == "read")
+        assert ("vddq_misc" in text) == (half == "read")
+
+
+def test_the_enabled_clock_gate_feeds_the_line_and_the_gearbox(decks):
+    for half, text in decks.items():
+        found = instances(text)
+        assert found["xgate"] == (["ser_clk", "clk_en", "gclk", "vdd_dll", "0"], "clock_gate")
+        assert found["xline"][0][0] == "gclk"
+        assert "vclken0 clk_en_src 0 0.7" in text
+    assert instances(decks["write"])["xgear"][0][0] == "gclk"
+    assert instances(decks["read"])["xgear"][0][0] == "word_clk"
+
+
+def test_pad_loads_are_the_read_path_s_input_devices(decks):
+    receiver = subcircuit("circuits/dqs_receiver.sp", "dqs_receiver")
+    slicer = subcircuit("circuits/slicer.sp", "slicer")
+    write = decks["write"]
+    assert gate_fins(write, "dqst_pad") == gate_fins(receiver, "dqs_t") != {"nfet": 0, "pfet": 0}
+    assert gate_fins(write, "dqsc_pad") == gate_fins(receiver, "dqs_c")
+    # both slicers take dq_pad on their inp
+    assert gate_fins(write, "dq_pad") == {kind: 2 * fins for kind, fins in gate_fins(slicer, "inp").items()}
+    assert gate_fins(write, "dq_pad")["nfet"] == 40
+    assert gate_fins(decks["read"], "dq_pad") == {"nfet": 0, "pfet": 0}
+
+
+def test_phase_loads_are_the_serializers_phase_inputs(decks):
+    phase = subcircuit("circuits/serializer.sp", "serializer_phase")
+    each = gate_fins(phase, "ck")
+    assert each == {"nfet": 3, "pfet": 3}
+    read, write = decks["read"], decks["write"]
+    deserializer = {"nfet": 2, "pfet": 2}
+    for index in range(8):
+        select = deserializer if index in (0, 4) else {"nfet": 0, "pfet": 0}
+        assert gate_fins(read, f"ck{index}") == {kind: 3 * fins for kind, fins in each.items()}
+        assert gate_fins(write, f"ck{index}") == select
+
+
+def clock_pins(path, clock):
+    """Kit flops in a leaf netlist with clock on their CLK pin (the pin after VSS and VDD)."""
+    lines = (ROOT / path).read_text().split("\n")
+    return sum(1 for line in lines if line.startswith("x") and "DFF" in line.split()[-1] and line.split()[3] == clock)
+
+
+def test_left_out_flops_match_the_built_leaves():
+    assert clock_pins("build/gearbox/gearbox_read.sp", "word_clk") == lane.READ_WORD_CLOCKS
+    assert clock_pins("build/gearbox/gearbox_write.sp", "ser_clk") == lane.WRITE_SER_CLOCKS
+    assert clock_pins("build/gearbox/gearbox_write.sp", "word_clk") == lane.WRITE_WORD_CLOCKS
+    with pytest.raises(FileNotFoundError):
+        clock_pins("build/gearbox/gearbox_none.sp", "word_clk")
+
+
+def test_leaves_come_from_the_build_or_the_signoff_netlist(tmp_path, monkeypatch):
+    assert lane.leaf_includes(argparse.Namespace(signoff=True)) == []
+    design = argparse.Namespace(signoff=False, is_behavioural=lambda block: False)
+    included = lane.leaf_includes(design)
+    assert [line.split("/")[-1] for line in included] == ['gearbox_write.sp"', 'gearbox_read.sp"', 'clock_gate.sp"']
+    bring_up = lane.leaf_includes(argparse.Namespace(signoff=False, is_behavioural=lambda block: block == "gearbox"))
+    assert all("behavioural" in line for line in bring_up[:2])
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="make gearbox"):
+        lane.leaf_includes(design)
