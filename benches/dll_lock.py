@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """The DLL's block bench: bias, line, phase detector and charge pump, loaded by the serializers' input stages.
 
-lock() starts from preset and returns the settled vctrl, which the lane and serializer benches
-start from. settle() starts the loop at a chosen vctrl, as after a wake. A lock run ends once the
-phase error has stayed within LOCK_WINDOW for LOCK_CYCLES cycles (locked), a wake run once it has
-stayed within SETTLE_WINDOW as long, and either ends early once the error has stopped moving
-outside its window (settled), or at its cap.
+lock() starts from preset and returns the settled vctrl, which the lane and half_speed benches start
+from. settle() starts the loop at a chosen vctrl, as after a wake. A lock run ends once the phase error has stayed
+within LOCK_WINDOW for LOCK_CYCLES cycles (locked), a wake run once it has stayed within
+SETTLE_WINDOW as long, and either ends early once the error has stopped moving outside its window
+(settled), or at its cap.
 
 open_loop_point() finds the vctrl at which the line alone gives D = T, from copies of the line held
 at fixed levels, for benches that start the loop near lock without a lock from preset.
@@ -60,6 +60,13 @@ OPEN_LOOP_PERIODS = (3, 5)
 # the line's range: both ends from rest, each read at its own last launch, which at the slow end
 # comes two or more after the first that gets through and lies within 0.3% of the settled delay
 RANGE_PERIODS = 6
+# where vctrl = 0 passes no clock, the slow end is searched on these levels, then on a finer grid
+# below the lowest that passes. Near that level the first three pulses from rest died at ss with
+# the wire loads doubled, and the only launch that came through in RANGE_PERIODS read 1.79 T, so
+# the search runs longer to read two or more launches after the first.
+FLOOR_LEVELS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
+FLOOR_STEP = 0.01
+FLOOR_PERIODS = 9
 # per-cycle gains are read only where the error is well clear of the pump's ripple
 GAIN_FLOOR = 10e-12
 # phases averaged over the last cycles of the locked stretch, and the static error over the last few
@@ -219,12 +226,16 @@ def loop_tail(vdd, release, cap, band, save, window=LOCK_WINDOW, settled_only=Fa
     saved = LOOP_VECTORS + ["v(ser_clk)"] + [f"v(ck{index})" for index in range(1, 8)] + [f"v({node})" for node in BIAS_NODES]
     _, last = schedule(release, cap, band)
     lines = [".save " + " ".join(saved), f".tran 1p {last + period:.4e} 0 {bench_common.MAX_STEP}", ".control",
-             *control(vdd, release, cap, band, window, settled_only)]
-    # levels over the last LOCK_CYCLES periods, for the lane's start
-    lines += [f"let window = check - {LOCK_CYCLES * period:.6e}"]
-    lines += [f"meas tran level{index} avg v({node}) from=$&window to=$&check" for index, node in
-              enumerate(["vctrl"] + BIAS_NODES)]
+             *control(vdd, release, cap, band, window, settled_only), *level_lines(band)]
     return lines + [*bench_common.wrdata(save + ".txt", LOOP_VECTORS), ".endc"]
+
+
+def level_lines(band=0):
+    """Control lines that measure vctrl and BIAS_NODES as level0 to levelN over the last LOCK_CYCLES
+    periods before the check where control() stopped, for a start at the loop's levels."""
+    lines = [f"let window = check - {LOCK_CYCLES * period_of(band):.6e}"]
+    return lines + [f"meas tran level{index} avg v({node}) from=$&window to=$&check" for index, node in
+                    enumerate(["vctrl"] + BIAS_NODES)]
 
 
 def phase_errors(columns, vdd, period=PERIOD):
@@ -563,21 +574,52 @@ def line_delays(setup, name, levels, periods, band=0):
 
 
 def range_launches(setup, band=0):
-    """Every launch of the line held at vctrl = vdd and at vctrl = 0 in one run from rest, as
-    fast and slow: (launches, delays)."""
+    """Every launch of the line held at vctrl = vdd and at its slow end in one run from rest, as
+    fast and slow: (launches, delays), and the slow end's vctrl as slow_level.
+
+    The slow end is vctrl = 0 wherever the line passes a clock there. Where it does not (the wire
+    loads doubled), it is the lowest level that passes one, found by slow_floor.
+    """
     vdd = setup.vdd
+    name = f"dll_range_band{band}"
     levels = {"fast": float(vdd), "slow": 0.0}
-    found, failures = line_launches(setup, f"dll_range_band{band}", list(levels.values()), RANGE_PERIODS, band)
-    ends = {}
-    for which, level in levels.items():
-        if level not in found:
-            raise measure.MeasureError(f"the line at the {which} end gave no delay: {failures[level]}")
-        ends[which] = found[level]
-    return ends
+    found, failures = line_launches(setup, name, list(levels.values()), RANGE_PERIODS, band)
+    if levels["fast"] not in found:
+        raise measure.MeasureError(f"the line at the fast end gave no delay: {failures[levels['fast']]}")
+    ends = {"fast": found[levels["fast"]], "slow_level": 0.0}
+    if 0.0 in found:
+        return {**ends, "slow": found[0.0]}
+    level, launches = slow_floor(setup, name, band, failures[0.0])
+    return {**ends, "slow": launches, "slow_level": level}
+
+
+def slow_floor(setup, name, band=0, reason=""):
+    """The lowest vctrl at which the line passes a clock to ck8, and its launches there: the lowest of
+    FLOOR_LEVELS whose copy gives a delay, then the lowest of a FLOOR_STEP grid below it."""
+    found, _ = line_launches(setup, f"{name}_floor_coarse", FLOOR_LEVELS, FLOOR_PERIODS, band)
+    if not found:
+        raise measure.MeasureError(f"the line at the slow end gave no delay ({reason}), nor at any level up to "
+                                   f"{FLOOR_LEVELS[-1]:.2f} V")
+    lowest = min(found)
+    below = max([0.0] + [level for level in FLOOR_LEVELS if level < lowest])
+    grid = [float(level) for level in np.round(np.arange(below + FLOOR_STEP, lowest - FLOOR_STEP / 2, FLOOR_STEP), 6)]
+    if grid:
+        fine, _ = line_launches(setup, f"{name}_floor_fine", grid, FLOOR_PERIODS, band)
+        if fine:
+            lowest = min(fine)
+            return lowest, fine[lowest]
+    return lowest, found[lowest]
+
+
+def range_cpu(setup, band=0):
+    """CPU seconds of the range's runs in the band, the slow end's search included."""
+    name = f"dll_range_band{band}"
+    return sum(seconds for run, seconds in getattr(setup, "cpu", {}).items()
+               if run == name or run.startswith(name + "_floor"))
 
 
 def delay_range(setup, band=0):
-    """Line delay D at vctrl = vdd and at vctrl = 0, each at its copy's last launch of one run."""
+    """Line delay D at vctrl = vdd and at the slow end (range_launches), each at its copy's last launch."""
     ends = range_launches(setup, band)
     fast, slow = (float(ends[which][1][-1]) for which in ("fast", "slow"))
     if not fast > 0.2 * period_of(band):
@@ -691,8 +733,8 @@ def model_parameters(setup, bands=(0, 1), lock=None):
     slopes = {band: wake_starts(result)[2] for band, result in locks.items()}
     # a lock made by the caller is the caller's cost
     runs = [f"dll_lock{'_band1' if band else ''}" for band in bands if band or given is None]
-    runs += [f"dll_range_band{band}" for band in bands]
     cpu = sum(getattr(setup, "cpu", {}).get(name, 0.0) for name in runs + ["dll_hold"])
+    cpu += sum(range_cpu(setup, band) for band in bands)
     pick = lambda function: [function(band) for band in bands]
     return {"dll_loop_gain": pick(lambda band: gain_figures(locks[band])["median"]),
             "dll_static_error_ps": pick(lambda band: locks[band]["error_end"] * 1e12),
@@ -811,9 +853,11 @@ def line_ranges(setup):
             print(f"dll_lock: no range in band {band}: {error}", file=sys.stderr)
             continue
         (_, fast), (launches, slow) = ends["fast"], ends["slow"]
-        show({f"dll_delay_min_band{band}_t": fast[-1] / period, f"dll_delay_max_band{band}_t": slow[-1] / period,
-              f"dll_delay_max_first_band{band}_t": slow[0] / period, f"dll_delay_max_died_band{band}": int(launches[0]),
-              f"dll_range_band{band}_cpu_s": setup.cpu.get(f"dll_range_band{band}", 0.0)})
+        found = {f"dll_delay_min_band{band}_t": fast[-1] / period, f"dll_delay_max_band{band}_t": slow[-1] / period,
+                 f"dll_delay_max_first_band{band}_t": slow[0] / period, f"dll_delay_max_died_band{band}": int(launches[0])}
+        if ends.get("slow_level"):
+            found[f"dll_delay_max_vctrl_band{band}_v"] = ends["slow_level"]
+        show({**found, f"dll_range_band{band}_cpu_s": range_cpu(setup, band)})
     return failed
 
 

@@ -147,9 +147,30 @@ def idle_body(setup, start, idle_s=IDLE_S, wake_cycles=WAKE_CYCLES, max_step=IDL
     levels = {"vctrl": start["vctrl_end"], **(start.get("bias_end") or {})}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in levels.items()))
     vectors = ["v(ck0)", "v(ck8)", "v(vctrl)"] + [f"v(ck{phase})" for phase in range(1, 8)]
-    lines += [".save " + " ".join(vectors), f".tran 1p {stop:.6e} 0 {max_step:.3e}", ".control", "run",
+    first = wake - LAUNCH + PERIOD
+    lines += [".save " + " ".join(vectors), f".tran 1p {stop + PERIOD:.6e} 0 {max_step:.3e}", ".control",
+              *tail_lines(vdd, first + (wake_cycles + 1 + dll_lock.CHECK_PHASE) * PERIOD, stop),
               *bench_common.wrdata("idle.txt", vectors), ".endc"]
     return "\n".join(lines), vectors, (sleep, wake)
+
+
+def tail_lines(vdd, check, stop):
+    """Control lines that run the deck to check, then once a period until ck8's last rise comes
+    within a tenth of a period of ck0's, so that the launch before it has met its own ck0 edge, or
+    to stop.
+
+    A line near T ends at the first check, two periods short of stop. A slower one, as after a hold
+    that let vctrl fall, never meets the test and runs on to stop, which allows for the slow end.
+    """
+    level = vdd / 2
+    return [f"let check = {check:.6e}", f"let final = {stop:.6e}", f"let period = {PERIOD:.6e}",
+            "stop when time > $&check", "run",
+            "while check < final - period / 2",
+            f"  meas tran tail0 when v(ck0)={level:.5f} rise=last",
+            f"  meas tran tail8 when v(ck8)={level:.5f} rise=last",
+            "  if tail8 > tail0 - period / 10", "    break", "  end",
+            "  let check = check + period", "  delete all", "  stop when time > $&check", "  resume",
+            "end"]
 
 
 def rises_of(columns, name, level):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Serializer at 8 Gb/s behind a DLL locked from preset: the width of every bit at the driver input
-and at the pad. --byte-timing adds the byte's setup and hold at the ck6 load through the gearbox's
-cell netlist, and --wakes the DLL's settling from D = T -+ 40 ps; neither feeds a row.
+"""Serializer at 8 Gb/s behind the DLL, closed at the line's open-loop lock point and run in the width
+run's own loop until it locks: the width of every bit at the driver input and at the pad.
+--byte-timing adds the byte's setup and hold at the ck6 load through the gearbox's cell netlist, and
+--wakes the DLL's settling from D = T -+ 40 ps; neither feeds a row.
 
 CPU budget: 800 CPU s a corner for the lock and the width run.
 """
@@ -36,6 +37,8 @@ EDGE = 20e-12
 SUPPLIES = ("vdd_dll", "vdd_ser", "vdd_core", "vddq_drv", "vddq_term")
 # the loop's detector leaves reset here, and the first bytes are zeros until it has settled
 DETECTOR_RELEASE = 1.2e-9
+# from the open-loop point the loop locked in 19 cycles at ff_hot, against 93 from preset
+SETTLE_CAP = 80
 LEAD_BYTES = 3
 TAIL_BYTES = 1
 # bytes leave a register on the falling edge of ser_clk, half a period from every ck6 load
@@ -121,8 +124,9 @@ def loop(setup, lock, rate=FULL):
     for name in ("hold", "preset"):
         lines += bench_common.code_sources(name, [name], 0, vdd)
     lines += dll_lock.phase_loads(("dqst", "dqsc"))
-    lines += [f".ic v(vctrl)={lock['vctrl_end']:.5f}",
-              ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in lock["bias_end"].items())]
+    lines.append(f".ic v(vctrl)={lock['vctrl_end']:.5f}")
+    if lock.get("bias_end"):
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in lock["bias_end"].items()))
     return lines
 
 
@@ -224,6 +228,15 @@ def width_stop(data_bytes, rate=FULL):
 def width_deck(setup, lock, data_bytes, drive, name, step=WIDTH_STEP):
     lines = loop(setup, lock) + byte_sources(setup.vdd, data_bytes) + serializer() + driver(setup.vdd, drive)
     return "\n".join(lines + transient(WIDTH_VECTORS, width_stop(data_bytes), name, step))
+
+
+def settle_deck(setup, vctrl, name, cap=SETTLE_CAP):
+    """The width run's loop and serializer, closed at vctrl with zeros on the byte inputs, checked once
+    a period until it locks or settles (dll_lock.control). The driver's input stage stands for the
+    driver, which hangs on dout behind ideal supplies and so cannot move the loop."""
+    lines = loop(setup, {"vctrl_end": vctrl}) + byte_sources(setup.vdd, [0x00]) + serializer() + predriver_load()
+    lines += dll_lock.loop_tail(setup.vdd, DETECTOR_RELEASE, cap, 0, name)
+    return "\n".join(lines), list(dll_lock.LOOP_VECTORS)
 
 
 def timing_stop(rate=FULL, first_word=FIRST_WORD):
@@ -528,6 +541,16 @@ def timing_run(setup, lock, name="serializer_timing", rate=FULL, first_word=FIRS
     return {**byte_timing(setup, columns, start), "timing_loop_error_ps": error * 1e12, "costs": run_costs(log)}
 
 
+def settled_lock(setup, name="serializer_settle"):
+    """The open-loop lock point, then the loop closed there in settle_deck: the run's dll_lock.run_loop
+    result, with the point's vctrl, CPU seconds and line gain (s/V) under open_loop."""
+    point = dll_lock.open_loop_point(setup)
+    text, vectors = settle_deck(setup, point["vctrl"], name)
+    found = dll_lock.run_loop(setup, name, text, vectors, DETECTOR_RELEASE)
+    slope = dll_lock.lock_point(point["fine"])[1] if len(point["fine"]) > 1 else None
+    return {**found, "open_loop": {"vctrl": point["vctrl"], "cpu_s": point["cpu_s"], "slope": slope}}
+
+
 def checked_lock(setup, lock):
     if lock is None:
         lock = dll_lock.lock(setup)
@@ -595,9 +618,19 @@ def width_figures(found, rate=FULL):
 
 # bench
 
+def wake_starts(lock, offset=dll_lock.WAKE_OFFSET):
+    """vctrl for D = T - offset and T + offset, placed from the settled vctrl along the open-loop
+    line gain, and that gain (s/V)."""
+    slope = lock["open_loop"]["slope"]
+    if slope is None or not slope < 0:
+        raise measure.MeasureError("the open-loop pair gives no line gain that falls as vctrl rises")
+    return (lock["vctrl_end"] + (-offset - lock["error_end"]) / slope,
+            lock["vctrl_end"] + (offset - lock["error_end"]) / slope, slope)
+
+
 def wakes(setup, lock, pool):
-    """The DLL restarted at D = T - 40 ps and T + 40 ps from the lock's trajectory, with the line's gain."""
-    starts = attempt("wake starts", dll_lock.wake_starts, lock)
+    """The DLL restarted at D = T - 40 ps and T + 40 ps, with the line's gain."""
+    starts = attempt("wake starts", wake_starts, lock)
     if starts is None:
         return
     early, late, slope = starts
@@ -611,8 +644,8 @@ def wakes(setup, lock, pool):
 
 def bench(setup, arguments):
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        # the driver's codes come from a short operating point while the loop locks
-        locking = pool.submit(dll_lock.lock, setup)
+        # the driver's codes come from a short operating point while the loop settles
+        locking = pool.submit(settled_lock, setup)
         found = attempt("driver codes", drive_codes, setup)
         lock = attempt("lock", locking.result)
         if found is not None:
@@ -620,9 +653,10 @@ def bench(setup, arguments):
             show({"drive_pu_code": drive[0], "drive_pd_code": drive[1], "drive_pu_ohm": ohms[0], "drive_pd_ohm": ohms[1]})
         if lock is None:
             return
+        show({"open_loop_vctrl_v": lock["open_loop"]["vctrl"], "open_loop_cpu_s": lock["open_loop"]["cpu_s"]})
         show(dll_lock.figures(lock))
         if not lock["locked"]:
-            print(f"no width: the DLL neither locked nor settled within {dll_lock.LOCK_CAP} cycles", flush=True)
+            print(f"no width: the DLL neither locked nor settled within {SETTLE_CAP} cycles", flush=True)
             return
 
         widths = pool.submit(width_run, setup, lock, drive, "serializer_width") if found is not None else None

@@ -4,9 +4,12 @@
 dll-lock: gearbox
 	$(PYTHON) benches/dll_lock.py --corner $(CORNER) --model --dir run/dll_lock_$(CORNER)
 
-# the line's range at vctrl = vdd and 0 in both bands, from rest (about 2 CPU minutes)
+# the line's range at vctrl = vdd and at its slow end in both bands, from rest (about 2 CPU minutes);
+# the slow end is vctrl = 0, or the lowest level that passes a clock where 0 passes none, as in
+# band 0 with WIRE_FACTOR=2.0 (about 8 CPU minutes more at ss)
 dll-range:
-	$(PYTHON) benches/dll_lock.py --corner $(CORNER) --range --dir run/dll_range_$(CORNER)
+	$(PYTHON) benches/dll_lock.py --corner $(CORNER) --range $(if $(WIRE_FACTOR),--wire-factor $(WIRE_FACTOR)) \
+		--dir run/dll_range_$(CORNER)$(if $(WIRE_FACTOR),_wire_factor_$(WIRE_FACTOR))
 
 # the loop's block benches: pump currents, steps, hold and preset; line delay against vctrl; bias
 dll-blocks:

@@ -327,11 +327,35 @@ def test_delay_range_reads_a_slow_end_whose_first_pulse_dies(tmp_path, band):
     assert f"dll_range_band{band}" in setup.decks
 
 
+def test_the_slow_end_starts_where_the_line_first_passes_a_clock(tmp_path):
+    # a line that passes no clock below 0.135 V, whose D falls as vctrl rises
+    delay = lambda level: 0.6e-9 if level > 0.35 else (9e-9 if level < 0.135 else 1.9e-9 - 2e-9 * (level - 0.14))
+    setup = LineSetup(tmp_path, delay)
+    ends = dll_lock.range_launches(setup)
+    assert ends["slow_level"] == pytest.approx(0.14) and ends["slow"][1][-1] == pytest.approx(1.9e-9, abs=0.05e-12)
+    assert list(setup.decks) == ["dll_range_band0", "dll_range_band0_floor_coarse", "dll_range_band0_floor_fine"]
+    levels = lambda name: [float(value) for value in re.findall(r"(?m)^vctrl_\d+ vctrl_\d+ 0 (\S+)$", setup.decks[name])]
+    assert levels("dll_range_band0_floor_coarse") == list(dll_lock.FLOOR_LEVELS)
+    assert levels("dll_range_band0_floor_fine") == pytest.approx([0.11, 0.12, 0.13, 0.14])
+    fast, slow = dll_lock.delay_range(setup)
+    assert fast == pytest.approx(0.6e-9, abs=0.05e-12) and slow == pytest.approx(1.9e-9, abs=0.05e-12)
+    assert dll_lock.range_cpu(setup) == 3.0 and dll_lock.range_cpu(setup, 1) == 0
+
+
+def test_a_line_that_passes_a_clock_at_zero_keeps_its_one_run(tmp_path):
+    setup = LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else 1.68e-9)
+    ends = dll_lock.range_launches(setup)
+    assert ends["slow_level"] == 0 and list(setup.decks) == ["dll_range_band0"]
+    # a floor that the coarse levels find at their lowest needs a grid from zero
+    low = LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else (9e-9 if level < 0.025 else 1.9e-9))
+    assert dll_lock.range_launches(low)["slow_level"] == pytest.approx(0.03)
+
+
 def test_delay_range_reads_beyond_two_periods_and_refuses_a_dead_end(tmp_path):
     fast, slow = dll_lock.delay_range(LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else 2.7e-9))
     assert slow == pytest.approx(2.7e-9, abs=0.05e-12)
     with pytest.raises(measure.MeasureError, match="slow end"):
-        dll_lock.delay_range(LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else 7e-9))
+        dll_lock.delay_range(LineSetup(tmp_path, lambda level: 0.6e-9 if level > 0.35 else 20e-9))
 
 
 # lock point

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -278,3 +279,17 @@ def test_an_ngspice_failure_exits_non_zero_after_the_figures_found(monkeypatch, 
     assert "timestep too small" in str(stop.value.code)
     found = printed(capsys)
     assert found["static_error_ps"] == pytest.approx(-1) and "cpu_s" in found and "droop_mv" not in found
+
+
+def test_the_idle_run_checks_from_the_cycle_after_the_burst_cycle_up_to_its_fixed_stop(tmp_path):
+    start = {"vctrl_end": 0.25, "bias_end": {}}
+    text, _, (sleep, wake) = idle_bench.idle_body(FakeSetup(tmp_path), start)
+    _, _, stop = idle_bench.idle_times()
+    at = lambda name: float(re.search(rf"(?m)^let {name} = (\S+)$", text).group(1))
+    first = wake - idle_bench.LAUNCH + PERIOD
+    assert at("check") == pytest.approx(first + (COUNT + idle_bench.dll_lock.CHECK_PHASE) * PERIOD, abs=1e-15)
+    assert at("final") == pytest.approx(stop, abs=1e-15)
+    assert float(re.search(r"(?m)^\.tran 1p (\S+)", text).group(1)) > stop
+    lines = text.split("\n")
+    assert "  if tail8 > tail0 - period / 10" in lines and lines.index("run") < lines.index("while check < final - period / 2")
+    assert lines[-2].startswith("wrdata idle.txt")

@@ -399,7 +399,8 @@ def geometric_lock(locked=True, moving=True):
     return {"locked": locked, "within_window": locked, "settled": False, "lock_cycles": 25 if locked else None,
             "settled_cycles": None, "stop_cycles": 40, "error_end": 0.0 if moving else 50e-12, "vctrl_end": 0.39,
             "bias_end": {}, "settle": 20, "late_cycles": 10, "late_offset": 10e-12, "errors": errors,
-            "times": np.arange(40) * 1e-9, "cpu_s": 300.0}
+            "times": np.arange(40) * 1e-9, "cpu_s": 300.0,
+            "open_loop": {"vctrl": 0.388, "cpu_s": 110.0, "slope": -1.5e-9}}
 
 
 def test_lock_figures_keep_the_rest_where_no_gain_can_be_read(capsys):
@@ -433,7 +434,7 @@ def run_main(monkeypatch, capsys, lock, width, *options):
     made = []
     setup = FakeSetup()
     monkeypatch.setattr(bench.bench_common, "Setup", lambda *args, **kwargs: setup)
-    monkeypatch.setattr(bench.dll_lock, "lock", give(lock, "dll_lock", 300.0))
+    monkeypatch.setattr(bench, "settled_lock", give(lock, "serializer_settle", 300.0))
     monkeypatch.setattr(bench, "drive_codes", give(((24, 30), (49.8, 49.9)), "driver_impedance", 16.0))
     monkeypatch.setattr(bench, "width_run", give(width, "serializer_width", 400.0))
     monkeypatch.setattr(bench.sys, "argv", ["serializer_bench.py", "--corner", "ff", *options])
@@ -452,7 +453,7 @@ WIDTHS = {"width_error_8g_pct": 3.18, "width_pad_worst_ps": 3.98, "fields": {}, 
 
 def test_bench_prints_the_width_row_and_its_cpu(monkeypatch, capsys):
     figures, output, status, made = run_main(monkeypatch, capsys, geometric_lock(), WIDTHS)
-    assert status == 0 and sorted(made) == ["dll_lock", "driver_impedance", "serializer_width"]
+    assert status == 0 and sorted(made) == ["driver_impedance", "serializer_settle", "serializer_width"]
     assert float(figures["width_error_8g_pct"]) == pytest.approx(3.18)
     assert float(figures["width_8g_timepoints"]) == 9000
     assert float(figures["dll_gain_min"]) == pytest.approx(0.2)
@@ -460,6 +461,7 @@ def test_bench_prints_the_width_row_and_its_cpu(monkeypatch, capsys):
     assert "byte_setup_ps" not in figures and "dll_wake_early_start_error_ps" not in figures
     names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
     assert len(names) == len(set(names)) and "serializer_width_cpu_s" in names and "dll_lock_cpu_s" in names
+    assert float(figures["open_loop_vctrl_v"]) == pytest.approx(0.388) and float(figures["open_loop_cpu_s"]) == 110
 
 
 def test_a_width_that_finds_nothing_leaves_the_lock_standing(monkeypatch, capsys):
@@ -490,8 +492,8 @@ def test_an_ngspice_failure_fails_the_command(monkeypatch, capsys):
 
 def test_byte_timing_and_wakes_on_request(monkeypatch, capsys):
     wake = {"errors": np.array([-40e-12, -20e-12]), "settle": 12, "cpu_s": 90.0}
-    monkeypatch.setattr(bench.dll_lock, "wake_starts", lambda lock: (0.37, 0.41, -1.5e-9))
-    monkeypatch.setattr(bench.dll_lock, "settle", lambda setup, name, start: {**wake, "errors": wake["errors"] * (1 if start < 0.39 else -1)})
+    # the early start (D = T - 40 ps) lies above the lock's vctrl, because D falls as vctrl rises
+    monkeypatch.setattr(bench.dll_lock, "settle", lambda setup, name, start: {**wake, "errors": wake["errors"] * (1 if start > 0.39 else -1)})
     monkeypatch.setattr(bench, "timing_run", lambda setup, lock: {"byte_setup_ps": 525.0, "byte_hold_ps": 474.0,
                                                                   "timing_loop_error_ps": 1.2, "costs": {"timepoints": 4000.0}})
     figures, _, status, _ = run_main(monkeypatch, capsys, geometric_lock(), WIDTHS, "--byte-timing", "--wakes")
@@ -501,3 +503,50 @@ def test_byte_timing_and_wakes_on_request(monkeypatch, capsys):
     assert float(figures["dll_wake_late_start_error_ps"]) == pytest.approx(40)
     assert float(figures["dll_settle_wake_late_cycles"]) == 12 and float(figures["dll_gain_ps_per_mv"]) == pytest.approx(-1.5)
     assert float(figures["width_error_8g_pct"]) == pytest.approx(3.18)
+
+
+def test_wake_starts_lie_either_side_of_the_lock_along_the_open_loop_gain():
+    lock = {**geometric_lock(), "vctrl_end": 0.39, "error_end": -2e-12}
+    early, late, slope = bench.wake_starts(lock)
+    assert slope == -1.5e-9
+    # D = T - 40 ps needs a higher vctrl, because D falls as vctrl rises
+    assert early == pytest.approx(0.39 + 38e-12 / 1.5e-9, abs=1e-6)
+    assert late == pytest.approx(0.39 - 42e-12 / 1.5e-9, abs=1e-6)
+    for slope in (None, 1.5e-9):
+        with pytest.raises(measure.MeasureError):
+            bench.wake_starts({**lock, "open_loop": {**lock["open_loop"], "slope": slope}})
+
+
+class DeckSetup:
+    vdd = VDD
+    cpu = {}
+    folder = Path("nowhere")
+
+
+def test_the_settling_deck_is_the_width_runs_loop_closed_at_the_open_loop_point():
+    text, vectors = bench.settle_deck(DeckSetup(), 0.2431, "serializer_settle")
+    assert ".ic v(vctrl)=0.24310" in text and ".ic v(iref)" not in text
+    assert "xserdq d0 d1 d2 d3 d4 d5 d6 d7 ck0" in text and "xloadp dload dout" in text
+    assert "xdrv " not in text and "xch " not in text
+    assert "xloaddqst0n" in text and "xloaddq0n" not in text
+    # zeros on every byte input, the detector released as in the width run, and the lock's stop test
+    assert all(f"vd{bit} d{bit}_src 0 pwl(0.000000e+00 0)" in text for bit in range(8))
+    assert f"{bench.DETECTOR_RELEASE:.6e} 0" in text
+    assert f"if inside >= {bench.dll_lock.LOCK_CYCLES + 1}" in text and "wrdata serializer_settle.txt" in text
+    assert vectors == bench.dll_lock.LOOP_VECTORS
+    seeded = "\n".join(bench.loop(DeckSetup(), {"vctrl_end": 0.39, "bias_end": {"iref": 0.41}}))
+    assert ".ic v(iref)=0.41000" in seeded
+
+
+def test_the_settled_lock_closes_the_loop_where_the_open_loop_reading_puts_it(monkeypatch):
+    point = {"vctrl": 0.2431, "cpu_s": 110.0, "fine": {0.2331: 1.02e-9, 0.2531: 0.99e-9}}
+    monkeypatch.setattr(bench.dll_lock, "open_loop_point", lambda setup: point)
+    started = []
+    monkeypatch.setattr(bench.dll_lock, "run_loop",
+                        lambda setup, name, text, vectors, release: started.append((name, text, release)) or
+                        {"locked": True, "vctrl_end": 0.2436, "cpu_s": 200.0})
+    found = bench.settled_lock(DeckSetup())
+    assert [(name, release) for name, _, release in started] == [("serializer_settle", bench.DETECTOR_RELEASE)]
+    assert ".ic v(vctrl)=0.24310" in started[0][1]
+    assert found["vctrl_end"] == 0.2436 and found["open_loop"]["vctrl"] == 0.2431
+    assert found["open_loop"]["slope"] == pytest.approx(-1.5e-9, rel=0.01)
