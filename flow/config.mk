@@ -39,5 +39,5 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export BAGSEL_SDC = $(SDC_FILE)
 
-# detailed routing gives the same result on two threads and on four (5800 CPU s either way)
+# detailed routing gives the same result on two threads and on four, and takes most of the flow's time
 export NUM_CORES = 4

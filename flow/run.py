@@ -2,8 +2,9 @@
 """Layout bench of the logic: bagsel_ctrl and the gearbox through the kit's stock OpenROAD flow to a
 routed design, then its timing at the slow and the fast corner, one fresh session each.
 
-CPU budget: 120 CPU minutes, on four threads in routing. The flow takes about 14 CPU minutes to global routing
-(pin access alone about 4) and far more in detailed routing, whose first iteration took 26.
+CPU budget: 20 CPU minutes, which the flow does not meet. It takes about 93 on four threads in routing: about 17
+up to detailed routing (global routing's pin access alone about 7), then 72 in detailed routing, which repeats the
+pin access and spends about 24 on each of its first two passes.
 """
 
 import argparse

@@ -1,6 +1,9 @@
 module bagsel_ctrl (
     input  logic        word_clk,
+    // the outputs reset asynchronously and the inner state synchronously
+    /* verilator lint_off SYNCASYNCNET */
     input  logic        rst_n,
+    /* verilator lint_on SYNCASYNCNET */
 
     // register port
     input  logic [7:0]  reg_addr,
@@ -139,14 +142,10 @@ module bagsel_ctrl (
     logic [1:0] late_sync, cmp_sync;
     logic       late, cmp;
 
-    always_ff @(posedge word_clk or negedge rst_n)
-        if (!rst_n) begin
-            late_sync <= '0;
-            cmp_sync  <= '0;
-        end else begin
-            late_sync <= {late_sync[0], dll_late};
-            cmp_sync  <= {cmp_sync[0], zq_cmp};
-        end
+    always_ff @(posedge word_clk) begin
+        late_sync <= {late_sync[0], dll_late};
+        cmp_sync  <= {cmp_sync[0], zq_cmp};
+    end
 
     assign late = late_sync[1];
     assign cmp  = cmp_sync[1];
@@ -156,7 +155,7 @@ module bagsel_ctrl (
     logic [4:0]  steady;
     logic        late_before;
 
-    always_ff @(posedge word_clk or negedge rst_n)
+    always_ff @(posedge word_clk)
         if (!rst_n) begin
             state_before <= S_HALT;
             step_timer   <= '0;
@@ -256,31 +255,41 @@ module bagsel_ctrl (
     assign capture_from  = 5'd2 + {1'b0, read_latency};
     assign capture_shift = reading && read_timer >= capture_from && read_timer <= capture_from + 5'd5;
 
-    always_ff @(posedge word_clk or negedge rst_n)
+    always_ff @(posedge word_clk)
         if (!rst_n) begin
             reading    <= 1'b0;
             read_timer <= '0;
             captured   <= 1'b0;
-            dram_rd    <= 1'b0;
-            rd_en      <= 1'b0;
-            drv_odt    <= 1'b0;
         end else begin
             captured <= 1'b0;
-            dram_rd  <= read_start;
             if (read_start) begin
                 reading    <= 1'b1;
                 read_timer <= '0;
-                drv_odt    <= 1'b1;
             end else if (reading) begin
                 read_timer <= read_timer + 5'd1;
+                if (read_timer == capture_from + 5'd6) begin
+                    reading  <= 1'b0;
+                    captured <= 1'b1;
+                end
+            end
+        end
+
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            dram_rd <= 1'b0;
+            rd_en   <= 1'b0;
+            drv_odt <= 1'b0;
+        end else begin
+            dram_rd <= read_start;
+            if (read_start)
+                drv_odt <= 1'b1;
+            else if (reading) begin
                 // the command edge is k, so rd_en rises on edge k + 3
                 if (read_timer == 5'd2)
                     rd_en <= 1'b1;
                 if (read_timer == capture_from + 5'd6) begin
-                    reading  <= 1'b0;
-                    rd_en    <= 1'b0;
-                    drv_odt  <= 1'b0;
-                    captured <= 1'b1;
+                    rd_en   <= 1'b0;
+                    drv_odt <= 1'b0;
                 end
             end
         end
@@ -350,10 +359,11 @@ module bagsel_ctrl (
     logic       errors_clear;
     logic [15:0] mission_errors;
 
+    // the window is not reset, so rd_word reads zero outside rd_valid
     always_comb begin
         rd_word = '0;
         for (int i = 0; i < 4; i++)
-            if (2'(i) == deliver_index)
+            if (delivering && 2'(i) == deliver_index)
                 rd_word = window[16*i + int'(bit_offset) +: 16];
     end
 
@@ -380,18 +390,17 @@ module bagsel_ctrl (
     assign read_start  = cmd_ready && !wr_en && (rd_req || check_request)
                          || in_training && train == T_ISSUE;
 
-    always_ff @(posedge word_clk or negedge rst_n)
+    // the gearbox holds its bytes at zero while rst_n is low, so tx_word and dqs_en take a
+    // synchronous reset, and write_hold is loaded at every write_start before tx_word reads it
+    always_ff @(posedge word_clk)
         if (!rst_n) begin
             writing     <= 1'b0;
             write_timer <= '0;
-            write_hold  <= '0;
             tx_word     <= '0;
             dqs_en      <= 1'b0;
-            drv_oe      <= 1'b0;
         end else if (write_start) begin
             writing     <= 1'b1;
             write_timer <= '0;
-            drv_oe      <= 1'b1;
             write_hold  <= ctrl_prbs_write ? generator_word : wr_word;
         end else if (writing) begin
             write_timer <= write_timer + 4'd1;
@@ -399,27 +408,41 @@ module bagsel_ctrl (
             dqs_en      <= write_timer < WRITE_WORDS;
             if (write_timer < WRITE_WORDS - 4'd1)
                 write_hold <= ctrl_prbs_write ? generator_word : wr_word;
-            if (write_timer == WRITE_END - 4'd1) begin
+            if (write_timer == WRITE_END - 4'd1)
                 writing <= 1'b0;
-                drv_oe  <= 1'b0;
-            end
         end
+
+    always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n)
+            drv_oe <= 1'b0;
+        else if (write_start)
+            drv_oe <= 1'b1;
+        else if (writing && write_timer == WRITE_END - 4'd1)
+            drv_oe <= 1'b0;
 
     // traffic
     always_ff @(posedge word_clk or negedge rst_n)
         if (!rst_n) begin
-            cmd_ready     <= 1'b0;
+            cmd_ready  <= 1'b0;
+            delivering <= 1'b0;
+        end else begin
+            cmd_ready <= state == S_READY && !ctrl_idle && ctrl_band == dll_band && !busy
+                         && !write_start && !read_start && !start_request;
+            if (captured && mission_read)
+                delivering <= !mission_check;
+            if (delivering)
+                delivering <= deliver_index != 2'd3;
+        end
+
+    always_ff @(posedge word_clk)
+        if (!rst_n) begin
             cmd_dropped   <= 1'b0;
             mission_read  <= 1'b0;
             mission_check <= 1'b0;
-            delivering    <= 1'b0;
             deliver_index <= '0;
             check_done    <= 1'b0;
             check_errors  <= '0;
         end else begin
-            cmd_ready <= state == S_READY && !ctrl_idle && ctrl_band == dll_band && !busy
-                         && !write_start && !read_start && !start_request;
-
             if (start_request)
                 cmd_dropped <= 1'b0;
             else if ((wr_en || rd_req) && !cmd_ready && !(writing && write_timer < WRITE_WORDS - 4'd1)
@@ -434,14 +457,11 @@ module bagsel_ctrl (
 
             if (captured && mission_read) begin
                 mission_read  <= 1'b0;
-                delivering    <= !mission_check;
                 deliver_index <= '0;
             end
 
-            if (delivering) begin
+            if (delivering)
                 deliver_index <= deliver_index + 2'd1;
-                delivering    <= deliver_index != 2'd3;
-            end
 
             if (mission_check && offset_result) begin
                 check_errors <= offset_errors;
@@ -454,7 +474,369 @@ module bagsel_ctrl (
     assign evaluate = captured && (in_training || mission_check);
 
     // sequencer
+    state_t      state_next;
+    resume_t     resume_next;
+    train_t      train_next;
+    logic        ctrl_idle_next, ctrl_band_next, ctrl_prbs_write_next, ctrl_prbs_check_next;
+    logic [2:0]  steps_next, prepare_count_next;
+    logic        next_zq_next, next_train_next;
+    logic        done_next, locked_next, zq_fail_next, train_fail_next, long_wake_next;
+    logic [6:0]  timeouts_next, zq_pu_next, zq_pd_next;
+    logic [11:0] zq_pu_search_next, zq_pd_search_next;
+    logic [5:0]  vref_code_next, dqs_code_next, min_run_next, wake_count_next;
+    logic        rd_phase_next, sweep_phase_next, zq_start_next, tracker_clear_next;
+    logic [4:0]  bit_offset_next;
+    logic [3:0]  read_latency_next;
+    logic [12:0] dqs_run_next, vref_run_next, recentre_run_next;
+    logic [15:0] idle_limit_next, idle_time_next, idle_count_next;
+    logic [63:0] expected_next;
+    logic        dll_preset_next, dll_hold_next, dll_arm_next, dll_band_next, clk_en_next;
+
+    always_comb begin
+        state_next           = state;
+        resume_next          = resume;
+        train_next           = train;
+        ctrl_idle_next       = ctrl_idle;
+        ctrl_band_next       = ctrl_band;
+        ctrl_prbs_write_next = ctrl_prbs_write;
+        ctrl_prbs_check_next = ctrl_prbs_check;
+        steps_next           = steps;
+        next_zq_next         = next_zq;
+        next_train_next      = next_train;
+        done_next            = done;
+        locked_next          = locked;
+        zq_fail_next         = zq_fail;
+        train_fail_next      = train_fail;
+        long_wake_next       = long_wake;
+        timeouts_next        = timeouts;
+        zq_pu_next           = zq_pu;
+        zq_pd_next           = zq_pd;
+        zq_pu_search_next    = zq_pu_search;
+        zq_pd_search_next    = zq_pd_search;
+        vref_code_next       = vref_code;
+        dqs_code_next        = dqs_code;
+        rd_phase_next        = rd_phase;
+        bit_offset_next      = bit_offset;
+        read_latency_next    = read_latency;
+        min_run_next         = min_run;
+        dqs_run_next         = dqs_run;
+        vref_run_next        = vref_run;
+        recentre_run_next    = recentre_run;
+        wake_count_next      = wake_count;
+        idle_limit_next      = idle_limit;
+        idle_time_next       = idle_time;
+        idle_count_next      = idle_count;
+        expected_next        = expected;
+        prepare_count_next   = prepare_count;
+        sweep_phase_next     = sweep_phase;
+        dll_preset_next      = dll_preset;
+        dll_hold_next        = dll_hold;
+        dll_arm_next         = dll_arm;
+        dll_band_next        = dll_band;
+        clk_en_next          = clk_en;
+
+        zq_start_next      = 1'b0;
+        tracker_clear_next = 1'b0;
+
+        // register writes; the sequencer's own updates further down take precedence
+        if (reg_we)
+            case (reg_addr)
+                A_CTRL: begin
+                    ctrl_idle_next       = reg_wdata[1];
+                    ctrl_band_next       = reg_wdata[2];
+                    ctrl_prbs_write_next = reg_wdata[3];
+                    ctrl_prbs_check_next = reg_wdata[4];
+                end
+                A_STEPS:        steps_next     = reg_wdata[2:0];
+                A_ZQ_PU:        zq_pu_next     = reg_wdata[6:0];
+                A_ZQ_PD:        zq_pd_next     = reg_wdata[6:0];
+                A_VREF:         vref_code_next = reg_wdata[5:0];
+                A_DQS:          dqs_code_next  = reg_wdata[5:0];
+                A_READ_ALIGN: begin
+                    bit_offset_next = reg_wdata[4:0];
+                    rd_phase_next   = reg_wdata[8];
+                end
+                A_READ_LATENCY: read_latency_next = reg_wdata[3:0];
+                A_MIN_RUN:      min_run_next      = reg_wdata[5:0] == 6'd0 ? 6'd1 : reg_wdata[5:0];
+                A_WAKE_COUNT:   wake_count_next   = reg_wdata[5:0] > WAKE_COUNT_MAX ? WAKE_COUNT_MAX
+                                                    : reg_wdata[5:0] < WAKE_COUNT_MIN ? WAKE_COUNT_MIN : reg_wdata[5:0];
+                A_IDLE_LIMIT:   idle_limit_next   = reg_wdata;
+                default: ;
+            endcase
+
+        case (state)
+            S_HALT, S_READY: begin
+                if (start_request) begin
+                    resume_next     = R_BRINGUP;
+                    next_zq_next    = steps[1];
+                    next_train_next = steps[2];
+                    done_next       = 1'b0;
+                    zq_fail_next    = 1'b0;
+                    train_fail_next = 1'b0;
+                    timeouts_next   = '0;
+                    long_wake_next  = 1'b0;
+                    if (steps[0]) begin
+                        state_next      = S_PRESET;
+                        locked_next     = 1'b0;
+                        dll_preset_next = 1'b1;
+                        dll_arm_next    = 1'b0;
+                    end else if (steps[1]) begin
+                        state_next    = S_ZQ_PU;
+                        zq_start_next = 1'b1;
+                    end else if (steps[2])
+                        state_next = S_PREPARE;
+                    else
+                        done_next = 1'b1;
+                end else if (state == S_READY && !busy && ctrl_band != dll_band) begin
+                    state_next      = S_PRESET;
+                    resume_next     = R_BAND;
+                    dll_band_next   = ctrl_band;
+                    dll_preset_next = 1'b1;
+                    dll_arm_next    = 1'b0;
+                    locked_next     = 1'b0;
+                    done_next       = 1'b0;
+                end else if (state == S_READY && !busy && ctrl_idle) begin
+                    state_next      = S_SLEEP;
+                    clk_en_next     = 1'b0;
+                    dll_hold_next   = 1'b1;
+                    dll_arm_next    = 1'b0;
+                    idle_count_next = '0;
+                end
+            end
+
+            // reset step: vctrl held at its preset until the late bit has held still
+            S_PRESET: begin
+                dll_preset_next = 1'b1;
+                dll_arm_next    = 1'b0;
+                dll_hold_next   = 1'b0;
+                clk_en_next     = 1'b1;
+                if (step_time >= PRESET_WORDS && steady >= 5'd16 || step_time == PRESET_TIMEOUT) begin
+                    timeouts_next[0] = step_time == PRESET_TIMEOUT;
+                    state_next       = S_LOCK;
+                    dll_preset_next  = 1'b0;
+                    dll_arm_next     = 1'b1;
+                end
+            end
+
+            S_LOCK:
+                if (lock_done) begin
+                    locked_next = 1'b1;
+                    if (resume == R_WAKE)
+                        state_next = S_READY;
+                    else if (resume == R_BAND || next_train && !next_zq)
+                        state_next = S_PREPARE;
+                    else if (next_zq) begin
+                        state_next    = S_ZQ_PU;
+                        zq_start_next = 1'b1;
+                    end else begin
+                        state_next = S_HALT;
+                        done_next  = 1'b1;
+                    end
+                end else if (!lock_found && step_time == LOCK_TIMEOUT) begin
+                    // without a clock there is nothing to train, but zq still runs
+                    timeouts_next[1] = 1'b1;
+                    next_train_next  = 1'b0;
+                    if (bring_up && next_zq) begin
+                        state_next    = S_ZQ_PU;
+                        zq_start_next = 1'b1;
+                    end else begin
+                        state_next = S_HALT;
+                        done_next  = 1'b1;
+                    end
+                end
+
+            S_ZQ_PU:
+                if (zq_done && !zq_search_fail) begin
+                    zq_pu_search_next = {zq_second, zq_first};
+                    zq_pu_next        = zq_code;
+                    state_next        = S_ZQ_PD;
+                    zq_start_next     = 1'b1;
+                end else if (zq_done || step_time == ZQ_TIMEOUT) begin
+                    zq_pu_search_next = {zq_second, zq_first};
+                    timeouts_next[2]  = !zq_done;
+                    zq_fail_next      = 1'b1;
+                    zq_pu_next        = ZQ_RESET;
+                    zq_pd_next        = ZQ_RESET;
+                    if (next_train)
+                        state_next = S_PREPARE;
+                    else
+                        state_next = S_HALT;
+                    done_next = !next_train;
+                end
+
+            S_ZQ_PD:
+                if (zq_done || step_time == ZQ_TIMEOUT) begin
+                    zq_pd_search_next = {zq_second, zq_first};
+                    timeouts_next[3]  = !zq_done;
+                    if (zq_done && !zq_search_fail)
+                        zq_pd_next = zq_code;
+                    else begin
+                        zq_fail_next = 1'b1;
+                        zq_pu_next   = ZQ_RESET;
+                        zq_pd_next   = ZQ_RESET;
+                    end
+                    if (next_train)
+                        state_next = S_PREPARE;
+                    else
+                        state_next = S_HALT;
+                    done_next = !next_train;
+                end
+
+            // the training burst from the generator's seed, then the delay sweep from code 0
+            S_PREPARE: begin
+                prepare_count_next = prepare_count + 3'd1;
+                if (prepare_count != 3'd0)
+                    expected_next = {generator_word, expected[63:16]};
+                if (prepare_count == 3'd4) begin
+                    prepare_count_next = '0;
+                    state_next         = S_DQS;
+                    train_next         = T_ISSUE;
+                    dqs_code_next      = '0;
+                    sweep_phase_next   = 1'b0;
+                    rd_phase_next      = 1'b0;
+                    tracker_clear_next = 1'b1;
+                    if (bring_up)
+                        vref_code_next = VREF_RESET;
+                end
+            end
+
+            S_DQS, S_VREF, S_RECENTRE: begin
+                case (train)
+                    T_ISSUE:
+                        train_next = T_WAIT;
+                    T_WAIT:
+                        if (captured)
+                            train_next = T_EVALUATE;
+                    T_EVALUATE:
+                        if (check_finished) begin
+                            // the tracker takes the last result on this edge, so the choice
+                            // waits a word for it
+                            if (sweep_last)
+                                train_next = T_CHOOSE;
+                            else
+                                train_next = T_ISSUE;
+                            if (!sweep_last) begin
+                                if (state == S_VREF)
+                                    vref_code_next = vref_code + 6'd1;
+                                else if (state == S_RECENTRE || sweep_phase)
+                                    dqs_code_next = dqs_code + 6'd1;
+                                if (state == S_DQS) begin
+                                    sweep_phase_next = !sweep_phase;
+                                    rd_phase_next    = !sweep_phase;
+                                end
+                            end
+                        end
+                    default: begin
+                        train_next         = T_ISSUE;
+                        tracker_clear_next = 1'b1;
+                        if (state == S_VREF) begin
+                            vref_run_next = {best_length[6:0], best_start};
+                            if (best_length != 7'd0) begin
+                                vref_code_next = best_centre;
+                                dqs_code_next  = '0;
+                                state_next     = S_RECENTRE;
+                            end
+                        end else begin
+                            // each sweep keeps its own run, so a run can be checked against
+                            // its own sweep's errors
+                            if (state == S_DQS)
+                                dqs_run_next = {best_length[6:0], best_start};
+                            else
+                                recentre_run_next = {best_length[6:0], best_start};
+                            if (best_length >= {1'b0, min_run}) begin
+                                dqs_code_next = best_centre;
+                                if (state == S_DQS) begin
+                                    rd_phase_next   = best_lane[5];
+                                    bit_offset_next = best_lane[4:0];
+                                    vref_code_next  = bring_up ? '0 : vref_code;
+                                    if (bring_up)
+                                        state_next = S_VREF;
+                                    else
+                                        state_next = S_READY;
+                                    done_next = !bring_up;
+                                end else begin
+                                    state_next = S_READY;
+                                    done_next  = 1'b1;
+                                end
+                            end
+                        end
+                    end
+                endcase
+
+                // no run long enough, or a time-out: keep the reset codes
+                if (train == T_CHOOSE && (state == S_VREF ? best_length == 7'd0 : best_length < {1'b0, min_run})
+                    || state == S_DQS && step_time == DQS_TIMEOUT
+                    || state == S_VREF && step_time == VREF_TIMEOUT
+                    || state == S_RECENTRE && step_time == RECENTRE_TIMEOUT) begin
+                    if (train != T_CHOOSE)
+                        timeouts_next[state == S_DQS ? 4 : state == S_VREF ? 5 : 6] = 1'b1;
+                    train_fail_next = 1'b1;
+                    vref_code_next  = VREF_RESET;
+                    dqs_code_next   = DQS_RESET;
+                    rd_phase_next   = 1'b0;
+                    bit_offset_next = '0;
+                    state_next      = S_HALT;
+                    done_next       = 1'b1;
+                end
+            end
+
+            // idle counted in 2 ns units whatever the band
+            S_SLEEP: begin
+                if (idle_count < 16'hfffe)
+                    idle_count_next = idle_count + (dll_band ? 16'd2 : 16'd1);
+                if (!ctrl_idle) begin
+                    idle_time_next = idle_count;
+                    clk_en_next    = 1'b1;
+                    dll_hold_next  = 1'b0;
+                    long_wake_next = idle_count > idle_limit;
+                    if (idle_count > idle_limit) begin
+                        state_next      = S_PRESET;
+                        resume_next     = R_WAKE;
+                        locked_next     = 1'b0;
+                        dll_preset_next = 1'b1;
+                    end else begin
+                        state_next   = S_WAKE;
+                        dll_arm_next = 1'b1;
+                    end
+                end
+            end
+
+            S_WAKE:
+                if (step_time + 14'd2 >= {8'd0, wake_count})
+                    state_next = S_READY;
+
+            default:
+                state_next = S_HALT;
+        endcase
+    end
+
+    // the slice's controls are defined from reset on, before the first clock edge
     always_ff @(posedge word_clk or negedge rst_n)
+        if (!rst_n) begin
+            zq_pu      <= ZQ_RESET;
+            zq_pd      <= ZQ_RESET;
+            vref_code  <= VREF_RESET;
+            dqs_code   <= DQS_RESET;
+            rd_phase   <= 1'b0;
+            dll_preset <= 1'b1;
+            dll_hold   <= 1'b0;
+            dll_arm    <= 1'b0;
+            dll_band   <= 1'b0;
+            clk_en     <= 1'b1;
+        end else begin
+            zq_pu      <= zq_pu_next;
+            zq_pd      <= zq_pd_next;
+            vref_code  <= vref_code_next;
+            dqs_code   <= dqs_code_next;
+            rd_phase   <= rd_phase_next;
+            dll_preset <= dll_preset_next;
+            dll_hold   <= dll_hold_next;
+            dll_arm    <= dll_arm_next;
+            dll_band   <= dll_band_next;
+            clk_en     <= clk_en_next;
+        end
+
+    always_ff @(posedge word_clk)
         if (!rst_n) begin
             state           <= S_HALT;
             resume          <= R_BRINGUP;
@@ -472,13 +854,8 @@ module bagsel_ctrl (
             train_fail      <= 1'b0;
             long_wake       <= 1'b0;
             timeouts        <= '0;
-            zq_pu           <= ZQ_RESET;
-            zq_pd           <= ZQ_RESET;
             zq_pu_search    <= '0;
             zq_pd_search    <= '0;
-            vref_code       <= VREF_RESET;
-            dqs_code        <= DQS_RESET;
-            rd_phase        <= 1'b0;
             bit_offset      <= '0;
             read_latency    <= READ_LATENCY_RESET;
             min_run         <= MIN_RUN_RESET;
@@ -494,285 +871,40 @@ module bagsel_ctrl (
             sweep_phase     <= 1'b0;
             zq_start        <= 1'b0;
             tracker_clear   <= 1'b0;
-            dll_preset      <= 1'b1;
-            dll_hold        <= 1'b0;
-            dll_arm         <= 1'b0;
-            dll_band        <= 1'b0;
-            clk_en          <= 1'b1;
         end else begin
-            zq_start      <= 1'b0;
-            tracker_clear <= 1'b0;
-
-            // register writes; the sequencer's own updates further down take precedence
-            if (reg_we)
-                case (reg_addr)
-                    A_CTRL: begin
-                        ctrl_idle       <= reg_wdata[1];
-                        ctrl_band       <= reg_wdata[2];
-                        ctrl_prbs_write <= reg_wdata[3];
-                        ctrl_prbs_check <= reg_wdata[4];
-                    end
-                    A_STEPS:        steps        <= reg_wdata[2:0];
-                    A_ZQ_PU:        zq_pu        <= reg_wdata[6:0];
-                    A_ZQ_PD:        zq_pd        <= reg_wdata[6:0];
-                    A_VREF:         vref_code    <= reg_wdata[5:0];
-                    A_DQS:          dqs_code     <= reg_wdata[5:0];
-                    A_READ_ALIGN: begin
-                        bit_offset <= reg_wdata[4:0];
-                        rd_phase   <= reg_wdata[8];
-                    end
-                    A_READ_LATENCY: read_latency <= reg_wdata[3:0];
-                    A_MIN_RUN:      min_run      <= reg_wdata[5:0] == 6'd0 ? 6'd1 : reg_wdata[5:0];
-                    A_WAKE_COUNT:   wake_count   <= reg_wdata[5:0] > WAKE_COUNT_MAX ? WAKE_COUNT_MAX
-                                                    : reg_wdata[5:0] < WAKE_COUNT_MIN ? WAKE_COUNT_MIN : reg_wdata[5:0];
-                    A_IDLE_LIMIT:   idle_limit   <= reg_wdata;
-                    default: ;
-                endcase
-
-            case (state)
-                S_HALT, S_READY: begin
-                    if (start_request) begin
-                        resume      <= R_BRINGUP;
-                        next_zq     <= steps[1];
-                        next_train  <= steps[2];
-                        done        <= 1'b0;
-                        zq_fail     <= 1'b0;
-                        train_fail  <= 1'b0;
-                        timeouts    <= '0;
-                        long_wake   <= 1'b0;
-                        if (steps[0]) begin
-                            state      <= S_PRESET;
-                            locked     <= 1'b0;
-                            dll_preset <= 1'b1;
-                            dll_arm    <= 1'b0;
-                        end else if (steps[1]) begin
-                            state    <= S_ZQ_PU;
-                            zq_start <= 1'b1;
-                        end else if (steps[2])
-                            state <= S_PREPARE;
-                        else
-                            done <= 1'b1;
-                    end else if (state == S_READY && !busy && ctrl_band != dll_band) begin
-                        state      <= S_PRESET;
-                        resume     <= R_BAND;
-                        dll_band   <= ctrl_band;
-                        dll_preset <= 1'b1;
-                        dll_arm    <= 1'b0;
-                        locked     <= 1'b0;
-                        done       <= 1'b0;
-                    end else if (state == S_READY && !busy && ctrl_idle) begin
-                        state      <= S_SLEEP;
-                        clk_en     <= 1'b0;
-                        dll_hold   <= 1'b1;
-                        dll_arm    <= 1'b0;
-                        idle_count <= '0;
-                    end
-                end
-
-                // reset step: vctrl held at its preset until the late bit has held still
-                S_PRESET: begin
-                    dll_preset <= 1'b1;
-                    dll_arm    <= 1'b0;
-                    dll_hold   <= 1'b0;
-                    clk_en     <= 1'b1;
-                    if (step_time >= PRESET_WORDS && steady >= 5'd16 || step_time == PRESET_TIMEOUT) begin
-                        timeouts[0] <= step_time == PRESET_TIMEOUT;
-                        state       <= S_LOCK;
-                        dll_preset  <= 1'b0;
-                        dll_arm     <= 1'b1;
-                    end
-                end
-
-                S_LOCK:
-                    if (lock_done) begin
-                        locked <= 1'b1;
-                        if (resume == R_WAKE)
-                            state <= S_READY;
-                        else if (resume == R_BAND || next_train && !next_zq)
-                            state <= S_PREPARE;
-                        else if (next_zq) begin
-                            state    <= S_ZQ_PU;
-                            zq_start <= 1'b1;
-                        end else begin
-                            state <= S_HALT;
-                            done  <= 1'b1;
-                        end
-                    end else if (!lock_found && step_time == LOCK_TIMEOUT) begin
-                        // without a clock there is nothing to train, but zq still runs
-                        timeouts[1] <= 1'b1;
-                        next_train  <= 1'b0;
-                        if (bring_up && next_zq) begin
-                            state    <= S_ZQ_PU;
-                            zq_start <= 1'b1;
-                        end else begin
-                            state <= S_HALT;
-                            done  <= 1'b1;
-                        end
-                    end
-
-                S_ZQ_PU:
-                    if (zq_done && !zq_search_fail) begin
-                        zq_pu_search <= {zq_second, zq_first};
-                        zq_pu        <= zq_code;
-                        state        <= S_ZQ_PD;
-                        zq_start     <= 1'b1;
-                    end else if (zq_done || step_time == ZQ_TIMEOUT) begin
-                        zq_pu_search <= {zq_second, zq_first};
-                        timeouts[2]  <= !zq_done;
-                        zq_fail      <= 1'b1;
-                        zq_pu        <= ZQ_RESET;
-                        zq_pd        <= ZQ_RESET;
-                        if (next_train)
-                            state <= S_PREPARE;
-                        else
-                            state <= S_HALT;
-                        done         <= !next_train;
-                    end
-
-                S_ZQ_PD:
-                    if (zq_done || step_time == ZQ_TIMEOUT) begin
-                        zq_pd_search <= {zq_second, zq_first};
-                        timeouts[3]  <= !zq_done;
-                        if (zq_done && !zq_search_fail)
-                            zq_pd <= zq_code;
-                        else begin
-                            zq_fail <= 1'b1;
-                            zq_pu   <= ZQ_RESET;
-                            zq_pd   <= ZQ_RESET;
-                        end
-                        if (next_train)
-                            state <= S_PREPARE;
-                        else
-                            state <= S_HALT;
-                        done  <= !next_train;
-                    end
-
-                // the training burst from the generator's seed, then the delay sweep from code 0
-                S_PREPARE: begin
-                    prepare_count <= prepare_count + 3'd1;
-                    if (prepare_count != 3'd0)
-                        expected <= {generator_word, expected[63:16]};
-                    if (prepare_count == 3'd4) begin
-                        prepare_count <= '0;
-                        state         <= S_DQS;
-                        train         <= T_ISSUE;
-                        dqs_code      <= '0;
-                        sweep_phase   <= 1'b0;
-                        rd_phase      <= 1'b0;
-                        tracker_clear <= 1'b1;
-                        if (bring_up)
-                            vref_code <= VREF_RESET;
-                    end
-                end
-
-                S_DQS, S_VREF, S_RECENTRE: begin
-                    case (train)
-                        T_ISSUE:
-                            train <= T_WAIT;
-                        T_WAIT:
-                            if (captured)
-                                train <= T_EVALUATE;
-                        T_EVALUATE:
-                            if (check_finished) begin
-                                // the tracker takes the last result on this edge, so the choice
-                                // waits a word for it
-                                if (sweep_last)
-                                    train <= T_CHOOSE;
-                                else
-                                    train <= T_ISSUE;
-                                if (!sweep_last) begin
-                                    if (state == S_VREF)
-                                        vref_code <= vref_code + 6'd1;
-                                    else if (state == S_RECENTRE || sweep_phase)
-                                        dqs_code <= dqs_code + 6'd1;
-                                    if (state == S_DQS) begin
-                                        sweep_phase <= !sweep_phase;
-                                        rd_phase    <= !sweep_phase;
-                                    end
-                                end
-                            end
-                        default: begin
-                            train         <= T_ISSUE;
-                            tracker_clear <= 1'b1;
-                            if (state == S_VREF) begin
-                                vref_run <= {best_length[6:0], best_start};
-                                if (best_length != 7'd0) begin
-                                    vref_code <= best_centre;
-                                    dqs_code  <= '0;
-                                    state     <= S_RECENTRE;
-                                end
-                            end else begin
-                                // each sweep keeps its own run, so a run can be checked against
-                                // its own sweep's errors
-                                if (state == S_DQS)
-                                    dqs_run <= {best_length[6:0], best_start};
-                                else
-                                    recentre_run <= {best_length[6:0], best_start};
-                                if (best_length >= {1'b0, min_run}) begin
-                                    dqs_code <= best_centre;
-                                    if (state == S_DQS) begin
-                                        rd_phase   <= best_lane[5];
-                                        bit_offset <= best_lane[4:0];
-                                        vref_code  <= bring_up ? '0 : vref_code;
-                                        if (bring_up)
-                                            state <= S_VREF;
-                                        else
-                                            state <= S_READY;
-                                        done       <= !bring_up;
-                                    end else begin
-                                        state <= S_READY;
-                                        done  <= 1'b1;
-                                    end
-                                end
-                            end
-                        end
-                    endcase
-
-                    // no run long enough, or a time-out: keep the reset codes
-                    if (train == T_CHOOSE && (state == S_VREF ? best_length == 7'd0 : best_length < {1'b0, min_run})
-                        || state == S_DQS && step_time == DQS_TIMEOUT
-                        || state == S_VREF && step_time == VREF_TIMEOUT
-                        || state == S_RECENTRE && step_time == RECENTRE_TIMEOUT) begin
-                        if (train != T_CHOOSE)
-                            timeouts[state == S_DQS ? 4 : state == S_VREF ? 5 : 6] <= 1'b1;
-                        train_fail <= 1'b1;
-                        vref_code  <= VREF_RESET;
-                        dqs_code   <= DQS_RESET;
-                        rd_phase   <= 1'b0;
-                        bit_offset <= '0;
-                        state      <= S_HALT;
-                        done       <= 1'b1;
-                    end
-                end
-
-                // idle counted in 2 ns units whatever the band
-                S_SLEEP: begin
-                    if (idle_count < 16'hfffe)
-                        idle_count <= idle_count + (dll_band ? 16'd2 : 16'd1);
-                    if (!ctrl_idle) begin
-                        idle_time <= idle_count;
-                        clk_en    <= 1'b1;
-                        dll_hold  <= 1'b0;
-                        long_wake <= idle_count > idle_limit;
-                        if (idle_count > idle_limit) begin
-                            state      <= S_PRESET;
-                            resume     <= R_WAKE;
-                            locked     <= 1'b0;
-                            dll_preset <= 1'b1;
-                        end else begin
-                            state   <= S_WAKE;
-                            dll_arm <= 1'b1;
-                        end
-                    end
-                end
-
-                S_WAKE:
-                    if (step_time + 14'd2 >= {8'd0, wake_count})
-                        state <= S_READY;
-
-                default:
-                    state <= S_HALT;
-            endcase
+            state           <= state_next;
+            resume          <= resume_next;
+            train           <= train_next;
+            ctrl_idle       <= ctrl_idle_next;
+            ctrl_band       <= ctrl_band_next;
+            ctrl_prbs_write <= ctrl_prbs_write_next;
+            ctrl_prbs_check <= ctrl_prbs_check_next;
+            steps           <= steps_next;
+            next_zq         <= next_zq_next;
+            next_train      <= next_train_next;
+            done            <= done_next;
+            locked          <= locked_next;
+            zq_fail         <= zq_fail_next;
+            train_fail      <= train_fail_next;
+            long_wake       <= long_wake_next;
+            timeouts        <= timeouts_next;
+            zq_pu_search    <= zq_pu_search_next;
+            zq_pd_search    <= zq_pd_search_next;
+            bit_offset      <= bit_offset_next;
+            read_latency    <= read_latency_next;
+            min_run         <= min_run_next;
+            dqs_run         <= dqs_run_next;
+            vref_run        <= vref_run_next;
+            recentre_run    <= recentre_run_next;
+            wake_count      <= wake_count_next;
+            idle_limit      <= idle_limit_next;
+            idle_time       <= idle_time_next;
+            idle_count      <= idle_count_next;
+            expected        <= expected_next;
+            prepare_count   <= prepare_count_next;
+            sweep_phase     <= sweep_phase_next;
+            zq_start        <= zq_start_next;
+            tracker_clear   <= tracker_clear_next;
         end
 
     // register read

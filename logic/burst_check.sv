@@ -23,10 +23,9 @@ module burst_check #(
     logic       running;
     logic [4:0] group;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            window <= '0;
-        else if (shift)
+    // a read fills the whole window before it is compared, so it takes no reset
+    always_ff @(posedge clk)
+        if (shift)
             window <= {word, window[16*WORDS-1:16]};
 
     function automatic logic [6:0] count_errors(input logic [63:0] bits);
@@ -37,7 +36,7 @@ module burst_check #(
         return total;
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             running       <= 1'b0;
             group         <= '0;

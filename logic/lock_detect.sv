@@ -14,7 +14,7 @@ module lock_detect #(
     logic       seen_high;
     logic [6:0] settle;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             seen_high <= 1'b0;
             found     <= 1'b0;

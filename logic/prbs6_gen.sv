@@ -24,7 +24,7 @@ module prbs6_gen (
 
     assign word = bits[15:0];
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n)
             state <= SEED;
         else if (seed)

@@ -31,7 +31,7 @@ module prbs6_sync_check (
         sum = {1'b0, errors} + 17'(word_errors);
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             history <= '0;
             filled  <= '0;

@@ -22,14 +22,14 @@ module run_tracker #(
     logic [LANES-1:0] active;
     logic [5:0]       start [LANES];
 
-    always_ff @(posedge clk or negedge rst_n)
+    // a lane's start is written whenever it turns active and read only while it is, so it holds
+    // through reset
+    always_ff @(posedge clk)
         if (!rst_n) begin
             active      <= '0;
             best_length <= '0;
             best_start  <= '0;
             best_lane   <= '0;
-            for (int j = 0; j < LANES; j++)
-                start[j] <= '0;
         end else if (clear) begin
             active      <= '0;
             best_length <= '0;

@@ -49,7 +49,7 @@ module zq_search #(
         pass_fail = too_strong ? !decided_weak : !decided_strong;
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             busy           <= 1'b0;
             swap           <= 1'b0;

@@ -1,7 +1,7 @@
 .PHONY: flow test-flow flow-plot
 
 # the logic through the kit's OpenROAD flow to a routed design, timed at the slow and fast corners
-# (about 100 CPU minutes on four threads, most of it in detailed routing)
+# (about 93 CPU minutes on four threads, 72 of them in detailed routing)
 flow:
 	$(PYTHON) flow/run.py --dir run/flow/bench
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -29,6 +30,34 @@ async def loopback(bench, rng, bursts=3):
         words = [rng.getrandbits(16) for _ in range(4)]
         await bench.write_burst(words)
         assert await bench.read_burst() == words
+
+
+# the slice's controls and the controller's outputs, at their reset values
+RESET_OUTPUTS = {
+    "dll_preset": 1, "dll_hold": 0, "dll_arm": 0, "dll_band": 0, "clk_en": 1, "zq_step": 0, "zq_rep_pu": 64,
+    "zq_rep_pd": 64, "zq_swap": 0, "zq_strobe": 0, "zq_pu": 64, "zq_pd": 64, "vref_code": 32, "dqs_code": 32,
+    "rd_phase": 0, "rd_en": 0, "drv_oe": 0, "drv_odt": 0, "dram_rd": 0, "cmd_ready": 0, "rd_valid": 0,
+    "rd_word": 0, "reg_rdata": 0,
+}
+
+
+@cocotb.test()
+async def outputs_defined_before_the_clock(dut):
+    # ser_clk may be gated by clk_en itself, so these must come out of reset with no clock edge at all
+    for name in ("reg_addr", "reg_wdata", "reg_we", "wr_en", "wr_word", "rd_req", "dll_late", "zq_cmp", "rx_byte",
+                 "ser_clk", "word_clk"):
+        getattr(dut, name).value = 0
+    dut.rst_n.value = 1
+    await Timer(100, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1000, unit="ps")
+    dut.rst_n.value = 1
+    await Timer(1000, unit="ps")
+    found = {}
+    for name in RESET_OUTPUTS:
+        text = getattr(dut.ctrl, name)._handle.get_signal_val_binstr()
+        found[name] = int(text, 2) if set(text) <= {"0", "1"} else text
+    assert found == RESET_OUTPUTS
 
 
 @cocotb.test()
@@ -180,4 +209,4 @@ def test_ctrl():
 
     total, failed = simulate.run("bench_top", simulate.BENCH_SOURCES, "test_bagsel_ctrl",
                                  ROOT / "build" / "logic" / "unit" / "bench_top")
-    assert total == 9 and failed == 0, f"{failed} of {total} bagsel_ctrl tests failed"
+    assert total == 10 and failed == 0, f"{failed} of {total} bagsel_ctrl tests failed"
