@@ -264,6 +264,58 @@ The limit is 15 mV. The hysteresis between the two thresholds was below one brac
 seed. The pad bench's ZQ calibration runs with +15 and -15 mV of comparator offset, which bounds
 the worst seed.
 
+Strobe receiver duty error
+--------------------------
+
+The receiver bench (``benches/dqs_receiver/sweep.py``, schematic, by hand at every corner) drives
+the strobe pair through the DQS channel from a 0.70/0.70 V rest into the parked pair, ten toggles
+and a second park. Seeds 0 to 4 and 324 (``--seeds 0,1,2,3,4`` and ``--seeds 324``) put pair
+offsets of -0.60 mV (1 and 4), -5.28 mV (324), +0.89 mV (2) and +5.75 mV (3) on the input pair.
+All 24 runs park cleanly. The output rested high at the start in 11 of them and fell exactly once
+as the pads parted, stayed under 40 uV while parked, and gave one edge for each toggle. The duty
+error is -0.44 to +0.15 ps matched and within 2.94 ps with the seeds (3.40 ps at the slicer
+clocks), against the plan's 4 ps. The first rise after the park comes 4.6 to 6.3 ps later than the
+steady ones, so the first preamble cycle carries up to 9.2 ps (ff_hot, seed 324).
+
+With mismatch on every device ahead of the output inverter (``--every-device``) the plan's 4 ps is
+not met. Two seeds at about +3 and -3 sigma of threshold shift give the figures below
+(``benches/dqs_receiver/sweep.py --corners ss,ff --seeds 1350,1975 --every-device``). Every one of
+these runs parks cleanly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Duty error
+     - Clock duty error, code 0 and 63
+   * - ss
+     - 1350
+     - +5.52 ps
+     - +5.65 ps, +6.56 ps
+   * - ss
+     - 1975
+     - -7.03 ps
+     - -7.14 ps, -8.44 ps
+   * - ff
+     - 1350
+     - +5.45 ps
+     - +5.79 ps, +5.67 ps
+   * - ff
+     - 1975
+     - -6.22 ps
+     - -5.40 ps, -5.93 ps
+
+The input pair, with 64 fins a side, has an offset sigma of 1.8 mV. Shifting every device ahead of
+the output inverter by one sigma in turn (``benches/dqs_receiver/offset.py``, at the pads' crossing
+level of each corner) gives a total sigma of 4.03 mV at ss, 4.26 mV at tt, 4.53 mV at ff and
+4.72 mV at ff_hot. The 4-fin turnaround diodes and pull-downs (xdiodet, xdiodec, xdownt and xdownc)
+give up to 2.2 mV each, and the 16-fin loads, turnarounds and pull-ups 0.1 to 1.7 mV each. The duty
+error follows the offset at about 0.45 ps/mV, so 4 ps at 3 sigma needs a total sigma near 3 mV.
+Those four devices at 12 fins in place of 4 gave +6.73 ps (seed 1350) and -6.80 ps (seed 1975) at
+ss, +0.49 ps matched and about 3 ps more delay, so a plain widening of the mirrors is not the fix,
+and the design is unchanged.
+
 Clock gate
 ----------
 
@@ -296,6 +348,67 @@ come from the schematic, one run by hand at each of ss and ff_hot. tt and ff wer
    * - CPU
      - 9.3 s
      - 9.5 s
+
+DLL loop gain
+-------------
+
+The loop gain a cycle is the pump current over the loop capacitor times the line's delay slope.
+The pump's references carry 2.5 uA from the bias plus the current of a replica of the line's
+control device at vctrl, so the pump current grows towards preset as the slope falls. The plan
+asks for 0.08 to 0.2 a cycle at every corner from preset, and ff_hot's lowest cycle gives 0.073
+(Design notes, DLL loop gain at ff_hot). The runs below, each one change from the run before, took
+the lock bench from the first design to the present one (schematic, ``benches/dll_lock.py --corner
+C --model``, without the wakes unless stated). The first row is CI on commit 381cf0c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Run
+     - Change
+     - Result
+   * - CI 381cf0c
+     - First design, fixed 35 uA pump, 180 ns window
+     - Static error -9.85 ps at ss and -4.90 ps at ff_hot, never settled. tt 147 cycles, ff 117.
+   * - lock1
+     - Pump reference follows a replica of the control device, control device into its own
+       diode, 2.5 uA from the bias
+     - ss gain 0.079 to 0.102, -3.3 ps, no lock in 150 cycles. ff 0.154 to 0.186, -0.6 ps. late
+       never fell at either.
+   * - lock2
+     - Equal phase loads, two more inverters on late
+     - ss -1.8 ps, 0.076 to 0.095. tt +0.5 ps, 0.118 to 0.139, 40 cycles. ff +1.2 ps, 0.146 to
+       0.185, 35 cycles. ff_hot heading for about -11 ps at 0.23 V.
+   * - lock3
+     - Hold at the mirror gates, stacked switches, cascode gates from 16x diodes
+     - ss -1.6 ps, 72 cycles, 0.078 to 0.095. ff_hot -3.9 ps, no lock, 0.058 to 0.14, 0.229 V.
+   * - lock4
+     - Line fed back the control current at vdd/2, replica 1.5x
+     - ss -2.8 ps, no lock, 0.105 to 0.127. ff_hot -3.9 ps, gain about 0.35 (stopped).
+   * - lock5
+     - Pump current steered into dummies between pulses
+     - ss heading for -4.6 ps, ff_hot for -7 ps (stopped)
+   * - final1
+     - Cascode diodes at 4x by mistake, leakage balance 2x
+     - ss passed zero towards +6 ps (stopped)
+   * - final2
+     - Cascode diodes at 16x, leakage balance 2x, supply floor 750 kohm
+     - ss -1.38 ps, 67 cycles, 0.078 to 0.097. tt +0.64 ps, 38 cycles. ff +0.96 ps, 32 cycles,
+       0.149 to 0.185. ff_hot -1.78 ps, 102 cycles, 0.055 to 0.139, slow end 1.193 T.
+   * - try5
+     - No supply floor (ff_hot only)
+     - ff_hot -2.5 ps, no lock within 2 ps
+   * - try6, final3
+     - Supply floor 1.5 Mohm, leakage balance 3x
+     - ff_hot -1.88 ps, 71 cycles, 0.096 to 0.156, slow end 1.337 T. ss -0.57 ps, 53 cycles,
+       0.082 to 0.111. ff +1.05 ps, 26 cycles, 0.180 to 0.218.
+   * - final4
+     - Supply floor 1 Mohm
+     - ff 0.173 to 0.196. ss 0.0799 to 0.104.
+   * - final5
+     - Replica resistor 5 kohm to 4.9 kohm (pump 1.5% up), the present design
+     - Every limit met except the gain at ff_hot, 0.073 at its lowest cycle. ss 0.081 to 0.103,
+       tt 0.124 to 0.157, ff 0.176 to 0.198.
 
 DLL idle and wake
 -----------------

@@ -1056,7 +1056,52 @@ CI on commit e943bb7, with the same routed result. CPU seconds of hand runs carr
 spread from the machine's load. In CI on commit e943bb7 the benches printed 32,630 CPU s in all
 (the lane 2860 to 3356 s a corner, the model bench 1093 to 1545 s, the serializer 1904 to 2324 s),
 and the spec check took 6180 s and the fault check 137 s of wall time on 8 cores. The whole CI on
-commit ba12798, by hand on a clean clone, took 8824 s on 8 cores.
+commit ba12798, by hand on a clean clone, took 8824 s on 8 cores. In CI on commit dcda025 the
+hold bench's reruns on the planted hold fault took 48 to 89 CPU s a corner.
+
+The runs by hand divide as follows. The lane at tt (``benches/lane.py --corner tt``) took 197 CPU s
+for its DLL lock from preset, 520 s for the model stage, 619 s for the write half (12.65 ns) and
+712 s for the read half (14.35 ns). The write half needs 2.5 ns before the burst's first word is
+sampled (the idle word and the parked strobe), then 1 ns to bit 0, 8 ns of burst and 1.15 ns of
+flight, and the read half reaches its first compared word 6 to 8 ns into the run and then needs
+the 8 ns of the burst. The serializer bench at ff took 221 CPU s for its lock from preset and
+653 s for the 8 Gb/s width run at 2 ps steps, and its lock took about 450 s at ss. The half_speed
+bench at ff_hot took 507 s for its band 1 lock and 496 s for the widths. On the first idle bench an idle
+run at ff_hot from vctrl 0.24 V took 145 CPU s, about 5.5 CPU s a simulated ns where the loop switches (40.5 s for the
+7.3 ns before sleep, 74.2 s for the 12.6 ns after wake) and 1.4 s for 995 ns of idle.
+
+The lane's cost is set by its device count. Device evaluation is about nine tenths of the
+transient's CPU, 53 ms a Newton iteration for 16375 equations at tt. Each setting below was changed
+alone in the write half and run over the same 6 ns window at tt (schematic, a working script
+``run/lane/profile.py`` that is not committed), against 56.6 CPU s a simulated ns for the deck as it
+runs. None moved the cost by more than the run-to-run spread, so the deck keeps a 5 ps largest
+step, KLU and trapezoidal integration.
+
+.. list-table:: CPU of the lane's write half at tt for one setting changed, by hand
+   :header-rows: 1
+
+   * - Change
+     - CPU s a simulated ns
+   * - None
+     - 56.6
+   * - Channel's short lines as LC sections
+     - 56.5
+   * - Every vector saved
+     - 63.8
+   * - No KLU
+     - 72.9
+   * - Largest step 4 ps
+     - 67.2
+   * - Largest step 7 ps
+     - 61.1
+   * - Largest step 10 ps (more rejected steps)
+     - 72.3
+   * - Gear integration
+     - 95.7
+   * - vntol 1e-5
+     - 55.5
+   * - abstol 1e-10
+     - 56.6
 
 Plots
 ~~~~~
@@ -1183,3 +1228,100 @@ Planted faults that are not caught (listed misses):
   the slow corner's 20 ps hold margin covers the fast corner's need (Design notes, Planted flow
   fault not caught). It is not a [[fault]] of flow_hold_slack, and the constraints were not made
   worse to catch it.
+
+Benches and the repository
+--------------------------
+
+signoff runs every bench of ``signoff/bagsel.toml`` at its corners, and ``signoff sim
+signoff/bagsel.toml BENCH --corner C`` runs one of them at one corner. The make targets below run
+the benches and the runs outside signoff. ``CORNER=C`` selects the corner (tt by default), and the
+CPU seconds are those of runs by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Command
+     - What it does
+   * - ``make lane``
+     - The lane bench through ``signoff sim``: the DLL lock, the blocks' short benches, the model
+       built from them, the logic's bring-up on the model with the model's wakes, then a PRBS write
+       burst to the DRAM and a read burst back through the transistor lane with the logic's codes.
+       It writes the eye and training plots to doc/plots. About 2000 CPU s at tt.
+   * - ``make bench-serializer``, ``make bench-half-speed``
+     - The serializer bench (its own lock and the 8 Gb/s widths, about 900 CPU s at ff) and the
+       half_speed bench (preset and lock in band 1, then the 4 Gb/s widths, 700 to 1000 CPU s) as
+       signoff runs them, the output kept with its exit status in run/serializer_CORNER or
+       run/half_speed_CORNER.
+   * - ``make serializer-timing``, ``make band-change``
+     - Outside signoff: the serializer bench with the byte's setup and hold at ck6 through the
+       gearbox's cells and the DLL's wakes from D = T -+ 40 ps; the band change from a lock at
+       1 GHz with the relock at 500 MHz, the 4 Gb/s widths and the byte timing at 4 Gb/s (about
+       1400 CPU s at ff).
+   * - ``make dll-idle``
+     - The idle bench: the loop settled from the line's open-loop lock point, 1 us of idle with
+       ser_clk gated and the pump held, then the wake.
+   * - ``make hold``, ``make hold-fault``
+     - The hold bench, 40 to 80 CPU s; the same on a copy of the tree with the planted hold fault,
+       under run/hold_fault/CORNER, which must print model_wake_phase_error_ps outside +-5 ps.
+   * - ``make dll-lock``, ``make dll-range``
+     - The DLL from preset and from D = T -+ 40 ps with the model's figures; the line's range in
+       both bands with no lock (about 2 CPU minutes).
+   * - ``make pad``
+     - The pad bench: the ZQ replica, the logic's ZQ calibration on the model at +15 and -15 mV,
+       the driver at the codes found.
+   * - ``make model-stage``, ``make model-bathtub``
+     - The model stage alone (codes, the model's figures and its wakes); the bathtub plot of the
+       model's write from that run's folder.
+   * - ``make bench-logic``
+     - The logic bench: bagsel_ctrl and the gearbox RTL in Icarus under cocotb, against the link
+       model's front end, every case of tests/cases/logic_*.json and the reset test.
+   * - ``make slicer-offset``
+     - The slicer's offset over its 30 mismatch seeds, about 2 CPU minutes.
+   * - ``make flow``, ``make flow-plot``
+     - The logic through the kit's OpenROAD flow to a routed design, timed at the slow and fast
+       corners (about 5800 CPU s, on four threads in routing); the routed logic's picture.
+   * - ``make wide-wires``
+     - The DLL and serializer benches at every corner and the lane at ss with the wire loads of
+       the DLL line and serializer doubled, every result recorded in run/wide (about 11000 CPU s,
+       three runs at once).
+   * - ``make clock-gate``, ``make strobe-path``, ``make crossed``
+     - The clock gate's bench (narrowest gated pulse); the strobe path's table; every block's
+       shortest bench at the crossed corners.
+   * - ``make results-table``
+     - doc/results_table.rst from the kept values.csv of a CI run (``RESULTS_RUN=`` its commit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Folder
+     - Contents
+   * - circuits/
+     - One block a file, hand-written SPICE; ``circuits/devices.sp`` holds the finfet wrappers with
+       the junction rule
+   * - logic/
+     - bagsel_ctrl and the gearbox in SystemVerilog, the gearbox's SPICE writer, the logic bench
+       (logic/bench) and the logic's tests
+   * - model/
+     - The link model: channel, driver, DRAM, strobe and read path, DLL, ZQ, the front end that the
+       logic bench drives, the write margin estimate and its bathtub curves
+   * - channel/
+     - The channel's RLGC parameters, generator and ladder netlist, the DRAM pin model
+   * - benches/
+     - The command benches (lane with its model stage, serializer, half_speed, idle, hold, pad,
+       slicer), the DLL bench, the model's characterisation, write eye, write burst and bathtub
+       command, the doubled-wire runner, block testbenches, measurement code, bring-up views and
+       the crossed-corner runner
+   * - flow/
+     - The logic's layout: the OpenROAD flow's config.mk and SDC, the gearbox's synthesis script,
+       the bench that runs the flow and times the routed design, and the routed picture's script
+   * - signoff/
+     - The configuration, the locked limits and the pending list
+   * - tests/
+     - pytest tests, tests/cases (model parameter sets and logic bench cases), tests/faults
+       (planted test bugs)
+   * - doc/
+     - Datasheet, Blocks of the slice, Control logic, Link model, Design review, Design notes,
+       Crossed corners, Doubled wire loads, the results table and its generator, the kept values
+       of CI runs (doc/results) and the plots

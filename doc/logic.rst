@@ -821,8 +821,11 @@ The gearbox's netlist more than doubles the width run's CPU time: at tt, from th
 its place. The 8 Gb/s width run of the serializer bench therefore takes its bytes from sources
 through 100 ohm that change at the byte register's instant, and the 4 Gb/s run of the half_speed
 bench from the gearbox's byte register alone, the ten kit flops on the falling edge of ser_clk. At
-ff in band 1 that register's bytes change within 1.6 ps of the whole netlist's (Design notes, Byte
-register in place of the gearbox netlist at 4 Gb/s).
+ff in band 1 that register's bytes change 23.7 and 23.9 ps after the falling edge (rise and fall)
+against 25.3 and 25.5 ps through the whole netlist, over all 36 changes, and the byte's setup and
+hold at ck6 are 1054 and 944 ps against 1051 and 948 ps. The 4 Gb/s width run then takes 400 to
+500 CPU s at ff, against 785 s for the run with the netlist, whose operating point failed there
+(Design notes, Byte register in place of the gearbox netlist at 4 Gb/s).
 
 Layout
 ------
@@ -864,8 +867,8 @@ bench.
      - The controller-side port delays count from the word_clk tree's mean arrival, so the SDC is
        read again once the tree exists, then timing is repaired
    * - NUM_CORES
-     - 2
-     -
+     - 4
+     - Detailed routing takes most of the flow's time, and four threads give the same routed design
 
 The constraints (``flow/bagsel_logic.sdc``, ps and fF) stand for the logic's neighbours.
 
@@ -899,8 +902,10 @@ The constraints (``flow/bagsel_logic.sdc``, ps and fF) stand for the logic's nei
      - tx_word and dqs_en stay 0 from reset until the first write, so the byte register loads the
        same bytes at the first two falling edges of ser_clk after the release
 
-The figures below come from the routed layout, extracted by the flow, in the flow bench's run by
-``signoff sim signoff/bagsel.toml flow`` on this commit. Signoff runs the same bench in CI.
+The figures below come from the routed layout, extracted by the flow, in the flow bench's log of
+CI on commit dcda025, on four threads. The split of the cells comes from the flow bench's run by
+``signoff sim signoff/bagsel.toml flow`` on two threads on the tree of commit e943bb7, which gave
+the same cell count and took 4949 CPU s, about 4000 s of it in detailed routing.
 
 .. list-table::
    :header-rows: 1
@@ -910,17 +915,24 @@ The figures below come from the routed layout, extracted by the flow, in the flo
    * - Route violations
      - 0
    * - Setup slack, slow and fast
-     - 0.031 ns and 0.144 ns
+     - 0.0307 ns and 0.1439 ns
    * - Hold slack, slow and fast
-     - 0.046 ns and 0.018 ns
+     - 0.0457 ns and 0.0178 ns
    * - Derate, early and late
      - 5%
    * - Cells (fill and taps left out)
      - 10975, of which 1121 flops, 1078 tie cells and 551 repair and hold buffers
    * - Cell area
-     - 1412.5 um2
+     - 1412.49 um2
    * - CPU
-     - 4949 s on two threads, about 4000 s of it in detailed routing
+     - 5538 s
+
+On two threads detailed routing took 2781 s of the 3427 s of wall time that the flow's step log
+gave for a run by hand (``flow/run.py``, run/flow/bench). On four threads, run by hand on a copy of
+the tree, the routed database had the same checksum after detailed routing, and the violations,
+slacks, cell count and area were equal to the last printed digit. Detailed routing took 2080 s and
+the flow 2919 s of wall time, for 5798 CPU s against 5550 in CI on commit e943bb7 on two threads.
+The wall times come from runs under different machine loads.
 
 The slow corner is the kit's WC library at 0.63 V, below the project's ss supply of 0.665 V, so the
 slow corner's slack is pessimistic. The kit's only asynchronous-reset flop (DFFASRHQNx1) takes a

@@ -138,7 +138,15 @@ and the lowest gain at ff_hot moves from 0.073 to 0.138. At vctrl = 0 the line p
 ck8 at tt, ss and ff, so the slow end of the range cannot be read there, and in the 500 MHz band
 ss reads 1.856 T against 1.8 T. The loop never comes near that region: from preset it approaches
 from vdd and it locks at 0.30 to 0.47 V, and at ss the line still spans 0.769 T to 1.752 T between
-vctrl = vdd and 0.2 V. The circuits are unchanged (Design notes, Doubled wire loads).
+vctrl = vdd and 0.2 V.
+
+Seven variants of the pump (a wider up cascode and switch, a denser cascode bias diode, every up
+pfet 1.5 times wider, the switch and cascode swapped, and no cascode) were screened on its DC deck
+at ss and, where it mattered, at ff_hot, tt and ff. Each moves the whole up-down mismatch curve by
+about as much at the lock points of wire_factor 1.0 as at 0.47 V, so each would trade margin at
+1.0 (ff_hot's -1.69 ps would pass 3 ps with every up pfet wider) for less error at 2.0, and none
+went on to the loop. A fix needs an up side whose reference sees the output's own drain voltage,
+which is a new pump. The circuits are unchanged (Design notes, Doubled wire loads).
 
 Serializer
 ----------
