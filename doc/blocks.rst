@@ -4,7 +4,9 @@ Blocks of the slice
 Each analog block is one subcircuit in ``circuits/``, one block a file, written by hand on the
 ASAP7 lvt models. The gearbox and the controller bagsel_ctrl are SystemVerilog in ``logic/``. The
 gearbox's transistor view is the Yosys netlist on the kit's lvt cells that ``make`` writes to
-``build/gearbox/gearbox.sp``. The controller is described in Control logic.
+``build/gearbox/gearbox.sp``, and its write and read leaves, which the lane's two halves use, to
+``build/gearbox/gearbox_write.sp`` and ``build/gearbox/gearbox_read.sp``. The controller is
+described in Control logic.
 
 Conventions
 -----------
@@ -165,53 +167,63 @@ Ports
 Lane
 ----
 
-The transistor lane (``benches/lane.py``) holds every block of the slice together with the bench's
-channel and DRAM. Each line of the strobe pair has its own serializer, driver, copy of the
-uncoupled DQS channel and DRAM pin, as DQ has. The receiver takes the two strobe pads directly.
+The transistor lane (``benches/lane.py``) runs the slice with the bench's channel and DRAM as two
+decks, a write half and a read half. Each half holds the blocks it exercises and the input loads
+of the rest, and both start from the vctrl and bias nodes of the lane's own DLL lock from preset.
+Each line of the strobe pair has its own serializer, driver, copy of the uncoupled DQS channel and
+DRAM pin, as DQ has. The receiver takes the two strobe pads directly.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Instances
+     - Half
      - Connection
+   * - clock_gate
+     - Both
+     - Enabled, between ser_clk and the line's ``ck_in`` and the write leaf's ser_clk flops (gclk)
    * - bias, dll_line, dll_pd, dll_cp
-     - 1 each
-     - The loop, started at the lock of the DLL bench at the corner
-   * - gearbox
-     - 1
+     - Both
+     - The loop, started at the lane's lock at the corner
+   * - driver (3)
+     - Both
+     - One a line, all three at the ZQ codes, each into its own channel and DRAM pin, terminating
+       in the read
+   * - gearbox_write
+     - Write
      - Cell netlist, fed tx_word and dqs_en by the bench through 100 ohm
-   * - serializer
-     - 3
+   * - serializer (3)
+     - Write
      - DQ, DQS_t and DQS_c from tx_byte, dqst_byte and dqsc_byte
-   * - driver
-     - 3
-     - One a line, all three at the ZQ codes, each into its own channel and DRAM pin
+   * - gearbox_read
+     - Read
+     - Cell netlist, from the deserializer's byte
    * - vref_ladder
-     - 1
+     - Read
      - ``vref`` to both slicers
    * - dqs_receiver
-     - 1
+     - Read
      - ``dqs_t`` and ``dqs_c`` from the two strobe pads
    * - dqs_delay
-     - 1
+     - Read
      - From the receiver, ``out`` and ``outb`` to the even and odd slicer clocks
-   * - slicer
-     - 2
+   * - slicer (2)
+     - Read
      - Even and odd, DQ pad against ``vref``
    * - deserializer
-     - 1
-     - Into rx_byte of the gearbox
+     - Read
+     - Into rx_byte of the gearbox's read leaf
 
-The lane does not place clock_gate. The line's ``ck_in`` and the gearbox take ser_clk directly,
-as they do in the serializer and half_speed benches, so the gate's 14 to 19 ps of delay, common to
-both, is left out of them. Only the idle bench (DLL idle and wake, below) puts the gate between
-ser_clk and the line, with the gearbox's clock load on ``gclk`` and ``en`` driven as bagsel_ctrl
-drives clk_en. The case is listed in ``signoff/pending`` (clock_gate_in_lane).
+The write half carries as loads the deserializer's clock select on ck0 and ck4, the read leaf's
+flops on word_clk, and the read path's front on the pads: the strobe receiver's input stage whole
+and each slicer's input device. The read half carries the serializers' phase inputs and the
+write leaf's flops on gclk and word_clk as loads, and the serializers' idle outputs as sources (DQ
+high, the strobe pair parked). The serializer and half_speed benches drive the line and the gearbox from ser_clk
+without the gate, so its 14 to 19 ps of delay, common to both, is left out of them.
 
-The DQ channel is coupled to two aggressors, which the bench drives on writes and reads. The
-transistor count is 5257 with the hierarchy expanded, of which the gearbox holds 1414, the three
-serializers 1374, the deserializer 720 and the three drivers 609.
+The DQ channel is coupled to two aggressors, which the bench drives on writes and reads. The write
+half holds 3443 transistors and the read half 3215 with the hierarchy expanded, against 5257 in
+each half when both held every block of the slice.
 
 Read slicer offset
 ------------------
@@ -260,8 +272,9 @@ by hand at each corner (``benches/slicer_bench.py --corner C``); signoff runs th
      - 4.81 mV
      - 145 s
 
-The limit is 15 mV. The hysteresis between the two thresholds was below one bracket at every
-seed. The pad bench's ZQ calibration runs with +15 and -15 mV of comparator offset, which bounds
+The limit is 15 mV. CI on commit 64fcb87 gave the same worst offsets, from seed 13 at every
+corner, in 128 to 146 CPU s. The hysteresis between the two thresholds was below one bracket at
+every seed. The pad bench's ZQ calibration runs with +15 and -15 mV of comparator offset, which bounds
 the worst seed.
 
 Strobe receiver duty error
@@ -425,7 +438,9 @@ serializers' phase loads and the gearbox's ten ser_clk flops on ``gclk``, and ma
   (the last 16 errors within 0.1 ps of their mean, at most 80 cycles), which gives the static
   phase error.
 - The idle run, started from the settled vctrl and bias levels: 4 locked cycles, sleep on a
-  word_clk edge, 1 us of idle, and the wake.
+  word_clk edge, 1 us of idle, and the wake. After the cycle that is checked the run goes on a
+  period at a time only until ck8's last rise is within a tenth of a period of ck0's, so a line
+  near T ends two periods early, and a slow line, as after a drained hold, runs to the end.
 
 In the idle run clk_en, dll_hold and dll_arm change together through 100 ohm with 20 ps edges, as
 bagsel_ctrl changes them, and the clock source holds ser_clk low through most of the idle
@@ -437,8 +452,9 @@ by following each ck8 rise back phase by phase to its own launch at ck0
 bench exits non-zero only when ngspice fails. A loop that does not settle gives the droop and no
 phase error, and a lost edge after wake leaves the phase error out.
 
-The figures below come from the schematic, ``benches/idle_bench.py --corner C`` by hand. The rows'
-figures are given in Datasheet, Results.
+The figures below come from the schematic, in the idle bench's logs of CI on commit 64fcb87, whose
+figures equal those of the runs by hand (``benches/idle_bench.py --corner C``) to the digits shown.
+The rows' figures are given in Datasheet, Results.
 
 .. list-table::
    :header-rows: 1
@@ -464,18 +480,18 @@ figures are given in Datasheet, Results.
      - +0.417 ps, +0.691 ps
      - -2.704 ps, -1.655 ps
    * - CPU: lock point, settling, idle run
-     - 85.8, 137.5, 153.1 s
-     - 108.1, 171.9, 179.5 s
-     - 121.5, 120.9, 161.2 s
-     - 118.5, 226.0, 172.8 s
+     - 123.3, 199.7, 214.1 s
+     - 119.8, 157.2, 135.8 s
+     - 162.0, 107.0, 153.1 s
+     - 125.3, 188.8, 136.1 s
    * - CPU of the bench
-     - 376 s
-     - 460 s
-     - 404 s
-     - 517 s
+     - 537 s
+     - 413 s
+     - 422 s
+     - 450 s
 
-The tt and ff_hot runs were made again after the line's reading was unified and gave the same
-figures at 486 and 592 CPU s, the CPU moving with the machine's load. At every corner cycles 1 and
+By hand, before the idle run ended on its phase check, the bench took 376, 460, 404 and 517 CPU s
+at tt, ss, ff and ff_hot, the CPU moving with the machine's load. At every corner cycles 1 and
 2 after wake read 3 to 6 ps earlier than before sleep (-6.6 and -7.5 ps at ff_hot, -3.1 and
 -4.1 ps at ss, -2.5 and -2.2 ps at tt, -4.3 and -3.1 ps at ff), are back within about 1 ps by
 cycle 4, and then drift by about 0.15 ps a cycle. The detector arms on the second ck4 rise after

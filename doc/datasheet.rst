@@ -247,7 +247,8 @@ go to ``pu0`` to ``pu5``.
      - rd_en, rd_phase
 
 Each block is one subcircuit in ``circuits/``. The gearbox's transistor view is its Yosys netlist
-on the kit's lvt cells, which ``make`` writes to ``build/gearbox/gearbox.sp``.
+on the kit's lvt cells, which ``make`` writes to ``build/gearbox/gearbox.sp``, together with its
+write and read leaves (gearbox_write and gearbox_read) for the lane's two halves.
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +283,11 @@ on the kit's lvt cells, which ``make`` writes to ``build/gearbox/gearbox.sp``.
    * - deserializer
      - ``se so dqs dqsb rd_en rd_phase ck0 ck4 q0 .. q7 vdd vss``
 
-The lane, serializer and half_speed benches run the DLL line and the gearbox from ser_clk without
-the clock gate, so its 14 to 19 ps of delay, common to both, is left out of them. Only the idle
-bench places it (Blocks of the slice, Clock gate, and DLL idle and wake). The case is an open item.
+In the lane bench clock_gate stands enabled in front of the DLL line and the gearbox's write leaf
+in both halves, as in the slice, and the idle bench gates ser_clk through it (Blocks of the slice,
+Clock gate, and DLL idle and wake). The serializer and half_speed benches run the DLL line and the
+gearbox from ser_clk without the gate, so its 14 to 19 ps of delay, common to both, is left out of
+them.
 
 Registers
 ---------
@@ -550,33 +553,34 @@ e943bb7).
 Results
 -------
 
-The sign-off figures come from CI on commit dcda025, which ran ``signoff run signoff/bagsel.toml``
-through ``.ci/run`` on a clean clone, with every bench at each of its corners, then the planted
-faults. The fourth planted fault, a slip in the logic's layout flow, is not built (Open items).
-The serializer, half_speed, idle and hold benches and the lane's model rows run in CI for the
-first time in that run. Its verdict was SIGNOFF PASS, with every binding row met at every corner it
-names (30 of 30 items) and the stretch row write_margin met. The stretch row write_eye_wide_wires
-has no figure, because the lane at ss with wire_factor 2.0 gives no codes (Open items). The three
-planted faults were caught: the ZQ replica with the wrong fin ratio by ron_pullup (64.9 ohm at
-ss), the inverted ZQ comparator by logic_failures (9 failed cases), and the charge pump whose
-hold leaves the down switch on by wake_phase_model at every corner (+371, +412, +206 and +165 ps
-at tt, ss, ff and ff_hot, with the held pump drooping at -37,000 to -61,000 mV/us). The run's
-verdict and fault lines are kept in ``doc/results/verdict_dcda025.txt``. A verdict of PASS covers
-what signoff judges. The fourth planted fault is not built, and the plan's budgets that are not
-met stand in ``signoff/pending`` (Open items).
+The sign-off figures come from CI on commit 64fcb87, which ran ``signoff run signoff/bagsel.toml``
+through ``.ci/run`` on a clean clone with an empty HOME, with every bench at each of its corners,
+then the planted faults. Its verdict was SIGNOFF PASS, with every binding row met at every corner
+it names (30 of 30 items) and both stretch rows met: write_margin at 0.503 to 0.536 UI, and
+write_eye_wide_wires at 150.5 mV, the first figure of that row in CI, because the line's range now
+searches up for the lowest vctrl that passes a clock and the lane at ss with wire_factor 2.0 gets
+its codes (Open items). The three planted faults were caught: the ZQ replica with the wrong fin
+ratio by ron_pullup (64.9 ohm at ss), the inverted ZQ comparator by logic_failures (9 failed
+cases), and the charge pump whose hold leaves the down switch on by wake_phase_model at every
+corner (+165 to +412 ps). The fourth planted fault, which stops the flow's detailed routing early,
+is built and caught by hand but not planted in CI (Open items). The run's verdict and fault lines
+are kept in ``doc/results/verdict_64fcb87.txt``. A verdict of PASS covers what signoff judges, and
+the plan's budgets that are not met stand in ``signoff/pending`` (Open items).
 
-Two earlier whole runs are on record. CI on commit e943bb7, before the benches were split, kept
-its values (Figures of CI on commit e943bb7, below). A whole CI on commit ba12798 was run by hand
-on a clean clone and took 147 minutes on 8 cores, but its values were not kept, so no figure of it
-is given as a result.
+Three earlier whole runs are on record. CI on commit dcda025, the first in which the serializer,
+half_speed, idle and hold benches and the lane's model rows ran in CI, gave the DLL's loop gain
+from preset in band 0 that is still quoted (Open items), because the serializer bench no longer
+locks from preset. CI on commit e943bb7, before the benches were split, kept its values (Figures
+of CI on commit e943bb7, below). A whole CI on commit ba12798 was run by hand on a clean clone and
+took 147 minutes on 8 cores, but its values were not kept, so no figure of it is given as a result.
 
 Sign-off rows
 ~~~~~~~~~~~~~
 
 signoff wrote the figures of every row to build/signoff/bagsel/spec/values.csv in CI on commit
-dcda025, and the file is kept unchanged as ``doc/results/values_dcda025.csv``. The table is
+64fcb87, and the file is kept unchanged as ``doc/results/values_64fcb87.csv``. The table is
 generated from it and the limits by ``doc/results_table.py`` (``make results-table
-RESULTS_RUN=dcda025``). A blank cell is a corner at which the row is not judged, and "no figure" is
+RESULTS_RUN=64fcb87``). A blank cell is a corner at which the row is not judged, and "no figure" is
 a judged corner for which the run printed nothing. The source says what was simulated. Schematic
 rows come from transistor benches with no layout, and model rows from the Python link model with
 parameters measured on the schematic at that corner: the lane's model stage for the ``lane.model_*``
@@ -592,16 +596,94 @@ nothing about a low error rate. The wake rows compare 64 bits a burst on the mod
 no random noise or jitter. The write margin is an estimate of the link model at 1e-12 with 2 ps
 rms of random jitter and 3 mV rms of receiver noise.
 
+Bench figures of CI on commit 64fcb87
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches printed the figures below beside their rows in CI on commit 64fcb87, as given in each
+bench's log, and no row judges them. The limits come from the plan (BAGSEL architecture, Blocks)
+and Design review, R1 and R8. The serializer bench no longer locks from preset, so the band 0
+loop gain from preset stands from CI on commit dcda025 (Open items).
+
+.. list-table:: Bench figures, CI on commit 64fcb87
+   :header-rows: 1
+   :widths: 34 11 11 11 11 12 10
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - Limit
+     - Bench, source
+   * - Read eye height at the slice's pad
+     - 159.6 mV
+     - 151.7 mV
+     - 167.9 mV
+     - 168.2 mV
+     -
+     - lane, schematic
+   * - DLL static phase error after the lane's lock from preset
+     - +0.76 ps
+     - -0.97 ps
+     - +1.01 ps
+     - -1.69 ps
+     - within 3 ps
+     - lane, schematic
+   * - Model's wake after 20 us of idle: write and read errors, word clocks from wake (relocked)
+     - 0, 0, 104
+     - 0, 0, 107
+     - 0, 0, 99
+     - 0, 0, 111
+     -
+     - lane, model
+   * - Line's open-loop lock point; vctrl of the settled loop
+     - 0.3895 V; 0.3892 V
+     - 0.3948 V; 0.3953 V
+     - 0.3417 V; 0.3414 V
+     - 0.2425 V; 0.2432 V
+     -
+     - serializer, schematic
+   * - Settled loop: cycles to lock within 2 ps from the open-loop point; static phase error
+     - 3; +0.75 ps
+     - 3; -0.84 ps
+     - 3; +1.00 ps
+     - 3; -1.45 ps
+     - under 100; within 3 ps
+     - serializer, schematic
+   * - Pad edges 20 to 80% into the DRAM's termination, rise and fall
+     - 13.0, 16.8 ps
+     - 15.6, 21.2 ps
+     - 12.2, 14.3 ps
+     - 12.4, 14.8 ps
+     - 30 ps or faster at ss
+     - serializer, schematic
+   * - DLL at 500 MHz: cycles to lock or settle from preset; static error
+     - 20; -0.44 ps
+     - 47, settled; -4.42 ps
+     - 14; -0.09 ps
+     - 41, settled; -3.96 ps
+     - under 100; within 3 ps
+     - half_speed, schematic
+   * - DLL at 500 MHz, loop gain least and most
+     - 0.279, 0.318
+     - 0.174, 0.192
+     - 0.403, 0.456
+     - 0.152, 0.294
+     - 0.08 to 0.2
+     - half_speed, schematic
+
 Figures run by hand
 ~~~~~~~~~~~~~~~~~~~
 
 The figures below come from runs made by hand, one corner at a time, with
 ``build/venv/bin/python`` in front of every command, and corners not named were not run. The
-benches split since CI on commit e943bb7 were run on this revision before CI on commit dcda025,
-and where a run was made on an earlier commit of it, the text names that commit. The DLL's band 1
-rows, the clock gate and the routed logic on four threads come from the tree of commit ba12798,
-whose circuits, logic and flow are those of this revision. The first table gives both phase errors
-after a wake at every corner, from transistors and from the model.
+benches split since CI on commit e943bb7 were run before CI on commit dcda025, so the lane's runs
+by hand hold every block in each half and the serializer's lock from preset, and where a run was
+made on an earlier commit, the text names that commit. The DLL's band 1 rows, the clock gate and
+the routed logic on four threads come from the tree of commit ba12798, whose circuits are those of
+this revision. Its logic had asynchronous reset on far more flops (1078 tie cells against 79),
+so its routed figures are not those of the present logic (Sign-off rows). The first table gives both phase errors after a wake at
+every corner, from transistors and from the model.
 
 .. list-table:: Idle and wake, run by hand
    :header-rows: 1
@@ -643,14 +725,14 @@ after a wake at every corner, from transistors and from the model.
      -
      - hold, schematic
 
-The idle figures come from ``benches/idle_bench.py --corner C``: at tt and ff_hot on the bench as
-it now stands (commit 384831d), and at ss and ff on the bench as first committed (ee919f6), which
+The idle figures come from ``benches/idle_bench.py --corner C``: at tt and ff_hot on the bench of
+commit 384831d, and at ss and ff on the bench as first committed (ee919f6), which
 read the errors after wake by counting edges rather than launch by launch. The tt and ff_hot runs
 gave the same figures on both. At ff_hot ``signoff sim signoff/bagsel.toml idle --corner ff_hot``
 gave the same figures and met both rows. The hold figures come from ``benches/hold_bench.py
 --corner C`` (commit 384831d), and at ss ``signoff sim signoff/bagsel.toml hold --corner ss`` met
-its row at +0.0817 ps. CI on commit dcda025 gave the same idle and hold figures at every corner to
-the digits shown (Sign-off rows).
+its row at +0.0817 ps. CI on commit 64fcb87, whose idle run ends on its phase check, gave the
+same idle and hold figures at every corner to the digits shown (Sign-off rows).
 
 .. list-table:: Other figures run by hand
    :header-rows: 1
@@ -868,10 +950,10 @@ The lane bench measures the energy of the DQ write path from the current of sepa
 during the 64-bit write burst and divides it by 64. The slice's supplies are integrated over 64 UI
 from half a UI before the first rising crossing of the strobe pair at the slice's pads, and the
 DRAM's termination over 64 UI from half a UI before the pair's first crossing at the DRAM. The
-DLL supply carries the line, the phase detector and the charge pump. The DLL serves all three
-serializers, but all of its energy is charged to the DQ bit.
+DLL supply carries the line, the phase detector, the charge pump and clock_gate. The DLL serves
+all three serializers, but all of its energy is charged to the DQ bit.
 
-.. list-table:: Write-path energy in pJ/bit, CI on commit e943bb7, lane bench, schematic
+.. list-table:: Write-path energy in pJ/bit, CI on commit 64fcb87, lane bench, schematic
    :header-rows: 1
 
    * - Part
@@ -880,12 +962,12 @@ serializers, but all of its energy is charged to the DQ bit.
      - ss
      - ff
      - ff_hot
-   * - DLL (line, detector, pump)
+   * - DLL (line, detector, pump, clock gate)
      - vdd_dll
-     - 0.0193
-     - 0.0166
-     - 0.0208
-     - 0.0181
+     - 0.0197
+     - 0.0169
+     - 0.0213
+     - 0.0186
    * - DQ serializer
      - vdd_ser
      - 0.0062
@@ -903,24 +985,25 @@ serializers, but all of its energy is charged to the DQ bit.
      - 0.0141
      - 0.0115
      - 0.0159
-     - 0.0158
+     - 0.0157
    * - DRAM termination
      - vddq_term
-     - 0.2875
+     - 0.2882
      - 0.2560
-     - 0.3177
-     - 0.3160
+     - 0.3189
+     - 0.3156
    * - Total
      -
-     - 0.3354
-     - 0.2984
-     - 0.3701
+     - 0.3364
+     - 0.2987
+     - 0.3718
      - 0.3671
 
-The lane at tt, run by hand on the present bench (``benches/lane.py --corner tt``), gave the same
-0.3354 pJ/bit, 0.2875 of it the DRAM's termination. The row write_energy is judged at tt against
-1.2 pJ/bit. At tt the plan's budget allows 0.31 pJ/bit for the termination and 0.10 each for the
-driver with its predriver, the DLL and the serializer.
+CI on commit e943bb7, before the lane placed clock_gate and cut its halves to their own blocks,
+gave 0.3354, 0.2984, 0.3701 and 0.3671 pJ/bit at tt, ss, ff and ff_hot, within 0.002 pJ/bit of
+these. The row write_energy is judged at tt against 1.2 pJ/bit. At tt the plan's budget allows 0.31 pJ/bit for the termination and
+0.10 each for the driver with its predriver, the DLL and the serializer.
+
 The lane prints no energy for its other parts. The bias, gearbox, strobe receiver, delay line,
 slicers and deserializer share its core supply, and the strobe pair's serializers and drivers and
 the reference ladder have supplies of their own. bagsel_ctrl is not in the transistor lane. The
@@ -930,11 +1013,12 @@ CPU cost
 ~~~~~~~~
 
 Each bench prints the CPU seconds that it used. The table gives them from the logs of CI on commit
-dcda025 (build/signoff/bagsel/spec/BENCH/CORNER/command.log), against the plan's budget a corner
-(BAGSEL architecture, Budgets). The lane bench's figure holds its DLL lock, its model stage and
-the write and read halves of the transistor lane.
+64fcb87 (build/signoff/bagsel/spec/BENCH/CORNER/command.log), against the plan's budget a corner
+(BAGSEL architecture, Budgets). The lane bench's figure holds its DLL lock from preset, its model
+stage and the write and read halves of the transistor lane. The serializer's also holds its driver
+calibration (18 to 28 CPU s).
 
-.. list-table:: CPU seconds of each bench, CI on commit dcda025
+.. list-table:: CPU seconds of each bench, CI on commit 64fcb87
    :header-rows: 1
 
    * - Bench
@@ -945,109 +1029,156 @@ the write and read halves of the transistor lane.
      - Sum
      - Plan, a corner
    * - lane
-     - 2791
-     - 2764
-     - 2991
-     - 3014
-     - 11560
+     - 1840
+     - 1866
+     - 1918
+     - 2046
+     - 7670
      - 1800
-   * - lane, of it the model stage
-     - 720
-     - 665
-     - 833
-     - 703
-     - 2921
+   * - lane, of it the DLL lock from preset
+     - 317
+     - 432
+     - 295
+     - 561
+     - 1604
      -
-   * - lane, of it the DLL lock
-     - 301
-     - 425
-     - 277
-     - 526
-     - 1529
+   * - lane, of it the model stage
+     - 550
+     - 529
+     - 601
+     - 517
+     - 2197
      -
    * - lane, of it the write and read halves
-     - 826, 942
-     - 788, 885
-     - 928, 952
-     - 887, 898
-     - 7106
+     - 482, 489
+     - 438, 467
+     - 514, 507
+     - 490, 477
+     - 3865
      -
-   * - lane at ss with wire_factor 2.0 (stretch row, ends after its model stage)
+   * - lane at ss with wire_factor 2.0 (stretch row; DLL lock 440, model stage 909, halves 441 and 466)
      -
-     - 1064
+     - 2259
      -
      -
-     - 1064
+     - 2259
      -
    * - serializer
-     - 1123
-     - 1229
-     - 1175
-     - 1450
-     - 4978
+     - 1136
+     - 1033
+     - 1189
+     - 1136
+     - 4494
      - 800
+   * - serializer, of it the open-loop lock point
+     - 114
+     - 114
+     - 136
+     - 110
+     - 475
+     -
+   * - serializer, of it the settling from that point
+     - 208
+     - 201
+     - 191
+     - 187
+     - 787
+     -
+   * - serializer, of it the 8 Gb/s width run
+     - 786
+     - 697
+     - 837
+     - 821
+     - 3141
+     -
    * - half_speed
-     - 981
-     - 1235
-     - 999
-     - 1204
-     - 4419
+     - 965
+     - 1179
+     - 943
+     - 1108
+     - 4196
      - 1000
+   * - half_speed, of it the band 1 lock from preset
+     - 367
+     - 660
+     - 338
+     - 606
+     - 1971
+     -
+   * - half_speed, of it the 4 Gb/s width run
+     - 575
+     - 499
+     - 578
+     - 486
+     - 2138
+     -
    * - idle
-     - 551
-     - 539
-     - 587
-     - 623
-     - 2300
+     - 537
+     - 413
+     - 422
+     - 450
+     - 1823
      - 400
+   * - idle, of it the open-loop point, settling and idle run
+     - 123, 200, 214
+     - 120, 157, 136
+     - 162, 107, 153
+     - 125, 189, 136
+     - 530, 653, 639
+     -
    * - hold
-     - 59
-     - 62
-     - 83
-     - 97
-     - 301
+     - 61
+     - 44
+     - 57
+     - 60
+     - 223
      - 100
    * - pad
-     - 80
-     - 71
-     - 79
-     - 80
-     - 310
+     - 55
+     - 54
+     - 56
+     - 51
+     - 217
      - 100
    * - slicer
-     - 196
-     - 190
-     - 189
-     - 190
-     - 764
+     - 128
+     - 146
+     - 137
+     - 140
+     - 550
      - 250
    * - logic, once
-     - 186
+     - 149
      -
      -
      -
-     - 186
+     - 149
      - 300
    * - flow, once on four threads
-     - 5538
+     - 5575
      -
      -
      -
-     - 5538
+     - 5575
      - 1200
 
 CI's time is the CPU of the specification's check over 8 cores, then the longest fault's over 2
 cores, then the tests and the build. The plan budgets it at under 60 minutes on 8 cores, and the
-specification aims at 30 minutes. In CI on commit dcda025 the benches printed 31,420 CPU s in all,
-the specification's check took 4034 s and the fault check 142 s of wall time, and the whole of
-``.ci/run`` took 4420 s (74 minutes) on 8 cores, against both. The lane, serializer, idle and
-flow benches are over their budgets at every corner, and half_speed at ss and ff_hot; the hold,
-pad, slicer and logic benches are within theirs. The check starts eight runs at once, while each
-lane starts two ngspice runs and the flow routes on four threads, so the load average stood at 13
-to 15 for most of the first hour, and a bench's CPU read higher than the same run alone by hand
-(the lane at tt 2791 CPU s against 2048, the serializer at ff 1175 against 893).
+specification aims at 30 minutes. In CI on commit 64fcb87 the benches printed 27,155 CPU s in all,
+the specification's check took 3490 s and the fault check 113 s of wall time, and the whole of
+``.ci/run`` took 3895 s (65 minutes) on 8 cores, against both. The lane, serializer, idle and flow
+benches are over their budgets at every corner, and half_speed at ss and ff_hot. The hold, pad,
+slicer and logic benches are within theirs. Against CI on commit dcda025 (31,420 CPU s, 4420 s of
+wall time) the lane fell from 2764 to 3014 CPU s a corner to 1840 to 2046. Its halves fell from
+788 to 952 CPU s to 438 to 514, because each now holds only the blocks it exercises (write half
+3443 transistors, read half 3215, against 5257), and its model stage from 665 to 833 to 517 to
+601. The serializer fell from 1123 to 1450 CPU s to
+1033 to 1189 and the idle bench from 539 to 623 to 413 to 537. The flow took 5575 CPU s against
+5538, although its tie cells fell from 1078 to 79.
 
-By hand, one corner at a time (schematic), the benches took: the lane 2048 CPU s at tt, the
+By hand, one corner at a time (schematic), on the benches as they stood before the lane's halves
+were cut to their own blocks and the serializer bench settled from the open-loop point, the
+benches took: the lane 2048 CPU s at tt, the
 serializer bench 893 CPU s at ff, the half_speed bench 633 to 982 CPU s at ff, tt and ss and
 1002 CPU s at ff_hot, the idle bench 376 to 592 CPU s, and the hold bench 41 to 63 CPU s, or 61 to
 74 CPU s on the patched copy. The band change at ff, outside signoff, took 1393 CPU s. The flow on
@@ -1056,12 +1187,12 @@ CI on commit e943bb7, with the same routed result. CPU seconds of hand runs carr
 spread from the machine's load. In CI on commit e943bb7 the benches printed 32,630 CPU s in all
 (the lane 2860 to 3356 s a corner, the model bench 1093 to 1545 s, the serializer 1904 to 2324 s),
 and the spec check took 6180 s and the fault check 137 s of wall time on 8 cores. The whole CI on
-commit ba12798, by hand on a clean clone, took 8824 s on 8 cores. In CI on commit dcda025 the
-hold bench's reruns on the planted hold fault took 48 to 89 CPU s a corner.
+commit ba12798, by hand on a clean clone, took 8824 s on 8 cores. In CI on commit 64fcb87 the
+hold bench's reruns on the planted hold fault took 44 to 63 CPU s a corner.
 
-The runs by hand divide as follows. The lane at tt (``benches/lane.py --corner tt``) took 197 CPU s
-for its DLL lock from preset, 520 s for the model stage, 619 s for the write half (12.65 ns) and
-712 s for the read half (14.35 ns). The write half needs 2.5 ns before the burst's first word is
+The runs by hand on those benches divide as follows. The lane at tt (``benches/lane.py --corner
+tt``), each half still holding every block, took 197 CPU s for its DLL lock from preset, 520 s for
+the model stage, 619 s for the write half (12.65 ns) and 712 s for the read half (14.35 ns). The write half needs 2.5 ns before the burst's first word is
 sampled (the idle word and the parked strobe), then 1 ns to bit 0, 8 ns of burst and 1.15 ns of
 flight, and the read half reaches its first compared word 6 to 8 ns into the run and then needs
 the 8 ns of the burst. The serializer bench at ff took 221 CPU s for its lock from preset and
@@ -1070,8 +1201,9 @@ bench at ff_hot took 507 s for its band 1 lock and 496 s for the widths. On the 
 run at ff_hot from vctrl 0.24 V took 145 CPU s, about 5.5 CPU s a simulated ns where the loop switches (40.5 s for the
 7.3 ns before sleep, 74.2 s for the 12.6 ns after wake) and 1.4 s for 995 ns of idle.
 
-The lane's cost is set by its device count. Device evaluation is about nine tenths of the
-transient's CPU, 53 ms a Newton iteration for 16375 equations at tt. Each setting below was changed
+The lane's cost is set by its device count. In the write half that still held every block, device
+evaluation was about nine tenths of the transient's CPU, 53 ms a Newton iteration for 16375
+equations at tt. Each setting below was changed
 alone in the write half and run over the same 6 ns window at tt (schematic, a working script
 ``run/lane/profile.py`` that is not committed), against 56.6 CPU s a simulated ns for the deck as it
 runs. None moved the cost by more than the run-to-run spread, so the deck keeps a 5 ps largest
@@ -1157,15 +1289,17 @@ Each item below stands in ``signoff/pending`` with its reason.
 Unmet:
 
 - The DLL's loop gain. In band 0 it falls to 0.073 at its lowest cycle at ff_hot against the plan's
-  0.08 to 0.2 (0.080 to 0.091 over the last ten counted cycles), after 12 recorded attempts
+  0.08 to 0.2 (0.080 to 0.091 over the last ten counted cycles) in CI on commit dcda025, the last
+  run whose serializer bench locked from preset, after 12 recorded attempts
   (Design notes, DLL loop gain at ff_hot); tt, ss and ff lie within it. In band 1 the band load
   doubles the line's delay slope while the pump and the loop capacitor stay as they are, so the
   gain is about twice band 0's: 0.174 to 0.192 at ss, 0.279 to 0.318 at tt, 0.403 to 0.456 at ff
-  and 0.152 to 0.294 at ff_hot (DLL bench in band 1, seen again at ff and ss in the half_speed bench
-  by hand). The loop is stable and locks in 14 to 47 cycles, and no fix was attempted (Design
+  and 0.152 to 0.294 at ff_hot (DLL bench in band 1, and the half_speed bench in CI on commit
+  64fcb87). The loop is stable and locks in 14 to 47 cycles, and no fix was attempted (Design
   notes, Loop gain doubled by the band load).
 - The DLL's static error in band 1. The loop settles 4.42 ps early at ss and 3.96 ps at ff_hot
-  against the plan's 3 ps (-0.44 ps at tt, -0.09 ps at ff), also in the half_speed bench by hand.
+  against the plan's 3 ps (-0.44 ps at tt, -0.09 ps at ff), in the half_speed bench in CI on commit
+  64fcb87 as by hand.
   With the detector and pump alone the charge balances 2 ps further early at a 2 ns period than at
   1 ns, a recovery current of about 170 nA in the pump that was not found, and no fix was
   attempted (Design notes, Static phase error that grows with the period). The 4 Gb/s widths meet
@@ -1174,31 +1308,38 @@ Unmet:
   1975, about 3 sigma) it is +5.52 and -7.03 ps at ss and +5.45 and -6.22 ps at ff through the
   channel, against the plan's 4 ps, after one recorded attempt (Design notes, Strobe receiver).
   With the input pair's mismatch alone, of both signs, it is within 2.94 ps at every corner.
-- The lane bench's CPU. In CI on commit dcda025 it took 2764 to 3014 CPU s a corner (DLL lock 277
-  to 526, model stage 665 to 833, write and read halves 788 to 952 each) against the plan's 1800,
-  and 2048 CPU s at tt alone by hand. Each half still holds every block of the slice (5257
-  transistors), and halves that hold only the blocks they exercise are not built.
-- The serializer bench's CPU. Its lock from preset and the 8 Gb/s width run at 2 ps steps took 1123
-  to 1450 CPU s a corner in that run (lock 295 to 571, widths 786 to 858) against the plan's 800.
-  A start from the line's open-loop lock point is not built in this bench.
-- The half_speed bench's CPU. It took 981, 1235, 999 and 1204 CPU s at tt, ss, ff and ff_hot in that
-  run against the plan's 1000. At ss and ff_hot the band 1 loop settles outside the lock window
-  rather than locks, so its run ends on the settled test after 63 and 57 cycles against 31 and 37
-  at ff and tt.
-- The idle bench's CPU. It took 551, 539, 587 and 623 CPU s at tt, ss, ff and ff_hot in that run
-  against the plan's 400. The open-loop lock point, the settling run and the idle run take about
-  100 to 170, 120 to 230 and 150 to 250 CPU s, most of it in the nanoseconds in which the loop
-  switches.
-- CI's time. CI on commit dcda025 took 4420 s (74 minutes) on 8 cores against the specification's
-  aim of 30 minutes and the plan's 60 (CPU cost).
+- The lane bench's CPU. In CI on commit 64fcb87 it took 1840 to 2046 CPU s a corner against the
+  plan's 1800 (DLL lock from preset 295 to 561, model stage 517 to 601, write and read halves 438
+  to 514 each), and the stretch lane at ss with doubled wire loads 2259. Each half now holds only
+  the blocks it exercises and the input loads of the rest (write half 3443 transistors, read half
+  3215, against 5257 in both before). The lock from preset at 1 GHz is the lane's own run.
+- The serializer bench's CPU. It now settles its loop from the line's open-loop lock point in place
+  of a lock from preset, and took 1033 to 1189 CPU s a corner in that run (open-loop point 110 to
+  136, settling 187 to 208, the 8 Gb/s width run 697 to 837) against the plan's 800. Each cut tried
+  in the width run (the 2 ps step limit, the byte sources' breakpoints, one of three lead bytes)
+  moved the widths.
+- The half_speed bench's CPU. It took 965, 1179, 943 and 1108 CPU s at tt, ss, ff and ff_hot in
+  that run against the plan's 1000. At ss and ff_hot the band 1 loop settles outside the lock window
+  rather than locks, so its run ends on the settled test after 63 and 57 cycles against 37 and 31
+  at tt and ff.
+- The idle bench's CPU. It took 537, 413, 422 and 450 CPU s at tt, ss, ff and ff_hot in that run
+  against the plan's 400 (open-loop point 120 to 162, settling 107 to 200, idle run 136 to 214).
+  The idle run now ends once ck8's last rise is within a tenth of a period of ck0's after the wake,
+  with every figure unchanged.
+- The flow's CPU. It took 5575 CPU s in that run against the plan's 1200. With asynchronous reset
+  kept on 71 flops only, 79 tie cells are left of 1078, and routing costs the same, so the cost
+  follows the logic's size (10092 cells) and not its tie cells (Control logic, Layout). A smaller
+  checker and run tracker are not built.
+- CI's time. CI on commit 64fcb87 took 3895 s (65 minutes) on 8 cores against the specification's
+  aim of 30 minutes and the plan's 60, with three planted faults (CPU cost).
 
-Not built:
+Built but not planted in CI:
 
-- The clock gate in the lane. clock_gate is placed in the idle bench only. The lane, serializer and
-  half_speed benches drive the DLL line and the gearbox from ser_clk directly, so its 14 to 19 ps
-  of delay, common to both, is left out of them.
-- The fourth planted fault, a slip in the logic's layout flow that a flow row catches. It has no
-  [[fault]] entry, because the slip planted so far is not caught (below).
+- The fourth planted fault, ``tests/faults/flow_route_stopped_early.patch``, limits detailed routing
+  to two passes. On a patched copy the flow runs to its end with 281 route violations and fails
+  flow_violations (4841 CPU s, ``flow/run.py`` by hand, routed layout). A fault's rerun comes after
+  the specification's check on two cores, so it would add about 40 minutes to CI. It goes into
+  ``signoff/bagsel.toml`` once the flow is short.
 
 Crossed corners and doubled wire loads:
 
@@ -1210,24 +1351,25 @@ Crossed corners and doubled wire loads:
   whose incremental resistance is far above its large-signal one (Crossed corners). The driver is
   unchanged.
 - With the wire loads of the DLL line and serializer doubled, the line passes no clock to ck8 at
-  vctrl = 0 at tt, ss and ff, so signoff's lane at ss gets no codes from its model stage, runs no
-  transistor lane, and the stretch row write_eye_wide_wires has no figure. By hand, with the codes
-  of the ss lane, the write eye is 119.6 mV. The loop then settles 6.3 ps late at ss and 3.7 ps
-  early at ff_hot against 3 ps, its gain reaches 0.236 at ff against 0.2, and at 500 MHz ss's slow
-  end is 1.856 T against 1.8 T. The up pump's cascode is in triode at ss's higher lock point, seven
-  pump variants screened on its DC deck each cost margin at wire_factor 1.0, and the circuits are
-  unchanged (Doubled wire loads).
+  vctrl = 0 at tt, ss and ff. The line's range now searches up for the lowest vctrl that passes a
+  clock, so signoff's lane at ss gets its codes and runs its transistor lane, and in CI on commit
+  64fcb87 the write eye was 150.5 mV, which meets the stretch row write_eye_wide_wires (schematic).
+  That lane's loop ended 6.27 ps from lock, outside its window, and its model eye differed from the
+  transistors' by 11.4%. By hand the loop settles 6.3 ps late at ss and 3.7 ps early at ff_hot
+  against 3 ps, its gain reaches 0.236 at ff against 0.2, and at 500 MHz ss's slow end is 1.856 T
+  against 1.8 T. The up pump's cascode is in triode at ss's higher lock point, and the circuits
+  are unchanged (Doubled wire loads).
 
 Planted faults that are not caught (listed misses):
 
 - A serializer without its look-ahead term moves the bit widths only to 5.4% of a UI at tt, within
   the 10% row, because matched true and complement phases leave no glitch, so it cannot stand as a
   [[fault]] of bit_width_8g.
-- The logic's flow with hold repair left out at the fast corner still leaves 2.1 ps of hold slack
-  there (17.8 ps without the slip; 48 hold buffers at clock tree synthesis against 194), because
-  the slow corner's 20 ps hold margin covers the fast corner's need (Design notes, Planted flow
-  fault not caught). It is not a [[fault]] of flow_hold_slack, and the constraints were not made
-  worse to catch it.
+- The logic's flow with hold repair left out at the fast corner still leaves 4.0 ps of hold slack
+  there on the present logic (18.5 ps without the slip, 5370 CPU s, and 2.1 ps on the logic of
+  commit dcda025), because the slow corner's 20 ps hold margin covers the fast corner's need
+  (Design notes, Planted flow fault not caught). It is not a [[fault]] of flow_hold_slack, and the
+  constraints were not made worse to catch it.
 
 Benches and the repository
 --------------------------
@@ -1249,7 +1391,8 @@ CPU seconds are those of runs by hand.
        burst to the DRAM and a read burst back through the transistor lane with the logic's codes.
        It writes the eye and training plots to doc/plots. About 2000 CPU s at tt.
    * - ``make bench-serializer``, ``make bench-half-speed``
-     - The serializer bench (its own lock and the 8 Gb/s widths, about 900 CPU s at ff) and the
+     - The serializer bench (its loop settled from the line's open-loop lock point, then the 8 Gb/s
+       widths, about 1100 CPU s) and the
        half_speed bench (preset and lock in band 1, then the 4 Gb/s widths, 700 to 1000 CPU s) as
        signoff runs them, the output kept with its exit status in run/serializer_CORNER or
        run/half_speed_CORNER.

@@ -395,7 +395,8 @@ Reset release into the gearbox
 Slow detailed routing
    Detailed routing costs about 4000 CPU s of the flow's 5000, with about 2450 violations after its
    first iteration. 1078 of the design's 11,000 cells are tie cells on the set inputs of the kit's
-   only asynchronous-reset flop. Not fixed, and listed with the cost of CI.
+   only asynchronous-reset flop. Removing them did not shorten routing (Tie cells were not the
+   cost).
 
 Planted flow fault not caught
    Leaving the fast corner out of the flow's corners inserted 48 hold buffers instead of 194, and
@@ -765,6 +766,12 @@ No clock at vctrl = 0
    With the wires doubled the line passes no clock at or below 0.19 V at ss, and at 0.2 V its first
    three pulses die. The range reading now searches up for the lowest vctrl that passes and reads
    nine periods there: band 0 at ss from 0.7685 T to 1.746 T.
+
+Stretch lane's eye above the plain lane's
+   In CI on commit 64fcb87 the lane at ss with doubled wire loads gave 150.5 mV against 134.6 mV
+   with the wires as drawn, and against 119.6 mV by hand earlier with other codes and start. The
+   slower line moves DQ against the neighbours' fixed lead, the mechanism found at ss (Link model,
+   Neighbours timed apart from DQ), which would explain it; it was not simulated apart.
 
 DLL loop gain at ff_hot (unmet)
 -------------------------------

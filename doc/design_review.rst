@@ -11,7 +11,7 @@ whose limit is not met has a row in ``signoff/pending``.
 
 The last column names what covers each finding. A bench and a row are a run of ``signoff run
 signoff/bagsel.toml`` in CI, and a test is a pytest test that ``make check`` runs, given as file and
-test name (a parametrised test covers every case listed in it). The last CI run, on commit dcda025,
+test name (a parametrised test covers every case listed in it). The last CI run, on commit 64fcb87,
 met every binding row at every corner and caught the three planted faults (Datasheet, Results).
 "Covered by" is written only where the test or row covers the whole of the finding's test, and
 the rest is named as not covered.
@@ -32,9 +32,10 @@ the rest is named as not covered.
      - The detector arms on the first CK4 rising edge after reset or wake, so that each CK8
        edge meets the CK0 edge one period after its launch for any D below 2 T. The charge
        pump holds until armed.
-     - Partly covered. The serializer bench (band 0) and the half_speed bench (band 1) lock from
-       preset at every corner, and their rows bit_width_8g and bit_width_4g get no figure without
-       a lock. The idle bench (row wake_phase) rearms the detector after 1 us of idle at every
+     - Partly covered. The lane bench (band 0) and the half_speed bench (band 1) lock from preset
+       at every corner, and the row bit_width_4g gets no figure without a lock. The serializer
+       bench now settles its loop from the line's open-loop lock point before its row
+       bit_width_8g. The idle bench (row wake_phase) rearms the detector after 1 us of idle at every
        corner. The model's detector: ``tests/test_model_dll.py`` test_no_pumping_before_arming_on_ck4,
        test_wake_without_rearming_pairs_the_wrong_edges and
        test_arm_rearms_on_its_rise_only_and_disarms_while_low. The bench's pairing:
@@ -115,15 +116,16 @@ the rest is named as not covered.
      - Covered by the logic bench's case lock_timeout (row logic_failures), by
        ``logic/tests/test_bagsel_lock.py`` test_lock_detect (a change at T/2 ignored, a line that
        never reaches T) and by ``tests/test_model_dll.py``
-       test_late_bit_changes_at_half_a_period_and_near_lock. The serializer and half_speed benches
-       at ff start from presets below T/2 (0.489 T and 0.472 T) and print the cycle of late's fall
-       before the lock, which no row judges.
+       test_late_bit_changes_at_half_a_period_and_near_lock. The half_speed bench at ff starts from a
+       preset below T/2 (0.472 T) and prints the cycle of late's fall before the lock (cycle 11 in
+       CI on commit 64fcb87), which no row judges. The serializer bench now starts from the line's
+       open-loop lock point, where late does not fall, and the lane does not print that cycle.
    * - R8
      - With the pull-down 10% high and slow edges the write eye budget falls under 90 mV.
      - Medium
      - Pad edges of 30 ps or faster (20 to 80%) at ss; the budget uses 0.31 V.
      - Partly covered. The serializer bench prints the pad's 20 to 80% edges into the DRAM's
-       termination at every corner (15.6 and 21.2 ps at ss in CI on commit dcda025), which no
+       termination at every corner (15.6 and 21.2 ps at ss in CI on commit 64fcb87), which no
        row judges. ``tests/test_measure.py`` test_edge_times_read_unequal_rise_and_fall and
        ``tests/test_pad_measure.py`` test_edge_figures_of_known_edges. The lane's rows
        write_eye_slow and eye_agreement compare the model with the measured edges against the
@@ -149,7 +151,7 @@ the rest is named as not covered.
        half-step leg.
      - Covered by the pad bench's rows ron_pullup, ron_pulldown and return_loss at every
        corner, calibrated on the replica table of its own transistor runs, and by the planted
-       fault zq_replica_wrong_ratio, caught by ron_pullup at ss in CI on commit dcda025 (64.9
+       fault zq_replica_wrong_ratio, caught by ron_pullup at ss in CI on commit 64fcb87 (64.9
        ohm). ``tests/test_pad_measure.py`` test_an_exact_replica_balances_at_50_ohm and
        test_a_replica_at_the_wrong_ratio_moves_the_driver. At tt and ff the fault moves the
        pull-up to 45.6 and 45.3 ohm, inside the row.
@@ -207,7 +209,7 @@ the rest is named as not covered.
      - Covered by the lane's model rows wake_errors, wake_read_errors, wake_word_clocks and
        idle_length (the held pump's droop measured at the corner), the hold bench's row
        wake_phase_model at every corner, and the planted fault dll_cp_hold_wrong_sense on that
-       row, caught at every corner in CI on commit dcda025 (+165 to +412 ps).
+       row, caught at every corner in CI on commit 64fcb87 (+165 to +412 ps).
        ``tests/test_dll_idle.py`` test_the_hold_fault_applies_and_touches_only_the_down_side,
        ``tests/test_hold_bench.py`` test_bench_catches_a_pump_left_on_in_hold and
        test_a_hold_that_drains_vctrl_leaves_the_line_at_its_slow_end, and
@@ -234,11 +236,14 @@ the rest is named as not covered.
      - Loop gain of 0.08 to 0.2 over the whole path from preset. The DLL bench ends on lock
        (within 2 ps for 16 cycles) with a cap of 150 cycles, in both bands, and the line's
        slow end stays under 1.8 T at every corner.
-     - Run at every corner by the serializer bench (band 0) and the half_speed bench (band 1),
-       which print the cycles to lock, the static error and the loop gain, judged by no row.
-       The lane locks from preset and starts its halves at that lock. The loop gain at ff_hot in
-       band 0, the static error at ss and ff_hot in band 1 and the gain in band 1 are unmet
-       (signoff/pending, dll_loop_gain and dll_band1_static_error). ``tests/test_dll_measures.py``
+     - Run at every corner by the lane bench (band 0), which locks from preset, starts its halves
+       at that lock and prints the static error (within 1.69 ps in CI on commit 64fcb87), and by
+       the half_speed bench (band 1), which prints the cycles to lock, the static error and the
+       loop gain, judged by no row. The lane prints neither the cycles to lock nor the loop gain,
+       and the serializer bench now settles from the line's open-loop lock point, so the band 0
+       gain last ran in CI on commit dcda025. The loop gain at ff_hot in band 0, the static error
+       at ss and ff_hot in band 1 and the gain in band 1 are unmet (signoff/pending, dll_loop_gain
+       and dll_band1_static_error). ``tests/test_dll_measures.py``
        test_lock_index_takes_the_first_full_run and test_loop_gains_of_a_geometric_approach, and
        ``tests/test_dll_settled.py``
        test_analyse_tells_a_loop_settled_outside_the_window_from_a_locked_one. The line's range
@@ -261,7 +266,7 @@ the rest is named as not covered.
      - The 4 Gb/s run is a bench of its own (half_speed), and each bench exits non-zero only
        when ngspice fails. bit_width_8g has left signoff/pending.
      - Covered by the serializer bench's row bit_width_8g and the half_speed bench's row
-       bit_width_4g at every corner, both met in CI on commit dcda025 and neither in
+       bit_width_4g at every corner, both met in CI on commit 64fcb87 and neither in
        signoff/pending. ``tests/test_serializer_bench.py``
        test_a_width_that_finds_nothing_leaves_the_lock_standing,
        test_no_lock_gives_no_width_and_exits_cleanly and test_an_ngspice_failure_fails_the_command,
@@ -281,7 +286,7 @@ the rest is named as not covered.
      - Covered by the idle bench's rows idle_droop and wake_phase, the hold bench's row
        wake_phase_model and the lane's row wake_read_errors at every corner, and by the planted
        fault dll_cp_hold_wrong_sense in CI's fault check, caught at every corner in CI on commit
-       dcda025. ``tests/test_idle_bench.py`` test_the_bench_prints_both_rows_and_its_cpu,
+       64fcb87. ``tests/test_idle_bench.py`` test_the_bench_prints_both_rows_and_its_cpu,
        ``tests/test_hold_bench.py`` test_bench_gives_the_model_wake_of_its_measured_figures,
        ``tests/test_model_stage_wake.py`` test_wake_figures_of_both_wakes and
        ``logic/tests/test_wake_burst.py`` test_a_hold_that_lets_the_line_speed_up_fails_the_read_back.
@@ -299,7 +304,7 @@ the rest is named as not covered.
        line's bias at its first point, runs once more without KLU where they were lost, and
        otherwise gives no widths and says why.
      - Partly covered. The half_speed bench's row bit_width_4g at every corner (0.85% at ff in CI
-       on commit dcda025). ``tests/test_half_speed_bench.py``
+       on commit 64fcb87). ``tests/test_half_speed_bench.py``
        test_a_start_lost_to_the_transient_operating_point_is_run_again_without_klu,
        test_width_run_off_its_lock_keeps_its_start_levels and
        test_register_is_the_gearbox_output_stage, and ``tests/test_serializer_bench.py``
@@ -317,7 +322,7 @@ the rest is named as not covered.
        as results.
      - Partly covered. ``tests/test_results_table.py`` test_written_file_matches_the_generator
        checks that the Datasheet's table is the generator's output from the kept values of CI on
-       commit dcda025. That every other figure names its run is checked by reading alone.
+       commit 64fcb87. That every other figure names its run is checked by reading alone.
    * - U5
      - One signoff run took about 41000 CPU s (lane 12100, serializer 14000, model 6100, flow
        5800, stretch lane 1250, the rest 1750), so CI took 117 to 147 minutes on 8 cores
@@ -328,13 +333,19 @@ the rest is named as not covered.
        lane; each lane half holds only the blocks it exercises; the 4 Gb/s run takes its bytes
        from a register of kit cells; locks that no row judges start from the line's lock point
        found open-loop; the logic keeps asynchronous reset only where needed; the longest runs
-       start first. Of these the lane halves and the serializer bench's open-loop start are
-       not built, and the logic's asynchronous reset is unchanged (Design notes, Slow detailed
-       routing).
+       start first. All of these are built. The logic keeps asynchronous reset on 71 flops, which
+       left 79 tie cells of 1078, but the flow's cost did not fall (Design notes, Tie cells were
+       not the cost).
      - Not met, and no test judges it. CI on a clean clone must take under 60 minutes on 8
-       cores with the four faults. CI on commit dcda025 took 74 minutes with three faults
-       (signoff/pending, ci_duration, fault_layout, lane_cost and serializer_cost). Each bench
-       prints its CPU seconds: ``tests/test_bench_common.py``
+       cores with the four faults. CI on commit 64fcb87 took 3895 s (65 minutes) on 8 cores with
+       three faults, against 74 minutes in CI on commit dcda025. Its specification check took
+       3490 s of wall time for 27,155 CPU s of benches (lane 7670 and the stretch lane 2259, flow
+       5575, serializer 4494, half_speed 4196, idle 1823, the rest 1139), and its fault check
+       113 s. Open: the lane, serializer, half_speed, idle and flow benches over their budgets, and
+       the fourth fault, whose rerun of the flow (4841 CPU s by hand) would add about 40 minutes on
+       two cores, so it is built but not planted (signoff/pending, ci_duration, fault_layout,
+       flow_cost, lane_cost, serializer_cost, half_speed_cost and idle_cost). Each bench prints its
+       CPU seconds: ``tests/test_bench_common.py``
        test_process_cpu_counts_a_finished_child_and_this_process.
    * - V1
      - The budget counted every CPU second on 8 cores, but faults run after the
@@ -343,20 +354,26 @@ the rest is named as not covered.
      - High
      - CI's time is the check's CPU over 8 cores plus the longest fault's over 2 plus the tests
        and the build. The check is budgeted at about 21000 CPU s and the flow at 1200.
-     - Not met, and no test judges it. CI on commit dcda025 took 74 minutes on 8 cores for
-       31,420 CPU s of benches, and the lane, serializer, half_speed, idle and flow benches were
-       over their budgets (Datasheet, CPU cost, and signoff/pending, ci_duration, lane_cost,
-       serializer_cost, half_speed_cost and idle_cost).
+     - Not met, and no test judges it. In CI on commit 64fcb87 the check's benches printed 27,155
+       CPU s against about 21,000 (31,420 in CI on commit dcda025), and the check took 3490 s of
+       wall time, near 27,155 over 8 cores. The three faults' reruns took 113 s, and CI 3895 s
+       (65 minutes). The flow took 5575 CPU s against 1200, and with it as a fault CI would be
+       near 105 minutes. Open: the check's CPU, the flow's, and the lane, serializer, half_speed
+       and idle budgets (Datasheet, CPU cost, and signoff/pending, ci_duration, flow_cost,
+       lane_cost, serializer_cost, half_speed_cost and idle_cost).
    * - V2
      - An idle bench with a lock from preset (285 to 541 CPU s) and a transistor idle (260 to
        868) cannot meet 400 CPU s, and a fault aimed at it would add about 24 minutes to CI.
      - High
      - The fault's row moves to a hold bench of the DLL's block runs with no lock (about a
        minute a corner), and the idle bench starts from the line's lock point found open-loop.
-     - Partly met, and no test judges the CPU. In CI on commit dcda025 the hold bench took 59 to
-       97 CPU s a corner, within its 100, and the idle bench 539 to 623, over its 400
-       (signoff/pending, idle_cost). Both benches find the line's lock point open-loop, and
-       neither locks from preset (Blocks of the slice, DLL idle and wake, and Link model, Hold bench).
+     - Partly met, and no test judges the CPU. In CI on commit 64fcb87 the hold bench took 44 to
+       61 CPU s a corner, within its 100, and its reruns on the planted hold fault 44 to 63. The
+       idle bench took 413 to 537 CPU s (open-loop point 120 to 162, settling 107 to 200, idle
+       run 136 to 214), against 539 to 623 in CI on commit dcda025, and stays over its 400 at
+       every corner (signoff/pending, idle_cost). Both benches find the line's lock point
+       open-loop, and neither locks from preset (Blocks of the slice, DLL idle and wake, and Link
+       model, Hold bench).
    * - V3
      - A hold fault that drains vctrl can make the transistor wake raise an error at one
        corner, which voids the row at every corner, and a crash is no catch.
@@ -364,7 +381,7 @@ the rest is named as not covered.
      - The model's row comes from op and ac runs that always finish, and a bench exits non-zero
        only when ngspice fails.
      - Covered by the planted fault dll_cp_hold_wrong_sense on wake_phase_model, caught at every
-       corner in CI on commit dcda025, and by ``tests/test_hold_bench.py``
+       corner in CI on commit 64fcb87, and by ``tests/test_hold_bench.py``
        test_bench_catches_a_pump_left_on_in_hold and ``tests/test_idle_bench.py``
        test_a_broken_hold_still_gives_both_rows. The patched idle bench at ss printed both rows
        and exited 0 by hand.
@@ -388,6 +405,6 @@ the rest is named as not covered.
      - The model's wakes and the transistor idle are apart, and only the idle bench runs the
        latter.
      - Covered by ``tests/test_model_stage_wake.py``
-       test_run_with_wakes_gives_their_figures_and_no_transistor_run. In CI on commit dcda025 the
-       model stage's two wakes took 5.2 to 7.5 CPU s a corner. The lane's own budget of 1800 CPU s
-       is unmet at 2764 to 3014 (signoff/pending, lane_cost).
+       test_run_with_wakes_gives_their_figures_and_no_transistor_run. In CI on commit 64fcb87 the
+       model stage's two wakes took 6.0 to 8.4 CPU s a corner. The lane's own budget of 1800 CPU s
+       is unmet at 1840 to 2046 (signoff/pending, lane_cost).

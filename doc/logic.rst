@@ -34,8 +34,9 @@ layout and timing on the kit's cells are given under Layout below.
 Clocking
 --------
 
-Everything runs on the rising edge of word_clk (500 MHz, 250 MHz in the 4 Gb/s band) with an
-asynchronous reset on rst_n. Every output is a flop output, except rd_word, which is selected from
+Everything runs on the rising edge of word_clk (500 MHz, 250 MHz in the 4 Gb/s band). The flops
+that drive the slice's controls and the outputs reset asynchronously on rst_n, and the inner state
+is reset synchronously or not at all. Every output is a flop output, except rd_word, which is selected from
 a register by the trained bit offset. The late bit and the ZQ comparator's decision are
 asynchronous to word_clk and pass two synchroniser flops each. The four popcounts of 64 bits a
 word clock in the read window are the deepest logic.
@@ -614,6 +615,10 @@ byte timing was mended (Design notes, Link model).
    * - logic.cpu_s
      - 198.7 (two processes)
 
+CI on commit 64fcb87, on the logic with asynchronous reset kept only behind the slice's controls
+and ports, gave the same cases, failures and unknown outputs in 149 CPU s, every case passing in
+0.1 to 23.4 CPU s (the logic bench's log).
+
 The table of codes below comes from the earlier run of the 17 cases before write_timing_ss was
 added, with the same logic apart from the DQS_RUN register.
 
@@ -720,7 +725,7 @@ The figures below come from the schematic (the gearbox's Yosys netlist on the ki
 the hand-written blocks), from the first runs of the serializer bench with the gearbox, which then
 fed its words through the gearbox's netlist in the width run itself, launched 50 ps after
 word_clk rises, with the driver at the codes nearest 50 ohm of its corner. The byte timing is now a
-run of its own after the serializer bench's lock and widths, outside signoff: ``make
+run of its own after the serializer bench's settled loop and widths, outside signoff: ``make
 serializer-timing CORNER=C`` (``benches/serializer_bench.py --corner C --byte-timing --wakes``). It
 has not been run by hand on the present bench. In CI on commit e943bb7, when the serializer bench
 still ran it, setup and hold were 516 and 481 ps at ss and at least 455 ps each at every corner
@@ -827,6 +832,11 @@ hold at ck6 are 1054 and 944 ps against 1051 and 948 ps. The 4 Gb/s width run th
 500 CPU s at ff, against 785 s for the run with the netlist, whose operating point failed there
 (Design notes, Byte register in place of the gearbox netlist at 4 Gb/s).
 
+The gearbox is built from two leaves in ``logic/gearbox.sv``, gearbox_write and gearbox_read.
+``make`` also synthesises each leaf on its own, to ``build/gearbox/gearbox_write.sp`` (56 cells)
+and ``build/gearbox/gearbox_read.sp`` (40 cells, against 96 for the whole gearbox), so that each
+half of the transistor lane holds only its own path.
+
 Layout
 ------
 
@@ -903,9 +913,9 @@ The constraints (``flow/bagsel_logic.sdc``, ps and fF) stand for the logic's nei
        same bytes at the first two falling edges of ser_clk after the release
 
 The figures below come from the routed layout, extracted by the flow, in the flow bench's log of
-CI on commit dcda025, on four threads. The split of the cells comes from the flow bench's run by
-``signoff sim signoff/bagsel.toml flow`` on two threads on the tree of commit e943bb7, which gave
-the same cell count and took 4949 CPU s, about 4000 s of it in detailed routing.
+CI on commit 64fcb87, on four threads. The flow bench prints no split of the cells. A run by hand of
+the same logic (``flow/run.py``, 5566 CPU s) gave the same 10092 cells, with 71 flops on the kit's
+asynchronous-reset cell and 79 tie cells (75 high and 4 low).
 
 .. list-table::
    :header-rows: 1
@@ -915,17 +925,24 @@ the same cell count and took 4949 CPU s, about 4000 s of it in detailed routing.
    * - Route violations
      - 0
    * - Setup slack, slow and fast
-     - 0.0307 ns and 0.1439 ns
+     - 0.0374 ns and 0.1487 ns
    * - Hold slack, slow and fast
-     - 0.0457 ns and 0.0178 ns
+     - 0.0496 ns and 0.0185 ns
    * - Derate, early and late
      - 5%
    * - Cells (fill and taps left out)
-     - 10975, of which 1121 flops, 1078 tie cells and 551 repair and hold buffers
+     - 10092
    * - Cell area
-     - 1412.49 um2
+     - 1371.1 um2
    * - CPU
-     - 5538 s
+     - 5575 s
+
+In CI on commit dcda025, before the resets changed, the flow gave 10975 cells in 1412.49 um2 for
+5538 CPU s. A run on the tree of commit e943bb7 split them into 1121 flops, 1078 tie cells and 551
+repair and hold buffers.
+Removing 999 tie cells left the routing's cost where it was. In the run by hand detailed routing
+took 4311 CPU s, 1427 and 1476 of it in its first two passes, and global routing 508, so the cost
+follows the logic's size and not its tie cells (Open items of the Datasheet).
 
 On two threads detailed routing took 2781 s of the 3427 s of wall time that the flow's step log
 gave for a run by hand (``flow/run.py``, run/flow/bench). On four threads, run by hand on a copy of
@@ -936,5 +953,6 @@ The wall times come from runs under different machine loads.
 
 The slow corner is the kit's WC library at 0.63 V, below the project's ss supply of 0.665 V, so the
 slow corner's slack is pessimistic. The kit's only asynchronous-reset flop (DFFASRHQNx1) takes a
-tie cell on its set input, which gives the 1078 tie cells. ``doc/plots/routed_logic.png`` shows M2 to
+tie cell on its set input, so asynchronous reset is kept only on the flops behind the slice's
+controls and ports, and the others are reset synchronously or not at all. ``doc/plots/routed_logic.png`` shows M2 to
 M7 of the routed design (``make flow-plot``).

@@ -364,41 +364,148 @@ opening at the DRAM's sampling instants, and write_margin_ui is the timing margi
 described under Write eye.
 
 The stage's budget is 15 CPU minutes a corner with the lane's lock and 25 without. It prints
-model_stage_PART_cpu_s for each part and model_stage_cpu_s. In the lane bench at tt, run by hand
-(``benches/lane.py --corner tt``, schematic block runs), the lane's DLL lock from preset took
-196.9 CPU s and the stage 519.6 CPU s:
+model_stage_PART_cpu_s for each part and model_stage_cpu_s. The table gives them from the lane
+bench's logs of CI on commit 64fcb87 (schematic block runs). By hand at tt, before the strobe's
+delay table came from one deck of 16 codes, the stage took 519.6 CPU s, 209.4 of it for the
+strobe.
 
-.. list-table::
+.. list-table:: CPU seconds of the model stage, CI on commit 64fcb87
    :header-rows: 1
 
    * - Part
-     - CPU s at tt
+     - tt
+     - ss
+     - ff
+     - ff_hot
    * - slicer
-     - 27.4
+     - 44.8
+     - 45.0
+     - 42.1
+     - 41.7
    * - ladder
-     - 13.7
+     - 23.3
+     - 13.5
+     - 17.9
+     - 14.4
    * - deserializer
-     - 40.0
+     - 58.0
+     - 67.1
+     - 64.8
+     - 66.4
    * - driver (impedance and replica tables, pad edges, return loss)
-     - 59.7
+     - 56.6
+     - 51.5
+     - 52.4
+     - 59.3
    * - strobe
-     - 209.4
+     - 134.4
+     - 121.7
+     - 177.1
+     - 124.5
    * - dll (band 0 from the lock, the line's range, the held pump)
-     - 41.9
+     - 52.7
+     - 59.1
+     - 67.4
+     - 54.6
    * - serializer
-     - 108.7
+     - 150.3
+     - 146.5
+     - 151.4
+     - 131.4
    * - bring-up on the model
-     - 12.7
+     - 20.2
+     - 15.7
+     - 18.6
+     - 17.6
    * - both wakes on the model
-     - 5.0
+     - 8.3
+     - 7.6
+     - 8.4
+     - 6.0
    * - model's write
      - 1.1
+     - 1.2
+     - 1.2
+     - 0.8
+   * - The stage
+     - 549.8
+     - 528.7
+     - 601.4
+     - 516.6
+   * - The lane's DLL lock from preset, beside the stage
+     - 316.9
+     - 431.7
+     - 294.6
+     - 560.9
 
 Characterised figures
 ~~~~~~~~~~~~~~~~~~~~~
 
 The codes come from the logic on the model, and the write figures from the model, both built from
-schematic block runs. The standalone runs (run/model_stage/tt and ss) were made before the model's
+schematic block runs. The lane's figures come from the schematic. The table below comes from the
+lane bench's logs of CI on commit 64fcb87, in which the model times the neighbours as the lane
+drives them and holds DQ high around the burst.
+
+.. list-table:: Model stage and lane, CI on commit 64fcb87
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+   * - zq_pu, zq_pd (half steps)
+     - 56, 58
+     - 106, 96
+     - 24, 30
+     - 32, 36
+   * - vref_code, dqs_code, rd_phase
+     - 39, 47, 0
+     - 39, 15, 0
+     - 39, 28, 0
+     - 39, 19, 0
+   * - read_latency, bit_offset
+     - 6, 5
+     - 6, 5
+     - 5, 14
+     - 5, 14
+   * - Model write eye
+     - 155.8 mV
+     - 133.0 mV
+     - 165.3 mV
+     - 162.7 mV
+   * - Model opening at the sampling instants
+     - 139.0 mV
+     - 126.4 mV
+     - 145.4 mV
+     - 145.1 mV
+   * - Model write errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Model write margin at 1e-12 (estimate)
+     - 0.508 UI
+     - 0.514 UI
+     - 0.536 UI
+     - 0.503 UI
+   * - Lane write eye (schematic)
+     - 153.9 mV
+     - 134.6 mV
+     - 167.2 mV
+     - 159.7 mV
+   * - Eye agreement, model against lane
+     - 1.2%
+     - 1.2%
+     - 1.2%
+     - 1.9%
+
+The lane at ss with the wire loads of the DLL line and serializer doubled, in the same run, took
+the ss codes and gave a model write eye of 133.4 mV against the lane's 150.5 mV (11.4%), with a
+margin of 0.464 UI, its loop ending 6.27 ps from lock (Doubled wire loads).
+
+The runs below were made by hand before the model's neighbours and idle DQ were changed, and gave
+14.9% at ss. The standalone runs (run/model_stage/tt and ss) were made before the model's
 front end changed, and the lane's runs (full_tt and full_ss) after it, which moved the model's
 write eye at ss from 146.5 to 151.7 mV with the same codes. The lane's figures in the last rows
 come from the schematic.
@@ -768,8 +875,9 @@ The margin is an estimate, not a measured error rate, and rests on these assumpt
 
 ``benches/bathtub.py`` draws the bathtub from a model stage's folder (params.json and codes.json),
 or the lane's folder above it, which it runs through the same write and the same estimate as the
-stage, so its margin is the stage's figure: from the lane's folder at tt it gives 0.573 UI, as the
-lane did. ``make model-bathtub CORNER=C`` draws it from the folder of ``make model-stage``. The plot
+stage, so its margin is the stage's figure: from the folder of a lane run by hand at tt, before
+the model's neighbours and idle DQ changed, it gave 0.573 UI, as that lane did (0.508 UI at tt in
+CI on commit 64fcb87). ``make model-bathtub CORNER=C`` draws it from the folder of ``make model-stage``. The plot
 at ss in Datasheet, Plots (0.562 UI) was drawn by the same code, then ``model/bathtub.py``, from a
 run of the model stage alone at ss (``benches/lane.py --stage model --corner ss``).
 
@@ -1046,7 +1154,8 @@ Schematic, except the codes, which bagsel_ctrl finds on the model. Command:
      - 65.3
 
 The logic returned the same codes with +15 and -15 mV at every corner. At ss, for example, the
-pull-up passes gave 60 and 46 and the pull-down passes 43 and 54.
+pull-up passes gave 60 and 46 and the pull-down passes 43 and 54. CI on commit 64fcb87 gave the
+same codes, impedances and return loss at every corner, in 51 to 56 CPU s a corner.
 
 The planted fault ``tests/faults/zq_replica_wrong_ratio.patch`` scales the pull-up replica's
 resistors by 24/4 instead of 24/5. On a copy of the tree, with the same command:
@@ -1153,7 +1262,10 @@ Datasheet, Results (Figures of CI on commit e943bb7).
 The range in both bands also comes from ``make dll-range`` (``benches/dll_lock.py --range``), with
 no lock, reading each end launch by launch: the same ends to the third decimal at every corner,
 and at tt and ss 1.775 and 1.667 T for the first launch from rest that gets through at vctrl = 0
-(schematic, by hand).
+(schematic, by hand). Where the line passes no clock at vctrl = 0, as with the wire loads doubled,
+the slow end is read at the lowest vctrl that passes one: the lowest of six levels from 0.05 to
+0.3 V that passes, then the lowest of a 10 mV grid below it. The model stage then still gets a
+range (Doubled wire loads).
 
 In the 4 Gb/s band (T = 2 ns) the loop was run by hand from preset at every corner
 (``benches/dll_lock.py --corner C --band 1 --no-wake --model``, schematic). It misses the static

@@ -25,11 +25,10 @@ then with 2.0, and the change (for a worst-of figure, the change of its size). T
   (run/main/wide). The serializer bench then also ran its byte timing, which ``make wide-wires``
   now asks for with ``--byte-timing``
   (``benches/serializer_bench.py --corner C --wire-factor 2 --jobs 1 --byte-timing``).
-- Lane, 1.0: CI's lane at ss on commit f771905.
-- Lane, 2.0: ``make wide-wires`` (``benches/lane.py --corner ss --wire-factor 2 --jobs 1``), and
-  by hand ``benches/lane.py --corner ss --wire-factor 2 --codes FILE``, with the codes of the CI
-  lane at ss with 1.0 (ZQ 106 and 96 half steps, VREF 39, DQS delay 15, read latency 6, bit
-  offset 5).
+- Lane, 1.0 and 2.0: CI's lanes at ss on commit 64fcb87, in which signoff runs the lane bench at
+  ss once more with ``wire_factor`` 2.0 for the stretch row, and before that commit by hand
+  ``benches/lane.py --corner ss --wire-factor 2 --codes FILE``, with the codes of the CI lane at
+  ss with 1.0 (ZQ 106 and 96 half steps, VREF 39, DQS delay 15, read latency 6, bit offset 5).
 
 DLL
 ---
@@ -209,46 +208,56 @@ Lane at ss
    :header-rows: 1
 
    * - Figure
-     - wire_factor 1.0 (CI)
-     - wire_factor 2.0, make wide-wires
-     - wire_factor 2.0, with the codes of 1.0
-     - Change
+     - wire_factor 1.0, CI on commit 64fcb87
+     - wire_factor 2.0, CI on commit 64fcb87
+     - wire_factor 2.0 by hand, with the codes of 1.0
+     - Change in CI
      - Limit
    * - Write eye at the DRAM pad
-     - 132.0 mV
-     - failed in the model stage
+     - 134.6 mV
+     - 150.5 mV
      - 119.6 mV
-     - -12.4 mV
+     - +15.9 mV
      - at least 90 mV (stretch row)
+   * - Model write eye, agreement with the lane
+     - 133.0 mV, 1.2%
+     - 133.4 mV, 11.4%
+     -
+     -
+     - at most 20%
    * - Write errors
      - 0
-     - failed in the model stage
+     - 0
      - 0
      - 0
      - 0
    * - Read errors
      - 0
-     - failed in the model stage
+     - 0
      - 0
      - 0
      - 0
    * - Bits compared
      - 128
-     - failed in the model stage
+     - 128
      - 128
      - 0
      - at least 126
    * - DLL static error the lane started from
      - -0.97 ps
-     - +6.27 ps (settled)
+     - +6.27 ps (settled outside the lock window)
      - +6.27 ps (settled)
      - +7.24 ps
      - within 3 ps
 
-Signoff's lane at ss with ``wire_factor`` 2.0 ends after its model stage, because the stage reads
-the DLL line's range and the slow end passes no clock ("ck8 never rose"), so it finds no codes,
-prints the model figures it has and runs no transistor lane. It exits without error, and the
-stretch row write_eye_wide_wires has no figure from it. The 119.6 mV comes from the run by hand, in which the loop started settled at
-+6.27 ps (vctrl 0.4698 V) with the codes that the logic found on the model at ss with 1.0. The DLL
-and serializer carry no code, so the write path runs as it would with codes found at 2.0. The read
-path's codes might differ at 2.0, and the read burst passed with them all the same.
+Signoff's lane at ss with ``wire_factor`` 2.0 reads the DLL line's range in its model stage. The
+slow end passes no clock at vctrl = 0, so the range now searches up for the lowest vctrl that
+passes a clock, and the stage finds its codes (the same as at 1.0) and runs the transistor lane.
+In CI on commit 64fcb87 its write eye was 150.5 mV, which meets the stretch row
+write_eye_wide_wires, and the bench took 2259 CPU s against 1866 for the lane at ss with 1.0. The
+lane's loop started from its lock at vctrl 0.4698 V, 6.27 ps late. Before the range search, the
+stage found no codes and the row had no figure, and the run by hand in the third column started
+the loop settled at +6.27 ps with the codes that the logic found on the model at ss with 1.0. That
+run's lane still held every block in each half and no clock gate, and why CI's eye is 30.9 mV
+higher with the same codes and start was not looked into. The DLL and serializer carry no code, so
+the write path runs as it would with codes found at 2.0.

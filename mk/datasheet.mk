@@ -1,6 +1,6 @@
 .PHONY: results-table test-datasheet
 
-RESULTS_RUN ?= dcda025
+RESULTS_RUN ?= 64fcb87
 
 # the datasheet's results table from the kept values.csv of a CI run
 results-table:

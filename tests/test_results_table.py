@@ -135,8 +135,8 @@ def test_row_without_a_source_fails():
 
 
 def test_written_file_matches_the_generator():
-    values = ROOT / "doc" / "results" / "values_dcda025.csv"
-    text = results_table.table(values, "CI on commit dcda025")
+    values = ROOT / "doc" / "results" / "values_64fcb87.csv"
+    text = results_table.table(values, "CI on commit 64fcb87")
     assert (ROOT / "doc" / "results_table.rst").read_text() == text
 
 
