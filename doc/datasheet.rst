@@ -567,6 +567,16 @@ is built and caught by hand but not planted in CI (Open items). The run's verdic
 are kept in ``doc/results/verdict_64fcb87.txt``. A verdict of PASS covers what signoff judges, and
 the plan's budgets that are not met stand in ``signoff/pending`` (Open items).
 
+The release was tried on the same commit: ``signoff run signoff/bagsel.toml --release`` in the
+clean clone after CI, with an empty HOME on 8 cores, took 3401 s and gave SIGNOFF PASS (lock 2 of
+2, spec 30 of 30 items in 3277 s, faults 3 of 3 in 122 s), with the same values.csv as CI. It
+judges what signoff checks. The project's own open items stood open beside it, outside that
+verdict: the plan's CPU budgets of the lane, serializer, half_speed, idle and flow benches, CI's
+time (65 minutes against the plan's 60 and the specification's aim of 30), the fourth planted fault
+(built, caught by hand, not planted in CI), the DLL's loop gain and 500 MHz static error, the
+strobe receiver's duty error with mismatch, two crossed corners, the DLL at doubled wire loads and
+the two listed misses (Open items).
+
 Three earlier whole runs are on record. CI on commit dcda025, the first in which the serializer,
 half_speed, idle and hold benches and the lane's model rows ran in CI, gave the DLL's loop gain
 from preset in band 0 that is still quoted (Open items), because the serializer bench no longer
