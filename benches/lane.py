@@ -94,13 +94,20 @@ def leaf_includes(setup):
     return [f'.include "{path}"' for path in paths]
 
 
-def flop_loads(name, node, count, fins=2, supply="vdd_core"):
-    """count flop inputs on node, each the kit flop's input inverter of fins + fins."""
+def inverter_loads(nodes, inputs, fins, supply="vdd_core", cap=None):
+    """An inverter of fins + fins from each input to its node, on supply, with cap on the node if given."""
     lines = []
-    for index in range(count):
-        lines += [f"x{name}{index}p {name}{index} {node} {supply} {supply} pfet nfin={fins}",
-                  f"x{name}{index}n {name}{index} {node} 0 0 nfet nfin={fins}"]
+    for node, source in zip(nodes, inputs):
+        lines += [f"x{node}n {node} {source} 0 0 nfet nfin={fins}",
+                  f"x{node}p {node} {source} {supply} {supply} pfet nfin={fins}"]
+        if cap:
+            lines.append(f"c{node} {node} 0 {cap}")
     return lines
+
+
+def flop_loads(name, node, count, fins=2):
+    """count flop inputs on node, each the kit flop's input inverter."""
+    return inverter_loads([f"{name}{index}" for index in range(count)], [node] * count, fins)
 
 
 def pad_loads():
@@ -126,22 +133,14 @@ def serializer_phase_loads():
     own supply, into the splitter's 0.5 fF."""
     lines = []
     for copy, supply in (("dq", "vdd_ser"), ("dqst", "vdd_dqs"), ("dqsc", "vdd_dqs")):
-        for index in range(8):
-            node = f"serload{copy}{index}"
-            lines += [f"x{node}n {node} ck{index} 0 0 nfet nfin=3",
-                      f"x{node}p {node} ck{index} {supply} {supply} pfet nfin=3",
-                      f"c{node} {node} 0 0.5f"]
+        lines += inverter_loads([f"serload{copy}{index}" for index in range(8)], [f"ck{index}" for index in range(8)],
+                                3, supply, "0.5f")
     return lines
 
 
 def deserializer_clock_loads():
     """The deserializer's byte clock select in the write half, a 2 + 2 gate on ck0 and on ck4."""
-    lines = []
-    for index in (0, 4):
-        lines += [f"xdesload{index}n desload{index} ck{index} 0 0 nfet nfin=2",
-                  f"xdesload{index}p desload{index} ck{index} vdd_core vdd_core pfet nfin=2",
-                  f"cdesload{index} desload{index} 0 0.5f"]
-    return lines
+    return inverter_loads(["desload0", "desload4"], ["ck0", "ck4"], 2, cap="0.5f")
 
 
 def run_model(setup, lock=None, plots=None):
