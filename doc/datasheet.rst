@@ -473,7 +473,10 @@ zq_fail. Training compares each read with the known training burst at a fixed la
 so a stream slipped by one bit or an all-zero stream fails. The delay search keeps, for each of
 the 32 bit offsets and both values of rd_phase, the longest run of error-free codes, and takes the
 longest run of at least MIN_RUN codes with its centre. No such run sets train_fail. ZQ calibration
-and training need no lock, so STEPS = zq runs ZQ calibration alone.
+and training need no lock, so STEPS = zq runs ZQ calibration alone. The ZQ codes hold the driver's
+pull-up and pull-down within 45 to 55 ohm only at the temperature and supply of their calibration
+and follow neither, so ZQ calibration (STEPS = zq) must be run again after a change of temperature
+or supply: a code calibrated at 100 C and held at 0 C leaves that range.
 
 In ready, a write taken on edge m drives the pads from edge m and launches its four words on the
 following four edges. A read request taken on edge k returns its four words with rd_valid after
@@ -509,8 +512,9 @@ Idle and wake
 
 CTRL.idle = 1 while ready enters idle on the next edge. clk_en falls, which stops ser_clk ahead of
 the DLL and gearbox without a glitch, dll_hold parks the charge pump so that vctrl is held on the
-loop capacitor, dll_arm disarms the phase detector, and every code is kept. The idle is counted in
-2 ns units (two a word clock in the 4 Gb/s band) and is read back from IDLE_TIME.
+loop capacitor, dll_arm disarms the phase detector, and every code is kept, the ZQ codes valid only
+at the temperature and supply of their calibration (Bring-up). The idle is counted in 2 ns units
+(two a word clock in the 4 Gb/s band) and is read back from IDLE_TIME.
 
 CTRL.idle = 0 wakes on the next edge. clk_en rises and dll_hold falls at once. After an idle of no
 more than IDLE_LIMIT (500 units, 1 us after reset), dll_arm rises on the same edge and cmd_ready
